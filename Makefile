@@ -1,0 +1,65 @@
+# -----------------------------------------------------------------------------
+# Makefile    Builds, tests and signs off ALLOQ
+# -----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+TABLES := build/tables/lv_nmos.csv build/tables/lv_pmos.csv build/tables/cells.csv
+LOGIC  := build/rtl/loop_logic.vvp
+
+.PHONY: all tables rtl test pytest signoff behavioural plots clean
+
+all: tables rtl
+
+# -----------------------------------------------------------------------------
+# Sizing tables from the kit
+# -----------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+build/tables/lv_nmos.csv build/tables/lv_pmos.csv &: scripts/sweep_mos.py
+	$(PYTHON) scripts/sweep_mos.py --out build/tables
+
+build/tables/cells.csv: scripts/sweep_cells.py
+	$(PYTHON) scripts/sweep_cells.py --out build/tables
+
+# -----------------------------------------------------------------------------
+# Logic for the co-simulated loop
+# -----------------------------------------------------------------------------
+
+rtl: $(LOGIC)
+
+$(LOGIC): rtl/accumulator.sv benches/logic/loop_logic.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ rtl/accumulator.sv benches/logic/loop_logic.sv
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Longer runs outside CI
+# -----------------------------------------------------------------------------
+
+behavioural: all
+	$(PYTHON) -m alloq.loopdeck --behavioural all --out build/loop/behavioural --run
+
+plots: all
+	$(PYTHON) scripts/plot_tuning.py build/signoff/alloq/spec/vco/tt/vco_sweep.dat doc/plots/tuning_curves.png
+
+clean:
+	rm -rf build

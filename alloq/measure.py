@@ -1,0 +1,187 @@
+# -----------------------------------------------------------------------------
+# measure.py    Edge, phase, frequency and power measurements
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Raised when a waveform or a list of figures cannot be measured."""
+
+
+# -----------------------------------------------------------------------------
+# Input checks
+# -----------------------------------------------------------------------------
+
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.ndim != 1:
+        raise MeasureError("time and value must be one-dimensional")
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} points and value {value.size}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    return time, value
+
+
+def load_wrdata(path, columns):
+    """Read an ngspice wrdata file (time and value pairs) into a time vector
+    and one vector for each named column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(
+            f"{path}: expected {2 * len(columns)} columns of data, "
+            f"found {data.shape[1]} in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time must not decrease")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+# -----------------------------------------------------------------------------
+# Edges and frequency
+# -----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _series(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = value[index]
+    v1 = value[index + 1]
+    t0 = time[index]
+    t1 = time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start=0.0, edge="rise"):
+    """Mean frequency from the edges after start: edge count over the span."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges after {start:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def period_jitter(edges):
+    """Peak-to-peak spread of the periods between successive edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("period spread needs at least three edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and rising in time")
+    periods = np.diff(edges)
+    return float(periods.max() - periods.min())
+
+
+# -----------------------------------------------------------------------------
+# Phase error at the detector
+# -----------------------------------------------------------------------------
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Feedback edge time less reference edge time, one value for each
+    reference edge that has a feedback edge within half a period. A positive
+    error means that the feedback edge lags."""
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError(f"period must be positive, not {period}")
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no reference or no feedback edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not finite")
+    times = []
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) < period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.array(times), np.array(errors)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def average_power(time, supply_current, supply_voltage, start=None, stop=None):
+    """Mean power drawn from a supply over [start, stop]. The current is that
+    of the ngspice voltage source, which is negative when the source delivers
+    power, so the sign is turned here."""
+    time, current = _series(time, supply_current)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    span_time = time[keep]
+    span_current = current[keep]
+    if span_time.size < 2:
+        raise MeasureError("too few points in the power window")
+    charge = np.trapezoid(span_current, span_time)
+    return -supply_voltage * charge / (span_time[-1] - span_time[0])
+
+
+# -----------------------------------------------------------------------------
+# Oscillator bands
+# -----------------------------------------------------------------------------
+
+def band_overlaps(bands):
+    """Overlap of adjacent bank codes in Hz. bands holds (lowest, highest)
+    frequency for each code. Codes are ordered by their centre frequency and
+    each neighbour pair gives highest of the lower band less lowest of the
+    upper one. A negative value is a gap."""
+    if len(bands) < 2:
+        raise MeasureError("overlap needs at least two bands")
+    pairs = []
+    for band in bands:
+        if len(band) != 2:
+            raise MeasureError(f"a band is a (low, high) pair, not {band!r}")
+        low, high = float(band[0]), float(band[1])
+        if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+            raise MeasureError(f"band {band!r} is not a (low, high) pair")
+        pairs.append((low, high))
+    pairs.sort(key=lambda pair: pair[0] + pair[1])
+    return np.array([pairs[k][1] - pairs[k + 1][0] for k in range(len(pairs) - 1)])
+
+
+def tuning_gain(vtune, freq):
+    """Least-squares slope of frequency against tuning voltage."""
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vtune.size != freq.size or vtune.size < 2:
+        raise MeasureError("tuning gain needs two or more matching points")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning point is not finite")
+    if np.ptp(vtune) == 0:
+        raise MeasureError("tuning voltages are all equal")
+    return float(np.polyfit(vtune, freq, 1)[0])

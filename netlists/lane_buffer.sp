@@ -1,0 +1,64 @@
+* -----------------------------------------------------------------------------
+* lane_buffer.sp    CML I/Q buffer for one lane
+* -----------------------------------------------------------------------------
+
+.subckt lane_buffer ip in qp qn oip oin oqp oqn ibias vdd vss
+
+* -----------------------------------------------------------------------------
+* Bias
+* -----------------------------------------------------------------------------
+
+* 12.5 uA/um, vdsat 0.18 V (lv_nmos L=0.3u)
+xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* -----------------------------------------------------------------------------
+* I stage
+* -----------------------------------------------------------------------------
+
+* ratio 27, 2.0 mA, 9.4 uA/um, vdsat 0.16 V (lv_nmos L=0.3u)
+xmti     taili ibias vss vss sg13_lv_nmos w=216u l=0.3u ng=108
++ as=41.64p ad=41.04p ps=261.6u pd=257u
+
+* 85 uA/um, gm/ID 5.7 /V, fT 55 GHz (lv_nmos L=0.13u).  Kept at 12u because
+* four lanes load the divider.  With 24u the divider stopped at 7.15 GHz
+* (divider bench, tt), and with 16u the converter lost its clock at 7.47 GHz
+* (slow, 0.8 V drive).
+xmi1     oin ip taili vss sg13_lv_nmos w=12u l=0.13u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmi2     oip in taili vss sg13_lv_nmos w=12u l=0.13u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+
+* about 300 ohm, 35 ps into 100 fF
+xrlip    vdd oip vss rppd w=4u l=4.35u
+xrlin    vdd oin vss rppd w=4u l=4.35u
+
+* -----------------------------------------------------------------------------
+* Q stage
+* -----------------------------------------------------------------------------
+
+xmtq     tailq ibias vss vss sg13_lv_nmos w=216u l=0.3u ng=108
++ as=41.64p ad=41.04p ps=261.6u pd=257u
+
+xmq1     oqn qp tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmq2     oqp qn tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+
+xrlqp    vdd oqp vss rppd w=4u l=4.35u
+xrlqn    vdd oqn vss rppd w=4u l=4.35u
+
+* -----------------------------------------------------------------------------
+* Wire load estimates
+* -----------------------------------------------------------------------------
+
+cwip     ip  vss 2f
+cwin     in  vss 2f
+cwqp     qp  vss 2f
+cwqn     qn  vss 2f
+cwoip    oip vss 5f
+cwoin    oin vss 5f
+cwoqp    oqp vss 5f
+cwoqn    oqn vss 5f
+
+.ends lane_buffer

@@ -1,0 +1,34 @@
+* -----------------------------------------------------------------------------
+* ref_buffer.sp    self-biased AC-coupled reference buffer
+* -----------------------------------------------------------------------------
+
+.subckt ref_buffer in out vdd vss
+
+* ------------------------------------------------------------------ coupling
+* 30 um square MIM (1.35 pF) keeps the gate divider loss near 10%
+xcac in self cap_cmim w=30u l=30u
+
+* ------------------------------------------------------------------ self-biased stage
+* Wide enough for an estimated 0.18 ps rms edge jitter (refbuf bench, tt).
+* At the 0.6 V trip point: nmos 18.4 uA/um, gm/ID 10.4 /V, pmos 12.8 uA/um,
+* gm/ID 9.2 /V (lv, L=0.13u), so pmos twice the width trips at mid supply.
+xn1 stage1 self vss vss sg13_lv_nmos w=12u l=0.13u ng=8  as=2.73p ad=2.28p ps=18.64u pd=15.04u
+xp1 stage1 self vdd vdd sg13_lv_pmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u
+* 20 kOhm feedback, 6 MHz high-pass corner with the coupling cap
+xrfb stage1 self vss rppd w=0.5u l=39u b=0
+
+* ------------------------------------------------------------------ output inverters
+* Same pmos to nmos ratio as the first stage, so both trip at the same level
+* and the duty cycle stays near 50%.
+xn2 stage2 stage1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xp2 stage2 stage1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+xn3 out    stage2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xp3 out    stage2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+
+* ------------------------------------------------------------------ wiring
+* wire load estimate
+cw1 stage1 vss 2f
+* wire load estimate
+cw2 stage2 vss 2f
+
+.ends ref_buffer

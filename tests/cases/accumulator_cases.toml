@@ -1,0 +1,35 @@
+# -----------------------------------------------------------------------------
+# accumulator_cases.toml    Frequency and gain words for the accumulator tests
+# -----------------------------------------------------------------------------
+
+# freq_word is P x 65536 and gain_word is K x 16.
+
+[[case]]
+name       = "p14_3"
+freq_word  = 937165
+gain_word  = 200000
+run_clocks = 200
+
+[[case]]
+name       = "p13_7"
+freq_word  = 897843
+gain_word  = 190000
+run_clocks = 200
+
+[[case]]
+name       = "p14_plus_lsb4096"
+freq_word  = 917520
+gain_word  = 210000
+run_clocks = 4200
+
+[[case]]
+name       = "p14_exact"
+freq_word  = 917504
+gain_word  = 220000
+run_clocks = 200
+
+[[case]]
+name       = "p13_7_high_gain"
+freq_word  = 897843
+gain_word  = 262143
+run_clocks = 200

@@ -1,0 +1,100 @@
+# Divider chain
+
+## 1. Design
+
+The quadrature divider (`quad_divider`) is a CML master-slave divide-by-2. Each latch has a clocked track pair and a clocked cross-coupled hold pair on rppd loads, with a tail mirrored from the 100 uA that `ibias` sinks into a diode-connected NMOS. The master is transparent while `clkp` is high and gives I, and the slave is transparent while `clkn` is high and gives Q. The clock pair is AC-coupled to the oscillator drains through 12 um square MIM caps (about 220 fF), and 5.3 kOhm rppd resistors bias the clock gates at 0.83 vdd, which a resistor divider inside the cell sets.
+
+Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs.
+
+The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. The amplifier is AC-coupled into an inverter whose gate is biased at its own threshold by a diode-connected replica, and a kit `sg13g2_inv_2` drives the output. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
+
+## 2. Ports
+
+The port order of each cell is fixed by the architecture. The table lists the ports and the levels seen at the typical corner.
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| quad_divider | clkp, clkn | in | Oscillator drains, AC-coupled inside the cell |
+| quad_divider | ip, in, qp, qn | out | I and Q, CML, common mode 0.90 V at balance |
+| quad_divider | ibias | in | Sinks 100 uA, sits at 0.48 V |
+| lane_buffer | ip, in, qp, qn | in | From the divider outputs |
+| lane_buffer | oip, oin, oqp, oqn | out | Lane clocks, CML, 100 fF each placed at the level above |
+| lane_buffer | ibias | in | Sinks 100 uA, sits at 0.48 V |
+| cml_to_cmos | inp, inn | in | One divider phase pair |
+| cml_to_cmos | out | out | Rail-to-rail clock for the mmd |
+
+The loads that these cells present to their neighbours are given below. They are small-signal values from an AC analysis at the typical operating point.
+
+| Load | Value |
+|---|---|
+| quad_divider clock input at 7.15 GHz, differential | 40 Ohm in series with 31 fF (about 13 kOhm in parallel with 31 fF) |
+| lane_buffer input, one pin | 21 fF |
+| cml_to_cmos input, one pin | 5.3 fF |
+
+## 3. Bench
+
+The `divider` bench drives the divider from a sine pair about vdd, 0.5 V peak on each drain (1 V peak differential), each side behind 100 Ohm. The divider drives four lane buffers with a 100 fF `cap_cmim` on every output and both converters. Each converter is loaded by a copy of the mmd clock input buffer (`sg13g2_inv_2` into `sg13g2_inv_4`). Every block has its own supply, so power is read per block. A fixed current source stands in for each bias output.
+
+The nominal run is at 7.15 GHz for 11 ns. Figures are taken from 7 ns on, because the I/Q phase drifts for about 6 ns while the bias and coupling nodes settle. Two shorter runs at 6.55 and 7.47 GHz check division. A run passes (`div_ok_low`, `div_ok_high` = 1) when the rising edges of the divided clock after 2 ns number within one of the expected count, the measured frequency is within 0.5% of half the input and the differential swing exceeds 0.2 V peak to peak.
+
+The printed figures are defined in the table.
+
+| Figure | Definition |
+|---|---|
+| div_freq_ghz | Divider output frequency over ten periods |
+| quad_error_deg | Mean I to Q phase at lane 0 from rising zero crossings of the differential outputs, distance from 90 or 270 degrees, over eight cycles |
+| duty_pct | Duty cycle of the differential I and Q at lane 0, the one further from 50% |
+| lane_swing_v | Differential peak swing at lane 0, the smaller of I and Q |
+| cmos_duty_pct | Time above vdd/2 of the I converter output over twelve periods |
+| cmos_high_v, cmos_low_v | Highest and lowest I converter output |
+| quad_power_mw, lane_power_mw, c2c_power_mw | Supply power of the divider, one lane buffer and one converter, without the 100 uA bias currents |
+
+## 4. Results
+
+The figures below come from `signoff sim signoff/alloq.toml divider --corner CORNER` on the schematics.
+
+| Figure | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| div_freq_ghz | 3.575 | 3.575 | 3.575 | |
+| quad_error_deg | 0.137 | 0.067 | 0.169 | 2.5 |
+| duty_pct | 50.04 | 49.98 | 50.05 | 48 to 52 |
+| lane_swing_v | 0.446 | 0.300 | 0.496 | |
+| cmos_duty_pct | 49.7 | 49.5 | 49.6 | |
+| cmos_high_v | 1.246 | 1.131 | 1.307 | |
+| cmos_low_v | -0.035 | -0.008 | -0.034 | |
+| quad_power_mw | 5.20 | 4.29 | 5.92 | 6 |
+| lane_power_mw | 4.85 | 3.63 | 5.77 | 6 |
+| c2c_power_mw | 0.71 | 0.51 | 0.97 | 1 |
+| div_ok_low, div_ok_high | 1, 1 | 1, 1 | 1, 1 | 1 |
+
+The drive range was checked with the bench deck at other corners and a changed `vpeak`, run by hand for 8 ns with figures from 5 ns. These runs are not part of the bench. The table gives the lane swing and the converter output range, and the converter duty cycle here is taken from its edges.
+
+| Corner | Drive, peak differential | Input | lane swing (V) | Converter output (V) | Converter duty (%) |
+|---|---|---|---|---|---|
+| slow | 0.8 V | 6.55 GHz | 0.336 | -0.02 to 1.15 | 46.1 |
+| slow | 0.8 V | 7.47 GHz | 0.251 | -0.03 to 1.07 | 36.2 |
+| tt | 0.8 V | 6.55 GHz | 0.473 | -0.04 to 1.25 | 49.3 |
+| tt | 0.8 V | 7.47 GHz | 0.406 | -0.03 to 1.24 | 49.5 |
+| tt | 1.4 V | 6.55 GHz | 0.502 | -0.04 to 1.25 | 49.3 |
+| tt | 1.4 V | 7.47 GHz | 0.435 | -0.03 to 1.24 | 49.4 |
+| fast | 1.4 V | 6.55 GHz | 0.545 | -0.03 to 1.31 | 50.3 |
+| fast | 1.4 V | 7.47 GHz | 0.490 | -0.03 to 1.31 | 50.1 |
+
+The converter duty cycle falls to 36% at the slow corner with the smallest drive at 7.47 GHz. The mmd uses one clock edge, so this is reported rather than corrected.
+
+## 5. Mismatch
+
+A mismatch run of ten samples at the typical corner (`--samples 10`) gave a quadrature error of 0.16 to 2.99 degrees (two samples above 2.5) and a duty cycle of 49.5 to 51.3%. The quadrature row of the specification is therefore not met. Runs over seven seeds with the mismatch of single groups switched off (kit parameter `mm_ok=0`) showed that the divider transistors and the lane input pairs contribute about equally, and that the divider resistors alone reached 1.2 degrees in one seed. The kit mismatch parameters give the lane input pair (12 um by 0.13 um) an offset of 4.4 mV at one sigma, which moves a zero crossing of the 0.38 V divider output by 0.66 degrees. A larger pair loads the divider more. With 16 um pairs the converter output stopped toggling at 7.47 GHz at the slow corner with 0.8 V drive, so a fix needs a faster divider, which needs more power than its budget.
+
+## 6. Design failures
+
+The failures met during design are listed in order, each with the run that showed it.
+
+1. The first clock common mode of 0.58 vdd left the divider tails at 68 mV, and the outputs stayed equal (divider bench, tt). The common mode was raised to 0.75 vdd and later to 0.83 vdd, which also raised the slow-corner swing.
+2. With 16 um data pairs, 12 um hold pairs and 226 Ohm loads, a 0.2 V start offset decayed to 19 mV within 0.84 ns at 7.15 GHz, because the latch loop gain was below one (divider bench, tt). The pairs were doubled to 32 um and 24 um.
+3. With 24 um lane input pairs and 280 Ohm divider loads the divider ran at 3.12 GHz from a 7.15 GHz input, and the lane swing fell to 0.05 V (divider bench, tt). The lane pairs went back to 12 um.
+4. The first converter was an AC-coupled inverter on each phase with a half-size replica. The replica sat 0.12 V off the inverter threshold (0.617 V against 0.498 V, tt), and after a same-size replica the output still only reached 0.67 V at the slow corner (divider bench, slow). The converter now amplifies the difference of both phases first.
+5. The mmd netlist as the converter load failed the operating point (gmin and source stepping, divider bench, tt). A copy of its clock input buffer is used instead.
+6. The differential to single-ended amplifier connected straight to the divider gave 1.15 degrees of nominal quadrature error, because the Miller capacitance of its gain side loads one phase only (divider bench, tt). A symmetric resistor-loaded pair in front of it brought the error to 0.12 degrees.
+7. The quadrature error was still 0.24 degrees at 3.6 ns and settles to 0.12 degrees after about 6 ns, so figures taken from 2 ns read high. The measurement window was moved to 7 to 11 ns.
+8. The quadrature error over mismatch is above the specification (section 5). This is open.

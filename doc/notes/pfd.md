@@ -1,0 +1,60 @@
+# PFD
+
+## 1. Design
+
+The phase detector is a tri-state PFD of two kit flip-flops (`sg13g2_dfrbp_1`, D tied high). The ref flop sets up and the fb flop sets dn. When both are set, a NAND and four kit inverters clear them through RESET_B. The chain holds the reset back by about 125 ps, so both pump switches are fully on before the flops clear and the pump has no dead zone. Each output pair is driven by two `sg13g2_inv_2`. The flop's Q_N is one stage ahead of its Q, so Q_N passes through an always-on pass gate before its driver and up crosses upb within 6 to 17 ps (dn and dnb within 19 ps) at tt.
+
+The sign sampler sits beside the PFD and sees the same ref and fb pins. Each input passes through an `sg13g2_inv_2` and an `sg13g2_inv_1`, and the node between them carries a switched capacitor bank. The two buffered edges race in an arbiter of two cross-coupled `sg13g2_nand2_1`, which is symmetric, so only device mismatch sets its offset. A NAND latch copies the grant only while both inputs are high. Once either input falls the grant can pass to the other side, and the window (one gate) closes before that hand-over (three gates) reaches the latch. The output is 1 when fb lags ref.
+
+The trim is a signed delay on the ref side. Each bank unit is an NMOS gate capacitor (w = 0.3 um, l = 0.19 um) from the buffer node, grounded at its far side by an NMOS switch, and every bank gate has its own kit inverter. The ref bank holds trim + 32 units (the MSB bank is in when trim5 is low). The fb bank holds a fixed 32 units on and 31 off, so the two nodes carry the same load at trim 0. A step of +1 delays ref by about 0.65 ps and moves the decision point towards a later fb. The offset loop in the logic must therefore raise the trim when the sign is 1 more than half of the time.
+
+## 2. Ports
+
+The ports are listed below in netlist order.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | Reference edge, rising edge active |
+| fb | in | Feedback edge from the DTC, rising edge active |
+| up, upb | out | Pump up and its complement |
+| dn, dnb | out | Pump down and its complement |
+| sign | out | 1 when fb lags ref by more than the trimmed offset, held until the next edge pair |
+| trim5 ... trim0 | in | Sampler trim, two's complement, -32 to 31 |
+| vdd, vss | supply | 1.2 V |
+
+## 3. Interface
+
+The table gives the figures that the neighbouring blocks need. They come from hand runs of the pumpdet deck at tt, except the input capacitance, which comes from an AC run of the cell alone.
+
+| Item | Value |
+|---|---|
+| Input capacitance of ref (small signal, input low) | 7.7 fF |
+| Clock to Q of the kit flop at its load | 200 ps |
+| Reset to Q of the kit flop | 260 ps |
+| Sign valid after the later rising edge (20 ps skew) | 380 ps |
+| Supply power in lock at 250 MHz, sampler included | 0.19 mW |
+
+The sign is not valid until both inputs have risen, and it changes only while both are high. Both inputs must stay high for at least the sign delay above.
+
+## 4. Results
+
+The pumpdet deck gives the figures below (`signoff sim signoff/alloq.toml pumpdet --corner CORNER`). The offset is the ref-to-fb skew at which the sign flips, positive for a late fb, found by ten bisection runs after a check of both bracket ends.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| sampler_offset_ps | -0.59 | 3.48 | -0.51 |
+| trim_range_neg_ps (trim -32) | -21.6 | -20.1 | -19.8 |
+| trim_range_pos_ps (trim 31) | 19.6 | 26.7 | 17.8 |
+| reset_pulse_ps | 450 | 632 | 326 |
+
+No mismatch run has been made, so the offset above is the systematic part alone. It stays well inside the trim range at every corner. The reset pulse is long because the kit flop is slow, and the pump noise and reference spur grow with it.
+
+## 5. Design failures
+
+**Trim bank asymmetric at trim 0.** The first bank put the switch on the near side (drain on the buffer node, gate on the trim bit). At tt the ref path was 26 ps faster than the fb path at trim 0, and the 32-unit MSB bank added only 15 ps where the 31 LSB units added 45 ps. The falling edge coupled through the channel of the large MSB switch and pulled its gate down, because that gate was driven by a kit inverter while the fb switches sat on the supply. The switches were moved to the far (ground) side of the capacitors and each bank gate now has its own kit inverter. The two paths then matched within 0.4 ps at trim 0 (hand run of the pumpdet deck, tt).
+
+**Trim range too wide.** With a unit of l = 0.25 um the range was -29 to +29 ps at tt. The unit was shortened to l = 0.19 um, which gives -21.6 to +19.6 ps.
+
+**Sign flop sampled an unresolved arbiter.** The first sampler captured the arbiter with a kit flip-flop clocked by the AND of both inputs through two inverters. The kit Liberty gives the flop 112 ps of setup at typical, and the arbiter was still resolving at the clock edge. The decision point sat at +16 ps at trim 0 (pumpdet, tt). The flop was replaced by the window-gated NAND latch of section 1, which moved the offset to -0.6 ps.
+
+**Reset pulse of 503 ps.** Six inverters in the reset chain gave 187 ps of delay, more than needed. Four inverters bring the pulse to 450 ps at tt.
