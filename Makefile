@@ -56,10 +56,15 @@ signoff: all
 # -----------------------------------------------------------------------------
 
 behavioural: all
-	$(PYTHON) -m alloq.loopdeck --behavioural all --out build/loop/behavioural --run
+	$(PYTHON) -m alloq.loopdeck --behavioural all --out build/loop/behavioural --p 14.3 --band 5 \
+	    --phase-error 50e-12 --run
 
-plots: all
-	$(PYTHON) scripts/plot_tuning.py build/signoff/alloq/spec/vco/tt/vco_sweep.dat doc/plots/tuning_curves.png
+# Plots read the run folders of the last signoff run
+RUNS := build/signoff/alloq/spec
+
+plots:
+	$(PYTHON) scripts/plot_tuning.py $(RUNS)/vco/tt/vco_tuning.txt --out doc/plots/tuning_curves.png
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alloq import loopdeck, measure
+from alloq import dtc_post, loopdeck, measure
 
 P = 14.3
 TARGET_HZ = 2 * P * loopdeck.F_REF
@@ -18,6 +18,7 @@ PHASE_ERROR = 50e-12
 CYCLES = 40
 HELD = 20
 MAX_STEP = 2.8e-12
+KICK = 0.1
 WINDOW = (0.30, 0.84)
 
 # Band whose window middle lies nearest 7.15 GHz in the vco bench at tt. The
@@ -28,6 +29,36 @@ BAND_TRIES = 4
 # Codes the channel uses: up to K / P, about 650 at P = 14.3. The gain is fitted
 # over that span, as a calibration in this channel would find it.
 DTC_CODES = (0, 160, 320, 480, 640)
+
+# The whole transistor loop takes about an hour of CPU at tt (doc/notes/loop.md),
+# so this bench runs it at tt only. At the other corners it stops with an
+# error, and the row stays open until the settle bench and the ten-cycle
+# transistor runs take its place there.
+LOOP_CORNERS = ("tt",)
+
+# Oscillator settling before its frequency is read, and the reading window
+SETTLE = 12e-9
+STOP = 20e-9
+
+
+# The logic's bridges make ngspice cut trtol to 1, which doubles the time
+# points on every digital edge. The maximum step already holds the tank to
+# 50 points a cycle, so the usual trtol of 7 is restored.
+XTRTOL = ".options xtrtol=7"
+
+
+def start_conditions(prefix, vdd):
+    """Initial conditions that give the bistable cells one state for the
+    operating point. The quadrature divider starts with I high, which gives
+    the divider clock a high level (the mmd's operating point fails with its
+    clock low), and the detector's flip-flops and sign latch start reset."""
+    lines = [f".ic v({prefix}phase_ip)={vdd - 0.2:.3f} v({prefix}phase_in)={vdd - 0.4:.3f}",
+             f".ic v({prefix}mmd_clk)={vdd:.3f}"]
+    if prefix:
+        pfd = prefix + "xpfd."
+        lines += [f".ic v({pfd}qup)=0 v({pfd}qdn)=0 v({pfd}qupb)={vdd:.3f} v({pfd}qdnb)={vdd:.3f}",
+                  f".ic v({pfd}sign_q)=0 v({pfd}sign_qb)={vdd:.3f}"]
+    return lines
 
 
 class LoopError(RuntimeError):
@@ -40,6 +71,12 @@ def environment():
     if missing:
         raise LoopError("not run under signoff: " + ", ".join(missing) + " unset")
     return {name: os.environ[name] for name in names}
+
+
+def write_lines(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def band_levels(band, vdd):
@@ -57,7 +94,7 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune):
     lanes = []
     for n in range(4):
         outputs = " ".join(f"l{n}{pin}" for pin in ("ip", "in", "qp", "qn"))
-        lanes.append(f"xlane{n} ip in qp qn {outputs} ibl{n} vdd 0 lane_buffer")
+        lanes.append(f"xlane{n} phase_ip phase_in phase_qp phase_qn {outputs} ibl{n} vdd 0 lane_buffer")
         lanes += [f"xload{n}{pin} l{n}{pin} 0 cap_cmim w=8.11u l=8.11u"
                   for pin in ("ip", "in", "qp", "qn")]
     lines = [
@@ -71,24 +108,23 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune):
         "xbias en ibv ibd ibl0 ibl1 ibl2 ibl3 vdd 0 bias",
         "xcore gp gn dp dn sp sn ctg cts vtune " + loopdeck.bus("band", 14) + " ibv vdd 0 vco_core",
         "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
-        "xdiv dp dn ip in qp qn ibd vdd 0 quad_divider",
+        "xdiv dp dn phase_ip phase_in phase_qp phase_qn ibd vdd 0 quad_divider",
         *lanes,
-        "xconv_i ip in mmd_clk vdd 0 cml_to_cmos",
-        "xconv_q qp qn q_dummy vdd 0 cml_to_cmos",
-        "* tank kick, as in the loop deck",
-        "ikick dp dn pulse(0 40m 20p 10p 10p 50p 1)",
+        "xconv_i phase_ip phase_in mmd_clk vdd 0 cml_to_cmos",
+        "xconv_q phase_qp phase_qn q_dummy vdd 0 cml_to_cmos",
+        "xclock_load mmd_clk_b mmd_clk vdd 0 sg13g2_inv_2",
+        "* tank start, as in the loop deck",
+        f".ic v(dp)={vdd + KICK / 2:.3f} v(dn)={vdd - KICK / 2:.3f}",
+        *start_conditions("", vdd),
         ".control",
         "set num_threads=1",
-        f"tran {MAX_STEP:g} 6n 0 {MAX_STEP:g}",
+        f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         "set wr_singlescale",
         "wrdata oscillator.txt v(dp) v(dn)",
         ".endc",
         ".end",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "oscillator.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write_lines(folder / "oscillator.sp", lines)
 
 
 def oscillator_frequency(folder, header, netlist, vdd, band, vtune):
@@ -97,7 +133,7 @@ def oscillator_frequency(folder, header, netlist, vdd, band, vtune):
     data = np.loadtxt(folder / "oscillator.txt", ndmin=2)
     if data.shape[1] != 3:
         raise LoopError(f"{folder / 'oscillator.txt'}: expected 3 columns")
-    return measure.frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, start=3e-9)
+    return measure.frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, start=SETTLE)
 
 
 def oscillator_preset(folder, header, netlist, vdd):
@@ -169,10 +205,7 @@ def dtc_deck(folder, header, netlist, vdd):
         ".endc",
         ".end",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "dtc.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write_lines(folder / "dtc.sp", lines)
 
 
 def dtc_preset(folder, header, netlist, vdd):
@@ -189,9 +222,7 @@ def dtc_preset(folder, header, netlist, vdd):
         if start.size < 2 or end.size < 2:
             raise LoopError(f"DTC run at code {code} gave too few edges")
         delays.append(end[1] - start[1])
-    lsb = np.polyfit(DTC_CODES, delays, 1)[0]
-    if not lsb > 0:
-        raise LoopError(f"DTC delay does not grow with code (fit {lsb:g} s)")
+    _, lsb, _ = dtc_post.fit_line(DTC_CODES, delays)
     return loopdeck.T_REF / lsb, lsb
 
 
@@ -199,22 +230,52 @@ def dtc_preset(folder, header, netlist, vdd):
 # Loop
 # -----------------------------------------------------------------------------
 
+def pump_code(kvco):
+    """Band-group trim of the pump current that holds Icp Kvco at the
+    design's 260 uA times 240 MHz/V. Code 4 is nominal, 5% a step."""
+    code = round(4 + (240e6 / kvco - 1) / 0.05)
+    return min(7, max(0, code))
+
+
+def reference_delay(folder, deck_args, vdd):
+    """Reference start that puts its first rising edge at the detector
+    PHASE_ERROR ahead of the first fb edge. One run with the reference held
+    until HOLD gives the first fb edge and the buffer's delay. The buffer
+    inverts, so its first rising edge follows the falling zero crossing of
+    the sine, half a period after the start."""
+    hold = 8e-9
+    deck = loopdeck.write_deck(folder, ref_delay=hold, stop=hold + loopdeck.T_REF * 0.75,
+                               **deck_args)
+    loopdeck.run(deck)
+    time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
+    ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
+    fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
+    ref = ref[ref > hold]
+    if ref.size == 0 or fb.size == 0 or fb[0] > hold:
+        raise LoopError("calibration run gave no reference edge or no fb edge before the reference")
+    return fb[0] - PHASE_ERROR - (ref[0] - hold)
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
     vdd = float(env["SIGNOFF_VDD"])
+    if env["SIGNOFF_CORNER"] not in LOOP_CORNERS:
+        raise LoopError(f"the 40-cycle transistor loop runs at {', '.join(LOOP_CORNERS)} only; "
+                        f"corner {env['SIGNOFF_CORNER']} was not run (doc/notes/loop.md)")
     wall = time.time()
 
     band, vtune, preset_error, kvco = oscillator_preset(folder / "oscillator", header,
                                                          netlist, vdd)
     gain, lsb = dtc_preset(folder / "dtc", header, netlist, vdd)
+    icp = pump_code(kvco)
 
     deck_args = dict(header=header, behavioural="none", netlist=netlist, p=P, k=gain,
-                     vtune=vtune, band=band, max_step=MAX_STEP)
-    ref_delay = loopdeck.calibrate_ref_delay(folder / "calibration", PHASE_ERROR,
-                                             **deck_args)
+                     vtune=vtune, band=band, icp=icp, max_step=MAX_STEP, kick=KICK,
+                     extra=start_conditions("xalloq.", vdd) + [XTRTOL])
+    ref_delay = reference_delay(folder / "calibration", deck_args, vdd)
     deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, cycles=CYCLES,
                                **deck_args)
     cpu, _ = loopdeck.run(deck)
@@ -239,6 +300,7 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"icp_code = {icp}")
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
     print(f"gain_codes_per_ref = {gain:.1f}")
     print(f"loop_cpu_s = {cpu:.0f}")

@@ -158,7 +158,8 @@ def vco_text(fit):
 def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
                vtune=None, band=5, icp=4, trim=0, ref_delay=2.5e-9,
                cycles=40, stop=None, max_step=2.8e-12, logic="cosim",
-               vvp=LOGIC_VVP, reset_time=None, vco_fit=None, kick=0.1):
+               vvp=LOGIC_VVP, reset_time=None, vco_fit=None, kick=0.1,
+               extra=()):
     """Write a closed-loop deck as OUT/loop.sp and return its path.
 
     out          output folder (the deck's working directory)
@@ -185,6 +186,7 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
     vco_fit      replaces entries of VCO_FIT in the behavioural oscillator
     kick         differential start voltage on the drains of a transistor
                  oscillator, set by .ic
+    extra        further deck lines placed before the control block
     """
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -346,6 +348,7 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
         "",
         f".ic v(vtune)={vtune:.6f}",
         *start_conditions,
+        *extra,
         "",
         ".control",
         "set num_threads=1",
@@ -419,9 +422,10 @@ def calibrate_ref_delay(out, phase_error, vdd=1.2, **deck_args):
     """Reference delay that puts the first reference edge phase_error ahead
     of the first fb edge. One short run with the reference held until 8 ns
     gives the first fb edge, which only the detector's down output has seen,
-    and the buffer delay at the 8 ns reference edge."""
+    and the delay from the start of the sine to the first rising edge at the
+    buffer output (half a period more when the buffer inverts)."""
     held = 8e-9
-    deck_args = dict(deck_args, ref_delay=held, stop=held + 0.5e-9)
+    deck_args = dict(deck_args, ref_delay=held, stop=held + 3e-9)
     deck = write_deck(out, **deck_args)
     run(deck)
     time_axis, waves = read_wrdata(Path(out) / "loop.txt")
@@ -429,7 +433,11 @@ def calibrate_ref_delay(out, phase_error, vdd=1.2, **deck_args):
     fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
     if ref.size == 0 or fb.size == 0:
         raise measure.MeasureError("calibration run gave no reference or no fb edge")
-    return fb[0] - phase_error - (ref[0] - held)
+    ref_delay = fb[0] - phase_error - (ref[0] - held)
+    if ref_delay < 0:
+        raise ValueError(f"the first fb edge at {fb[0] * 1e9:.3f} ns comes before the "
+                         f"reference buffer's delay of {(ref[0] - held) * 1e9:.3f} ns allows")
+    return ref_delay
 
 
 # -----------------------------------------------------------------------------

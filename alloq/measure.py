@@ -157,9 +157,10 @@ def average_power(time, supply_current, supply_voltage, start=None, stop=None):
 
 def band_overlaps(bands):
     """Overlap of adjacent bank codes in Hz. bands holds (lowest, highest)
-    frequency for each code. Codes are ordered by their centre frequency and
-    each neighbour pair gives highest of the lower band less lowest of the
-    upper one. A negative value is a gap."""
+    frequency for each code, in code order. Each pair of neighbouring codes
+    gives the lower of their highest frequencies less the higher of their
+    lowest ones, so a code out of its place shows as a gap. A negative value
+    is a gap."""
     if len(bands) < 2:
         raise MeasureError("overlap needs at least two bands")
     pairs = []
@@ -170,8 +171,8 @@ def band_overlaps(bands):
         if not (math.isfinite(low) and math.isfinite(high)) or low > high:
             raise MeasureError(f"band {band!r} is not a (low, high) pair")
         pairs.append((low, high))
-    pairs.sort(key=lambda pair: pair[0] + pair[1])
-    return np.array([pairs[k][1] - pairs[k + 1][0] for k in range(len(pairs) - 1)])
+    return np.array([min(pairs[k][1], pairs[k + 1][1]) - max(pairs[k][0], pairs[k + 1][0])
+                     for k in range(len(pairs) - 1)])
 
 
 def tuning_gain(vtune, freq):

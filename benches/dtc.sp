@@ -3,6 +3,8 @@ dtc bench: code sweep, bypass, supply step, power
 * dtc.sp    Digital-to-time converter testbench
 * -----------------------------------------------------------------------------
 
+* Written by benches/dtc_gen.py, which holds the code sequence.
+
 .param tref=4n
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}

@@ -48,9 +48,9 @@ The findings of the first review are listed below.
      - serious
      - Symmetric cross-coupled latch fed by both PFD inputs, signed trim of
        plus or minus 20 ps.
-     - ``pumpdet`` prints the sampler offset and trim range at tt (this
-       release). Lock rows need a toggling sign (to come with the lock
-       detector).
+     - ``pumpdet`` prints the sampler offset and trim range at every corner
+       and holds the offset inside plus or minus 20 ps (this release). Lock
+       rows need a toggling sign (to come with the lock detector).
    * - R3
      - Near-integer channels give the LMS no information between residue
        wraps, and the needed code scales as 1/P.
@@ -65,9 +65,9 @@ The findings of the first review are listed below.
      - serious
      - Neighbour-count rule, 0.30 to 0.84 V window, replica-matched pump,
        window monitor.
-     - ``vco`` prints the fine range per step and the cover margin;
-       ``pumpdet`` prints up and down mismatch at both window ends (this
-       release, tt). Logic case at a band edge (to come).
+     - ``vco`` prints the fine range per step and the cover margin, and
+       ``pumpdet`` holds up and down mismatch at both window ends within 2 %,
+       at every corner (this release). Logic case at a band edge (to come).
    * - R5
      - Fractional spur parts summed to 0.53 ps, about -37 dBc.
      - serious
@@ -80,8 +80,8 @@ The findings of the first review are listed below.
      - moderate
      - Words valid within 1.1 ns of the logic clock edge, held by output
        delays in the flow.
-     - ``retimer`` prints its capture margin (this release, tt). Flow slack
-       rows (to come).
+     - ``retimer`` prints its capture margin at every corner (this release).
+       Flow slack rows (to come).
    * - R7
      - A preset vtune taken at another time step starts the loop about 9 MHz
        off, and the error is still near 33 ps after 20 cycles.
@@ -132,8 +132,9 @@ case and what now covers it.
      - LMS keeps running in these channels, updating K only in the first
        cycles after each residue wrap. The model gets a case that moves the
        DTC gain after lock.
-     - ``dtc`` prints the supply sensitivity (this release). Model case and
-       logic change (to come, pending).
+     - ``dtc`` prints the supply sensitivity, -1.8 % of the mid-code delay
+       for +1 % of supply at tt, which is worse than the case assumed (this
+       release). Model case and logic change (to come, pending).
    * - S2
      - The window monitor and the training-word choice need the side of
        vtune, but no cell senses it.

@@ -1,0 +1,235 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    ALLOQ datasheet, first closed loop
+.. ----------------------------------------------------------------------------
+
+================
+ALLOQ datasheet
+================
+
+1. Description
+==============
+
+ALLOQ is a 6.85 to 7.15 GHz fractional-N PLL on IHP SG13G2 at 1.2 V. A
+250 MHz reference is compared with the divided oscillator in a tri-state PFD,
+whose pump drives a passive second-order filter and an NMOS LC oscillator on
+a harmonic-impedance-expanding tank. A CML divide-by-2 gives four quadrature
+phases at 3.425 to 3.575 GHz to four lane buffers. A TSPC multi-modulus
+divider and a 10-bit DTC close the loop, and a first-order accumulator in the
+125 MHz logic gives the modulus and the DTC code of each reference cycle.
+
+Every figure below names the run that made it. All come from schematic
+netlists (kit devices, junction areas, estimated wire loads). No figure comes
+from the phase-domain model or an extracted layout yet. A row marked *open*
+is listed in ``signoff/pending``.
+
+2. Frequency plan
+=================
+
+The frequency plan is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Reference
+     - 250 MHz
+   * - Oscillator
+     - 6.85 to 7.15 GHz, N = 2P = 27.4 to 28.6
+   * - Divider input and lane outputs
+     - 3.425 to 3.575 GHz
+   * - Modulus
+     - 13/14 for P below 14, 14/15 from 14 to 14.3
+   * - Frequency word
+     - P with 16 fractional bits
+   * - Logic clock
+     - 125 MHz, reference divided by 2 on its falling edge
+
+3. Loop on transistors
+======================
+
+The table gives the whole transistor loop at the typical corner. Its source
+is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
+(7.15 GHz) with a 50 ps initial phase error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Limit
+     - Source
+   * - Phase error held, last 20 of 40 cycles
+     - LOCK_ERROR ps
+     - 25 ps
+     - loop, tt
+   * - Supply power of every analog cell with the lane buffers
+     - POWER mW
+     - 90 mW
+     - loop, tt
+   * - Preset frequency error
+     - PRESET_ERROR MHz
+     -
+     - loop, tt
+   * - Lock over the slow and fast corners
+     - not run
+     - 25 ps
+     - open
+
+4. Blocks
+=========
+
+The block figures below come from ``signoff sim signoff/alloq.toml BENCH
+--corner CORNER`` (schematic). Where a corner is not named, the figure is at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Parameter
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - vco_core
+     - Lowest and highest frequency, vtune 0.30 to 0.84 V
+     - 6.536, 7.499 GHz
+     - 6.336, 7.371 GHz
+     - 6.744, 7.657 GHz
+     - vco
+   * - vco_core
+     - Smallest overlap of adjacent codes
+     - 85.2 MHz
+     - 94.8 MHz
+     - 67.3 MHz
+     - vco
+   * - vco_core
+     - Largest bank step
+     - 58.8 MHz
+     - 61.9 MHz
+     - 60.9 MHz
+     - vco
+   * - vco_core
+     - Kvco over the window
+     - 255 to 277 MHz/V
+     - 276 to 321 MHz/V
+     - 221 to 243 MHz/V
+     - vco
+   * - vco_core
+     - Start from a 10 uV disturbance
+     - 3.6 ns
+     - 7.3 ns
+     - 2.7 ns
+     - vco
+   * - vco_core
+     - Power
+     - 11.8 mW
+     -
+     - 13.0 mW
+     - vco
+   * - vco_core
+     - Peak gate-drain voltage of the pair
+     - 1.65 V
+     -
+     - 1.96 V
+     - vco
+   * - charge_pump
+     - Pump current at code 4
+     - 265.6 uA
+     - 222.1 uA
+     - 316.0 uA
+     - pumpdet
+   * - charge_pump
+     - Up and down mismatch at 0.30 and 0.84 V
+     - 0.46, 0.69 %
+     - 0.52, 0.58 %
+     - 0.53, 0.73 %
+     - pumpdet
+   * - charge_pump
+     - Icp R1
+     - 3.19 V
+     - 2.98 V
+     - 3.40 V
+     - pumpdet
+   * - pfd
+     - Sampler offset at trim 0
+     - -0.59 ps
+     - 3.48 ps
+     - -0.51 ps
+     - pumpdet
+   * - pfd
+     - Trim range
+     - -21.6 to 19.6 ps
+     - -20.1 to 26.7 ps
+     - -19.8 to 17.8 ps
+     - pumpdet
+   * - dtc
+     - Range
+     - 490.6 ps
+     - 736.0 ps
+     - 302.2 ps
+     - dtc
+   * - dtc
+     - INL, 64 codes
+     - 7.1 ps
+     - 22.5 ps
+     - 3.6 ps
+     - dtc
+   * - dtc
+     - Delay change for +1 % supply, mid code
+     - -1.82 %
+     - -1.33 %
+     - -1.85 %
+     - dtc
+   * - mmd
+     - Ratios 13, 14, 15 at 3.575 GHz
+     - exact
+     - no output (open)
+     -
+     - mmd
+   * - quad_divider
+     - Quadrature error, nominal devices
+     - 0.14 deg
+     - 0.07 deg
+     - 0.17 deg
+     - divider
+   * - quad_divider
+     - Duty cycle, worst phase
+     - 50.04 %
+     - 49.98 %
+     - 50.05 %
+     - divider
+   * - lane_buffer
+     - Differential output swing into 100 fF
+     - 0.45 V
+     - 0.30 V
+     - 0.50 V
+     - divider
+   * - code_retimer
+     - Capture errors over the word pattern
+     - 0
+     - 0
+     -
+     - retimer
+   * - ref_buffer
+     - Duty cycle and power
+     - 50.6 %, 0.10 mW
+     - 50.5 %, 0.07 mW
+     - 50.8 %, 0.16 mW
+     - refbuf
+   * - bias
+     - Output current, each of six
+     - 101.4 uA
+     - 111.2 uA
+     - 97.0 uA
+     - bias
+
+5. Modes and start-up
+=====================
+
+The integer, fractional and hold modes and the start-up sequence belong to
+the control logic, which is not built yet. In this release the loop runs in
+the fractional mode from preset band, vtune, pump trim and gain word, with
+the accumulator acting through d_cosim. The accumulator also holds an integer
+mode (modulus 14, code 0).

@@ -11,8 +11,8 @@ Edge times in the analog models come from smooth (tanh) thresholds on capacitor 
 | vco_core | phase integrator, sine of 0.5 V on dp/dn around vdd | f = 7.47 GHz - 59 MHz x count + 240 MHz/V x (vtune - 0.57 V) |
 | vco_tank | 1 MOhm from each pin to ctd | |
 | quad_divider | master-slave latch pair on non-overlapping clock phases | 0.2 V CML swing below vdd, 100 Ohm outputs |
-| cml_to_cmos | tanh comparator | 200 Ohm output |
-| mmd | down counter of clock rising edges, output retimed by the clock | ratio read while the count is 3 and 2 |
+| cml_to_cmos | tanh comparator | 30 mV offset, 200 Ohm output |
+| mmd | down counter of clock rising edges, output retimed by the clock | ratio read while the count is 3 and 2, first output edge 8 clock cycles after the start |
 | dtc | ramp from the rising input edge, latched output | 50 ps + code x 0.35 ps, 50 ps when bypassed |
 | pfd | two flip-flops with a latched reset | 100 ps reset delay, sign from the up and down ages, 0.625 ps trim step |
 | charge_pump | switched ideal sources | 260 uA x (0.8 + 0.05 icp), preset through 1 kOhm to 0.57 V |

@@ -26,6 +26,9 @@ The table gives every swap run at tt.
 | swap6 | loop_filter, vco_core, vco_tank | `--vtune 0.45774` | 50.0 ps | 38.439 | -22.2 ps | 14.4 ps | 399.3 s |
 | swap7 | loop_filter, cml_to_cmos | | 50.0 ps | 3.547 | -3.2 ps | 0.7 ps | 134.9 s |
 | swap8 | loop_filter, quad_divider | | 50.0 ps | 3.547 | -3.3 ps | 0.6 ps | 82.8 s |
+| swap9 | loop_filter, code_retimer | | | not finished | | | stopped at 1855 s |
+| swap10 | loop_filter, ref_buffer | | | not run | | | |
+| swap11 | loop_filter, bias | | 50.0 ps | 3.519 | -3.3 ps | 0.6 ps | 80.8 s |
 
 The mean and the peak-to-peak spread are taken over the last 10 cycles. In the behavioural loop the mean of -3.1 ps is the slow tail of the filter zero, not a static offset.
 
@@ -42,3 +45,9 @@ The mean and the peak-to-peak spread are taken over the last 10 cycles. In the b
 **vco_core and vco_tank.** The band and vtune came from the oscillator preset of `alloq/loop.py` (band 5, vtune 0.4577 V, Kvco 298 MHz/V, confirming run 0.115 MHz low), run on the transistor oscillator with the behavioural bias, divider, lane buffers and converters. The tank starts from a 0.1 V drain difference set by `.ic`. The loop locks, but the oscillator starts about 12 MHz fast (fb gains 7 ps a cycle over the first cycles), the error swings from +50 ps to -38.4 ps at cycle 24 and is still returning at cycle 40 (-14.9 ps), and vtune settles near 0.43 V. The preset run starts the tank with a 40 mA, 50 ps current pulse and measures from 3 to 6 ns, so the two runs start the tank differently, and the amplitude may not have settled by 3 ns. That is the likely cause of the 12 MHz, but it was not isolated by a run. Both runs should start the tank the same way.
 
 **cml_to_cmos and quad_divider.** Both lock as the behavioural loop does, with no change in the settling. The quadrature divider was driven by the behavioural oscillator (0.5 V sine on each drain around vdd) and loaded by the behavioural lane buffers and converters.
+
+**code_retimer.** The deck starts its logic clock toggle high by `.ic` on the kit flip-flop's latch nodes, as the retimer bench does for its low start. The calibration run (8.5 ns) passed, with the first fb edge at 2.862 ns, as with the behavioural retimer. The 40-cycle run was stopped after 30.9 min of CPU without finishing, to stay within the time given to the swaps, so there is no lock figure for this cell. Its roughly 100 kit flip-flops and gates are the likely cost, and the whole transistor loop will carry it.
+
+**bias.** The loop locks as the behavioural loop does. The behavioural consumers load each output with 5 kOhm to vss, so this run shows only that the bias starts and holds its outputs inside the loop, not the effect of its currents.
+
+**ref_buffer.** The swap did not run. The buffer has three inverting stages, so its output falls when the sine starts rising, and with the sine at rest its output sits at 0.613 V, between the detector's levels. The calibration run (reference held until 8 ns, stopped at 8.5 ns) therefore found no rising reference edge. The calibration now runs to 11 ns and takes the delay to the first rising output edge, half a period later for an inverting buffer. The start-up conditions of section 2 of `doc/notes/behavioural_loop.md` still assume that the first edge of the reference at the buffer output is a rising one from a low level, so a loop with this buffer needs its reference started one cycle earlier or a buffer that rests at a defined level. This was not run.

@@ -1,0 +1,77 @@
+# ALLOQ
+
+ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog logic, plain ngspice testbenches and Python measurement code.
+
+This release holds the first closed loop: every analog cell exists as first-cut transistors, and the whole loop locks on transistors at the typical corner with the accumulator acting through ngspice's d_cosim. Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
+
+## 1. Block diagram
+
+The diagram shows the signal path with the cell names of the netlists.
+
+```
+ ref_in ─► ref_buffer ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vtune─► vco_core ═ vco_tank
+                          ▲  └─sign─┐                                       │ drains
+                          │ fb      ▼                                       ▼
+                         dtc ◄─ code_retimer ◄══ words ══ accumulator    quad_divider
+                          ▲        ▲   │ p                (125 MHz)       │ I/Q
+                          │        │   ▼                                  ├─► lane_buffer ×4 ─► lanes
+                          └─ div ──┴── mmd ◄── cml_to_cmos ◄── I          │
+                                               cml_to_cmos ◄── Q (dummy) ─┘
+         bias ─► vco_core, quad_divider, lane_buffer ×4
+```
+
+## 2. Results
+
+The table gives each figure with the run that made it. Every figure here comes from the schematic (transistor netlists with kit devices, junction areas and estimated wire loads). None comes from the model or an extracted layout yet. The runs are `signoff sim signoff/alloq.toml BENCH --corner tt` unless stated, and the same benches run in `signoff run`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock error, last 20 of 40 cycles, tt | LOCK_ERROR ps | 25 ps | loop, tt |
+| Power, every analog cell with the lane buffers, tt | POWER mW | 90 mW | loop, tt |
+| Preset frequency error, tt | PRESET_ERROR MHz | | loop, tt |
+| CPU time of the loop bench, tt | LOOP_CPU | | loop, tt |
+| Oscillator range, tt, vtune 0.30 to 0.84 V | 6.536 to 7.499 GHz | 6.85 to 7.15 GHz | vco, tt |
+| Smallest overlap of adjacent bank codes, tt | 85.2 MHz | 0 MHz | vco, tt |
+| Window fine range less one step and two counts, tt | 24.7 MHz | 0 MHz | vco, tt |
+| Kvco over the window, tt | 255 to 277 MHz/V | | vco, tt |
+| Oscillator start from a 10 uV disturbance, tt | 3.6 ns | 50 ns | vco, tt |
+| Oscillator power, tt | 11.8 mW | | vco, tt |
+| Pump current at code 4, tt | 265.6 uA | | pumpdet, tt |
+| Up and down mismatch at 0.30 and 0.84 V, tt | 0.46 and 0.69 % | 2 % | pumpdet, tt |
+| Sampler offset at trim 0, tt | -0.59 ps | | pumpdet, tt |
+| DTC range, tt | 490.6 ps | 292 ps | dtc, tt |
+| DTC INL over 64 codes, tt | 7.1 ps | | dtc, tt |
+| Quadrature error, nominal devices, tt | 0.14 deg | 2.5 deg | divider, tt |
+
+## 3. Set-up
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
+
+Two commands are needed. The first builds the sizing tables and the co-simulated logic, and the second runs the tests and `signoff run` on each configuration in `signoff/`.
+
+```
+make
+make test
+```
+
+`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run.
+
+## 4. Contents
+
+The table lists the folders.
+
+| Folder | Contents |
+|---|---|
+| netlists/ | one transistor subcircuit a file for each leaf cell, and the analog top in netlists/top/ |
+| behavioural/ | behavioural models with the same ports, for the behavioural loop and block swaps |
+| rtl/ | the accumulator in SystemVerilog |
+| benches/ | ngspice testbenches, the d_cosim wrapper of the logic and bench generators |
+| alloq/ | measurement code, post scripts, the loop deck writer and the loop bench |
+| scripts/ | kit sweeps for the sizing tables, and plot scripts |
+| tests/ | pytest cases, with inputs written by the project in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, datasheet, plots and design notes |
+
+## 5. Sign-off time
+
+The loop bench is the longest run. Its CPU time at tt is given in section 2. CI runs `make test` once, and the benches of `signoff run` share the machine's cores.

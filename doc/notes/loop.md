@@ -1,0 +1,26 @@
+# Transistor loop
+
+## 1. Bench
+
+The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as transistors, with the accumulator in d_cosim on Icarus. It reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs four steps in its run folder.
+
+1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, at a forced vtune, with trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz, and a third run at that vtune gives the preset frequency error. Each run starts the tank as the loop does (drains 0.1 V apart by `.ic`) and reads the frequency from 12 to 20 ns. When the secant leaves the 0.30 to 0.84 V window, the next band is tried (four bands at most).
+2. Gain preset. The DTC, loaded by the detector's fb input and a retimer clock pin, runs at codes 0, 160, 320, 480 and 640, the span that the channel uses (up to K / P). A least-squares line gives the LSB and the gain word K.
+3. Pump trim. The band-group trim of the pump current is set so that Icp Kvco stays near the design's 260 uA times 240 MHz/V, from the Kvco of the preset runs.
+4. Loop. A short run with the reference held gives the first fb edge, and the reference is then placed 50 ps ahead of it. The loop runs 40 reference cycles at P = 14.3 (7.15 GHz) with vtune, band, pump trim and gain preset.
+
+The bench prints `lock_error_ps` (largest |fb - ref| at the detector over the last 20 cycles), `power_mw` (supply power of every analog cell, the lane buffers and their 100 fF loads included, over the last 20 cycles), `preset_error_mhz`, the preset values and its CPU time.
+
+## 2. Failures
+
+**L1. Operating point of the whole loop.** The first whole-loop deck failed its operating point (gmin stepping and source stepping failed, then the transient operating point stopped at the pump's reference tap). A hand run with `.nodeset` on the detector and divider nodes ran 13 minutes and gave NaN. The cause is the bistable and dynamic cells without a preferred state: the quadrature divider at its symmetric point gives the converter a mid-level output, and the mmd's TSPC stages do not converge with a mid-level clock. The fix holds the divider's I phase apart, the mmd clock high, the detector's flip-flops reset and the sampler latch in one state by `.ic` during the operating point, as the block benches do. The operating point then converges by source stepping in about 90 s (tt).
+
+**L2. Power-up instead of an operating point.** A run with `uic` and the supply on from the start avoided the operating point but is no substitute. The constant-gm bias takes 32 ns to start at tt (bias bench), and in 8.5 ns the oscillator's tail never came up and its swing decayed. It was dropped.
+
+**L3. Time points on digital edges.** The d_cosim bridges make ngspice cut trtol to 1, which raised the time points of a 2 ns run from 740 to 1134. With `.options xtrtol=7` the 2.8 ps maximum step alone sets the step (740 points, 714 at the least), and the run is about 1.6 times faster.
+
+**L4. Oscillator frequency drift after start.** A 40 ns run of the preset deck at band 5 and 0.59 V (tt) read 7150.6 MHz at 2 to 4 ns, rising to 7155.0 MHz at 38 to 40 ns as the tail node settles. A preset read at 3 to 6 ns after a large current kick started a behavioural-bias loop 12 MHz away from the loop's own oscillator (doc/notes/swaps.md). The preset now starts the tank as the loop does and reads 12 to 20 ns.
+
+## 3. CPU time
+
+The transistor loop holds 1788 transistors, of which the code retimer's kit flip-flops and multiplexers are 1110. Device evaluation takes 90% of the time. At tt a 2 ns run took 33.7 s of transient analysis (16.8 s a nanosecond, 740 time points, 3.3 Newton iterations a point), so a corner takes about 50 minutes, over the 30 minutes that the specification sets. The full run's own figures are in section 4. The bench therefore runs the 40 cycles at tt only, and stops with an error at the other corners, where the row `lock` stays open.
