@@ -38,15 +38,19 @@ xref_r3 rref2 rref3 vss rppd w=1u l=11.4u b=0
 xref_r4 rref3 vss   vss rppd w=1u l=11.4u b=0
 
 * master, 20 units of 2.4 uA
-* gm/ID 8.2 /V, 2.37 uA/um, vdsat 0.22 V (lv_pmos L=1u)
+* gm/ID 8.3 /V, 2.33 uA/um, fT 0.37 GHz, vdsat 0.21 V at L 1 um (lv_pmos table)
 xref_master rref pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpbias_cap  vdd pbias cap_cmim w=45u l=45u
 
 * reference amplifier bias (resistor fed, so it needs no start-up)
 xamp_bias_r vdd    nbias1 vss    rppd w=0.5u l=20u b=3
+* gm/ID 8.1 /V, 8.74 uA/um, fT 1.42 GHz at L 1 um (lv_nmos table)
 xamp_bias_d nbias1 nbias1 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference amplifier, NMOS input (common mode 0.57 V)
+* inputs gm/ID 20.6 /V, 1.08 uA/um, fT 1.39 GHz at L 0.5 um (lv_nmos table)
+* loads gm/ID 6.5 /V, 3.88 uA/um at L 1 um (lv_pmos table)
+* The tail sits at VDS 0.24 V, just above its vdsat 0.22 V, and gives 7.9 uA (op, tt).
 xref_tail ref_t nbias1 vss   vss sg13_lv_nmos w=1u l=1u   ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xref_in1  ref_d rref   ref_t vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xref_in2  pbias tap    ref_t vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,15 +68,19 @@ xicp0_inv icp0b   icp0   vdd vss sg13g2_inv_1
 xpre_inv  presetb preset vdd vss sg13g2_inv_1
 
 * scaled mirror, 16 + code units into the down diode
+* same lv_pmos row as the master, 2.33 uA/um at gm/ID 8.3 /V
 xscale_fix ngate pbias vdd   vdd sg13_lv_pmos w=1u l=1u    ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscale_2   sc2   pbias vdd   vdd sg13_lv_pmos w=1u l=1u    ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscale_1   sc1   pbias vdd   vdd sg13_lv_pmos w=1u l=1u    ng=1 m=2  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscale_0   sc0   pbias vdd   vdd sg13_lv_pmos w=1u l=1u    ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* An on switch at VGS 0.68 V carries 9.5 uA/um against 24.3 uA/um in the lv_pmos table
+* (vdsat 0.26 V at L 0.13 um), so it drops 0.20 V (op, tt).
 xscsw_2    ngate icp2b sc2   vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscsw_1    ngate icp1b sc1   vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xscsw_0    ngate icp0b sc0   vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * down diode, 2 units against 11 in the down source
+* gm/ID 9.3 /V, 11.4 uA/um, fT 4.3 GHz, vdsat 0.19 V at L 0.5 um (lv_nmos table)
 xdn_diode  ngate ngate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xngate_cap ngate vss cap_cmim w=20u l=20u
 
@@ -84,6 +92,7 @@ xpre_kill_p pgate presetb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad
 
 * amplifier tail bias, 9.5 uA
 xamp_bias_p nbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gm/ID 13.1 /V, 2.56 uA/um, fT 0.79 GHz at L 1 um (lv_nmos table)
 xamp_bias_n nbias nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -----------------------------------------------------------------------------
@@ -91,20 +100,26 @@ xamp_bias_n nbias nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.34p ad=0.34
 * -----------------------------------------------------------------------------
 
 * up source and steering, 11 units (source 22)
-* gm/ID 9.8 /V, 3.0 uA/um (lv_pmos L=0.5u). The source is twice as wide
+* gm/ID 9.3 /V, 3.38 uA/um, fT 1.19 GHz at L 0.5 um (lv_pmos table).
+* The op run gives 3.0 uA/um at VDS 0.54 V. The source is twice as wide
 * as first drawn, so pgate stays above the low limit of the replica
 * amplifier at 0.84 V and the slow corner.
 xup_src  src_up pgate vdd    vdd sg13_lv_pmos w=4u l=0.5u  ng=1 m=22 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* An on switch at VGS 0.66 V carries 6.1 uA/um against 21 uA/um in the lv_pmos table
+* (vdsat 0.25 V at L 0.13 um), so VDS stays at 0.10 V (op, tt).
 xup_out  out    upb   src_up vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=11 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xup_dump dump   up    src_up vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=11 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * down source and steering, 11 units
-* gm/ID 9.1 /V, 12.1 uA/um, vdsat 0.20 V (lv_nmos L=0.5u)
+* gm/ID 9.0 /V, 12.5 uA/um, fT 4.45 GHz, vdsat 0.20 V at L 0.5 um (lv_nmos table)
 xdn_src  src_dn ngate vss    vss sg13_lv_nmos w=2u l=0.5u  ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* An on switch at VGS 0.69 V carries 12.1 uA/um against 41.3 uA/um in the lv_nmos table
+* (vdsat 0.23 V at L 0.13 um), so VDS stays at 0.06 V (op, tt).
 xdn_out  out    dn    src_dn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdn_dump dump   dnb   src_dn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * replica branch, 2 units (source 4) with switches held on
+* same densities as the pump sources and switches (op, tt)
 xrep_psrc rep_p pgate vdd   vdd sg13_lv_pmos w=4u l=0.5u  ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrep_psw  rep   vss   rep_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrep_nsw  rep   vdd   rep_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -117,14 +132,18 @@ xrep_nsrc rep_n ngate vss   vss sg13_lv_nmos w=2u l=0.5u  ng=1 m=2 as=0.68p ad=0
 * Two complementary pairs share one output, so the amplifier works over the
 * whole 0.30 to 0.84 V window. Each pair has a 4.7 uA tail.
 
-* NMOS pair, gm/ID 20 /V (lv_nmos L=0.5u)
+* NMOS pair, gm/ID 20.6 /V, 1.08 uA/um, fT 1.39 GHz at L 0.5 um (lv_nmos table)
+* tail gm/ID 13.7 /V, 2.24 uA/um at L 1 um (lv_nmos table), 4.5 uA (op, tt)
+* loads on the master row of the lv_pmos table
 xra_ntail ra_nt nbias vss   vss sg13_lv_nmos w=1u l=1u   ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xra_nin1  ra_nd rep   ra_nt vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra_nin2  pgate out   ra_nt vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xra_pld1  ra_nd ra_nd vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xra_pld2  pgate ra_nd vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* PMOS pair, gm/ID 18 /V (lv_pmos L=0.5u)
+* PMOS pair, gm/ID 18.4 /V, 0.54 uA/um, fT 0.47 GHz at L 0.5 um (lv_pmos table)
+* The tail sits at VDS 0.18 V, below its vdsat 0.22 V, and gives 4.3 uA (op, tt).
+* loads gm/ID 13.7 /V, 2.24 uA/um at L 1 um (lv_nmos table)
 xra_ptail ra_pt pbias vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xra_pin1  ra_pd rep   ra_pt vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xra_pin2  pgate out   ra_pt vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -140,14 +159,19 @@ xpgate_cap vdd pgate cap_cmim w=50u l=50u
 * Dump buffer (unity gain, dump follows out)
 * -----------------------------------------------------------------------------
 
-* NMOS pair, 19 uA tail, gm/ID 16 /V (lv_nmos L=0.5u)
+* NMOS pair, 19 uA tail
+* gm/ID 16.6 /V, 2.27 uA/um, fT 1.96 GHz at L 0.5 um (lv_nmos table)
+* tail 17.6 uA at tt (op), loads gm/ID 6.1 /V, 4.41 uA/um at L 1 um (lv_pmos table)
 xda_ntail da_nt nbias vss   vss sg13_lv_nmos w=1u l=1u   ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xda_nin1  da_nd out   da_nt vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xda_nin2  dump  dump  da_nt vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xda_pld1  da_nd da_nd vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xda_pld2  dump  da_nd vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* PMOS pair, 19 uA tail, gm/ID 14 /V (lv_pmos L=0.5u)
+* PMOS pair, 19 uA tail
+* gm/ID 14.8 /V, 1.05 uA/um, fT 0.66 GHz at L 0.5 um (lv_pmos table)
+* The tail sits at VDS 0.15 V, below its vdsat 0.22 V, and gives 16.3 uA (op, tt).
+* loads gm/ID 10.9 /V, 4.12 uA/um at L 1 um (lv_nmos table)
 xda_ptail da_pt pbias vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xda_pin1  da_pd out   da_pt vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xda_pin2  dump  dump  da_pt vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -160,6 +184,7 @@ xdump_cap dump vss cap_cmim w=18u l=18u
 * Preset switch
 * -----------------------------------------------------------------------------
 
+* On with VGS 0.63 V (n) and 0.57 V (p), the tables give 24.7 and 9.5 uA/um at L 0.13 um.
 xpre_n out preset  tap vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_p out presetb tap vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -8,7 +8,7 @@
 * Local bias
 * -----------------------------------------------------------------------------
 
-* 30 uA reference at tt, vgs 0.60 V (lv_nmos L=0.5u)
+* 31 uA reference at tt, VGS 0.60 V, gm/ID 6.0 /V, fT 6.8 GHz at L 0.5 um (lv_nmos table)
 xrref    vdd nref vss rppd w=0.5u l=38u
 xmref    nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,9 +20,10 @@ xmref    nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 * A symmetric resistor-loaded pair isolates the divider from the Miller
 * capacitance of the single-ended stage.  Driving that stage directly put
 * 1.15 deg of quadrature error on the lanes (divider bench, tt).
-* ratio 6, 22 uA/um in the pair, gm/ID 9.7 /V, fT 27 GHz (lv_nmos L=0.13u)
+* ratio 6, 164 uA, 27 uA/um at VDS 0.28 V against 31 uA/um in the table at L 0.5 um
 xmt1     cs1 nref vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 + as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* 21 uA/um in the pair, gm/ID 10 /V, fT 26 GHz at L 0.13 um (lv_nmos table)
 xm1a     p1 inp cs1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xm1b     n1 inn cs1 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -36,13 +37,15 @@ xr1b     vdd p1 vss rppd w=0.5u l=6.1u
 * Differential to single-ended amplifier
 * -----------------------------------------------------------------------------
 
-* ratio 8, 15 uA/um in the pair, gm/ID 11 /V, fT 21 GHz (lv_nmos L=0.13u)
+* ratio 8, 223 uA, 28 uA/um at VDS 0.31 V against 31 uA/um in the table at L 0.5 um
 xmtail   cs nref vss vss sg13_lv_nmos w=8u l=0.5u ng=8
 + as=1.82p ad=1.52p ps=13.64u pd=11.04u
+* 13 uA/um in the pair, gm/ID 11.5 /V, fT 20 GHz at L 0.13 um (lv_nmos table)
 xm1      d1 n1 cs vss sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm2      amp p1 cs vss sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* mirror load, 14 uA/um, gm/ID 8.9 /V, fT 16.5 GHz at L 0.13 um (lv_pmos table)
 xm3      d1 d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm4      amp d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
@@ -53,7 +56,8 @@ xm4      amp d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * -----------------------------------------------------------------------------
 
 * The replica holds the gate at the inverter threshold, so the duty cycle
-* does not depend on the amplifier output level.
+* does not depend on the amplifier output level.  At its 0.61 V trip point the tables
+* give nmos 22 uA/um, gm/ID 9.7 /V and pmos 12 uA/um, gm/ID 9.5 /V at L 0.13 um.
 xmrn     vm vm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrp     vm vm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -67,6 +71,7 @@ xmin     inv g vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmip     inv g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 + as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
+* FO4 delay 67.5 ps rising, 71 ps falling (cells table)
 xinvout  out inv vdd vss sg13g2_inv_2
 
 * -----------------------------------------------------------------------------

@@ -13,6 +13,7 @@
 * reference buffer low. ref_n and refc rise on reference falling edges.
 * The toggle takes ref_n straight from the input inverter, because every
 * picosecond of clk_logic delay comes off the word A setup margin.
+* FO4 at tt (cells.csv): inv_1 76/80 ps, inv_2 67/71 ps, inv_4 64/67 ps rise/fall
 xref_in   ref_n   ref     vdd vss sg13g2_inv_1
 xref_buf  ref_p   ref_n   vdd vss sg13g2_inv_2
 xref_clk  refc    ref_p   vdd vss sg13g2_inv_2
@@ -26,6 +27,7 @@ xtie      one             vdd vss sg13g2_tiehi
 * Reset-free toggle on reference falling edges. Its start phase is set by
 * the level above (the testbench forces it with .ic).
 * Q_N is two stages ahead of Q inside the flop, so both drivers invert Q_N.
+* dfrbp_1 clock to Q is 224/203 ps rise/fall at FO4 (cells.csv), inv_4 adds 64/67 ps
 xtoggle   toggle toggle_n ref_n toggle_n one vdd vss sg13g2_dfrbp_1
 xclk_out  clk_logic toggle_n vdd vss sg13g2_inv_4
 xsel_buf  select    toggle_n vdd vss sg13g2_inv_4
@@ -33,6 +35,7 @@ xsel_buf  select    toggle_n vdd vss sg13g2_inv_4
 * ------------------------------------------------------------------ word select
 * clk_logic changes about 2 ns away from every divider edge in lock, so it
 * selects the word directly, for the divider and the DTC edge alike.
+* mux2_1 132/147 ps rise/fall at FO4 (cells.csv), small against the 2 ns window
 xmux_mod1 mod1 words11 words23 select vdd vss sg13g2_mux2_1
 xmux_mod0 mod0 words10 words22 select vdd vss sg13g2_mux2_1
 xmux_code9 next9 words9 words21 select vdd vss sg13g2_mux2_1
@@ -51,12 +54,14 @@ xmux_code0 next0 words0 words12 select vdd vss sg13g2_mux2_1
 xp1_logic p1_next mod1 mod0 vdd vss sg13g2_or2_1
 xp0_logic p0_next mod0      vdd vss sg13g2_inv_1
 xp2_tie   p2                vdd vss sg13g2_tiehi
+* p1 and p0 change 203 to 224 ps after divc, dfrbp_1 clock to Q at FO4 (cells.csv)
 xp1_reg   p1 p1_q_n divc p1_next one vdd vss sg13g2_dfrbp_1
 xp0_reg   p0 p0_q_n divc p0_next one vdd vss sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------ DTC code register
 * dtcout comes 0.1 ns or more after div, so this path has more setup time
 * than the modulus path, which sets the margin.
+* dtcc trails dtcout by inv_1 and inv_4 (80 + 64 ps at FO4, cells.csv)
 xcode9_reg code9 code9_q_n dtcc next9 one vdd vss sg13g2_dfrbp_1
 xcode8_reg code8 code8_q_n dtcc next8 one vdd vss sg13g2_dfrbp_1
 xcode7_reg code7 code7_q_n dtcc next7 one vdd vss sg13g2_dfrbp_1
@@ -86,6 +91,7 @@ xgray2_reg gray2 gray2_q_n divc gray2_next one vdd vss sg13g2_dfrbp_1
 * Every reference falling edge shifts the sign in. The output pair loads
 * only where clk_logic falls, half a logic period away from the logic's
 * own sampling edge. select is still at its old level when refc rises.
+* refc trails ref_n by two inv_2 (71 + 67 ps), select by a dfrbp_1 and an inv_4 (cells.csv)
 xsign_latest sign_latest sign_latest_n refc sign        one vdd vss sg13g2_dfrbp_1
 xsign_prev   sign_prev   sign_prev_n   refc sign_latest one vdd vss sg13g2_dfrbp_1
 xmux_signs1  signs1_next signs1 sign_latest select vdd vss sg13g2_mux2_1
@@ -99,6 +105,7 @@ xsigns0_reg  signs0 signs0_q_n refc signs0_next one vdd vss sg13g2_dfrbp_1
 * edges with no reference edge shift the 1 through to ref_lost.
 * Two sd3 delay cells give a 0.67 ns pulse (tt). A single sd1 cell (0.1 ns)
 * was too short to reach the reset threshold of the flip-flops.
+* dlygate4sd3_1 has no entry in cells.csv, so the pulse width comes from the bench at tt.
 xloss_dly1  ref_mid    ref_p   vdd vss sg13g2_dlygate4sd3_1
 xloss_dly2  ref_late   ref_mid vdd vss sg13g2_dlygate4sd3_1
 xloss_pulse loss_clear_n ref_p ref_late vdd vss sg13g2_xnor2_1

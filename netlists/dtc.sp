@@ -10,11 +10,15 @@ Xbi2   inbb   inb    vdd vss sg13g2_inv_2
 Xbi3   drv    inbb   vdd vss sg13g2_inv_4
 
 * charging inverter, ramp node
+* on at 5.7 mS (op at tt), 352 uA/um at VGS 1.2 V, VDS 0.6 V (lv_nmos table)
 Xmnc      ramp   drv    vss    vss  sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 $ resets 2 pF within the 2.9 ns low phase
+* on at 7.0 mS (op at tt), 173 uA/um, vdsat 0.62 V, fT 39 GHz at VGS 1.2 V (lv_pmos table)
 Xmpc      ramp   drv    vdd    vdd  sg13_lv_pmos w=14u l=0.13u ng=4 as=3.71e-12 ad=2.66e-12 ps=2.312e-05 pd=1.552e-05 $ 173 uA/um at 0.6 V (lv_pmos L=0.13u), range set for 292 ps at fast
 
 * binary capacitor bank
 Xc0     ramp   bot0   cap_cmim w=1.14u l=1.14u $ unit 1.14 um square, Mim.a minimum width
+* Switches give 1.45 mS/um on (op at tt, VGS 1.2 V) from bit 3 up, 1.37 mS/um at bits 1 and 2
+* Bit 0 at minimum width gives 345 uS, 0.84 of bit 1 rather than half (op at tt).
 Xms0      bot0   sw0    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 $ 0.15 um per unit, minimum width
 Xc1     ramp   bot1   cap_cmim w=1.14u l=2.28u
 Xms1      bot1   sw1    vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06

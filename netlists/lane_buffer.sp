@@ -8,7 +8,7 @@
 * Bias
 * -----------------------------------------------------------------------------
 
-* 12.5 uA/um, vdsat 0.18 V (lv_nmos L=0.3u)
+* gm/ID 10.5 /V, 12 uA/um, fT 8.4 GHz, vdsat 0.18 V at L 0.3 um (lv_nmos table)
 xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
@@ -16,11 +16,12 @@ xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 * I stage
 * -----------------------------------------------------------------------------
 
-* ratio 27, 2.0 mA, 9.4 uA/um, vdsat 0.16 V (lv_nmos L=0.3u)
+* ratio 27, 2.0 mA, 9.1 uA/um against 12 uA/um at gm/ID 10.5 /V, L 0.3 um (lv_nmos table)
+* The tail sits at VDS 0.12 V, below its 0.18 V vdsat, so it carries 2.0 mA, not 2.7 mA.
 xmti     taili ibias vss vss sg13_lv_nmos w=216u l=0.3u ng=108
 + as=41.64p ad=41.04p ps=261.6u pd=257u
 
-* 85 uA/um, gm/ID 5.7 /V, fT 55 GHz (lv_nmos L=0.13u).  Kept at 12u because
+* 82 uA/um, gm/ID 5.8 /V, fT 55 GHz at L 0.13 um (lv_nmos table).  Kept at 12u because
 * four lanes load the divider.  With 24u the divider stopped at 7.15 GHz
 * (divider bench, tt), and with 16u the converter lost its clock at 7.47 GHz
 * (slow, 0.8 V drive).

@@ -11,20 +11,27 @@ Xbc2 ck1 clkb vdd vss sg13g2_inv_4
 * ---- first 2/3 cell, input clock ------------------------------------------
 Xs1i sw1 sw1b vdd vss sg13g2_inv_2
 * state a1 (first output phase)
+* The dynamic flops have no bias point. Sizes follow the on current at VGS 1.2 V, L 0.13 um.
+* pmos 173 uA/um against nmos 352 uA/um (lv tables), hence pull-ups near twice the width
 Xf11_p00    f11_u0   q1_1     vdd      vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06 $ 3-high stack, 0.9 um per level
 Xf11_p10    f11_u1   q2b_1    f11_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf11_p11    f11_u1   sw1      f11_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf11_pc     f11_a    ck1      f11_u1   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
+* single pull-down 0.5 um at 352 uA/um (lv_nmos table), series pairs doubled to 1.0 um
 Xf11_n00    f11_a    q1_1     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 Xf11_n10    f11_a    q2b_1    f11_d10  vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 Xf11_n11    f11_d10  sw1      vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+* precharge 1.5 um at 173 uA/um (lv_pmos table) against the 1.2 um series pair below
 Xf11_p2     f11_b    ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
 Xf11_n2a    f11_b    f11_a    f11_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+* clock foot on at 1.74 mS (op at tt, clock high), vdsat 0.50 V at VGS 1.2 V (lv_nmos table)
 Xf11_n2c    f11_m    ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+* output stage 2.4 um pmos at 173 uA/um, 2.0 um nmos pair at 352 uA/um (lv tables)
 Xf11_p3     q1_1     f11_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
 Xf11_n3c    q1_1     ck1      f11_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xf11_n3b    f11_k    f11_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 * swallow state c1
+* 3.6 um keeps 0.9 um per level of the 173 uA/um pmos (lv_pmos table) in the deeper stack
 Xf21_p00    f21_u0   q1_1     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06 $ 4-high stack, 0.9 um per level
 Xf21_p10    f21_u1   q2_1     f21_u0   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
 Xf21_p20    f21_u2   sw1b     f21_u1   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
@@ -109,6 +116,7 @@ Xfs_p00     fs_u0    nx2      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as
 Xfs_p01     fs_u0    nx3      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
 Xfs_p02     fs_u0    p0       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
 Xfs_pc      fs_a     ck2      fs_u0    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+* 3-high nmos stack widened to 1.5 um per level at 352 uA/um (lv_nmos table)
 Xfs_n00     fs_a     nx2      fs_d00   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xfs_n01     fs_d00   nx3      fs_d01   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xfs_n02     fs_d01   p0       vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06

@@ -15,6 +15,8 @@ xflop_dn qdn qdnb fb  vdd rstb vdd vss sg13g2_dfrbp_1
 * Four inverters (31 ps each at this load, pumpdet tt) hold the reset back
 * so that both pump switches are fully on before the flops clear. The kit
 * flop adds about 200 ps clock to Q and 260 ps reset to Q of its own.
+* At fan-out 4 the cells table gives inv_1 76 ps rise and 80 ps fall, nand2_1 103 and
+* 110 ps, and dfrbp_1 224 and 203 ps clock to Q.
 xreset_nand rst0 qup qdn vdd vss sg13g2_nand2_1
 xreset_d1   rst1 rst0 vdd vss sg13g2_inv_1
 xreset_d2   rst2 rst1 vdd vss sg13g2_inv_1
@@ -24,8 +26,10 @@ xreset_d4   rstb rst3 vdd vss sg13g2_inv_1
 * up outputs
 * Q_N is one stage ahead of Q inside the flop. A pass gate on the Q_N path
 * stands in for that stage, so up and upb cross together.
+* On at VGS 1.2 V the tables give 352 uA/um (lv_nmos) and 173 uA/um (lv_pmos) at L 0.13 um.
 xpass_up_n qupd vdd qupb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpass_up_p qupd vss qupb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* inv_2 drivers, 67 ps rise and 71 ps fall at fan-out 4 (cells table)
 xdrive_up  up  qupd vdd vss sg13g2_inv_2
 xdrive_upb upb qup  vdd vss sg13g2_inv_2
 
@@ -67,6 +71,8 @@ xgate_foff gate_f_off vdd vdd vss sg13g2_inv_1
 * Units are a gate cap (w=0.3u l=0.19u) from the buffer node, grounded by a
 * switch at its far side. A switch on the near side was kicked off by the
 * falling edge through its own gate capacitance.
+* L 0.19 um is not in the swept tables. A unit holds 0.45 fF with its switch on (op, tt).
+* Switches are on at VGS 1.2 V with 352 uA/um, vdsat 0.50 V at L 0.13 um (lv_nmos table).
 xcap_r0 bank_r0 ref_trim bank_r0 vss sg13_lv_nmos w=0.3u l=0.19u ng=1 m=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcap_r1 bank_r1 ref_trim bank_r1 vss sg13_lv_nmos w=0.3u l=0.19u ng=1 m=2  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcap_r2 bank_r2 ref_trim bank_r2 vss sg13_lv_nmos w=0.3u l=0.19u ng=1 m=4  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -96,6 +102,8 @@ xwon_fb  fb_won  grant_fb  vdd vss sg13g2_inv_1
 * The sign latch follows the arbiter only while both inputs are high. Once
 * either input falls the grant can pass to the other side, and the window
 * closes (one gate) before that hand-over (three gates) reaches the latch.
+* At fan-out 4 nand2_1 takes 103 ps rise and 110 ps fall (cells table). and2_1 is not
+* in that table.
 xwindow  window  ref_s fb_s vdd vss sg13g2_and2_1
 xset     set_b   ref_won window vdd vss sg13g2_nand2_1
 xclr     clr_b   fb_won  window vdd vss sg13g2_nand2_1

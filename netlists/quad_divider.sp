@@ -8,7 +8,7 @@
 * Bias
 * -----------------------------------------------------------------------------
 
-* tail reference, 12.5 uA/um, vdsat 0.18 V (lv_nmos L=0.3u)
+* tail reference, gm/ID 10.5 /V, 12 uA/um, fT 8.4 GHz, vdsat 0.18 V at L 0.3 um (lv_nmos table)
 xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
@@ -28,25 +28,27 @@ xrbn     gckn vcm vss rppd w=0.5u l=10u
 * Master latch (I), transparent while clkp is high
 * -----------------------------------------------------------------------------
 
-* ratio 26, 2.1 mA, 10 uA/um, vdsat 0.17 V (lv_nmos L=0.3u)
+* ratio 26, 2.1 mA, gm/ID 11 /V, 11 uA/um, fT 8.0 GHz at L 0.3 um (lv_nmos table)
+* It carries 10 uA/um at VDS 0.19 V, just above its 0.18 V vdsat, against 12 uA/um in
+* the table at VDS 0.6 V, so the tail gets 2.1 mA rather than 2.6 mA.
 xmtm     tailm ibias vss vss sg13_lv_nmos w=208u l=0.3u ng=104
 + as=40.12p ad=39.52p ps=252.1u pd=247.5u
 
-* 89 uA/um when on, fT 57 GHz (lv_nmos L=0.13u)
+* switch, 88 uA/um when on, vdsat 0.30 V, fT 56 GHz at L 0.13 um (lv_nmos table)
 xmckm1   trackm gckp tailm vss sg13_lv_nmos w=24u l=0.13u ng=12
 + as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xmckm2   holdm gckn tailm vss sg13_lv_nmos w=24u l=0.13u ng=12
 + as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
-* Data pair takes the slave output crossed.  33 uA/um, gm/ID 8.4 /V, fT 35 GHz
-* (lv_nmos L=0.13u).  With 16u data and 12u cross pairs the swing decayed at
-* 7.15 GHz (divider bench, tt).
+* Data pair takes the slave output crossed.  With 16u data and 12u cross pairs
+* the swing decayed at 7.15 GHz (divider bench, tt).
+* 33 uA/um while tracking, gm/ID 8.5 /V, fT 34 GHz at L 0.13 um (lv_nmos table)
 xmdm1    in qn trackm vss sg13_lv_nmos w=32u l=0.13u ng=16
 + as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xmdm2    ip qp trackm vss sg13_lv_nmos w=32u l=0.13u ng=16
 + as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
-* 45 uA/um, gm/ID 7.5 /V (lv_nmos L=0.13u)
+* 44 uA/um while holding, gm/ID 7.6 /V, fT 40 GHz at L 0.13 um (lv_nmos table)
 xmxm1    in ip holdm vss sg13_lv_nmos w=24u l=0.13u ng=12
 + as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xmxm2    ip in holdm vss sg13_lv_nmos w=24u l=0.13u ng=12

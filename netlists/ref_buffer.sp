@@ -10,8 +10,9 @@ xcac in self cap_cmim w=30u l=30u
 
 * ------------------------------------------------------------------ self-biased stage
 * Wide enough for an estimated 0.18 ps rms edge jitter (refbuf bench, tt).
-* At the 0.6 V trip point: nmos 18.4 uA/um, gm/ID 10.4 /V, pmos 12.8 uA/um,
-* gm/ID 9.2 /V (lv, L=0.13u), so pmos twice the width trips at mid supply.
+* At the 0.61 V trip point the tables give nmos 20 uA/um, gm/ID 10 /V, fT 26 GHz and
+* pmos 11.6 uA/um, gm/ID 9.6 /V, fT 15 GHz at L 0.13 um, so the pmos is twice as wide.
+* The nmos carries 23 uA/um at this bias, 1.1 times its table density.
 xn1 stage1 self vss vss sg13_lv_nmos w=12u l=0.13u ng=8  as=2.73p ad=2.28p ps=18.64u pd=15.04u
 xp1 stage1 self vdd vdd sg13_lv_pmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u
 * 20 kOhm feedback, 6 MHz high-pass corner with the coupling cap

@@ -11,6 +11,7 @@
 * -----------------------------------------------------------------------------
 * Thin-oxide devices. Peak voltages at the fast corner are in the block notes.
 * 192u: at 128u a 20 uV kick decayed at code 15 at the slow corner
+* gm/ID 10 /V, 20.3 uA/um, fT 25.9 GHz at L 0.13 um (lv_nmos table), 21.2 uA/um at rest
 XM1       dp        gp        sp     vss  sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
 XM2       dn        gn        sn     vss  sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
 
@@ -18,10 +19,12 @@ XM2       dn        gn        sn     vss  sg13_lv_nmos w=192u l=0.13u ng=24 as=3
 * Tail and gate bias
 * -----------------------------------------------------------------------------
 * tail mirror, 1:88 from ibias, 11.8 mW at tt (vco bench)
+* gm/ID 6.9 /V, 23.3 uA/um, fT 6.0 GHz, vdsat 0.25 V at L 0.5 um (lv_nmos table)
 XMREF     ibias     ibias     vss    vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 10 kOhm
 XRTF      ibias     tailgate  vss rppd w=1u l=40u
 XCTF      tailgate  vss       cap_cmim w=20u l=20u
+* 8.1 mA at rest with VDS 0.35 V against vdsat 0.25 V (op, tt)
 XMTAIL    cts       tailgate  vss    vss  sg13_lv_nmos w=352u l=0.5u ng=88 as=68.08p ad=66.88p ps=394u pd=385.4u
 * holds cts through the current pulses
 XCTAIL    cts       vss       cap_cmim w=50u l=50u
@@ -29,8 +32,11 @@ XCTAIL    cts       vss       cap_cmim w=50u l=50u
 * class-C gate bias, ctg = ibias mirror into RG
 * ctg sits about 0.6 V above cts, which keeps the tail saturated at start-up
 * while the swing pushes the pair into class C (cts rises once running).
+* same lv_nmos row as XMREF, 96 uA at tt (op)
 XMGB      pgate     ibias     vss    vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 4.9 /V, 13 uA/um, fT 2.2 GHz at L 0.5 um (lv_pmos table)
 XMPD      pgate     pgate     vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* XMPG sits at VDS 0.26 V, below its vdsat 0.32 V, so it gives 83 of the 96 uA (op, tt).
 XMPG      ctg       pgate     vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 11.5 kOhm, ctg 0.94 V at tt
 XRG       ctg       vss       vss rppd w=1u l=44u
@@ -62,6 +68,9 @@ XCFSn     sn        vss       cap_cmim w=29.3u l=29.3u
 * Three groups per side at shifted gate bias spread the C-V step over the
 * vtune window. Each gate is AC-coupled to the drain and biased through 21 kOhm.
 * 30/0.5u with 0.70 pF coupling gives 137.5 MHz of fine range at code 15 (vco, tt).
+* At vtune 0.57 V the groups see 0.18, 0.43 and 0.63 V gate to vtune (op, tt), where the
+* lv_nmos table gives 1.57, 3.78 and 4.41 fF/um at L 0.5 um. That table is swept at
+* VDS 0.6 V, not with source and drain tied, so the width was set in the vco bench.
 XRV3      vdd       vbias2    vss rppd w=0.5u l=19u
 XRV2      vbias2    vbias1    vss rppd w=0.5u l=24u
 XRV1      vbias1    vss       vss rppd w=0.5u l=72u
@@ -101,6 +110,8 @@ XRB3n     vg3n      vdd       vss rppd w=0.5u l=40u
 * step scales with the cube of frequency. An off switch node is pulled to vdd
 * through 21 kOhm to keep its junction reverse biased under the swing.
 * Switches are 60u to cut the bank loss, part of the start-up fix at slow.
+* On at VGS 1.2 V the lv_nmos table gives 352 uA/um and vdsat 0.50 V at L 0.13 um, and
+* each switch shows 96.6 mS (op, tt). The width was set by the loss, not by the table.
 
 * bit 0
 XINV0     bandb0    band0     vdd vss sg13g2_inv_1
