@@ -32,7 +32,7 @@ python3 -m alloq.loopdeck --behavioural all --out build/loop/frac143 --p 14.3 --
 
 The reference sine rests at zero and starts rising at the reference delay, so the AC-coupled buffer sees no DC step. With `--phase-error` a short run first finds the first fb edge with the reference held until 8 ns, and the delay is set to put the first reference edge that far ahead of it.
 
-The start of the run must meet these conditions, or the word pairs slip against the divider edges.
+The start of the run must meet these conditions. All but the tank kick keep the word pairs in step with the divider edges.
 
 - reset_n is high from the start, so the logic's preload also fills its run synchronizer.
 - clk_logic is high at the start and the first divider edge comes before the first falling reference edge. The first two divider edges then take steps 1 and 2 of the accumulator, and the first rising edge of clk_logic loads steps 3 and 4.
@@ -46,7 +46,7 @@ The behavioural loop locks in the fractional channel. The run used every behavio
 
 | Run | P | Words | Initial error | lock_error_ps (cycles 21 to 40) | CPU |
 |---|---|---|---|---|---|
-| fractional | 14.3 | d_cosim logic | 50.0 ps | 3.632 | 51.1 s |
+| fractional | 14.3 | d_cosim logic | 50.0 ps | 3.710 | 51.5 s |
 | integer | 14 | fixed, DTC bypassed | 50.2 ps | 3.950 | 39.1 s |
 
-The phase error falls from 50 ps to zero in about 90 ns, undershoots to -3.6 ps and is still returning at the end of the run, which is the slow tail of the filter zero (R1 C1 = 160 ns). The maximum step was 2.8 ps, and the run took 85,707 time points for 163 ns.
+The phase error falls from 50 ps to zero in about 90 ns, undershoots to -3.7 ps and is still returning at the end of the run, which is the slow tail of the filter zero (R1 C1 = 160 ns). The maximum step was 2.8 ps, and the run took 85,820 time points for 163 ns. The integer run was made before the 30 mV offset went into the behavioural converter. The fractional run was repeated after it (3.632 ps before, 3.710 ps after).
