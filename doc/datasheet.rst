@@ -60,15 +60,15 @@ is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - LOCK_ERROR ps
+     - 80.8 ps (missed)
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
-     - POWER mW
+     - 40.4 mW
      - 90 mW
      - loop, tt
    * - Preset frequency error
-     - PRESET_ERROR MHz
+     - 0.54 MHz
      -
      - loop, tt
    * - Lock over the slow and fast corners

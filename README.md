@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog logic, plain ngspice testbenches and Python measurement code.
 
-This release holds the first closed loop: every analog cell exists as first-cut transistors, and the whole loop locks on transistors at the typical corner with the accumulator acting through ngspice's d_cosim. Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
+This release holds the first closed loop. Every analog cell exists as first-cut transistors, the loop locks on behavioural cells, and the whole transistor loop runs 40 reference cycles at the typical corner with the accumulator acting through ngspice's d_cosim. On transistors the loop pulls in but holds about -65 ps of phase error instead of settling below the 25 ps limit, so the row `lock_tt` is not met yet (doc/notes/loop.md). Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,10 +26,10 @@ The table gives each figure with the run that made it. Every figure here comes f
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | LOCK_ERROR ps | 25 ps | loop, tt |
-| Power, every analog cell with the lane buffers, tt | POWER mW | 90 mW | loop, tt |
-| Preset frequency error, tt | PRESET_ERROR MHz | | loop, tt |
-| CPU time of the loop bench, tt | LOOP_CPU | | loop, tt |
+| Lock error, last 20 of 40 cycles, tt | 80.8 ps (missed) | 25 ps | loop, tt |
+| Power, every analog cell with the lane buffers, tt | 40.4 mW | 90 mW | loop, tt |
+| Preset frequency error, tt | 0.54 MHz | | loop, tt |
+| CPU time of the loop bench, tt | 3701 s (loop run), 4250 s (bench) | | loop, tt |
 | Oscillator range, tt, vtune 0.30 to 0.84 V | 6.536 to 7.499 GHz | 6.85 to 7.15 GHz | vco, tt |
 | Smallest overlap of adjacent bank codes, tt | 85.2 MHz | 0 MHz | vco, tt |
 | Window fine range less one step and two counts, tt | 24.7 MHz | 0 MHz | vco, tt |
@@ -54,7 +54,7 @@ make
 make test
 ```
 
-`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run.
+`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run. The plots are the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png) and the lock transient of the loop bench at tt (doc/plots/lock_transient.png), both schematic.
 
 ## 4. Contents
 
@@ -74,4 +74,12 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The loop bench is the longest run. Its CPU time at tt is given in section 2. CI runs `make test` once, and the benches of `signoff run` share the machine's cores.
+The loop bench is the longest run, and the table gives its time at tt from `signoff sim signoff/alloq.toml loop --corner tt`. The other benches of `signoff run` run beside it on the machine's other cores.
+
+| Step of the loop bench | CPU time |
+|---|---|
+| Oscillator presets, DTC fit and calibration run | 549 s |
+| 40-cycle loop (about 59,000 time points, 3.5 GB of vectors) | 3701 s |
+| Whole bench (wall time 4282 s) | 4250 s |
+
+The 40-cycle run takes over the 30 minutes a corner that the specification allows, so it runs at tt only (doc/notes/loop.md).

@@ -23,4 +23,24 @@ The bench prints `lock_error_ps` (largest |fb - ref| at the detector over the la
 
 ## 3. CPU time
 
-The transistor loop holds 1788 transistors, of which the code retimer's kit flip-flops and multiplexers are 1110. Device evaluation takes 90% of the time. At tt a 2 ns run took 33.7 s of transient analysis (16.8 s a nanosecond, 740 time points, 3.3 Newton iterations a point), so a corner takes about 50 minutes, over the 30 minutes that the specification sets. The full run's own figures are in section 4. The bench therefore runs the 40 cycles at tt only, and stops with an error at the other corners, where the row `lock` stays open.
+The transistor loop holds 1788 transistors, of which the code retimer's kit flip-flops and multiplexers are 1110. Device evaluation takes 90% of the time. At tt a 2 ns run took 33.7 s of transient analysis (16.8 s a nanosecond, 740 time points, 3.3 Newton iterations a point). The whole 40-cycle run (`signoff sim signoff/alloq.toml loop --corner tt`) took 3701 s of CPU for 163 ns, about 59,000 time points at 63 ms each, and the bench 4250 s with its presets. This is over the 30 minutes a corner that the specification sets. The bench therefore runs the 40 cycles at tt only, and stops with an error at the other corners, where the row `lock` stays open. Every node vector is kept (3.5 GB at the end of the run), and saving only the probed nodes is an obvious saving for the next run.
+
+## 4. Result at tt, attempt 1
+
+The run used band 5, vtune 0.5829 V (preset error 0.54 MHz), Kvco 301 MHz/V between 0.45 and 0.70 V, pump trim code 0 (80% of nominal, to hold Icp Kvco near the design value), DTC LSB 0.489 ps over codes 0 to 640 and gain word 8180 codes a reference period. The table gives the figures of `signoff sim signoff/alloq.toml loop --corner tt` (schematic).
+
+| Figure | Value | Limit |
+|---|---|---|
+| lock_error_ps | 80.8 | 25 |
+| initial_error_ps | 50.0 | |
+| power_mw | 40.4 | 90 |
+| preset_error_mhz | 0.54 | |
+
+The loop is stable and pulls in, but it does not settle to zero. The error rises from 50 ps to 124 ps at the second edge, falls through zero at 52 ns, and then holds between -57 and -81 ps from 90 ns to the end, with a ripple of about 12 ps peak to peak. vtune rises to 0.66 V during pull-in and then falls slowly to 0.53 to 0.55 V. The behavioural loop of the same values settles to 3.6 ps (doc/notes/behavioural_loop.md), and the transistor detector and pump together to -0.6 ps (doc/notes/swaps.md), so the offset does not come from the loop dynamics or the pump.
+
+Two causes fit the figures and neither has been isolated by a run yet.
+
+- The oscillator drifts up after start. The 40 ns preset-deck run (section 2, L4) rose by 4.4 MHz and was still rising. A type II loop that follows a frequency ramp holds a constant phase error, about 33 ps for 0.15 MHz/ns at the divider output at this bandwidth, and the slow fall of vtune says that the loop is following one. The oscillator swap alone (doc/notes/swaps.md) gave the same shape.
+- A DC current into vtune of about 3 uA would need the 60 ps of extra down pulse that the run holds (212 uA for 60 ps every 4 ns).
+
+Attempts 2 and 3 are to be recorded here: a 160 ns run of the oscillator with its bias at a forced vtune to measure the drift to its end, and an operating-point current balance of the vtune node with the whole loop.

@@ -54,3 +54,7 @@ The mean and the peak-to-peak spread are taken over the last 10 cycles. In the b
 **lane_buffer.** The four lane buffers, each with 100 fF of cap_cmim on every output, lock as the behavioural loop does.
 
 **ref_buffer.** The swap did not run. The buffer has three inverting stages, so its output falls when the sine starts rising, and with the sine at rest its output sits at 0.613 V, between the detector's levels. The calibration run (reference held until 8 ns, stopped at 8.5 ns) therefore found no rising reference edge. The calibration now runs to 11 ns and takes the delay to the first rising output edge, half a period later for an inverting buffer. The start-up conditions of section 2 of `doc/notes/behavioural_loop.md` still assume that the first edge of the reference at the buffer output is a rising one from a low level, so a loop with this buffer needs its reference started one cycle earlier or a buffer that rests at a defined level. This was not run.
+
+## 4. Every cell on transistors
+
+The loop bench (`python3 -m alloq.loop` under `signoff sim signoff/alloq.toml loop --corner tt`) runs every cell on transistors, the code retimer and the reference buffer included, which the single swaps above did not reach. It pulls in from the 50 ps start but holds -57 to -81 ps over cycles 21 to 40 (lock_error_ps 80.8, 3701 s of CPU). The run and its analysis are in doc/notes/loop.md.
