@@ -43,4 +43,10 @@ Two causes fit the figures and neither has been isolated by a run yet.
 - The oscillator drifts up after start. The 40 ns preset-deck run (section 2, L4) rose by 4.4 MHz and was still rising. A type II loop that follows a frequency ramp holds a constant phase error, about 33 ps for 0.15 MHz/ns at the divider output at this bandwidth, and the slow fall of vtune says that the loop is following one. The oscillator swap alone (doc/notes/swaps.md) gave the same shape.
 - A DC current into vtune of about 3 uA would need the 60 ps of extra down pulse that the run holds (212 uA for 60 ps every 4 ns).
 
-Attempts 2 and 3 are to be recorded here: a 160 ns run of the oscillator with its bias at a forced vtune to measure the drift to its end, and an operating-point current balance of the vtune node with the whole loop.
+Three hand runs after the loop run narrowed the causes down. They changed no cell.
+
+- Oscillator drift. The preset deck (band 5, vtune 0.5829 V, tt) ran 160 ns. The frequency rose from 7150.4 MHz (10 to 20 ns) to 7154.0 MHz at 80 ns and stayed within 0.1 MHz from there to 160 ns. The drift ends before the loop's last 20 cycles, so it cannot hold the error there.
+- Current into vtune from the oscillator. Averaged over whole oscillator cycles in the same deck, the vtune source delivered 0.23 to 0.38 uA into the core (20 to 30 ns). That is about 5 ps of offset at the loop's pump current, and of the other sign.
+- Pump mismatch at the trim code the loop used. The pumpdet deck at icp code 0 gave 216.2 uA up, 216.6 uA down, and 0.54 and 0.68 % mismatch at the window ends, as at code 4.
+
+None of these explains about -65 ps. The loop run itself shows the leading suspect: vtune carries a ripple of 46 mV peak to peak at 14 GHz (140 to 141 ns), the common-mode second harmonic of the oscillator coupled through the varactors into the 0.88 pF of C2, with larger steps at each pump pulse. The oscillator bench and the preset runs drive vtune from a voltage source and see none of it. The ripple reaches the pump's output devices and the varactors, where any rectification shifts the charge balance or the tuning curve. The next attempt adds RF decoupling between the filter and the varactor node and repeats the loop. Other suspects are a loop bandwidth well below the design value (the pull-in from the 124 ps excursion took about 50 ns) and the cells that no single swap reached (code_retimer and ref_buffer). The next attempt measures the loop's step response against the loop gain of section 1 and runs the loop with the behavioural retimer and reference buffer, saving only the probed vectors.
