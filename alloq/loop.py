@@ -36,9 +36,22 @@ DTC_CODES = (0, 160, 320, 480, 640)
 # transistor runs take its place there.
 LOOP_CORNERS = ("tt",)
 
-# Oscillator settling before its frequency is read, and the reading window
+# Oscillator settling before its frequency is read, and the reading window.
+# The tail gate, varactor gate and varactor bias nodes take some 25 ns to
+# settle once the oscillator runs, and the frequency rises by about 2 MHz
+# meanwhile (doc/notes/loop.md), so the confirming run reads a late window too.
 SETTLE = 12e-9
 STOP = 20e-9
+LATE_START = 52e-9
+LATE_STOP = 64e-9
+
+# The loop deck holds the pump node at the preset for HOLD_CYCLES reference
+# periods from the first comparison, so that the oscillator's amplitude and
+# bias have settled when the loop starts. The first fb edge is found with
+# the reference held until HOLD_REFERENCE (the first fb edge comes at 5.0 ns
+# at tt).
+HOLD_CYCLES = 2
+HOLD_REFERENCE = 6.5e-9
 
 
 # The logic's bridges make ngspice cut trtol to 1, which doubles the time
@@ -87,10 +100,12 @@ def band_levels(band, vdd):
 # Oscillator preset
 # -----------------------------------------------------------------------------
 
-def oscillator_deck(folder, header, netlist, vdd, band, vtune):
+def oscillator_deck(folder, header, netlist, vdd, band, vtune, stop=STOP):
     """The oscillator with its bias, quadrature divider, lane buffers and
-    converters, as in the loop, at a forced vtune. Same method and maximum
-    step as the loop deck."""
+    converters, as in the loop, tuned through the loop filter with the idle
+    pump on its node. The pump node is held at vtune through the same switch
+    as in the loop's preset hold, so the varactors see the filter's own
+    ripple. Same method and maximum step as the loop deck."""
     lanes = []
     for n in range(4):
         outputs = " ".join(f"l{n}{pin}" for pin in ("ip", "in", "qp", "qn"))
@@ -103,10 +118,20 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune):
         f'.include "{netlist}"',
         f"vsupply vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        f"vtune vtune 0 {vtune:.6f}",
         *band_levels(band, vdd),
+        "* pump node held as in the loop's preset hold",
+        f"vhold hold_source 0 {vtune:.6f}",
+        "vhold_gate hold_gate 0 1",
+        "shold hold_source vtune hold_gate 0 hold_switch",
+        ".model hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
+        "* idle pump: up and down off, preset off, nominal current code",
+        "vidle_low idle_low 0 0",
+        f"vidle_high idle_high 0 {vdd}",
+        "xpump idle_low idle_high idle_low idle_high vtune idle_low idle_high idle_low idle_low vdd 0 charge_pump",
+        "xfilter vtune vtune_vco 0 loop_filter",
+        f".ic v(vtune)={vtune:.6f}",
         "xbias en ibv ibd ibl0 ibl1 ibl2 ibl3 vdd 0 bias",
-        "xcore gp gn dp dn sp sn ctg cts vtune " + loopdeck.bus("band", 14) + " ibv vdd 0 vco_core",
+        "xcore gp gn dp dn sp sn ctg cts vtune_vco " + loopdeck.bus("band", 14) + " ibv vdd 0 vco_core",
         "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
         "xdiv dp dn phase_ip phase_in phase_qp phase_qn ibd vdd 0 quad_divider",
         *lanes,
@@ -118,7 +143,8 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune):
         *start_conditions("", vdd),
         ".control",
         "set num_threads=1",
-        f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+        "save v(dp) v(dn)",
+        f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
         "set wr_singlescale",
         "wrdata oscillator.txt v(dp) v(dn)",
         ".endc",
@@ -127,24 +153,31 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune):
     return write_lines(folder / "oscillator.sp", lines)
 
 
-def oscillator_frequency(folder, header, netlist, vdd, band, vtune):
-    deck = oscillator_deck(folder, header, netlist, vdd, band, vtune)
+def oscillator_frequency(folder, header, netlist, vdd, band, vtune, windows=((SETTLE, STOP),)):
+    """Oscillator frequency in each (start, stop) window of one run."""
+    stop = max(window[1] for window in windows)
+    deck = oscillator_deck(folder, header, netlist, vdd, band, vtune, stop)
     loopdeck.run(deck)
     data = np.loadtxt(folder / "oscillator.txt", ndmin=2)
     if data.shape[1] != 3:
         raise LoopError(f"{folder / 'oscillator.txt'}: expected 3 columns")
-    return measure.frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, start=SETTLE)
+    return [measure.window_frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, start, end)
+            for start, end in windows]
 
 
 def oscillator_preset(folder, header, netlist, vdd):
     """Band and vtune that put the oscillator on the channel, by a secant
-    step from two runs and a confirming third run."""
+    step from two runs and a confirming third run. The confirming run goes
+    on until the oscillator's slow bias nodes have settled, and vtune moves
+    by its drift, so that the loop ends on the preset rather than starts on
+    it. Returns band, vtune, the confirming run's early error, the drift
+    and Kvco."""
     band = BAND_START
     tried = set()
     for attempt in range(BAND_TRIES):
         tried.add(band)
-        low = oscillator_frequency(folder / f"b{band}_low", header, netlist, vdd, band, 0.45)
-        high = oscillator_frequency(folder / f"b{band}_high", header, netlist, vdd, band, 0.70)
+        low, = oscillator_frequency(folder / f"b{band}_low", header, netlist, vdd, band, 0.45)
+        high, = oscillator_frequency(folder / f"b{band}_high", header, netlist, vdd, band, 0.70)
         if high <= low:
             raise LoopError(f"band {band}: frequency does not rise with vtune")
         vtune = 0.45 + (TARGET_HZ - low) * 0.25 / (high - low)
@@ -156,10 +189,14 @@ def oscillator_preset(folder, header, netlist, vdd):
             continue
         if not WINDOW[0] <= vtune <= WINDOW[1]:
             raise LoopError(f"no band puts {TARGET_HZ / 1e9:.3f} GHz inside the window")
-        confirm = oscillator_frequency(folder / f"b{band}_preset", header, netlist, vdd,
-                                       band, vtune)
+        early, late = oscillator_frequency(folder / f"b{band}_preset", header, netlist, vdd,
+                                           band, vtune, ((SETTLE, STOP), (LATE_START, LATE_STOP)))
         kvco = (high - low) / 0.25
-        return band, vtune, confirm - TARGET_HZ, kvco
+        settled = vtune - (late - TARGET_HZ) / kvco
+        if not WINDOW[0] <= settled <= WINDOW[1]:
+            raise LoopError(f"band {band}: the settled oscillator needs vtune {settled:.3f} V, "
+                            "outside the window")
+        return band, settled, early - TARGET_HZ, late - early, kvco
     raise LoopError(f"band search stopped after {BAND_TRIES} bands")
 
 
@@ -237,23 +274,74 @@ def pump_code(kvco):
     return min(7, max(0, code))
 
 
-def reference_delay(folder, deck_args, vdd):
-    """Reference start that puts its first rising edge at the detector
-    PHASE_ERROR ahead of the first fb edge. One run with the reference held
-    until HOLD gives the first fb edge and the buffer's delay. The buffer
-    inverts, so its first rising edge follows the falling zero crossing of
-    the sine, half a period after the start."""
-    hold = 8e-9
-    deck = loopdeck.write_deck(folder, ref_delay=hold, stop=hold + loopdeck.T_REF * 0.75,
-                               **deck_args)
+def first_fb_edge(folder, deck_args, vdd):
+    """First fb edge and the reference buffer's delay. One run with the
+    reference held until HOLD_REFERENCE gives both: the first fb edge comes
+    before any reference edge, and the buffer inverts, so its first rising
+    edge follows the falling zero crossing of the sine, half a period after
+    the start."""
+    deck = loopdeck.write_deck(folder, ref_delay=HOLD_REFERENCE,
+                               stop=HOLD_REFERENCE + loopdeck.T_REF * 0.75, **deck_args)
     loopdeck.run(deck)
     time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
     ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
     fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
-    ref = ref[ref > hold]
-    if ref.size == 0 or fb.size == 0 or fb[0] > hold:
+    ref = ref[ref > HOLD_REFERENCE]
+    if ref.size == 0 or fb.size == 0 or fb[0] > HOLD_REFERENCE:
         raise LoopError("calibration run gave no reference edge or no fb edge before the reference")
-    return fb[0] - PHASE_ERROR - (ref[0] - hold)
+    return fb[0], ref[0] - HOLD_REFERENCE
+
+
+def release_time(first_reference):
+    """Release of the preset hold, half a reference period before the
+    comparison HOLD_CYCLES after the first one."""
+    return first_reference + (HOLD_CYCLES - 0.5) * loopdeck.T_REF
+
+
+def errors_after(folder, release, vdd):
+    """Reference edge times and fb - ref of the comparisons after release."""
+    times, errors = loopdeck.phase_error_sequence(folder, vdd)
+    keep = times > release
+    return times[keep], errors[keep]
+
+
+def place_reference(folder, deck_args, vdd):
+    """Reference start and release time that give PHASE_ERROR at the first
+    comparison after release. The first reference edge is placed
+    PHASE_ERROR ahead of the first fb edge. A run through the release then
+    gives the error that the hold left, and the reference moves by its
+    difference, well inside the 2 ns that the word selection allows."""
+    first_fb, buffer_delay = first_fb_edge(folder / "first_edge", deck_args, vdd)
+    first_reference = first_fb - PHASE_ERROR
+    ref_delay = first_reference - buffer_delay
+    if ref_delay < 0:
+        raise LoopError(f"the first fb edge at {first_fb * 1e9:.3f} ns comes before the "
+                        f"reference buffer's delay of {buffer_delay * 1e9:.3f} ns allows")
+    release = release_time(first_reference)
+    deck = loopdeck.write_deck(folder / "release", ref_delay=ref_delay, hold=release,
+                               stop=release + loopdeck.T_REF * 0.75, **deck_args)
+    loopdeck.run(deck)
+    _, errors = errors_after(deck.parent, release, vdd)
+    if errors.size == 0:
+        raise LoopError("the release run gave no comparison after the release")
+    return ref_delay + errors[0] - PHASE_ERROR, release + errors[0] - PHASE_ERROR, errors[0]
+
+
+def start_frequency(time_axis, waves, release, vdd):
+    """Oscillator frequency over the last reference period of the hold, from
+    the mmd's input clock (the oscillator over 2). The fb period would carry
+    the DTC's INL, several MHz over a few cycles."""
+    clock = measure.window_frequency(time_axis, waves["clock"], vdd / 2,
+                                     release - loopdeck.T_REF, release)
+    return 2 * clock
+
+
+def second_harmonic(time_axis, waves, edge):
+    """Peak-to-peak second harmonic of the oscillator on the pump node,
+    between the comparison at edge and the next, clear of the pump pulses."""
+    start = edge + 0.5e-9
+    stop = edge + loopdeck.T_REF - 0.5e-9
+    return 2 * measure.tone_amplitude(time_axis, waves["vtune"], 2 * TARGET_HZ, start, stop)
 
 
 def main():
@@ -267,26 +355,36 @@ def main():
                         f"corner {env['SIGNOFF_CORNER']} was not run (doc/notes/loop.md)")
     wall = time.time()
 
-    band, vtune, preset_error, kvco = oscillator_preset(folder / "oscillator", header,
-                                                         netlist, vdd)
+    band, vtune, preset_error, drift, kvco = oscillator_preset(folder / "oscillator", header,
+                                                                netlist, vdd)
     gain, lsb = dtc_preset(folder / "dtc", header, netlist, vdd)
     icp = pump_code(kvco)
 
     deck_args = dict(header=header, behavioural="none", netlist=netlist, p=P, k=gain,
                      vtune=vtune, band=band, icp=icp, max_step=MAX_STEP, kick=KICK,
                      extra=start_conditions("xalloq.", vdd) + [XTRTOL])
-    ref_delay = reference_delay(folder / "calibration", deck_args, vdd)
-    deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, cycles=CYCLES,
-                               **deck_args)
+    ref_delay, release, hold_error = place_reference(folder / "calibration", deck_args, vdd)
+    deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, hold=release,
+                               stop=release + CYCLES * loopdeck.T_REF, **deck_args)
     cpu, _ = loopdeck.run(deck)
 
-    times, errors = loopdeck.phase_error_sequence(deck.parent, vdd)
+    times, errors = errors_after(deck.parent, release, vdd)
     if times.size < CYCLES - 2:
-        raise LoopError(f"only {times.size} of {CYCLES} reference edges found a fb edge")
+        raise LoopError(f"only {times.size} of {CYCLES} reference edges after the release "
+                        "found a fb edge")
     held = errors[-HELD:]
     time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
+    for name in loopdeck.COLUMNS:
+        if name not in waves:
+            raise LoopError(f"loop.txt has no column {name}")
     power = measure.average_power(time_axis, waves["supply"], vdd,
                                   start=times[-HELD], stop=time_axis[-1])
+    start_error = start_frequency(time_axis, waves, release, vdd) - TARGET_HZ
+    end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
+                                             times[-5], times[-1]) - TARGET_HZ
+    tail = time_axis >= times[-5]
+    c1_offset = np.mean(waves["c1"][tail]) - np.mean(waves["vtune"][tail])
+    ripple = second_harmonic(time_axis, waves, times[-2])
 
     with open(folder / "phase_error.txt", "w") as table:
         table.write("# time_ns  fb_minus_ref_ps\n")
@@ -295,10 +393,17 @@ def main():
 
     print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
+    print(f"oscillator_drift_mhz = {drift / 1e6:.3f}")
+    print(f"start_error_mhz = {start_error / 1e6:.3f}")
+    print(f"end_error_mhz = {end_error / 1e6:.3f}")
+    print(f"c1_offset_mv = {c1_offset * 1e3:.3f}")
+    print(f"pump_second_harmonic_mv = {ripple * 1e3:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
+    print(f"release_ns = {release * 1e9:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"icp_code = {icp}")
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")

@@ -35,8 +35,19 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Behavioural oscillator fit: f = f_top - f_step count + kvco (vtune - v_mid)
 VCO_FIT = {"f_top": 7.47e9, "f_step": 59e6, "kvco": 240e6, "v_mid": 0.57}
 
-# Columns written by the deck, in order
-COLUMNS = ("ref", "fb", "vtune", "supply")
+# Vectors written by the deck, in order. The pump node is vtune, the
+# varactor node vtune_vco, c1 the top of C1, and clock the mmd's input.
+VECTORS = {
+    "ref":       "v(xalloq.ref)",
+    "fb":        "v(xalloq.fb)",
+    "vtune":     "v(vtune)",
+    "supply":    "i(vsupply)",
+    "vtune_vco": "v(xalloq.vtune_vco)",
+    "c1":        "v(xalloq.xloop_filter.mid)",
+    "clock":     "v(xalloq.mmd_clk)",
+}
+COLUMNS = tuple(VECTORS)
+CORE_COLUMNS = 4
 
 
 # -----------------------------------------------------------------------------
@@ -159,7 +170,7 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
                vtune=None, band=5, icp=4, trim=0, ref_delay=2.5e-9,
                cycles=40, stop=None, max_step=2.8e-12, logic="cosim",
                vvp=LOGIC_VVP, reset_time=None, vco_fit=None, kick=0.1,
-               extra=()):
+               hold=None, extra=()):
     """Write a closed-loop deck as OUT/loop.sp and return its path.
 
     out          output folder (the deck's working directory)
@@ -186,6 +197,8 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
     vco_fit      replaces entries of VCO_FIT in the behavioural oscillator
     kick         differential start voltage on the drains of a transistor
                  oscillator, set by .ic
+    hold         time at which the testbench releases the pump node, held
+                 at vtune until then (None: free from the start)
     extra        further deck lines placed before the control block
     """
     out = Path(out).resolve()
@@ -348,14 +361,35 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
         "",
         f".ic v(vtune)={vtune:.6f}",
         *start_conditions,
+    ]
+
+    # preset hold
+    if hold is not None:
+        lines += [
+            "",
+            "* " + "-" * 77,
+            "* Preset hold",
+            "* " + "-" * 77,
+            "* The testbench holds the pump node at the preset until the oscillator's",
+            "* amplitude and bias have settled, then opens the switch between two",
+            "* comparisons. Nothing of it stays in the loop after release.",
+            f"vhold hold_source 0 {vtune:.6f}",
+            f"vhold_gate hold_gate 0 pwl(0 1 {hold:.6g} 1 {hold + 10e-12:.6g} 0)",
+            "shold hold_source vtune hold_gate 0 hold_switch",
+            ".model hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
+        ]
+
+    vectors = " ".join(VECTORS.values())
+    lines += [
         *extra,
         "",
         ".control",
         "set num_threads=1",
+        f"save {vectors}",
         f"tran {max_step:g} {stop:g} 0 {max_step:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(xalloq.ref) v(xalloq.fb) v(vtune) i(vsupply)",
+        f"wrdata loop.txt {vectors}",
         ".endc",
         ".end",
     ]
@@ -392,14 +426,17 @@ def run(deck, hand=True):
 
 
 def read_wrdata(path):
-    """wrdata file written with a single time scale and vector names."""
+    """wrdata file written with a single time scale and vector names. The
+    columns follow COLUMNS, of which the first CORE_COLUMNS must be there."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 1 + len(COLUMNS):
-        raise measure.MeasureError(f"{path}: expected {1 + len(COLUMNS)} columns")
-    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(COLUMNS)}
+    count = data.shape[1] - 1
+    if data.shape[0] < 2 or not CORE_COLUMNS <= count <= len(COLUMNS):
+        raise measure.MeasureError(f"{path}: expected {1 + CORE_COLUMNS} to "
+                                   f"{1 + len(COLUMNS)} columns, found {data.shape[1]}")
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(COLUMNS[:count])}
 
 
 def phase_error_sequence(folder, vdd=1.2):

@@ -80,6 +80,41 @@ def frequency(time, value, level, start=0.0, edge="rise"):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def window_frequency(time, value, level, start, stop, edge="rise"):
+    """Mean frequency from the edges that fall inside [start, stop]."""
+    if not stop > start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    edges = crossings(time, value, level, edge)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges between {start:g} and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def tone_amplitude(time, value, frequency, start, stop, points_per_period=32):
+    """Amplitude of the sine at one frequency in [start, stop]. The window is
+    cut to an even number of periods, so that a tone at half the frequency
+    (the fundamental under its second harmonic) cancels too, and resampled
+    evenly. The mean and a straight trend are taken off before the
+    projection, so a slow ramp does not leak into the tone."""
+    time, value = _series(time, value)
+    if frequency <= 0 or not math.isfinite(frequency):
+        raise MeasureError(f"frequency must be positive, not {frequency}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    periods = 2 * math.floor((stop - start) * frequency / 2)
+    if periods < 2:
+        raise MeasureError("the window holds fewer than two periods")
+    samples = periods * points_per_period
+    grid = start + np.arange(samples) / (points_per_period * frequency)
+    wave = np.interp(grid, time, value)
+    wave = wave - np.polyval(np.polyfit(grid - start, wave, 1), grid - start)
+    phase = 2 * math.pi * frequency * (grid - start)
+    in_phase = 2 * np.mean(wave * np.cos(phase))
+    quadrature = 2 * np.mean(wave * np.sin(phase))
+    return float(math.hypot(in_phase, quadrature))
+
+
 def period_jitter(edges):
     """Peak-to-peak spread of the periods between successive edges."""
     edges = np.asarray(edges, dtype=float)

@@ -52,7 +52,7 @@ vpreset preset 0 0
 
 xpfd  ref fb up upb dn dnb sign trim5 trim4 trim3 trim2 trim1 trim0 vdd_pfd 0 pfd
 xpump up upb dn dnb out preset icp2 icp1 icp0 vdd_pump 0 charge_pump
-xlf   out 0 loop_filter
+xlf   out lf_vco 0 loop_filter
 
 * sign load, a kit inverter for the retimer input
 xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1
@@ -61,9 +61,10 @@ xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1
 vhold hold 0 {vhold}
 rhold hold out 10
 
-* second filter for the R1 measurement
+* second filter for the R1 measurement, its third pole shorted so that the
+* real part of its admittance is R1's alone
 vr1 r1_in 0 dc 0 ac 1
-xlf_r1 r1_in 0 loop_filter
+xlf_r1 r1_in r1_in 0 loop_filter
 
 * The flops and the sign latch are bistable at DC, and gmin stepping fails
 * on them. These nodesets pick one state so every operating point converges.

@@ -15,6 +15,10 @@ Vddb   vddb  0  {vdd}
 Vddl   vddl  0  {vdd}
 Vtune  vtune 0  {vtune}
 
+* vtune reaches the varactors through the loop filter, as in the loop, so
+* the varactor node carries the filter's own ripple
+Xfilter vtune vtune_vco 0 loop_filter
+
 * 100 uA into ibias through a PMOS mirror, as the bias cell delivers it
 Iref   pref  0  dc 100u
 XMP1   pref  pref  vddb vddb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -62,7 +66,7 @@ Rb14  vb14 band14 1k
 * -----------------------------------------------------------------------------
 * Oscillator
 * -----------------------------------------------------------------------------
-Xcore gp gn dp dn sp sn ctg cts vtune
+Xcore gp gn dp dn sp sn ctg cts vtune_vco
 + band14 band13 band12 band11 band10 band9 band8 band7 band6 band5 band4 band3 band2 band1 band0
 + ibias vdd 0 vco_core
 Xtank gp gn dp dn sp sn ctg vdd cts vco_tank

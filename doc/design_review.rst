@@ -175,3 +175,143 @@ case and what now covers it.
        window's fine range must cover one step plus two search counts.
      - ``vco`` computes its rows inside the window and prints
        ``fine_cover_mhz`` (this release).
+
+4. Review of the first transistor loop
+======================================
+
+The first whole transistor loop was read as a designer reads it, its run was
+repeated at tt with probes, and short runs measured the oscillator's ripple on
+vtune and the share of the retimer in the CPU time. The table gives each
+finding and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The loop was preset from runs that drove vtune from an ideal source,
+       while in the loop the oscillator's second harmonic put 46 mV peak to
+       peak on C2 and the amplitude build-up moved charge onto it. The loop
+       started some 20 MHz off its own oscillator and ended at -57 to
+       -81 ps with C1 27 to 29 mV above vtune.
+     - serious
+     - Third pole between the filter and the varactors. The preset deck and
+       the vco bench drive vtune through the same filter with the idle pump
+       on its node. The loop deck holds the pump node at the preset until the
+       oscillator's amplitude has settled, and the preset follows the slow
+       bias drift of the oscillator.
+     - ``loop`` prints ``start_error_mhz``, ``end_error_mhz``,
+       ``c1_offset_mv`` and ``pump_second_harmonic_mv`` with ``lock_tt``,
+       and ``vco`` runs through the filter (this release).
+   * - F2
+     - In lock div leads ref by the whole DTC delay, so word A must be valid
+       0.56 to 0.85 ns after the logic clock at slow, not 1.1 ns.
+     - serious
+     - Word register in the code retimer clocked by the logic clock, and a
+       DTC with a short intrinsic delay.
+     - ``retimer`` with div ahead of ref by the largest DTC delay at every
+       corner (to come).
+   * - F3
+     - p1 reaches the mmd about 600 ps after the div edge, after the mmd
+       reads it (559 ps at tt). P = 14.3 never toggles p1.
+     - serious
+     - p registers clocked by div directly, p1 merged into the cell-2
+       swallow stage.
+     - A P = 13.7 case through the transistor retimer and mmd at every
+       corner (to come).
+   * - F4
+     - The mmd gives no output at 3.575 GHz at slow and counts 16 for 15 at
+       4.3 GHz at tt.
+     - serious
+     - Cell 1 logic in NMOS pull-downs, converter duty 45 to 55 % at every
+       corner.
+     - ``mmd`` rows at 4.3 GHz at every corner (open, pending).
+   * - F5
+     - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
+       fractional-spur budget.
+     - serious
+     - Constant-slope DTC with its own filtered supply, a bow term in the
+       LMS as fallback.
+     - ``dtc`` INL tone and the model's ``frac_spur`` (to come).
+   * - F6
+     - Without a sine the reference buffer rests at 0.61 V, between the logic
+       levels.
+     - moderate
+     - Weak rppd pull on the buffer's input node.
+     - ``refbuf`` and ``retimer`` cases with the sine removed (to come).
+   * - F7
+     - The 40-cycle loop takes 62 CPU minutes at tt, over half of it in the
+       retimer's kit cells, and keeps every node vector.
+     - moderate
+     - Retimer of hand transistor latches, ``.save`` of the probed vectors
+       only, a target of 30 minutes a corner.
+     - ``loop`` prints ``loop_cpu_s`` (this release, tt). The deck saves only
+       the vectors it reads (this release).
+   * - F8
+     - The oscillator swing spreads 2.2 times over the corners, with 1.76 V
+       drain to source at fast.
+     - moderate
+     - 3-bit tail current trim set from an amplitude detector before band
+       search.
+     - ``vco`` swing and peak voltages at each corner with the trim (to
+       come).
+
+5. Review of the revised plan
+=============================
+
+The plan as revised by section 4 was read again with cases worked by hand,
+and the loop figures were recomputed from the filter's full impedance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 1 kOhm, 4 pF decoupling branch loads the filter, so that the
+       crossover falls to 2.65 MHz with 32 degrees.
+     - serious
+     - Small caps on both sides of the third-pole resistor. The varactors
+       bring 0.35 to 1.26 pF of their own, so C2 is 0.3 pF at the pump, R3
+       2 kOhm and C3 0.2 pF, which keep 3.6 to 4.2 MHz and 48 to 61 degrees
+       over the window at the loop's gain.
+     - ``alloq/loopgain.py`` with the full impedance (this release). Model
+       rows ``bandwidth`` and ``phase_margin`` (to come).
+   * - G2
+     - Rounding r K / P to 10 bits is a one-LSB sawtooth in near-integer
+       channels, about -39 dBc with the other tones.
+     - serious
+     - First-order error feedback on the rounding in the accumulator.
+     - Accumulator test at P = 14 + 1/64 and the model's spur sweep (to
+       come).
+   * - G3
+     - A frozen gain drifts about 0.4 % a kelvin with a constant-gm ramp
+       current.
+     - serious
+     - Ramp current referred to a capacitor ratio, or at least to the pump's
+       supply fraction over rppd.
+     - ``dtc`` gain drift per kelvin (to come).
+   * - G4
+     - The new word register has no start state, and a wrong first modulus
+       is a lasting 280 ps step.
+     - moderate
+     - The loop deck sets the word, modulus and code registers by ``.ic``.
+     - The loop's first-cycle figures, once the word register exists (to
+       come).
+   * - G5
+     - The 30-minute loop target may be out of reach.
+     - moderate
+     - Where the 40-cycle run stays above 30 minutes, it holds ``lock_tt``
+       at tt, and the settle bench with ten transistor cycles carries
+       ``lock`` at slow and fast.
+     - ``loop_cpu_s`` in the README (this release, tt). Settle bench (to
+       come).

@@ -96,3 +96,21 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop.LoopError):
         loop.environment()
+
+
+# -----------------------------------------------------------------------------
+# Preset hold
+# -----------------------------------------------------------------------------
+
+def test_release_falls_between_comparisons():
+    release = loop.release_time(2.8e-9)
+    assert release == pytest.approx(2.8e-9 + (loop.HOLD_CYCLES - 0.5) * T_REF)
+
+
+def test_errors_after_release_only(tmp_path):
+    errors = [80e-12, 60e-12, 50e-12, -10e-12, 5e-12]
+    write_loop_table(tmp_path, errors, points=4000)
+    # reference edges at 2, 6, 10, 14 and 18 ns; release at 8 ns
+    times, measured = loop.errors_after(tmp_path, 8e-9, VDD)
+    assert times == pytest.approx([10e-9, 14e-9, 18e-9], abs=1e-12)
+    assert measured == pytest.approx(errors[2:], abs=1.5e-12)

@@ -17,7 +17,9 @@ from alloq.measure import (
     load_wrdata,
     period_jitter,
     phase_errors,
+    tone_amplitude,
     tuning_gain,
+    window_frequency,
 )
 
 NAN = float("nan")
@@ -324,3 +326,56 @@ def test_tuning_gain_slope_and_sign():
 def test_tuning_gain_garbled(vtune, freq):
     with pytest.raises(MeasureError):
         tuning_gain(vtune, freq)
+
+
+# -----------------------------------------------------------------------------
+# Windowed frequency and tone amplitude
+# -----------------------------------------------------------------------------
+
+def test_window_frequency_reads_only_the_window():
+    time = np.linspace(0, 20e-9, 200001)
+    # 1 GHz up to 10 ns, 1.25 GHz after
+    phase = np.where(time < 10e-9, 1e9 * time, 10.0 + 1.25e9 * (time - 10e-9))
+    wave = np.sin(2 * np.pi * phase)
+    assert window_frequency(time, wave, 0.0, 1e-9, 9e-9) == pytest.approx(1e9, rel=1e-4)
+    assert window_frequency(time, wave, 0.0, 11e-9, 19e-9) == pytest.approx(1.25e9, rel=1e-4)
+
+
+def test_window_frequency_empty_window_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(MeasureError):
+        window_frequency(time, wave, 0.0, 5e-9, 5.5e-9)
+    with pytest.raises(MeasureError):
+        window_frequency(time, wave, 0.0, 5e-9, 4e-9)
+
+
+def test_tone_amplitude_known_answer():
+    # 1 mV at 14.3 GHz on a 0.58 V level with a slow ramp and an uneven grid
+    rng = np.random.default_rng(7)
+    time = np.sort(rng.uniform(0, 4e-9, 4000))
+    wave = 0.58 + 2e6 * time + 1e-3 * np.sin(2 * np.pi * 14.3e9 * time + 0.3)
+    amplitude = tone_amplitude(time, wave, 14.3e9, 0.5e-9, 3.5e-9)
+    assert amplitude == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tone_amplitude_picks_its_own_tone():
+    # a tone at the fundamental must not read as the second harmonic
+    time = np.linspace(0, 4e-9, 20001)
+    wave = 5e-3 * np.sin(2 * np.pi * 7.15e9 * time) + 2e-3 * np.cos(2 * np.pi * 14.3e9 * time)
+    assert tone_amplitude(time, wave, 14.3e9, 0.2e-9, 3.8e-9) == pytest.approx(2e-3, rel=0.02)
+    assert tone_amplitude(time, wave, 7.15e9, 0.2e-9, 3.8e-9) == pytest.approx(5e-3, rel=0.02)
+
+
+def test_tone_amplitude_bad_input_fails():
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.sin(2 * np.pi * 14.3e9 * time)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, wave, 14.3e9, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, wave, 14.3e9, 0.1e-9, 0.2e-9)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, wave, 0.0, 0.1e-9, 0.9e-9)
+    wave[50] = np.nan
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, wave, 14.3e9, 0.1e-9, 0.9e-9)

@@ -20,7 +20,7 @@
 xref_buffer ref_in ref vdd vss ref_buffer
 xpfd ref fb up upb down downb sign trim5 trim4 trim3 trim2 trim1 trim0 vdd vss pfd
 xcharge_pump up upb down downb vtune preset icp2 icp1 icp0 vdd vss charge_pump
-xloop_filter vtune vss loop_filter
+xloop_filter vtune vtune_vco vss loop_filter
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -31,7 +31,7 @@ xbias en ibias_vco ibias_div ibias_lane0 ibias_lane1 ibias_lane2 ibias_lane3
 * ---------------------------------------------------------------------------
 * Oscillator
 * ---------------------------------------------------------------------------
-xvco_core gate_p gate_n drain_p drain_n source_p source_n gate_tap source_tap vtune
+xvco_core gate_p gate_n drain_p drain_n source_p source_n gate_tap source_tap vtune_vco
 + band14 band13 band12 band11 band10 band9 band8 band7 band6 band5 band4 band3 band2 band1 band0 ibias_vco vdd vss vco_core
 xvco_tank gate_p gate_n drain_p drain_n source_p source_n gate_tap vdd source_tap
 + vco_tank

@@ -2,14 +2,28 @@
 
 ## 1. Bench
 
-The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as transistors, with the accumulator in d_cosim on Icarus. It reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs four steps in its run folder.
+The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as transistors, with the accumulator in d_cosim on Icarus. It reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs five steps in its run folder.
 
-1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, at a forced vtune, with trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz, and a third run at that vtune gives the preset frequency error. Each run starts the tank as the loop does (drains 0.1 V apart by `.ic`) and reads the frequency from 12 to 20 ns. When the secant leaves the 0.30 to 0.84 V window, the next band is tried (four bands at most).
+1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, and its varactors are tuned through the loop filter with the idle pump on the pump node. The bench holds the pump node at the trial vtune through the same switch that holds it in the loop deck, so the varactor node carries the filter's own ripple. All runs use trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz from the frequency over 12 to 20 ns. A third run at that vtune goes on to 64 ns. Its early frequency gives the preset frequency error, and its late frequency (52 to 64 ns), after the oscillator's slow bias nodes have settled, moves vtune by the drift, so that the loop ends on the channel rather than starts on it. When the secant leaves the 0.30 to 0.84 V window, the next band is tried (four bands at most).
 2. Gain preset. The DTC, loaded by the detector's fb input and a retimer clock pin, runs at codes 0, 160, 320, 480 and 640, the span that the channel uses (up to K / P). A least-squares line gives the LSB and the gain word K.
 3. Pump trim. The band-group trim of the pump current is set so that Icp Kvco stays near the design's 260 uA times 240 MHz/V, from the Kvco of the preset runs.
-4. Loop. A short run with the reference held gives the first fb edge, and the reference is then placed 50 ps ahead of it. The loop runs 40 reference cycles at P = 14.3 (7.15 GHz) with vtune, band, pump trim and gain preset.
+4. Reference placement. A run with the reference held until 6.5 ns gives the first fb edge (5.0 ns at tt) and the buffer's delay, and the first reference edge is placed 50 ps ahead of that fb edge. A second run goes through the release of the preset hold, two reference periods later, and the reference is moved by the difference between its first error after release and 50 ps.
+5. Loop. The pump node is held at the preset until half a reference period before the third comparison, so that the oscillator's amplitude has built up and the pump and detector run at their own operating point. The switch then opens, and the loop runs 40 reference cycles at P = 14.3 (7.15 GHz) from a 50 ps error with vtune, band, pump trim and gain preset. The deck saves only the vectors that the bench reads.
 
-The bench prints `lock_error_ps` (largest |fb - ref| at the detector over the last 20 cycles), `power_mw` (supply power of every analog cell, the lane buffers and their 100 fF loads included, over the last 20 cycles), `preset_error_mhz`, the preset values and its CPU time.
+The bench prints the figures listed below.
+
+| Figure | Meaning |
+|---|---|
+| lock_error_ps | largest fb - ref at the detector over the last 20 of the 40 cycles after release |
+| initial_error_ps | fb - ref at the first comparison after release |
+| power_mw | supply power of every analog cell, the lane buffers and their 100 fF loads included, over the last 20 cycles |
+| preset_error_mhz | early frequency of the confirming preset run less the channel |
+| oscillator_drift_mhz | late less early frequency of the confirming preset run |
+| start_error_mhz | oscillator frequency over the last reference period of the hold, from the mmd's input clock, less the channel |
+| end_error_mhz | oscillator frequency over the last four cycles, less the channel |
+| c1_offset_mv | C1 less the pump node, mean over the last five cycles |
+| pump_second_harmonic_mv | peak-to-peak second harmonic of the oscillator on the pump node in the last cycle, clear of the pump pulses |
+| loop_cpu_s, bench_cpu_s | CPU time of the 40-cycle run and of the whole bench |
 
 ## 2. Failures
 
@@ -50,3 +64,24 @@ Three hand runs after the loop run narrowed the causes down. They changed no cel
 - Pump mismatch at the trim code the loop used. The pumpdet deck at icp code 0 gave 216.2 uA up, 216.6 uA down, and 0.54 and 0.68 % mismatch at the window ends, as at code 4.
 
 None of these explains about -65 ps. The loop run itself shows the leading suspect: vtune carries a ripple of 46 mV peak to peak at 14 GHz (140 to 141 ns), the common-mode second harmonic of the oscillator coupled through the varactors into the 0.88 pF of C2, with larger steps at each pump pulse. The oscillator bench and the preset runs drive vtune from a voltage source and see none of it. The ripple reaches the pump's output devices and the varactors, where any rectification shifts the charge balance or the tuning curve. The next attempt adds RF decoupling between the filter and the varactor node and repeats the loop. Other suspects are a loop bandwidth well below the design value (the pull-in from the 124 ps excursion took about 50 ns) and the cells that no single swap reached (code_retimer and ref_buffer). The next attempt measures the loop's step response against the loop gain of section 1 and runs the loop with the behavioural retimer and reference buffer, saving only the probed vectors.
+
+## 5. Repairs after attempt 1
+
+A review of attempt 1 found that the loop was preset off its own vtune network (design review, finding F1). The oscillator's second harmonic reached vtune through the varactor channels and put 46 mV peak to peak on C2, the amplitude build-up moved varactor charge onto C2 within the first cycle, and the preset runs drove vtune from an ideal source and saw neither. The loop started some 20 MHz away from its own oscillator, and each millivolt of C1 away from the mean vtune holds about 1.5 ps to the end of the 160 ns run. Three changes were made.
+
+- The loop filter has a third pole: C2 of 0.3 pF at the pump, 2 kOhm of rppd, and 0.2 pF at the varactor node, where the varactors add 0.35 to 1.26 pF of their own (small-signal, vco_core at rest, tt). `alloq/loopgain.py` gives 3.6 to 4.2 MHz and 48 to 61 degrees over the window and N = 27.4 to 28.6 at the loop's 216 uA and 301 MHz/V. The behavioural loop with this filter settles to 2.6 ps (`make behavioural`, tt), against 3.7 ps before.
+- The preset runs and the vco bench tune the varactors through the same filter, with the idle pump on the pump node.
+- The loop deck holds the pump node at the preset through a switch until the oscillator has built up, and the preset follows the oscillator's slow drift.
+
+Hand runs of the preset deck (band 5, tt, pump node held at 0.5829 V through the new filter, 80 ns) showed what the old preset missed. The table gives the oscillator frequency, the mean current into the hold source and the varactor node.
+
+| Window | Frequency | Hold current | vtune_vco mean | vtune_vco peak to peak |
+|---|---|---|---|---|
+| 0 to 2 ns | 7164.9 MHz | 23.8 uA | 0.6285 V | 256 mV |
+| 4 to 6 ns | 7157.5 MHz | 2.07 uA | 0.5870 V | 142 mV |
+| 8 to 10 ns | 7156.7 MHz | 0.14 uA | 0.5832 V | 131 mV |
+| 20 to 26 ns | 7157.4 MHz | -0.15 uA | 0.5826 V | 116 mV |
+| 44 to 50 ns | 7158.4 MHz | -0.21 uA | 0.5825 V | 105 mV |
+| 74 to 80 ns | 7158.7 MHz | -0.20 uA | 0.5825 V | 101 mV |
+
+At the same vtune the ideal source gave 7150.4 MHz over 10 to 20 ns (attempt 1), so the ripple on the varactor node alone moves the oscillator up by about 6 MHz. The build-up moves about 60 fC into the hold within the first 6 ns. After that the frequency still rises by 2 MHz with a time constant of about 25 ns. A second run with probes traced the rise to the slow bias nodes of the core: the tail gate (10 kOhm into about 2.2 pF) fell by 8 mV, the varactor gates rose by 35 mV and the varactor bias taps by 10 mV over 40 ns, while the gate tap and the bias outputs held within 2 mV. A linear model of the loop (third-order filter, 216 uA, 301 MHz/V, N = 28.6) gives -20 to -13 ps over cycles 21 to 40 for the 50 ps step with a 1.8 MHz drift that the preset does not include, and -13 to -4 ps when the preset aims at the settled frequency, so the confirming preset run reads the late window and vtune moves by the drift.

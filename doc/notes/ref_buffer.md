@@ -52,3 +52,4 @@ The jitter estimate at the slow corner is 0.23 ps, above the 0.2 ps share of the
 
 - The first cut had a 1/2 um first stage (refbuf bench, tt). The jitter estimate was 0.385 ps, above the 0.2 ps share that the architecture gives the buffer. The first stage was widened in two steps to 12/24 um, which gives 0.179 ps for 0.099 mW. The coupling capacitor went from 26 to 30 um square to hold the divider loss near 10%.
 - The .noise run first failed because the input source had no AC value. The source now carries `ac 1`.
+- Without a sine the buffer rests at its trip point, so `out` sits near 0.61 V, between the logic levels (design review, finding F6). A 40 kOhm rppd pull from `self` to vss was tried (refbuf bench, tt). It pulls `self` down to 0.475 V while the sine runs, because the mean of the first stage output stays near mid-rail, and the duty went from 50.6% to 59.5%. That moves the falling edge, and with it the logic clock, by about 0.38 ns toward the divider edge and takes that much off the setup of word A in the code retimer, so the pull was removed. A resistive pull on a self-biased stage cannot give a defined rest level without such an offset. A last stage with hysteresis, which keeps its last level while its input sits at the trip point, is the next attempt, and the rest level stays open in `signoff/pending`.
