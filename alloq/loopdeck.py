@@ -325,11 +325,15 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
         ]
 
     # The transistor retimer's logic clock toggle has no reset. It must start
-    # high, as the behavioural one does, so its kit flip-flop is forced with
-    # both latch nodes consistent.
+    # high, as the behavioural one does, so both of its latches are forced
+    # consistently. The sign pair latches have no preferred state either.
     if "code_retimer" not in behavioural:
-        toggle = "xalloq.xcode_retimer.xtoggle"
-        start_conditions.append(f".ic v({toggle}.net5)={{vdd}} v({toggle}.net6)=0")
+        retimer = "xalloq.xcode_retimer"
+        start_conditions += [
+            f".ic v({retimer}.toggle_s)=0 v({retimer}.toggle_sb)={{vdd}}"
+            f" v({retimer}.toggle_m)=0 v({retimer}.toggle_mb)={{vdd}}",
+            f".ic v({retimer}.signs1_n)={{vdd}} v({retimer}.signs0_n)={{vdd}}",
+        ]
 
     # top
     lanes = " ".join(f"lane{n}_{pin}" for n in range(4) for pin in ("ip", "in", "qp", "qn"))

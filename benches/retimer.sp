@@ -286,9 +286,11 @@ xdut ref div dtcout words23 words22 words21 words20 words19 words18 words17 word
 + clk_logic p2 p1 p0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + sign gray2 gray1 gray0 signs1 signs0 ref_lost vdd vss code_retimer
 
-* The logic clock toggle has no reset. It is started low by forcing the
-* slave node of its flip-flop, with the reference high so the slave holds.
-.ic v(xdut.xtoggle.net5)=0
+* The logic clock toggle has no reset. It is started with clk_logic low by
+* forcing its latches, with the reference high so the slave holds and the
+* master follows it. The sign pair starts low.
+.ic v(xdut.toggle_s)={vdd} v(xdut.toggle_sb)=0 v(xdut.toggle_m)={vdd} v(xdut.toggle_mb)=0
+.ic v(xdut.signs1_n)={vdd} v(xdut.signs0_n)={vdd}
 
 * ------------------------------------------------------------------ loads
 * Kit inverters stand in for the mmd, DTC and bridge inputs.

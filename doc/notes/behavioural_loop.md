@@ -36,7 +36,7 @@ The start of the run must meet these conditions. All but the tank kick keep the 
 
 - reset_n is high from the start, so the logic's preload also fills its run synchronizer.
 - clk_logic is high at the start and the first divider edge comes before the first falling reference edge. The first two divider edges then take steps 1 and 2 of the accumulator, and the first rising edge of clk_logic loads steps 3 and 4.
-- A transistor code_retimer has a logic clock toggle with no reset, so the deck starts it high by `.ic` on both latch nodes of its kit flip-flop (xtoggle.net5 at vdd, xtoggle.net6 at 0).
+- A transistor code_retimer has a logic clock toggle with no reset, so the deck starts it high by `.ic` on the four nodes of its two latches (toggle_s and toggle_m at 0, toggle_sb and toggle_mb at vdd). Its sign pair starts low (signs1_n and signs0_n at vdd).
 - A transistor tank starts from a 0.1 V drain difference set by `.ic` (argument `kick`).
 - The bridges into d_cosim have a single threshold. With two thresholds, an input passing between them reads as unknown, and Icarus counts 0-x-1 as two rising edges, so the accumulator advanced four steps a clock in the first runs.
 

@@ -2,7 +2,9 @@
 
 ## 1. Design
 
-The code retimer sits between the 125 MHz logic and the divider path. It makes the logic clock, hands each divider cycle its modulus and each DTC edge its code from the two words that the logic launches on every logic clock, counts divider edges in Gray code, captures the sampler sign and flags a lost reference. It is built from kit standard cells (sg13g2_dfrbp_1, sg13g2_mux2_1, inverters, gates, delay and tie cells). Every input enters through one sg13g2_inv_1, so the mmd, the DTC and the reference buffer each see one small gate. The flip-flops have their reset tied high through a tie cell, except those of the loss detector.
+The code retimer sits between the 125 MHz logic and the divider path. It makes the logic clock, hands each divider cycle its modulus and each DTC edge its code from the two words that the logic launches on every logic clock, counts divider edges in Gray code, captures the sampler sign and flags a lost reference. It is built from 428 hand-drawn lv transistors and uses no kit standard cell. The kit-cell version that it replaces held 1106 transistors (sg13g2_dfrbp_1, sg13g2_mux2_1, gates, delay and tie cells) for the same ports and function.
+
+Every clock input enters through one inverter of sg13g2_inv_1 size, so the mmd, the DTC and the reference buffer each see one small gate. Every storage node is held by a keeper or a clocked feedback inverter, so the cell keeps its state with any clock stopped and the operating point has no floating node. No flip-flop has a reset except those of the loss detector.
 
 The ports are listed in the table below.
 
@@ -22,41 +24,86 @@ The ports are listed in the table below.
 | ref_lost | output | high after four divider edges with no reference edge |
 | vdd, vss | supply | 1.2 V and ground |
 
-## 2. Logic clock
+## 2. Cells
 
-A flip-flop with its Q_N fed back to D toggles on every reference falling edge. Two sg13g2_inv_4 cells driven from Q_N (two stages ahead of Q inside the flip-flop) give `clk_logic` and the internal word select. The toggle is clocked straight from the input inverter. Both choices matter because any delay of `clk_logic` comes off the setup margin of word A. `clk_logic` rises 0.33 ns after the reference falls at the pins (tt), so in lock it changes about 2.33 ns after one divider edge and 1.67 ns before the next. The toggle has no reset, so its start phase is whatever the level above sets. The testbench forces the slave node of the toggle (`xdut.xtoggle.net5`) low with `.ic` while the reference is high, so `clk_logic` starts low and first rises on the first reference falling edge.
+The netlist defines five small subcircuits ahead of code_retimer, listed in the next table. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um, except the keepers and the loss delay inverters.
 
-## 3. Word selection and capture
+| Subcircuit | Devices | Function |
+|---|---|---|
+| retimer_mux | 4 | transmission-gate 2:1 selector, out = a while sel is high |
+| retimer_dff | 12 | master-slave flip-flop on the clock rising edge, transmission-gate latches, each held by a 0.15/1 um keeper inverter |
+| retimer_clear_dff | 14 | retimer_dff with a clear nmos on the master node and a clear pmos on the slave node |
+| retimer_latch | 6 | inverting latch, transmission gate, inverter and keeper |
+| retimer_c2mos | 4 | clocked inverter, used for the sign pair |
 
-`clk_logic` drives the select input of the word multiplexers directly. A divider edge that finds `clk_logic` high selects word A, otherwise word B. Because `clk_logic` is steady from well before a divider edge until well after the DTC edge that follows it, the same level selects the word for both registers, and the selected word never has to pass through a register of its own.
+The flip-flops take both clock phases (clk and clk_n, one inverter apart). Each latch path has a pass gate and an inverter, about 40 ps at tt, against a clock skew of one lightly loaded inverter. The keepers give 18 uA (nmos) and 4 uA (pmos) against about 100 uA through the pass gates, so a write is never held back by more than a few ps.
+
+The device count by function is given below.
+
+| Function | Devices |
+|---|---|
+| clock inputs and buffers | 18 |
+| logic clock toggle and drivers | 22 |
+| word selection (12 selectors) | 48 |
+| modulus register with coding | 33 |
+| DTC code register | 120 |
+| Gray count | 54 |
+| sign capture | 64 |
+| reference loss | 69 |
+| total | 428 |
+
+## 3. Logic clock
+
+The logic clock is a static master-slave toggle on reference falling edges, built from two transmission-gate latches with clocked feedback inverters. The master follows the slave node `toggle_s` while the reference is high, and the slave takes the master's inverted output `toggle_mb` while the reference is low. `clk_logic`, the word select and its complement are each one inverter after the slave, and the slave is clocked from the input inverter, because any delay of `clk_logic` comes off the setup margin of word A. `clk_logic` rises 0.22 ns after the reference falls at the pins (tt), so in lock it changes about 2.2 ns after one divider edge and 1.8 ns before the next.
+
+The toggle has no reset, so its start phase is set from outside by `.ic` on all four latch nodes, with the master consistent with the slave. The levels are given in the next table. They assume that the reference is high, or at the mid-level of the self-biased reference buffer, at the operating point, so that the master is open to the slave.
+
+| Deck | toggle_s | toggle_sb | toggle_m | toggle_mb | clk_logic at start |
+|---|---|---|---|---|---|
+| testbench (`xdut.`) | vdd | 0 | vdd | 0 | low |
+| closed loop (`xalloq.xcode_retimer.`) | 0 | vdd | 0 | vdd | high |
+
+## 4. Word selection and capture
+
+`clk_logic` drives the select input of the word selectors through its own driver (`select`, `select_n`). A divider edge that finds `clk_logic` high selects word A, otherwise word B. Because `clk_logic` is steady from well before a divider edge until well after the DTC edge that follows it, the same level selects the word for both registers, and the selected word never has to pass through a register of its own.
 
 The registers are listed in the next table.
 
 | Register | Clock | Data | Output |
 |---|---|---|---|
-| modulus | div rising | selected mod, coded as p1 = mod1 or mod0, p0 = not mod0 | p1, p0 (p2 tied high) |
+| modulus | div rising, from div_n and divm | selected mod, coded as p1 = mod1 or mod0, p0 = not mod0 | p1, p0 (p2 tied high by a pmos) |
 | DTC code | dtcout rising | selected code9 to code0 | code9 to code0 |
 | Gray count | div rising | next Gray state | gray2 to gray0 |
-| sign shift | reference falling | newest sign and the sample before it | internal |
-| sign pair | reference falling where `clk_logic` falls | the two sign samples | signs1, signs0 |
+| sign chain | alternate reference phases | sign, delayed by one and two reference periods | internal |
+| sign pair | reference low phase after a falling `clk_logic` | the two sign samples | signs1, signs0 |
 | loss chain | div rising, cleared by every reference edge | 1, shifted four deep | ref_lost |
 
-The modulus maps to p as follows: mod 0 gives 101 (13), mod 1 gives 110 (14) and mod 2 gives 111 (15). The modulus loaded at a divider edge serves the divider cycle that starts there. The code loaded at the DTC edge just after it serves the DTC edge that ends that cycle. In the table below, times are counted from the reference falling edge that makes the logic clock rising edge L, and T is the reference period (4 ns). In lock the divider edges lie at 0.5 T, 1.5 T and 2.5 T.
+The modulus maps to p as follows: mod 0 gives 101 (13), mod 1 gives 110 (14) and mod 2 gives 111 (15). The nor of mod1 and mod0 is formed ahead of the p1 flip-flop, and both modulus flip-flops drive p through one 0.74/1.12 um inverter. Their clocks are div_n from the input inverter and divm, one inverter after it, so the slave opens one gate after the divider edge. The delay from div rising to p at the pins is given in the next table, for the two edges of a pattern in which p1 and p0 both change on every divider edge (5 fF on each p, build/div_to_p, schematic). The mmd reads p about 559 ps after the divider edge at tt and 600 ps at the slow corner.
+
+| Corner | div to p1 | div to p0 |
+|---|---|---|
+| tt | 229 and 250 ps | 250 and 229 ps |
+| slow | 323 and 339 ps | 339 and 323 ps |
+| fast | 167 and 182 ps | 182 and 167 ps |
+
+The modulus loaded at a divider edge serves the divider cycle that starts there. The code loaded at the DTC edge just after it serves the DTC edge that ends that cycle. In the table below, times are counted from the reference falling edge that makes the logic clock rising edge L, and T is the reference period (4 ns). In lock the divider edges lie at 0.5 T, 1.5 T and 2.5 T.
 
 | Word launched at L | Selected by the divider edge at | Modulus for the cycle | Code for the DTC edge at |
 |---|---|---|---|
 | A | 0.5 T (clk_logic high) | 0.5 T to 1.5 T | 1.5 T |
 | B | 1.5 T (clk_logic low) | 1.5 T to 2.5 T | 2.5 T |
 
-Word A is captured by the divider edge at 0.5 T. With div leading the reference by 0.2 ns, that edge comes 1.47 ns after `clk_logic` rises (tt). The words must be valid at the pins before then by at least the delay of the multiplexer and gate plus the setup of the flip-flop. The code register is clocked later, by the DTC edge, so the modulus path sets the margin.
+Word A is captured by the divider edge at 0.5 T. With div leading the reference by 0.2 ns, that edge comes about 1.6 ns after `clk_logic` rises (tt). The words must be valid at the pins before then by at least the delay of the selector and the nor plus the setup of the master latch. The code register is clocked later, by the DTC edge, so the modulus path sets the margin.
 
-## 4. Gray count
+## 5. Gray count
 
-The count steps 000, 001, 011, 010, 110, 111, 101, 100 on every divider edge. Even parity flips bit 0. Odd parity flips bit 1 when bit 0 is set and bit 2 otherwise. Every state is valid, so the count needs no reset. Exactly one output changes on each divider edge, which lets the logic sample it in its own clock domain.
+The count steps 000, 001, 011, 010, 110, 111, 101, 100 on every divider edge. The next state is formed by three selectors: gray0 takes gray2 xnor gray1, and gray0 chooses for gray1 between holding and taking not gray2, and for gray2 between holding and taking gray1. Every state is valid, so the count needs no reset. Exactly one output changes on each divider edge, which lets the logic sample it in its own clock domain.
 
-## 5. Sign capture
+## 6. Sign capture
 
-Every reference falling edge shifts `sign` into a two-deep register, 2 ns after the comparison that it belongs to. The output pair loads only at the reference falling edges where `clk_logic` falls, half a logic period away from the edge at which the logic samples it. It then holds for one logic period.
+Six inverting latches, open alternately while the reference is high (sign_a, sign_c, sign_e) and low (sign_b, sign_d, sign_f), form a shift register clocked by ref_p and refc. sign_a closes on every reference falling edge, 2 ns after the comparison that it belongs to. In the reference low phase after a falling `clk_logic`, sign_d holds the sample of the previous reference falling edge and sign_f the one before it.
+
+The output pair is a static latch for each bit, loaded by a clocked inverter and held by a clocked feedback inverter. Its load pulse is high while ref_n, refc and `toggle_mb` are all high, that is in the reference low phase that starts where `clk_logic` falls. `toggle_mb` changes only at reference rising edges, and ref_n falls two gates before any change of `toggle_mb` reaches the nand, so the pulse cannot glitch. refc holds the pulse back until sign_d and sign_f have settled. The pair then holds for one logic period, half a logic period away from the edge at which the logic samples it.
 
 The mapping is given below for a logic clock rising edge L at which the logic samples `signs1` and `signs0`. T is the reference period (4 ns), and a comparison is the reference rising edge at which the DTC-delayed divider edge is compared.
 
@@ -67,13 +114,17 @@ The mapping is given below for a logic clock rising edge L at which the logic sa
 
 So the pair at L holds word B of one logic clock and word A of the next logic clock, which are consecutive comparisons. The logic must hold the residues of its words for three clocks to pair them with these signs.
 
-## 6. Reference loss
+## 7. Reference loss
 
-Each edge of the reference, rising or falling, makes a low pulse of about 0.67 ns (tt) from an XNOR of the buffered reference and a copy delayed by two sg13g2_dlygate4sd3_1 cells. The pulse clears a chain of four flip-flops, which shifts a 1 in on every divider edge. With the reference running, the chain is cleared every 2 ns and never fills. With the reference stuck at either level, `ref_lost` rises on the fourth divider edge after the last reference edge, and the first reference edge that comes back clears it.
+Each edge of the reference, rising or falling, makes a low pulse on `loss_clear_n`, the xnor of ref_p and a copy delayed by four inverters (the middle two at L 0.5 um). The pulse is 0.43 ns wide at tt, 0.63 ns at the slow corner and 0.31 ns at the fast corner, and reaches 35 mV or less (build/div_to_p, schematic). The xnor is one transmission-gate selector. The pulse clears a chain of four flip-flops, which shifts a 1 in on every divider edge. The first stage has its input tied high, so its master is a single pull-up while div is low. The clear acts on both latches of every stage, so it holds at any phase of div. With the reference running, the chain is cleared every 2 ns and never fills. With the reference stuck at either level, `ref_lost` rises on the fourth divider edge after the last reference edge, and the first reference edge that comes back clears it.
 
-## 7. Testbench
+## 8. Start-up conditions
 
-The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.4 ns. Divider edges rise 0.2 ns before each reference rising edge, and the DTC edge follows by 0.1, 0.2, 0.3 or 0.4 ns in turn. The words change 1.37 ns after each reference falling edge of the source, which is 1.0 ns after `clk_logic` rises at tt, and `sign` changes 1 ns after each reference rising edge to a fixed pseudo-random pattern. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
+The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. All other storage nodes are flip-flops or latches whose operating point is set through an open pass gate, or whose state is any valid count or code, so they need no start condition.
+
+## 9. Testbench
+
+The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise 0.2 ns before each reference rising edge, and the DTC edge follows by 0.1, 0.2, 0.3 or 0.4 ns in turn. The words change 1.37 ns after each reference falling edge of the source, and `sign` changes 1 ns after each reference rising edge to a fixed pseudo-random pattern. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
 
 The run has three parts. The first 16 logic clocks carry random words and give the error count and the power. In the next 13 logic clocks word A alternates between two words that differ in every bit and changes 50 ps later on each clock, so the first wrong capture gives the margin. The reference then stops low after 238 ns and returns at 264 ns.
 
@@ -82,38 +133,49 @@ The figures are listed in the next table.
 | Figure | Meaning |
 |---|---|
 | retimer_errors | wrong p or code values 2 ns after each divider edge of the first 16 logic clocks |
-| retimer_capture_margin_ns | largest added delay of word A, beyond the 1.0 ns valid time, at which both polarities of every bit still captured correctly |
+| retimer_capture_margin_ns | largest added delay of word A, beyond the valid time at 1.37 ns after the source reference falls, at which both polarities of every bit still captured correctly |
 | refloss_ok | 1 when ref_lost stays low with the reference running, is low after the third and high after the fourth divider edge without a reference edge, and clears 1 ns after the reference returns |
 | gray_ok | 1 when the count steps by one Gray state at every divider edge of the run |
-| sign_map_ok | 1 when signs1 and signs0 hold the signs of the comparisons given in section 5 at every logic clock rising edge from the third on |
+| sign_map_ok | 1 when signs1 and signs0 hold the signs of the comparisons given in section 6 at every logic clock rising edge from the third on |
 | retimer_power_mw | mean supply power over the first 16 logic clocks |
 | retimer_clk_delay_ps | reference falling to `clk_logic` rising, at the pins |
 
 Word A alternates in the sweep, so each 50 ps step tests one polarity of p0 and of every code bit. The margin is therefore taken one step below the last step that passed.
 
-## 8. Pin loads
+## 10. Pin loads
 
-Each clock input (ref, div, dtcout) is one sg13g2_inv_1, about 2.3 fF of gate (0.74 um NMOS and 1.12 um PMOS at about 1.2 fF/um from the lv tables). Each word input is one data input of a sg13g2_mux2_1 (1.0 um PMOS and 0.74 um NMOS, about 2.1 fF), and `sign` is the D input of one flip-flop (two 0.42 um gates, about 1 fF).
+Each clock input (ref, div, dtcout) is one inverter of 0.74 um nmos and 1.12 um pmos, about 2.3 fF of gate at about 1.2 fF/um from the lv tables. Each word input is one side of a retimer_mux, 0.42 um nmos and 0.6 um pmos of diffusion, with the master latch behind it while the word is selected and div is low (about 2 fF). `sign` is the input pass gate of sign_a, 0.3 um nmos and 0.42 um pmos, with 0.7 um of gate behind it while the reference is high (about 1.5 fF).
 
-## 9. Results
+## 11. Results
 
-The table gives the figures of the retimer bench (`signoff sim signoff/alloq.toml retimer --corner CORNER`). The fast corner has not been run.
+The table gives the figures of the retimer bench (`signoff sim signoff/alloq.toml retimer --corner CORNER`, schematic), run at tt, slow and fast on the netlist as committed. The kit-cell figures are those of the previous netlist at tt and slow, which was not run at the fast corner.
 
-| Figure | tt | slow |
-|---|---|---|
-| retimer_errors | 0 | 0 |
-| retimer_capture_margin_ns | 0.25 | 0.25 |
-| refloss_ok | 1 | 1 |
-| gray_ok | 1 | 1 |
-| sign_map_ok | 1 | 1 |
-| retimer_power_mw | 0.408 | 0.356 |
-| retimer_clk_delay_ps | 329 | 456 |
+| Figure | tt | slow | fast | kit cells, tt | kit cells, slow |
+|---|---|---|---|---|---|
+| retimer_errors | 0 | 0 | 0 | 0 | 0 |
+| retimer_capture_margin_ns | 0.30 | 0.25 | 0.30 | 0.25 | 0.25 |
+| refloss_ok | 1 | 1 | 1 | 1 | 1 |
+| gray_ok | 1 | 1 | 1 | 1 | 1 |
+| sign_map_ok | 1 | 1 | 1 | 1 | 1 |
+| retimer_power_mw | 0.150 | 0.131 | 0.172 | 0.408 | 0.356 |
+| retimer_clk_delay_ps | 215 | 303 | 159 | 329 | 456 |
+| bench run time, minutes | 3.8 | 3.9 | 3.8 | about 8 | |
 
-The word timing of the bench is fixed to the reference, so at the slow corner the words change about 0.13 ns sooner after `clk_logic` than at tt. Counted from `clk_logic`, the latest valid time that still worked is therefore about 1.25 ns at tt and about 1.12 ns at the slow corner, in 50 ps steps. The slow figure is at the 1.1 ns that the logic is held to, with no margin to spare. Moving the modulus register to a slightly delayed copy of div would add margin, but only if the mmd accepts p later in its cycle, which has not been checked.
+The word timing of the bench is fixed to the reference source, so the margin counts from the source and not from `clk_logic`. Counted from `clk_logic`, the latest valid time that still worked is about 1.42 ns at tt and 1.28 ns at the slow corner, in 50 ps steps, against 1.25 ns and 1.12 ns for the kit-cell netlist. The slow corner keeps the 0.25 ns bench margin of the kit-cell netlist, and it now lies above the 1.1 ns that the logic is held to.
 
-## 10. Design failures
+## 12. CPU time in the loop
 
-- With one sg13g2_dlygate4sd1_1 (0.1 ns) in the loss detector, the clear pulse dipped only to 0.32 V and never reset the chain, so `ref_lost` rose while the reference was running (retimer bench, tt, refloss_ok = 0). Two sg13g2_dlygate4sd3_1 cells now give a 0.67 ns pulse, and refloss_ok is 1.
-- The first netlist drove `clk_logic` and the select from Q through sg13g2_buf_4 cells. At the slow corner `clk_logic` came 495 ps after the reference and word A had only 0.15 ns of bench margin, about 1.01 ns from `clk_logic`, short of the 1.1 ns that the logic is held to (retimer bench, slow). Driving both from Q_N through sg13g2_inv_4 cells saves two stages (456 ps at slow) and gives 0.25 ns, about 1.12 ns from `clk_logic`.
+The whole transistor loop was run for 6 ns at tt twice, with the same deck apart from the retimer netlist and its `.ic` lines, to compare the CPU time of the two netlists. The deck was written by `python3 -m alloq.loopdeck --behavioural none --out build/cpu_new --stop 6e-9 --p 14.3 --band 5 --ref-delay 2.5e-9` and run with `ngspice -b loop.sp` under /usr/bin/time. The old deck (build/cpu_old) includes a copy of the kit-cell netlist. The results are given in the next table. Transistor counts include the kit standard cells expanded, with an m= device counted once.
+
+| Netlist | Retimer transistors | Loop transistors | CPU time, 6 ns at tt |
+|---|---|---|---|
+| kit cells | 1106 | 1718 | OLD_CPU |
+| hand transistors | 428 | 1040 | NEW_CPU |
+
+## 13. Design failures
+
+- With one sg13g2_dlygate4sd1_1 (0.1 ns) in the loss detector of the kit-cell netlist, the clear pulse dipped only to 0.32 V and never reset the chain, so `ref_lost` rose while the reference was running (retimer bench, tt, refloss_ok = 0). Two sg13g2_dlygate4sd3_1 cells gave a 0.67 ns pulse and refloss_ok 1.
+- The first kit-cell netlist drove `clk_logic` and the select from Q through sg13g2_buf_4 cells. At the slow corner `clk_logic` came 495 ps after the reference and word A had only 0.15 ns of bench margin (retimer bench, slow). Driving both from Q_N through sg13g2_inv_4 cells saved two stages (456 ps at slow) and gave 0.25 ns.
 - The bench first passed its lists of expected values with -1 entries, which the ngspice expression parser reads as a subtraction from the value before. The lists came out short and the checks were misaligned. The entries are now non-negative, and each list length is checked before its result is printed.
-- A first bench with a 20 ps maximum step and 10 ps output took about 11 minutes at tt. With a 50 ps maximum step and 20 ps output it takes about 8 minutes.
+- A first bench with a 20 ps maximum step and 10 ps output took about 11 minutes at tt. With a 50 ps maximum step and 20 ps output it takes about 8 minutes on the kit-cell netlist.
+- The first transistor netlist used dynamic flip-flops of 8 devices (no keepers) and clocked inverters without keepers in the sign chain. It passed the bench at tt (margin 0.35 ns, 0.127 mW, 215 ps clock delay), but the operating point failed at the slow and fast corners: gmin and source stepping failed and the transient operating point stopped with NaN on every node (retimer bench). The same netlist also failed the operating point of the whole loop at tt. The storage nodes behind open pass gates and disabled clocked inverters float at DC. With `.option rshunt=1e10` added by hand the slow operating point converged by gmin stepping, which confirmed the cause. A 0.15/1 um keeper inverter on every latch (4 devices a flip-flop, 2 a sign latch) gives each node a DC path, and the operating point now converges by gmin stepping at all three corners. The sign latches became transmission-gate latches with keepers for the same reason.
