@@ -165,12 +165,14 @@ The word timing of the bench is fixed to the reference source, so the margin cou
 
 ## 12. CPU time in the loop
 
-The whole transistor loop was run for 6 ns at tt twice, with the same deck apart from the retimer netlist and its `.ic` lines, to compare the CPU time of the two netlists. The deck was written by `python3 -m alloq.loopdeck --behavioural none --out build/cpu_new --stop 6e-9 --p 14.3 --band 5 --ref-delay 2.5e-9` and run with `ngspice -b loop.sp` under /usr/bin/time. The old deck (build/cpu_old) includes a copy of the kit-cell netlist. The results are given in the next table. Transistor counts include the kit standard cells expanded, with an m= device counted once.
+The comparison is meant as two 6 ns runs of the whole transistor loop at tt with the same deck apart from the retimer netlist and its `.ic` lines. The deck was written by `python3 -m alloq.loopdeck --behavioural none --out build/cpu_new --stop 6e-9 --p 14.3 --band 5 --ref-delay 2.5e-9` and run with `ngspice -b loop.sp` under /usr/bin/time. The old deck (build/cpu_old) includes a copy of the kit-cell netlist. The transistor counts are given in the next table, with the kit standard cells expanded and an m= device counted once.
 
-| Netlist | Retimer transistors | Loop transistors | CPU time, 6 ns at tt |
-|---|---|---|---|
-| kit cells | 1106 | 1718 | OLD_CPU |
-| hand transistors | 428 | 1040 | NEW_CPU |
+| Netlist | Retimer transistors | Loop transistors |
+|---|---|---|
+| kit cells | 1106 | 1718 |
+| hand transistors | 428 | 1040 |
+
+No CPU figure has been obtained yet. The new deck failed its operating point after 103 s of CPU (gmin stepping, source stepping and the transient operating point all failed, with NaN on every node). The old deck also failed gmin and source stepping in this run and was still in the transient operating point after 15 minutes of CPU when the run was stopped, so this deck does not reach the 90 s operating point of doc/notes/loop.md with either netlist. The bench run times of section 11 (3.8 minutes at tt against about 8 minutes) are the only CPU comparison so far. Section 13 describes the operating point failure.
 
 ## 13. Design failures
 
@@ -178,4 +180,5 @@ The whole transistor loop was run for 6 ns at tt twice, with the same deck apart
 - The first kit-cell netlist drove `clk_logic` and the select from Q through sg13g2_buf_4 cells. At the slow corner `clk_logic` came 495 ps after the reference and word A had only 0.15 ns of bench margin (retimer bench, slow). Driving both from Q_N through sg13g2_inv_4 cells saved two stages (456 ps at slow) and gave 0.25 ns.
 - The bench first passed its lists of expected values with -1 entries, which the ngspice expression parser reads as a subtraction from the value before. The lists came out short and the checks were misaligned. The entries are now non-negative, and each list length is checked before its result is printed.
 - A first bench with a 20 ps maximum step and 10 ps output took about 11 minutes at tt. With a 50 ps maximum step and 20 ps output it takes about 8 minutes on the kit-cell netlist.
-- The first transistor netlist used dynamic flip-flops of 8 devices (no keepers) and clocked inverters without keepers in the sign chain. It passed the bench at tt (margin 0.35 ns, 0.127 mW, 215 ps clock delay), but the operating point failed at the slow and fast corners: gmin and source stepping failed and the transient operating point stopped with NaN on every node (retimer bench). The same netlist also failed the operating point of the whole loop at tt. The storage nodes behind open pass gates and disabled clocked inverters float at DC. With `.option rshunt=1e10` added by hand the slow operating point converged by gmin stepping, which confirmed the cause. A 0.15/1 um keeper inverter on every latch (4 devices a flip-flop, 2 a sign latch) gives each node a DC path, and the operating point now converges by gmin stepping at all three corners. The sign latches became transmission-gate latches with keepers for the same reason.
+- The first transistor netlist used dynamic flip-flops of 8 devices (no keepers) and clocked inverters without keepers in the sign chain. It passed the bench at tt (margin 0.35 ns, 0.127 mW, 215 ps clock delay), but the operating point failed at the slow and fast corners: gmin and source stepping failed and the transient operating point stopped with NaN on every node (retimer bench). The same netlist also failed the operating point of the whole loop at tt. The storage nodes behind open pass gates and disabled clocked inverters float at DC. With `.option rshunt=1e10` added to a copy of the slow bench deck the operating point converged by gmin stepping, which confirmed the cause. A 0.15/1 um keeper inverter on every latch (4 devices a flip-flop, 2 a sign latch) gives each node a DC path, and the bench operating point now converges at all three corners. The sign latches became transmission-gate latches with keepers for the same reason.
+- The whole loop at tt with the hand netlist fails its operating point (build/cpu_new, see section 12), although the retimer bench converges at all three corners. The same failure was seen with the first, keeper-less netlist, and adding `.option rshunt=1e10` did not cure it in the loop, so floating nodes are not the cause there. In the loop the reference buffer is self-biased and sits at its trip point at the operating point, so ref is at mid-level while the retimer's clock pairs (ref_n and ref_p, and likewise the div and dtcout pairs if their sources are mid-level) leave the transmission-gate latches of the toggle and of the Gray count half open. The toggle and the Gray count then form loops with no consistent logic state. A copy of the new deck that also holds the retimer's clock nodes by `.ic` (ref_n, ref_p, refc, div_n, divm, divc, divc_n, dtc_n, dtcc at the levels of reference high, div low and dtcout low) no longer failed within 103 s. Its transient operating point was still running when the 500 s limit of that check stopped it, as in the old deck. The cause has not been confirmed and the failure is open.
