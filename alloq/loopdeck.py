@@ -335,6 +335,19 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
             f".ic v({retimer}.signs1_n)={{vdd}} v({retimer}.signs0_n)={{vdd}}",
         ]
 
+        # Source stepping of the whole loop fails unless the latches that are
+        # closed at the operating point (reference high, div and dtcout low)
+        # start in a set state. The levels give Gray count 000, modulus 0,
+        # code 0 and ref_lost low.
+        closed = {"xgray0_reg.b": "{vdd}", "xgray1_reg.b": "{vdd}", "xgray2_reg.b": "{vdd}",
+                  "xsign_b.x": "0", "xsign_d.x": "{vdd}", "xsign_f.x": "{vdd}",
+                  "loss1_b": "{vdd}", "xloss2.b": "{vdd}", "xloss3.b": "{vdd}",
+                  "xloss4.b": "{vdd}", "xp1_reg.b": "0", "xp0_reg.b": "{vdd}"}
+        closed.update({f"xcode{bit}_reg.b": "{vdd}" for bit in range(9, -1, -1)})
+        items = [f"v({retimer}.{node})={level}" for node, level in closed.items()]
+        start_conditions += [".ic " + " ".join(items[start:start + 4])
+                             for start in range(0, len(items), 4)]
+
     # top
     lanes = " ".join(f"lane{n}_{pin}" for n in range(4) for pin in ("ip", "in", "qp", "qn"))
     lines += [

@@ -120,7 +120,17 @@ Each edge of the reference, rising or falling, makes a low pulse on `loss_clear_
 
 ## 8. Start-up conditions
 
-The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. All other storage nodes are flip-flops or latches whose operating point is set through an open pass gate, or whose state is any valid count or code, so they need no start condition.
+The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. The retimer testbench needs no other start condition.
+
+In the whole loop, the latches that are closed at the operating point must also be started by `.ic`, because source stepping fails otherwise (section 13). The reference is high and div and dtcout are low at that point, so the closed latches are the slaves of every flip-flop and the sign latches sign_b, sign_d and sign_f. alloq/loopdeck.py writes the levels in the next table, under `xalloq.xcode_retimer.`. They agree with the word inputs, which are all low at the operating point.
+
+| Nodes | Level | State |
+|---|---|---|
+| xgray2_reg.b, xgray1_reg.b, xgray0_reg.b | vdd | Gray count 000 |
+| xp1_reg.b, xp0_reg.b | 0, vdd | p = 101 (mod 0) |
+| xcode9_reg.b to xcode0_reg.b | vdd | code 0 |
+| loss1_b, xloss2.b, xloss3.b, xloss4.b | vdd | ref_lost low |
+| xsign_b.x, xsign_d.x, xsign_f.x | 0, vdd, vdd | any sign history |
 
 ## 9. Testbench
 
@@ -165,14 +175,14 @@ The word timing of the bench is fixed to the reference source, so the margin cou
 
 ## 12. CPU time in the loop
 
-The comparison is meant as two 6 ns runs of the whole transistor loop at tt with the same deck apart from the retimer netlist and its `.ic` lines. The deck was written by `python3 -m alloq.loopdeck --behavioural none --out build/cpu_new --stop 6e-9 --p 14.3 --band 5 --ref-delay 2.5e-9` and run with `ngspice -b loop.sp` under /usr/bin/time. The old deck (build/cpu_old) includes a copy of the kit-cell netlist. The transistor counts are given in the next table, with the kit standard cells expanded and an m= device counted once.
+The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspice -b loop.sp` under /usr/bin/time on one thread. Both decks were written by alloq.loopdeck with p 14.3, band 5, vtune 0.556 V, a reference delay of 2.7 ns and a 2.8 ps maximum step. The old deck (/tmp/work/cpu/old/loop.sp) includes the kit-cell retimer and the previous reference buffer. The new deck (/tmp/work/cpu/new5/loop.sp) includes the hand netlist, the reference buffer that rests high without a sine, and the start conditions of section 8. The operating point time was taken from a copy of each deck stopped at 28 ps, and the transient time is the difference.
 
-| Netlist | Retimer transistors | Loop transistors |
-|---|---|---|
-| kit cells | 1106 | 1718 |
-| hand transistors | 428 | 1040 |
+| Deck | Retimer transistors | Loop transistors | Operating point | Transient | Total CPU |
+|---|---|---|---|---|---|
+| old | 1106 | 1718 | 106 s | 198 s | 304 s |
+| new | 428 | 1040 | 95 s | 82 s | 177 s |
 
-No CPU figure has been obtained yet. The new deck failed its operating point after 103 s of CPU (gmin stepping, source stepping and the transient operating point all failed, with NaN on every node). The old deck also failed gmin and source stepping in this run and was still in the transient operating point after 15 minutes of CPU when the run was stopped, so this deck does not reach the 90 s operating point of doc/notes/loop.md with either netlist. The bench run times of section 11 (3.8 minutes at tt against about 8 minutes) are the only CPU comparison so far. Section 13 describes the operating point failure.
+Both operating points converge by source stepping after gmin stepping has failed. The transistor counts expand the kit standard cells and count an m= device once. The two decks also differ in the reference buffer, so the figures compare the two loops as run and not the retimer alone.
 
 ## 13. Design failures
 
@@ -181,4 +191,4 @@ No CPU figure has been obtained yet. The new deck failed its operating point aft
 - The bench first passed its lists of expected values with -1 entries, which the ngspice expression parser reads as a subtraction from the value before. The lists came out short and the checks were misaligned. The entries are now non-negative, and each list length is checked before its result is printed.
 - A first bench with a 20 ps maximum step and 10 ps output took about 11 minutes at tt. With a 50 ps maximum step and 20 ps output it takes about 8 minutes on the kit-cell netlist.
 - The first transistor netlist used dynamic flip-flops of 8 devices (no keepers) and clocked inverters without keepers in the sign chain. It passed the bench at tt (margin 0.35 ns, 0.127 mW, 215 ps clock delay), but the operating point failed at the slow and fast corners: gmin and source stepping failed and the transient operating point stopped with NaN on every node (retimer bench). The same netlist also failed the operating point of the whole loop at tt. The storage nodes behind open pass gates and disabled clocked inverters float at DC. With `.option rshunt=1e10` added to a copy of the slow bench deck the operating point converged by gmin stepping, which confirmed the cause. A 0.15/1 um keeper inverter on every latch (4 devices a flip-flop, 2 a sign latch) gives each node a DC path, and the bench operating point now converges at all three corners. The sign latches became transmission-gate latches with keepers for the same reason.
-- The whole loop at tt with the hand netlist fails its operating point (build/cpu_new, see section 12), although the retimer bench converges at all three corners. The same failure was seen with the first, keeper-less netlist, and adding `.option rshunt=1e10` did not cure it in the loop, so floating nodes are not the cause there. In the loop the reference buffer is self-biased and sits at its trip point at the operating point, so ref is at mid-level while the retimer's clock pairs (ref_n and ref_p, and likewise the div and dtcout pairs if their sources are mid-level) leave the transmission-gate latches of the toggle and of the Gray count half open. The toggle and the Gray count then form loops with no consistent logic state. A copy of the new deck that also holds the retimer's clock nodes by `.ic` (ref_n, ref_p, refc, div_n, divm, divc, divc_n, dtc_n, dtcc at the levels of reference high, div low and dtcout low) no longer failed within 103 s. Its transient operating point was still running when the 500 s limit of that check stopped it, as in the old deck. The cause has not been confirmed and the failure is open.
+- The whole loop at tt with the hand netlist failed its operating point. Gmin stepping, source stepping and the transient operating point all failed, and ngspice named xalloq.vtune_vco last. The reference buffer was not the cause, because the kit-cell retimer with the new buffer converged by source stepping. No chain of transparent latches closes a loop at the operating point, because the reference is high and div and dtcout are low, which closes the toggle slave, every flip-flop slave and every second sign latch. With the sign capture removed, or with the Gray count and loss detector removed, the loop converged by source stepping. Clocked feedback in place of the static keepers, so that no pass gate fights its keeper, did not help, and neither did `.ic` on the three Gray slaves and the three closed sign latches alone. With `.ic` on all 22 closed latch nodes, source stepping completed. The failure is therefore not one block or one ring but source stepping through many free bistable nodes at once, and it is avoided by the start conditions of section 8. Why the kit-cell netlist, whose latches are also free, converges without them is not known.
