@@ -338,11 +338,28 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
         ]
 
     # The transistor retimer's logic clock toggle has no reset. It must start
-    # high, as the behavioural one does, so its kit flip-flop is forced with
-    # both latch nodes consistent.
+    # high, as the behavioural one does, so both of its latches are forced
+    # consistently. The sign pair latches have no preferred state either.
     if "code_retimer" not in behavioural:
-        toggle = "xalloq.xcode_retimer.xtoggle"
-        start_conditions.append(f".ic v({toggle}.net5)={{vdd}} v({toggle}.net6)=0")
+        retimer = "xalloq.xcode_retimer"
+        start_conditions += [
+            f".ic v({retimer}.toggle_s)=0 v({retimer}.toggle_sb)={{vdd}}"
+            f" v({retimer}.toggle_m)=0 v({retimer}.toggle_mb)={{vdd}}",
+            f".ic v({retimer}.signs1_n)={{vdd}} v({retimer}.signs0_n)={{vdd}}",
+        ]
+
+        # Source stepping of the whole loop fails unless the latches that are
+        # closed at the operating point (reference high, div and dtcout low)
+        # start in a set state. The levels give Gray count 000, modulus 0,
+        # code 0 and ref_lost low.
+        closed = {"xgray0_reg.b": "{vdd}", "xgray1_reg.b": "{vdd}", "xgray2_reg.b": "{vdd}",
+                  "xsign_b.x": "0", "xsign_d.x": "{vdd}", "xsign_f.x": "{vdd}",
+                  "loss1_b": "{vdd}", "xloss2.b": "{vdd}", "xloss3.b": "{vdd}",
+                  "xloss4.b": "{vdd}", "xp1_reg.b": "0", "xp0_reg.b": "{vdd}"}
+        closed.update({f"xcode{bit}_reg.b": "{vdd}" for bit in range(9, -1, -1)})
+        items = [f"v({retimer}.{node})={level}" for node, level in closed.items()]
+        start_conditions += [".ic " + " ".join(items[start:start + 4])
+                             for start in range(0, len(items), 4)]
 
     # top
     lanes = " ".join(f"lane{n}_{pin}" for n in range(4) for pin in ("ip", "in", "qp", "qn"))
