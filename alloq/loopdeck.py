@@ -337,6 +337,11 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
             f".ic v(xalloq.drain_p)={{vdd+{kick / 2:g}}} v(xalloq.drain_n)={{vdd-{kick / 2:g}}}",
         ]
 
+    # Without a sine the reference buffer's hysteresis stage keeps a rail,
+    # and the retimer's start states below assume that ref rests high.
+    if "ref_buffer" not in behavioural:
+        start_conditions.append(".ic v(xalloq.xref_buffer.stage2)=0")
+
     # The transistor retimer's logic clock toggle has no reset. It must start
     # high, as the behavioural one does, so both of its latches are forced
     # consistently. The sign pair latches have no preferred state either.

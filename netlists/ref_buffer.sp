@@ -18,11 +18,22 @@ xp1 stage1 self vdd vdd sg13_lv_pmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33
 * 20 kOhm feedback, 6 MHz high-pass corner with the coupling cap
 xrfb stage1 self vss rppd w=0.5u l=39u b=0
 
-* ------------------------------------------------------------------ output inverters
-* Same pmos to nmos ratio as the first stage, so both trip at the same level
-* and the duty cycle stays near 50%.
-xn2 stage2 stage1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xp2 stage2 stage1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+* ------------------------------------------------------------------ hysteresis stage
+* Without a sine stage1 rests at the trip point. The second stage is a
+* Schmitt inverter, so that it keeps a rail there and out rests at a logic
+* level instead of mid-rail. Its stacks have the first stage's pmos to nmos
+* ratio, so its thresholds centre on the first stage's rest level. The
+* feedback pair sets them 0.572 and 0.643 V at tt (DC sweep), about 5 ps of
+* edge shift at the slope of stage1, the same on both edges.
+xn2a stage2_n stage1 vss      vss sg13_lv_nmos w=6u  l=0.13u ng=4 as=1.53p ad=1.14p ps=10.04u pd=7.52u
+xn2b stage2   stage1 stage2_n vss sg13_lv_nmos w=6u  l=0.13u ng=4 as=1.53p ad=1.14p ps=10.04u pd=7.52u
+xp2a stage2_p stage1 vdd      vdd sg13_lv_pmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
+xp2b stage2   stage1 stage2_p vdd sg13_lv_pmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
+xn2f stage2_n stage2 vdd      vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.87u pd=1.87u
+xp2f stage2_p stage2 vss      vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.07u pd=3.07u
+
+* ------------------------------------------------------------------ output inverter
+* Same pmos to nmos ratio as the first stage, so the duty cycle stays near 50%.
 xn3 out    stage2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xp3 out    stage2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
