@@ -24,10 +24,20 @@ xff2 q2 qn2 out qn2 vddl vddl vss sg13g2_dfrbp_1
 * wire load estimate
 cwire out vss 12f
 
+* ------------------------------------------------------------------ rest case
+* A second buffer with the sine removed, on its own supply, must rest at a
+* rail. The operating point picks its level, as noise would.
+vrest_sup vddr 0 {vdd}
+rrest_src vss in_rest 50
+xrest in_rest out_rest vddr vss ref_buffer
+xff3 q3 qn3 out_rest qn3 vddl vddl vss sg13g2_dfrbp_1
+* wire load estimate
+cwire_rest out_rest vss 12f
+
 .control
 set num_threads=1
 tran 1p 100n 0 10p
-linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup)
+linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup) v(out_rest)
 let dt = 1p
 let period = 4n
 let k0 = floor(60n / dt)
@@ -98,6 +108,14 @@ echo "refbuf_slew_ps = $&slew_ps"
 echo "refbuf_slope_v_per_ns = $&slope_vns"
 echo "refbuf_bias_v = $&vbias"
 set stage1_slope = "$&slope1"
+
+* ------------------------------------------------------------------ rest level
+let vrest = v(out_rest)[k0,k1]
+let rest_v = mean(vrest)
+let rest_span = vecmax(vrest) - vecmin(vrest)
+let rest_ok = (rest_span lt 0.05) * ((rest_v lt 0.1 * vsupply) + (rest_v gt 0.9 * vsupply))
+echo "refbuf_rest_v = $&rest_v"
+echo "refbuf_rest_ok = $&rest_ok"
 
 * ------------------------------------------------------------------ jitter estimate
 * Device noise is silent in the transient, so the edge jitter is estimated

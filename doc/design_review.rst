@@ -242,15 +242,21 @@ finding and the run that covers it.
      - Without a sine the reference buffer rests at 0.61 V, between the logic
        levels.
      - moderate
-     - Weak rppd pull on the buffer's input node.
-     - ``refbuf`` and ``retimer`` cases with the sine removed (to come).
+     - A weak rppd pull was tried and gave 59.5 % duty. The second stage is
+       a Schmitt inverter instead, which keeps a rail while the first stage
+       rests at its trip point.
+     - ``refbuf`` runs a second buffer with the sine removed, row
+       ``refbuf_rest`` at every corner (this release). A ``retimer`` case
+       with the sine removed (to come).
    * - F7
      - The 40-cycle loop takes 62 CPU minutes at tt, over half of it in the
        retimer's kit cells, and keeps every node vector.
      - moderate
      - Retimer of hand transistor latches, ``.save`` of the probed vectors
        only, a target of 30 minutes a corner.
-     - ``loop`` prints ``loop_cpu_s`` (this release, tt). The deck saves only
+     - The retimer is rebuilt from hand transistor latches (428 devices
+       against 1106), and ``retimer`` holds its rows at every corner.
+       ``loop`` prints ``loop_cpu_s`` (this release, tt). The deck saves only
        the vectors it reads (this release).
    * - F8
      - The oscillator swing spreads 2.2 times over the corners, with 1.76 V

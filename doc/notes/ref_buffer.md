@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The reference buffer turns the 250 MHz sine at `in` into a rail-to-rail clock at `out`. A 30 um square MIM capacitor (about 1.35 pF) couples the input to the gate node `self` of an inverter (12/0.13 um NMOS, 24/0.13 um PMOS), and a 20 kOhm rppd resistor from its output back to `self` biases it at its own trip point (0.606 V at tt). The high-pass corner of the coupling is about 6 MHz. Two inverters with the same PMOS to NMOS ratio follow, so they trip at the same level and the duty cycle stays near 50%. The last inverter (3/6 um) drives the loads.
+The reference buffer turns the 250 MHz sine at `in` into a rail-to-rail clock at `out`. A 30 um square MIM capacitor (about 1.35 pF) couples the input to the gate node `self` of an inverter (12/0.13 um NMOS, 24/0.13 um PMOS), and a 20 kOhm rppd resistor from its output back to `self` biases it at its own trip point (0.606 V at tt). The high-pass corner of the coupling is about 6 MHz. A Schmitt inverter follows, with stacks of the first stage's PMOS to NMOS ratio so that its thresholds (0.572 and 0.643 V at tt, DC sweep) centre on the first stage's rest level. Without a sine the first stage rests at its trip point, inside the hysteresis, so the Schmitt stage keeps a rail and `out` rests at a logic level (high in the loop deck, where the operating point is given that state). The last inverter (3/6 um) drives the loads.
 
 The buffer inverts: `out` rises on the falling zero crossing of the input.
 
@@ -34,22 +34,23 @@ The testbench (benches/refbuf.sp) drives `in` with a 0.5 V sine behind 50 Ohm. T
 
 ## 4. Results
 
-The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`).
+The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, schematic). The rest level is that of a second buffer in the same bench with the sine removed, and the row `refbuf_rest` holds it at a rail.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| refbuf_duty_pct | 50.58 | 50.48 | 50.77 |
-| refbuf_delay_ps | 94.2 | 146.1 | 43.7 |
-| refbuf_power_mw | 0.099 | 0.073 | 0.160 |
-| refbuf_slew_ps | 23.9 | 30.8 | 19.7 |
-| refbuf_slope_v_per_ns | 0.706 | 0.726 | 0.679 |
-| refbuf_bias_v | 0.606 | 0.574 | 0.640 |
-| refbuf_jitter_est_ps | 0.179 | 0.230 | 0.146 |
+| refbuf_duty_pct | 50.78 | 50.76 | 50.91 |
+| refbuf_delay_ps | 165.8 | 229.7 | 104.6 |
+| refbuf_power_mw | 0.124 | 0.096 | 0.188 |
+| refbuf_slew_ps | 24.4 | 31.4 | 19.1 |
+| refbuf_slope_v_per_ns | 0.727 | 0.742 | 0.704 |
+| refbuf_bias_v | 0.605 | 0.573 | 0.639 |
+| refbuf_rest_v | 1.20 | 1.14 | 1.26 |
+| refbuf_jitter_est_ps | 0.208 | 0.247 | 0.181 |
 
-The jitter estimate at the slow corner is 0.23 ps, above the 0.2 ps share of the architecture budget but within the 0.5 ps that the buffer is allowed for a 0.5 V sine. The power is well below the 1 mW budget, so the first stage can be widened further if the share must be met at every corner.
+The hysteresis stage adds about 70 ps of delay at tt against the two plain inverters of the first cut, and the jitter estimate rose from 0.179 to 0.208 ps at tt because the first stage now drives twice the gate area. Both estimates stay within the 0.5 ps that the buffer is allowed for a 0.5 V sine, but above the 0.2 ps share of the architecture budget at tt and slow.
 
 ## 5. Design failures
 
 - The first cut had a 1/2 um first stage (refbuf bench, tt). The jitter estimate was 0.385 ps, above the 0.2 ps share that the architecture gives the buffer. The first stage was widened in two steps to 12/24 um, which gives 0.179 ps for 0.099 mW. The coupling capacitor went from 26 to 30 um square to hold the divider loss near 10%.
 - The .noise run first failed because the input source had no AC value. The source now carries `ac 1`.
-- Without a sine the buffer rests at its trip point, so `out` sits near 0.61 V, between the logic levels (design review, finding F6). A 40 kOhm rppd pull from `self` to vss was tried (refbuf bench, tt). It pulls `self` down to 0.475 V while the sine runs, because the mean of the first stage output stays near mid-rail, and the duty went from 50.6% to 59.5%. That moves the falling edge, and with it the logic clock, by about 0.38 ns toward the divider edge and takes that much off the setup of word A in the code retimer, so the pull was removed. A resistive pull on a self-biased stage cannot give a defined rest level without such an offset. A last stage with hysteresis, which keeps its last level while its input sits at the trip point, is the next attempt, and the rest level stays open in `signoff/pending`.
+- Without a sine the buffer rests at its trip point, so `out` sits near 0.61 V, between the logic levels (design review, finding F6). A 40 kOhm rppd pull from `self` to vss was tried (refbuf bench, tt). It pulls `self` down to 0.475 V while the sine runs, because the mean of the first stage output stays near mid-rail, and the duty went from 50.6% to 59.5%. That moves the falling edge, and with it the logic clock, by about 0.38 ns toward the divider edge and takes that much off the setup of word A in the code retimer, so the pull was removed. A resistive pull on a self-biased stage cannot give a defined rest level without such an offset. The second stage was made a Schmitt inverter instead, which keeps its last level while its input sits at the trip point (refbuf bench, row `refbuf_rest`, every corner).
