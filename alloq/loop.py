@@ -30,6 +30,10 @@ BAND_TRIES = 4
 # over that span, as a calibration in this channel would find it.
 DTC_CODES = (0, 160, 320, 480, 640)
 
+# Residues of the channel's fraction taken for its code set. At P = 14.3 the
+# 16-bit fraction 19661 gives ten residues near 0, 0.1 ... 0.9 over these steps.
+CODE_STEPS = 10
+
 # The whole transistor loop takes about an hour of CPU at tt (doc/notes/loop.md),
 # so this bench runs it at tt only. At the other corners it stops with an
 # error, and the row stays open until the settle bench and the ten-cycle
@@ -204,10 +208,10 @@ def oscillator_preset(folder, header, netlist, vdd):
 # DTC gain preset
 # -----------------------------------------------------------------------------
 
-def dtc_deck(folder, header, netlist, vdd):
+def dtc_deck(folder, header, netlist, vdd, codes=DTC_CODES):
     """The DTC loaded by the detector's fb input and a retimer clock pin,
     one code per run, two input edges each."""
-    codes = " ".join(str(code) for code in DTC_CODES)
+    codes = " ".join(str(code) for code in codes)
     lines = [
         "DTC gain preset",
         f'.include "{header}"',
@@ -245,12 +249,19 @@ def dtc_deck(folder, header, netlist, vdd):
     return write_lines(folder / "dtc.sp", lines)
 
 
-def dtc_preset(folder, header, netlist, vdd):
-    """Codes per reference period from a least-squares fit of delay on code."""
-    deck = dtc_deck(folder, header, netlist, vdd)
+def channel_codes(gain):
+    """The DTC codes that the channel uses with gain word K: r K / P for the
+    residues r of the fraction, which repeat after ten cycles at P = 14.3."""
+    fraction = round((P - int(P)) * 65536)
+    residues = {(step * fraction) % 65536 for step in range(CODE_STEPS)}
+    return tuple(sorted({round(residue / 65536 * gain / P) for residue in residues}))
+
+
+def dtc_delays(folder, header, netlist, vdd, codes):
+    deck = dtc_deck(folder, header, netlist, vdd, codes)
     loopdeck.run(deck)
     delays = []
-    for code in DTC_CODES:
+    for code in codes:
         data = np.loadtxt(folder / f"dtc_{code}.txt", ndmin=2)
         if data.shape[1] != 3:
             raise LoopError(f"dtc_{code}.txt: expected 3 columns")
@@ -259,7 +270,18 @@ def dtc_preset(folder, header, netlist, vdd):
         if start.size < 2 or end.size < 2:
             raise LoopError(f"DTC run at code {code} gave too few edges")
         delays.append(end[1] - start[1])
+    return delays
+
+
+def dtc_preset(folder, header, netlist, vdd):
+    """Codes per reference period from a least-squares fit of delay on code,
+    first over the span, then over the codes that the channel uses with
+    that gain, as a calibration in this channel would find it."""
+    delays = dtc_delays(folder / "span", header, netlist, vdd, DTC_CODES)
     _, lsb, _ = dtc_post.fit_line(DTC_CODES, delays)
+    codes = channel_codes(loopdeck.T_REF / lsb)
+    delays = dtc_delays(folder / "channel", header, netlist, vdd, codes)
+    _, lsb, _ = dtc_post.fit_line(codes, delays)
     return loopdeck.T_REF / lsb, lsb
 
 

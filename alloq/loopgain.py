@@ -44,7 +44,7 @@ def main():
     parser.add_argument("--kvco", type=float, default=240e6)
     parser.add_argument("--r1", type=float, default=12e3)
     parser.add_argument("--c1", type=float, default=13.3e-12)
-    parser.add_argument("--c2", type=float, default=0.3e-12)
+    parser.add_argument("--c2", type=float, default=0.5e-12)
     parser.add_argument("--r3", type=float, default=2e3)
     parser.add_argument("--c3", type=float, default=0.2e-12,
                         help="cap at the varactor node, the varactors' own included")

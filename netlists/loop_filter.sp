@@ -9,17 +9,19 @@
 
 .param r1 = 12k
 .param c1 = 13.3p
-.param c2 = 0.3p
+.param c2 = 0.5p
 .param r3 = 2k
 .param c3 = 0.2p
 
 * The varactors add 0.35 to 1.26 pF of their own at vtune_vco (vtune 0.84 to
-* 0.30 V, small-signal, vco_core at rest, tt), so C2 and C3 are small. With
-* them the crossover holds 3.6 to 4.2 MHz and 48 to 61 degrees over the
-* window and N = 27.4 to 28.6 at 216 uA and 301 MHz/V (alloq/loopgain.py,
-* full impedance).
-* R3 C2 keeps the oscillator's second harmonic off the pump: 1.8 mA at
-* 14.3 GHz from the varactor channels leaves about 0.7 mV peak to peak there.
+* 0.30 V, small-signal, vco_core at rest, tt), so C3 is small. With them the
+* crossover holds 3.5 to 4.1 MHz and 47 to 58 degrees over the window and
+* N = 27.4 to 28.6 at 216 uA and 301 MHz/V (alloq/loopgain.py, full
+* impedance). C2 is no smaller because with 0.3 pF the pump and detector
+* added about 20 ps of offset in the loop, which they did not add with
+* 0.88 pF on the pump node (doc/notes/loop.md).
+* R3 C2 keeps the oscillator's second harmonic off the pump: the 100 mV peak
+* to peak on the varactor node leaves about 1 mV there.
 
 * Resistors are rppd units of w = 1u, as the charge pump reference resistor.
 * Unit length from the kit model at tt: 256.9 Ohm/um plus 70 Ohm of heads.

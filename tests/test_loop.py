@@ -114,3 +114,19 @@ def test_errors_after_release_only(tmp_path):
     times, measured = loop.errors_after(tmp_path, 8e-9, VDD)
     assert times == pytest.approx([10e-9, 14e-9, 18e-9], abs=1e-12)
     assert measured == pytest.approx(errors[2:], abs=1.5e-12)
+
+
+# -----------------------------------------------------------------------------
+# DTC codes of the channel
+# -----------------------------------------------------------------------------
+
+def test_channel_codes_known_answer():
+    # P = 14.3: residues near 0, 0.1 ... 0.9 of K / P = 572 codes
+    assert loop.channel_codes(8180) == (0, 57, 114, 172, 229, 286, 343, 400, 458, 515)
+
+
+def test_channel_codes_scale_with_gain():
+    low = loop.channel_codes(4000)
+    high = loop.channel_codes(8000)
+    assert len(low) == len(high) == 10
+    assert all(abs(2 * a - b) <= 1 for a, b in zip(low, high))

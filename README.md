@@ -2,21 +2,21 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog logic, plain ngspice testbenches and Python measurement code.
 
-This release holds the first closed loop. Every analog cell exists as first-cut transistors, the loop locks on behavioural cells, and the whole transistor loop runs 40 reference cycles at the typical corner with the accumulator acting through ngspice's d_cosim. On transistors the loop pulls in but holds about -65 ps of phase error instead of settling below the 25 ps limit, so the row `lock_tt` is not met yet (doc/notes/loop.md). Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
+This release holds the first closed loop and the repairs that its review asked for. Every analog cell exists as transistors, the loop locks on behavioural cells, and the whole transistor loop runs 40 reference cycles at the typical corner with the accumulator acting through d_cosim. The loop filter has a third pole toward the varactors, the loop is preset through its own filter and held at the preset until the oscillator has built up, the code retimer is built from hand transistor latches, and the reference buffer rests at a rail without a sine. On transistors the loop still holds more than the 25 ps limit over its last 20 cycles, so the row `lock_tt` is not met yet (doc/notes/loop.md). Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
 The diagram shows the signal path with the cell names of the netlists.
 
 ```
- ref_in ─► ref_buffer ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vtune─► vco_core ═ vco_tank
-                          ▲  └─sign─┐                                       │ drains
-                          │ fb      ▼                                       ▼
-                         dtc ◄─ code_retimer ◄══ words ══ accumulator    quad_divider
-                          ▲        ▲   │ p                (125 MHz)       │ I/Q
-                          │        │   ▼                                  ├─► lane_buffer ×4 ─► lanes
-                          └─ div ──┴── mmd ◄── cml_to_cmos ◄── I          │
-                                               cml_to_cmos ◄── Q (dummy) ─┘
+ ref_in ─► ref_buffer ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vtune_vco─► vco_core ═ vco_tank
+                          ▲  └─sign─┐                                           │ drains
+                          │ fb      ▼                                           ▼
+                         dtc ◄─ code_retimer ◄══ words ══ accumulator        quad_divider
+                          ▲        ▲   │ p                (125 MHz)           │ I/Q
+                          │        │   ▼                                      ├─► lane_buffer ×4 ─► lanes
+                          └─ div ──┴── mmd ◄── cml_to_cmos ◄── I              │
+                                               cml_to_cmos ◄── Q (dummy) ─────┘
          bias ─► vco_core, quad_divider, lane_buffer ×4
 ```
 

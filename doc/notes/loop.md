@@ -85,3 +85,21 @@ Hand runs of the preset deck (band 5, tt, pump node held at 0.5829 V through the
 | 74 to 80 ns | 7158.7 MHz | -0.20 uA | 0.5825 V | 101 mV |
 
 At the same vtune the ideal source gave 7150.4 MHz over 10 to 20 ns (attempt 1), so the ripple on the varactor node alone moves the oscillator up by about 6 MHz. The build-up moves about 60 fC into the hold within the first 6 ns. After that the frequency still rises by 2 MHz with a time constant of about 25 ns. A second run with probes traced the rise to the slow bias nodes of the core: the tail gate (10 kOhm into about 2.2 pF) fell by 8 mV, the varactor gates rose by 35 mV and the varactor bias taps by 10 mV over 40 ns, while the gate tap and the bias outputs held within 2 mV. A linear model of the loop (third-order filter, 216 uA, 301 MHz/V, N = 28.6) gives -20 to -13 ps over cycles 21 to 40 for the 50 ps step with a 1.8 MHz drift that the preset does not include, and -13 to -4 ps when the preset aims at the settled frequency, so the confirming preset run reads the late window and vtune moves by the drift.
+
+## 6. Result at tt, attempt 2
+
+The first run with the repairs of section 5 used the kit-cell retimer and the first reference buffer (the same deck as `signoff sim signoff/alloq.toml loop --corner tt` with those cells, run by hand from its presets). Band 5, vtune 0.5564 V after the drift correction (secant 0.5675 V, early error 2.07 MHz, drift 1.43 MHz), Kvco 314 MHz/V, pump trim code 0, DTC LSB 0.489 ps over codes 0 to 640 (K = 8180).
+
+| Figure | Attempt 1 | Attempt 2 |
+|---|---|---|
+| lock_error_ps | 80.8 | 44.6 |
+| c1_offset_mv | 27 to 29 (probe) | 8.0 |
+| start_error_mhz | about 14 to 20 (probe) | -1.15 |
+| end_error_mhz | | -0.88 |
+| pump_second_harmonic_mv | 46 (peak to peak on C2) | 1.48 |
+| loop_cpu_s | 3701 | 4666 |
+| bench_cpu_s | 4250 | 5753 |
+
+The start is now within about 1 MHz, the ripple on the pump node fell from 46 to 1.5 mV peak to peak, and C1 ends 6 to 8 mV above vtune instead of 28. The error rises from 50 to 59 ps over the first cycles while the loop pulls the oscillator up to 7158.8 MHz at 45 ns, falls through zero at 55 ns and holds -26 to -35 ps over cycles 21 to 40, with a spike of about -15 ps every ten cycles (-35.1 ps at 93 ns, -44.6 ps at 133 ns).
+
+Time averages over whole cycles of the filter currents (last 20 cycles) split the held error. C1 still feeds 0.6 to 0.7 uA into the pump node through R1, the tail of the pull-in that R1 C1 (160 ns) leaves, worth about 12 ps. The varactor node draws 0.25 uA through R3. The pump delivers a net -0.37 uA at -26.5 ps where pulse widths alone would give -1.43 uA, so the pump and detector add about +1.06 uA, near 20 ps, that they did not add in attempt 1 with 0.88 pF on the pump node. The spike every ten cycles is the DTC's gain error over the codes that P = 14.3 uses (0 to 515): the line over codes 0 to 640 gives 0.489 ps a code, the line over the ten channel codes 0.508 ps (a 3.9 % difference, about 11 ps of sawtooth at the detector), because the variable-slope DTC bows (design review, finding F5).
