@@ -50,7 +50,7 @@ The frequency plan is given in the table below.
 
 The table gives the whole transistor loop at the typical corner. Its source
 is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
-(7.15 GHz) with a 50 ps initial phase error.
+(7.15 GHz) with a 50 ps initial phase error after the preset hold.
 
 .. list-table::
    :header-rows: 1
@@ -60,17 +60,25 @@ is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 80.8 ps (missed)
+     - 30.8 ps (missed, open)
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
-     - 40.4 mW
+     - 40.1 mW
      - 90 mW
      - loop, tt
-   * - Preset frequency error
-     - 0.54 MHz
+   * - Oscillator frequency at the release and at the end, less the channel
+     - -1.28, -1.00 MHz
      -
      - loop, tt
+   * - Second harmonic on the pump node, peak to peak
+     - 1.0 mV
+     - 2 mV (plan)
+     - loop, tt
+   * - Crossover and phase margin over the window, N = 27.4 to 28.6
+     - 3.5 to 4.1 MHz, 47 to 58 deg
+     - 3 to 5 MHz, 45 deg
+     - alloq/loopgain.py from the filter values and the varactors at rest (not a bench)
    * - Lock over the slow and fast corners
      - not run
      - 25 ps
@@ -93,46 +101,46 @@ tt.
      - fast
      - Bench
    * - vco_core
-     - Lowest and highest frequency, vtune 0.30 to 0.84 V
-     - 6.536, 7.499 GHz
-     - 6.336, 7.371 GHz
-     - 6.744, 7.657 GHz
+     - Lowest and highest frequency, vtune 0.30 to 0.84 V through the loop filter
+     - 6.532, 7.512 GHz
+     - 6.335, 7.372 GHz
+     - 6.744, 7.689 GHz
      - vco
    * - vco_core
      - Smallest overlap of adjacent codes
-     - 85.2 MHz
-     - 94.8 MHz
-     - 67.3 MHz
+     - 91.0 MHz
+     - 95.9 MHz
+     - 80.1 MHz
      - vco
    * - vco_core
      - Largest bank step
-     - 58.8 MHz
-     - 61.9 MHz
-     - 60.9 MHz
+     - 59.2 MHz
+     - 62.2 MHz
+     - 61.5 MHz
      - vco
    * - vco_core
      - Kvco over the window
-     - 255 to 277 MHz/V
-     - 276 to 321 MHz/V
-     - 221 to 243 MHz/V
+     - 265 to 292 MHz/V
+     - 278 to 327 MHz/V
+     - 246 to 269 MHz/V
      - vco
    * - vco_core
      - Start from a 10 uV disturbance
      - 3.6 ns
      - 7.3 ns
-     - 2.7 ns
+     - 2.8 ns
      - vco
    * - vco_core
      - Power
-     - 11.8 mW
-     -
-     - 13.0 mW
+     - 11.7 mW
+     - 10.4 mW
+     - 12.9 mW
      - vco
    * - vco_core
      - Peak gate-drain voltage of the pair
-     - 1.65 V
-     -
-     - 1.96 V
+     - 1.69 V
+     - 1.47 V
+     - 2.04 V
      - vco
    * - charge_pump
      - Pump current at code 4
@@ -210,13 +218,25 @@ tt.
      - Capture errors over the word pattern
      - 0
      - 0
-     -
+     - 0
+     - retimer
+   * - code_retimer
+     - Word A capture margin, power
+     - 0.30 ns, 0.150 mW
+     - 0.25 ns, 0.131 mW
+     - 0.30 ns, 0.172 mW
      - retimer
    * - ref_buffer
      - Duty cycle and power
-     - 50.6 %, 0.10 mW
-     - 50.5 %, 0.07 mW
-     - 50.8 %, 0.16 mW
+     - 50.8 %, 0.12 mW
+     - 50.8 %, 0.10 mW
+     - 50.9 %, 0.19 mW
+     - refbuf
+   * - ref_buffer
+     - Output level with the sine removed
+     - 1.20 V
+     - 1.14 V
+     - 1.26 V
      - refbuf
    * - bias
      - Output current, each of six

@@ -287,8 +287,8 @@ and the loop figures were recomputed from the filter's full impedance.
        crossover falls to 2.65 MHz with 32 degrees.
      - serious
      - Small caps on both sides of the third-pole resistor. The varactors
-       bring 0.35 to 1.26 pF of their own, so C2 is 0.3 pF at the pump, R3
-       2 kOhm and C3 0.2 pF, which keep 3.6 to 4.2 MHz and 48 to 61 degrees
+       bring 0.35 to 1.26 pF of their own, so C2 is 0.5 pF at the pump, R3
+       2 kOhm and C3 0.2 pF, which keep 3.5 to 4.1 MHz and 47 to 58 degrees
        over the window at the loop's gain.
      - ``alloq/loopgain.py`` with the full impedance (this release). Model
        rows ``bandwidth`` and ``phase_margin`` (to come).

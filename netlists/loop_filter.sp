@@ -17,9 +17,9 @@
 * 0.30 V, small-signal, vco_core at rest, tt), so C3 is small. With them the
 * crossover holds 3.5 to 4.1 MHz and 47 to 58 degrees over the window and
 * N = 27.4 to 28.6 at 216 uA and 301 MHz/V (alloq/loopgain.py, full
-* impedance). C2 is no smaller because with 0.3 pF the pump and detector
-* added about 20 ps of offset in the loop, which they did not add with
-* 0.88 pF on the pump node (doc/notes/loop.md).
+* impedance). 0.3 and 0.7 pF for C2 held the same error in the loop
+* (doc/notes/loop.md, attempt 3), and 0.5 pF keeps the margin above 45
+* degrees at the bottom of the window.
 * R3 C2 keeps the oscillator's second harmonic off the pump: the 100 mV peak
 * to peak on the varactor node leaves about 1 mV there.
 

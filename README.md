@@ -26,22 +26,28 @@ The table gives each figure with the run that made it. Every figure here comes f
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 80.8 ps (missed) | 25 ps | loop, tt |
-| Power, every analog cell with the lane buffers, tt | 40.4 mW | 90 mW | loop, tt |
-| Preset frequency error, tt | 0.54 MHz | | loop, tt |
-| CPU time of the loop bench, tt | 3701 s (loop run), 4250 s (bench) | | loop, tt |
-| Oscillator range, tt, vtune 0.30 to 0.84 V | 6.536 to 7.499 GHz | 6.85 to 7.15 GHz | vco, tt |
-| Smallest overlap of adjacent bank codes, tt | 85.2 MHz | 0 MHz | vco, tt |
-| Window fine range less one step and two counts, tt | 24.7 MHz | 0 MHz | vco, tt |
-| Kvco over the window, tt | 255 to 277 MHz/V | | vco, tt |
+| Lock error, last 20 of 40 cycles, tt | 30.8 ps (missed) | 25 ps | loop, tt |
+| Power, every analog cell with the lane buffers, tt | 40.1 mW | 90 mW | loop, tt |
+| Oscillator frequency at the start and end of the loop, less the channel | -1.28 and -1.00 MHz | | loop, tt |
+| C1 less vtune over the last five cycles | 7.5 mV | | loop, tt |
+| Second harmonic on the pump node, peak to peak | 1.0 mV | | loop, tt |
+| CPU time of the loop bench, tt | 3371 s (40-cycle run), 4530 s (bench) | | loop, tt |
+| Oscillator range, tt, vtune 0.30 to 0.84 V | 6.532 to 7.512 GHz | 6.85 to 7.15 GHz | vco, tt |
+| Smallest overlap of adjacent bank codes, tt | 91.0 MHz | 0 MHz | vco, tt |
+| Window fine range less one step and two counts, tt | 29.9 MHz | 0 MHz | vco, tt |
+| Kvco over the window, tt | 265 to 292 MHz/V | | vco, tt |
 | Oscillator start from a 10 uV disturbance, tt | 3.6 ns | 50 ns | vco, tt |
-| Oscillator power, tt | 11.8 mW | | vco, tt |
-| Pump current at code 4, tt | 265.6 uA | | pumpdet, tt |
-| Up and down mismatch at 0.30 and 0.84 V, tt | 0.46 and 0.69 % | 2 % | pumpdet, tt |
+| Oscillator power, tt | 11.7 mW | | vco, tt |
+| Pump current at code 4, tt | 265.5 uA | | pumpdet, tt |
+| Up and down mismatch at 0.30 and 0.84 V, tt | 0.47 and 0.69 % | 2 % | pumpdet, tt |
 | Sampler offset at trim 0, tt | -0.59 ps | | pumpdet, tt |
 | DTC range, tt | 490.6 ps | 292 ps | dtc, tt |
 | DTC INL over 64 codes, tt | 7.1 ps | | dtc, tt |
 | Quadrature error, nominal devices, tt | 0.14 deg | 2.5 deg | divider, tt |
+| Reference buffer level with the sine removed, tt | 1.20 V | a rail | refbuf, tt |
+| Retimer capture errors and word A margin, tt | 0, 0.30 ns | 0 | retimer, tt |
+
+The loop figures come from the configuration of this release as `signoff run` runs it. The vco bench tunes the varactors through the loop filter, as the loop does.
 
 ## 3. Set-up
 
@@ -74,12 +80,12 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The loop bench is the longest run, and the table gives its time at tt from `signoff sim signoff/alloq.toml loop --corner tt`. The other benches of `signoff run` run beside it on the machine's other cores.
+The loop bench is the longest run, and the table gives its CPU time at tt, from the figures that the bench prints.
 
 | Step of the loop bench | CPU time |
 |---|---|
-| Oscillator presets, DTC fit and calibration run | 549 s |
-| 40-cycle loop (about 59,000 time points, 3.5 GB of vectors) | 3701 s |
-| Whole bench (wall time 4282 s) | 4250 s |
+| Oscillator presets, DTC fit and two whole-loop placement runs | 1159 s |
+| 40-cycle loop after a 11.3 ns preset hold (171 ns) | 3371 s |
+| Whole bench | 4530 s |
 
-The 40-cycle run takes over the 30 minutes a corner that the specification allows, so it runs at tt only (doc/notes/loop.md).
+The 40-cycle run takes over the 30 minutes a corner that the specification allows, so it runs at tt only (doc/notes/loop.md). The other benches of `signoff run` run beside it on the machine's other cores.

@@ -50,3 +50,5 @@ The behavioural loop locks in the fractional channel. The run used every behavio
 | integer | 14 | fixed, DTC bypassed | 50.2 ps | 3.950 | 39.1 s |
 
 The phase error falls from 50 ps to zero in about 90 ns, undershoots to -3.7 ps and is still returning at the end of the run, which is the slow tail of the filter zero (R1 C1 = 160 ns). The maximum step was 2.8 ps, and the run took 85,820 time points for 163 ns. The integer run was made before the 30 mV offset went into the behavioural converter. The fractional run was repeated after it (3.632 ps before, 3.710 ps after).
+
+The behavioural filter now carries the third pole of the transistor filter (C2 0.5 pF at the pump, 2 kOhm, 0.2 pF at the varactor node, doc/notes/loop.md section 5). The same fractional run with it (`make behavioural`, tt) gives 3.137 ps in 50.2 s of CPU.

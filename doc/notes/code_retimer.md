@@ -175,7 +175,7 @@ The word timing of the bench is fixed to the reference source, so the margin cou
 
 ## 12. CPU time in the loop
 
-The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspice -b loop.sp` under /usr/bin/time on one thread. Both decks were written by alloq.loopdeck with p 14.3, band 5, vtune 0.556 V, a reference delay of 2.7 ns and a 2.8 ps maximum step. The old deck (/tmp/work/cpu/old/loop.sp) includes the kit-cell retimer and the previous reference buffer. The new deck (/tmp/work/cpu/new5/loop.sp) includes the hand netlist, the reference buffer that rests high without a sine, and the start conditions of section 8. The operating point time was taken from a copy of each deck stopped at 28 ps, and the transient time is the difference.
+The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspice -b loop.sp` under /usr/bin/time on one thread. Both decks were written by alloq.loopdeck with p 14.3, band 5, vtune 0.556 V, a reference delay of 2.7 ns and a 2.8 ps maximum step. The old deck includes the kit-cell retimer and the previous reference buffer. The new deck includes the hand netlist, a reference buffer with a 40 kOhm pull that rests high without a sine (later replaced by the hysteresis stage, doc/notes/ref_buffer.md), and the start conditions of section 8. The operating point time was taken from a copy of each deck stopped at 28 ps, and the transient time is the difference.
 
 | Deck | Retimer transistors | Loop transistors | Operating point | Transient | Total CPU |
 |---|---|---|---|---|---|
@@ -183,6 +183,8 @@ The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspic
 | new | 428 | 1040 | 95 s | 82 s | 177 s |
 
 Both operating points converge by source stepping after gmin stepping has failed. The transistor counts expand the kit standard cells and count an m= device once. The two decks also differ in the reference buffer, so the figures compare the two loops as run and not the retimer alone.
+
+The whole 40-cycle loop bench at tt gives the same comparison over 171 ns. With the kit-cell retimer the 40-cycle run took 4666 s of CPU (doc/notes/loop.md, attempt 2), and with the hand netlist and the hysteresis reference buffer, otherwise the same deck, 3257 s (`signoff sim signoff/alloq.toml loop --corner tt`, lock error 43.8 ps against 44.6 ps).
 
 ## 13. Design failures
 

@@ -37,7 +37,17 @@ The bench prints the figures listed below.
 
 ## 3. CPU time
 
-The transistor loop holds 1788 transistors, of which the code retimer's kit flip-flops and multiplexers are 1110. Device evaluation takes 90% of the time. At tt a 2 ns run took 33.7 s of transient analysis (16.8 s a nanosecond, 740 time points, 3.3 Newton iterations a point). The whole 40-cycle run (`signoff sim signoff/alloq.toml loop --corner tt`) took 3701 s of CPU for 163 ns, about 59,000 time points at 63 ms each, and the bench 4250 s with its presets. This is over the 30 minutes a corner that the specification sets. The bench therefore runs the 40 cycles at tt only, and stops with an error at the other corners, where the row `lock` stays open. Every node vector is kept (3.5 GB at the end of the run), and saving only the probed nodes is an obvious saving for the next run.
+The first transistor loop held 1788 transistors, of which the code retimer's kit flip-flops and multiplexers were 1110. Device evaluation takes 90% of the time. Its 40-cycle run took 3701 s of CPU for 163 ns, about 59,000 time points at 63 ms each, and the bench 4250 s with its presets, with every node vector kept (3.5 GB).
+
+The loop now saves only the seven vectors that the bench reads, and the retimer is built from hand transistor latches (428 transistors against 1106, doc/notes/code_retimer.md). The table gives the CPU time of the runs at tt, each from the bench's own `loop_cpu_s` and `bench_cpu_s`.
+
+| Run | Retimer | Simulated time | 40-cycle run | Whole bench |
+|---|---|---|---|---|
+| Attempt 1 | kit cells | 163 ns | 3701 s | 4250 s |
+| Attempt 2, by hand from the bench's presets | kit cells | 171 ns | 4666 s | 5753 s |
+| Attempt 2 with the hand retimer (`signoff sim`) | hand latches | 171 ns | 3257 s | 4441 s |
+
+The presets, the DTC fit and the two placement runs take about 1200 s of the bench, of which the two whole-loop placement runs hold about 600 s and each operating point of the whole loop about 100 s. The 40-cycle run alone is over the 30 minutes a corner that the specification sets, so the bench runs it at tt only and stops with an error at the other corners, where the row `lock` stays open.
 
 ## 4. Result at tt, attempt 1
 
@@ -69,7 +79,7 @@ None of these explains about -65 ps. The loop run itself shows the leading suspe
 
 A review of attempt 1 found that the loop was preset off its own vtune network (design review, finding F1). The oscillator's second harmonic reached vtune through the varactor channels and put 46 mV peak to peak on C2, the amplitude build-up moved varactor charge onto C2 within the first cycle, and the preset runs drove vtune from an ideal source and saw neither. The loop started some 20 MHz away from its own oscillator, and each millivolt of C1 away from the mean vtune holds about 1.5 ps to the end of the 160 ns run. Three changes were made.
 
-- The loop filter has a third pole: C2 of 0.3 pF at the pump, 2 kOhm of rppd, and 0.2 pF at the varactor node, where the varactors add 0.35 to 1.26 pF of their own (small-signal, vco_core at rest, tt). `alloq/loopgain.py` gives 3.6 to 4.2 MHz and 48 to 61 degrees over the window and N = 27.4 to 28.6 at the loop's 216 uA and 301 MHz/V. The behavioural loop with this filter settles to 2.6 ps (`make behavioural`, tt), against 3.7 ps before.
+- The loop filter has a third pole: C2 of 0.3 pF at the pump (0.5 pF from attempt 3 on), 2 kOhm of rppd, and 0.2 pF at the varactor node, where the varactors add 0.35 to 1.26 pF of their own (small-signal, vco_core at rest, tt). `alloq/loopgain.py` gives 3.6 to 4.2 MHz and 48 to 61 degrees over the window and N = 27.4 to 28.6 at the loop's 216 uA and 301 MHz/V. The behavioural loop with this filter settles to 2.6 ps with 0.3 pF and 3.1 ps with 0.5 pF (`make behavioural`, tt), against 3.7 ps with the filter of attempt 1.
 - The preset runs and the vco bench tune the varactors through the same filter, with the idle pump on the pump node.
 - The loop deck holds the pump node at the preset through a switch until the oscillator has built up, and the preset follows the oscillator's slow drift.
 
@@ -103,3 +113,21 @@ The first run with the repairs of section 5 used the kit-cell retimer and the fi
 The start is now within about 1 MHz, the ripple on the pump node fell from 46 to 1.5 mV peak to peak, and C1 ends 6 to 8 mV above vtune instead of 28. The error rises from 50 to 59 ps over the first cycles while the loop pulls the oscillator up to 7158.8 MHz at 45 ns, falls through zero at 55 ns and holds -26 to -35 ps over cycles 21 to 40, with a spike of about -15 ps every ten cycles (-35.1 ps at 93 ns, -44.6 ps at 133 ns).
 
 Time averages over whole cycles of the filter currents (last 20 cycles) split the held error. C1 still feeds 0.6 to 0.7 uA into the pump node through R1, the tail of the pull-in that R1 C1 (160 ns) leaves, worth about 12 ps. The varactor node draws 0.25 uA through R3. The pump delivers a net -0.37 uA at -26.5 ps where pulse widths alone would give -1.43 uA, so the pump and detector add about +1.06 uA, near 20 ps, that they did not add in attempt 1 with 0.88 pF on the pump node. The spike every ten cycles is the DTC's gain error over the codes that P = 14.3 uses (0 to 515): the line over codes 0 to 640 gives 0.489 ps a code, the line over the ten channel codes 0.508 ps (a 3.9 % difference, about 11 ps of sawtooth at the detector), because the variable-slope DTC bows (design review, finding F5).
+
+The same deck with the hand-latch retimer and the reference buffer with its hysteresis stage (`signoff sim signoff/alloq.toml loop --corner tt`) gave 43.8 ps, with c1_offset_mv 7.9, start_error_mhz -1.28, end_error_mhz -0.88 and the same shape, so neither cell moves the held error.
+
+## 7. Result at tt, attempt 3
+
+Attempt 3 kept the repairs of attempt 2 with the hand-latch retimer and the hysteresis reference buffer, and changed two things. The DTC gain is fitted over the ten codes that P = 14.3 uses with the gain of a first fit (0, 57 ... 515), which gives 0.4947 ps a code (K = 8086) instead of 0.489 ps, and C2 on the pump node went from 0.3 pF to 0.5 pF, and in a second run to 0.7 pF, to test whether the pump's offset depends on how far the pump node moves in a pulse. Both runs were made by hand from the presets of the `signoff sim` run of section 6 (the same presets that the bench computes, because the pump node is held during the preset runs and C2 does not enter them). The 0.5 pF run is the configuration of this release, and `signoff run` repeats it.
+
+| Figure | 0.3 pF, span fit (attempt 2) | 0.5 pF, channel fit | 0.7 pF, channel fit |
+|---|---|---|---|
+| lock_error_ps | 43.8 | 30.8 | 31.1 |
+| held error, cycles 21 to 40 | -22 to -44 ps | -22 to -31 ps | -22 to -31 ps |
+| c1_offset_mv | 7.9 | 7.5 | |
+| pump_second_harmonic_mv | 1.48 | 1.00 | |
+| loop_cpu_s | 3257 | 3371 | |
+
+The channel fit removed the spike every ten cycles, and the held error is now flat at -24 to -31 ps. C2 changed nothing. The same time averages as in section 6 give, over the last 20 cycles of both runs, 0.58 to 0.65 uA from C1 through R1 and 0.92 to 1.02 uA of current from the pump and detector beyond what their pulse widths deliver, about the same as with 0.3 pF. The pump and detector therefore carry a static phase offset of about 18 ps (1 uA against 216 uA over 4 ns) that does not depend on the pump node's excursion, and the C1 tail adds about 11 ps. Neither the pumpdet bench nor the behavioural swaps saw the offset, because the pumpdet bench holds the pump output with a 10 Ohm source and measures pulse widths and static currents, not the charge a cycle into a floating filter.
+
+The row `lock_tt` stays open after three recorded attempts, best figure 30.8 ps. The analysis does not show it out of reach. The next step is a pumpdet case that runs the detector and pump into the loop filter at zero phase difference and measures the charge a cycle, to find the source of the 4 fC a cycle (switch charge injection, the timing of up against upb and dn against dnb, or the dump buffer's offset) and to remove it in the pump.
