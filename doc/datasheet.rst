@@ -60,7 +60,7 @@ is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 30.8 ps (missed, open)
+     - 30.9 ps (missed, open)
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers

@@ -26,12 +26,12 @@ The table gives each figure with the run that made it. Every figure here comes f
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 30.8 ps (missed) | 25 ps | loop, tt |
+| Lock error, last 20 of 40 cycles, tt | 30.9 ps (missed) | 25 ps | loop, tt |
 | Power, every analog cell with the lane buffers, tt | 40.1 mW | 90 mW | loop, tt |
 | Oscillator frequency at the start and end of the loop, less the channel | -1.28 and -1.00 MHz | | loop, tt |
 | C1 less vtune over the last five cycles | 7.5 mV | | loop, tt |
 | Second harmonic on the pump node, peak to peak | 1.0 mV | | loop, tt |
-| CPU time of the loop bench, tt | 3371 s (40-cycle run), 4530 s (bench) | | loop, tt |
+| CPU time of the loop bench, tt | 3131 s (40-cycle run), 4696 s (bench) | | loop, tt |
 | Oscillator range, tt, vtune 0.30 to 0.84 V | 6.532 to 7.512 GHz | 6.85 to 7.15 GHz | vco, tt |
 | Smallest overlap of adjacent bank codes, tt | 91.0 MHz | 0 MHz | vco, tt |
 | Window fine range less one step and two counts, tt | 29.9 MHz | 0 MHz | vco, tt |
@@ -47,7 +47,7 @@ The table gives each figure with the run that made it. Every figure here comes f
 | Reference buffer level with the sine removed, tt | 1.20 V | a rail | refbuf, tt |
 | Retimer capture errors and word A margin, tt | 0, 0.30 ns | 0 | retimer, tt |
 
-The loop figures come from the configuration of this release as `signoff run` runs it. The vco bench tunes the varactors through the loop filter, as the loop does.
+The loop figures come from `signoff run` in `.ci/run` on a clean clone, and a hand run of the same deck gave 30.8 ps. The vco bench tunes the varactors through the loop filter, as the loop does.
 
 ## 3. Set-up
 
@@ -84,8 +84,8 @@ The loop bench is the longest run, and the table gives its CPU time at tt, from 
 
 | Step of the loop bench | CPU time |
 |---|---|
-| Oscillator presets, DTC fit and two whole-loop placement runs | 1159 s |
-| 40-cycle loop after a 11.3 ns preset hold (171 ns) | 3371 s |
-| Whole bench | 4530 s |
+| Oscillator presets, DTC fit and two whole-loop placement runs | 1565 s |
+| 40-cycle loop after a 11.3 ns preset hold (171 ns) | 3131 s |
+| Whole bench (wall time 4910 s) | 4696 s |
 
-The 40-cycle run takes over the 30 minutes a corner that the specification allows, so it runs at tt only (doc/notes/loop.md). The other benches of `signoff run` run beside it on the machine's other cores.
+The figures come from the loop bench of `signoff run` in `.ci/run` on a clean clone with an empty HOME. That whole `.ci/run` took 84 minutes of wall time and 180 minutes of CPU (user time) on 8 cores, while two other loop runs shared the machine for its first hour. The 40-cycle run alone (52 CPU minutes) stays under an hour, but the whole loop bench (78 CPU minutes) is above both the 30 minutes a corner that the specification allows and an hour, so the 40-cycle run runs at tt only and stops with an error at slow and fast (doc/notes/loop.md). Every other bench at a corner takes under 10 CPU minutes (the vco bench, 9.5 minutes at tt, is the longest). The other benches of `signoff run` run beside the loop bench on the machine's other cores.

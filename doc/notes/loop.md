@@ -118,7 +118,7 @@ The same deck with the hand-latch retimer and the reference buffer with its hyst
 
 ## 7. Result at tt, attempt 3
 
-Attempt 3 kept the repairs of attempt 2 with the hand-latch retimer and the hysteresis reference buffer, and changed two things. The DTC gain is fitted over the ten codes that P = 14.3 uses with the gain of a first fit (0, 57 ... 515), which gives 0.4947 ps a code (K = 8086) instead of 0.489 ps, and C2 on the pump node went from 0.3 pF to 0.5 pF, and in a second run to 0.7 pF, to test whether the pump's offset depends on how far the pump node moves in a pulse. Both runs were made by hand from the presets of the `signoff sim` run of section 6 (the same presets that the bench computes, because the pump node is held during the preset runs and C2 does not enter them). The 0.5 pF run is the configuration of this release, and `signoff run` repeats it.
+Attempt 3 kept the repairs of attempt 2 with the hand-latch retimer and the hysteresis reference buffer, and changed two things. The DTC gain is fitted over the ten codes that P = 14.3 uses with the gain of a first fit (0, 57 ... 515), which gives 0.4947 ps a code (K = 8086) instead of 0.489 ps, and C2 on the pump node went from 0.3 pF to 0.5 pF, and in a second run to 0.7 pF, to test whether the pump's offset depends on how far the pump node moves in a pulse. Both runs were made by hand from the presets of the `signoff sim` run of section 6 (the same presets that the bench computes, because the pump node is held during the preset runs and C2 does not enter them). The 0.5 pF run is the configuration of this release, and `signoff run` in `.ci/run` on a clean clone repeated it with 30.869 ps (loop_cpu_s 3131, bench_cpu_s 4696).
 
 | Figure | 0.3 pF, span fit (attempt 2) | 0.5 pF, channel fit | 0.7 pF, channel fit |
 |---|---|---|---|
@@ -130,6 +130,6 @@ Attempt 3 kept the repairs of attempt 2 with the hand-latch retimer and the hyst
 
 The channel fit removed the spike every ten cycles, and the held error is now flat at -24 to -31 ps. C2 changed nothing. The same time averages as in section 6 give, over the last 20 cycles of both runs, 0.58 to 0.65 uA from C1 through R1 and 0.92 to 1.02 uA of current from the pump and detector beyond what their pulse widths deliver, about the same as with 0.3 pF. The pump and detector therefore carry a static phase offset of about 18 ps (1 uA against 216 uA over 4 ns) that does not depend on the pump node's excursion, and the C1 tail adds about 11 ps. Neither the pumpdet bench nor the behavioural swaps saw the offset, because the pumpdet bench holds the pump output with a 10 Ohm source and measures pulse widths and static currents, not the charge a cycle into a floating filter.
 
-The row `lock_tt` stays open after three recorded attempts, best figure 30.8 ps. The analysis does not show it out of reach. The next step is a pumpdet case that runs the detector and pump into the loop filter at zero phase difference and measures the charge a cycle, to find the source of the 4 fC a cycle (switch charge injection, the timing of up against upb and dn against dnb, or the dump buffer's offset) and to remove it in the pump.
+The row `lock_tt` stays open after three recorded attempts, best figure 30.8 ps (30.9 ps in `signoff run`). The analysis does not show it out of reach. The next step is a pumpdet case that runs the detector and pump into the loop filter at zero phase difference and measures the charge a cycle, to find the source of the 4 fC a cycle (switch charge injection, the timing of up against upb and dn against dnb, or the dump buffer's offset) and to remove it in the pump.
 
 A first hand run of that case (the transistor detector and pump at icp code 0 into the transistor loop filter, 0.9 pF standing in for the varactors, edges from the pumpdet bench's kit-inverter drivers, tt, charge on the filter over eight cycles) gave +0.57 uA at equal edges, +1.55 uA with fb 20 ps late and -0.41 uA with fb 20 ps early. The slope, 49 nA a picosecond, is the pump current over the period, and the same deck with both edges stopped gives 31 pA, so the offset is about 2.3 fC a cycle of switching charge (about 12 ps), not a leak. The loop's 18 ps may also hold the different edge rates of the reference buffer and the DTC. This case is not yet a bench.
