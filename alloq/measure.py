@@ -91,12 +91,12 @@ def window_frequency(time, value, level, start, stop, edge="rise"):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tone_amplitude(time, value, frequency, start, stop, points_per_period=32):
+def tone_amplitude(time, value, frequency, start, stop, points_per_period=32, harmonics=4):
     """Amplitude of the sine at one frequency in [start, stop]. The window is
-    cut to an even number of periods, so that a tone at half the frequency
-    (the fundamental under its second harmonic) cancels too, and resampled
-    evenly. The mean and a straight trend are taken off before the
-    projection, so a slow ramp does not leak into the tone."""
+    cut to an even number of periods and resampled evenly. An offset, a
+    straight trend and the first harmonics are fitted together by least
+    squares, because over a few periods a trend taken off first would also
+    take part of the tone (a ramp is not orthogonal to a sine)."""
     time, value = _series(time, value)
     if frequency <= 0 or not math.isfinite(frequency):
         raise MeasureError(f"frequency must be positive, not {frequency}")
@@ -108,11 +108,13 @@ def tone_amplitude(time, value, frequency, start, stop, points_per_period=32):
     samples = periods * points_per_period
     grid = start + np.arange(samples) / (points_per_period * frequency)
     wave = np.interp(grid, time, value)
-    wave = wave - np.polyval(np.polyfit(grid - start, wave, 1), grid - start)
-    phase = 2 * math.pi * frequency * (grid - start)
-    in_phase = 2 * np.mean(wave * np.cos(phase))
-    quadrature = 2 * np.mean(wave * np.sin(phase))
-    return float(math.hypot(in_phase, quadrature))
+    span = grid - start
+    phase = 2 * math.pi * frequency * span
+    basis = [np.ones_like(span), span / span[-1]]
+    for harmonic in range(1, harmonics + 1):
+        basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(basis), wave, rcond=None)
+    return float(math.hypot(coefficients[2], coefficients[3]))
 
 
 def period_jitter(edges):

@@ -8,6 +8,7 @@ pumpdet: phase detector, sign sampler and charge pump at one corner
 .param refon = 1
 .param fbon  = 1
 .param vhold = 0.57
+.param float = 0
 .param t5 = 0 t4 = 0 t3 = 0 t2 = 0 t1 = 0 t0 = 0
 
 * -----------------------------------------------------------------------------
@@ -52,14 +53,19 @@ vpreset preset 0 0
 
 xpfd  ref fb up upb dn dnb sign trim5 trim4 trim3 trim2 trim1 trim0 vdd_pfd 0 pfd
 xpump up upb dn dnb out preset icp2 icp1 icp0 vdd_pump 0 charge_pump
-xlf   out lf_vco 0 loop_filter
+vfilter out lf_in 0
+xlf   lf_in lf_vco 0 loop_filter
 
 * sign load, a kit inverter for the retimer input
 xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1
 
 * vtune hold, current measured in vhold
-vhold hold 0 {vhold}
-rhold hold out 10
+* With float = 1 the testbench switch opens 0.1 ns into the run, after the
+* operating point has set out, and the filter floats.
+vhold  hold 0 {vhold}
+vfloat float_ctl 0 pwl(0 1 0.1n 1 0.11n {1 - float})
+shold  hold out float_ctl 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * second filter for the R1 measurement, its third pole shorted so that the
 * real part of its admittance is R1's alone
@@ -88,6 +94,7 @@ let power   = vector(2)
 let i_up    = vector(3)
 let i_dn    = vector(3)
 let offsets = vector(3)
+let charge  = vector(2)
 
 * -----------------------------------------------------------------------------
 * R1 from the real part of the filter admittance at 100 MHz
@@ -147,6 +154,24 @@ foreach vt 0.30 0.57 0.84
 end
 alterparam vhold = 0.57
 alterparam refon = 1
+
+* -----------------------------------------------------------------------------
+* Static offset, charge a cycle into the floating filter at equal edges
+* -----------------------------------------------------------------------------
+
+* A net charge q a cycle at equal edges holds the locked loop q / Icp from
+* aligned edges. The runs with a held output above cannot show it.
+alterparam edge  = 1n
+alterparam fbon  = 1
+alterparam float = 1
+reset
+tran 1p 33n 0 5p
+linearize i(vfilter)
+let o_from = 21n/step
+let o_to   = 33n/step
+let charge[0] = mean(i(vfilter)[o_from,o_to])*4n
+alterparam float = 0
+alterparam edge  = 0.2n
 
 * -----------------------------------------------------------------------------
 * Sampler decision point by bisection, 10 runs for each trim code
@@ -225,6 +250,8 @@ let mismatch_high_pct = 200*abs(i_up[2] - i_dn[2])/(i_up[2] + i_dn[2])
 let icp_r1_v = (i_up[1] + i_dn[1])/2*base[0]
 let pumpdet_power_mw = (power[0] + power[1])*1e3
 let reset_pulse_ps = vecmin(width)*1e12
+let pump_charge_fc = charge[0]*1e15
+let pump_offset_ps = charge[0]/((i_up[1] + i_dn[1])/2)*1e12
 print sampler_offset_ps
 print trim_range_neg_ps
 print trim_range_pos_ps
@@ -235,6 +262,8 @@ print mismatch_high_pct
 print icp_r1_v
 print pumpdet_power_mw
 print reset_pulse_ps
+print pump_charge_fc
+print pump_offset_ps
 .endc
 
 .end

@@ -65,7 +65,13 @@ Xcb9b  sw9    cb9    vdd vss sg13g2_inv_4
 * threshold stage and bypass select
 Xth    rampb  ramp   vdd vss sg13g2_inv_4
 Xsel   mx     rampb  inb    bypass vdd vss sg13g2_mux2_1
-Xo1    out    mx     vdd vss sg13g2_inv_4
+* Three stages after the mux, so fb rises in about 30 ps like ref. With one
+* inv_4 fb rose in 48 ps against 27 ps for ref, and the slower edge reaches
+* the detector's flop later at the same half-supply crossing, which held the
+* loop 6 ps off (hand runs of pump and detector into the loop filter).
+Xo1    mxb    mx     vdd vss sg13g2_inv_2
+Xo2    mxbb   mxb    vdd vss sg13g2_inv_4
+Xo3    out    mxbb   vdd vss sg13g2_inv_8
 
 * wire load estimates
 Cw_ramp ramp  vss 10f

@@ -29,13 +29,18 @@ xreset_d4   rstb rst3 vdd vss sg13g2_inv_1
 * On at VGS 1.2 V the tables give 352 uA/um (lv_nmos) and 173 uA/um (lv_pmos) at L 0.13 um.
 xpass_up_n qupd vdd qupb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpass_up_p qupd vss qupb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* inv_2 drivers, 67 ps rise and 71 ps fall at fan-out 4 (cells table)
-xdrive_up  up  qupd vdd vss sg13g2_inv_2
-xdrive_upb upb qup  vdd vss sg13g2_inv_2
+* inv_8 drivers, because the PMOS steering pair has twice the gate of the
+* NMOS pair. The drivers set how long each source steers into out: with inv_2
+* on both sides the pump put 2.5 fC a cycle more up than down at equal edges
+* (9 ps of static phase error), with inv_4 1.4 fC, with inv_8 -0.6, -0.7 and
+* +0.6 fC at tt, slow and fast (hand runs into a floating loop filter).
+xdrive_up  up  qupd vdd vss sg13g2_inv_8
+xdrive_upb upb qup  vdd vss sg13g2_inv_8
 
 * down outputs
 xpass_dn_n qdnd vdd qdnb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpass_dn_p qdnd vss qdnb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* inv_2 drivers, 67 ps rise and 71 ps fall at fan-out 4 (cells table)
 xdrive_dn  dn  qdnd vdd vss sg13g2_inv_2
 xdrive_dnb dnb qdn  vdd vss sg13g2_inv_2
 
