@@ -15,6 +15,7 @@ class LoopParams:
 
     # frequency plan
     f_ref: float = 250e6                # reference, Hz
+    ref_jitter: float = 0.2e-12         # reference edge jitter, s rms
     modulus_min: int = 13
     modulus_max: int = 15
 
@@ -26,6 +27,7 @@ class LoopParams:
     r3: float = 2e3
     c3: float = 0.9e-12                 # at the varactor node, varactors included
     pump_offset: float = 0.0            # static pump current offset, A
+    vdd: float = 1.2                    # pump output limit, V
 
     # oscillator
     kvco: float = 240e6                 # fine gain, Hz/V

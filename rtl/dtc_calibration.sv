@@ -1,0 +1,324 @@
+// -----------------------------------------------------------------------------
+// dtc_calibration.sv    Sampler offset loop and sign-sign LMS of K
+// -----------------------------------------------------------------------------
+
+module dtc_calibration #(
+    parameter int WORD_LATENCY = 1          // word register clocks in the code retimer
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        offset_run,
+    input  logic        start,
+    input  logic        lms_allowed,
+    input  logic        track,
+    input  logic        post_wrap_only,
+
+    input  logic [1:0]  signs,
+    input  logic [11:0] word_a,
+    input  logic [11:0] word_b,
+    input  logic [20:0] freq_word,
+
+    input  logic        gain_write,
+    input  logic [17:0] gain_written,
+    input  logic        trim_write,
+    input  logic [5:0]  trim_written,
+
+    output logic [17:0] gain_word,
+    output logic [5:0]  trim,
+    output logic        balanced,
+    output logic        done,
+    output logic        fault
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam logic [17:0] GAIN_RESET = 18'd213333;   // 16 Tref / 0.3 ps
+    localparam logic [17:0] GAIN_MIN   = 18'd98304;    // K = 6144
+    localparam logic [17:0] GAIN_MAX   = 18'd262143;
+    localparam logic [5:0]  TRIM_MIN   = 6'b100000;    // -32
+    localparam logic [5:0]  TRIM_MAX   = 6'b011111;    // +31
+
+    localparam int OFFSET_CLOCKS = 8;                  // 16 signs a trim step
+    localparam int GEAR_FIRST    = 6;                  // K / 64
+    localparam int GEAR_LAST     = 11;                 // K / 2048, 0.05 %
+    localparam int GEAR_CLOCKS   = 128;
+    localparam int BOUND_UPDATES = 1024;
+    localparam int STUCK_CYCLES  = 1024;
+    localparam int TIMEOUT       = 2000;               // 16 us
+
+    localparam int DEPTH_A = 1 + WORD_LATENCY;
+    localparam int DEPTH_B = 2 + WORD_LATENCY;
+
+    // -------------------------------------------------------------------------
+    // Residue half from the code
+    // -------------------------------------------------------------------------
+
+    // code >= K / 2P tells r >= 1/2 without a divider. It is wrong only
+    // within half a code of the middle, where the sign carries nothing.
+    logic [31:0] scaled_a;
+    logic [31:0] scaled_b;
+    logic [31:0] half_scale;
+    logic        residue_a_high;
+    logic        residue_b_high;
+
+    assign scaled_a       = {word_a[9:0], 1'b0} * freq_word;
+    assign scaled_b       = {word_b[9:0], 1'b0} * freq_word;
+    assign half_scale     = {2'b00, gain_word, 12'd0};
+    assign residue_a_high = scaled_a >= half_scale;
+    assign residue_b_high = scaled_b >= half_scale;
+
+    // -------------------------------------------------------------------------
+    // Sign and residue pairing
+    // -------------------------------------------------------------------------
+
+    // The retimer hands over the comparison of word A launched two clocks
+    // plus its word latency before, and word B launched one clock earlier.
+    // The signs are registered once more here, so each residue is held for
+    // one clock beyond that.
+    logic [1:0] sign_q;
+    logic [DEPTH_B:0] high_a;
+    logic [DEPTH_B:0] high_b;
+    logic [DEPTH_B:0] wrap_a;
+    logic [DEPTH_B:0] wrap_b;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sign_q <= 2'b00;
+            high_a <= '0;
+            high_b <= '0;
+            wrap_a <= '0;
+            wrap_b <= '0;
+        end else begin
+            sign_q <= signs;
+            high_a <= {high_a[DEPTH_B-1:0], residue_a_high};
+            high_b <= {high_b[DEPTH_B-1:0], residue_b_high};
+            wrap_a <= {wrap_a[DEPTH_B-1:0], word_a[11:10] != 2'd1};
+            wrap_b <= {wrap_b[DEPTH_B-1:0], word_b[11:10] != 2'd1};
+        end
+    end
+
+    logic sign_of_a;
+    logic sign_of_b;
+    logic residue_of_a;
+    logic residue_of_b;
+    logic use_a;
+    logic use_b;
+
+    assign sign_of_a    = sign_q[1];
+    assign sign_of_b    = sign_q[0];
+    assign residue_of_a = high_a[DEPTH_A];
+    assign residue_of_b = high_b[DEPTH_B];
+
+    // in a near-integer channel only a wrap tells the gain
+    assign use_a = !post_wrap_only || wrap_a[DEPTH_A];
+    assign use_b = !post_wrap_only || wrap_b[DEPTH_B];
+
+    // -------------------------------------------------------------------------
+    // Sign activity
+    // -------------------------------------------------------------------------
+
+    logic        sign_last;
+    logic [10:0] sign_gap;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sign_last <= 1'b0;
+            sign_gap  <= '0;
+        end else begin
+            sign_last <= sign_q[1];
+            if (sign_q[1] != sign_q[0])       sign_gap <= '0;
+            else if (sign_q[0] != sign_last)  sign_gap <= 11'd1;
+            else if (sign_gap < 11'd2046)     sign_gap <= sign_gap + 11'd2;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Offset loop on the sampler trim
+    // -------------------------------------------------------------------------
+
+    logic [2:0]  offset_clocks;
+    logic [4:0]  ones;
+    logic [4:0]  ones_total;
+    logic [1:0]  last_step;         // 01 up, 10 down
+    logic [10:0] trim_bound;
+    logic        trim_at_bound;
+
+    assign ones_total    = ones + 5'(sign_q[1]) + 5'(sign_q[0]);
+    assign trim_at_bound = trim == TRIM_MIN || trim == TRIM_MAX;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim          <= '0;
+            offset_clocks <= '0;
+            ones          <= '0;
+            last_step     <= 2'b00;
+            balanced      <= 1'b0;
+            trim_bound    <= '0;
+        end else if (trim_write) begin
+            trim          <= trim_written;
+            offset_clocks <= '0;
+            ones          <= '0;
+            last_step     <= 2'b00;
+            balanced      <= 1'b0;
+        end else if (!offset_run) begin
+            offset_clocks <= '0;
+            ones          <= '0;
+            balanced      <= 1'b0;
+            last_step     <= 2'b00;
+            trim_bound    <= '0;
+        end else begin
+            offset_clocks <= offset_clocks + 3'd1;
+            ones          <= ones_total;
+            if (offset_clocks == 3'(OFFSET_CLOCKS - 1)) begin
+                ones <= '0;
+
+                // more ones than zeros moves the decision point later
+                if (ones_total > 5'd8 && trim != TRIM_MAX) begin
+                    trim      <= trim + 6'd1;
+                    last_step <= 2'b01;
+                    if (last_step == 2'b10) balanced <= 1'b1;
+                end else if (ones_total < 5'd8 && trim != TRIM_MIN) begin
+                    trim      <= trim - 6'd1;
+                    last_step <= 2'b10;
+                    if (last_step == 2'b01) balanced <= 1'b1;
+                end
+                if (ones_total >= 5'd6 && ones_total <= 5'd10)
+                    balanced <= 1'b1;
+
+                if (!trim_at_bound)
+                    trim_bound <= '0;
+                else if (trim_bound != 11'(BOUND_UPDATES))
+                    trim_bound <= trim_bound + 11'd1;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Calibration sequence
+    // -------------------------------------------------------------------------
+
+    typedef enum logic [1:0] {IDLE, CENTRE, LMS} phase_t;
+
+    phase_t      phase;
+    logic [3:0]  gear;
+    logic [6:0]  gear_clocks;
+    logic [10:0] timer;
+    logic [10:0] gain_bound;
+    logic [17:0] gain_good;
+    logic        stuck;
+    logic        timed_out;
+
+    assign stuck     = sign_gap >= 11'(STUCK_CYCLES);
+    assign timed_out = timer == 11'(TIMEOUT);
+
+    // -------------------------------------------------------------------------
+    // Gain update
+    // -------------------------------------------------------------------------
+
+    logic        updating;
+    logic [17:0] step;
+    logic signed [2:0] votes;
+    logic [19:0] gain_sum;
+    logic [17:0] gain_next;
+    logic        gain_at_bound;
+
+    // sign and residue half alike means K is too large
+    function automatic logic signed [2:0] vote(input logic use_it, input logic sign,
+                                               input logic residue_high);
+        if (!use_it)                 return 3'sd0;
+        else if (sign == residue_high) return -3'sd1;
+        else                         return 3'sd1;
+    endfunction
+
+    assign updating  = phase == LMS || (phase == IDLE && track && !fault);
+    assign step      = gain_word >> (phase == LMS ? gear : 4'(GEAR_LAST));
+    assign votes     = vote(use_a, sign_of_a, residue_of_a) + vote(use_b, sign_of_b, residue_of_b);
+
+    always_comb begin
+        case (votes)
+            3'sd2:   gain_sum = 20'(gain_word) + 20'(step) + 20'(step);
+            3'sd1:   gain_sum = 20'(gain_word) + 20'(step);
+            -3'sd1:  gain_sum = 20'(gain_word) - 20'(step);
+            -3'sd2:  gain_sum = 20'(gain_word) - 20'(step) - 20'(step);
+            default: gain_sum = 20'(gain_word);
+        endcase
+    end
+
+    assign gain_next = gain_sum < 20'(GAIN_MIN) ? GAIN_MIN
+                     : gain_sum > 20'(GAIN_MAX) ? GAIN_MAX
+                     :                            18'(gain_sum);
+
+    assign gain_at_bound = gain_word == GAIN_MIN || gain_word == GAIN_MAX;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            gear        <= 4'(GEAR_FIRST);
+            gear_clocks <= '0;
+            timer       <= '0;
+            gain_word   <= GAIN_RESET;
+            gain_good   <= GAIN_RESET;
+            gain_bound  <= '0;
+            done        <= 1'b0;
+            fault       <= 1'b0;
+        end else begin
+            done <= 1'b0;
+
+            if (gain_write) begin
+                gain_word <= gain_written;
+                gain_good <= gain_written;
+            end else if (updating) begin
+                gain_word <= gain_next;
+            end
+
+            if (!updating || votes == 3'sd0)
+                ;
+            else if (!gain_at_bound)
+                gain_bound <= '0;
+            else if (gain_bound != 11'(BOUND_UPDATES))
+                gain_bound <= gain_bound + 11'd1;
+
+            if (start) begin
+                phase       <= CENTRE;
+                gear        <= 4'(GEAR_FIRST);
+                gear_clocks <= '0;
+                timer       <= '0;
+                gain_bound  <= '0;
+                gain_good   <= gain_word;
+                fault       <= 1'b0;
+            end else if (phase != IDLE) begin
+                timer <= timer + 11'd1;
+                if (stuck || timed_out || gain_bound == 11'(BOUND_UPDATES)
+                        || trim_bound == 11'(BOUND_UPDATES)) begin
+                    // hold the gain that was good before this calibration
+                    phase     <= IDLE;
+                    fault     <= 1'b1;
+                    gain_word <= gain_good;
+                end else if (phase == CENTRE) begin
+                    if (balanced) begin
+                        if (lms_allowed) begin
+                            phase <= LMS;
+                        end else begin
+                            phase <= IDLE;
+                            done  <= 1'b1;
+                        end
+                    end
+                end else begin
+                    gear_clocks <= gear_clocks + 7'd1;
+                    if (gear_clocks == 7'(GEAR_CLOCKS - 1)) begin
+                        if (gear == 4'(GEAR_LAST)) begin
+                            phase     <= IDLE;
+                            done      <= 1'b1;
+                        end else begin
+                            gear <= gear + 4'd1;
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+endmodule
