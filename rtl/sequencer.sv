@@ -243,7 +243,7 @@ module sequencer (
                         if (loss_of_lock) begin
                             state  <= S_BAND;
                             clocks <= '0;
-                        end else if (locked && (vtune_low || vtune_high)) begin
+                        end else if (locked && edges == 3'd2 && (vtune_low || vtune_high)) begin
                             window_clocks <= window_clocks + 5'd1;
                             if (window_clocks == 5'(WINDOW_CLOCKS - 1)) begin
                                 window_clocks <= '0;
