@@ -228,9 +228,9 @@ module dtc_calibration #(
     // sign and residue half alike means K is too large
     function automatic logic signed [2:0] vote(input logic use_it, input logic sign,
                                                input logic residue_high);
-        if (!use_it)                 return 3'sd0;
+        if (!use_it)                   return 3'sd0;
         else if (sign == residue_high) return -3'sd1;
-        else                         return 3'sd1;
+        else                           return 3'sd1;
     endfunction
 
     assign updating  = phase == LMS || (phase == IDLE && track && !fault);
