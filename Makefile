@@ -8,7 +8,8 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 TABLES := build/tables/lv_nmos.csv build/tables/lv_pmos.csv build/tables/cells.csv
-LOGIC  := build/rtl/loop_logic.vvp
+LOGIC  := build/rtl/loop_logic.vvp build/rtl/control.vvp
+RTL    := $(wildcard rtl/*.sv)
 
 .PHONY: all tables rtl test pytest signoff behavioural plots clean
 
@@ -32,9 +33,13 @@ build/tables/cells.csv: scripts/sweep_cells.py
 
 rtl: $(LOGIC)
 
-$(LOGIC): rtl/accumulator.sv benches/logic/loop_logic.sv
+build/rtl/loop_logic.vvp: rtl/accumulator.sv benches/logic/loop_logic.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ rtl/accumulator.sv benches/logic/loop_logic.sv
+
+build/rtl/control.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s control -o $@ $(RTL)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -127,8 +127,10 @@ class Plant:
         self.t_ref = params.t_ref
 
         self.x = np.full(3, params.vtune_mid)
+        # Frame 1 starts half a period before reference edge 1, so the first
+        # divider edge meets it at 7 GHz.
         self.theta = 0.0                        # oscillator cycles
-        self.theta_div = 2.0 * 14               # next divider edge
+        self.theta_div = 14.0                   # next divider edge
         self.code_register = 0
         self.div_count = 0
         self.edges_since_ref = 0
@@ -387,6 +389,7 @@ class Controller:
         self.gap = 0
         self.search = None
         self.settled = 0
+        self.window = 0
         self.training = False
         self.moving = False
         self.cal = None
@@ -591,9 +594,18 @@ class Controller:
                 self.moving = self.training = False
                 self.state = self.S_LOCKED
         elif state == self.S_LOCKED:
+            outside = sense.vtune_low or sense.vtune_high
             if self._detector_step(edges):
                 self.state = self.S_BAND
-            elif self.fractional and not self.fault:
+            elif self.lock and edges == 2 and outside:
+                self.window += 1
+                if self.window == 16:
+                    step = 1 if sense.vtune_high else -1
+                    self.band = min(max(self.band + step, 0), 15)
+                    self.state, self.clocks, self.settled, self.window = self.S_ACQUIRE, 0, 0, 0
+            else:
+                self.window = 0
+            if self.state == self.S_LOCKED and self.fractional and not self.fault:
                 self._lms_step(11, self.near_integer)
 
         if self.state in (self.S_ACQUIRE, self.S_CALIBRATE, self.S_LOCKED):
