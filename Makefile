@@ -28,7 +28,7 @@ build/tables/cells.csv: scripts/sweep_cells.py
 	$(PYTHON) scripts/sweep_cells.py --out build/tables
 
 # -----------------------------------------------------------------------------
-# Logic for the co-simulated loop
+# Logic: co-simulated accumulator and control top
 # -----------------------------------------------------------------------------
 
 rtl: $(LOGIC)

@@ -1,0 +1,318 @@
+.. ----------------------------------------------------------------------------
+.. startup.rst    ALLOQ start-up sequence, modes and registers
+.. ----------------------------------------------------------------------------
+
+==============================
+ALLOQ start-up and control
+==============================
+
+1. Description
+==============
+
+The control logic of ALLOQ is synthesisable SystemVerilog in one 125 MHz
+clock domain, the reference divided by 2. It is reset asynchronously by
+``rst_n``, whose release must be synchronous to the clock. The top module
+``control`` holds the sequencer, the band search, the accumulator, the DTC
+calibration, the lock detector and the register block. It drives the bank
+code, the pump preset, the band-group pump trim, the sampler trim, the DTC
+bypass and the two words that the code retimer hands to the divider and the
+DTC. It reads the retimer's Gray count of divider edges, its sign pair and
+its reference-loss flag, and the three flags of the vtune window monitor.
+
+After reset the logic waits with vtune preset until software sets the enable
+bit of the mode register. The sequencer then runs its states in order and
+reports lock. No oscillator tail-current trim step is part of the sequence.
+The tail trim is not built yet, and its step will go between bias settle and
+band search.
+
+2. Start-up sequence
+====================
+
+The states are listed in the table below with their code in the status
+register and their length on the bench plant of section 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Action
+     - Ends
+     - Length
+   * - 0
+     - reset
+     - vtune preset, bias off, words at modulus 14 and code 0
+     - enable set
+     - software
+   * - 1
+     - bias settle
+     - bias on, frequency word written to the accumulator
+     - after 125 clocks
+     - 1 us
+   * - 2
+     - band search
+     - vtune preset, accumulator running, binary search of the bank code
+     - search done, or band override set
+     - 5.4 us
+   * - 3
+     - acquisition
+     - preset released, offset loop running
+     - 64 clocks of exactly two divider edges each
+     - 1 to 2 us
+   * - 4
+     - calibration
+     - offset loop until balanced, then LMS of K in fractional mode
+     - last gear done, or calibration fault
+     - 0.2 to 7 us
+   * - 5
+     - locked
+     - lock detection, window monitor, LMS tracking in fractional mode
+     - loss of lock, window step, new channel or mode, reference loss
+     -
+
+A write of the frequency or mode register, and a reference that returns
+after a loss, restart the sequence at band search. The gain K and the
+sampler trim are kept, so a restart calibrates from the last values.
+
+3. Modes
+========
+
+The mode register selects one of the modes in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Code
+     - DTC
+     - Offset loop
+     - LMS of K
+     - Use
+   * - Integer
+     - 0
+     - bypassed, code 0
+     - running
+     - off
+     - N = 28 (7.0 GHz)
+   * - Fractional
+     - 1
+     - on
+     - running
+     - running
+     - every channel
+   * - Hold
+     - 2
+     - on
+     - running
+     - frozen
+     - calibrated operation
+
+In integer mode the accumulator holds modulus 14 and code 0, whatever the
+frequency word. In hold mode K stays at the value of the gain register,
+which software can write from an earlier calibration.
+
+4. Registers
+============
+
+The register port is synchronous to the logic clock. A write takes
+``reg_address`` and ``reg_wdata`` while ``reg_write`` is high at a clock edge.
+``reg_rdata`` gives the register at ``reg_address`` one clock after the
+address is set. The map is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Function
+   * - 0
+     - FREQ
+     - 20:0
+     - 917504 (P = 14)
+     - read, write
+     - P with 16 fractional bits, 13.7 to 14.3; a write restarts the sequence
+   * - 1
+     - MODE
+     - 2, 1:0
+     - 0, 1
+     - read, write
+     - enable, mode; a write restarts the sequence
+   * - 2
+     - BAND
+     - 4, 3:0
+     - 0, 0
+     - read, write
+     - band override enable, forced bank count
+   * - 3
+     - GAIN
+     - 17:0
+     - 213333
+     - read, write
+     - K in DTC codes per reference period, 4 fractional bits
+   * - 4
+     - TRIM
+     - 5:0
+     - 0
+     - read, write
+     - signed sampler trim, 0.625 ps a step
+   * - 5
+     - STATUS
+     - 10:0
+     - 0
+     - read; a write clears bit 2
+     - lock (0), calibration fault (1), reference lost, sticky (2), frequency
+       word clamped (3), bank count (7:4), state (10:8)
+   * - 6
+     - LOSSES
+     - 7:0
+     - 0
+     - read; a write clears
+     - loss-of-lock count, saturating at 255
+
+A frequency word outside 13.7 to 14.3 is clamped to the nearer end and sets
+bit 3 of STATUS.
+
+5. Band search and acquisition
+==============================
+
+Band search is binary over the bank counts 0 to 15 with vtune preset to mid
+window and the accumulator running at P. Each trial settles for 8 clocks and
+then counts divider edges for 128 clocks (256 reference cycles), and the
+count is compared with 256. One count is about 27 MHz of oscillator
+frequency. A trial whose count is below 256 is kept. After the fourth trial
+one more count is made on the neighbouring code, and of the two codes either
+side of the target the one whose count lies nearer 256 is chosen. The landing
+error is then at most half a bank step plus one count.
+
+The band-group pump trim ``icp_trim`` is the bank count divided by 2.
+
+Acquisition releases the preset and waits for 64 consecutive clocks with
+exactly two divider edges each. It returns to band search after 1024 clocks
+without them.
+
+6. Calibration
+==============
+
+The offset loop steps the sampler trim by one every 8 clocks (16 signs),
+upward when more than half the signs are 1 and downward when fewer are. It
+runs from acquisition on, in every mode, so the sampler is centred where the
+loop locks before lock detection starts. It counts as balanced after a
+reversal of its step or a window of 6 to 10 ones.
+
+Sign-sign LMS then updates K from each sign and the residue of the cycle
+that the sign compared. K falls when the sign and the residue half
+(r of 1/2 or more) agree, and rises otherwise. The step is K / 64 for the
+first 128 clocks and halves every 128 clocks down to K / 2048 (0.05 %), so
+the LMS takes 768 clocks. The residue half is taken from the code, which is
+at least K / 2P exactly when r is at least 1/2.
+
+The code retimer hands the logic the sign of word A launched three clocks
+earlier and of word B launched four clocks earlier, because its word
+register adds one clock to the two of its sign capture. The calibration
+delays the residues to match (parameter ``WORD_LATENCY`` of
+``dtc_calibration``, 1). A pairing that is one clock off drives K away from
+the DTC gain.
+
+A channel within 1/64 of an integer is calibrated on a training word
+P - 1/16 when vtune lies above mid window after acquisition, and on
+P + 1/16 otherwise. After calibration the loop moves to P with K frozen.
+In lock the LMS keeps running at the last gear, but in such a channel it
+updates K only on the cycles in which the residue wraps (a modulus other
+than 14), because between wraps the loop follows the residue ramp and the
+sign carries nothing about K.
+
+A calibration fault is set when K or the trim sits at a bound for 1024
+updates, when the sign has not changed for 1024 reference cycles, or when
+calibration runs past 2000 clocks (16 us). K then returns to its value at
+the start of the calibration, the LMS stops, and the sequencer goes on to the
+locked state with the fault shown in STATUS. The fault clears when the next
+calibration starts.
+
+7. Lock and recovery
+====================
+
+The lock detector runs in the locked state. It declares lock after 128
+consecutive clocks (256 reference cycles) with exactly two divider edges each
+and a sign that changes at least once every 32 reference cycles. In lock it
+counts divider edges in windows of 256 reference cycles. A window whose count
+is not 256 clears lock, adds one to LOSSES and returns the sequencer to band
+search.
+
+The window monitor steps the bank count by one and returns to acquisition
+when vtune stays above the window (up) or below it (down) for 16 clocks in
+lock, with two divider edges in every one of them.
+
+Loss of the reference stops the logic clock. The retimer's ``ref_lost``
+clears the lock output without a clock and sets the sticky STATUS bit and a
+restart flag through flip-flops clocked by ``ref_lost`` itself. When the
+reference returns, the restart flag is synchronised and the sequencer starts
+again at band search.
+
+8. Verification
+===============
+
+The logic bench (``signoff sim signoff/alloq.toml logic``) drives the RTL of
+``control`` in Icarus with cocotb. It closes the loop around the
+cycle-by-cycle plant of ``alloq/model/timeloop.py``, two reference cycles a
+logic clock, with the Gray count, the sign pair and ``ref_lost`` as the
+retimer delivers them and one clock of word latency in the retimer. The plant
+uses the loop parameters of the plan (``alloq/model/params.py``) with a DTC
+step of 0.33 ps (K 9 % below its reset value), 3 ps of sampler offset and
+0.5 uA of pump offset. The figures are therefore from the model and the RTL,
+not from transistors.
+
+The cases and their results are listed below (run of the logic bench,
+Icarus 13, cocotb 2.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Result
+   * - reset_unknowns
+     - no X or Z on any output during and after reset
+     - 0 unknown outputs
+   * - cold_fractional_p14_3
+     - lock within 30 us, K within 2 % of the DTC gain, bank 8
+     - lock 14.2 us, K +0.08 %
+   * - cold_fractional_p13_7
+     - as above, bank 4; a fraction of 0.7 fails any pairing error
+     - lock 14.2 us, K -0.20 %
+   * - cold_integer
+     - lock, DTC bypassed, words fixed, K unchanged, trim moved
+     - lock 8.3 us, trim -7
+   * - cold_hold
+     - lock, K unchanged, trim moved
+     - lock 8.0 us, trim -6
+   * - near_integer
+     - P = 14 + 1/128, one training word, move to P, K within 2 %, then
+       within 0.5 % of a DTC drifted by 1 % after 24 us
+     - lock 16.0 us, K -0.41 %, +0.05 % after the drift
+   * - band_edge
+     - target halfway between banks 4 and 5, lock with vtune in the window
+     - lock 14.2 us, bank 4, vtune 0.706 V
+   * - stuck_sign
+     - calibration fault, K held at the written 200000, no lock
+     - fault after 4.1 us
+   * - loss_of_lock
+     - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
+     - relock 13.2 us
+   * - reference_loss
+     - 2 us without reference, lock low without a clock, sticky bit, relock
+     - relock 13.2 us
+   * - channel_write
+     - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
+     - relock 13.3 us, K -0.18 %
+
+The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
+about 27 s of CPU. The fault ``logic_lms_sign_swap`` of the sign-off
+configuration swaps the LMS vote, and four cases then miss the 2 % gain
+limit.
+
+The word latency of 1 assumes the word register that the code retimer is to
+get. The transistor retimer does not have it yet, and without it the
+parameter must be 0.

@@ -1,0 +1,22 @@
+# Control logic
+
+## 1. Design
+
+The control logic is the top `control` with the modules `sequencer`, `band_search`, `accumulator`, `dtc_calibration`, `lock_detector` and `registers`, all in one 125 MHz domain. doc/startup.rst gives the sequence, the modes, the registers and the bench results. Its bench (`python3 -m benches.logic.run`, bench `logic`) runs cocotb cases in Icarus around the cycle-by-cycle plant of alloq/model/timeloop.py, which also holds a Python controller on the same rules for the model's cold start.
+
+The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register that the code retimer is to get. The transistor retimer of today has no word register, and for it `WORD_LATENCY` must be 0.
+
+## 2. Design failures
+
+The failures met while the logic and its bench were built are listed below with cause and fix.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The accumulator tests failed to elaborate once the accumulator had residue outputs for the LMS | The accumulator testbench connects the module with `.*`, which needs a signal for every port | The accumulator was left unchanged. The calibration takes the residue half from the code instead (code x 2P at least K, no divider) |
+| The plant started 2 ns out of phase, and a loop started exactly at its frequency still held 10 ps after 100 clocks | The first frame starts half a reference period before reference edge 1, while the first divider edge was set a whole divider period after it | The first divider edge is set half a period ahead, so it meets reference edge 1 at 7 GHz |
+| Loss of lock was never counted after a large oscillator jump | The window monitor saw vtune at the rail for 16 clocks and re-acquired before the 256-cycle count window ended | The window monitor acts only on clocks with exactly two divider edges, so a slipping loop is left to the count window |
+| A reference controller one clock off in its sign pairing drove K to its bound at P = 13.7 and 14.3 | A sign paired with a neighbouring residue votes against the gain when the fraction lies above 1/2 | The pairing depth is a parameter in both the RTL and the model, and tests/test_logic.py holds the wrong depths as failing cases |
+
+## 3. Sign-off tool
+
+`signoff run signoff/alloq.toml --only faults` was run once to check the fault. Besides the faulted copy it started a clean run of every bench row at every corner, the loop bench among them, and it ended after 82 s without a verdict line. The faulted copy's own run gave `failures = 4` on the logic bench (report in build/signoff/alloq/faults). The fault was then checked by hand on a clean copy of the branch with the patch applied (`python3 -m benches.logic.run`, 4 of 11 cases missed, K 35 % high), and the faults check was not run again.
