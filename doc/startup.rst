@@ -264,8 +264,9 @@ step of 0.33 ps (K 9 % below its reset value), 3 ps of sampler offset and
 0.5 uA of pump offset. The figures are therefore from the model and the RTL,
 not from transistors.
 
-The cases and their results are listed below (run of the logic bench,
-Icarus 13, cocotb 2.1).
+The cases and their results are listed below (``signoff sim
+signoff/alloq.toml logic``, Icarus 13, cocotb 2.1). Lock times count from the
+write of the enable bit.
 
 .. list-table::
    :header-rows: 1
@@ -278,26 +279,26 @@ Icarus 13, cocotb 2.1).
      - 0 unknown outputs
    * - cold_fractional_p14_3
      - lock within 30 us, K within 2 % of the DTC gain, bank 8
-     - lock 14.2 us, K +0.08 %
+     - lock 14.2 us, K -0.04 %
    * - cold_fractional_p13_7
      - as above, bank 4; a fraction of 0.7 fails any pairing error
-     - lock 14.2 us, K -0.20 %
+     - lock 14.2 us, K -0.18 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
-     - lock 8.3 us, trim -7
+     - lock 8.7 us, trim -6
    * - cold_hold
      - lock, K unchanged, trim moved
      - lock 8.0 us, trim -6
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 16.0 us, K -0.41 %, +0.05 % after the drift
+     - lock 15.9 us, K +0.02 %, -0.01 % after the drift
    * - band_edge
      - target halfway between banks 4 and 5, lock with vtune in the window
      - lock 14.2 us, bank 4, vtune 0.706 V
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
-     - fault after 4.1 us
+     - fault after 3.7 us
    * - loss_of_lock
      - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
      - relock 13.2 us
@@ -306,10 +307,10 @@ Icarus 13, cocotb 2.1).
      - relock 13.2 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
-     - relock 13.3 us, K -0.18 %
+     - relock 13.3 us, K +0.06 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-about 27 s of CPU. The fault ``logic_lms_sign_swap`` of the sign-off
+23 s of CPU. The fault ``logic_lms_sign_swap`` of the sign-off
 configuration swaps the LMS vote, and four cases then miss the 2 % gain
 limit.
 
