@@ -8,7 +8,6 @@ module band_search (
     input  logic       start,
     input  logic [2:0] edges,
     output logic [3:0] band,
-    output logic       busy,
     output logic       done
 );
 
@@ -49,7 +48,6 @@ module band_search (
             count_high <= '0;
             low_known  <= 1'b0;
             high_known <= 1'b0;
-            busy       <= 1'b0;
             done       <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -63,7 +61,6 @@ module band_search (
                 low_known  <= 1'b0;
                 high_known <= 1'b0;
                 clocks     <= '0;
-                busy       <= 1'b1;
             end else case (phase)
 
                 IDLE: ;
@@ -131,7 +128,6 @@ module band_search (
                     else
                         band <= code;
                     phase <= IDLE;
-                    busy  <= 1'b0;
                     done  <= 1'b1;
                 end
 

@@ -89,11 +89,9 @@ module control (
     logic        ref_loss_ack;
 
     logic [3:0]  search_band;
-    logic        search_busy;
     logic        search_done;
 
     logic [17:0] gain_word;
-    logic        balanced;
     logic        cal_done;
 
     logic        loss_of_lock;
@@ -148,7 +146,6 @@ module control (
         .vtune_high       (vtune_high),
         .vtune_above_mid  (vtune_above_mid),
         .accumulator_busy (accumulator_busy),
-        .search_busy      (search_busy),
         .search_done      (search_done),
         .search_band      (search_band),
         .cal_done         (cal_done),
@@ -180,7 +177,6 @@ module control (
         .start (search_start),
         .edges (edges),
         .band  (search_band),
-        .busy  (search_busy),
         .done  (search_done)
     );
 
@@ -216,7 +212,6 @@ module control (
         .trim_written   (trim_written),
         .gain_word      (gain_word),
         .trim           (trim),
-        .balanced       (balanced),
         .done           (cal_done),
         .fault          (cal_fault)
     );

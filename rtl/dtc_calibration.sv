@@ -26,7 +26,6 @@ module dtc_calibration #(
 
     output logic [17:0] gain_word,
     output logic [5:0]  trim,
-    output logic        balanced,
     output logic        done,
     output logic        fault
 );
@@ -144,6 +143,7 @@ module dtc_calibration #(
     logic [4:0]  ones_total;
     logic [1:0]  last_step;         // 01 up, 10 down
     logic [10:0] trim_bound;
+    logic        balanced;
     logic        trim_at_bound;
 
     assign ones_total    = ones + 5'(sign_q[1]) + 5'(sign_q[0]);

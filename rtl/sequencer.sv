@@ -18,7 +18,6 @@ module sequencer (
     input  logic        vtune_high,
     input  logic        vtune_above_mid,
     input  logic        accumulator_busy,
-    input  logic        search_busy,
     input  logic        search_done,
     input  logic [3:0]  search_band,
     input  logic        cal_done,
