@@ -68,13 +68,17 @@ def start_conditions(prefix, vdd):
     """Initial conditions that give the bistable cells one state for the
     operating point. The quadrature divider starts with I high, which gives
     the divider clock a high level (the mmd's operating point fails with its
-    clock low), and the detector's flip-flops and sign latch start reset."""
+    clock low), and the detector's flip-flops, its pump drivers and its sign
+    latch start reset. Without the drivers the operating point failed once
+    the up drivers became inv_8 (doc/notes/loop.md)."""
     lines = [f".ic v({prefix}phase_ip)={vdd - 0.2:.3f} v({prefix}phase_in)={vdd - 0.4:.3f}",
              f".ic v({prefix}mmd_clk)={vdd:.3f}"]
     if prefix:
         pfd = prefix + "xpfd."
         lines += [f".ic v({pfd}qup)=0 v({pfd}qdn)=0 v({pfd}qupb)={vdd:.3f} v({pfd}qdnb)={vdd:.3f}",
-                  f".ic v({pfd}sign_q)=0 v({pfd}sign_qb)={vdd:.3f}"]
+                  f".ic v({pfd}sign_q)=0 v({pfd}sign_qb)={vdd:.3f}",
+                  f".ic v({prefix}up)=0 v({prefix}upb)={vdd:.3f} "
+                  f"v({prefix}down)=0 v({prefix}downb)={vdd:.3f}"]
     return lines
 
 

@@ -56,3 +56,5 @@ Range and power meet their budgets at all three corners, and the fast corner set
 **D4. Range short at the fast corner.** With an 18 um charging PMOS the bench gave 388.1 ps at tt but 239.1 ps at fast, against 292 ps. The range shrinks by a factor of 1.62 from tt to fast. The PMOS was cut to 14 um, which gives 302.2 ps at fast (bench dtc, fast corner).
 
 **D5. Longest delay exceeds the input pulse at the slow corner (open).** At the slow corner the bench gave 471.7 ps at code 0 and 736.0 ps of range, so the longest delay (about 1.21 ns) passes the 1.1 ns high time of the test input. The ramp of the top codes is then reset before it crosses, which is the likely cause of the 22.5 ps INL and 16.4 LSB DNL. The waveforms were not inspected. The divider output stays high for at least four input periods (1.12 ns at 3.575 GHz), so the DTC range must be narrowed at the slow corner (the tt to slow spread is 1.5) or the reset must wait for the delayed edge.
+
+**D6. Slow output edge.** The output inv_4 after the kit mux gave fb a 48 ps rise (10 to 90%) in the loop, where ref rises in 27.5 ps (release run of attempt 3, tt). The detector turns an edge-rate difference into a phase offset (doc/notes/pfd.md), so the output stage is now three inverters (inv_2, inv_4, inv_8) after the mux. Into the PFD, a retimer input and a 10 fF wire estimate the rise fell from 63 to 33 ps, and the intrinsic delay grew by 36 ps (hand run, tt).

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The phase detector is a tri-state PFD of two kit flip-flops (`sg13g2_dfrbp_1`, D tied high). The ref flop sets up and the fb flop sets dn. When both are set, a NAND and four kit inverters clear them through RESET_B. The chain holds the reset back by about 125 ps, so both pump switches are fully on before the flops clear and the pump has no dead zone. Each output pair is driven by two `sg13g2_inv_2`. The flop's Q_N is one stage ahead of its Q, so Q_N passes through an always-on pass gate before its driver and up crosses upb within 6 to 17 ps (dn and dnb within 19 ps) at tt.
+The phase detector is a tri-state PFD of two kit flip-flops (`sg13g2_dfrbp_1`, D tied high). The ref flop sets up and the fb flop sets dn. When both are set, a NAND and four kit inverters clear them through RESET_B. The chain holds the reset back by about 125 ps, so both pump switches are fully on before the flops clear and the pump has no dead zone. The up pair is driven by two `sg13g2_inv_8` and the dn pair by two `sg13g2_inv_2` (section 5). The flop's Q_N is one stage ahead of its Q, so Q_N passes through an always-on pass gate before its driver and up crosses upb within 6 to 17 ps (dn and dnb within 19 ps) at tt.
 
 The sign sampler sits beside the PFD and sees the same ref and fb pins. Each input passes through an `sg13g2_inv_2` and an `sg13g2_inv_1`, and the node between them carries a switched capacitor bank. The two buffered edges race in an arbiter of two cross-coupled `sg13g2_nand2_1`, which is symmetric, so only device mismatch sets its offset. A NAND latch copies the grant only while both inputs are high. Once either input falls the grant can pass to the other side, and the window (one gate) closes before that hand-over (three gates) reaches the latch. The output is 1 when fb lags ref.
 
@@ -58,3 +58,7 @@ No mismatch run has been made, so the offset above is the systematic part alone.
 **Sign flop sampled an unresolved arbiter.** The first sampler captured the arbiter with a kit flip-flop clocked by the AND of both inputs through two inverters. The kit Liberty gives the flop 112 ps of setup at typical, and the arbiter was still resolving at the clock edge. The decision point sat at +16 ps at trim 0 (pumpdet, tt). The flop was replaced by the window-gated NAND latch of section 1, which moved the offset to -0.6 ps.
 
 **Reset pulse of 503 ps.** Six inverters in the reset chain gave 187 ps of delay, more than needed. Four inverters bring the pulse to 450 ps at tt.
+
+**Static offset from unequal steering drivers.** With `sg13g2_inv_2` on all four outputs the pump put 2.5 fC a cycle more charge up than down at equal ref and fb edges, which holds a locked loop about 9 ps from aligned edges (hand runs of the detector and pump into the floating loop filter with current probes on the two output switches, tt). The up side integrated 120.1 fC a cycle and the dn side 117.6 fC. The PMOS steering pair has twice the gate of the NMOS pair, so its edges were slower and set a different conduction window. The charge a cycle at equal edges was then 1.4 fC with `sg13g2_inv_4` on up and upb, -0.6 fC with `sg13g2_inv_8`, and -2.0 fC with `sg13g2_inv_8` and `sg13g2_inv_4` on dn. Driving up and upb apart (one `inv_4`, one `inv_8`) gave +4.2 and -2.3 fC, so the two steering edges must stay together. With `sg13g2_inv_8` on both up outputs the charge is -0.6, -0.7 and +0.6 fC at tt, slow and fast (3 ps or less), against 2.5, 3.0 and 2.4 fC before. The pumpdet bench now measures this case (pump_charge_fc, pump_offset_ps), and the reset pulse grew to 513 ps at tt because the larger drivers load the flops.
+
+**Offset from the input edge rate.** With equal drivers, an fb edge of 60 ps (0 to 100%) against a ref edge of 34 ps added 1.7 fC a cycle at the same half-supply crossing (6 ps), and the same happened with two kit inverters ahead of each flop, so the sensitivity lies in the CMOS gates themselves. In the loop fb rose in 48 ps (10 to 90%) against 27 ps for ref (release run of attempt 3, tt). The DTC output stage was made faster (doc/notes/dtc.md).
