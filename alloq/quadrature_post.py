@@ -64,25 +64,44 @@ def duty_pct(time, value, expected_period, start=START):
     return float(100 * np.mean(high) / span)
 
 
+def _mean_delay(from_edges, to_edges, span):
+    """Mean delay from each edge of one list to the next edge of the other.
+    Edges before the first of the other list are left out, since the lists
+    need not start in the same period."""
+    following = np.searchsorted(to_edges, from_edges, side="right")
+    keep = (following < to_edges.size) & (from_edges >= to_edges[0])
+    delay = to_edges[following[keep]] - from_edges[keep]
+    if delay.size < MIN_CYCLES or np.any(delay >= span):
+        raise MeasureError("the edges of I and Q do not alternate once a period")
+    return float(np.mean(delay))
+
+
+def _lane_edges(time, i_value, q_value, expected_period, start):
+    i_rises, i_falls = edges(time, i_value, start)
+    q_rises, q_falls = edges(time, q_value, start)
+    span = period(i_rises, expected_period)
+    period(q_rises, expected_period)
+    return i_rises, i_falls, q_rises, q_falls, span
+
+
 def spacing_deg(time, i_value, q_value, expected_period, start=START):
     """Mean delay from each I edge to the next Q edge of the same sense, in
     degrees of the output period. Rising and falling edges are averaged, so
     the figure is the spacing of the pulse centres and a duty error does not
     enter it."""
-    i_rises, i_falls = edges(time, i_value, start)
-    q_rises, q_falls = edges(time, q_value, start)
-    span = period(i_rises, expected_period)
-    period(q_rises, expected_period)
+    i_rises, i_falls, q_rises, q_falls, span = _lane_edges(
+        time, i_value, q_value, expected_period, start)
+    delay = (_mean_delay(i_rises, q_rises, span) + _mean_delay(i_falls, q_falls, span)) / 2
+    return 360 * delay / span
 
-    delays = []
-    for i_edges, q_edges in ((i_rises, q_rises), (i_falls, q_falls)):
-        following = np.searchsorted(q_edges, i_edges, side="right")
-        keep = following < q_edges.size
-        delay = q_edges[following[keep]] - i_edges[keep]
-        if delay.size < MIN_CYCLES or np.any(delay >= span):
-            raise MeasureError("Q edges do not follow the I edges once a period")
-        delays.append(np.mean(delay))
-    return float(360 * np.mean(delays) / span)
+
+def edge_spacings_deg(time, i_value, q_value, expected_period, start=START):
+    """Spacings of the four lane edges in turn (I rise, Q rise, I fall,
+    Q fall), in degrees. Duty and quadrature errors both enter them."""
+    i_rises, i_falls, q_rises, q_falls, span = _lane_edges(
+        time, i_value, q_value, expected_period, start)
+    pairs = ((i_rises, q_rises), (q_rises, i_falls), (i_falls, q_falls), (q_falls, i_rises))
+    return [360 * _mean_delay(first, second, span) / span for first, second in pairs]
 
 
 # -----------------------------------------------------------------------------
@@ -115,18 +134,21 @@ def worst_duty(duties):
 # -----------------------------------------------------------------------------
 
 def measure_input(path, clock_hz, start=START):
-    """Spacing of every lane and duty of every lane phase from one file."""
+    """Spacing of every lane, duty of every lane phase and the spacings of
+    successive lane edges from one file."""
     time, data = load_wrdata(path, COLUMNS)
     expected = 2 / clock_hz
     spacings = []
     duties = []
+    edge_spacings = []
     for lane in range(LANES):
         i_value = data[f"lane{lane}_i"]
         q_value = data[f"lane{lane}_q"]
         spacings.append(spacing_deg(time, i_value, q_value, expected, start))
         duties.append(duty_pct(time, i_value, expected, start))
         duties.append(duty_pct(time, q_value, expected, start))
-    return spacings, duties
+        edge_spacings += edge_spacings_deg(time, i_value, q_value, expected, start)
+    return spacings, duties, edge_spacings
 
 
 def environment(name):
@@ -141,18 +163,21 @@ def main():
     figures = []
     all_spacings = []
     all_duties = []
+    all_edges = []
     for label, clock in INPUTS:
         path = os.path.join(folder, f"quadrature_{clock}.txt")
         if not os.path.isfile(path):
             raise MeasureError(f"missing run file {path}")
-        spacings, duties = measure_input(path, float(clock))
+        spacings, duties, edge_spacings = measure_input(path, float(clock))
         all_spacings += spacings
         all_duties += duties
+        all_edges += edge_spacings
         figures.append((f"quad_error_{label}_deg", worst_quadrature_error(spacings)))
         figures.append((f"duty_{label}_pct", worst_duty(duties)))
 
     figures.append(("quad_error_deg", worst_quadrature_error(all_spacings)))
     figures.append(("duty_pct", worst_duty(all_duties)))
+    figures.append(("edge_error_deg", worst_quadrature_error(all_edges)))
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")

@@ -13,8 +13,8 @@ import pytest
 
 from alloq import quadrature_post
 from alloq.measure import MeasureError
-from alloq.quadrature_post import (duty_pct, measure_input, spacing_deg,
-                                   worst_duty, worst_quadrature_error)
+from alloq.quadrature_post import (duty_pct, edge_spacings_deg, measure_input,
+                                   spacing_deg, worst_duty, worst_quadrature_error)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -89,6 +89,21 @@ def test_spacing_ignores_duty_error():
     assert spacing_deg(time, i_value, q_value, PERIOD) == pytest.approx(90.0, abs=0.01)
 
 
+def test_edge_spacings_hold_duty_and_spacing():
+    time, i_value, q_value = lane_pair(spacing=91.0, i_duty=0.52, q_duty=0.5)
+    spacings = edge_spacings_deg(time, i_value, q_value, PERIOD)
+    assert spacings == pytest.approx([94.6, 92.6, 87.4, 85.4], abs=0.01)
+    assert sum(spacings) == pytest.approx(360.0, abs=0.01)
+
+
+@pytest.mark.parametrize("spacing", [89.0, 91.0])
+@pytest.mark.parametrize("start", [7.00e-9, 7.05e-9, 7.10e-9, 7.15e-9, 7.20e-9, 7.25e-9])
+def test_spacing_for_any_start(spacing, start):
+    time, i_value, q_value = lane_pair(spacing=spacing, i_duty=0.51)
+    assert spacing_deg(time, i_value, q_value, PERIOD, start) == pytest.approx(spacing, abs=0.01)
+    assert sum(edge_spacings_deg(time, i_value, q_value, PERIOD, start)) == pytest.approx(360, abs=0.01)
+
+
 def test_duty_known_answer():
     time, i_value, _ = lane_pair(i_duty=0.47)
     assert duty_pct(time, i_value, PERIOD) == pytest.approx(47.0, abs=0.01)
@@ -99,9 +114,11 @@ def test_measure_input_reads_every_lane(tmp_path):
     path = tmp_path / "run.txt"
     write_run(path, [lane_pair(90.0), lane_pair(91.0), lane_pair(89.5, 0.51),
                      lane_pair(90.0, 0.5, 0.485)])
-    spacings, duties = measure_input(path, CLOCK)
+    spacings, duties, edges = measure_input(path, CLOCK)
     assert spacings == pytest.approx([90.0, 91.0, 89.5, 90.0], abs=0.01)
     assert duties == pytest.approx([50, 50, 50, 50, 51, 50, 50, 48.5], abs=0.01)
+    assert len(edges) == 16
+    assert edges[4:8] == pytest.approx([91.0, 89.0, 91.0, 89.0], abs=0.01)
 
 
 # -----------------------------------------------------------------------------
