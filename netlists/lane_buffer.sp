@@ -13,6 +13,26 @@ xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * -----------------------------------------------------------------------------
+* Input coupling
+* -----------------------------------------------------------------------------
+
+* Each gate is AC-coupled and biased from its own drain, so the divider
+* offset is blocked and the pair offset is divided by 1 + gm R.  With the pairs
+* DC-coupled, lane duty over mismatch left its 48 to 52 % range.
+* about 150 fF against 21 fF of gate, corner near 100 MHz
+xccip    ip  gip cap_cmim w=10u l=10u
+xccin    in  gin cap_cmim w=10u l=10u
+xccqp    qp  gqp cap_cmim w=10u l=10u
+xccqn    qn  gqn cap_cmim w=10u l=10u
+
+* About 10 kOhm, gates at 0.90 V (op, tt).  With 20 kOhm the Q duty was still
+* 0.3 % off at 7 ns after start (quadrature bench, tt).
+xrbip    gip oin vss rppd w=0.5u l=19u
+xrbin    gin oip vss rppd w=0.5u l=19u
+xrbqp    gqp oqn vss rppd w=0.5u l=19u
+xrbqn    gqn oqp vss rppd w=0.5u l=19u
+
+* -----------------------------------------------------------------------------
 * I stage
 * -----------------------------------------------------------------------------
 
@@ -25,9 +45,9 @@ xmti     taili ibias vss vss sg13_lv_nmos w=216u l=0.3u ng=108
 * four lanes load the divider.  With 24u the divider stopped at 7.15 GHz
 * (divider bench, tt), and with 16u the converter lost its clock at 7.47 GHz
 * (slow, 0.8 V drive).
-xmi1     oin ip taili vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmi1     oin gip taili vss sg13_lv_nmos w=12u l=0.13u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmi2     oip in taili vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmi2     oip gin taili vss sg13_lv_nmos w=12u l=0.13u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 * about 300 ohm, 35 ps into 100 fF
@@ -41,9 +61,9 @@ xrlin    vdd oin vss rppd w=4u l=4.35u
 xmtq     tailq ibias vss vss sg13_lv_nmos w=216u l=0.3u ng=108
 + as=41.64p ad=41.04p ps=261.6u pd=257u
 
-xmq1     oqn qp tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmq1     oqn gqp tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmq2     oqp qn tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmq2     oqp gqn tailq vss sg13_lv_nmos w=12u l=0.13u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 xrlqp    vdd oqp vss rppd w=4u l=4.35u
