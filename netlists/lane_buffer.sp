@@ -25,8 +25,8 @@ xccin    in  gin cap_cmim w=10u l=10u
 xccqp    qp  gqp cap_cmim w=10u l=10u
 xccqn    qn  gqn cap_cmim w=10u l=10u
 
-* About 10 kOhm, gates at 0.90 V (op, tt).  With 20 kOhm the Q duty was still
-* 0.3 % off at 7 ns after start (quadrature bench, tt).
+* About 10 kOhm, gates at 0.90 V (op, tt).  With 20 kOhm the bias was still
+* settling 7 ns after start, and the Q duty read 49.71 % (quadrature bench, tt).
 xrbip    gip oin vss rppd w=0.5u l=19u
 xrbin    gin oip vss rppd w=0.5u l=19u
 xrbqp    gqp oqn vss rppd w=0.5u l=19u
