@@ -4,7 +4,7 @@
 
 The quadrature divider (`quad_divider`) is a CML master-slave divide-by-2. Each latch has a clocked track pair and a clocked cross-coupled hold pair on rppd loads, with a tail mirrored from the 100 uA that `ibias` sinks into a diode-connected NMOS. The master is transparent while `clkp` is high and gives I, and the slave is transparent while `clkn` is high and gives Q. The clock pair is AC-coupled to the oscillator drains through 12 um square MIM caps (about 220 fF), and 5.3 kOhm rppd resistors bias the clock gates at 0.83 vdd, which a resistor divider inside the cell sets.
 
-Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs.
+Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs. Each pair gate is AC-coupled to its divider output through a 10 um square MIM cap (about 150 fF) and biased from its own drain through a 10 kOhm rppd, which puts the gates at 0.90 V at tt. The coupling blocks the divider's output offset, and the drain feedback divides the pair's own offset by 1 + gm R, because duty over mismatch was out of range with the pairs DC-coupled (section 5).
 
 The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. The amplifier is AC-coupled into an inverter whose gate is biased at its own threshold by a diode-connected replica, and a kit `sg13g2_inv_2` drives the output. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
 
@@ -23,12 +23,12 @@ The port order of each cell is fixed by the architecture. The table lists the po
 | cml_to_cmos | inp, inn | in | One divider phase pair |
 | cml_to_cmos | out | out | Rail-to-rail clock for the mmd |
 
-The loads that these cells present to their neighbours are given below. They are small-signal values from an AC analysis at the typical operating point.
+The loads that these cells present to their neighbours are given below. They are small-signal values from an AC analysis at the typical operating point. The lane buffer figures come from a hand AC run of one lane buffer with 100 fF on each output and its inputs at 0.9 V, not part of any bench.
 
 | Load | Value |
 |---|---|
 | quad_divider clock input at 7.15 GHz, differential | 40 Ohm in series with 31 fF (about 13 kOhm in parallel with 31 fF) |
-| lane_buffer input, one pin | 21 fF |
+| lane_buffer input at 3.5 GHz, one pin | 17.3 fF in parallel with 5.5 kOhm (19.8 fF and 19 kOhm DC-coupled) |
 | cml_to_cmos input, one pin | 5.3 fF |
 
 ## 3. Bench
@@ -56,18 +56,21 @@ The figures below come from `signoff sim signoff/alloq.toml divider --corner COR
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
 | div_freq_ghz | 3.575 | 3.575 | 3.575 | |
-| quad_error_deg | 0.137 | 0.067 | 0.169 | 2.5 |
-| duty_pct | 50.04 | 49.98 | 50.05 | 48 to 52 |
-| lane_swing_v | 0.446 | 0.300 | 0.496 | |
-| cmos_duty_pct | 49.7 | 49.5 | 49.6 | |
-| cmos_high_v | 1.246 | 1.131 | 1.307 | |
-| cmos_low_v | -0.035 | -0.008 | -0.034 | |
+| quad_error_deg | 0.004 | 0.069 | 0.032 | 2.5 |
+| duty_pct | 49.99 | 50.02 | 49.98 | 48 to 52 |
+| lane_swing_v | 0.368 | 0.250 | 0.400 | |
+| cmos_duty_pct | 49.9 | 51.0 | 49.8 | |
+| cmos_high_v | 1.245 | 1.131 | 1.307 | |
+| cmos_low_v | -0.035 | -0.007 | -0.034 | |
 | quad_power_mw | 5.20 | 4.29 | 5.92 | 6 |
-| lane_power_mw | 4.85 | 3.63 | 5.77 | 6 |
+| lane_power_mw | 4.81 | 3.74 | 5.69 | 6 |
 | c2c_power_mw | 0.71 | 0.51 | 0.97 | 1 |
 | div_ok_low, div_ok_high | 1, 1 | 1, 1 | 1, 1 | 1 |
+| CPU time of the bench (s) | 37.0 | 31.6 | 27.2 | |
 
-The drive range was checked with the bench deck at other corners and a changed `vpeak`, run by hand for 8 ns with figures from 5 ns. These runs are not part of the bench. The table gives the lane swing and the converter output range, and the converter duty cycle here is taken from its edges.
+The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
+
+The drive range was checked with the bench deck at other corners and a changed `vpeak`, run by hand for 8 ns with figures from 5 ns, while the lane buffer pairs were still DC-coupled. These runs are not part of the bench and have not been repeated since. The table gives the lane swing and the converter output range, and the converter duty cycle here is taken from its edges.
 
 | Corner | Drive, peak differential | Input | lane swing (V) | Converter output (V) | Converter duty (%) |
 |---|---|---|---|---|---|
@@ -84,7 +87,30 @@ The converter duty cycle falls to 36% at the slow corner with the smallest drive
 
 ## 5. Mismatch
 
-A mismatch run of ten samples at the typical corner (`--samples 10`) gave a quadrature error of 0.16 to 2.99 degrees (two samples above 2.5) and a duty cycle of 49.5 to 51.3%. The quadrature row of the specification is therefore not met. Runs over seven seeds with the mismatch of single groups switched off (kit parameter `mm_ok=0`) showed that the divider transistors and the lane input pairs contribute about equally, and that the divider resistors alone reached 1.2 degrees in one seed. The kit mismatch parameters give the lane input pair (12 um by 0.13 um) an offset of 4.4 mV at one sigma, which moves a zero crossing of the 0.38 V divider output by 0.66 degrees. A larger pair loads the divider more. With 16 um pairs the converter output stopped toggling at 7.47 GHz at the slow corner with 0.8 V drive, so a fix needs a faster divider, which needs more power than its budget.
+The quadrature and duty rows over mismatch are judged by the `quadrature` bench (doc/notes/quadrature.md) at the lane outputs, over 30 samples at tt. An earlier mismatch run of ten samples of the divider bench at tt gave 0.16 to 2.99 degrees. That bench takes the I to Q spacing from rising edges only, so its figure holds the duty error of both phases as well. The quadrature bench separates the two, and with the lane buffer pairs DC-coupled its 30-sample run gave a quadrature error of 0.09 to 0.61 degrees, within the limit, and a duty cycle of 47.66 to 51.85 %, with two samples (seeds 17 and 21) below 48 %.
+
+The share of each group was found with short decks. Each ran the quadrature bench deck at 7.0 GHz alone, with the mismatch of every other group switched off by the kit parameter `mm_ok=0`, on six of the seven seeds whose duty lay more than 1.7 % from 50 % in that run (6, 10, 15, 17, 21 and 25). The table gives the rms and the largest duty error (duty less 50 %) over the eight lane phases and six seeds, and the same for the quadrature error.
+
+| Mismatch on | Duty error rms (%) | Largest (%) | Quadrature error rms (deg) | Largest (deg) |
+|---|---|---|---|---|
+| every cell | 0.97 | 2.24 | 0.24 | 0.61 |
+| quad_divider | 0.45 | 0.90 | 0.30 | 0.59 |
+| quad_divider transistors | 0.44 | 0.90 | 0.25 | 0.41 |
+| quad_divider resistors and caps | 0.19 | 0.35 | 0.04 | 0.09 |
+| lane_buffer | 0.58 | 1.23 | 0.09 | 0.20 |
+| lane_buffer transistors | 0.43 | 1.28 | 0.06 | 0.13 |
+| lane_buffer resistors and caps | 0.11 | 0.26 | 0.10 | 0.31 |
+| bias | 0.04 | 0.04 | 0.03 | 0.04 |
+| cml_to_cmos | 0.04 | 0.04 | 0.03 | 0.05 |
+
+The divider's share is the same in all four lanes, an offset at its outputs, while the lane share differs from lane to lane. The lane input pair (12 um by 0.13 um) has a threshold offset of 4.4 mV at one sigma from the kit's area term, and the kit's length term (2 nm at one sigma on each device, whatever its area) adds about 1.5 % of current mismatch on each device at 0.13 um before any threshold roll-off. Larger or longer pairs were not tried, because they load the divider, and 16 um pairs already stopped the converter at 7.47 GHz at the slow corner with 0.8 V drive (noted in the lane_buffer netlist). The repair therefore AC-couples each lane pair and biases each gate from its own drain. The coupling blocks the divider's output offset, and the drain feedback divides the pair offset by 1 + gm R, about 2.7 from the gm/ID of 5.8 /V at 1 mA a side.
+
+The attempts are listed in order. Each used the same six seeds unless stated.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Pairs AC-coupled through 150 fF, each gate biased from its own drain through 20 kOhm | Duty error 0.33 % rms and 0.76 % at most, quadrature error 0.51 degrees at most. With nominal devices the Q duty read 49.71 % over the 7 to 11 ns window, still rising from 49.2 % at 7 ns, because the gate bias settles with a time constant of about 1.7 ns after the divider starts (quadrature bench, tt). |
+| 2 | Bias resistors lowered to 10 kOhm | With nominal devices 49.99 % at tt and 50.01 % at slow. The 30-sample run at tt gave 0.09 to 0.57 degrees and 49.12 to 50.70 %, so both rows are met. |
 
 ## 6. Design failures
 
@@ -97,4 +123,5 @@ The failures met during design are listed in order, each with the run that showe
 5. The mmd netlist as the converter load failed the operating point (gmin and source stepping, divider bench, tt). A copy of its clock input buffer is used instead.
 6. The differential to single-ended amplifier connected straight to the divider gave 1.15 degrees of nominal quadrature error, because the Miller capacitance of its gain side loads one phase only (divider bench, tt). A symmetric resistor-loaded pair in front of it brought the error to 0.12 degrees.
 7. The quadrature error was still 0.24 degrees at 3.6 ns and settles to 0.12 degrees after about 6 ns, so figures taken from 2 ns read high. The measurement window was moved to 7 to 11 ns.
-8. The quadrature error over mismatch is above the specification (section 5). This is open.
+8. The duty cycle over mismatch was out of range, 47.66 % in the worst of 30 samples, with the lane buffer pairs DC-coupled (quadrature bench, tt). The lane pairs are now AC-coupled with their gates biased from their own drains (section 5).
+9. With 20 kOhm gate bias resistors, the Q duty read 49.71 % over the 7 to 11 ns window with nominal devices, because the bias settles with the coupling cap in about 1.7 ns at tt (quadrature bench, tt). The resistors were lowered to 10 kOhm.
