@@ -18,8 +18,8 @@ START = 7e-9
 MIN_CYCLES = 8
 PERIOD_TOLERANCE = 0.005
 
-# Q lags I by a quarter period: the slave latch follows the master half an
-# input period later.
+# Q lags I by a quarter period, because the slave latch follows the master
+# half an input period later.
 SPACING_DEG = 90.0
 
 

@@ -17,7 +17,7 @@ ren      en_src en 1k
 xbias    en ibias_vco ibias_div ibias_lane0 ibias_lane1 ibias_lane2 ibias_lane3
 +        vdd 0 bias
 
-* oscillator tail mirror input, as in vco_core
+* diode load in place of the oscillator ibias pin
 xmvco    ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4
 +        as=2.12p ad=1.52p ps=14.12u pd=9.52u
 

@@ -2,7 +2,7 @@
 
 ## 1. Bench
 
-The `quadrature` bench (`benches/quadrature.sp`) holds the clock path of the analog top from the oscillator drains to the lanes. The quadrature divider is driven by a sine pair about vdd, each side 0.395 V peak behind 100 Ohm, which is the 0.79 V peak differential swing of the vco bench at tt. The same swing is used at every corner, because the oscillator's tail trim is to hold its swing near 0.75 V at each of them. The divider drives four lane buffers, repeated as instances, with a 100 fF `cap_cmim` on every lane output. Its I phase drives a `cml_to_cmos` loaded by the mmd clock input (sg13g2_inv_2 into sg13g2_inv_4), and its Q phase drives the dummy `cml_to_cmos`, which is unloaded as in the analog top. The divider and lane buffers take their currents from the `bias` cell on one supply, with `en` tied high through 1 kOhm and a diode-connected NMOS in place of the oscillator's tail mirror.
+The `quadrature` bench (`benches/quadrature.sp`) holds the clock path of the analog top from the oscillator drains to the lanes. The quadrature divider is driven by a sine pair about vdd, each side 0.395 V peak behind 100 Ohm, which is the 0.79 V peak differential swing of the vco bench at tt. The same swing is used at every corner, because the oscillator's tail trim is to hold its swing near 0.75 V at each of them. The divider drives four lane buffers, repeated as instances, with a 100 fF `cap_cmim` on every lane output. Its I phase drives a `cml_to_cmos` loaded by the mmd clock input (sg13g2_inv_2 into sg13g2_inv_4), and its Q phase drives the dummy `cml_to_cmos`, which is unloaded as in the analog top. The divider and lane buffers take their currents from the `bias` cell on one supply, with `en` tied high through 1 kOhm and a diode-connected NMOS on the oscillator's bias output.
 
 The deck runs three transients of 11 ns at 2.5 ps steps, at the channel centre (7.0 GHz input) and at the channel ends (6.85 and 7.15 GHz). Each starts from the operating point, and the clock coupling and common-mode nodes need about 6 ns to settle, so edges are read from 7 ns on. That leaves 13 to 14 output cycles in each run. The deck writes the differential I and Q output of each lane, and `alloq/quadrature_post.py` measures them.
 
