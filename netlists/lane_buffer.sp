@@ -19,7 +19,7 @@ xmdiode  ibias ibias vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 * Each gate is AC-coupled and biased from its own drain, so the divider
 * offset is blocked and the pair offset is divided by 1 + gm R.  With the pairs
 * DC-coupled, lane duty over mismatch left its 48 to 52 % range.
-* about 150 fF against 21 fF of gate, corner near 100 MHz
+* about 150 fF against 20 fF of gate, corner near 100 MHz
 xccip    ip  gip cap_cmim w=10u l=10u
 xccin    in  gin cap_cmim w=10u l=10u
 xccqp    qp  gqp cap_cmim w=10u l=10u
