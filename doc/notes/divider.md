@@ -89,7 +89,7 @@ The converter duty cycle falls to 36% at the slow corner with the smallest drive
 
 The quadrature and duty rows over mismatch are judged by the `quadrature` bench (doc/notes/quadrature.md) at the lane outputs, over 30 samples at tt. An earlier mismatch run of ten samples of the divider bench at tt gave 0.16 to 2.99 degrees. That bench takes the I to Q spacing from rising edges only, so its figure holds the duty error of both phases as well. The quadrature bench separates the two, and with the lane buffer pairs DC-coupled its 30-sample run gave a quadrature error of 0.09 to 0.61 degrees, within the limit, and a duty cycle of 47.66 to 51.85 %, with two samples (seeds 17 and 21) below 48 %.
 
-The share of each group was found with short decks. Each ran the quadrature bench deck at 7.0 GHz alone, with the mismatch of every other group switched off by the kit parameter `mm_ok=0`, on six of the seven seeds whose duty lay more than 1.7 % from 50 % in that run (6, 10, 15, 17, 21 and 25). The table gives the rms and the largest duty error (duty less 50 %) over the eight lane phases and six seeds, and the same for the quadrature error.
+The share of each group was found with short decks. Each ran the quadrature bench deck at 7.0 GHz alone, with the mismatch of every other group switched off by the kit parameter `mm_ok=0`, on six of the seven seeds whose duty lay more than 1.7 % from 50 % in that run (6, 10, 15, 17, 21 and 25). The table gives the rms and the largest duty error (duty less 50 %) over the eight lane phases and six seeds, and the same for the quadrature error over the four lanes.
 
 | Mismatch on | Duty error rms (%) | Largest (%) | Quadrature error rms (deg) | Largest (deg) |
 |---|---|---|---|---|
