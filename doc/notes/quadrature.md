@@ -39,6 +39,8 @@ The mismatch run is `signoff sim signoff/alloq.toml quadrature --corner tt -j 2`
 | duty_pct | 49.12 | 50.70 | 0.49 | 48 to 52 |
 | edge_error_deg | 0.84 | 1.98 | 0.27 | |
 
+A second draw of 30 samples (`--seed 2`, not part of sign-off) gave 0.07 to 0.64 degrees of quadrature error, a duty cycle of 49.10 to 50.93 % and an edge error of 0.77 to 2.22 degrees, in 1743 s of CPU with the nominal tt run included.
+
 With the lane buffer pairs DC-coupled to the divider, the same run reached 0.61 degrees of quadrature error and a duty cycle of 47.66 to 51.85 %, with two samples below 48 % (doc/notes/divider.md).
 
 ## 4. Drive swing
