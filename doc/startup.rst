@@ -279,10 +279,10 @@ write of the enable bit.
      - 0 unknown outputs
    * - cold_fractional_p14_3
      - lock within 30 us, K within 2 % of the DTC gain, bank 8
-     - lock 14.2 us, K -0.04 %
+     - lock 14.7 us, K -0.05 %
    * - cold_fractional_p13_7
      - as above, bank 4; a fraction of 0.7 fails any pairing error
-     - lock 14.2 us, K -0.18 %
+     - lock 14.2 us, K -0.31 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
      - lock 8.7 us, trim -6
@@ -292,10 +292,10 @@ write of the enable bit.
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 15.9 us, K +0.02 %, -0.01 % after the drift
+     - lock 16.0 us, K -0.23 %, +0.03 % after the drift
    * - band_edge
      - target halfway between banks 4 and 5, lock with vtune in the window
-     - lock 14.2 us, bank 4, vtune 0.706 V
+     - lock 14.6 us, bank 4, vtune 0.706 V
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
      - fault after 3.7 us
@@ -307,10 +307,11 @@ write of the enable bit.
      - relock 13.2 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
-     - relock 13.3 us, K +0.06 %
+     - relock 13.9 us, K +0.14 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-23 s of CPU. The fault ``logic_lms_sign_swap`` of the sign-off
+29 s of CPU. The codes carry first-order error feedback on their rounding
+(doc/notes/logic.md). The fault ``logic_lms_sign_swap`` of the sign-off
 configuration swaps the LMS vote, and four cases then miss the 2 % gain
 limit.
 

@@ -182,12 +182,24 @@ module accumulator (
     // -------------------------------------------------------------------------
 
     // Only the upper 14 residue bits enter the product, which adds at most
-    // 0.055 code for the largest gain word.
-    function automatic logic [9:0] dtc_code(input logic [15:0] step_residue,
-                                            input logic [13:0] step_gain);
-        logic [27:0] product;
-        product = step_residue[15:2] * step_gain + 28'd65536;
-        return product[27] ? 10'd1023 : product[26:17];
+    // 0.055 code for the largest gain word. The rounding error of each code,
+    // in units of 2^-17 code, is added to the next one. This first-order
+    // error feedback moves the rounding sawtooth of a near-integer channel
+    // out of the loop bandwidth. A saturated code carries no error.
+    function automatic logic [27:0] round_code(input logic [15:0]        step_residue,
+                                               input logic [13:0]        step_gain,
+                                               input logic signed [17:0] carried);
+        logic [27:0]        product;
+        logic signed [30:0] value;
+        logic [30:0]        rounded;
+        logic [13:0]        whole;
+        product = 28'(step_residue[15:2]) * 28'(step_gain);
+        value   = $signed({3'b000, product}) + $signed({{13{carried[17]}}, carried});
+        rounded = 31'(value) + 31'd65536;
+        whole   = rounded[30:17];
+        if (whole > 14'd1023)
+            return {10'd1023, 18'd0};
+        return {whole[9:0], 18'(value - $signed({whole, 17'd0}))};
     endfunction
 
     function automatic logic [1:0] modulus(input logic carry);
@@ -204,21 +216,33 @@ module accumulator (
     assign code_carry_a   = holding ? 1'b0                   : next_carry_a;
     assign code_carry_b   = holding ? fraction_double[16]    : next_carry_b;
 
+    logic signed [17:0] round_error;
+    logic signed [17:0] error_in;
+    logic [27:0]        rounded_a;
+    logic [27:0]        rounded_b;
+
+    assign error_in  = holding ? 18'sd0 : round_error;
+    assign rounded_a = round_code(code_residue_a, gain_scaled, error_in);
+    assign rounded_b = round_code(code_residue_b, gain_scaled, rounded_a[17:0]);
+
     // -------------------------------------------------------------------------
     // Word registers
     // -------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            word_a <= WORD_14;
-            word_b <= WORD_14;
+            word_a      <= WORD_14;
+            word_b      <= WORD_14;
+            round_error <= '0;
         end else if (!busy) begin
             if (integer_mode) begin
-                word_a <= WORD_14;
-                word_b <= WORD_14;
+                word_a      <= WORD_14;
+                word_b      <= WORD_14;
+                round_error <= '0;
             end else begin
-                word_a <= {modulus(code_carry_a), dtc_code(code_residue_a, gain_scaled)};
-                word_b <= {modulus(code_carry_b), dtc_code(code_residue_b, gain_scaled)};
+                word_a      <= {modulus(code_carry_a), rounded_a[27:18]};
+                word_b      <= {modulus(code_carry_b), rounded_b[27:18]};
+                round_error <= rounded_b[17:0];
             end
         end
     end

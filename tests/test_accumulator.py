@@ -27,9 +27,12 @@ BASE_13 = 13 << 16
 BASE_14 = 14 << 16
 CODE_MAX = 1023
 
-# Rounding (0.5), the 14-bit residue (0.055), the scaled gain (0.0625) and the
-# reciprocal (0.03) at the largest gain word, in codes.
-CODE_TOLERANCE = 0.65
+# Rounding (0.5), the rounding error carried from the step before (0.5), the
+# 14-bit residue (0.055), the scaled gain (0.0625) and the reciprocal (0.03)
+# at the largest gain word, in codes. The carried errors cancel in the mean,
+# which keeps only the truncations.
+CODE_TOLERANCE = 1.15
+MEAN_TOLERANCE = 0.15
 
 # clocks with frozen words after the clock that takes a frequency write
 FREEZE_CLOCKS = 18
@@ -47,15 +50,22 @@ def scaled_gain(freq_word, gain_word):
     return (gain_word * reciprocal(freq_word) + (1 << 18)) >> 19
 
 
-def dtc_code(residue, gain_scaled):
-    return min(((residue >> 2) * gain_scaled + (1 << 16)) >> 17, CODE_MAX)
+def dtc_code(residue, gain_scaled, carried=0):
+    """Code and rounding error, with the error of the previous step added
+    (units of 2^-17 code). A saturated code carries no error."""
+    value = (residue >> 2) * gain_scaled + carried
+    whole = (value + (1 << 16)) >> 17
+    if whole > CODE_MAX:
+        return CODE_MAX, 0
+    return whole, value - (whole << 17)
 
 
 class Reference:
-    def __init__(self, freq_word, gain_word, residue=0):
+    def __init__(self, freq_word, gain_word, residue=0, error=0):
         self.freq_word = clamp(freq_word)
         self.gain_word = gain_word
         self.residue = residue
+        self.error = error
 
     def step(self):
         base_is_14 = self.freq_word >= BASE_14
@@ -64,7 +74,8 @@ class Reference:
         carry = total >> 16
         self.residue = total & 0xFFFF
         modulus = (1 if base_is_14 else 0) + carry
-        code = dtc_code(self.residue, scaled_gain(self.freq_word, self.gain_word))
+        code, self.error = dtc_code(self.residue, scaled_gain(self.freq_word, self.gain_word),
+                                    self.error)
         return modulus, code, self.residue
 
     def pair(self):
@@ -196,13 +207,17 @@ def test_sequence(accumulator_bench, case):
     running = pairs(rows, {"run"})
     assert len(running) == run_clocks
     moduli = []
+    code_errors = []
     for clock, (word_a, word_b) in enumerate(running):
         for word in (word_a, word_b):
             modulus, code, residue = reference.step()
             assert word == (modulus, code), f"clock {clock}"
             ideal = min(ideal_code(residue, freq_word, gain_word), CODE_MAX)
             assert abs(code - ideal) <= CODE_TOLERANCE, f"clock {clock}"
+            code_errors.append(code - ideal)
             moduli.append(modulus + 13)
+    if max(code for pair in running for _, code in pair) < CODE_MAX:
+        assert abs(sum(code_errors) / len(code_errors)) <= MEAN_TOLERANCE + 1 / len(code_errors)
 
     # average modulus is P within one step of residue
     steps = len(moduli)
@@ -231,15 +246,17 @@ def test_fine_fraction_carries_once_per_4096_steps(accumulator_bench):
 
 # P = 937165 / 65536 and K = 12500 give K / P = 874.126 codes. The fraction over
 # base 14 is 19661 / 65536 = 0.30000, so the residues of steps 1 to 4 are 0.3,
-# 0.6, 0.9 and 0.2 (after the carry of step 4). A doubled or halved code, or a
-# code paired with the modulus of the neighbouring step, misses these values.
+# 0.6, 0.9 and 0.2 (after the carry of step 4). Each code carries the rounding
+# error of the one before, so 262.24, 524.48, 786.71 and 174.83 give 262, 525,
+# 786 and 175. A doubled or halved code, a code paired with the modulus of the
+# neighbouring step, or an error fed back with the wrong sign misses these.
 
 
 def test_known_codes(accumulator_bench):
     rows = trace_accumulator(accumulator_bench, freq_word=937165, gain_word=200000,
                              hold_clocks=1, run_clocks=1)
-    assert pairs(rows, {"hold"}) == [((1, 262), (1, 524))]
-    assert pairs(rows, {"run"}) == [((1, 787), (2, 175))]
+    assert pairs(rows, {"hold"}) == [((1, 262), (1, 525))]
+    assert pairs(rows, {"run"}) == [((1, 786), (2, 175))]
 
 
 def test_saturates_at_code_limit(accumulator_bench):
@@ -308,7 +325,8 @@ def test_rewrite_holds_words_then_continues(accumulator_bench, first_word, secon
     assert [row["busy"] for row in after_write[:FREEZE_CLOCKS + 1]] == ["1"] * 17 + ["0"] * 2
 
     # then the new word continues from the residue reached
-    reference = Reference(second_word, 200000, residue=reference.residue)
+    reference = Reference(second_word, 200000, residue=reference.residue,
+                          error=reference.error)
     continued = after_write[FREEZE_CLOCKS:]
     assert len(continued) > 10
     for row in continued:

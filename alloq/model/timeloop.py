@@ -337,6 +337,7 @@ class Accumulator:
     def __init__(self):
         self.freq_word = FREQ_14
         self.residue = 0
+        self.error = 0.0
         self.busy = 0
 
     def write(self, freq_word):
@@ -350,13 +351,21 @@ class Accumulator:
         fraction = self.freq_word - (base << 16)
         if not run:
             self.residue = 0
+            self.error = 0.0
+
+        # each code carries the rounding error of the one before
         words = []
         for _ in range(2):
             total = self.residue + fraction
             carry = total >> 16
             self.residue = total & 0xFFFF
-            code = round(self.residue / 65536 * gain_word / 16 / (self.freq_word / 65536))
-            words.append((base - 13 + carry, min(code, 1023), self.residue))
+            value = self.residue / 65536 * gain_word / 16 / (self.freq_word / 65536) + self.error
+            code = math.floor(value + 0.5)
+            if code > 1023:
+                code, self.error = 1023, 0.0
+            else:
+                self.error = value - code
+            words.append((base - 13 + carry, code, self.residue))
         return words
 
 
