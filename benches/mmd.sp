@@ -88,9 +88,9 @@ let spread = dmax - dmin
 
 * ---- earliest modulus sample after an output edge ---------------------------
 * The swallow flop of the second cell reads p1 first, about two input periods
-* after out rises. Its clock edge is the one just before q2_2 rises.
+* after out rises. Its clock edge is the one just before q2b_2 falls.
 meas tran ta when v(out)=$&vhalf rise=1 td=59n > /dev/null
-meas tran tq when v(xdut.q2_2)=$&vhalf rise=1 td=$&ta > /dev/null
+meas tran tq when v(xdut.q2b_2)=$&vhalf fall=1 td=$&ta > /dev/null
 let tlook = tq - 300p
 meas tran ts when v(xdut.ck2)=$&vhalf rise=1 td=$&tlook > /dev/null
 let sample = (ts - ta) * 1e12
@@ -129,18 +129,33 @@ echo "mmd_switch_errors = $&errors"
 echo "mmd_p_sample_after_out_ps = $&sample"
 echo "mmd_power_mw = $&power"
 
-* ---- 4.3 GHz input, ratio 15 --------------------------------------------------
+* ---- 4.3 GHz input, every ratio ----------------------------------------------
+* The word segments are the same as above, so each ratio is taken in its own.
 alterparam tclk=232.56p
 reset
 tran 2p 80n 0 4.65p
-let ta = 0
-let tb = 0
-meas tran ta when v(out)=$&vhalf rise=1 td=59n > /dev/null
-meas tran tb when v(out)=$&vhalf rise=4 td=59n > /dev/null
-let fast_ratio = (tb - ta) / (3 * 232.56p)
-let fmax = abs(fast_ratio - 15) lt 0.05
+let fmax = 1
+foreach seg 13 14 15
+  if $seg = 13
+    let tstart = 8n
+  end
+  if $seg = 14
+    let tstart = 34n
+  end
+  if $seg = 15
+    let tstart = 59n
+  end
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(out)=$&vhalf rise=1 td=$&tstart > /dev/null
+  meas tran tb when v(out)=$&vhalf rise=4 td=$&tstart > /dev/null
+  let fast_$seg = (tb - ta) / (3 * 232.56p)
+  let fmax = fmax * (abs(fast_$seg - $seg) lt 0.05)
+end
 
-echo "mmd_ratio_15_4p3 = $&fast_ratio"
+echo "mmd_ratio_13_4p3 = $&fast_13"
+echo "mmd_ratio_14_4p3 = $&fast_14"
+echo "mmd_ratio_15_4p3 = $&fast_15"
 echo "fmax_ok_4p3 = $&fmax"
 .endc
 .end

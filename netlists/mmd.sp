@@ -5,162 +5,173 @@
 .subckt mmd clk p2 p1 p0 out vdd vss
 
 * clock buffer
+* inv_8 for the six cell-1 flip-flops, about 40 um of clock gate
 Xbc1 clkb clk vdd vss sg13g2_inv_2
-Xbc2 ck1 clkb vdd vss sg13g2_inv_4
+Xbc2 ck1 clkb vdd vss sg13g2_inv_8
 
 * ---- first 2/3 cell, input clock ------------------------------------------
-Xs1i sw1 sw1b vdd vss sg13g2_inv_2
-* state a1 (first output phase)
-* The dynamic flops have no bias point. Sizes follow the on current at VGS 1.2 V, L 0.13 um.
-* pmos 173 uA/um against nmos 352 uA/um (lv tables), hence pull-ups near twice the width
-Xf11_p00    f11_u0   q1_1     vdd      vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06 $ 3-high stack, 0.9 um per level
-Xf11_p10    f11_u1   q2b_1    f11_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
-Xf11_p11    f11_u1   sw1      f11_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
-Xf11_pc     f11_a    ck1      f11_u1   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
-* single pull-down 0.5 um at 352 uA/um (lv_nmos table), series pairs doubled to 1.0 um
-Xf11_n00    f11_a    q1_1     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf11_n10    f11_a    q2b_1    f11_d10  vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xf11_n11    f11_d10  sw1      vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-* precharge 1.5 um at 173 uA/um (lv_pmos table) against the 1.2 um series pair below
-Xf11_p2     f11_b    ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
-Xf11_n2a    f11_b    f11_a    f11_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-* clock foot on at 1.74 mS (op at tt, clock high), vdsat 0.50 V at VGS 1.2 V (lv_nmos table)
-Xf11_n2c    f11_m    ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-* output stage 2.4 um pmos at 173 uA/um, 2.0 um nmos pair at 352 uA/um (lv tables)
-Xf11_p3     q1_1     f11_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xf11_n3c    q1_1     ck1      f11_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xf11_n3b    f11_k    f11_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* swallow state c1
-* 3.6 um keeps 0.9 um per level of the 173 uA/um pmos (lv_pmos table) in the deeper stack
-Xf21_p00    f21_u0   q1_1     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06 $ 4-high stack, 0.9 um per level
-Xf21_p10    f21_u1   q2_1     f21_u0   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf21_p20    f21_u2   sw1b     f21_u1   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf21_pc     f21_a    ck1      f21_u2   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf21_n00    f21_a    q1_1     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf21_n10    f21_a    q2_1     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf21_n20    f21_a    sw1b     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf21_p2     f21_b    ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
-Xf21_n2a    f21_b    f21_a    f21_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf21_n2c    f21_m    ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf21_p3     q2_1     f21_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xf21_n3c    q2_1     ck1      f21_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xf21_n3b    f21_k    f21_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xi1q2 q2b_1 q2_1 vdd vss sg13g2_inv_1
-* end-of-cycle pulse: p' = not(q1 + q2b*sw + m1b)
-Xfp_p00     fp_u0    q1_1     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06 $ 4-high stack, 0.9 um per level
-Xfp_p10     fp_u1    m1b      fp_u0    vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xfp_p20     fp_u2    q2b_1    fp_u1    vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xfp_p21     fp_u2    sw1      fp_u1    vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xfp_pc      fp_a     ck1      fp_u2    vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xfp_n00     fp_a     q1_1     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xfp_n10     fp_a     m1b      vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xfp_n20     fp_a     q2b_1    fp_d20   vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xfp_n21     fp_d20   sw1      vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xfp_p2      fp_b     ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
+* Every first stage is a NAND, so no pull-up has more than two PMOS in series.
+* State x is low in A and high in B and C. The swallow flip-flop e is loaded
+* only at the edge that leaves A, so x goes to C exactly when e is set in B.
+* Sizes use the on current at VGS 1.2 V, L 0.13 um: nmos 352 uA/um, pmos
+* 173 uA/um (lv tables). A 1.8 um PMOS pair in series matches 0.5 um NMOS.
+
+* state x = nand(x, eb)
+Xfx_p00     fx_u     x        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ 1.8 um pair with the clock pmos, 0.9 um per level
+Xfx_p01     fx_u     eb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfx_pc      fx_a     ck1      fx_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfx_n00     fx_d0    x        vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ 2-high stack, 0.5 um per level doubled
+Xfx_n01     fx_a     eb       fx_d0    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfx_p2      fx_b     ck1      vdd      vdd  sg13_lv_pmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xfx_n2a     fx_b     fx_a     fx_m     vss  sg13_lv_nmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
+Xfx_n2c     fx_m     ck1      vss      vss  sg13_lv_nmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
+Xfx_p3      x        fx_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ output drives xb, its own stage and the swallow inputs
+Xfx_n3c     x        ck1      fx_k     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfx_n3b     fx_k     fx_b     vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xxb xb x vdd vss sg13g2_inv_1
+
+* lookahead g, set when cells 2 and 3 both enter A at the next ck2 edge
+Xn3 nx3 q2b_3 p2 q1_3 vdd vss sg13g2_a21oi_1
+Xnu u q1_2 nx3 vdd vss sg13g2_nand2b_1
+Xfg_p00     fg_u     u        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ not timing critical, one input
+Xfg_pc      fg_a     ck1      fg_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfg_n00     fg_a     u        vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+Xfg_p2      fg_b     ck1      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ small stages, g has a full input period to settle
+Xfg_n2a     fg_b     fg_a     fg_m     vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfg_n2c     fg_m     ck1      vss      vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfg_p3      g        fg_b     vdd      vdd  sg13_lv_pmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06
+Xfg_n3c     g        ck1      fg_k     vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+Xfg_n3b     fg_k     fg_b     vss      vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+
+* swallow enable eb = nand(xb, g, p0), and hb for the unswallowed end
+Xfe_p00     fe_u     p0       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfe_p01     fe_u     g        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfe_p02     fe_u     xb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfe_pc      fe_a     ck1      fe_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfe_n00     fe_d0    p0       vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ 3-high stack, 0.5 um per level tripled
+Xfe_n01     fe_d1    g        fe_d0    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xfe_n02     fe_a     xb       fe_d1    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xfe_p2      fe_b     ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xfe_n2a     fe_b     fe_a     fe_m     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+Xfe_n2c     fe_m     ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+Xfe_p3      eb       fe_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ eb falls through n3c and n3b one stage after ck1, the swallow path
+Xfe_n3c     eb       ck1      fe_k     vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xfe_n3b     fe_k     fe_b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xp0b p0b p0 vdd vss sg13g2_inv_1
+Xfh_p00     fh_u     p0b      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfh_p01     fh_u     g        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfh_p02     fh_u     xb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfh_pc      fh_a     ck1      fh_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfh_n00     fh_d0    p0b      vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ 3-high stack as in fe
+Xfh_n01     fh_d1    g        fh_d0    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xfh_n02     fh_a     xb       fh_d1    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xfh_p2      fh_b     ck1      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfh_n2a     fh_b     fh_a     fh_m     vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfh_n2c     fh_m     ck1      vss      vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfh_p3      hb       fh_b     vdd      vdd  sg13_lv_pmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06
+Xfh_n3c     hb       ck1      fh_k     vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+Xfh_n3b     fh_k     fh_b     vss      vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+Xei e eb vdd vss sg13g2_inv_1
+
+* state C marker cb = not e, one period later
+Xfc_p00     fc_u     e        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfc_pc      fc_a     ck1      fc_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfc_n00     fc_a     e        vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+Xfc_p2      fc_b     ck1      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfc_n2a     fc_b     fc_a     fc_m     vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfc_n2c     fc_m     ck1      vss      vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
+Xfc_p3      cb       fc_b     vdd      vdd  sg13_lv_pmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06
+Xfc_n3c     cb       ck1      fc_k     vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+Xfc_n3b     fc_k     fc_b     vss      vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
+
+* end of the last cell-1 cycle: pulse = nand(hb, cb)
+Xfp_p00     fp_u     cb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfp_p01     fp_u     hb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfp_pc      fp_a     ck1      fp_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xfp_n00     fp_d0    cb       vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfp_n01     fp_a     hb       fp_d0    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfp_p2      fp_b     ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xfp_n2a     fp_b     fp_a     fp_m     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xfp_n2c     fp_m     ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xfp_p3      pulse    fp_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
+Xfp_p3      pulse    fp_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ full output stage, it launches out
 Xfp_n3c     pulse    ck1      fp_k     vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xfp_n3b     fp_k     fp_b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 
+* cell-2 clock, rising as cell 1 enters A
+Xc2a ck2b xb vdd vss sg13g2_inv_1
+Xc2b ck2 ck2b vdd vss sg13g2_inv_2
+
 * ---- second 2/3 cell ------------------------------------------------------
-Xs2n sw2b p1 q1_3 vdd vss sg13g2_nand2_1
-Xs2i sw2 sw2b vdd vss sg13g2_inv_1
-Xb1a ck2b q1_1 vdd vss sg13g2_inv_1
-Xb1b ck2 ck2b vdd vss sg13g2_inv_2
-* state a2 (first output phase)
+* state a2 = not(q1_2 + q2b_2 p1 q1_3), p1 read in the first stage
 Xf12_p00    f12_u0   q1_2     vdd      vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06 $ 3-high stack, 0.9 um per level
 Xf12_p10    f12_u1   q2b_2    f12_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
-Xf12_p11    f12_u1   sw2      f12_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
+Xf12_p11    f12_u1   p1       f12_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
+Xf12_p12    f12_u1   q1_3     f12_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf12_pc     f12_a    ck2      f12_u1   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf12_n00    f12_a    q1_2     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf12_n10    f12_a    q2b_2    f12_d10  vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xf12_n11    f12_d10  sw2      vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xf12_n10    f12_d10  q1_3     vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ 3-high stack, 0.5 um per level tripled
+Xf12_n11    f12_d11  q2b_2    f12_d10  vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xf12_n12    f12_a    p1       f12_d11  vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xf12_p2     f12_b    ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
 Xf12_n2a    f12_b    f12_a    f12_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf12_n2c    f12_m    ck2      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf12_p3     q1_2     f12_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
+Xf12_p3     q1_2     f12_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
 Xf12_n3c    q1_2     ck2      f12_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xf12_n3b    f12_k    f12_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* swallow state c2
-Xf22_p00    f22_u0   q1_2     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06 $ 4-high stack, 0.9 um per level
-Xf22_p10    f22_u1   q2_2     f22_u0   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf22_p20    f22_u2   sw2b     f22_u1   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf22_pc     f22_a    ck2      f22_u2   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf22_n00    f22_a    q1_2     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf22_n10    f22_a    q2_2     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf22_n20    f22_a    sw2b     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf22_p2     f22_b    ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
+
+* swallow state, q2b_2 = nand(q1_2b, q1_3, q2b_2, p1)
+Xf22_p00    f22_u    ck3b     vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf22_p01    f22_u    q1_3     vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf22_p02    f22_u    q2b_2    vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf22_p03    f22_u    p1       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf22_pc     f22_a    ck2      f22_u    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf22_n00    f22_d0   ck3b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ 4-high stack, 0.5 um per level times four
+Xf22_n01    f22_d1   q1_3     f22_d0   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf22_n02    f22_d2   q2b_2    f22_d1   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf22_n03    f22_a    p1       f22_d2   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf22_p2     f22_b    ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xf22_n2a    f22_b    f22_a    f22_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf22_n2c    f22_m    ck2      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf22_p3     q2_2     f22_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xf22_n3c    q2_2     ck2      f22_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf22_p3     q2b_2    f22_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
+Xf22_n3c    q2b_2    ck2      f22_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xf22_n3b    f22_k    f22_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xi2q2 q2b_2 q2_2 vdd vss sg13g2_inv_1
-* modulus window for the first cell, registered so it cannot glitch
-Xn2 nx2 q2b_2 sw2 q1_2 vdd vss sg13g2_a21oi_1
-Xn3 nx3 q2b_3 p2 q1_3 vdd vss sg13g2_a21oi_1
-Xfm_p00     fm_u0    nx2      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ 2-high stack, 0.9 um per level
-Xfm_p01     fm_u0    nx3      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfm_pc      fm_a     ck2      fm_u0    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfm_n00     fm_a     nx2      fm_d00   vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xfm_n01     fm_d00   nx3      vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xfm_p2      fm_b     ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
-Xfm_n2a     fm_b     fm_a     fm_m     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xfm_n2c     fm_m     ck2      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xfm_p3      m1b      fm_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xfm_n3c     m1b      ck2      fm_k     vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xfm_n3b     fm_k     fm_b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* first-cell swallow enable, p0 merged to save two gates in the 2T path
-Xfs_p00     fs_u0    nx2      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ 2-high stack, 0.9 um per level
-Xfs_p01     fs_u0    nx3      vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfs_p02     fs_u0    p0       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfs_pc      fs_a     ck2      fs_u0    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-* 3-high nmos stack widened to 1.5 um per level at 352 uA/um (lv_nmos table)
-Xfs_n00     fs_a     nx2      fs_d00   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
-Xfs_n01     fs_d00   nx3      fs_d01   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
-Xfs_n02     fs_d01   p0       vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
-Xfs_p2      fs_b     ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
-Xfs_n2a     fs_b     fs_a     fs_m     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xfs_n2c     fs_m     ck2      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xfs_p3      sw1b     fs_b     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xfs_n3c     sw1b     ck2      fs_k     vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xfs_n3b     fs_k     fs_b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xm1 m1 m1b vdd vss sg13g2_inv_1
+
+* cell-3 clock
 Xb2a ck3b q1_2 vdd vss sg13g2_inv_1
 Xb2b ck3 ck3b vdd vss sg13g2_inv_1
 
-* ---- third 2/3 cell, modulus input tied high -------------------------------
-Xs3i sw3b p2 vdd vss sg13g2_inv_1
-* state a3 (first output phase)
+* ---- third 2/3 cell --------------------------------------------------------
+* state a3 = not(q1_3 + q2b_3 p2)
 Xf13_p00    f13_u0   q1_3     vdd      vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06 $ 3-high stack, 0.9 um per level
 Xf13_p10    f13_u1   q2b_3    f13_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf13_p11    f13_u1   p2       f13_u0   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf13_pc     f13_a    ck3      f13_u1   vdd  sg13_lv_pmos w=2.70u l=0.13u ng=1 as=9.18e-13 ad=9.18e-13 ps=6.08e-06 pd=6.08e-06
 Xf13_n00    f13_a    q1_3     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf13_n10    f13_a    q2b_3    f13_d10  vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xf13_n10    f13_a    q2b_3    f13_d10  vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ 2-high stack, 0.5 um per level doubled
 Xf13_n11    f13_d10  p2       vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 Xf13_p2     f13_b    ck3      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
 Xf13_n2a    f13_b    f13_a    f13_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf13_n2c    f13_m    ck3      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf13_p3     q1_3     f13_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
+Xf13_p3     q1_3     f13_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
 Xf13_n3c    q1_3     ck3      f13_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xf13_n3b    f13_k    f13_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* swallow state c3
-Xf23_p00    f23_u0   q1_3     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06 $ 4-high stack, 0.9 um per level
-Xf23_p10    f23_u1   q2_3     f23_u0   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf23_p20    f23_u2   sw3b     f23_u1   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf23_pc     f23_a    ck3      f23_u2   vdd  sg13_lv_pmos w=3.60u l=0.13u ng=1 as=1.224e-12 ad=1.224e-12 ps=7.88e-06 pd=7.88e-06
-Xf23_n00    f23_a    q1_3     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf23_n10    f23_a    q2_3     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf23_n20    f23_a    sw3b     vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xf23_p2     f23_b    ck3      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge
+
+* swallow state, q2b_3 = nand(q1_3b, q2b_3, p2)
+Xi3q1 q1_3b q1_3 vdd vss sg13g2_inv_1
+Xf23_p00    f23_u    q1_3b    vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf23_p01    f23_u    q2b_3    vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf23_p02    f23_u    p2       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf23_pc     f23_a    ck3      f23_u    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+Xf23_n00    f23_d0   q1_3b    vss      vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ 3-high stack, 0.5 um per level tripled
+Xf23_n01    f23_d1   q2b_3    f23_d0   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xf23_n02    f23_a    p2       f23_d1   vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
+Xf23_p2     f23_b    ck3      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xf23_n2a    f23_b    f23_a    f23_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf23_n2c    f23_m    ck3      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-Xf23_p3     q2_3     f23_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ clock to q1_1 120 ps, cell run at tt
-Xf23_n3c    q2_3     ck3      f23_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf23_p3     q2b_3    f23_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
+Xf23_n3c    q2b_3    ck3      f23_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xf23_n3b    f23_k    f23_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xi3q2 q2b_3 q2_3 vdd vss sg13g2_inv_1
+Xi3q2 q2_3 q2b_3 vdd vss sg13g2_inv_1
 
 * ---- output latch ----------------------------------------------------------
 Xr rstb q1_3 q2_3 q1_2 vdd vss sg13g2_or3_1
@@ -171,11 +182,22 @@ Xo1 outb hold vdd vss sg13g2_inv_1
 Xo2 out outb vdd vss sg13g2_inv_4
 
 * wire load estimates
-Cw_ck1    ck1    vss 3f
-Cw_q1_1   q1_1   vss 2f
+Cw_ck1    ck1    vss 4f
+Cw_x      x      vss 2f
 Cw_ck2    ck2    vss 2f
 Cw_ck3    ck3    vss 2f
 Cw_pulse  pulse  vss 1f
 Cw_out    out    vss 3f
+
+* start state
+* The dynamic nodes float in DC, so the operating point fails or lands
+* between the rails. The chain starts with every cell in A and out low, which
+* it leaves on its own. The clock must be high at time zero.
+.ic v(x)=0 v(fx_a)=0 v(fx_b)=1.2 v(xb)=1.2
+.ic v(eb)=1.2 v(fe_a)=1.2 v(fe_b)=0 v(hb)=1.2 v(fh_a)=1.2 v(fh_b)=0
+.ic v(g)=0 v(fg_a)=0 v(fg_b)=1.2 v(cb)=1.2 v(fc_a)=1.2 v(fc_b)=0
+.ic v(pulse)=0 v(fp_a)=0 v(fp_b)=1.2 v(hold)=0 v(holdb)=1.2
+.ic v(q1_2)=1.2 v(f12_a)=1.2 v(f12_b)=0 v(q2b_2)=1.2 v(f22_a)=1.2 v(f22_b)=0
+.ic v(q1_3)=1.2 v(f13_a)=1.2 v(f13_b)=0 v(q2b_3)=1.2 v(f23_a)=1.2 v(f23_b)=0
 
 .ends mmd
