@@ -22,6 +22,8 @@ Xfx_p01     fx_u     eb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as
 Xfx_pc      fx_a     ck1      fx_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
 Xfx_n00     fx_d0    x        vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ 2-high stack, 0.5 um per level doubled
 Xfx_n01     fx_a     eb       fx_d0    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+* A strong stage 2 and a 1.0 um stage-3 NMOS keep the dip of x small when x
+* stays high into C, because the dip reaches ck2 through the inverters.
 Xfx_p2      fx_b     ck1      vdd      vdd  sg13_lv_pmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 Xfx_n2a     fx_b     fx_a     fx_m     vss  sg13_lv_nmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
 Xfx_n2c     fx_m     ck1      vss      vss  sg13_lv_nmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
