@@ -61,7 +61,7 @@ The table gives the figures of `signoff sim signoff/alloq.toml mmd --corner CORN
 
 At tt and fast every ratio is exact at 3.575 and 4.3 GHz, and every one of the 13 switched intervals counted the word loaded at its start. The delay at tt is 20 ps longer than that of the previous netlist (310.42 ps) and moves by 11.6 ps between the ratios, probably because the output flip-flop is set through `hb` at the end of B for 14 and through `cb` at the end of C for 13 and 15. The previous netlist used 0.94 mW at tt.
 
-The figure `mmd_p_sample_after_out_ps` is negative at tt and fast, which does not match the zero switch errors over the p1 toggles from 110 ns on. The bench looks for the `ck2` edge in a window of 300 ps before `q2b_2` falls, and this window was set for the previous cell 2. The p1 read time of this netlist has not been measured yet.
+The figure `mmd_p_sample_after_out_ps` is negative at tt and fast and is not valid. The bench takes the first fall of `q2b_2` after `out` rises, but `q2b_2` is a TSPC output held high, which dips below mid supply at each `ck2` edge. A scratch run at tt and 3.575 GHz with the word for 15 showed such a dip 22 ps after `out` rose, right after a `ck2` edge. The zero switch errors over the p1 toggles from 110 ns on agree with a p1 read after the output edge, but the p1 read time of this netlist has not been measured yet.
 
 The divider clock comes from the cml_to_cmos converter. Its duty cycle was read from `signoff sim signoff/alloq.toml divider --corner CORNER` (schematic, figure `cmos_duty_pct`, nominal drive at a 3.575 GHz output), which took 33, 33 and 32 CPU seconds.
 
