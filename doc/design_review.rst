@@ -207,7 +207,10 @@ finding and the run that covers it.
        bias drift of the oscillator.
      - ``loop`` prints ``start_error_mhz``, ``end_error_mhz``,
        ``c1_offset_mv`` and ``pump_second_harmonic_mv`` with ``lock_tt``,
-       and ``vco`` runs through the filter (this release).
+       and ``vco`` runs through the filter. The static offset that held
+       the loop after these repairs (unequal steering drivers and a slow
+       fb edge, doc/notes/loop.md) is measured by ``pumpdet`` into the
+       floating filter (``pump_offset_ps``, every corner).
    * - F2
      - In lock div leads ref by the whole DTC delay, so word A must be valid
        0.56 to 0.85 ns after the logic clock at slow, not 1.1 ns.
@@ -230,7 +233,10 @@ finding and the run that covers it.
      - serious
      - Cell 1 logic in NMOS pull-downs, converter duty 45 to 55 % at every
        corner.
-     - ``mmd`` rows at 4.3 GHz at every corner (open, pending).
+     - ``mmd`` reads every modulus at 3.575 and 4.3 GHz. Cell 1 is rebuilt
+       with NAND first stages and each modulus bit enters its cell's first
+       swallow stage: every modulus is right at tt and fast, the slow
+       corner still gives no output (pending, doc/notes/mmd.md).
    * - F5
      - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
        fractional-spur budget.
@@ -297,8 +303,8 @@ and the loop figures were recomputed from the filter's full impedance.
        channels, about -39 dBc with the other tones.
      - serious
      - First-order error feedback on the rounding in the accumulator.
-     - Accumulator test at P = 14 + 1/64 and the model's spur sweep (to
-       come).
+     - ``tests/test_logic_rounding.py`` at P = 14 + 1/64 (the tone at
+       3.9 MHz falls by the first difference), and the model's spur sweep.
    * - G3
      - A frozen gain drifts about 0.4 % a kelvin with a constant-gm ramp
        current.
