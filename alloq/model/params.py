@@ -42,6 +42,7 @@ class LoopParams:
     dtc_lsb: float = 0.300e-12          # delay per code, s
     dtc_codes: int = 1024
     dtc_inl: np.ndarray = field(default_factory=lambda: np.zeros(1024))   # s per code
+    dtc_gain_error: float = 5e-4        # gain left by the LMS, its finest gear step
 
     # sign sampler
     sampler_offset: float = 0.0         # s, positive when fb must lead to balance

@@ -1,0 +1,549 @@
+# -----------------------------------------------------------------------------
+# bench.py    Model bench: block runs, fit and model figures
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from alloq import dtc_post, loopdeck, measure
+from alloq.model import decks, noise, oscillator, response, spur
+from alloq.model.params import LoopParams
+from alloq.model.response import ModelError
+
+F_REF = 250e6
+WINDOW = (0.30, 0.84)
+SECANT = (0.45, 0.70)
+
+# Channels of the bandwidth rows, by P. The jitter and spur figures take the
+# oscillator noise of the middle one.
+CHANNELS = (13.7, 14.0, 14.3)
+NOISE_CHANNEL = 14.0
+
+# First band tried for each channel, from the vco bench at tt. The search
+# steps away when the fitted vtune leaves the window.
+BAND_GUESS = {13.7: 10, 14.0: 8, 14.3: 5}
+BAND_TRIES = 4
+
+# Kicks for the impulse sensitivity: 20 kicks, four periods and 1/20 of a
+# period apart, each 0.5% of the tank's charge.
+KICKS = 20
+KICK_CHARGE = 10e-15
+KICK_START = 3.0e-9
+KICK_SPACING = 4
+BIAS_POINTS = 8
+
+FREQUENCIES = np.logspace(3, 9, 601)
+PLOT_FILE = "phase_noise.txt"
+
+
+class BenchError(RuntimeError):
+    """A block run that failed or gave no usable figure."""
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+class Runner:
+    """Writes and runs the block decks of one corner."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.vdd = vdd
+
+    def run(self, name, lines):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "deck.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        loopdeck.run(deck)
+        return folder
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def read_table(path, columns, header_line=False):
+    """Numeric table of a wrdata file, checked for shape and finite values."""
+    try:
+        data = np.loadtxt(path, skiprows=1 if header_line else 0, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BenchError(f"{path}: expected {columns} columns, found {data.shape[1]} "
+                         f"in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    return data
+
+
+def read_noise(folder):
+    """Noise density in unit^2/Hz from the onoise_spectrum that a deck
+    wrote (amplitude density, unit/sqrt(Hz))."""
+    data = read_table(Path(folder) / "noise.txt", 2)
+    return data[:, 0], data[:, 1] ** 2
+
+
+def read_value(path, name):
+    try:
+        fields = Path(path).read_text().split()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if len(fields) != 2 or fields[0] != name:
+        raise BenchError(f"{path}: expected '{name} VALUE', found {' '.join(fields)!r}")
+    try:
+        value = float(fields[1])
+    except ValueError as error:
+        raise BenchError(f"{path}: {fields[1]!r} is not a number") from error
+    if not math.isfinite(value):
+        raise BenchError(f"{path}: {name} is not finite")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Oscillator gain at the channels
+# -----------------------------------------------------------------------------
+
+def oscillator_frequency(runner, name, band, vtune):
+    folder = runner.run(name, decks.oscillator(runner.header, runner.netlist, runner.vdd,
+                                               band, vtune))
+    data = read_table(folder / "oscillator.txt", 3, header_line=True)
+    return measure.window_frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0,
+                                    decks.OSC_SETTLE, decks.OSC_STOP)
+
+
+def channel_tuning(runner, p):
+    """Band, vtune and local Kvco that put the oscillator on 2 P f_ref. Two
+    runs give a secant, a third at the fitted vtune gives the local slope."""
+    target = 2 * p * F_REF
+    band = BAND_GUESS[p]
+    tried = set()
+    for _ in range(BAND_TRIES):
+        tried.add(band)
+        low = oscillator_frequency(runner, f"kvco_{p}_b{band}_low", band, SECANT[0])
+        high = oscillator_frequency(runner, f"kvco_{p}_b{band}_high", band, SECANT[1])
+        if high <= low:
+            raise BenchError(f"band {band}: frequency does not rise with vtune")
+        vtune = SECANT[0] + (target - low) * (SECANT[1] - SECANT[0]) / (high - low)
+        if vtune < WINDOW[0] and band < 15 and band + 1 not in tried:
+            band += 1
+            continue
+        if vtune > WINDOW[1] and band > 0 and band - 1 not in tried:
+            band -= 1
+            continue
+        if not WINDOW[0] <= vtune <= WINDOW[1]:
+            raise BenchError(f"no band puts {target / 1e9:.3f} GHz inside the window")
+        middle = oscillator_frequency(runner, f"kvco_{p}_b{band}_fit", band, vtune)
+        near, f_near = min(((SECANT[0], low), (SECANT[1], high)),
+                           key=lambda pair: abs(pair[0] - vtune))
+        kvco = (middle - f_near) / (vtune - near)
+        return {"band": band, "vtune": vtune, "kvco": kvco, "frequency": middle}
+    raise BenchError(f"band search for P = {p} stopped after {BAND_TRIES} bands")
+
+
+def pump_code(kvco):
+    """Band-group trim that holds Icp Kvco at 260 uA times 240 MHz/V, code 4
+    nominal, 5% a step."""
+    return min(7, max(0, round(4 + (240e6 / kvco - 1) / 0.05)))
+
+
+# -----------------------------------------------------------------------------
+# Filter
+# -----------------------------------------------------------------------------
+
+def fit_filter(f, impedance, start):
+    """R1, C1, C2, R3 and C3 that match the measured transimpedance."""
+    scale = np.array([start.r1, start.c1, start.c2, start.r3, start.c3])
+
+    def residual(x):
+        values = np.exp(x) * scale
+        params = start.with_values(r1=values[0], c1=values[1], c2=values[2],
+                                   r3=values[3], c3=values[4])
+        ratio = response.impedance(f, params) / impedance
+        return np.concatenate((np.log(np.abs(ratio)), np.angle(ratio)))
+
+    result = least_squares(residual, np.zeros(5), bounds=(-3, 3), xtol=1e-14, ftol=1e-14,
+                           gtol=1e-14)
+    if not result.success or np.max(np.abs(result.fun)) > 0.05:
+        raise BenchError(f"filter fit misses the measured impedance by "
+                         f"{np.max(np.abs(result.fun)):.3f} (log ratio or rad)")
+    values = np.exp(result.x) * scale
+    return dict(r1=values[0], c1=values[1], c2=values[2], r3=values[3], c3=values[4])
+
+
+def filter_values(runner, band, vtune, start):
+    folder = runner.run("filter_ac", decks.filter_impedance(runner.header, runner.netlist,
+                                                            runner.vdd, band, vtune))
+    data = read_table(folder / "impedance.txt", 3)
+    return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], start)
+
+
+# -----------------------------------------------------------------------------
+# Pump
+# -----------------------------------------------------------------------------
+
+def pulse_width(time_axis, value, vdd, start, stop):
+    """Width of the pulses in [start, stop], area over vdd per period."""
+    keep = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("pulse window holds too few points")
+    area = np.trapezoid(value[keep], time_axis[keep])
+    return area / vdd / ((stop - start) / (1 / F_REF))
+
+
+def pump_figures(runner, code, vtune):
+    folder = runner.run(f"pump_code{code}", decks.pump_current(runner.header, runner.netlist,
+                                                               runner.vdd, code, vtune))
+    lock = read_table(folder / "lock.txt", 3, header_line=True)
+    up = read_table(folder / "up.txt", 2, header_line=True)
+    down = read_table(folder / "down.txt", 2, header_line=True)
+    width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, 4.2e-9, 8.2e-9)
+    width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, 4.2e-9, 8.2e-9)
+    window = (up[:, 0] >= 1.2e-9) & (up[:, 0] <= 3.2e-9)
+    i_up = np.mean(up[window, 1])
+    window = (down[:, 0] >= 1.2e-9) & (down[:, 0] <= 3.2e-9)
+    i_down = -np.mean(down[window, 1])
+    if i_up <= 0 or i_down <= 0:
+        raise BenchError(f"pump code {code}: up {i_up:g} A, down {i_down:g} A")
+    return {"icp": 0.5 * (i_up + i_down), "on_time": 0.5 * (width_up + width_down)}
+
+
+# -----------------------------------------------------------------------------
+# Oscillator noise
+# -----------------------------------------------------------------------------
+
+def kick_times(f_channel):
+    period = 1 / f_channel
+    return np.array([KICK_START + k * (KICK_SPACING + 1 / KICKS) * period
+                     for k in range(KICKS)])
+
+
+def oscillator_noise(runner, tuning, f):
+    """Impulse sensitivity from the kicked and plain runs, noise of the core
+    at BIAS_POINTS points of the cycle and of the tank, combined into the
+    free-running phase density. Returns the density and the figures."""
+    f_channel = tuning["frequency"]
+    period = 1 / f_channel
+    times = kick_times(f_channel)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    vectors = ("v(dp)", "v(dn)", "v(gp)", "v(gn)", "v(sp)", "v(sn)", "v(vtune_vco)",
+               "i(vsupply)")
+    runs = {}
+    for name, charge in (("plain", 0.0), ("kicked", KICK_CHARGE)):
+        folder = runner.run(f"isf_{name}", decks.oscillator(
+            runner.header, runner.netlist, runner.vdd, tuning["band"], tuning["vtune"],
+            stop=stop, step=decks.KICK_STEP, kicks=times, charge=charge, vectors=vectors))
+        runs[name] = read_table(folder / "oscillator.txt", 1 + len(vectors), header_line=True)
+
+    plain = runs["plain"]
+    edges = {name: measure.crossings(run[:, 0], run[:, 1] - run[:, 2], 0.0)
+             for name, run in runs.items()}
+    late = edges["plain"][edges["plain"] > times[0] - 8 * period]
+    measured_period = float(np.mean(np.diff(late)))
+    steps = oscillator.phase_shifts(edges["plain"], edges["kicked"], times, measured_period)
+    phases = oscillator.kick_phases(edges["plain"], times, measured_period)
+    sensitivity = steps / KICK_CHARGE
+    series = oscillator.fit_series(phases, sensitivity)
+
+    # bias points over the period before the first kick
+    start = edges["plain"][edges["plain"] < times[0] - period][-1]
+    bias_phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    names = ("dp", "dn", "gp", "gn", "sp", "sn", "vtune")
+    low, white = [], []
+    for index, phase in enumerate(bias_phases):
+        when = start + phase / (2 * np.pi) * measured_period
+        point = {name: float(np.interp(when, plain[:, 0], plain[:, 1 + column]))
+                 for column, name in enumerate(names)}
+        folder = runner.run(f"core_noise_{index}", decks.core_noise(
+            runner.header, runner.netlist, runner.vdd, tuning["band"], point))
+        f_table, density = read_noise(folder)
+        low.append(noise.interpolate(f, f_table, density))
+        white.append(float(noise.interpolate(f_channel, f_table, density)))
+    h_bias = oscillator.evaluate_series(series, bias_phases)
+    devices = oscillator.device_phase_noise(f, h_bias, np.array(low), np.array(white))
+
+    folder = runner.run("tank_noise", decks.tank_noise(runner.header, runner.netlist, runner.vdd))
+    f_table, density = read_noise(folder)
+    tank = oscillator.stationary_phase_noise(f, series, f_channel, f_table, density)
+
+    window = plain[:, 0] >= times[0] - 5 * period
+    window &= plain[:, 0] < times[0]
+    power = -np.mean(plain[window, 8]) * runner.vdd
+    swing = 0.5 * (np.max(plain[window, 1] - plain[window, 2])
+                   - np.min(plain[window, 1] - plain[window, 2]))
+    figures = {"f_carrier": 1 / measured_period, "power": power, "swing": swing,
+               "isf_rms": math.sqrt(np.mean(oscillator.evaluate_series(
+                   series, np.linspace(0, 2 * np.pi, 64, endpoint=False)) ** 2)),
+               "isf_dc": series[0].real}
+    return devices + tank, devices, tank, figures
+
+
+# -----------------------------------------------------------------------------
+# Pump, filter, reference and DTC noise
+# -----------------------------------------------------------------------------
+
+def pump_noise(runner, code, vtune, on_time, f):
+    folder = runner.run("pump_noise", decks.pump_noise(runner.header, runner.netlist,
+                                                       runner.vdd, code, vtune))
+    f_table, density = read_noise(folder)
+    return noise.interpolate(f, f_table, density) * on_time * F_REF
+
+
+def filter_noise(runner, vtune, f):
+    folder = runner.run("filter_noise", decks.filter_noise(runner.header, runner.netlist, vtune))
+    f_table, density = read_noise(folder)
+    return noise.interpolate(f, f_table, density)
+
+
+def edge_slope(time_axis, value, level):
+    """Mean magnitude of the slope where value crosses level, both edges."""
+    slopes = []
+    derivative = np.gradient(value, time_axis)
+    for edge in ("rise", "fall"):
+        for when in measure.crossings(time_axis, value, level, edge):
+            slopes.append(abs(np.interp(when, time_axis, derivative)))
+    if len(slopes) < 4:
+        raise BenchError("fewer than four edges for the slope")
+    return float(np.mean(slopes))
+
+
+def reference_noise(runner, f):
+    folder = runner.run("reference_noise", decks.reference_noise(runner.header, runner.netlist,
+                                                                 runner.vdd))
+    trip = read_value(folder / "trip.txt", "trip")
+    f_table, density = read_noise(folder)
+    folder = runner.run("reference_edges", decks.reference_edges(runner.header, runner.netlist,
+                                                                 runner.vdd))
+    data = read_table(folder / "edges.txt", 2, header_line=True)
+    keep = data[:, 0] > 4e-9
+    slope = edge_slope(data[keep, 0], data[keep, 1], trip)
+    return noise.edge_jitter_density(f, f_table, density, slope, F_REF), slope
+
+
+def dtc_noise(runner, ramp_time, f):
+    """Timing noise of the DTC ramp: the current noise into the ramp node,
+    integrated over the ramp, over the ramp current."""
+    code = 512
+    folder = runner.run("dtc_transfer", decks.dtc_ramp(runner.header, runner.netlist,
+                                                       runner.vdd, code))
+    data = read_table(folder / "transfer.txt", 2, header_line=True)
+    falling = measure.crossings(data[:, 0], data[:, 1], runner.vdd / 2, edge="fall")
+    if falling.size != 1:
+        raise BenchError(f"DTC threshold stage crosses {falling.size} times in the sweep")
+    trip = float(falling[0])
+    folder = runner.run("dtc_noise", decks.dtc_ramp(runner.header, runner.netlist,
+                                                    runner.vdd, code, trip))
+    current = abs(read_value(folder / "current.txt", "current"))
+    f_table, density = read_noise(folder)
+    return noise.ramp_jitter_density(f, f_table, density, current, ramp_time, F_REF), current
+
+
+def dtc_transfer(runner):
+    """Delay of every swept code and the bypass delay, in s."""
+    folder = runner.run("dtc_sweep", decks.dtc_sweep(runner.header, runner.netlist, runner.vdd))
+    data = read_table(folder / "sweep.txt", 3, header_line=True)
+    inputs = measure.crossings(data[:, 0], data[:, 1], runner.vdd / 2)
+    outputs = measure.crossings(data[:, 0], data[:, 2], runner.vdd / 2)
+    codes = np.array(decks.SWEEP_CODES)
+    if inputs.size != codes.size + 1:
+        raise BenchError(f"DTC sweep gave {inputs.size} input edges for {codes.size + 1} periods")
+    delays = []
+    for edge in inputs:
+        later = outputs[(outputs > edge) & (outputs < edge + decks.SWEEP_PERIOD / 2)]
+        if later.size == 0:
+            raise BenchError(f"no DTC output edge after the input edge at {edge * 1e9:.2f} ns")
+        delays.append(later[0] - edge)
+    delays = np.array(delays)
+    bypass = delays[-1]
+    delays = delays[:-1]
+    _, lsb, inl = dtc_post.fit_line(codes, delays)
+    figures = {"dtc_range_ps": (delays[-1] - delays[0]) * 1e12,
+               "dtc_lsb_ps": lsb * 1e12,
+               "dtc_inl_ps": float(np.max(np.abs(inl))) * 1e12,
+               "dtc_bypass_ps": bypass * 1e12}
+    return codes, delays, bypass, figures
+
+
+# -----------------------------------------------------------------------------
+# Fractional spurs
+# -----------------------------------------------------------------------------
+
+def channel_inl(codes, delays, p):
+    """LSB and INL against the line over the codes that channel P uses, as
+    the calibration there fits it."""
+    _, lsb, _ = dtc_post.fit_line(codes, delays)
+    highest = F_REF ** -1 / lsb / p
+    used = codes <= highest + 32
+    if np.count_nonzero(used) < 3:
+        raise BenchError(f"fewer than three swept codes below code {highest:.0f}")
+    _, lsb, inl = dtc_post.fit_line(codes[used], delays[used])
+    return lsb, codes[used], inl
+
+
+def spur_sweep(params_by_p, codes, delays, gain_error, peak_frequency):
+    results = []
+    for name, p in spur.sweep_channels(peak_frequency, F_REF).items():
+        lsb, inl_codes, inl = channel_inl(codes, delays, p)
+        params = params_by_p(p).with_values(dtc_lsb=lsb)
+        for sign in (1, -1):
+            level, offset = spur.worst_tone(p, params, inl_codes, inl, sign * gain_error)
+            results.append((f"P={p:.6f} ({name}), g={sign * gain_error * 100:+.3f}%",
+                            level, offset))
+    return results
+
+
+# -----------------------------------------------------------------------------
+# Calibration loop
+# -----------------------------------------------------------------------------
+
+def cold_start_figures(params, p):
+    """Lock time and DTC gain error from the cycle-by-cycle loop. A missing
+    loop is reported and its figures are not printed, so that their rows
+    fail as unmeasured rather than pass on a placeholder."""
+    try:
+        from alloq.model.timeloop import cold_start
+    except ImportError as error:
+        print(f"model bench: lock_time_us and dtc_gain_error_pct not measured: "
+              f"cold_start cannot be imported ({error})", file=sys.stderr)
+        return None
+    result = cold_start(params, round(p * 65536), mode="fractional", seed=1)
+    for key in ("locked", "lock_time_us", "dtc_gain_error_pct"):
+        if key not in result:
+            raise BenchError(f"cold_start gave no {key}")
+    if not result["locked"]:
+        raise BenchError("cold_start did not lock")
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    runner = Runner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
+    f = FREQUENCIES
+
+    # oscillator gain and pump current at each channel
+    tuning = {p: channel_tuning(runner, p) for p in CHANNELS}
+    pump = {}
+    for p in CHANNELS:
+        code = pump_code(tuning[p]["kvco"])
+        if code not in pump:
+            pump[code] = pump_figures(runner, code, tuning[p]["vtune"])
+
+    # filter, fitted with the varactor load of the noise channel
+    middle = tuning[NOISE_CHANNEL]
+    values = filter_values(runner, middle["band"], middle["vtune"], LoopParams())
+    base = LoopParams(**values)
+
+    def params_at(p):
+        nearest = min(CHANNELS, key=lambda q: abs(q - p))
+        code = pump_code(tuning[nearest]["kvco"])
+        return base.with_values(icp=pump[code]["icp"], kvco=tuning[nearest]["kvco"],
+                                f_ref=F_REF)
+
+    loop_figures = {}
+    for p in CHANNELS:
+        loop_figures[p] = response.bandwidth_margin(params_at(p), 2 * p)
+
+    # noise sources
+    oscillator_density, devices, tank, vco = oscillator_noise(runner, middle, f)
+    middle_code = pump_code(middle["kvco"])
+    sources = {
+        "oscillator": oscillator_density,
+        "pump": pump_noise(runner, middle_code, middle["vtune"], pump[middle_code]["on_time"], f),
+        "filter": filter_noise(runner, middle["vtune"], f),
+    }
+    sources["reference"], reference_slope = reference_noise(runner, f)
+    codes, delays, bypass, dtc = dtc_transfer(runner)
+    ramp_time = delays[codes == dtc_post.MID_CODE][0] - bypass
+    if ramp_time <= 0:
+        raise BenchError("DTC mid-code delay is not longer than its bypass delay")
+    sources["dtc"], ramp_current = dtc_noise(runner, ramp_time, f)
+
+    params = params_at(NOISE_CHANNEL)
+    n = 2 * NOISE_CHANNEL
+    output = noise.output_phase_noise(f, params, n, sources)
+    total = sum(output.values())
+    f_out = n * F_REF
+    jitter = noise.rms_jitter(f, total, f_out)
+    by_source = {name: noise.rms_jitter(f, density, f_out) for name, density in output.items()}
+    at_1mhz = float(noise.interpolate(1e6, f, oscillator_density))
+    fom = noise.figure_of_merit(at_1mhz, vco["f_carrier"], 1e6, vco["power"])
+
+    # fractional spurs
+    peak_db, peak_frequency = response.peaking(params, n)
+    results = spur_sweep(params_at, codes, delays, params.dtc_gain_error, peak_frequency)
+    worst_name, worst_level, worst_offset = spur.worst(results)
+
+    with open(Path(env["SIGNOFF_DIR"]) / PLOT_FILE, "w") as table:
+        names = list(output)
+        table.write("# model estimate at P = 14, one-sided phase density in rad^2/Hz\n")
+        table.write("# frequency_hz total " + " ".join(names) + " oscillator_free\n")
+        for index, frequency in enumerate(f):
+            row = [frequency, total[index]] + [output[name][index] for name in names]
+            row.append(oscillator_density[index])
+            table.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+    # figures
+    print(f"rj_ps = {jitter * 1e12:.4f}")
+    for name, value in by_source.items():
+        print(f"rj_{name}_ps = {value * 1e12:.4f}")
+    print(f"vco_fom_db = {fom:.2f}")
+    print(f"vco_pn_1mhz_dbc = {float(noise.single_sideband_dbc(at_1mhz)):.2f}")
+    print(f"vco_power_mw = {vco['power'] * 1e3:.3f}")
+    print(f"vco_swing_v = {vco['swing']:.3f}")
+    print(f"vco_isf_rms = {vco['isf_rms']:.4g}")
+    print(f"vco_isf_dc = {vco['isf_dc']:.4g}")
+    print(f"frac_spur_dbc = {worst_level:.2f}")
+    print(f"frac_spur_offset_mhz = {worst_offset / 1e6:.4f}")
+    print(f"dtc_range_ps = {dtc['dtc_range_ps']:.2f}")
+    print(f"dtc_inl_ps = {dtc['dtc_inl_ps']:.3f}")
+    print(f"dtc_ramp_current_ma = {ramp_current * 1e3:.3f}")
+    print(f"reference_slope_v_per_ns = {reference_slope * 1e-9:.3f}")
+    for p in CHANNELS:
+        bandwidth, margin = loop_figures[p]
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+    for p in CHANNELS:
+        print(f"kvco_{int(round(p * 10))}_mhz_per_v = {tuning[p]['kvco'] / 1e6:.1f}")
+        print(f"band_{int(round(p * 10))} = {tuning[p]['band']}")
+    for code, figures in sorted(pump.items()):
+        print(f"icp_code{code}_ua = {figures['icp'] * 1e6:.2f}")
+    print(f"pump_on_time_ps = {pump[middle_code]['on_time'] * 1e12:.1f}")
+    print(f"peaking_db = {peak_db:.2f}")
+    for name, value in values.items():
+        print(f"filter_{name} = {value:.4g}")
+
+    calibration = cold_start_figures(params, NOISE_CHANNEL)
+    if calibration is not None:
+        print(f"lock_time_us = {calibration['lock_time_us']:.3f}")
+        print(f"dtc_gain_error_pct = {abs(calibration['dtc_gain_error_pct']):.4f}")
+
+    print(f"worst spur channel: {worst_name}", file=sys.stderr)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ModelError, measure.MeasureError, RuntimeError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+# -----------------------------------------------------------------------------
+# test_model_bench.py    Readers and fits of the model bench
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from alloq.model import bench, response
+from alloq.model.params import LoopParams
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def test_noise_table_is_squared(tmp_path):
+    write(tmp_path / "noise.txt", "1e3 2e-9\n1e4 1e-9\n1e5 1e-9\n")
+    f, density = bench.read_noise(tmp_path)
+    assert f.tolist() == [1e3, 1e4, 1e5]
+    assert density[0] == pytest.approx(4e-18)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_noise(tmp_path)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_value(tmp_path / "trip.txt", "trip")
+
+
+def test_garbled_output_fails(tmp_path):
+    write(tmp_path / "noise.txt", "1e3 2e-9\n1e4 oops\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_noise(tmp_path)
+    write(tmp_path / "noise.txt", "1e3 2e-9 5\n1e4 1e-9 5\n")
+    with pytest.raises(bench.BenchError, match="expected 2 columns"):
+        bench.read_noise(tmp_path)
+    write(tmp_path / "noise.txt", "1e3 nan\n1e4 1e-9\n")
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.read_noise(tmp_path)
+    write(tmp_path / "noise.txt", "1e3 1e-9\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_noise(tmp_path)
+
+
+def test_value_file(tmp_path):
+    assert bench.read_value(write(tmp_path / "a.txt", "trip 0.613\n"), "trip") == 0.613
+    with pytest.raises(bench.BenchError, match="expected 'trip VALUE'"):
+        bench.read_value(write(tmp_path / "b.txt", "current 0.6\n"), "trip")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.read_value(write(tmp_path / "c.txt", "trip 0.6x\n"), "trip")
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.read_value(write(tmp_path / "d.txt", "trip inf\n"), "trip")
+
+
+def test_not_under_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
+        bench.environment()
+
+
+# -----------------------------------------------------------------------------
+# Fits and waveform figures
+# -----------------------------------------------------------------------------
+
+def test_filter_fit_matches_impedance():
+    # Z(s) has four free coefficients for five elements, so the fit is
+    # judged on the impedance, the zero R1 C1 and the total capacitance.
+    truth = LoopParams(r1=11.2e3, c1=14.1e-12, c2=0.45e-12, r3=2.3e3, c3=0.62e-12)
+    f = np.logspace(4, 9.3, 80)
+    measured = response.impedance(f, truth)
+    fitted = truth.with_values(**bench.fit_filter(f, measured, LoopParams()))
+    assert np.allclose(response.impedance(f, fitted), measured, rtol=1e-4)
+    assert fitted.r1 * fitted.c1 == pytest.approx(truth.r1 * truth.c1, rel=1e-4)
+    total = fitted.c1 + fitted.c2 + fitted.c3
+    assert total == pytest.approx(truth.c1 + truth.c2 + truth.c3, rel=1e-4)
+
+
+def test_filter_fit_rejects_foreign_impedance():
+    f = np.logspace(4, 9, 80)
+    inductor = 2j * np.pi * f * 1e-6 + 10
+    with pytest.raises(bench.BenchError, match="filter fit"):
+        bench.fit_filter(f, inductor, LoopParams())
+
+
+def test_pulse_width_known_answer():
+    t = np.linspace(0, 8e-9, 8001)
+    phase = (t % 4e-9)
+    value = np.where((phase >= 1e-9) & (phase < 1.45e-9), 1.2, 0.0)
+    assert bench.pulse_width(t, value, 1.2, 4e-9, 8e-9) == pytest.approx(450e-12, rel=0.01)
+
+
+def test_edge_slope_of_a_sine():
+    t = np.linspace(0, 20e-9, 20001)
+    value = 0.6 + 0.5 * np.sin(2 * np.pi * 250e6 * t)
+    slope = bench.edge_slope(t, value, 0.6)
+    assert slope == pytest.approx(2 * np.pi * 250e6 * 0.5, rel=1e-3)
+
+
+def test_edge_slope_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(bench.BenchError):
+        bench.edge_slope(t, np.zeros(100), 0.6)
+
+
+def test_channel_inl_removes_the_line():
+    codes = np.arange(0, 1024, 32)
+    delays = 300e-12 + 0.48e-12 * codes + 1e-12 * np.sin(2 * np.pi * codes / 600)
+    lsb, used, inl = bench.channel_inl(codes, delays, 14.0)
+    assert used[-1] <= 4e-9 / 0.48e-12 / 14 + 32
+    assert abs(np.mean(inl)) < 1e-15
+    assert lsb == pytest.approx(0.48e-12, rel=0.02)
+
+
+def test_pump_code_in_both_directions():
+    assert bench.pump_code(240e6) == 4
+    assert bench.pump_code(300e6) < 4
+    assert bench.pump_code(200e6) > 4
+    assert bench.pump_code(1e9) == 0
+
+
+def test_missing_cold_start_is_reported(capsys, monkeypatch):
+    import builtins
+    real_import = builtins.__import__
+
+    def refuse(name, *args, **kwargs):
+        if name == "alloq.model.timeloop":
+            raise ImportError("no module named alloq.model.timeloop")
+        return real_import(name, *args, **kwargs)
+
+    monkeypatch.setattr(builtins, "__import__", refuse)
+    assert bench.cold_start_figures(LoopParams(), 14.0) is None
+    assert "not measured" in capsys.readouterr().err
+
+
+def test_kick_times_step_through_the_period():
+    times = bench.kick_times(7e9)
+    period = 1 / 7e9
+    phases = (times - times[0]) / period % 1.0
+    assert np.allclose(np.sort(phases), np.arange(bench.KICKS) / bench.KICKS, atol=1e-9)
+    assert math.isclose(np.min(np.diff(times)), (bench.KICK_SPACING + 1 / bench.KICKS) * period)
