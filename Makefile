@@ -70,6 +70,7 @@ RUNS := build/signoff/alloq/spec
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(RUNS)/vco/tt/vco_tuning.txt --out doc/plots/tuning_curves.png
 	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) -m alloq.model.plot $(RUNS)/model/tt/phase_noise.txt --out doc/plots/phase_noise.png
 
 clean:
 	rm -rf build
