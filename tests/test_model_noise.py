@@ -135,3 +135,21 @@ def test_flicker_enters_through_average_sensitivity():
     white = np.full(4, 1.0)
     density = oscillator.device_phase_noise(F, h, low, white)
     assert density[0] == pytest.approx(1.0 / (2 * np.pi * F[0]) ** 2, rel=1e-12)
+
+
+def test_pulsed_white_noise_scales_with_duty():
+    f_table = np.logspace(3, 10, 71)
+    density = np.full(f_table.size, 4e-22)
+    pulsed = noise.pulsed_current_density(F, f_table, density, 400e-12, 250e6)
+    assert np.allclose(pulsed, 4e-22 * 0.1, rtol=1e-9)
+
+
+def test_pulsed_slow_noise_scales_with_duty_squared():
+    f_table = np.logspace(3, 10, 71)
+    density = 1e-22 + 1e-16 / f_table
+    pulsed = noise.pulsed_current_density(F, f_table, density, 400e-12, 250e6)
+    white = noise.integrate(f_table, density, 125e6, 1.25e9) / (1.25e9 - 125e6)
+    assert pulsed[0] == pytest.approx((1e-16 / 1e3 + 1e-22 - white) * 0.01 + white * 0.1,
+                                      rel=1e-6)
+    with pytest.raises(ModelError):
+        noise.pulsed_current_density(F, f_table, density, 5e-9, 250e6)

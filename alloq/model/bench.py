@@ -25,10 +25,16 @@ SECANT = (0.45, 0.70)
 CHANNELS = (13.7, 14.0, 14.3)
 NOISE_CHANNEL = 14.0
 
-# First band tried for each channel, from the vco bench at tt. The search
-# steps away when the fitted vtune leaves the window.
-BAND_GUESS = {13.7: 10, 14.0: 8, 14.3: 5}
+# First band tried for the first channel, from the vco bench at tt. The next
+# channels start from the band found, moved by the band step. A higher code
+# adds bank capacitance and lowers the frequency.
+BAND_GUESS = 8
+BAND_STEP = 60e6
 BAND_TRIES = 4
+
+# The band search lands within half a step and one count (27 MHz) of the
+# channel at mid window, so the model takes its Kvco where the search would.
+LANDING = BAND_STEP / 2 + 27e6
 
 # Kicks for the impulse sensitivity: 20 kicks, four periods and 1/20 of a
 # period apart, each 0.5% of the tank's charge.
@@ -125,11 +131,12 @@ def oscillator_frequency(runner, name, band, vtune):
                                     decks.OSC_SETTLE, decks.OSC_STOP)
 
 
-def channel_tuning(runner, p):
+def channel_tuning(runner, p, band):
     """Band, vtune and local Kvco that put the oscillator on 2 P f_ref. Two
-    runs give a secant, a third at the fitted vtune gives the local slope."""
+    runs give a secant, a third at the fitted vtune gives the local slope.
+    A vtune farther from mid window than the band search lands moves the
+    band by the steps that bring it to the middle."""
     target = 2 * p * F_REF
-    band = BAND_GUESS[p]
     tried = set()
     for _ in range(BAND_TRIES):
         tried.add(band)
@@ -137,20 +144,23 @@ def channel_tuning(runner, p):
         high = oscillator_frequency(runner, f"kvco_{p}_b{band}_high", band, SECANT[1])
         if high <= low:
             raise BenchError(f"band {band}: frequency does not rise with vtune")
-        vtune = SECANT[0] + (target - low) * (SECANT[1] - SECANT[0]) / (high - low)
-        if vtune < WINDOW[0] and band < 15 and band + 1 not in tried:
-            band += 1
-            continue
-        if vtune > WINDOW[1] and band > 0 and band - 1 not in tried:
-            band -= 1
-            continue
+        slope = (high - low) / (SECANT[1] - SECANT[0])
+        vtune = SECANT[0] + (target - low) / slope
+        middle = 0.5 * (WINDOW[0] + WINDOW[1])
+        if abs(vtune - middle) > LANDING / slope:
+            steps = max(1, round(abs(vtune - middle) * slope / BAND_STEP))
+            step = steps if vtune < middle else -steps
+            following = min(15, max(0, band + step))
+            if following not in tried:
+                band = following
+                continue
         if not WINDOW[0] <= vtune <= WINDOW[1]:
             raise BenchError(f"no band puts {target / 1e9:.3f} GHz inside the window")
-        middle = oscillator_frequency(runner, f"kvco_{p}_b{band}_fit", band, vtune)
+        fitted = oscillator_frequency(runner, f"kvco_{p}_b{band}_fit", band, vtune)
         near, f_near = min(((SECANT[0], low), (SECANT[1], high)),
                            key=lambda pair: abs(pair[0] - vtune))
-        kvco = (middle - f_near) / (vtune - near)
-        return {"band": band, "vtune": vtune, "kvco": kvco, "frequency": middle}
+        kvco = (fitted - f_near) / (vtune - near)
+        return {"band": band, "vtune": vtune, "kvco": kvco, "frequency": fitted}
     raise BenchError(f"band search for P = {p} stopped after {BAND_TRIES} bands")
 
 
@@ -299,7 +309,7 @@ def pump_noise(runner, code, vtune, on_time, f):
     folder = runner.run("pump_noise", decks.pump_noise(runner.header, runner.netlist,
                                                        runner.vdd, code, vtune))
     f_table, density = read_noise(folder)
-    return noise.interpolate(f, f_table, density) * on_time * F_REF
+    return noise.pulsed_current_density(f, f_table, density, on_time, F_REF)
 
 
 def filter_noise(runner, vtune, f):
@@ -439,7 +449,14 @@ def main():
     f = FREQUENCIES
 
     # oscillator gain and pump current at each channel
-    tuning = {p: channel_tuning(runner, p) for p in CHANNELS}
+    tuning = {}
+    band, previous = BAND_GUESS, None
+    for p in (NOISE_CHANNEL,) + tuple(q for q in CHANNELS if q != NOISE_CHANNEL):
+        if previous is not None:
+            band = tuning[previous]["band"] + round(2 * (previous - p) * F_REF / BAND_STEP)
+            band = min(15, max(0, band))
+        tuning[p] = channel_tuning(runner, p, band)
+        previous = p
     pump = {}
     for p in CHANNELS:
         code = pump_code(tuning[p]["kvco"])

@@ -158,7 +158,9 @@ def tank_noise(header, netlist, vdd):
 def filter_impedance(header, netlist, vdd, band, vtune):
     """Transimpedance from a current into the pump node to the varactor
     node, with the oscillator core on that node at its DC bias. A
-    noiseless 1 pS conductance sets the DC level of the pump node."""
+    noiseless 1 pS conductance sets the DC level of the pump node. The
+    sweep stops at 500 MHz because above it the lumped five-element filter
+    no longer follows the measured phase at the slow corner."""
     lines = head("loop filter impedance with the varactor load", header, netlist) + [
         f"vsupply vdd 0 {vdd}",
         *oscillator_bias(vdd),
@@ -173,7 +175,7 @@ def filter_impedance(header, netlist, vdd, band, vtune):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "ac dec 20 10k 2g",
+        "ac dec 20 10k 500meg",
         "wrdata impedance.txt real(v(vtune_vco)) imag(v(vtune_vco))",
         ".endc",
         ".end",

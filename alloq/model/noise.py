@@ -146,3 +146,21 @@ def ramp_jitter_density(f, f_table, current_density, current, ramp_time, f_ref,
     white = float(interpolate(f_white, f_table, current_density))
     slow = np.maximum(interpolate(np.asarray(f), f_table, current_density) - white, 0.0)
     return slow * (ramp_time / current) ** 2 + white * ramp_time / (current ** 2 * f_ref)
+
+
+def pulsed_current_density(f, f_table, current_density, on_time, f_ref):
+    """Average current density of a source that conducts for on_time each
+    reference period. Noise faster than the pulse (its power between
+    f_ref / 2 and 1 / (2 on_time)) is sampled afresh each pulse and scales
+    with the duty. Slower noise above that floor holds through the pulse,
+    so its charge scales with on_time and the density with the duty squared."""
+    f_table, current_density = _spectrum(f_table, current_density)
+    duty = on_time * f_ref
+    if not 0 < duty < 1:
+        raise ModelError(f"pulse of {on_time:g} s does not fit the reference period")
+    low, high = f_ref / 2, 1 / (2 * on_time)
+    if high <= low or f_table[-1] < high:
+        raise ModelError("pump noise must be given up to 1 / (2 on_time)")
+    white = integrate(f_table, current_density, low, high) / (high - low)
+    slow = np.maximum(interpolate(np.asarray(f), f_table, current_density) - white, 0.0)
+    return slow * duty ** 2 + white * duty
