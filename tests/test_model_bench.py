@@ -135,7 +135,7 @@ def test_missing_cold_start_is_reported(capsys, monkeypatch):
         return real_import(name, *args, **kwargs)
 
     monkeypatch.setattr(builtins, "__import__", refuse)
-    assert bench.cold_start_figures(LoopParams(), 14.0) is None
+    assert bench.cold_start_figures(LoopParams()) is None
     assert "not measured" in capsys.readouterr().err
 
 
@@ -145,3 +145,24 @@ def test_kick_times_step_through_the_period():
     phases = (times - times[0]) / period % 1.0
     assert np.allclose(np.sort(phases), np.arange(bench.KICKS) / bench.KICKS, atol=1e-9)
     assert math.isclose(np.min(np.diff(times)), (bench.KICK_SPACING + 1 / bench.KICKS) * period)
+
+
+def test_cold_start_figures_for_every_channel():
+    results = bench.cold_start_figures(LoopParams())
+    assert set(results) == set(bench.COLD_START_CHANNELS)
+    for result in results.values():
+        assert result["locked"]
+        assert 0 < result["lock_time_us"] < 60
+
+
+def test_band_plan_rises_with_index():
+    tuning = {
+        13.7: {"band": 10, "vtune": 0.57, "kvco": 280e6, "frequency": 6.85e9},
+        14.3: {"band": 5, "vtune": 0.67, "kvco": 280e6, "frequency": 7.15e9},
+    }
+    plan = bench.band_plan(tuning)
+    assert plan["band_step"] == pytest.approx((7.15e9 - 28e6 - 6.85e9) / 5)
+    assert plan["f_band0_mid"] + 5 * plan["band_step"] == pytest.approx(6.85e9)
+    tuning[14.3]["band"] = 10
+    with pytest.raises(bench.BenchError):
+        bench.band_plan(tuning)

@@ -419,23 +419,49 @@ def spur_sweep(params_by_p, codes, delays, gain_error, peak_frequency):
 # Calibration loop
 # -----------------------------------------------------------------------------
 
-def cold_start_figures(params, p):
-    """Lock time and DTC gain error from the cycle-by-cycle loop. A missing
-    loop is reported and its figures are not printed, so that their rows
-    fail as unmeasured rather than pass on a placeholder."""
+# Channels of the cold-start runs: the range ends, the middle and a
+# near-integer channel, where the LMS trains on a nearby word.
+COLD_START_CHANNELS = (13.7, 14.0, 14.0 + 1 / 64, 14.3)
+
+
+def band_plan(tuning):
+    """f_band0_mid and band_step of the cycle-by-cycle loop, whose band index
+    raises the frequency, fitted to the channels found. The bank code
+    lowers it, so the index is taken as 15 less the code."""
+    index = np.array([15 - entry["band"] for entry in tuning.values()], dtype=float)
+    centre = np.array([entry["frequency"] - entry["kvco"] * (entry["vtune"] - 0.57)
+                       for entry in tuning.values()])
+    if np.ptp(index) == 0:
+        raise BenchError("the channels share one band, so the band step cannot be fitted")
+    step, offset = np.polyfit(index, centre, 1)
+    if step <= 0:
+        raise BenchError(f"fitted band step {step / 1e6:.1f} MHz is not positive")
+    return {"f_band0_mid": float(offset), "band_step": float(step)}
+
+
+def cold_start_figures(params):
+    """Lock time and DTC gain error from the cycle-by-cycle loop, one pair
+    for each channel. A missing loop or a run that does not lock is
+    reported and its figures are not printed, so that their rows fail as
+    unmeasured rather than pass on a placeholder."""
     try:
         from alloq.model.timeloop import cold_start
     except ImportError as error:
         print(f"model bench: lock_time_us and dtc_gain_error_pct not measured: "
               f"cold_start cannot be imported ({error})", file=sys.stderr)
         return None
-    result = cold_start(params, round(p * 65536), mode="fractional", seed=1)
-    for key in ("locked", "lock_time_us", "dtc_gain_error_pct"):
-        if key not in result:
-            raise BenchError(f"cold_start gave no {key}")
-    if not result["locked"]:
-        raise BenchError("cold_start did not lock")
-    return result
+    results = {}
+    for p in COLD_START_CHANNELS:
+        result = cold_start(params, p, mode="fractional", seed=1)
+        for key in ("locked", "lock_time_us", "dtc_gain_error_pct"):
+            if key not in result:
+                raise BenchError(f"cold_start gave no {key}")
+        if not result["locked"] or not math.isfinite(result["lock_time_us"]):
+            print(f"model bench: cold start at P = {p:.6f} did not lock, so lock_time_us "
+                  f"and dtc_gain_error_pct are not printed", file=sys.stderr)
+            return None
+        results[p] = result
+    return results
 
 
 # -----------------------------------------------------------------------------
@@ -547,10 +573,16 @@ def main():
     for name, value in values.items():
         print(f"filter_{name} = {value:.4g}")
 
-    calibration = cold_start_figures(params, NOISE_CHANNEL)
+    lsb, inl_codes, inl = channel_inl(codes, delays, NOISE_CHANNEL)
+    every_code = np.arange(params.dtc_codes)
+    loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=np.interp(every_code, inl_codes, inl),
+                                     **band_plan(tuning))
+    calibration = cold_start_figures(loop_params)
     if calibration is not None:
-        print(f"lock_time_us = {calibration['lock_time_us']:.3f}")
-        print(f"dtc_gain_error_pct = {abs(calibration['dtc_gain_error_pct']):.4f}")
+        for p, result in calibration.items():
+            print(f"lock_time_us = {result['lock_time_us']:.3f}")
+            print(f"dtc_gain_error_pct = {abs(result['dtc_gain_error_pct']):.4f}")
+        print(f"band_step_mhz = {loop_params.band_step / 1e6:.2f}")
 
     print(f"worst spur channel: {worst_name}", file=sys.stderr)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
