@@ -457,8 +457,10 @@ def cold_start_figures(params):
             if key not in result:
                 raise BenchError(f"cold_start gave no {key}")
         if not result["locked"] or not math.isfinite(result["lock_time_us"]):
-            print(f"model bench: cold start at P = {p:.6f} did not lock, so lock_time_us "
-                  f"and dtc_gain_error_pct are not printed", file=sys.stderr)
+            print(f"model bench: cold start at P = {p:.6f} did not lock (band "
+                  f"{result.get('band')}, calibration fault {result.get('cal_fault')}, "
+                  f"K {result.get('k_final')}), so lock_time_us and dtc_gain_error_pct "
+                  f"are not printed", file=sys.stderr)
             return None
         results[p] = result
     return results

@@ -354,12 +354,14 @@ def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
     """One input edge a reference period, driven through kit inverters as in
     the dtc bench, with the code changed half way between edges. A last
     period runs in bypass. Loads are the detector input and a retimer clock
-    pin, as in the loop."""
+    pin, as in the loop. The input stays high for 1.5 ns, not the dtc
+    bench's 1.1 ns, because a falling input resets the ramp and full scale
+    takes 1.28 ns at the slow corner."""
     count = len(codes) + 1
     lines = head("DTC code sweep of the model bench", header, netlist) + [
         f"vdd vdd 0 {vdd}",
         f"vdd_drive vdd_drive 0 {vdd}",
-        f"vin in_source 0 pulse(0 {vdd} {SWEEP_EDGE:g} 30p 30p 1.1n {SWEEP_PERIOD:g})",
+        f"vin in_source 0 pulse(0 {vdd} {SWEEP_EDGE:g} 30p 30p 1.5n {SWEEP_PERIOD:g})",
         "rin in_source in_drive 200",
         "xin1 in_mid in_drive vdd_drive 0 sg13g2_inv_2",
         "xin2 div in_mid vdd_drive 0 sg13g2_inv_4",
