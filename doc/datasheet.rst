@@ -253,3 +253,72 @@ the control logic, which is not built yet. In this release the loop runs in
 the fractional mode from preset band, vtune, pump trim and gain word, with
 the accumulator acting through d_cosim. The accumulator also holds an integer
 mode (modulus 14, code 0).
+
+6. Phase-domain model
+=====================
+
+The phase-domain model (``alloq/model/``) is fitted at each corner to block
+runs of the same ``model`` bench: the oscillator's gain at three channels and
+its impulse sensitivity from 20 charge kicks, .noise of the oscillator core at
+eight bias points of its cycle, of the tank, the pump, the filter, the
+reference buffer and the DTC ramp, the pump current and the DTC's code sweep.
+Every figure in the table comes from the model and its block runs, one run of
+``signoff sim signoff/alloq.toml model --corner CORNER`` on the schematic
+netlists at each corner. The DTC range is read from its code sweep. Random
+jitter and phase noise are estimates from .noise and simulated sensitivities,
+because ngspice devices are silent in transient runs. The method and its
+limits are given in ``doc/notes/model.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Random jitter, 10 kHz to 100 MHz, P = 14 (estimate)
+     - 0.35 ps
+     - 0.53 ps
+     - 0.25 ps
+     - 1.5 ps at slow, 1.1 ps stretch
+   * - Oscillator figure of merit at 1 MHz (estimate)
+     - 183.4 dB
+     - 179.3 dB
+     - 186.2 dB
+     - 174 dB stretch
+   * - Worst fractional spur, after LMS
+     - -25.9 dBc (missed, open)
+     - -27.1 dBc (missed, open)
+     - -28.8 dBc (missed, open)
+     - -40 dBc
+   * - DTC range, code 0 to 1023
+     - 488.1 ps
+     - 687.8 ps
+     - 301.5 ps
+     - 292 ps
+   * - Bandwidth, P = 13.7 to 14.3
+     - 4.00 to 4.25 MHz
+     - 3.39 to 3.71 MHz
+     - 4.20 to 4.36 MHz
+     - 3 to 5 MHz
+   * - Phase margin, P = 13.7 to 14.3
+     - 59.4 to 59.6 deg
+     - 53.2 to 54.0 deg
+     - 59.2 to 59.3 deg
+     - 45 deg
+   * - Lock from cold start, four channels
+     - 14.2 to 39.0 us (missed, open)
+     - no lock at P = 14 + 1/64 (open)
+     - 14.3 to 16.1 us
+     - 30 us
+   * - DTC gain error after LMS, four channels
+     - 0.52 to 0.84%
+     - not measured (open)
+     - 0.87 to 1.46%
+     - 2%
+
+The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
+(model estimate). The pump's noise during the detector's reset pulse sets
+most of the jitter. The fractional spur is set by the bow of the DTC's INL
+(4.6 ps peak to peak over the codes of the worst channel at tt).

@@ -1,0 +1,118 @@
+# Phase-domain model
+
+## 1. Design
+
+The model is the linear phase-domain loop of NumPy and SciPy functions in `alloq/model/`, with every parameter taken from block runs at the corner. The open-loop gain is G(s) = Icp Kvco Z(s) / (s N), where Z(s) is the transimpedance from the pump current to the varactor node: R1 in series with C1, C2 at the pump node, and R3 with C3 toward the varactors (`alloq/loopgain.py`). Kvco is in Hz/V and N = 2P. The closed loop H = G / (1 + G) carries the reference phase to the output over N, and E = 1 / (1 + G) carries the oscillator's own phase to the output. The bandwidth is the unity-gain frequency of G, and the phase margin is 180 degrees plus its phase there (`response.py`).
+
+Each noise source is referred to the output phase at N f_ref as in the table below. Densities are one-sided.
+
+| Source | Input to the model | Transfer to the output phase |
+|---|---|---|
+| oscillator | free-running phase density | abs(E)^2 |
+| pump | average current density in lock | (2 pi N / Icp)^2 abs(H)^2 |
+| loop filter | open-circuit voltage density at the varactor node | (Kvco / f)^2 abs(E)^2 |
+| reference buffer | edge timing density | (2 pi N f_ref)^2 abs(H)^2 |
+| DTC | edge timing density | (2 pi N f_ref)^2 abs(H)^2 |
+
+The oscillator's phase density comes from its impulse sensitivity h(theta) in rad/C and the noise at bias points of the cycle (`oscillator.py`). At each of K bias points the device noise S_k is taken near the carrier (white) and at the offset f. Then
+
+    S_phi(f) (2 pi f)^2 = mean(h_k^2 S_k,white) - mean(h_k sqrt(S_k,white))^2 + mean(h_k sqrt(S_k(f)))^2
+
+so white noise enters through every harmonic of h and low-frequency noise through its average alone. The tank's loss noise is stationary and enters as sum over n of abs(c_n)^2 S_tank(n f0), with c_n the Fourier coefficients of h.
+
+A pump that conducts for t_on each period passes noise faster than its pulse scaled by the duty t_on f_ref, and slower noise scaled by the duty squared, because that noise holds through the pulse (`noise.pulsed_current_density`). Edge noise is sampled once a reference period: node noise below f_ref / 2 passes as it is over the squared slope, and the power above folds down as a flat floor. The DTC ramp integrates the current noise into the ramp node over the ramp time, a charge variance of S t / 2 each edge over the ramp current squared.
+
+Random jitter is the square root of the integral of the output phase density from 10 kHz to 100 MHz, over 2 pi N f_ref. The integral is exact for a power law between neighbouring frequency points. ngspice has no periodic noise analysis and its devices are silent in transient runs, so the jitter and phase noise here are estimates from .noise at bias points and simulated sensitivities. No transient gives random jitter. The oscillator figure of merit at 1 MHz is -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), with P the core's supply power.
+
+The fractional spur follows the accumulator cycle by cycle (`spur.py`). The 16-bit residue r_n steps by the fraction, the code is c_n = r_n K / P rounded with first-order error feedback, and the calibrated gain word is K = (1 + g) T_ref / LSB. The timing error at the detector is
+
+    e_n = LSB c_n - r_n T_ref / P + INL(c_n)
+
+over one period of the residue (up to 65536 cycles). A tone of peak amplitude a at offset f_m gives a sideband of 20 log10(pi N f_ref a abs(H(f_m))) dBc. The architecture's limit of 0.445 ps at 7.15 GHz for -40 dBc follows from it. The INL is taken against the line that a calibration in the channel fits, over the codes that the channel uses, and g is plus or minus 0.05%, the finest gear step of the LMS. The worst tone is taken over these channels: P = 13.7 and 14.3, 14 plus and minus one LSB (2^-16) and plus and minus 1/64, and 14 plus and minus 0.7, 1 and 1.4 times the closed-loop peak frequency over f_ref.
+
+## 2. Bench
+
+The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs the block decks below in its run folder. It stops with an error when a deck fails or a result cannot be read. No parameter comes from a file of an earlier run.
+
+| Run | Deck | Gives |
+|---|---|---|
+| kvco_P_bB_* | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns | band, vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
+| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | Icp (mean of up and down) and the pulse width in lock |
+| filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
+| isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
+| core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
+| tank_noise | coil model with every port at AC ground | tank loss noise at the drain pair |
+| pump_noise | pump with up and down on, output held at vtune | pump current noise in the reset pulse |
+| filter_noise | filter alone, pump node held by a noiseless 1 pS | voltage noise at the varactor node |
+| reference_noise, reference_edges | reference buffer at its self-biased trip point, and with the 0.5 V sine | noise and slope of the first stage |
+| dtc_sweep | DTC loaded by the detector and a retimer clock pin, every 32nd code to 640, code 1023 and bypass | range, LSB and INL |
+| dtc_transfer, dtc_noise | DTC input high with the ramp node held at the threshold stage's trip | ramp current and its noise |
+
+The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs a cold start at P = 13.7, 14.0, 14 + 1/64 and 14.3 with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code.
+
+The bench prints the figures below. bandwidth_mhz and phase_margin_deg are printed once for each of the three channels, and lock_time_us and dtc_gain_error_pct once for each cold-start channel, so that every value is judged.
+
+| Figure | Meaning |
+|---|---|
+| rj_ps | random jitter 10 kHz to 100 MHz at P = 14, model estimate |
+| rj_SOURCE_ps | the part of each source, model estimate |
+| vco_fom_db, vco_pn_1mhz_dbc | oscillator figure of merit and L(1 MHz), free running, model estimate |
+| frac_spur_dbc, frac_spur_offset_mhz | worst fractional spur over the sweep and its offset |
+| dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
+| bandwidth_mhz, phase_margin_deg | unity-gain frequency and margin of G |
+| lock_time_us, dtc_gain_error_pct | cold start of the cycle-by-cycle loop |
+| bench_cpu_s | CPU time of every deck of the bench |
+
+## 3. Results
+
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER`, one run at each corner on the schematic netlists. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin) or the four cold-start channels.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.350 ps | 0.525 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
+| of which pump | 0.323 ps | 0.476 ps | 0.230 ps | |
+| of which DTC | 0.103 ps | 0.179 ps | 0.059 ps | |
+| of which loop filter | 0.063 ps | 0.095 ps | 0.049 ps | |
+| of which reference buffer | 0.054 ps | 0.064 ps | 0.049 ps | |
+| of which oscillator | 0.033 ps | 0.061 ps | 0.022 ps | |
+| Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
+| Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
+| Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
+| Worst fractional spur | -25.9 dBc (missed) | -27.1 dBc (missed) | -28.8 dBc (missed) | -40 dBc |
+| Offset of the worst spur | 1.88 MHz | 2.13 MHz | 2.07 MHz | |
+| DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
+| Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
+| Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
+| Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
+| Lock time, cold start | 14.2 to 39.0 us (missed at 14 + 1/64) | no lock at 14 + 1/64 | 14.3 to 16.1 us | 30 us |
+| DTC gain error after LMS | 0.52 to 0.84% | not printed (no lock at 14 + 1/64) | 0.87 to 1.46% | 2% |
+| Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
+| Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
+| Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
+| CPU time of the bench | 415 s | 404 s | 437 s | 600 s |
+
+The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
+
+The phase noise by source at tt is plotted in `doc/plots/phase_noise.png`, written by `python3 -m alloq.model.plot` from the `phase_noise.txt` that the bench leaves in its run folder (`make plots`).
+
+## 4. Limits of the estimate
+
+The estimate leaves out the following, each of which would need its own run:
+
+- Noise at the gate and source windings is sensed nowhere. The tank's gate and source losses reach the drain pair only through the coupling, with their ports at AC ground, and the core's noise current into its sources is left out.
+- The tail's noise near the second harmonic and the quadrature divider's noise are not modelled.
+- The reference buffer's jitter is taken at its first stage alone, and the DTC's at its ramp alone. The threshold and output inverters of both are left out.
+- The filter's varactor load is taken at the core's DC bias, not at its average over the cycle.
+- The divider's noise is not modelled.
+
+## 5. Failures
+
+**M1. Fractional spur (missed).** The worst spur is -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gives -25.9 dBc from the INL alone, -58.4 dBc from the 0.05% gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows for the constant-slope DTC. The fix lies in the DTC (the constant-slope cell, or a bow term in the code fitted by the LMS), not in the model. Attempt 1 is this run. The row stays open with the figures above.
+
+**M2. Filter fit at the slow corner.** The first slow run fitted the five filter elements to the transimpedance up to 2 GHz and missed by 0.116 (log ratio or radian). Above about 500 MHz the lumped filter no longer follows the measured phase at slow. The sweep now stops at 500 MHz, where the largest misfit is under 0.05 at every corner. The loop's crossover (4 MHz) and third pole lie well below it. Note that Z(s) fixes only four coefficients, so the five elements printed are one equivalent set and R3, C2 and C3 are not unique.
+
+**M3. Full scale of the DTC at the slow corner.** With the dtc bench's 1.1 ns input pulse, code 1023 took 1.28 ns at slow, longer than the pulse, and the falling input reset the ramp. The model's sweep holds the input high for 1.5 ns.
+
+**M4. Cold start (missed).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured. The cause was not looked into here, because the cold start and its controller belong to the logic (`alloq/model/timeloop.py`).
+
+**M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
