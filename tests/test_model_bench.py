@@ -166,3 +166,16 @@ def test_band_plan_rises_with_index():
     tuning[14.3]["band"] = 10
     with pytest.raises(bench.BenchError):
         bench.band_plan(tuning)
+
+
+def test_plot_table_checks(tmp_path):
+    from alloq.model import plot
+    good = write(tmp_path / "good.txt", "# frequency_hz total pump\n1e3 1e-8 1e-9\n1e4 1e-9 1e-10\n")
+    f, curves = plot.load(good)
+    assert list(curves) == ["total", "pump"]
+    with pytest.raises(ValueError, match="header"):
+        plot.load(write(tmp_path / "bare.txt", "1e3 1e-8 1e-9\n1e4 1e-9 1e-10\n"))
+    with pytest.raises(ValueError, match="columns"):
+        plot.load(write(tmp_path / "short.txt", "# frequency_hz total pump\n1e3 1e-8\n1e4 1e-9\n"))
+    with pytest.raises(ValueError, match="cannot read"):
+        plot.load(tmp_path / "missing.txt")

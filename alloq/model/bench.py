@@ -429,7 +429,7 @@ def band_plan(tuning):
     raises the frequency, fitted to the channels found. The bank code
     lowers it, so the index is taken as 15 less the code."""
     index = np.array([15 - entry["band"] for entry in tuning.values()], dtype=float)
-    centre = np.array([entry["frequency"] - entry["kvco"] * (entry["vtune"] - 0.57)
+    centre = np.array([entry["frequency"] - entry["kvco"] * (entry["vtune"] - sum(WINDOW) / 2)
                        for entry in tuning.values()])
     if np.ptp(index) == 0:
         raise BenchError("the channels share one band, so the band step cannot be fitted")

@@ -116,3 +116,7 @@ The estimate leaves out the following, each of which would need its own run:
 **M4. Cold start (missed).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured. The cause was not looked into here, because the cold start and its controller belong to the logic (`alloq/model/timeloop.py`).
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
+
+## 6. Fault
+
+The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
