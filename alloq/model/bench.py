@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# bench.py    Model bench: block runs, fit and model figures
+# bench.py    Model bench of block runs, fit and figures
 # -----------------------------------------------------------------------------
 
 import math
