@@ -34,10 +34,47 @@ xff3 q3 qn3 out_rest qn3 vddl vddl vss sg13g2_dfrbp_1
 * wire load estimate
 cwire_rest out_rest vss 12f
 
+* ------------------------------------------------------------------ loss case
+* A third buffer loses its sine from 40 to 80 ns and drives the code
+* retimer, whose detector must flag the loss after four divider edges and
+* clear it when the reference returns. Divider and DTC edges run on.
+vloss_sup vddx 0 {vdd}
+venv envelope 0 pwl(0 1 40n 1 41n 0 80n 0 81n 1)
+bloss src_loss 0 v = 0.5*sin(2*pi*{fref}*time)*v(envelope)
+rloss_src src_loss in_loss 50
+xloss in_loss out_loss vddx vss ref_buffer
+vdiv_src div_src 0 pulse(0 {vdd} 2.8n 30p 30p 1.97n 4n)
+vdtc_src dtc_src 0 pulse(0 {vdd} 3.1n 30p 30p 1.97n 4n)
+xdiv_drv div_b div_src vddl vss sg13g2_inv_2
+xdiv_drv2 div div_b vddl vss sg13g2_inv_2
+xdtc_drv dtc_b dtc_src vddl vss sg13g2_inv_2
+xdtc_drv2 dtcout dtc_b vddl vss sg13g2_inv_2
+xret out_loss div dtcout
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ clk_logic p2 p1 p0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ sign gray2 gray1 gray0 signs1 signs0 ref_lost vddx vss code_retimer
+xlost_load lost_b ref_lost vddl vss sg13g2_inv_1
+xclk_load clk_b clk_logic vddl vss sg13g2_inv_1
+* wire load estimate
+cwire_loss out_loss vss 12f
+
+* The loss buffer starts with its output high, as in the loop. The retimer's
+* toggle and the latches closed at the operating point (reference high, div
+* and dtcout low) start in one state, as in the loop deck.
+.ic v(xloss.stage2)=0
+.ic v(xret.toggle_s)=0 v(xret.toggle_sb)={vdd} v(xret.toggle_m)=0 v(xret.toggle_mb)={vdd}
+.ic v(xret.signs1_n)={vdd} v(xret.signs0_n)={vdd}
+.ic v(xret.xgray0_reg.b)={vdd} v(xret.xgray1_reg.b)={vdd} v(xret.xgray2_reg.b)={vdd} v(xret.xsign_b.x)=0
+.ic v(xret.xsign_d.x)={vdd} v(xret.xsign_f.x)={vdd} v(xret.loss1_b)={vdd} v(xret.xloss2.b)={vdd}
+.ic v(xret.xloss3.b)={vdd} v(xret.xloss4.b)={vdd} v(xret.xp1_reg.b)=0 v(xret.xp0_reg.b)={vdd}
+.ic v(xret.xcode9_reg.b)={vdd} v(xret.xcode8_reg.b)={vdd} v(xret.xcode7_reg.b)={vdd} v(xret.xcode6_reg.b)={vdd}
+.ic v(xret.xcode5_reg.b)={vdd} v(xret.xcode4_reg.b)={vdd} v(xret.xcode3_reg.b)={vdd} v(xret.xcode2_reg.b)={vdd}
+.ic v(xret.xcode1_reg.b)={vdd} v(xret.xcode0_reg.b)={vdd}
+
 .control
 set num_threads=1
 tran 1p 100n 0 10p
-linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup) v(out_rest)
+linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup) v(out_rest) v(ref_lost)
 let dt = 1p
 let period = 4n
 let k0 = floor(60n / dt)
@@ -116,6 +153,13 @@ let rest_span = vecmax(vrest) - vecmin(vrest)
 let rest_ok = (rest_span lt 0.05) * ((rest_v lt 0.1 * vsupply) + (rest_v gt 0.9 * vsupply))
 echo "refbuf_rest_v = $&rest_v"
 echo "refbuf_rest_ok = $&rest_ok"
+
+* ------------------------------------------------------------------ loss flag
+let lost_before = v(ref_lost)[floor(38n / dt)] lt half
+let lost_during = v(ref_lost)[floor(78n / dt)] gt half
+let lost_after  = v(ref_lost)[floor(99n / dt)] lt half
+let loss_ok = lost_before * lost_during * lost_after
+echo "refbuf_loss_ok = $&loss_ok"
 
 * ------------------------------------------------------------------ jitter estimate
 * Device noise is silent in the transient, so the edge jitter is estimated

@@ -252,8 +252,10 @@ finding and the run that covers it.
        a Schmitt inverter instead, which keeps a rail while the first stage
        rests at its trip point.
      - ``refbuf`` runs a second buffer with the sine removed, row
-       ``refbuf_rest`` at every corner (this release). A ``retimer`` case
-       with the sine removed (to come).
+       ``refbuf_rest``, and a third that loses its sine for 40 ns while it
+       drives the transistor code retimer, row ``refbuf_loss`` (flag set
+       after four divider edges and cleared on return), both at every
+       corner.
    * - F7
      - The 40-cycle loop takes 62 CPU minutes at tt, over half of it in the
        retimer's kit cells, and keeps every node vector.

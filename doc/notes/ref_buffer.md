@@ -31,10 +31,12 @@ The testbench (benches/refbuf.sp) drives `in` with a 0.5 V sine behind 50 Ohm. T
 | refbuf_slope_v_per_ns | slope of `self` as it rises through its mean level |
 | refbuf_bias_v | mean level of `self` |
 | refbuf_jitter_est_ps | estimated rms edge jitter from .noise (an estimate, not a transient result) |
+| refbuf_rest_ok | 1 when a second buffer without a sine rests within 10% of a rail |
+| refbuf_loss_ok | 1 when the code retimer behind a third buffer, whose sine is removed from 40 to 80 ns, has ref_lost low at 38 ns, high at 78 ns and low again at 99 ns |
 
 ## 4. Results
 
-The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, schematic). The rest level is that of a second buffer in the same bench with the sine removed, and the row `refbuf_rest` holds it at a rail.
+The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, schematic). The rest level is that of a second buffer in the same bench with the sine removed, and the row `refbuf_rest` holds it at a rail. The row `refbuf_loss` holds the loss case, in which the transistor code retimer sees the buffer's output while the divider and DTC edges run on. The loss case added about 3 CPU minutes a corner (4.3 minutes in all at tt).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -46,6 +48,7 @@ The table gives the figures of the refbuf bench at each corner (`signoff sim sig
 | refbuf_bias_v | 0.605 | 0.573 | 0.639 |
 | refbuf_rest_v | 1.20 | 1.14 | 1.26 |
 | refbuf_jitter_est_ps | 0.208 | 0.247 | 0.181 |
+| refbuf_loss_ok | 1 | 1 | 1 |
 
 The hysteresis stage adds about 70 ps of delay at tt against the two plain inverters of the first cut, and the jitter estimate rose from 0.179 to 0.208 ps at tt because the first stage now drives twice the gate area. Both estimates stay within the 0.5 ps that the buffer is allowed for a 0.5 V sine, but above the 0.2 ps share of the architecture budget at tt and slow.
 
