@@ -1,0 +1,227 @@
+# -----------------------------------------------------------------------------
+# settle.py    Loop settling with a fitted behavioural oscillator
+# -----------------------------------------------------------------------------
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from alloq import dtc_post, loop, loopdeck, measure
+
+# Cells taken from behavioural/. The lane buffers stay as the dividers' load.
+BEHAVIOURAL = ("vco_core", "vco_tank", "quad_divider", "cml_to_cmos", "mmd", "lane_buffer")
+
+# The loop's 2.8 ps step resolves the transistor tank. Without it the
+# transistor pump, detector, DTC and retimer still cost about 38 ms a time
+# point, so the settle decks take a 10 ps step to stay inside 30 CPU minutes
+# (doc/notes/settle.md). The transistor presets keep the loop's step.
+SETTLE_STEP = 10e-12
+
+# The DTC's second edge leaves by 6.2 ns at the longest code and slowest
+# corner, so its preset runs stop at 7 ns instead of the loop bench's 10 ns.
+DTC_STOP = "7n"
+
+
+class SettleError(RuntimeError):
+    """A fit or settle run that failed or gave no usable figure."""
+
+
+# -----------------------------------------------------------------------------
+# Oscillator fit
+# -----------------------------------------------------------------------------
+
+def oscillator_fit(band, vtune, kvco, target=loop.TARGET_HZ,
+                   f_step=loopdeck.VCO_FIT["f_step"]):
+    """Parameters of behavioural/vco_core.sp that put the oscillator on
+    target at vtune in this band, with slope kvco. The band's count is its
+    number of bank bits high, as the deck sets them."""
+    if not 0 <= band <= 15:
+        raise SettleError(f"band {band} out of range")
+    if not kvco > 0:
+        raise SettleError(f"Kvco {kvco} is not positive")
+    if not loop.WINDOW[0] <= vtune <= loop.WINDOW[1]:
+        raise SettleError(f"vtune {vtune} V outside the window")
+    return {"f_top": target + f_step * band, "f_step": f_step, "kvco": kvco, "v_mid": vtune}
+
+
+def oscillator_secant(folder, header, netlist, vdd):
+    """Band, vtune on the channel, Kvco and the two frequencies, from two
+    transistor runs at 0.45 and 0.70 V, with the band search of the loop bench's preset. The loop
+    bench's third, 64 ns run is left out because the fitted oscillator has no
+    drift to follow."""
+    band = loop.BAND_START
+    tried = set()
+    for _ in range(loop.BAND_TRIES):
+        tried.add(band)
+        low, = loop.oscillator_frequency(folder / f"b{band}_low", header, netlist, vdd, band, 0.45)
+        high, = loop.oscillator_frequency(folder / f"b{band}_high", header, netlist, vdd, band, 0.70)
+        band, vtune, kvco = next_band(band, low, high, tried)
+        if vtune is not None:
+            return band, vtune, kvco, low, high
+    raise SettleError(f"band search stopped after {loop.BAND_TRIES} bands")
+
+
+def next_band(band, low, high, tried, target=loop.TARGET_HZ):
+    """Secant vtune and Kvco when they fall in the window, else the band to
+    try next with vtune None."""
+    if not high > low:
+        raise SettleError(f"band {band}: frequency does not rise with vtune")
+    kvco = (high - low) / 0.25
+    vtune = 0.45 + (target - low) / kvco
+    if vtune < loop.WINDOW[0] and band + 1 <= 15 and band + 1 not in tried:
+        return band + 1, None, kvco
+    if vtune > loop.WINDOW[1] and band - 1 >= 0 and band - 1 not in tried:
+        return band - 1, None, kvco
+    if not loop.WINDOW[0] <= vtune <= loop.WINDOW[1]:
+        raise SettleError(f"no band puts {target / 1e9:.3f} GHz inside the window")
+    return band, vtune, kvco
+
+
+def fitted_frequency(fit, band, vtune):
+    """Frequency of the behavioural oscillator, as its B-source computes it."""
+    return fit["f_top"] - fit["f_step"] * band + fit["kvco"] * (vtune - fit["v_mid"])
+
+
+# -----------------------------------------------------------------------------
+# DTC gain
+# -----------------------------------------------------------------------------
+
+def dtc_delays(folder, header, netlist, vdd, codes):
+    """Second-edge delays of the loop bench's DTC deck, run to DTC_STOP."""
+    deck = loop.dtc_deck(folder, header, netlist, vdd, codes)
+    text = deck.read_text()
+    line = f"tran {loop.MAX_STEP:g} 10n 0 {loop.MAX_STEP:g}"
+    if text.count(line) != 1:
+        raise SettleError(f"{deck}: no single line '{line}' to shorten")
+    deck.write_text(text.replace(line, f"tran {loop.MAX_STEP:g} {DTC_STOP} 0 {loop.MAX_STEP:g}"))
+    loopdeck.run(deck)
+    delays = []
+    for code in codes:
+        data = np.loadtxt(folder / f"dtc_{code}.txt", ndmin=2)
+        delays.append(second_edge_delay(data, vdd, code))
+    return delays
+
+
+def second_edge_delay(data, vdd, code=None):
+    """Delay from the second input edge to the second output edge, from
+    columns time, input, output."""
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise SettleError(f"DTC run at code {code}: expected 3 columns")
+    start = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
+    end = measure.crossings(data[:, 0], data[:, 2], vdd / 2)
+    if start.size < 2 or end.size < 2:
+        raise SettleError(f"DTC run at code {code} gave too few edges")
+    return end[1] - start[1]
+
+
+def dtc_gain(folder, header, netlist, vdd):
+    """Codes per reference period, fitted over the span and then over the
+    codes that the channel uses, as the loop bench fits them."""
+    delays = dtc_delays(folder / "span", header, netlist, vdd, loop.DTC_CODES)
+    _, lsb, _ = dtc_post.fit_line(loop.DTC_CODES, delays)
+    codes = loop.channel_codes(loopdeck.T_REF / lsb)
+    delays = dtc_delays(folder / "channel", header, netlist, vdd, codes)
+    _, lsb, _ = dtc_post.fit_line(codes, delays)
+    if not lsb > 0:
+        raise SettleError(f"DTC fit gave an LSB of {lsb * 1e12:.4f} ps")
+    return loopdeck.T_REF / lsb, lsb
+
+
+# -----------------------------------------------------------------------------
+# Deck arguments
+# -----------------------------------------------------------------------------
+
+def start_conditions(vdd):
+    """The detector's flip-flops and sign latch start reset. The divider
+    levels of the transistor loop are left out because the behavioural
+    divider and mmd hold their own states at the operating point."""
+    lines = [line for line in loop.start_conditions("xalloq.", vdd) if "xpfd." in line]
+    if len(lines) != 2:
+        raise SettleError("the loop bench's detector start conditions have changed")
+    return lines
+
+
+def deck_arguments(header, netlist, vdd, band, vtune, kvco, gain, icp):
+    return dict(header=header, behavioural=",".join(BEHAVIOURAL), netlist=netlist,
+                p=loop.P, k=gain, vtune=vtune, band=band, icp=icp,
+                max_step=SETTLE_STEP, kick=loop.KICK,
+                vco_fit=oscillator_fit(band, vtune, kvco),
+                extra=start_conditions(vdd) + [loop.XTRTOL])
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def main():
+    env = loop.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(env["SIGNOFF_VDD"])
+    wall = time.time()
+
+    # transistor presets
+    band, vtune, kvco, low, high = oscillator_secant(folder / "oscillator", header, netlist, vdd)
+    gain, lsb = dtc_gain(folder / "dtc", header, netlist, vdd)
+    icp = loop.pump_code(kvco)
+    fit = oscillator_fit(band, vtune, kvco)
+
+    # settle run
+    deck_args = deck_arguments(header, netlist, vdd, band, vtune, kvco, gain, icp)
+    ref_delay, release, hold_error = loop.place_reference(folder / "calibration", deck_args, vdd)
+    deck = loopdeck.write_deck(folder / "settle", ref_delay=ref_delay, hold=release,
+                               stop=release + loop.CYCLES * loopdeck.T_REF, **deck_args)
+    cpu, _ = loopdeck.run(deck)
+
+    times, errors = loop.errors_after(deck.parent, release, vdd)
+    if times.size < loop.CYCLES - 2:
+        raise SettleError(f"only {times.size} of {loop.CYCLES} reference edges after the "
+                          "release found a fb edge")
+    held = errors[-loop.HELD:]
+    time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
+    for name in loopdeck.COLUMNS:
+        if name not in waves:
+            raise SettleError(f"loop.txt has no column {name}")
+    preset_error = loop.start_frequency(time_axis, waves, release, vdd) - loop.TARGET_HZ
+    end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
+                                             times[-5], times[-1]) - loop.TARGET_HZ
+
+    with open(folder / "phase_error.txt", "w") as table:
+        table.write("# time_ns  fb_minus_ref_ps\n")
+        for when, error in zip(times, errors):
+            table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f}\n")
+
+    print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
+    print(f"held_mean_ps = {held.mean() * 1e12:.3f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"hold_error_ps = {hold_error * 1e12:.3f}")
+    print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
+    print(f"end_error_mhz = {end_error / 1e6:.3f}")
+    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"fit_low_mhz = {low / 1e6:.3f}")
+    print(f"fit_high_mhz = {high / 1e6:.3f}")
+    print(f"fit_frequency_mhz = {fitted_frequency(fit, band, vtune) / 1e6:.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+    print(f"release_ns = {release * 1e9:.3f}")
+    print(f"icp_code = {icp}")
+    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
+    print(f"gain_codes_per_ref = {gain:.1f}")
+    print(f"settle_cpu_s = {cpu:.0f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"bench_wall_s = {time.time() - wall:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SettleError, loop.LoopError, measure.MeasureError, RuntimeError, OSError,
+            ValueError) as error:
+        print(f"settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

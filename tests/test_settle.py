@@ -1,0 +1,151 @@
+# -----------------------------------------------------------------------------
+# test_settle.py    Settle bench fits and deck
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from alloq import loop, loopdeck, settle
+
+VDD = 1.2
+
+
+# -----------------------------------------------------------------------------
+# Oscillator fit
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band", [3, 5, 8])
+def test_fit_puts_the_oscillator_on_the_channel(band):
+    fit = settle.oscillator_fit(band, 0.58, 301e6)
+    assert settle.fitted_frequency(fit, band, 0.58) == pytest.approx(loop.TARGET_HZ, abs=1.0)
+
+    # the deck's own inverse of the behavioural formula gives the same vtune
+    assert loopdeck.preset_vtune(loop.P, band, fit) == pytest.approx(0.58, abs=1e-9)
+
+
+def test_fit_slope_and_sign():
+    fit = settle.oscillator_fit(5, 0.58, 301e6)
+    up = settle.fitted_frequency(fit, 5, 0.68) - loop.TARGET_HZ
+    assert up == pytest.approx(30.1e6, rel=1e-6)
+
+    # one more bank bit lowers the frequency by one step
+    down = settle.fitted_frequency(fit, 6, 0.58) - loop.TARGET_HZ
+    assert down == pytest.approx(-59e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("band, vtune, kvco", [
+    (5, 0.58, 0.0), (5, 0.58, -300e6), (5, 0.58, float("nan")),
+    (16, 0.58, 300e6), (-1, 0.58, 300e6), (5, 0.20, 300e6), (5, 0.90, 300e6),
+])
+def test_fit_refuses_bad_input(band, vtune, kvco):
+    with pytest.raises(settle.SettleError):
+        settle.oscillator_fit(band, vtune, kvco)
+
+
+def test_fit_reaches_the_deck(tmp_path):
+    fit = settle.oscillator_fit(5, 0.5564, 314.2e6)
+    text = loopdeck.vco_text(fit)
+    assert "kvco=3.142e+08" in text
+    assert "v_mid=0.5564" in text
+    assert "f_top=7.445e+09" in text
+
+
+# -----------------------------------------------------------------------------
+# Secant and band step
+# -----------------------------------------------------------------------------
+
+def test_secant_known_answer():
+    band, vtune, kvco = settle.next_band(5, 7.10e9, 7.175e9, {5})
+    assert band == 5
+    assert kvco == pytest.approx(300e6, rel=1e-9)
+    assert vtune == pytest.approx(0.45 + 50e6 / 300e6, abs=1e-9)
+
+
+def test_secant_refuses_swapped_frequencies():
+    with pytest.raises(settle.SettleError):
+        settle.next_band(5, 7.175e9, 7.10e9, {5})
+    with pytest.raises(settle.SettleError):
+        settle.next_band(5, 7.10e9, 7.10e9, {5})
+
+
+def test_band_steps_toward_the_window():
+    # too fast at 0.30 V: more bank bits; too slow at 0.84 V: fewer
+    band, vtune, _ = settle.next_band(5, 7.30e9, 7.375e9, {5})
+    assert (band, vtune) == (6, None)
+    band, vtune, _ = settle.next_band(5, 6.90e9, 6.975e9, {5})
+    assert (band, vtune) == (4, None)
+
+
+def test_band_search_stops_when_tried():
+    with pytest.raises(settle.SettleError):
+        settle.next_band(5, 7.30e9, 7.375e9, {5, 6})
+
+
+# -----------------------------------------------------------------------------
+# DTC delay
+# -----------------------------------------------------------------------------
+
+def edge_table(input_edges, output_edges, stop=10e-9, rise=30e-12, points=20001):
+    time_axis = np.linspace(0, stop, points)
+
+    def wave(edges):
+        level = np.zeros_like(time_axis)
+        for k, edge in enumerate(edges):
+            ramp = np.clip((time_axis - edge) / rise + 0.5, 0, 1)
+            level = level + ramp if k % 2 == 0 else level - ramp
+        return VDD * level
+
+    return np.column_stack([time_axis, wave(input_edges), wave(output_edges)])
+
+
+def test_delay_takes_the_second_edge():
+    # rising, falling, rising: the second rising pair gives the delay
+    data = edge_table([1e-9, 3e-9, 5e-9], [1.40e-9, 3.3e-9, 5.45e-9])
+    assert settle.second_edge_delay(data, VDD) == pytest.approx(450e-12, abs=1e-12)
+
+
+def test_delay_sign():
+    data = edge_table([1e-9, 3e-9, 5e-9], [0.9e-9, 2.9e-9, 4.8e-9])
+    assert settle.second_edge_delay(data, VDD) == pytest.approx(-200e-12, abs=1e-12)
+
+
+def test_delay_needs_two_edges():
+    with pytest.raises(settle.SettleError):
+        settle.second_edge_delay(edge_table([1e-9], [1.4e-9]), VDD)
+
+
+def test_delay_needs_three_columns():
+    data = edge_table([1e-9, 3e-9, 5e-9], [1.4e-9, 3.3e-9, 5.45e-9])
+    with pytest.raises(settle.SettleError):
+        settle.second_edge_delay(data[:, :2], VDD)
+    with pytest.raises(settle.SettleError):
+        settle.second_edge_delay(data[:, 0], VDD)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def test_deck_mixes_the_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    args = settle.deck_arguments(header, None, VDD, 5, 0.5564, 314e6, 8086.0, 0)
+    deck = loopdeck.write_deck(tmp_path / "deck", ref_delay=1e-9, hold=10e-9, stop=20e-9,
+                               **args)
+    text = deck.read_text()
+    for cell in settle.BEHAVIOURAL:
+        name = "vco_core_fit.sp" if cell == "vco_core" else f"behavioural/{cell}.sp"
+        assert name in text
+    for cell in ("ref_buffer", "pfd", "charge_pump", "loop_filter", "bias", "dtc",
+                 "code_retimer"):
+        assert f"netlists/{cell}.sp" in text
+    assert "tran 1e-11 2e-08 0 1e-11" in text
+    assert "xalloq.xpfd.qup" in text
+    assert "v(xalloq.mmd_clk)=" not in text
+    assert ".options xtrtol=7" in text
+
+
+def test_start_conditions_hold_only_the_detector():
+    lines = settle.start_conditions(VDD)
+    assert len(lines) == 2
+    assert all("xalloq.xpfd." in line for line in lines)
