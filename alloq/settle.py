@@ -85,6 +85,18 @@ def fitted_frequency(fit, band, vtune):
     return fit["f_top"] - fit["f_step"] * band + fit["kvco"] * (vtune - fit["v_mid"])
 
 
+def hold_frequency(fit, band, time_axis, waves, release):
+    """Frequency of the fitted oscillator at the mean varactor node over the
+    last reference period of the hold. At the settle step the clock edges
+    carry a few picoseconds of interpolation error, which puts some 3 MHz of
+    noise on a frequency counted over one reference period."""
+    window = (time_axis >= release - loopdeck.T_REF) & (time_axis <= release)
+    if np.count_nonzero(window) < 2:
+        raise SettleError("no samples of the varactor node in the last period of the hold")
+    level = np.trapezoid(waves["vtune_vco"][window], time_axis[window]) / np.ptp(time_axis[window])
+    return fitted_frequency(fit, band, level)
+
+
 # -----------------------------------------------------------------------------
 # DTC gain
 # -----------------------------------------------------------------------------
@@ -186,7 +198,8 @@ def main():
     for name in loopdeck.COLUMNS:
         if name not in waves:
             raise SettleError(f"loop.txt has no column {name}")
-    preset_error = loop.start_frequency(time_axis, waves, release, vdd) - loop.TARGET_HZ
+    preset_error = hold_frequency(fit, band, time_axis, waves, release) - loop.TARGET_HZ
+    clock_error = loop.start_frequency(time_axis, waves, release, vdd) - loop.TARGET_HZ
     end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
                                              times[-5], times[-1]) - loop.TARGET_HZ
 
@@ -200,6 +213,7 @@ def main():
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
+    print(f"preset_clock_error_mhz = {clock_error / 1e6:.3f}")
     print(f"end_error_mhz = {end_error / 1e6:.3f}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"fit_low_mhz = {low / 1e6:.3f}")

@@ -149,3 +149,27 @@ def test_start_conditions_hold_only_the_detector():
     lines = settle.start_conditions(VDD)
     assert len(lines) == 2
     assert all("xalloq.xpfd." in line for line in lines)
+
+
+# -----------------------------------------------------------------------------
+# Frequency at the end of the hold
+# -----------------------------------------------------------------------------
+
+def test_hold_frequency_reads_the_last_period():
+    fit = settle.oscillator_fit(5, 0.58, 300e6)
+    time_axis = np.linspace(0, 12e-9, 1201)
+
+    # 10 mV high over the last period of the hold, 10 mV low before it
+    level = np.where(time_axis > 5e-9, 0.59, 0.57)
+    waves = {"vtune_vco": level}
+    error = settle.hold_frequency(fit, 5, time_axis, waves, 9e-9) - loop.TARGET_HZ
+    assert error == pytest.approx(3e6, rel=1e-3)
+
+
+def test_hold_frequency_needs_samples():
+    fit = settle.oscillator_fit(5, 0.58, 300e6)
+    time_axis = np.array([0.0, 1e-9])
+    with pytest.raises(settle.SettleError):
+        settle.hold_frequency(fit, 5, time_axis, {"vtune_vco": np.full(2, 0.58)}, 9e-9)
+    with pytest.raises(KeyError):
+        settle.hold_frequency(fit, 5, time_axis, {}, 9e-9)
