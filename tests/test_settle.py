@@ -160,7 +160,7 @@ def test_hold_frequency_reads_the_last_period():
     time_axis = np.linspace(0, 12e-9, 1201)
 
     # 10 mV high over the last period of the hold, 10 mV low before it
-    level = np.where(time_axis > 5e-9, 0.59, 0.57)
+    level = np.where(time_axis > 4.5e-9, 0.59, 0.57)
     waves = {"vtune_vco": level}
     error = settle.hold_frequency(fit, 5, time_axis, waves, 9e-9) - loop.TARGET_HZ
     assert error == pytest.approx(3e6, rel=1e-3)
@@ -172,4 +172,4 @@ def test_hold_frequency_needs_samples():
     with pytest.raises(settle.SettleError):
         settle.hold_frequency(fit, 5, time_axis, {"vtune_vco": np.full(2, 0.58)}, 9e-9)
     with pytest.raises(KeyError):
-        settle.hold_frequency(fit, 5, time_axis, {}, 9e-9)
+        settle.hold_frequency(fit, 5, np.linspace(0, 12e-9, 13), {}, 9e-9)
