@@ -68,17 +68,27 @@ def test_secant_refuses_swapped_frequencies():
         settle.next_band(5, 7.10e9, 7.10e9, {5})
 
 
-def test_band_steps_toward_the_window():
-    # too fast at 0.30 V: more bank bits; too slow at 0.84 V: fewer
+def test_band_jumps_toward_the_window():
+    # too fast: more bank bits, 186 MHz at the middle is three steps
     band, vtune, _ = settle.next_band(5, 7.30e9, 7.375e9, {5})
-    assert (band, vtune) == (6, None)
+    assert (band, vtune) == (8, None)
+
+    # too slow: fewer bank bits, 214 MHz is four steps
     band, vtune, _ = settle.next_band(5, 6.90e9, 6.975e9, {5})
-    assert (band, vtune) == (4, None)
+    assert (band, vtune) == (1, None)
+
+
+def test_band_jump_of_less_than_half_a_step():
+    # outside the window, yet nearer the middle than half a step
+    band, vtune, _ = settle.next_band(5, 7.16e9, 7.17e9, {5})
+    assert (band, vtune) == (6, None)
 
 
 def test_band_search_stops_when_tried():
     with pytest.raises(settle.SettleError):
-        settle.next_band(5, 7.30e9, 7.375e9, {5, 6})
+        settle.next_band(5, 7.30e9, 7.375e9, {5, 8})
+    with pytest.raises(settle.SettleError):
+        settle.next_band(14, 7.60e9, 7.675e9, {14})
 
 
 # -----------------------------------------------------------------------------
