@@ -153,12 +153,14 @@ def dtc_gain(folder, header, netlist, vdd):
 # -----------------------------------------------------------------------------
 
 def start_conditions(vdd):
-    """The detector's flip-flops and sign latch start reset. The divider
-    levels of the transistor loop are left out because the behavioural
-    divider and mmd hold their own states at the operating point."""
-    lines = [line for line in loop.start_conditions("xalloq.", vdd) if "xpfd." in line]
-    if len(lines) != 2:
-        raise SettleError("the loop bench's detector start conditions have changed")
+    """The loop bench's start states for the detector and its pump drivers.
+    The divider levels are left out because the behavioural divider and mmd
+    hold their own states at the operating point."""
+    divider = ("phase_ip", "phase_in", "mmd_clk")
+    lines = [line for line in loop.start_conditions("xalloq.", vdd)
+             if not any(f"xalloq.{node})" in line for node in divider)]
+    if not any("xalloq.xpfd." in line for line in lines):
+        raise SettleError("the loop bench gives the detector no start state")
     return lines
 
 

@@ -155,10 +155,10 @@ def test_deck_mixes_the_cells(tmp_path):
     assert ".options xtrtol=7" in text
 
 
-def test_start_conditions_hold_only_the_detector():
+def test_start_conditions_leave_the_divider_free():
     lines = settle.start_conditions(VDD)
-    assert len(lines) == 2
-    assert all("xalloq.xpfd." in line for line in lines)
+    assert any("xalloq.xpfd.qup)=0" in line for line in lines)
+    assert not any("phase_ip" in line or "mmd_clk" in line for line in lines)
 
 
 # -----------------------------------------------------------------------------
