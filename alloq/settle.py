@@ -176,17 +176,9 @@ def deck_arguments(header, netlist, vdd, band, vtune, kvco, gain, icp):
 # Bench
 # -----------------------------------------------------------------------------
 
-def main():
-    env = loop.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(env["SIGNOFF_VDD"])
-    wall = time.time()
-
-    # transistor presets
-    band, vtune, kvco, low, high = oscillator_secant(folder / "oscillator", header, netlist, vdd)
-    gain, lsb = dtc_gain(folder / "dtc", header, netlist, vdd)
+def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb):
+    """Reference placement and the 40-cycle run from the presets, with the
+    figures printed."""
     icp = loop.pump_code(kvco)
     fit = oscillator_fit(band, vtune, kvco)
 
@@ -234,6 +226,20 @@ def main():
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
     print(f"gain_codes_per_ref = {gain:.1f}")
     print(f"settle_cpu_s = {cpu:.0f}")
+
+
+def main():
+    env = loop.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(env["SIGNOFF_VDD"])
+    wall = time.time()
+
+    # transistor presets
+    band, vtune, kvco, low, high = oscillator_secant(folder / "oscillator", header, netlist, vdd)
+    gain, lsb = dtc_gain(folder / "dtc", header, netlist, vdd)
+    settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
     print(f"bench_wall_s = {time.time() - wall:.0f}")
