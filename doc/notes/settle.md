@@ -96,7 +96,7 @@ The parts other than the 40-cycle run are read from the file times of the runs, 
 
 **S1. Loop step.** The first settle deck kept the loop's 2.8 ps step. A hand run of its first-edge deck at tt (9.5 ns) took 146 s of CPU, of which 13 s was the operating point. The behavioural oscillator and dividers save little, because the pump, detector, DTC and code retimer hold most of the loop's transistors. The step went to 10 ps (section 3).
 
-**S2. Slow corner under signoff.** The first slow run stepped from band 5 through band 4 to band 3, with six oscillator runs, and signoff stopped it at its 30-minute time-out twelve minutes into the 40-cycle run (oscillator fit 9 min, gain fit 6 min, placement 3 min). The bench now jumps to the band that puts 7.15 GHz nearest the window middle, which takes four oscillator runs at slow and at fast. The run at fast with the jump reached its 40-cycle run after 15 minutes, which leaves it short of the time-out too, so it was stopped there and the 40-cycle run was made by hand from its presets.
+**S2. Slow corner under signoff.** The first slow run stepped from band 5 through band 4 to band 3, with six oscillator runs, and signoff stopped it at its 30-minute time-out twelve minutes into the 40-cycle run (oscillator fit 9 min, gain fit 6 min, placement 3 min). The bench now jumps to the band that puts 7.15 GHz nearest the window middle, which takes four oscillator runs at slow and at fast. The run at fast with the jump reached its placement runs after 13 minutes, which leaves too little of the time-out for a 40-cycle run of 17 to 20 minutes, so it was stopped there and the placement and 40-cycle run were made by hand from its presets.
 
 **S3. CPU time over the limit.** With the band jump the bench still takes 1985 s at slow and about 2080 s at fast, so signoff cannot judge the row at those corners within its 30-minute time-out, and the row stays open. The 40-cycle run costs 1010 to 1184 s by itself, and a larger step does not lower it (section 3). The presets could share the DTC's span fit with the channel fit and the placement could reuse one operating point, which would save about 5 minutes. Getting under 10 minutes needs a cheaper transistor deck, for example the code retimer as a behavioural model once its own bench covers the loop's word timing.
 
