@@ -14,14 +14,14 @@ from alloq import dtc_post, loop, loopdeck, measure
 # Cells taken from behavioural/. The lane buffers stay as the dividers' load.
 BEHAVIOURAL = ("vco_core", "vco_tank", "quad_divider", "cml_to_cmos", "mmd", "lane_buffer")
 
-# The loop's 2.8 ps step resolves the transistor tank. Without it the
-# transistor pump, detector, DTC and retimer still cost about 38 ms a time
-# point, so the settle decks take a 10 ps step to stay inside 30 CPU minutes
+# The loop's 2.8 ps step resolves the transistor tank. The settle decks have
+# no tank, yet at 2.8 ps their transistor pump, detector, DTC and retimer
+# would take about 2400 s of CPU over the 40 cycles, so they take 10 ps
 # (doc/notes/settle.md). The transistor presets keep the loop's step.
 SETTLE_STEP = 10e-12
 
-# The DTC's second edge leaves by 6.2 ns at the longest code and slowest
-# corner, so its preset runs stop at 7 ns instead of the loop bench's 10 ns.
+# The DTC's second output edge comes by 6.05 ns (code 640 at slow), so its
+# preset runs stop at 7 ns instead of the loop bench's 10 ns.
 DTC_STOP = "7n"
 
 
@@ -49,9 +49,9 @@ def oscillator_fit(band, vtune, kvco, target=loop.TARGET_HZ,
 
 def oscillator_secant(folder, header, netlist, vdd):
     """Band, vtune on the channel, Kvco and the two frequencies, from two
-    transistor runs at 0.45 and 0.70 V, with the band search of the loop bench's preset. The loop
-    bench's third, 64 ns run is left out because the fitted oscillator has no
-    drift to follow."""
+    transistor runs at 0.45 and 0.70 V in each band tried. The loop bench's
+    third, 64 ns run is left out because the fitted oscillator has no drift
+    to follow."""
     band = loop.BAND_START
     tried = set()
     for _ in range(loop.BAND_TRIES):
