@@ -32,6 +32,7 @@ The bench prints the figures listed below.
 | lock_error_ps | largest fb - ref at the detector over the last 20 of the 40 cycles after release |
 | held_mean_ps | mean fb - ref over the same 20 cycles |
 | initial_error_ps | fb - ref at the first comparison after release |
+| hold_error_ps, release_ns | fb - ref at that comparison in the placement run, before the reference is moved, and the release time |
 | preset_error_mhz | frequency of the fitted oscillator at the mean varactor node over the last reference period of the hold, less the channel |
 | preset_clock_error_mhz | the same from the mmd's input clock, as the loop bench measures it |
 | end_error_mhz | oscillator frequency over the last four cycles, less the channel |
@@ -78,7 +79,7 @@ The transistor pump, detector, DTC and code retimer set the cost of the settle d
 | first-edge deck, hand run | 10 ps | 0 to 3.5 ns | 33 s | 3.1690 ns |
 | 40-cycle deck, hand run | 20 ps | stopped unfinished | 950 s | |
 
-Each of the short runs spends about 13 s in the operating point. Beyond that, 10 ps costs 5.7 s and 2.8 ps 14 s of CPU a simulated nanosecond, so a 40-cycle run at 2.8 ps would take about 2400 s. A 20 ps step gave no saving. That run had used 950 s, nearly as much as the whole 10 ps run, when it was stopped unfinished. The first fb edge moves by up to 5.6 ps between the steps. The edge times of the behavioural divider chain carry a few picoseconds of step-dependent error, which also puts some 3 MHz of noise on a frequency counted over one reference period (preset_clock_error_mhz).
+Each of the short runs spends about 13 s in the operating point. Beyond that, 10 ps costs 5.7 s and 2.8 ps 14 s of CPU a simulated nanosecond, so a 40-cycle run at 2.8 ps would take about 2400 s. A 20 ps step gave no saving. That run had used 950 s, nearly as much as the whole 10 ps run, when it was stopped unfinished. The first fb edge moves by up to 5.6 ps between the steps. The edge times of the behavioural divider chain carry a few picoseconds of step-dependent error, which also puts some 3 MHz of noise on a frequency counted over one reference period (preset_clock_error_mhz). No 40-cycle run at 2.8 ps was made, so the effect of the step on lock_error_ps has not been measured.
 
 The bench takes 28 to 35 minutes of CPU a corner, against the 10 minutes aimed at and the 30-minute time-out of signoff. The table splits the CPU time of the runs of section 2.
 
@@ -96,10 +97,10 @@ The parts other than the 40-cycle run are read from the file times of the runs, 
 
 **S1. Loop step.** The first settle deck kept the loop's 2.8 ps step. A hand run of its first-edge deck at tt (9.5 ns) took 146 s of CPU, of which 13 s was the operating point. The behavioural oscillator and dividers save little, because the pump, detector, DTC and code retimer hold most of the loop's transistors. The step went to 10 ps (section 3).
 
-**S2. Slow corner under signoff.** The first slow run stepped from band 5 through band 4 to band 3, with six oscillator runs, and signoff stopped it at its 30-minute time-out twelve minutes into the 40-cycle run (oscillator fit 9 min, gain fit 6 min, placement 3 min). The bench now jumps to the band that puts 7.15 GHz nearest the window middle, which takes four oscillator runs at slow and at fast. The run at fast with the jump reached its placement runs after 13 minutes, which leaves too little of the time-out for a 40-cycle run of 17 to 20 minutes, so it was stopped there and the placement and 40-cycle run were made by hand from its presets.
+**S2. Slow corner under signoff.** The first slow run (commit e16a329) stepped from band 5 through band 4 to band 3, with six oscillator runs, and signoff stopped it at its 30-minute time-out twelve minutes into the 40-cycle run (oscillator fit 9 min, gain fit 6 min, placement 3 min). The bench now jumps to the band that puts 7.15 GHz nearest the window middle, which takes four oscillator runs at slow and at fast. The run at fast with the jump reached its placement runs after 13 minutes, which leaves too little of the time-out for a 40-cycle run of 17 to 20 minutes, so it was stopped there and the placement and 40-cycle run were made by hand from its presets.
 
-**S3. CPU time over the limit.** With the band jump the bench still takes 1985 s at slow and about 2080 s at fast, so signoff cannot judge the row at those corners within its 30-minute time-out, and the row stays open. The 40-cycle run costs 1010 to 1184 s by itself, and a larger step does not lower it (section 3). The presets could share the DTC's span fit with the channel fit and the placement could reuse one operating point, which would save about 5 minutes. Getting under 10 minutes needs a cheaper transistor deck, for example the code retimer as a behavioural model once its own bench covers the loop's word timing.
+**S3. CPU time over the limit.** With the band jump the bench still takes 1985 s at slow and about 2080 s at fast, so signoff cannot judge the row at those corners within its 30-minute time-out, and the row stays open. The 40-cycle run costs 1010 to 1184 s by itself, and a larger step does not lower it (section 3). Shorter presets alone cannot bring the bench under 30 minutes at slow, and getting under 10 minutes needs a cheaper transistor deck. Neither has been attempted yet.
 
 ## 5. Agreement with the transistor loop
 
-At tt the settle bench holds -3.1 to -8.9 ps over cycles 21 to 40, where the transistor loop held -22 to -31 ps with the same presets (doc/notes/loop.md, section 7). Both runs have the same pump, detector, DTC, retimer and reference buffer on transistors, the same filter and the same K. So the 18 ps offset that the loop note puts on the pump and detector is not seen with the behavioural oscillator and dividers around them. What the settle bench leaves out is the transistor oscillator's drift after start, the ripple and load that its varactors put on the varactor node, and the edges of the transistor mmd at the DTC input. No run has yet split these, so the settle figure does not stand in for the transistor loop's figure at tt. A settle run with the transistor mmd and a second with the oscillator's varactor load would show which of them holds the offset.
+At tt the settle bench holds -3.1 to -8.9 ps over cycles 21 to 40, where the transistor loop held -22 to -31 ps with the same band, pump trim and K (doc/notes/loop.md, section 7). Both runs have the same pump, detector, DTC, retimer and reference buffer on transistors and the same filter, so the 18 ps offset that the loop note puts on the pump and detector is not seen with the behavioural oscillator and dividers around them. What the settle bench leaves out is the transistor oscillator's drift after start, the ripple and load that its varactors put on the varactor node, and the edges of the transistor mmd at the DTC input. No run has yet split these, so the settle figure does not stand in for the transistor loop's figure at tt. A settle run with the transistor mmd and a second with the oscillator's varactor load would show which of them holds the offset.
