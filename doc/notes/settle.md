@@ -64,7 +64,7 @@ The table gives the figures of the settle bench at each corner (schematic, trans
 | settle_cpu_s | 1010 | 1158 | 1184 | |
 | bench_cpu_s | 1688 | 1985 | about 2080 | |
 
-The slow figures come from a hand run of `python3 -m alloq.settle` at commit 80f0e4e with the environment, models and cell netlists of the signoff slow run, and the fast figures from a hand run of the placement and 40-cycle run at commit e6f0899 from the presets that the signoff fast run had computed before it was stopped (section 4). The fast bench CPU adds the 756 s of those presets to the 1324 s of the hand run. Every corner meets 25 ps with the held error between -11 and +2 ps, and the error crosses zero between 63 and 91 ns after the 50 ps start.
+The slow figures come from a hand run of `python3 -m alloq.settle` at commit 23f6154 with the environment, models and cell netlists of the signoff slow run, and the fast figures from a hand run of the placement and 40-cycle run at commit e6f0899 from the presets that the signoff fast run had computed before it was stopped (section 4). The fast bench CPU adds the 756 s of those presets to the 1324 s of the hand run. Every corner meets 25 ps with the held error between -11 and +2 ps, and the error crosses zero between 63 and 91 ns after the 50 ps start.
 
 At tt the error falls from 51.7 ps through zero at about 67 ns and holds between -3.1 and -8.9 ps over cycles 21 to 40 (mean -6.3 ps). The bench reproduces the loop bench's presets at tt: band 5, the secant vtune 0.5675 V and Kvco 314 MHz/V of the loop bench's first two runs, pump trim code 0 and K = 8086 codes a reference period (doc/notes/loop.md, section 7).
 
