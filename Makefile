@@ -11,7 +11,7 @@ TABLES := build/tables/lv_nmos.csv build/tables/lv_pmos.csv build/tables/cells.c
 LOGIC  := build/rtl/loop_logic.vvp build/rtl/control.vvp
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all tables rtl test pytest signoff behavioural plots clean
+.PHONY: all tables rtl test pytest signoff behavioural settle plots clean
 
 all: tables rtl
 
@@ -66,6 +66,13 @@ behavioural: all
 
 # Plots read the run folders of the last signoff run
 RUNS := build/signoff/alloq/spec
+
+# settling on a fitted behavioural oscillator, 28 to 35 CPU minutes a corner
+settle: all
+	@for corner in tt slow fast; do \
+	    $(SIGNOFF) sim signoff/sweeps/settle.toml settle --corner $$corner \
+	        --out build/signoff/settle_$$corner || exit 1; \
+	done
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(RUNS)/vco/tt/vco_tuning.txt --out doc/plots/tuning_curves.png
