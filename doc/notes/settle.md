@@ -105,6 +105,6 @@ The parts other than the 40-cycle run are read from the file times of the runs, 
 
 At tt the settle bench holds -3.1 to -8.9 ps over cycles 21 to 40, where the transistor loop of attempt 3 held -22 to -31 ps with the same band, pump trim and K (doc/notes/loop.md, section 7). The settle runs already had the pump's balanced steering drivers and the faster DTC output stage (doc/notes/loop.md, section 8), which attempt 3 did not. Both runs have the same pump, detector, DTC, retimer and reference buffer on transistors and the same filter, so the 18 ps offset that the loop note puts on the pump and detector is not seen with the behavioural oscillator and dividers around them. What the settle bench leaves out is the transistor oscillator's drift after start, the ripple and load that its varactors put on the varactor node, and the edges of the transistor mmd at the DTC input. No run has yet split these, so the settle figure does not stand in for the transistor loop's figure at tt. A settle run with the transistor mmd and a second with the oscillator's varactor load would show which of them holds the offset.
 
-## 7. Place in sign-off
+## 6. Place in sign-off
 
 A run takes 28 to 35 CPU minutes a corner, above the 30 minutes that a bench of `signoff run` may take, and `signoff` stopped the first slow and fast runs at that time-out. The bench is therefore kept in its own configuration (signoff/sweeps/settle.toml, with a 45-minute limit) and run by `make settle`, outside `.ci/run`, and the row `settle` stays in signoff/pending with the figures above.
