@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst    ALLOQ datasheet, first closed loop
+.. datasheet.rst    ALLOQ datasheet
 .. ----------------------------------------------------------------------------
 
 ================
@@ -17,10 +17,11 @@ phases at 3.425 to 3.575 GHz to four lane buffers. A TSPC multi-modulus
 divider and a 10-bit DTC close the loop, and a first-order accumulator in the
 125 MHz logic gives the modulus and the DTC code of each reference cycle.
 
-Every figure below names the run that made it. All come from schematic
-netlists (kit devices, junction areas, estimated wire loads). No figure comes
-from the phase-domain model or an extracted layout yet. A row marked *open*
-is listed in ``signoff/pending``.
+Every figure below names the run that made it. Sections 3 to 5 come from
+schematic netlists (kit devices, junction areas, estimated wire loads) and
+section 6 from the phase-domain model fitted to block runs of its bench. No
+figure comes from an extracted layout yet. A row marked *open* is listed in
+``signoff/pending``.
 
 2. Frequency plan
 =================
@@ -49,8 +50,10 @@ The frequency plan is given in the table below.
 ======================
 
 The table gives the whole transistor loop at the typical corner. Its source
-is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
-(7.15 GHz) with a 50 ps initial phase error after the preset hold.
+is the ``loop`` bench (``signoff sim signoff/alloq.toml loop --corner tt``,
+schematic), at P = 14.3 (7.15 GHz) with a 50 ps initial phase error after
+the preset hold. The lock transient is plotted in
+``doc/plots/lock_transient.png``.
 
 .. list-table::
    :header-rows: 1
@@ -60,29 +63,30 @@ is the ``loop`` bench of ``signoff run`` (schematic, tt), at P = 14.3
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 30.9 ps (missed, open)
+     - 10.5 ps
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
-     - 40.1 mW
+     - 40.3 mW
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.28, -1.00 MHz
+     - -1.74, -0.65 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 1.0 mV
+     - 0.63 mV
      - 2 mV (plan)
      - loop, tt
    * - Crossover and phase margin over the window, N = 27.4 to 28.6
      - 3.5 to 4.1 MHz, 47 to 58 deg
      - 3 to 5 MHz, 45 deg
      - alloq/loopgain.py from the filter values and the varactors at rest (not a bench)
-   * - Lock over the slow and fast corners
-     - not run
+   * - Lock over the slow and fast corners, settling on a fitted behavioural
+       oscillator and dividers
+     - 10.2 ps (slow), 10.7 ps (fast)
      - 25 ps
-     - open
+     - settle, hand runs outside ``signoff run`` (open)
 
 4. Blocks
 =========
@@ -150,10 +154,22 @@ tt.
      - pumpdet
    * - charge_pump
      - Up and down mismatch at 0.30 and 0.84 V
-     - 0.46, 0.69 %
-     - 0.52, 0.58 %
-     - 0.53, 0.73 %
+     - 0.42, 0.71 %
+     - 0.45, 0.61 %
+     - 0.52, 0.74 %
      - pumpdet
+   * - charge_pump
+     - Offset at equal edges into the floating filter
+     - -1.5 ps
+     - -2.5 ps
+     - +2.7 ps
+     - pumpdet
+   * - charge_pump
+     - Reference spur with 350 MHz/V (20 mismatch samples at tt)
+     - -55.6 dBc (-53.2 dBc worst sample)
+     - -53.6 dBc
+     - -57.2 dBc
+     - pfdcp
    * - charge_pump
      - Icp R1
      - 3.19 V
@@ -174,45 +190,45 @@ tt.
      - pumpdet
    * - dtc
      - Range
-     - 490.6 ps
-     - 736.0 ps
-     - 302.2 ps
+     - 490.5 ps
+     - 738.4 ps
+     - 302.0 ps
      - dtc
    * - dtc
      - INL, 64 codes
-     - 7.1 ps
-     - 22.5 ps
-     - 3.6 ps
+     - 7.0 ps
+     - 20.2 ps
+     - 3.7 ps
      - dtc
    * - dtc
      - Delay change for +1 % supply, mid code
-     - -1.82 %
-     - -1.33 %
      - -1.85 %
+     - -1.37 %
+     - -1.90 %
      - dtc
    * - mmd
-     - Ratios 13, 14, 15 at 3.575 GHz
+     - Ratios 13, 14, 15 at 3.575 and 4.3 GHz
      - exact
      - no output (open)
-     -
+     - exact
      - mmd
    * - quad_divider
-     - Quadrature error, nominal devices
-     - 0.14 deg
-     - 0.07 deg
-     - 0.17 deg
-     - divider
+     - Quadrature error at the lane outputs, nominal devices
+     - 0.006 deg
+     - 0.008 deg
+     - 0.004 deg
+     - quadrature
    * - quad_divider
-     - Duty cycle, worst phase
-     - 50.04 %
-     - 49.98 %
-     - 50.05 %
-     - divider
+     - Quadrature error and duty, 30 mismatch samples
+     - 0.57 deg, 49.12 to 50.70 %
+     -
+     -
+     - quadrature
    * - lane_buffer
      - Differential output swing into 100 fF
-     - 0.45 V
-     - 0.30 V
-     - 0.50 V
+     - 0.37 V
+     - 0.25 V
+     - 0.40 V
      - divider
    * - code_retimer
      - Capture errors over the word pattern
@@ -238,6 +254,12 @@ tt.
      - 1.14 V
      - 1.26 V
      - refbuf
+   * - code_retimer
+     - Loss of the sine flagged and cleared behind the reference buffer
+     - yes
+     - yes
+     - yes
+     - refbuf
    * - bias
      - Output current, each of six
      - 101.4 uA
@@ -248,11 +270,15 @@ tt.
 5. Modes and start-up
 =====================
 
-The integer, fractional and hold modes and the start-up sequence belong to
-the control logic, which is not built yet. In this release the loop runs in
-the fractional mode from preset band, vtune, pump trim and gain word, with
-the accumulator acting through d_cosim. The accumulator also holds an integer
-mode (modulus 14, code 0).
+The control logic (``rtl/``) runs the start-up sequence: reset, bias settle,
+band search, acquisition, calibration (offset loop on the sampler trim, then
+sign-sign LMS of the DTC gain) and lock. The integer, fractional and hold
+modes, the register map and the timing of each state are given in
+``doc/startup.rst``. The logic bench (``signoff sim signoff/alloq.toml
+logic``, RTL on Icarus around the cycle-by-cycle loop model) runs 11 cases
+with no failure and finds no unknown output after reset. The transistor
+loop of section 3 runs in the fractional mode from preset band, vtune, pump
+trim and gain word, with the accumulator acting through d_cosim.
 
 6. Phase-domain model
 =====================

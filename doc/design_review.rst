@@ -327,5 +327,7 @@ and the loop figures were recomputed from the filter's full impedance.
      - Where the 40-cycle run stays above 30 minutes, it holds ``lock_tt``
        at tt, and the settle bench with ten transistor cycles carries
        ``lock`` at slow and fast.
-     - ``loop_cpu_s`` in the README (this release, tt). Settle bench (to
-       come).
+     - ``loop_cpu_s`` in the README (tt). The settle bench meets 25 ps at
+       tt, slow and fast, but takes 28 to 35 CPU minutes a corner and runs
+       as a longer sweep (``make settle``). Ten-cycle transistor runs at slow
+       and fast (to come).

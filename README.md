@@ -1,8 +1,8 @@
 # ALLOQ
 
-ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog logic, plain ngspice testbenches and Python measurement code.
+ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release holds the first closed loop and the repairs that its review asked for. Every analog cell exists as transistors, the loop locks on behavioural cells, and the whole transistor loop runs 40 reference cycles at the typical corner with the accumulator acting through d_cosim. The loop filter has a third pole toward the varactors, the loop is preset through its own filter and held at the preset until the oscillator has built up, the code retimer is built from hand transistor latches, and the reference buffer rests at a rail without a sine. On transistors the loop still holds more than the 25 ps limit over its last 20 cycles, so the row `lock_tt` is not met yet (doc/notes/loop.md). Range over corners, the control logic, the phase-domain model and the layout come next. The figures that are not met yet are listed in `signoff/pending`.
+This release adds the control logic with its cocotb bench around a cycle-by-cycle loop model, the phase-domain model with its bench, the pump and detector bench with the oscillator gain (reference spur), the quadrature bench, and a settling bench on a fitted behavioural oscillator. The static offset that held the first transistor loop off lock was traced to the pump's steering drivers and to the slow edge of the DTC output, and both were repaired (doc/notes/loop.md). On transistors the loop now holds lock at the typical corner: over the last 20 of 40 reference cycles the phase error stays within 10.5 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -22,36 +22,43 @@ The diagram shows the signal path with the cell names of the netlists.
 
 ## 2. Results
 
-The table gives each figure with the run that made it. Every figure here comes from the schematic (transistor netlists with kit devices, junction areas and estimated wire loads). None comes from the model or an extracted layout yet. The runs are `signoff sim signoff/alloq.toml BENCH --corner tt` unless stated, and the same benches run in `signoff run`.
+The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads) or model (the phase-domain model fitted to block runs of its own bench at the same corner). No figure comes from an extracted layout yet. The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER`, and the same benches run in `signoff run`.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 30.9 ps (missed) | 25 ps | loop, tt |
-| Power, every analog cell with the lane buffers, tt | 40.1 mW | 90 mW | loop, tt |
-| Oscillator frequency at the start and end of the loop, less the channel | -1.28 and -1.00 MHz | | loop, tt |
-| C1 less vtune over the last five cycles | 7.5 mV | | loop, tt |
-| Second harmonic on the pump node, peak to peak | 1.0 mV | | loop, tt |
-| CPU time of the loop bench, tt | 3131 s (40-cycle run), 4696 s (bench) | | loop, tt |
-| Oscillator range, tt, vtune 0.30 to 0.84 V | 6.532 to 7.512 GHz | 6.85 to 7.15 GHz | vco, tt |
-| Smallest overlap of adjacent bank codes, tt | 91.0 MHz | 0 MHz | vco, tt |
-| Window fine range less one step and two counts, tt | 29.9 MHz | 0 MHz | vco, tt |
-| Kvco over the window, tt | 265 to 292 MHz/V | | vco, tt |
-| Oscillator start from a 10 uV disturbance, tt | 3.6 ns | 50 ns | vco, tt |
-| Oscillator power, tt | 11.7 mW | | vco, tt |
-| Pump current at code 4, tt | 265.5 uA | | pumpdet, tt |
-| Up and down mismatch at 0.30 and 0.84 V, tt | 0.47 and 0.69 % | 2 % | pumpdet, tt |
-| Sampler offset at trim 0, tt | -0.59 ps | | pumpdet, tt |
-| DTC range, tt | 490.6 ps | 292 ps | dtc, tt |
-| DTC INL over 64 codes, tt | 7.1 ps | | dtc, tt |
-| Quadrature error, nominal devices, tt | 0.14 deg | 2.5 deg | divider, tt |
-| Reference buffer level with the sine removed, tt | 1.20 V | a rail | refbuf, tt |
-| Retimer capture errors and word A margin, tt | 0, 0.30 ns | 0 | retimer, tt |
+| Lock error, last 20 of 40 cycles, tt | 10.5 ps | 25 ps | loop, schematic |
+| Power, every analog cell with the lane buffers, tt | 40.3 mW | 90 mW | loop, schematic |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.74 and -0.65 MHz | | loop, schematic |
+| C1 less vtune over the last five cycles, tt | 5.0 mV | | loop, schematic |
+| Second harmonic on the pump node, peak to peak, tt | 0.63 mV | | loop, schematic |
+| Lock on transistors at slow and fast | not run (section 5) | 25 ps | open |
+| Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
+| Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
+| Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.35 / 0.53 / 0.25 ps | 1.5 ps | model, model |
+| Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate) | 183.4 / 179.3 / 186.2 dB | 174 dB (stretch) | model, model |
+| Reference spur, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
+| Reference spur, worst of 20 mismatch samples, tt | -53.2 dBc | -42 dBc | pfdcp, schematic |
+| Worst fractional spur after LMS, tt / slow / fast | -25.9 / -27.1 / -28.8 dBc (missed) | -40 dBc | model, model |
+| Bandwidth, P = 13.7 to 14.3, tt / slow / fast | 4.00 to 4.25 / 3.39 to 3.71 / 4.20 to 4.36 MHz | 3 to 5 MHz | model, model |
+| Phase margin, tt / slow / fast | 59.4 / 53.2 / 59.2 deg (least) | 45 deg | model, model |
+| Lock from cold start, four channels, tt / fast | 14.2 to 39.0 / 14.3 to 16.1 us (missed at P = 14 + 1/64 at tt, no lock there at slow) | 30 us | model, model |
+| DTC gain error after LMS, tt / fast | 0.84 / 1.46 % (worst channel; not measured at slow) | 2 % | model, model |
+| DTC range, tt / slow / fast | 490.5 / 738.4 / 302.0 ps | 292 ps | dtc, schematic |
+| Quadrature error, worst of 30 mismatch samples, tt | 0.57 deg | 2.5 deg | quadrature, schematic |
+| Duty cycle, 30 mismatch samples, tt | 49.12 to 50.70 % | 48 to 52 % | quadrature, schematic |
+| Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.008 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
+| Pump offset at equal edges into the floating filter, tt / slow / fast | -1.5 / -2.5 / +2.7 ps | | pumpdet, schematic |
+| Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
+| Every modulus at 4.3 GHz, tt / fast | right / right (no output at slow) | right | mmd, schematic |
+| Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
+| Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 11, 0 | 0, 8 or more, 0 | logic, RTL |
 
-The loop figures come from `signoff run` in `.ci/run` on a clean clone, and a hand run of the same deck gave 30.8 ps. The vco bench tunes the varactors through the loop filter, as the loop does.
+The model rows come from one run of the model bench at each corner. The settle figures at slow and fast come from hand runs of the same bench (doc/notes/settle.md), because it takes longer than a bench of `signoff run` may. The vco bench tunes the varactors through the loop filter, as the loop does.
 
 ## 3. Set-up
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
 
 Two commands are needed. The first builds the sizing tables and the co-simulated logic, and the second runs the tests and `signoff run` on each configuration in `signoff/`.
 
@@ -60,7 +67,7 @@ make
 make test
 ```
 
-`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run. The plots are the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png) and the lock transient of the loop bench at tt (doc/plots/lock_transient.png), both schematic.
+`make behavioural` runs the loop on behavioural cells, `make settle` runs the settling bench at the three corners (about 30 CPU minutes each, outside `make test`), and `make plots` redraws the plots from the last sign-off run. The plots are the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The start-up sequence, the modes and the registers are given in doc/startup.rst.
 
 ## 4. Contents
 
@@ -70,22 +77,32 @@ The table lists the folders.
 |---|---|
 | netlists/ | one transistor subcircuit a file for each leaf cell, and the analog top in netlists/top/ |
 | behavioural/ | behavioural models with the same ports, for the behavioural loop and block swaps |
-| rtl/ | the accumulator in SystemVerilog |
-| benches/ | ngspice testbenches, the d_cosim wrapper of the logic and bench generators |
-| alloq/ | measurement code, post scripts, the loop deck writer and the loop bench |
+| rtl/ | the control logic in SystemVerilog (control, sequencer, band search, accumulator, DTC calibration, lock detector, registers) |
+| benches/ | ngspice testbenches, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
+| alloq/ | measurement code, post scripts, the loop deck writer, the loop and settle benches, and the phase-domain model (alloq/model/) |
 | scripts/ | kit sweeps for the sizing tables, and plot scripts |
 | tests/ | pytest cases, with inputs written by the project in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, datasheet, plots and design notes |
+| signoff/ | sign-off configuration, the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |
+| doc/ | design review, datasheet, start-up sequence and modes, plots and design notes |
 
 ## 5. Sign-off time
 
-The loop bench is the longest run, and the table gives its CPU time at tt, from the figures that the bench prints.
+The table gives the CPU time (user time) of each bench of `signoff run`, from hand runs of `signoff sim` at tt on this machine, and the sum over the corners at which each bench runs. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
 
-| Step of the loop bench | CPU time |
-|---|---|
-| Oscillator presets, DTC fit and two whole-loop placement runs | 1565 s |
-| 40-cycle loop after a 11.3 ns preset hold (171 ns) | 3131 s |
-| Whole bench (wall time 4910 s) | 4696 s |
+| Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
+|---|---|---|---|
+| loop | 4966 s (40-cycle run 3456 s) | tt | 4966 s |
+| quadrature | 1717 s | tt with 30 samples, slow, fast | 1823 s |
+| mmd | 705 s | tt, slow, fast | 2157 s |
+| vco | 567 s | tt, slow, fast | about 1700 s |
+| dtc | 453 s | tt, slow, fast | about 1360 s |
+| model | 415 s | tt, slow, fast | 1256 s |
+| pfdcp | 841 s | tt with 20 samples, slow, fast | about 920 s |
+| pumpdet | 304 s | tt, slow, fast | about 910 s |
+| retimer | 268 s | tt, slow, fast | about 800 s |
+| refbuf | 258 s | tt, slow, fast | about 770 s |
+| divider, bias, logic | 37, 34 and 29 s | | about 230 s |
+| faults (model bench at three corners, logic bench) | | | about 1290 s |
+| Sum | | | about 300 CPU minutes |
 
-The figures come from the loop bench of `signoff run` in `.ci/run` on a clean clone with an empty HOME. That whole `.ci/run` took 84 minutes of wall time and 180 minutes of CPU (user time) on 8 cores, while two other loop runs shared the machine for its first hour. The 40-cycle run alone (52 CPU minutes) stays under an hour, but the whole loop bench (78 CPU minutes) is above both the 30 minutes a corner that the specification allows and an hour, so the 40-cycle run runs at tt only and stops with an error at slow and fast (doc/notes/loop.md). Every other bench at a corner takes under 10 CPU minutes (the vco bench, 9.5 minutes at tt, is the longest). The other benches of `signoff run` run beside the loop bench on the machine's other cores.
+The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time. The loop bench's presets, the mmd bench and the quadrature bench's samples are the first to be shortened, and this is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).

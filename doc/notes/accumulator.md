@@ -36,7 +36,7 @@ The fixed-point formats are given below. The code differs from the exact r K / P
 | Reciprocal | round(2^18 / P), 15 bits | 16 quotient bits, rounded on the last one |
 | Scaled gain K / P | 11 integer, 3 fractional bits | Registered every clock from `gain_word` |
 | Residue | 16 bits | Upper 14 bits enter the code product |
-| Code | round(r K / P), 10 bits | Saturates at 1023 |
+| Code | r K / P plus the rounding error of the previous step, rounded to 10 bits | Saturates at 1023, and a saturated code carries no error |
 
 A change of `gain_word` reaches the words at the second rising edge after it. A frequency write freezes the words for 18 clocks after the clock that takes the write (16 quotient bits, then one clock to refresh the scaled gain and fractions and one to recompute the pending pair).
 
@@ -123,3 +123,7 @@ A factor of 2 in the code, a code or modulus taken from the neighbouring step, a
 1. The first cut computed the words in one clock from the residue register, through the step adders and a 16 x 23 bit product. The quick synthesis above gave 6402 cells, 71668 um2 and -5.33 ns of slack at 8 ns. The pair register now runs one pair ahead, the product is 14 x 14 bits with the rounding folded in, and the scaled gain keeps 3 fractional bits. The cost is at most 0.12 code of extra error.
 2. Word registers with an asynchronous reset cannot hold steps from residue 0 while reset is asserted, because those values depend on P and the reciprocal takes clocks. The hold is therefore a synchronous `run` input separate from `rst_n`, and the wrapper replays the frequency write before the first SPICE step.
 3. After a frequency write, the pair computed with the old P was first coded with the new scaled gain and base modulus, a mixed pair that gave a wrong modulus across a base change. The pending pair is now recomputed from its own starting residue with the new P before the words are released.
+
+## Rounding with error feedback
+
+The rounding error of each code is added to the next code before it is rounded, so the code error is the first difference of a bounded error. In a near-integer channel plain rounding leaves a one-code sawtooth at the residue's wrap rate, which for P = 14 + 1/64 lies at 3.9 MHz inside the loop bandwidth. With the feedback that tone is scaled by 2 sin(pi/64), about 0.1 (tests/test_logic_rounding.py). The transistor loop of this release runs with the feedback (doc/notes/loop.md, section 9).

@@ -133,3 +133,21 @@ The channel fit removed the spike every ten cycles, and the held error is now fl
 The row `lock_tt` stays open after three recorded attempts, best figure 30.8 ps (30.9 ps in `signoff run`). The analysis does not show it out of reach. The next step is a pumpdet case that runs the detector and pump into the loop filter at zero phase difference and measures the charge a cycle, to find the source of the 4 fC a cycle (switch charge injection, the timing of up against upb and dn against dnb, or the dump buffer's offset) and to remove it in the pump.
 
 A first hand run of that case (the transistor detector and pump at icp code 0 into the transistor loop filter, 0.9 pF standing in for the varactors, edges from the pumpdet bench's kit-inverter drivers, tt, charge on the filter over eight cycles) gave +0.57 uA at equal edges, +1.55 uA with fb 20 ps late and -0.41 uA with fb 20 ps early. The slope, 49 nA a picosecond, is the pump current over the period, and the same deck with both edges stopped gives 31 pA, so the offset is about 2.3 fC a cycle of switching charge (about 12 ps), not a leak. The loop's 18 ps may also hold the different edge rates of the reference buffer and the DTC. This case is not yet a bench.
+
+## 9. Result at tt, attempt 4
+
+Two loop benches were run at tt (`signoff sim signoff/alloq.toml loop --corner tt`, schematic) with the repairs of section 8. The first had the repairs alone. The second had in addition the rebuilt mmd (doc/notes/mmd.md), the AC-coupled lane buffers (doc/notes/divider.md) and the first-order error feedback on the DTC code (rtl/accumulator.sv), which is the configuration of this release. A third run, with the lane buffers and the error feedback but the old mmd, failed at its operating point and was not repeated.
+
+| Figure | Repairs alone | Release configuration |
+|---|---|---|
+| lock_error_ps | 6.13 | 10.48 |
+| held error, cycles 21 to 40 | -6.1 to +0.1 ps | -10.5 to +7.6 ps |
+| start_error_mhz, end_error_mhz | -1.32, -0.64 | -1.74, -0.65 |
+| c1_offset_mv | 4.7 | 5.0 |
+| pump_second_harmonic_mv | 0.83 | 0.63 |
+| power_mw | 40.1 | 40.3 |
+| loop_cpu_s, bench_cpu_s | 3499, 5216 | 3456, 4966 |
+
+The row `lock_tt` is met. The static offset of attempts 2 and 3 is gone: with the repairs alone the held error stays within 6 ps of aligned edges. In the release configuration the error repeats a three-cycle pattern of about 15 ps peak to peak (for example +3.4, -7.5, -9.5 ps), which follows the modulus sequence of P = 14.3. The rebuilt mmd's delay differs by up to 11.6 ps between moduli at tt (mmd bench), against 0.2 ps before, and the DTC cannot correct a delay that depends on the modulus. That spread is the next thing to remove in the mmd. The settle bench at tt (doc/notes/settle.md) holds -3.1 to -8.9 ps with the same pump and detector, in agreement with the run with the repairs alone.
+
+Both benches took more CPU than attempt 3 (the machine was shared with other runs), and the bench stays above an hour at tt, so the transistor loop still runs at tt only.

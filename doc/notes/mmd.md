@@ -91,3 +91,5 @@ At slow the bench found no rising edge of `out` at either input frequency, so ev
 4. At slow the same netlist gave no output edge at 4.3 GHz (F6), and neither did an input buffer of sg13g2_inv_4 into sg13g2_inv_8 or into sg13g2_inv_16 (not committed).
 
 **F6. No output at the slow corner (open).** At slow (ss, 1.14 V, 125 C) and 4.3 GHz the scratch deck found `ck1` inside the divider swinging only from 0.31 to 1.17 V and high for 170 ps of the 232 ps period, so the stage-1 nodes of cell 1 had too little low time to charge and `x` toggled at half rate. The old netlist, with sg13g2_inv_2 into sg13g2_inv_4 driving three larger flip-flops, showed `q1_1` held low at 3.575 GHz, which may have the same cause. With sg13g2_inv_4 at the input, `ck1` swung from 0.03 to 1.16 V and `x` toggled every period, but `x` reached only 1.05 V and rose 135 ps after the edge, and `ck2` stayed between 0.60 and 1.17 V, so cell 2 received no clock. A fix needs a faster rising edge of `x` at slow, or a `ck2` taken from a node that toggles rail to rail, and a clock buffer whose duty holds at slow with the load of six flip-flops.
+
+**In the transistor loop.** The loop bench at tt with this netlist holds lock (10.5 ps over the last 20 cycles), but its phase error repeats a three-cycle pattern of about 15 ps peak to peak that follows the moduli of P = 14.3, because the output delay now differs by up to 11.6 ps between moduli (doc/notes/loop.md, section 9). The output retiming must take that spread back toward the 0.2 ps of the earlier netlist.

@@ -103,7 +103,7 @@ The parts other than the 40-cycle run are read from the file times of the runs, 
 
 ## 5. Agreement with the transistor loop
 
-At tt the settle bench holds -3.1 to -8.9 ps over cycles 21 to 40, where the transistor loop of attempt 3 held -22 to -31 ps with the same band, pump trim and K (doc/notes/loop.md, section 7). The settle runs already had the pump's balanced steering drivers and the faster DTC output stage (doc/notes/loop.md, section 8), which attempt 3 did not. Both runs have the same pump, detector, DTC, retimer and reference buffer on transistors and the same filter, so the 18 ps offset that the loop note puts on the pump and detector is not seen with the behavioural oscillator and dividers around them. What the settle bench leaves out is the transistor oscillator's drift after start, the ripple and load that its varactors put on the varactor node, and the edges of the transistor mmd at the DTC input. No run has yet split these, so the settle figure does not stand in for the transistor loop's figure at tt. A settle run with the transistor mmd and a second with the oscillator's varactor load would show which of them holds the offset.
+At tt the settle bench holds -3.1 to -8.9 ps over cycles 21 to 40, where the transistor loop of attempt 3 held -22 to -31 ps with the same band, pump trim and K (doc/notes/loop.md, section 7). The settle runs already had the pump's balanced steering drivers and the faster DTC output stage (doc/notes/loop.md, section 8), which attempt 3 did not. With those repairs the transistor loop at tt held -6.1 to +0.1 ps, and -10.5 to +7.6 ps with the rebuilt mmd (doc/notes/loop.md, section 9), so the two benches now agree within a few picoseconds at tt. Both runs have the same pump, detector, DTC, retimer and reference buffer on transistors and the same filter, so the 18 ps offset that the loop note puts on the pump and detector is not seen with the behavioural oscillator and dividers around them. What the settle bench leaves out is the transistor oscillator's drift after start, the ripple and load that its varactors put on the varactor node, and the edges of the transistor mmd at the DTC input. No run has yet split these, so the settle figure does not stand in for the transistor loop's figure at tt. A settle run with the transistor mmd and a second with the oscillator's varactor load would show which of them holds the offset.
 
 ## 6. Place in sign-off
 
