@@ -28,7 +28,7 @@ The module ports are listed below. Every register is reset asynchronously by `rs
 
 ## 3. Arithmetic
 
-The fixed-point formats are given below. The code differs from the exact r K / P by at most 0.65 code over the whole gain range (0.5 from rounding, the rest from the truncations listed).
+The fixed-point formats are given below. The code differs from the exact r K / P by at most 1.15 codes in one step over the whole gain range, because the error feedback carries up to one code of the previous step's rounding, and by at most 0.15 code on average (tests/test_accumulator.py).
 
 | Quantity | Format | Note |
 |----------|--------|------|
