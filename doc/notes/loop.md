@@ -134,6 +134,14 @@ The row `lock_tt` stays open after three recorded attempts, best figure 30.8 ps 
 
 A first hand run of that case (the transistor detector and pump at icp code 0 into the transistor loop filter, 0.9 pF standing in for the varactors, edges from the pumpdet bench's kit-inverter drivers, tt, charge on the filter over eight cycles) gave +0.57 uA at equal edges, +1.55 uA with fb 20 ps late and -0.41 uA with fb 20 ps early. The slope, 49 nA a picosecond, is the pump current over the period, and the same deck with both edges stopped gives 31 pA, so the offset is about 2.3 fC a cycle of switching charge (about 12 ps), not a leak. The loop's 18 ps may also hold the different edge rates of the reference buffer and the DTC. This case is not yet a bench.
 
+## 8. Cause of the static offset and repair
+
+Current probes on the two output switches of the pump (hand runs of the detector and pump into the floating loop filter, 0.9 pF for the varactors, tt) split the charge of one cycle at equal edges: 120.1 fC through the up switch against 117.6 fC through the down switch, 2.5 fC net. At the switch gates the up pair conducted about 9 ps longer than the down pair. The PMOS steering pair has twice the gate of the NMOS pair, and all four were driven by `sg13g2_inv_2`. With `sg13g2_inv_8` on up and upb the net charge is -0.6, -0.7 and +0.6 fC at tt, slow and fast (doc/notes/pfd.md gives the other driver sizes that were tried).
+
+The second part is the edge rate. In the release run of attempt 3 fb rose in 48 ps (10 to 90%) and ref in 27.5 ps. In the same probe deck, an fb edge of 60 ps against a ref edge of 34 ps (0 to 100%, both crossing half supply together) added 1.7 fC a cycle, about 6 ps, with or without input buffers in the detector. The DTC's output stage is now three inverters, which brings fb to about 33 ps into its loads (doc/notes/dtc.md).
+
+Together the two parts account for about 15 ps of the 18 ps found in attempts 2 and 3. The pumpdet bench now runs this case (pump_charge_fc, pump_offset_ps). The first loop run with both repairs failed at its operating point: the whole-loop deck with either repair alone converged by source stepping, with both it did not, and with the pump drivers' outputs started reset by `.ic` (as the flops already were) it converged again (hand transient runs of the first-edge deck, tt).
+
 ## 9. Result at tt, attempt 4
 
 Two loop benches were run at tt (`signoff sim signoff/alloq.toml loop --corner tt`, schematic) with the repairs of section 8. The first had the repairs alone. The second had in addition the rebuilt mmd (doc/notes/mmd.md), the AC-coupled lane buffers (doc/notes/divider.md) and the first-order error feedback on the DTC code (rtl/accumulator.sv), which is the configuration of this release. A third run, with the lane buffers and the error feedback but the old mmd, failed at its operating point and was not repeated.
