@@ -210,7 +210,8 @@ finding and the run that covers it.
        and ``vco`` runs through the filter. The static offset that held
        the loop after these repairs (unequal steering drivers and a slow
        fb edge, doc/notes/loop.md) is measured by ``pumpdet`` into the
-       floating filter (``pump_offset_ps``, every corner).
+       floating filter at every corner, row ``pump_offset`` (within plus or
+       minus 5 ps; -1.46, -2.51 and +2.68 ps at tt, slow and fast).
    * - F2
      - In lock div leads ref by the whole DTC delay, so word A must be valid
        0.56 to 0.85 ns after the logic clock at slow, not 1.1 ns.
