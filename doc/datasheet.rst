@@ -275,7 +275,7 @@ band search, acquisition, calibration (offset loop on the sampler trim, then
 sign-sign LMS of the DTC gain) and lock. The integer, fractional and hold
 modes, the register map and the timing of each state are given in
 ``doc/startup.rst``. The logic bench (``signoff sim signoff/alloq.toml
-logic``, RTL on Icarus around the cycle-by-cycle loop model) runs 11 cases
+logic``, RTL on Icarus around the cycle-by-cycle loop model) runs 13 cases
 with no failure and finds no unknown output after reset. The transistor
 loop of section 3 runs in the fractional mode from preset band, vtune, pump
 trim and gain word, with the accumulator acting through d_cosim.

@@ -225,8 +225,10 @@ than 14), because between wraps the loop follows the residue ramp and the
 sign carries nothing about K.
 
 A calibration fault is set when K or the trim sits at a bound for 1024
-updates, when the sign has not changed for 1024 reference cycles, or when
-calibration runs past 2000 clocks (16 us). K then returns to its value at
+updates, when K is still at a bound after the last gear, when the sign has
+not changed for 1024 reference cycles, or when calibration runs past 2000
+clocks (16 us). K may run from 4096 to 16384 codes a period (gain word
+65536 to 262143), which holds the DTC of every corner. K then returns to its value at
 the start of the calibration, the LMS stops, and the sequencer goes on to the
 locked state with the fault shown in STATUS. The fault clears when the next
 calibration starts.
@@ -299,6 +301,14 @@ write of the enable bit.
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
      - fault after 3.7 us
+   * - slow_dtc
+     - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
+       30 us, K within 2 %, no fault
+     - lock 14.4 us, K -0.21 %
+   * - gain_out_of_range
+     - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
+       calibration fault after the last gear, K back at the reset value
+     - fault after 13.2 us
    * - loss_of_lock
      - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
      - relock 13.2 us
@@ -310,7 +320,7 @@ write of the enable bit.
      - relock 13.9 us, K +0.14 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-29 s of CPU. The codes carry first-order error feedback on their rounding
+19 s of CPU (``python3 -m benches.logic.run`` by hand, 13 cases). The codes carry first-order error feedback on their rounding
 (doc/notes/logic.md). The fault ``logic_lms_sign_swap`` of the sign-off
 configuration swaps the LMS vote, and four cases then miss the 2 % gain
 limit.

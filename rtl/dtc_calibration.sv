@@ -35,7 +35,9 @@ module dtc_calibration #(
     // -------------------------------------------------------------------------
 
     localparam logic [17:0] GAIN_RESET = 18'd213333;   // 16 Tref / 0.3 ps
-    localparam logic [17:0] GAIN_MIN   = 18'd98304;    // K = 6144
+    // The dtc bench gives about 5080 codes a period at the slow corner and
+    // 13500 at fast, so K may run from 4096 to 16384.
+    localparam logic [17:0] GAIN_MIN   = 18'd65536;    // K = 4096
     localparam logic [17:0] GAIN_MAX   = 18'd262143;
     localparam logic [5:0]  TRIM_MIN   = 6'b100000;    // -32
     localparam logic [5:0]  TRIM_MAX   = 6'b011111;    // +31
@@ -309,7 +311,14 @@ module dtc_calibration #(
                 end else begin
                     gear_clocks <= gear_clocks + 7'd1;
                     if (gear_clocks == 7'(GEAR_CLOCKS - 1)) begin
-                        if (gear == 4'(GEAR_LAST)) begin
+                        if (gear == 4'(GEAR_LAST) && gain_at_bound) begin
+                            // The gears last 768 clocks, fewer than the bound
+                            // count, so a K still at a bound after the last
+                            // gear is a fault of its own.
+                            phase     <= IDLE;
+                            fault     <= 1'b1;
+                            gain_word <= gain_good;
+                        end else if (gear == 4'(GEAR_LAST)) begin
                             phase     <= IDLE;
                             done      <= 1'b1;
                         end else begin

@@ -318,7 +318,7 @@ class Plant:
 
 FREQ_14 = 14 << 16
 GAIN_RESET = 213333
-GAIN_MIN = 98304
+GAIN_MIN = 65536                # K 4096, below the slow corner's 5080
 GAIN_MAX = 262143
 
 
@@ -582,7 +582,9 @@ class Controller:
                     cal["clocks"] += 1
                     if cal["clocks"] == 128:
                         cal["clocks"] = 0
-                        if cal["gear"] == 11:
+                        if cal["gear"] == 11 and at_bound:
+                            cal["bound"] = 1024
+                        elif cal["gear"] == 11:
                             cal["phase"] = "done"
                         else:
                             cal["gear"] += 1

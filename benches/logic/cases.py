@@ -380,6 +380,40 @@ async def stuck_sign(dut):
 
 
 @cocotb.test()
+async def slow_dtc(dut):
+    # The dtc bench's gain at the slow corner, about 5080 codes a period,
+    # 38 % below the reset gain.
+    p = 14.3
+    bench = Bench(dut, "slow_dtc", dtc_lsb=0.787e-12)
+    await bench.start(p)
+    lock_us = await bench.lock_within(40)
+    bench.check_locked_channel(p, lock_us)
+    error = bench.gain_error_pct()
+    bench.figures["gain_error_pct"] = round(error, 3)
+    bench.check(abs(error) <= GAIN_ERROR_MAX_PCT, f"K {error:.2f} % from the DTC bench gain")
+    bench.check(int(dut.cal_fault.value) == 0, "calibration fault with a DTC inside the range")
+    bench.finish()
+
+
+@cocotb.test()
+async def gain_out_of_range(dut):
+    # A DTC of 1.2 ps a code needs K near 3330, below the gain word's
+    # range, so K ends the last gear at its bound.
+    bench = Bench(dut, "gain_out_of_range", dtc_lsb=1.2e-12)
+    await bench.start(14.3)
+    clocks = await bench.run_until(lambda: int(dut.cal_fault.value) == 1, 4000)
+    bench.check(clocks is not None, "no calibration fault with K held at its bound")
+    if clocks is not None:
+        bench.figures["fault_after_us"] = round(clocks * CLOCK_NS * 1e-3, 3)
+    await bench.run(10)
+    bench.figures["gain_word"] = bench.gain
+    bench.check(bench.gain == GAIN_RESET, f"gain word {bench.gain}, last good was {GAIN_RESET}")
+    status = await bench.read(ADDRESS_STATUS)
+    bench.check(status & 2, "status does not show the calibration fault")
+    bench.finish()
+
+
+@cocotb.test()
 async def loss_of_lock(dut):
     bench = Bench(dut, "loss_of_lock")
     await bench.start(14.3)

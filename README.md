@@ -52,7 +52,7 @@ The table gives each figure with the run that made it and its source: schematic 
 | Every modulus at 4.3 GHz, tt / fast | right / right (no output at slow) | right | mmd, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 11, 0 | 0, 8 or more, 0 | logic, RTL |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 13, 0 | 0, 8 or more, 0 | logic, RTL |
 
 The model rows come from one run of the model bench at each corner. The settle figures at slow and fast come from hand runs of the same bench (doc/notes/settle.md), because it takes longer than a bench of `signoff run` may. The vco bench tunes the varactors through the loop filter, as the loop does.
 
