@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from alloq import dtc_post, loopdeck, measure
+from alloq.model import bench as model_bench
+from alloq.model.params import LoopParams
+from alloq.model.step import step_error_pct, step_sequence
 
 P = 14.3
 TARGET_HZ = 2 * P * loopdeck.F_REF
@@ -92,6 +95,30 @@ def environment():
     if missing:
         raise LoopError("not run under signoff: " + ", ".join(missing) + " unset")
     return {name: os.environ[name] for name in names}
+
+
+def setting():
+    """Run folder, header, netlist, corner and supply that signoff gives a
+    bench."""
+    env = environment()
+    return (Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]).resolve(),
+            Path(env["SIGNOFF_NETLIST"]).resolve(), env["SIGNOFF_CORNER"],
+            float(env["SIGNOFF_VDD"]))
+
+
+def print_bench_time(wall):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"bench_wall_s = {time.time() - wall:.0f}")
+
+
+def run_bench(main, name, errors):
+    """Exit with main's status, or 1 with the message of a bench error."""
+    try:
+        sys.exit(main())
+    except errors as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def write_lines(path, lines):
@@ -290,6 +317,25 @@ def dtc_preset(folder, header, netlist, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Model of the same step
+# -----------------------------------------------------------------------------
+
+def model_step(folder, header, netlist, vdd, band, vtune, icp_code, kvco, errors, start_error):
+    """The phase-domain model's sequence for the transistor loop's own
+    start: its first comparison's error and the oscillator's frequency
+    error over the last period of the hold. Icp and the filter come from
+    the model bench's pump and filter decks run here at this corner, Kvco
+    from the preset."""
+    runner = model_bench.Runner(folder, header, netlist, vdd)
+    pump = model_bench.pump_figures(runner, icp_code, vtune)
+    start = LoopParams(f_ref=loopdeck.F_REF)
+    values = model_bench.filter_values(runner, band, vtune, start)
+    params = start.with_values(icp=pump["icp"], kvco=kvco, **values)
+    modelled = step_sequence(params, 2 * P, errors[0], errors.size, frequency_error=start_error)
+    return modelled, params
+
+
+# -----------------------------------------------------------------------------
 # Loop
 # -----------------------------------------------------------------------------
 
@@ -371,14 +417,10 @@ def second_harmonic(time_axis, waves, edge):
 
 
 def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(env["SIGNOFF_VDD"])
-    if env["SIGNOFF_CORNER"] not in LOOP_CORNERS:
+    folder, header, netlist, corner, vdd = setting()
+    if corner not in LOOP_CORNERS:
         raise LoopError(f"the 40-cycle transistor loop runs at {', '.join(LOOP_CORNERS)} only; "
-                        f"corner {env['SIGNOFF_CORNER']} was not run (doc/notes/loop.md)")
+                        f"corner {corner} was not run (doc/notes/loop.md)")
     wall = time.time()
 
     band, vtune, preset_error, drift, kvco = oscillator_preset(folder / "oscillator", header,
@@ -411,14 +453,19 @@ def main():
     tail = time_axis >= times[-5]
     c1_offset = np.mean(waves["c1"][tail]) - np.mean(waves["vtune"][tail])
     ripple = second_harmonic(time_axis, waves, times[-2])
+    modelled, model = model_step(folder / "model", header, netlist, vdd, band, vtune, icp,
+                                 kvco, errors, start_error)
+    step_error = step_error_pct(errors, modelled, PHASE_ERROR)
 
     with open(folder / "phase_error.txt", "w") as table:
-        table.write("# time_ns  fb_minus_ref_ps\n")
-        for when, error in zip(times, errors):
-            table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f}\n")
+        table.write("# time_ns  fb_minus_ref_ps  model_ps\n")
+        for when, error, expected in zip(times, errors, modelled):
+            table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f} {expected * 1e12:10.4f}\n")
 
     print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print(f"model_icp_ua = {model.icp * 1e6:.1f}")
     print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
@@ -435,15 +482,9 @@ def main():
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
     print(f"gain_codes_per_ref = {gain:.1f}")
     print(f"loop_cpu_s = {cpu:.0f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
-    print(f"bench_wall_s = {time.time() - wall:.0f}")
+    print_bench_time(wall)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LoopError, measure.MeasureError, RuntimeError, OSError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop", (LoopError, measure.MeasureError, RuntimeError, OSError, ValueError))

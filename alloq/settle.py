@@ -2,10 +2,7 @@
 # settle.py    Loop settling with a fitted behavioural oscillator
 # -----------------------------------------------------------------------------
 
-import resource
-import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -229,27 +226,17 @@ def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb
 
 
 def main():
-    env = loop.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(env["SIGNOFF_VDD"])
+    folder, header, netlist, _, vdd = loop.setting()
     wall = time.time()
 
     # transistor presets
     band, vtune, kvco, low, high = oscillator_secant(folder / "oscillator", header, netlist, vdd)
     gain, lsb = dtc_gain(folder / "dtc", header, netlist, vdd)
     settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
-    print(f"bench_wall_s = {time.time() - wall:.0f}")
+    loop.print_bench_time(wall)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SettleError, loop.LoopError, measure.MeasureError, RuntimeError, OSError,
-            ValueError) as error:
-        print(f"settle bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop.run_bench(main, "settle", (SettleError, loop.LoopError, measure.MeasureError,
+                                    RuntimeError, OSError, ValueError))

@@ -28,11 +28,11 @@ def load_phase_error(path):
         data = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, ValueError) as error:
         fail(f"cannot read {path}: {error}")
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        fail(f"{path} must hold two or more rows of time_ns and fb_minus_ref_ps")
+    if data.shape[0] < 2 or data.shape[1] != 3:
+        fail(f"{path} must hold two or more rows of time_ns, fb_minus_ref_ps and model_ps")
     if not np.all(np.isfinite(data)):
         fail(f"{path} holds a value that is not finite")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def load_vtune(path):
@@ -59,14 +59,17 @@ def main():
     parser.add_argument("out", nargs="?", default="doc/plots/lock_transient.png")
     args = parser.parse_args()
 
-    error_time, error = load_phase_error(args.folder / "phase_error.txt")
+    error_time, error, model = load_phase_error(args.folder / "phase_error.txt")
     time, vtune = load_vtune(args.folder / "loop" / "loop.txt")
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
 
     # phase error
     top.axhline(0, color="grey", linewidth=0.6)
-    top.plot(error_time, error, marker="o", markersize=2.5, linewidth=0.8)
+    top.plot(error_time, error, marker="o", markersize=2.5, linewidth=0.8, label="transistors")
+    top.plot(error_time, model, linestyle="--", linewidth=0.8, color="black",
+             label="phase-domain model")
+    top.legend(fontsize=7)
     top.set_ylabel("phase error (ps)")
     top.grid(True, linewidth=0.3)
 

@@ -28,8 +28,9 @@ def make_folder(folder, cycles=40):
     # error settles from 150 ps, vtune from 0.52 V to 0.57 V
     edges = 4.0 * np.arange(1, cycles + 1)
     error = 150.0 * np.exp(-edges / 40.0) * np.cos(edges / 12.0)
-    lines = ["# time_ns  fb_minus_ref_ps"]
-    lines += [f"{t:10.4f} {e:10.4f}" for t, e in zip(edges, error)]
+    model = 150.0 * np.exp(-edges / 38.0) * np.cos(edges / 12.5)
+    lines = ["# time_ns  fb_minus_ref_ps  model_ps"]
+    lines += [f"{t:10.4f} {e:10.4f} {m:10.4f}" for t, e, m in zip(edges, error, model)]
     (folder / "phase_error.txt").write_text("\n".join(lines) + "\n")
 
     time = np.linspace(0.0, 4e-9 * (cycles + 1), 2000)
@@ -98,10 +99,10 @@ def test_missing_file(tmp_path, monkeypatch, name):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("# time_ns  fb_minus_ref_ps\n4.0 12.5\n8.0 run stopped\n", "cannot read"),
-    ("# time_ns  fb_minus_ref_ps\n4.0 12.5 3.0\n8.0 10.1 3.0\n", "two or more rows"),
-    ("# time_ns  fb_minus_ref_ps\n4.0 12.5\n", "two or more rows"),
-    ("# time_ns  fb_minus_ref_ps\n4.0 12.5\n8.0 nan\n", "not finite"),
+    ("# time_ns  fb_minus_ref_ps  model_ps\n4.0 12.5 12.0\n8.0 run stopped\n", "cannot read"),
+    ("# time_ns  fb_minus_ref_ps\n4.0 12.5\n8.0 10.1\n", "two or more rows"),
+    ("# time_ns  fb_minus_ref_ps  model_ps\n4.0 12.5 12.0\n", "two or more rows"),
+    ("# time_ns  fb_minus_ref_ps  model_ps\n4.0 12.5 12.0\n8.0 nan 10.0\n", "not finite"),
 ], ids=["text", "columns", "short", "nan"])
 def test_garbled_phase_error(tmp_path, monkeypatch, text, message):
     folder = make_folder(tmp_path)
