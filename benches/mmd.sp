@@ -64,9 +64,13 @@ foreach seg 13 14 15
   meas tran tb when v(out)=$&vhalf rise=4 td=$&tstart > /dev/null
   let ratio_$seg = (tb - ta) / (3 * tclk)
   let tp = 0
+* At slow the clock buffer and the output flip-flop together take more than
+* one period, so the launching edge is found on ck1 and traced back to clk.
   meas tran tp when v(xdut.pulse)=$&vhalf rise=1 td=$&tstart > /dev/null
   meas tran tc when v(clk)=$&vhalf rise=1 td=1n > /dev/null
-  let tlaunch = tc + tclk * floor((tp - tc) / tclk)
+  meas tran tk when v(xdut.ck1)=$&vhalf rise=1 td=$&tc > /dev/null
+  let tedge = tk + tclk * floor((tp - tk) / tclk)
+  let tlaunch = tedge - (tk - tc)
   let delay_$seg = (ta - tlaunch) * 1e12
 end
 let delay = (delay_13 + delay_14 + delay_15) / 3
@@ -124,7 +128,7 @@ echo "mmd_delay_ps = $&delay"
 echo "mmd_delay_13_ps = $&delay_13"
 echo "mmd_delay_14_ps = $&delay_14"
 echo "mmd_delay_15_ps = $&delay_15"
-echo "mmd_delay_spread_ps = $&spread"
+echo "modulus_spread_ps = $&spread"
 echo "mmd_switch_errors = $&errors"
 echo "mmd_p_sample_after_out_ps = $&sample"
 echo "mmd_power_mw = $&power"

@@ -5,9 +5,14 @@
 .subckt mmd clk p2 p1 p0 out vdd vss
 
 * clock buffer
-* inv_8 for the six cell-1 flip-flops, about 40 um of clock gate
-Xbc1 clkb clk vdd vss sg13g2_inv_2
-Xbc2 ck1 clkb vdd vss sg13g2_inv_8
+* The six cell-1 flip-flops hold about 35 um of clock gate. The chain tapers
+* by two a stage from the inv_2 pin, because inv_2 into inv_8 left ck1 high
+* for 70% of the period at slow and 4.3 GHz, and stage 1 of cell 1 then had
+* too little low time to charge.
+Xbc1 clka clk  vdd vss sg13g2_inv_2
+Xbc2 clkc clka vdd vss sg13g2_inv_4
+Xbc3 clkb clkc vdd vss sg13g2_inv_8
+Xbc4 ck1  clkb vdd vss sg13g2_inv_16
 
 * ---- first 2/3 cell, input clock ------------------------------------------
 * Every first stage is a NAND, so no pull-up has more than two PMOS in series.
@@ -87,11 +92,15 @@ Xfc_n3c     cb       ck1      fc_k     vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as
 Xfc_n3b     fc_k     fc_b     vss      vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
 
 * end of the last cell-1 cycle: pulse = nand(hb, cb)
-Xfp_p00     fp_u     cb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfp_p01     fp_u     hb       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+* The and2 gives the flip-flop one input. With hb and cb as a series pair,
+* the stage-1 stack held different charge for 14 than for 13 and 15, and
+* pulse rose 10 ps later for 13 and 15 at tt. The and2 has a full period
+* less the hb and cb clock-to-output, and fp_a crosses mid supply 39 ps
+* before the launching edge at slow and 4.3 GHz.
+Xpd pd hb cb vdd vss sg13g2_and2_1
+Xfp_p00     fp_u     pd       vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ 1.8 um pair with the clock pmos, as in fc
 Xfp_pc      fp_a     ck1      fp_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfp_n00     fp_d0    cb       vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-Xfp_n01     fp_a     hb       fp_d0    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+Xfp_n00     fp_a     pd       vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 Xfp_p2      fp_b     ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06
 Xfp_n2a     fp_b     fp_a     fp_m     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xfp_n2c     fp_m     ck1      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
