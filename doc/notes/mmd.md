@@ -12,7 +12,7 @@ A cycle of a cell runs through state A, state B and, when the cell swallows, sta
 
 Every first stage in cell 1 is a NAND, with its NMOS in series and its PMOS in parallel, so no pull-up in cell 1 has more than two PMOS in series (one input and the clock). Cell 1 holds one state bit `x`, low in A and high in B and C, with `x` = nand(`x`, `eb`). The swallow flip-flop `eb` = nand(`xb`, `g`, p0) can only be set at the edge that leaves A, because `xb` is high only in A, and it is clear again one period later. The lookahead flip-flop `g` is set at the edge that enters A when cells 2 and 3 will both enter A at the following `ck2` edge. It samples states that settled at least two input periods earlier, whereas the states of cells 2 and 3 themselves change about one period into the cell-1 cycle.
 
-The output flip-flop `pulse` = nand(`hb`, `cb`) fires at the edge that ends the cell-1 cycle of the swallow window. The flip-flop `hb` marks that window without a swallow (p0 low) and `cb` marks state C. A kit sg13g2_and2_1 combines `hb` and `cb` ahead of the flip-flop, so its first stage has one input and is in the same state at the launching edge for every modulus (F8). The pulse sets a latch of two kit NAND gates, which drives `out` through two inverters. The latch is reset while cell 3 is in B and `q1_2` is low, so `out` stays high for about five input periods. The rising edge of `out` is launched by a `ck1` flip-flop, so its delay does not depend on the modulus to within 0.2 ps (section 4).
+The output flip-flop `pulse` = nand(`hb`, `cb`) fires at the edge that ends the cell-1 cycle of the swallow window. The flip-flop `hb` marks that window without a swallow (p0 low) and `cb` marks state C. A kit sg13g2_and2_1 combines `hb` and `cb` ahead of the flip-flop, so its first stage has one input and is in the same state at the launching edge for every modulus (F8). The pulse sets a latch of two kit NAND gates, which drives `out` through two inverters. The latch is reset while cell 3 is in B and `q1_2` is low, so `out` stays high for about five input periods. The rising edge of `out` is launched by a `ck1` flip-flop, so its delay varies by less than 0.2 ps between the moduli (section 4).
 
 The modulus bits enter the first stage of their cell's swallow flip-flop (p0 in `eb`, p1 in the `q2b_2` and `q1_2` stages, p2 in the `q2b_3` and `q1_3` stages). The subcircuit sets its state by `.ic` (every cell in A, `out` low), because the dynamic nodes float in DC and the operating point otherwise fails or settles between the rails. The input clock must be high at time zero.
 
