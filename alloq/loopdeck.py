@@ -295,6 +295,10 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
     ]
     word_nodes = bus("words", 23)
     if logic == "cosim":
+        # d_cosim only notes a missing file in the log and runs on with its
+        # outputs low, which is a loop without words.
+        if not Path(vvp).is_file():
+            raise FileNotFoundError(f"compiled logic {vvp} is missing (make builds it)")
         freq_word = round(p * 65536)
         gain_word = round(k * 16)
         if reset_time is None:

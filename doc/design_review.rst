@@ -234,10 +234,13 @@ finding and the run that covers it.
      - serious
      - Cell 1 logic in NMOS pull-downs, converter duty 45 to 55 % at every
        corner.
-     - ``mmd`` reads every modulus at 3.575 and 4.3 GHz. Cell 1 is rebuilt
-       with NAND first stages and each modulus bit enters its cell's first
-       swallow stage: every modulus is right at tt and fast, the slow
-       corner still gives no output (pending, doc/notes/mmd.md).
+     - ``mmd`` reads every modulus at 3.575 and 4.3 GHz at every corner
+       (rows ``mmd_ratio_13``, ``mmd_ratio_15``, ``mmd_fmax``). Cell 1 has
+       NAND first stages, each modulus bit enters its cell's first swallow
+       stage, a four-stage clock buffer keeps ``ck1`` rail to rail at slow,
+       and one gate ahead of the output flip-flop makes the delay the same
+       for every modulus (``modulus_spread_ps`` 0.05, 0.15 and 0.04 ps at
+       tt, slow and fast, doc/notes/mmd.md).
    * - F5
      - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
        fractional-spur budget.

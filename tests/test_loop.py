@@ -130,3 +130,9 @@ def test_channel_codes_scale_with_gain():
     high = loop.channel_codes(8000)
     assert len(low) == len(high) == 10
     assert all(abs(2 * a - b) <= 1 for a, b in zip(low, high))
+
+
+def test_deck_without_compiled_logic_fails(tmp_path):
+    header = loopdeck.write_header(tmp_path / "header.spice")
+    with pytest.raises(FileNotFoundError, match="missing"):
+        loopdeck.write_deck(tmp_path / "deck", header, vvp=tmp_path / "nowhere.vvp")

@@ -140,8 +140,10 @@ def test_deck_mixes_the_cells(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     args = settle.deck_arguments(header, None, VDD, 5, 0.5564, 314e6, 8086.0, 0)
+    logic = tmp_path / "loop_logic.vvp"
+    logic.write_text("")
     deck = loopdeck.write_deck(tmp_path / "deck", ref_delay=1e-9, hold=10e-9, stop=20e-9,
-                               **args)
+                               vvp=logic, **args)
     text = deck.read_text()
     for cell in settle.BEHAVIOURAL:
         name = "vco_core_fit.sp" if cell == "vco_core" else f"behavioural/{cell}.sp"
