@@ -10,14 +10,15 @@ vss  vss 0 0
 
 * ------------------------------------------------------------------ vtune
 * 4 to 12 us: steps from mid window to each window edge and back.
-* 12 to 255 us: ramps of 1 mV/us across each threshold, down then up.
-* 255 to 270 us: vtune at ground and at 1.1 V for the output levels.
+* 12 to 675 us: ramps of 1 mV/us over 0.26 to 0.39 V and 0.72 to 0.92 V, down
+* then up, wide enough for thresholds off the window.
+* 675 to 690 us: vtune at ground and at 1.1 V for the output levels.
 vt vtp 0 dc 0.57 ac 1 pwl(
 + 0     0.57  4u    0.57  4.001u  0.30  6u    0.30  6.001u  0.57
 + 8u    0.57  8.001u  0.84  10u   0.84  10.001u 0.57
-+ 12u   0.57  13u   0.36  73u   0.30  133u  0.36
-+ 134u  0.78  194u  0.84  254u  0.78  255u  0.57
-+ 256u  0     260u  0     261u  1.1   265u  1.1   266u  0.57  270u  0.57)
++ 12u   0.57  13u   0.39  143u  0.26  273u  0.39
++ 274u  0.72  474u  0.92  674u  0.72  675u  0.57
++ 676u  0     680u  0     681u  1.1   685u  1.1   686u  0.57  690u  0.57)
 
 * ripple of the pump node, off until the last transient
 vrip vtune vtp dc 0 sin(0 0 250meg)
@@ -33,15 +34,15 @@ cl_high high vss 5f
 set num_threads=1
 
 * ------------------------------------------------------------------ transient
-tran 2n 270u 0 20n
+tran 2n 690u 0 20n
 let vsupply = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vsupply / 2
 
 * trip points on the slow ramps
-meas tran low_on  find v(vtune) when v(low)=$&vhalf  rise=1 from=12u  to=134u
-meas tran low_off find v(vtune) when v(low)=$&vhalf  fall=1 from=12u  to=134u
-meas tran high_on  find v(vtune) when v(high)=$&vhalf rise=1 from=133u to=255u
-meas tran high_off find v(vtune) when v(high)=$&vhalf fall=1 from=133u to=255u
+meas tran low_on  find v(vtune) when v(low)=$&vhalf  rise=1 from=12u  to=274u
+meas tran low_off find v(vtune) when v(low)=$&vhalf  fall=1 from=12u  to=274u
+meas tran high_on  find v(vtune) when v(high)=$&vhalf rise=1 from=273u to=675u
+meas tran high_off find v(vtune) when v(high)=$&vhalf fall=1 from=273u to=675u
 
 * delays from each step to the half-supply crossing
 meas tran low_set    when v(low)=$&vhalf  rise=1 from=4u  to=6u
@@ -50,10 +51,10 @@ meas tran high_set   when v(high)=$&vhalf rise=1 from=8u  to=10u
 meas tran high_clear when v(high)=$&vhalf fall=1 from=10u to=12u
 
 * output levels far from the thresholds
-meas tran low_at_ground   find v(low)  at=259u
-meas tran high_at_ground  find v(high) at=259u
-meas tran low_at_top      find v(low)  at=264u
-meas tran high_at_top     find v(high) at=264u
+meas tran low_at_ground   find v(low)  at=679u
+meas tran high_at_ground  find v(high) at=679u
+meas tran low_at_top      find v(low)  at=684u
+meas tran high_at_top     find v(high) at=684u
 
 * supply current at mid window, before the steps
 meas tran isup_mid avg i(vsup) from=3u to=4u

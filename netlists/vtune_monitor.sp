@@ -41,10 +41,11 @@ xrs_3 bs2   bs3   vss rppd w=0.5u l=9.6u b=0
 xrs_4 bs3   bs4   vss rppd w=0.5u l=9.6u b=0
 xrs_5 bs4   vss   vss rppd w=0.5u l=9.6u b=0
 
-* bias line decoupling, about 100 fF each
-* Without them the start-up edge at nb stalled the transient (timestep too small).
-xnb_cap nb  vss cap_cmim w=8u l=8u
-xpb_cap vdd pb  cap_cmim w=8u l=8u
+* Bias line decoupling, about 0.23 pF each. They hold nb and pb against the
+* output edges that reach them through the second-stage gates, and without
+* them the transient stalled at nb (timestep too small).
+xnb_cap nb  vss cap_cmim w=12u l=12u
+xpb_cap vdd pb  cap_cmim w=12u l=12u
 
 * start-up
 * The long pull-up lifts kick while nb is dead, and kick pulls pb down until
@@ -171,7 +172,8 @@ xhi_ld_m ho    ha    vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p p
 
 * second stage, a copy of the load at the load's current
 xhi_cs   h1 ho vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhi_snk  h1 nb vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* half the bias diode at its length, 1.15 uA
+xhi_snk  h1 nb vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xhi_trig h2 h1 vdd vss vtune_monitor_schmitt
 xhi_i3p  h3 h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhi_i3n  h3 h2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
