@@ -15,9 +15,10 @@ xp_top  pmid in  vdd  vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 as=0.204p ad=0.204
 xp_bot  out  in  pmid vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn_top  out  in  nmid vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn_bot  nmid in  vss  vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* feedback pair, minimum devices for a window of about 0.2 V
-xp_fb   pmid out vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn_fb   nmid out vdd  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Feedback pair. The 0.5 um length softens the snap, and with minimum devices
+* the transient stalled at the edge (fast corner, 125 C, 1.14 V).
+xp_fb   pmid out vss  vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn_fb   nmid out vdd  vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends vtune_monitor_schmitt
 
 .subckt vtune_monitor vtune low high vdd vss
