@@ -33,6 +33,10 @@ cl_high high vss 5f
 .control
 set num_threads=1
 
+* The default tolerance let ngspice stall at nb (timestep too small) in some
+* runs with the kit's PSP models.
+option reltol=1e-4
+
 * ------------------------------------------------------------------ transient
 tran 2n 690u 0 20n
 let vsupply = v(vdd)[length(v(vdd)) - 1]

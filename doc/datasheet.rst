@@ -266,6 +266,30 @@ tt.
      - 111.2 uA
      - 97.0 uA
      - bias
+   * - vtune_monitor
+     - Low threshold, assert and release (cell not yet in the analog top)
+     - 0.325, 0.332 V
+     - 0.328, 0.334 V
+     - 0.328, 0.335 V
+     - vtune_monitor
+   * - vtune_monitor
+     - High threshold, assert and release
+     - 0.811, 0.804 V
+     - 0.818, 0.810 V
+     - 0.820, 0.813 V
+     - vtune_monitor
+   * - vtune_monitor
+     - Decision after a step to a window edge, supply current
+     - 100.7 ns, 17.8 uA
+     - 97.4 ns, 18.0 uA
+     - 89.9 ns, 18.4 uA
+     - vtune_monitor
+   * - vtune_monitor
+     - Current drawn from vtune, capacitance on vtune
+     - 4.5 pA, 21.8 fF
+     - 2.5 pA, 22.4 fF
+     - 5.9 pA, 23.8 fF
+     - vtune_monitor
 
 5. Modes and start-up
 =====================
