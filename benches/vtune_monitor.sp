@@ -20,7 +20,7 @@ vt vtp 0 dc 0.57 ac 1 pwl(
 + 274u  0.72  474u  0.92  674u  0.72  675u  0.57
 + 676u  0     680u  0     681u  1.1   685u  1.1   686u  0.57  690u  0.57)
 
-* ripple of the pump node, off until the last transient
+* ripple of the pump node, off except in the ripple transient
 vrip vtune vtp dc 0 sin(0 0 250meg)
 
 xdut vtune low high vdd vss vtune_monitor

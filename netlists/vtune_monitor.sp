@@ -145,8 +145,11 @@ xlo_ld_m lo    la    vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p p
 
 * Second stage, a copy of the load at the load's current (half a bias unit),
 * so lo balances at the diode voltage and the pair sees no systematic offset.
+* l1 rises while vtune is below lref.
 xlo_cs   l1 lo vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlo_src  l1 pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* trigger, switch driver and output
 xlo_trig l2 l1 vdd vss vtune_monitor_schmitt
 xlo_i3p  l3 l2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xlo_i3n  l3 l2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -166,15 +169,18 @@ xhi_tail ht    nb    vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps
 * node low
 xhi_in   ha    vtune ht  vss sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhi_ref  ho    href  ht  vss sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Diode on the vtune side. Wide 4/1 um loads keep VSG small, so the pair
+* Diode on the vtune side. Wide 4/2 um loads keep VSG small, so the pair
 * stays in saturation with vtune at 0.81 V and a 1.14 V supply.
 xhi_ld_d ha    ha    vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xhi_ld_m ho    ha    vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage, a copy of the load at the load's current
+* h1 falls while vtune is above href.
 xhi_cs   h1 ho vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * half the bias diode at its length, 1.15 uA
 xhi_snk  h1 nb vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* trigger, switch driver and output
 xhi_trig h2 h1 vdd vss vtune_monitor_schmitt
 xhi_i3p  h3 h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhi_i3n  h3 h2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
