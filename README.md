@@ -101,6 +101,7 @@ The table gives the CPU time (user time) of each bench of `signoff run`, from ha
 | pumpdet | 304 s | tt, slow, fast | about 910 s |
 | retimer | 268 s | tt, slow, fast | about 800 s |
 | refbuf | 258 s | tt, slow, fast | about 770 s |
+| vtune_monitor | 66 s | tt, slow, fast | about 190 s |
 | divider, bias, logic | 37, 34 and 29 s | | about 230 s |
 | faults (model bench at three corners, logic bench) | | | about 1290 s |
 | Sum | | | about 300 CPU minutes |
