@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The monitor holds two continuous-time comparators on vtune. `low` is asserted while vtune is below about 0.33 V and `high` while it is above about 0.81 V, so both thresholds sit inside the 0.30 to 0.84 V window. The sequencer uses them in lock to step the band by one and re-acquire. Only gates hang on vtune, so the cell draws no DC current from the pump node.
+The monitor holds two continuous-time comparators on vtune. `low` is asserted while vtune is below about 0.33 V and `high` while it is above about 0.81 V, so both thresholds sit inside the 0.30 to 0.84 V window. The sequencer uses them in lock to step the band by one and re-acquire. Only gates hang on vtune, so the cell draws no DC current from the pump node other than gate leakage.
 
 The thresholds come from one rppd string. Its units are all the same (w = 0.5 um, l = 9.6 um, about 5.1 kOhm at tt). 22 units run from vdd to the top tap, and 16 plus 11 units from there to ground, with a short piece (l = 1.8 um, 6 mV) above each comparator's tap. A fraction of vdd alone cannot hold the high threshold between 0.78 and 0.84 V, because the supply moves by 5% and that band is only 3.7% either side of 0.81 V. A bias current is therefore injected into the top tap. It comes from a beta multiplier whose NMOS pair (10/1 um and four times that) runs in weak inversion at 2.3 uA, so the current is close to n UT ln 4 over its source resistor (five string units) and rises with temperature. At the slow corner (1.14 V, 125 C) this term lifts the taps by as much as the low supply lowers them, and at the fast corner (1.26 V, -40 C) it does the reverse. The top tap is 0.810, 0.816 and 0.819 V at tt, slow and fast (hand op runs), and every tap is the same fraction of it. The beta multiplier has a weak pull-up start-up and 0.23 pF of MIM on each bias line.
 
@@ -10,10 +10,10 @@ Each comparator is a five-transistor stage followed by a second stage that copie
 
 | Comparator | Input pair | Load | Tail | Tap switches |
 |---|---|---|---|---|
-| low | PMOS 1/2 um | NMOS 1/4 um | PMOS 4/2 um, 2.3 uA | NMOS, taps near 0.33 V |
-| high | NMOS 1/2 um | PMOS 4/2 um | NMOS 10/1 um, 2.3 uA | PMOS, taps near 0.81 V |
+| low | PMOS 1/2 um | NMOS 1/4 um | PMOS 4/2 um, 1.8 uA at tt | NMOS, taps near 0.33 V |
+| high | NMOS 1/2 um | PMOS 4/2 um | NMOS 10/1 um, 2.3 uA at tt | PMOS, taps near 0.81 V |
 
-The PMOS pair works at 0.33 V and the NMOS pair at 0.81 V. The high comparator's wide PMOS loads keep their VSG small, so its NMOS pair stays in saturation with vtune at 0.81 V and a 1.14 V supply. Hysteresis comes from the string. While `low` is asserted the low comparator's reference moves to the upper of its two taps, and while `high` is asserted the high comparator's reference moves to the lower of its two. Both hysteresis windows are about 7 mV, above the 1.5 mV peak to peak that the loop run leaves on the pump node (doc/notes/loop.md), so the loop's ripple cannot make the outputs chatter.
+The PMOS pair works at 0.33 V and the NMOS pair at 0.81 V. The high comparator's wide PMOS loads keep their VSG small, so its NMOS pair stays in saturation with vtune at 0.81 V and a 1.14 V supply. Hysteresis comes from the string. While `low` is asserted the low comparator's reference moves to the upper of its two taps, and while `high` is asserted the high comparator's reference moves to the lower of its two. Both hysteresis windows are about 7 mV, above the 1.5 mV peak to peak that the loop run leaves on the pump node (doc/notes/loop.md), and the ripple case of the testbench gives no extra output edge.
 
 The outputs are asynchronous to the 125 MHz logic clock and must pass through a two-flop synchronizer before the sequencer acts on them. During the supply ramp `high` can pulse for about 0.2 us before the bias settles (hand run, tt), while the logic is still in its bias settle state.
 
