@@ -58,6 +58,25 @@ module control (
     assign edges = count_now - count_last;
 
     // -------------------------------------------------------------------------
+    // Window monitor
+    // -------------------------------------------------------------------------
+
+    // The monitor's comparators change with vtune, not with clk, so their
+    // levels pass two flip-flops before the sequencer reads them.
+    logic [2:0] window_meta;
+    logic [2:0] window_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_meta <= '0;
+            window_sync <= '0;
+        end else begin
+            window_meta <= {vtune_low, vtune_high, vtune_above_mid};
+            window_sync <= window_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Blocks
     // -------------------------------------------------------------------------
 
@@ -142,9 +161,9 @@ module control (
         .band_override    (band_override),
         .band_forced      (band_forced),
         .edges            (edges),
-        .vtune_low        (vtune_low),
-        .vtune_high       (vtune_high),
-        .vtune_above_mid  (vtune_above_mid),
+        .vtune_low        (window_sync[2]),
+        .vtune_high       (window_sync[1]),
+        .vtune_above_mid  (window_sync[0]),
         .accumulator_busy (accumulator_busy),
         .search_done      (search_done),
         .search_band      (search_band),

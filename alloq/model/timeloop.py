@@ -406,6 +406,8 @@ class Controller:
         self.detector = {"qualify": 0, "window": 0, "edges": 0}
         self.words = [(1, 0, 0), (1, 0, 0)]
         self.sign_q = (0, 0)
+        self.window_meta = (False, False, False)
+        self.window_sync = (False, False, False)
 
     @property
     def fractional(self):
@@ -527,6 +529,10 @@ class Controller:
         """Take what the logic samples at this edge and return what it
         launches."""
         edges = self._edges(sense.gray)
+        # the monitor's levels as the sequencer sees them, two flip-flops late
+        vtune_low, vtune_high, vtune_above_mid = self.window_sync
+        self.window_sync = self.window_meta
+        self.window_meta = (sense.vtune_low, sense.vtune_high, sense.vtune_above_mid)
         sign_now, sign_before = self.sign_q
         if sign_now != sign_before:
             self.gap = 0
@@ -562,7 +568,7 @@ class Controller:
             elif self.settled == 64:
                 if self.near_integer and not self.training:
                     self.training = True
-                    step = -4096 if sense.vtune_above_mid else 4096
+                    step = -4096 if vtune_above_mid else 4096
                     self.accumulator.write(self.freq_word + step)
                     self.settled, self.clocks = 0, 0
                 else:
@@ -605,13 +611,13 @@ class Controller:
                 self.moving = self.training = False
                 self.state = self.S_LOCKED
         elif state == self.S_LOCKED:
-            outside = sense.vtune_low or sense.vtune_high
+            outside = vtune_low or vtune_high
             if self._detector_step(edges):
                 self.state = self.S_BAND
             elif self.lock and edges == 2 and outside:
                 self.window += 1
                 if self.window == 16:
-                    step = 1 if sense.vtune_high else -1
+                    step = 1 if vtune_high else -1
                     self.band = min(max(self.band + step, 0), 15)
                     self.state, self.clocks, self.settled, self.window = self.S_ACQUIRE, 0, 0, 0
             else:

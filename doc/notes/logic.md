@@ -19,6 +19,7 @@ The failures met while the logic and its bench were built are listed below with 
 | Loss of lock was never counted after a large oscillator jump | The window monitor saw vtune at the rail for 16 clocks and re-acquired before the 256-cycle count window ended | The window monitor acts only on clocks with exactly two divider edges, so a slipping loop is left to the count window |
 | A reference controller one clock off in its sign pairing drove K to its bound at P = 13.7 and 14.3 | A sign paired with a neighbouring residue votes against the gain when the fraction lies above 1/2 | The pairing depth is a parameter in both the RTL and the model, and tests/test_logic.py holds the wrong depths as failing cases |
 | At the slow corner the model's cold start held K at 6144 codes in every channel, 20.9 % above the dtc bench's 5083, and P = 14 + 1/64 did not lock within 60 us | The gain word's lower bound (98304, K = 6144) was set from the typical DTC, and the slow DTC needs fewer codes a period | The bound is 65536 (K = 4096), below the slow corner's 5083 with margin. Case `slow_dtc` runs the logic with the slow gain (it missed by 162 % with the old bound). The model's cold start at slow then locks in 14.2 to 16.6 us with K within 1 % in the four channels (model bench at slow with the new bound) |
+| The sequencer read the window monitor's levels straight from their pins | The monitor's comparators change with vtune, asynchronously to the logic clock | `control` passes vtune_low, vtune_high and vtune_above_mid through two flip-flops, and the model's controller reads them two clocks late as well. The 13 cases of the logic bench pass, and the model's cold start at tt, slow and fast gives the same figures as without it |
 | K sat at its bound through the whole calibration with no calibration fault | The bound count needs 1024 updates, and the six gears last 768 clocks, so the fault could never fire during calibration | A K still at a bound after the last gear raises the calibration fault and restores the last good K, in the RTL and the model. Case `gain_out_of_range` (a DTC of 1.2 ps a code, K near 3330) checks it, and missed with the old rule |
 
 ## 3. Sign-off tool
