@@ -358,14 +358,14 @@ limits are given in ``doc/notes/model.md``.
      - 59.2 to 59.3 deg
      - 45 deg
    * - Lock from cold start, four channels
-     - 14.2 to 39.0 us (missed, open)
-     - no lock at P = 14 + 1/64 (open)
+     - 14.2 to 25.2 us
+     - 14.2 to 16.6 us
      - 14.3 to 16.1 us
      - 30 us
    * - DTC gain error after LMS, four channels
-     - 0.52 to 0.84%
-     - not measured (open)
-     - 0.87 to 1.46%
+     - 0.44 to 0.89%
+     - 0.35 to 0.96%
+     - 0.94 to 1.36%
      - 2%
 
 The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``

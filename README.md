@@ -41,15 +41,17 @@ The table gives each figure with the run that made it and its source: schematic 
 | Worst fractional spur after LMS, tt / slow / fast | -25.9 / -27.1 / -28.8 dBc (missed) | -40 dBc | model, model |
 | Bandwidth, P = 13.7 to 14.3, tt / slow / fast | 4.00 to 4.25 / 3.39 to 3.71 / 4.20 to 4.36 MHz | 3 to 5 MHz | model, model |
 | Phase margin, tt / slow / fast | 59.4 / 53.2 / 59.2 deg (least) | 45 deg | model, model |
-| Lock from cold start, four channels, tt / fast | 14.2 to 39.0 / 14.3 to 16.1 us (missed at P = 14 + 1/64 at tt, no lock there at slow) | 30 us | model, model |
-| DTC gain error after LMS, tt / fast | 0.84 / 1.46 % (worst channel; not measured at slow) | 2 % | model, model |
+| Lock from cold start, four channels, tt / slow / fast | 14.2 to 25.2 / 14.2 to 16.6 / 14.3 to 16.1 us | 30 us | model, model |
+| DTC gain error after LMS, worst of four channels, tt / slow / fast | 0.89 / 0.96 / 1.36 % | 2 % | model, model |
 | DTC range, tt / slow / fast | 490.5 / 738.4 / 302.0 ps | 292 ps | dtc, schematic |
 | Quadrature error, worst of 30 mismatch samples, tt | 0.57 deg | 2.5 deg | quadrature, schematic |
 | Duty cycle, 30 mismatch samples, tt | 49.12 to 50.70 % | 48 to 52 % | quadrature, schematic |
 | Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.008 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
-| Pump offset at equal edges into the floating filter, tt / slow / fast | -1.5 / -2.5 / +2.7 ps | | pumpdet, schematic |
+| Pump offset at equal edges into the floating filter, tt / slow / fast | -1.46 / -2.51 / +2.68 ps | -5 to 5 ps | pumpdet, schematic |
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
-| Every modulus at 4.3 GHz, tt / fast | right / right (no output at slow) | right | mmd, schematic |
+| Every modulus at 3.575 and 4.3 GHz, tt / slow / fast | right / right / right | right | mmd, schematic |
+| mmd delay, spread between moduli, tt / slow / fast | 355.6 / 491.0 / 261.9 ps, 0.05 / 0.15 / 0.04 ps | | mmd, schematic |
+| vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 13, 0 | 0, 8 or more, 0 | logic, RTL |

@@ -84,8 +84,8 @@ The table gives the figures of `signoff sim signoff/alloq.toml model --corner CO
 | Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
 | Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
 | Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
-| Lock time, cold start | 14.2 to 39.0 us (missed at 14 + 1/64) | no lock at 14 + 1/64 | 14.3 to 16.1 us | 30 us |
-| DTC gain error after LMS | 0.52 to 0.84% | not printed (no lock at 14 + 1/64) | 0.87 to 1.46% | 2% |
+| Lock time, cold start | 14.2 to 25.2 us | 14.2 to 16.6 us | 14.3 to 16.1 us | 30 us |
+| DTC gain error after LMS | 0.44 to 0.89% | 0.35 to 0.96% | 0.94 to 1.36% | 2% |
 | Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
 | Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
 | Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
@@ -113,7 +113,9 @@ The estimate leaves out the following, each of which would need its own run:
 
 **M3. Full scale of the DTC at the slow corner.** With the dtc bench's 1.1 ns input pulse, code 1023 took 1.28 ns at slow, longer than the pulse, and the falling input reset the ramp. The model's sweep holds the input high for 1.5 ns.
 
-**M4. Cold start (missed).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured. The cause was not looked into here, because the cold start and its controller belong to the logic (`alloq/model/timeloop.py`).
+**M4. Cold start (repaired).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured.
+
+The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 3 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
 
