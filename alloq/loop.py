@@ -38,10 +38,16 @@ DTC_CODES = (0, 160, 320, 480, 640)
 CODE_STEPS = 10
 
 # The whole transistor loop takes about an hour of CPU at tt (doc/notes/loop.md),
-# so this bench runs it at tt only. At the other corners it stops with an
-# error, and the row stays open until the settle bench and the ten-cycle
-# transistor runs take its place there.
+# so the 40-cycle run is made at tt only. The other corners run ten cycles
+# from the same preset, which show the right count and a correction of the
+# right sign, and compare the sequence with the model. They print no
+# lock_error_ps, so the lock row stays unmeasured there.
 LOOP_CORNERS = ("tt",)
+SHORT_CYCLES = 10
+
+# A wrong modulus moves the fb edge by two oscillator periods (280 ps), so
+# a cycle that moves the error by one period or more has miscounted.
+SLIP = 1 / TARGET_HZ
 
 # Oscillator settling before its frequency is read, and the reading window.
 # The tail gate, varactor gate and varactor bias nodes take some 25 ns to
@@ -418,9 +424,8 @@ def second_harmonic(time_axis, waves, edge):
 
 def main():
     folder, header, netlist, corner, vdd = setting()
-    if corner not in LOOP_CORNERS:
-        raise LoopError(f"the 40-cycle transistor loop runs at {', '.join(LOOP_CORNERS)} only; "
-                        f"corner {corner} was not run (doc/notes/loop.md)")
+    cycles = CYCLES if corner in LOOP_CORNERS else SHORT_CYCLES
+    held_cycles = HELD if corner in LOOP_CORNERS else cycles // 2
     wall = time.time()
 
     band, vtune, preset_error, drift, kvco = oscillator_preset(folder / "oscillator", header,
@@ -433,20 +438,20 @@ def main():
                      extra=start_conditions("xalloq.", vdd) + [XTRTOL])
     ref_delay, release, hold_error = place_reference(folder / "calibration", deck_args, vdd)
     deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, hold=release,
-                               stop=release + CYCLES * loopdeck.T_REF, **deck_args)
+                               stop=release + cycles * loopdeck.T_REF, **deck_args)
     cpu, _ = loopdeck.run(deck)
 
     times, errors = errors_after(deck.parent, release, vdd)
-    if times.size < CYCLES - 2:
-        raise LoopError(f"only {times.size} of {CYCLES} reference edges after the release "
+    if times.size < cycles - 2:
+        raise LoopError(f"only {times.size} of {cycles} reference edges after the release "
                         "found a fb edge")
-    held = errors[-HELD:]
+    held = errors[-held_cycles:]
     time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
     for name in loopdeck.COLUMNS:
         if name not in waves:
             raise LoopError(f"loop.txt has no column {name}")
     power = measure.average_power(time_axis, waves["supply"], vdd,
-                                  start=times[-HELD], stop=time_axis[-1])
+                                  start=times[-held_cycles], stop=time_axis[-1])
     start_error = start_frequency(time_axis, waves, release, vdd) - TARGET_HZ
     end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
                                              times[-5], times[-1]) - TARGET_HZ
@@ -462,7 +467,12 @@ def main():
         for when, error, expected in zip(times, errors, modelled):
             table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f} {expected * 1e12:10.4f}\n")
 
-    print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
+    if corner in LOOP_CORNERS:
+        print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
+    else:
+        print(f"short_count_ok = {int(np.all(np.abs(np.diff(errors)) < SLIP))}")
+        print(f"short_correction_ok = {int(abs(errors[-1]) < 0.8 * abs(errors[0]))}")
+        print(f"short_end_error_ps = {errors[-1] * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"step_error_pct = {step_error:.2f}")
     print(f"model_icp_ua = {model.icp * 1e6:.1f}")
