@@ -10,6 +10,7 @@ CYCLES  = 64       # cycles of the code sweep
 CHANGE  = 2.5      # code changes this far into the cycle before its own
 EDGE    = 0.03     # source edge
 BITS    = 10
+MID     = 512      # code of the supply run
 WIDTH   = 100      # longest source line
 
 
@@ -20,18 +21,22 @@ def code(k):
 
 codes = [code(k) for k in range(CYCLES)]
 
-def level_text(bit):
-    # The source drives a kit inverter, so it carries the complement.
-    return "0" if bit else "{vdd}"
+# The source drives a kit inverter, so it carries the complement. With
+# sweep=0 every level is that of the mid code, for the supply run.
+def level_text(bit, value):
+    if (MID >> bit) & 1:
+        return "0" if value else "{vdd*sweep}"
+    return "{vdd*(1-sweep)}" if value else "{vdd}"
 
 def pwl_tokens(bit):
     level = (codes[0] >> bit) & 1
-    tokens = ["0", level_text(level)]
+    tokens = ["0", level_text(bit, level)]
     for k in range(1, CYCLES):
         new = (codes[k] >> bit) & 1
         if new != level:
             t = TREF * (k - 1) + CHANGE
-            tokens += [f"{t:.2f}n", level_text(level), f"{t + EDGE:.2f}n", level_text(new)]
+            tokens += [f"{t:.2f}n", level_text(bit, level), f"{t + EDGE:.2f}n",
+                       level_text(bit, new)]
         level = new
     return tokens
 
@@ -62,11 +67,12 @@ a(".csparam vhalf={vdd/2}")
 a(".csparam vsupply={vdd}")
 a(f".param ncycles={CYCLES}")
 a(".csparam ncycles={ncycles}")
-a(".csparam tstop={68*tref}")
+a(".csparam tstop={(ncycles+2.5)*tref}")
+a(".param sweep=1 supply=1")
 a("")
 a("* ---- supplies ---------------------------------------------------------------")
-a("Vdd    vdd   0  {vdd}")
-a("Vdta   vdda  0  {vdd}")
+a("Vdd    vdd   0  {supply*vdd}")
+a("Vdta   vdda  0  {supply*vdd}")
 a("Vdds   vdds  0  {1.01*vdd}")
 a("")
 a("* ---- 250 MHz edge through kit inverters -------------------------------------")
@@ -89,24 +95,22 @@ a("")
 a("* ---- converter under test ---------------------------------------------------")
 a("Xdut   in " + " ".join(f"c{bit}" for bit in range(BITS - 1, -1, -1)) + " bp out vdda 0 dtc")
 a("")
-a("* ---- second converter at mid code on a 1% higher supply ---------------------")
+a("* ---- second input buffer on the supply 1% higher -----------------------------")
+a("* It drives nothing. It stays as a load on in0, so that the input edge is that")
+a("* of the bench with a second converter, whose supply step is now a second run.")
 a("Xsin1  sin1  in0  vdds 0 sg13g2_inv_2")
 a("Xsin2  sin   sin1 vdds 0 sg13g2_inv_4")
-a("Xshi   shi   vdds 0 sg13g2_tiehi")
-a("Xslo   slo   vdds 0 sg13g2_tielo")
-a("Xsup   sin shi slo slo slo slo slo slo slo slo slo slo sout vdds 0 dtc")
 a("")
 a("* ---- loads: pfd fb and code_retimer dtcout clock pins ------------------------")
 a("Xl1   q1 qn1 out vdd vdd vdd 0 sg13g2_dfrbp_1")
 a("Xl2   q2 qn2 out vdd vdd vdd 0 sg13g2_dfrbp_1")
 a("Cl    out 0 3f")
-a("Xls1   qs1 qns1 sout vdds vdds vdds 0 sg13g2_dfrbp_1")
-a("Xls2   qs2 qns2 sout vdds vdds vdds 0 sg13g2_dfrbp_1")
-a("Cls    sout 0 3f")
 a("")
 a(".control")
 a("set num_threads=1")
 a("option reltol=1e-4")
+a("")
+a("* The bypass edge is read at 265 ns, so the sweep stops 1 ns after it.")
 a("tran 1p $&tstop 0 10p")
 a("")
 a("* ---- delay of every cycle ---------------------------------------------------")
@@ -134,18 +138,26 @@ a("meas tran tin when v(in)=$&vhalf rise=1 td=$&tfrom > /dev/null")
 a("meas tran tout when v(out)=$&vhalf rise=1 td=$&tin > /dev/null")
 a("let delay = (tout - tin) * 1e12")
 a('echo "bypass $&delay" >> dtc_delays.txt')
-a("let vsup = 1.01 * vhalf")
-a("let tin = 0")
-a("let tout = 0")
-a("meas tran tin when v(sin)=$&vsup rise=1 td=8.5n > /dev/null")
-a("meas tran tout when v(sout)=$&vsup rise=1 td=$&tin > /dev/null")
-a("let delay = (tout - tin) * 1e12")
-a('echo "supply_mid $&delay" >> dtc_delays.txt')
 a("let tsweep = ncycles * 4n")
 a("let imean = 0")
 a("meas tran imean avg i(vdta) from=0.5n to=$&tsweep > /dev/null")
 a("let power = -imean * vsupply * 1e3")
 a('echo "power $&power" >> dtc_delays.txt')
+a("")
+a("* ---- mid code on a 1% higher supply -----------------------------------------")
+a("* Converter, its input buffer, code drivers and loads all move to 1.01 vdd,")
+a("* and the third edge is read, as on the separate converter this replaces.")
+a("alterparam sweep=0")
+a("alterparam supply=1.01")
+a("reset")
+a("tran 1p 11n 0 10p")
+a("let vsup = 1.01 * vhalf")
+a("let tin = 0")
+a("let tout = 0")
+a("meas tran tin when v(in)=$&vsup rise=1 td=8.5n > /dev/null")
+a("meas tran tout when v(out)=$&vsup rise=1 td=$&tin > /dev/null")
+a("let delay = (tout - tin) * 1e12")
+a('echo "supply_mid $&delay" >> dtc_delays.txt')
 a(".endc")
 a(".end")
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "dtc.sp"), "w") as deck:
