@@ -131,9 +131,11 @@ echo "mmd_power_mw = $&power"
 
 * ---- 4.3 GHz input, every ratio ----------------------------------------------
 * The word segments are the same as above, so each ratio is taken in its own.
+* Only whole output periods are read here, so the step is 20 points a clock
+* period, not 50, and the run stops 2 ns after the last edge read (73 ns).
 alterparam tclk=232.56p
 reset
-tran 2p 80n 0 4.65p
+tran 2p 75n 0 11.63p
 let fmax = 1
 foreach seg 13 14 15
   if $seg = 13
