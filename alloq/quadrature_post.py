@@ -12,7 +12,14 @@ from alloq.measure import MeasureError, crossings, load_wrdata
 
 LANES = 4
 COLUMNS = [f"lane{lane}_{phase}" for lane in range(LANES) for phase in ("i", "q")]
-INPUTS = (("mid", "7.0e9"), ("low", "6.85e9"), ("high", "7.15e9"))
+RUN_FILE = "quadrature.txt"
+
+# Input frequency and read window of each step of the run (Hz, s). The first
+# window leaves 7 ns from the operating point, the others 1.5 ns from their
+# step, and each ends at the next step.
+INPUTS = (("mid",  7.0e9,  7.0e-9, 11.0e-9),
+          ("low",  6.85e9, 12.5e-9, 16.5e-9),
+          ("high", 7.15e9, 18.0e-9, 22.0e-9))
 
 START = 7e-9
 MIN_CYCLES = 8
@@ -133,10 +140,14 @@ def worst_duty(duties):
 # One run of the deck
 # -----------------------------------------------------------------------------
 
-def measure_input(path, clock_hz, start=START):
+def measure_input(path, clock_hz, start=START, stop=None):
     """Spacing of every lane, duty of every lane phase and the spacings of
-    successive lane edges from one file."""
+    successive lane edges from one file, read from start to stop."""
     time, data = load_wrdata(path, COLUMNS)
+    if stop is not None:
+        keep = time <= stop
+        time = time[keep]
+        data = {name: value[keep] for name, value in data.items()}
     expected = 2 / clock_hz
     spacings = []
     duties = []
@@ -164,11 +175,11 @@ def main():
     all_spacings = []
     all_duties = []
     all_edges = []
-    for label, clock in INPUTS:
-        path = os.path.join(folder, f"quadrature_{clock}.txt")
-        if not os.path.isfile(path):
-            raise MeasureError(f"missing run file {path}")
-        spacings, duties, edge_spacings = measure_input(path, float(clock))
+    path = os.path.join(folder, RUN_FILE)
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing run file {path}")
+    for label, clock, start, stop in INPUTS:
+        spacings, duties, edge_spacings = measure_input(path, clock, start, stop)
         all_spacings += spacings
         all_duties += duties
         all_edges += edge_spacings

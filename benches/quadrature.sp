@@ -3,7 +3,11 @@ quadrature bench: lane buffer phase spacing and duty at the channel centre and e
 * quadrature.sp    Quadrature error and duty at the lane outputs
 * -----------------------------------------------------------------------------
 
-.param fclk   = 7.0g
+.param fmid   = 7.0g
+.param flow   = 6.85g
+.param fhigh  = 7.15g
+.param tlow   = 11n
+.param thigh  = 16.5n
 .param vpeak  = 0.395
 
 * -----------------------------------------------------------------------------
@@ -28,8 +32,12 @@ xmvco    ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4
 * The drain pair sits at vdd through the drain winding.  Each side swings
 * 0.395 V peak, the 0.79 V peak differential of the vco bench at tt, which the
 * tail trim is to hold at every corner.  100 Ohm stands in for the tank.
-vsrcp    srcp 0 sin({vdd}  {vpeak} {fclk})
-vsrcn    srcn 0 sin({vdd} {-vpeak} {fclk})
+* The input runs at the channel centre, then steps to the low and the high
+* end with continuous phase.
+bsrcp    srcp 0 v = {vdd} + {vpeak}*sin(2*pi*({fmid}*min(time, {tlow})
++        + {flow}*min(max(time - {tlow}, 0), {thigh - tlow}) + {fhigh}*max(time - {thigh}, 0)))
+bsrcn    srcn 0 v = {vdd} - {vpeak}*sin(2*pi*({fmid}*min(time, {tlow})
++        + {flow}*min(max(time - {tlow}, 0), {thigh - tlow}) + {fhigh}*max(time - {thigh}, 0)))
 rsrcp    srcp drain_p 100
 rsrcn    srcn drain_n 100
 
@@ -91,23 +99,19 @@ set num_threads=1
 * Channel centre and ends
 * -----------------------------------------------------------------------------
 
-* Each run starts from the operating point and needs 6 ns for the clock
-* coupling and common-mode nodes to settle, so the post script reads edges
-* from 7 ns on.
-foreach fin 7.0e9 6.85e9 7.15e9
-  alterparam fclk = $fin
-  reset
-  tran 2.5p 11n 0 2.5p
-  let lane0_i = v(lane0_ip) - v(lane0_in)
-  let lane0_q = v(lane0_qp) - v(lane0_qn)
-  let lane1_i = v(lane1_ip) - v(lane1_in)
-  let lane1_q = v(lane1_qp) - v(lane1_qn)
-  let lane2_i = v(lane2_ip) - v(lane2_in)
-  let lane2_q = v(lane2_qp) - v(lane2_qn)
-  let lane3_i = v(lane3_ip) - v(lane3_in)
-  let lane3_q = v(lane3_qp) - v(lane3_qn)
-  wrdata quadrature_{$fin}.txt lane0_i lane0_q lane1_i lane1_q lane2_i lane2_q lane3_i lane3_q
-end
+* From the operating point the clock coupling and common-mode nodes need
+* 6 ns to settle, so the centre is read from 7 to 11 ns.  After each step of
+* the input the post script leaves 1.5 ns before it reads the next 4 ns.
+tran 2.5p 22n 0 2.5p
+let lane0_i = v(lane0_ip) - v(lane0_in)
+let lane0_q = v(lane0_qp) - v(lane0_qn)
+let lane1_i = v(lane1_ip) - v(lane1_in)
+let lane1_q = v(lane1_qp) - v(lane1_qn)
+let lane2_i = v(lane2_ip) - v(lane2_in)
+let lane2_q = v(lane2_qp) - v(lane2_qn)
+let lane3_i = v(lane3_ip) - v(lane3_in)
+let lane3_q = v(lane3_qp) - v(lane3_qn)
+wrdata quadrature.txt lane0_i lane0_q lane1_i lane1_q lane2_i lane2_q lane3_i lane3_q
 
 .endc
 .end

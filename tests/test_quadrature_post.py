@@ -37,8 +37,8 @@ def lane_wave(time, centre, duty=0.5, period=PERIOD):
     return SWING * np.tanh(4 * (np.cos(phase) - math.cos(math.pi * duty)))
 
 
-def lane_pair(spacing=90.0, i_duty=0.5, q_duty=0.5, period=PERIOD):
-    time = np.arange(0, STOP, STEP)
+def lane_pair(spacing=90.0, i_duty=0.5, q_duty=0.5, period=PERIOD, stop=STOP):
+    time = np.arange(0, stop, STEP)
     centre = 0.1e-9
     i_value = lane_wave(time, centre, i_duty, period)
     q_value = lane_wave(time, centre + spacing / 360 * period, q_duty, period)
@@ -53,13 +53,21 @@ def write_run(path, lanes):
 
 
 def write_folder(folder, spacings, duties=None):
-    """One run file for each input frequency, lane k of every file with
-    spacings[k] and I duty duties[k]."""
+    """The run file with each input frequency in its own window, lane k with
+    spacings[k] and I duty duties[k] in every window."""
     duties = duties or [0.5] * len(spacings)
-    for _, clock in quadrature_post.INPUTS:
-        period = 2 / float(clock)
-        write_run(folder / f"quadrature_{clock}.txt",
-                  [lane_pair(s, d, 0.5, period) for s, d in zip(spacings, duties)])
+    stop = quadrature_post.INPUTS[-1][3]
+    lanes = []
+    for spacing, duty in zip(spacings, duties):
+        time = None
+        i_value = q_value = 0
+        for _, clock, start, _ in quadrature_post.INPUTS:
+            time, i_step, q_step = lane_pair(spacing, duty, 0.5, 2 / clock, stop)
+            late = time >= start - 1e-9
+            i_value = np.where(late, i_step, i_value)
+            q_value = np.where(late, q_step, q_value)
+        lanes.append((time, i_value, q_value))
+    write_run(folder / quadrature_post.RUN_FILE, lanes)
 
 
 # -----------------------------------------------------------------------------
@@ -232,7 +240,7 @@ def test_post_prints_worst_lane(tmp_path):
 
 def test_post_fails_on_missing_run(tmp_path):
     write_folder(tmp_path, [90.0] * 4)
-    os.remove(tmp_path / f"quadrature_{quadrature_post.INPUTS[-1][1]}.txt")
+    os.remove(tmp_path / quadrature_post.RUN_FILE)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "quad_error_deg" not in result.stdout

@@ -4,11 +4,11 @@
 
 The `quadrature` bench (`benches/quadrature.sp`) holds the clock path of the analog top from the oscillator drains to the lanes. The quadrature divider is driven by a sine pair about vdd, each side 0.395 V peak behind 100 Ohm, which is the 0.79 V peak differential swing of the vco bench at tt. The same swing is used at every corner, because the oscillator's tail trim is to hold its swing near 0.75 V at each of them. The divider drives four lane buffers, repeated as instances, with a 100 fF `cap_cmim` on every lane output. Its I phase drives a `cml_to_cmos` loaded by the mmd clock input (sg13g2_inv_2 into sg13g2_inv_4), and its Q phase drives the dummy `cml_to_cmos`, which is unloaded as in the analog top. The divider and lane buffers take their currents from the `bias` cell on one supply, with `en` tied high through 1 kOhm and a diode-connected NMOS on the oscillator's bias output.
 
-The deck runs three transients of 11 ns at 2.5 ps steps, at the channel centre (7.0 GHz input) and at the channel ends (6.85 and 7.15 GHz). Each starts from the operating point, and the clock coupling and common-mode nodes need about 6 ns to settle, so edges are read from 7 ns on. That leaves 13 to 14 output cycles in each run. The deck writes the differential I and Q output of each lane, and `alloq/quadrature_post.py` measures them.
+The deck runs one transient of 22 ns at 2.5 ps steps. The input starts at the channel centre (7.0 GHz) and steps with continuous phase to the low end (6.85 GHz) at 11 ns and to the high end (7.15 GHz) at 16.5 ns. From the operating point the clock coupling and common-mode nodes need about 6 ns to settle, so the centre is read from 7 to 11 ns. After each step the post script leaves 1.5 ns and reads the next 4 ns (12.5 to 16.5 ns and 18 to 22 ns). Each window holds 13 to 14 output cycles. The deck writes the differential I and Q output of each lane, and `alloq/quadrature_post.py` measures them. Earlier versions ran each input in its own 11 ns transient from the operating point (doc/notes/bench_time.md).
 
 ## 2. Figures
 
-Every figure comes from the zero crossings of the differential lane outputs after 7 ns, averaged over the cycles of the window. A run fails when a lane output does not toggle, when its period is more than 0.5 % away from twice the input period, or when fewer than eight whole cycles remain. The table defines the figures.
+Every figure comes from the zero crossings of the differential lane outputs in the read window of its input, averaged over the cycles of the window. A run fails when a lane output does not toggle, when its period is more than 0.5 % away from twice the input period, or when fewer than eight whole cycles remain. The table defines the figures.
 
 | Figure | Definition |
 |---|---|
