@@ -37,7 +37,7 @@ The bits are read at three instants of the cycle. The cell-2 swallow flip-flop r
 
 The testbench (`benches/mmd.sp`) drives `clk` from a pulse source behind 200 Ohm and two kit inverters (sg13g2_inv_2, sg13g2_inv_4). The clock starts high. The output is loaded by a sg13g2_inv_1 in place of the DTC input and by the clock pins of the three kit flip-flops that drive p2, p1 and p0, as the code retimer does. Between 0 and 80 ns the words give 13, 14 and 15 in turn. From 80 to 110 ns p0 toggles on every output edge (14 and 15), and from 110 to 140 ns p1 toggles (13 and 15). Every interval from 84 ns on is compared with the word present at its end, which is the word loaded after its start edge, and mismatches are counted in `mmd_switch_errors`.
 
-The delay is taken from the `clk` edge that launches the output flip-flop to the rising edge of `out`, once for each ratio. A second transient repeats the first 80 ns at 4.3 GHz and reads 13, 14 and 15 in their own segments. `fmax_ok_4p3` is 1 only when all three are exact.
+The delay is taken from the `clk` edge that launches the output flip-flop to the rising edge of `out`, once for each ratio. A second transient repeats the first 75 ns at 4.3 GHz and reads 13, 14 and 15 in their own segments. It reads whole output periods only, so it takes 20 points a clock period (11.63 ps) instead of the 50 of the first run (doc/notes/bench_time.md). `fmax_ok_4p3` is 1 only when all three are exact.
 
 ## 4. Results
 
