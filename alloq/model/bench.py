@@ -74,7 +74,9 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "deck.sp"
         deck.write_text("\n".join(lines) + "\n")
-        loopdeck.run(deck)
+        cpu, _ = loopdeck.run(deck)
+        with open(self.folder / "deck_cpu.txt", "a") as log:
+            log.write(f"{name} {cpu:.1f}\n")
         return folder
 
 
@@ -220,8 +222,8 @@ def pump_figures(runner, code, vtune):
     lock = read_table(folder / "lock.txt", 3, header_line=True)
     up = read_table(folder / "up.txt", 2, header_line=True)
     down = read_table(folder / "down.txt", 2, header_line=True)
-    width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, 4.2e-9, 8.2e-9)
-    width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, 4.2e-9, 8.2e-9)
+    width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, *decks.LOCK_WINDOW)
+    width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, *decks.LOCK_WINDOW)
     window = (up[:, 0] >= 1.2e-9) & (up[:, 0] <= 3.2e-9)
     i_up = np.mean(up[window, 1])
     window = (down[:, 0] >= 1.2e-9) & (down[:, 0] <= 3.2e-9)

@@ -14,6 +14,11 @@ OSC_STOP = 4.2e-9
 KICK_STEP = 1.4e-12
 KICK_EDGE = 4e-12
 
+# Pulse widths in lock are read over one reference period, 4.2 to 8.2 ns, so
+# the lock run stops 0.2 ns after it.
+LOCK_WINDOW = (4.2e-9, 8.2e-9)
+LOCK_STOP = 8.4e-9
+
 NOISE_SWEEP = "dec 10 1k 40g"
 PMOS_MIRROR = "sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u"
 
@@ -242,7 +247,7 @@ def pump_current(header, netlist, vdd, code, vtune):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 1p 12n 0 5p",
+        f"tran 1p {LOCK_STOP:g} 0 5p",
         "wrdata lock.txt v(up) v(dn)",
         "alterparam fbon=0",
         "reset",
