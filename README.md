@@ -87,22 +87,22 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run`, from hand runs of `signoff sim` at tt on this machine, and the sum over the corners at which each bench runs. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The dtc, mmd, quadrature, vco and model rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the quadrature samples from `signoff sim signoff/alloq.toml quadrature --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
 | loop | 4966 s (40-cycle run 3456 s) | tt | 4966 s |
-| quadrature | 1717 s | tt with 30 samples, slow, fast | 1823 s |
-| mmd | 705 s | tt, slow, fast | 2157 s |
-| vco | 567 s | tt, slow, fast | about 1700 s |
-| dtc | 453 s | tt, slow, fast | about 1360 s |
-| model | 415 s | tt, slow, fast | 1256 s |
+| quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
+| mmd | 340 s | tt, slow, fast | 937 s |
+| vco | 208 s | tt, slow, fast | about 620 s |
+| dtc | 129 s | tt, slow, fast | 336 s |
+| model | 213 s | tt, slow, fast | 698 s |
 | pfdcp | 841 s | tt with 20 samples, slow, fast | about 920 s |
 | pumpdet | 304 s | tt, slow, fast | about 910 s |
 | retimer | 268 s | tt, slow, fast | about 800 s |
 | refbuf | 258 s | tt, slow, fast | about 770 s |
 | divider, bias, logic | 37, 34 and 29 s | | about 230 s |
-| faults (model bench at three corners, logic bench) | | | about 1290 s |
-| Sum | | | about 300 CPU minutes |
+| faults (model bench at three corners, logic bench) | | | about 730 s |
+| Sum | | | about 210 CPU minutes |
 
-The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time. The loop bench's presets, the mmd bench and the quadrature bench's samples are the first to be shortened, and this is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is still above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` may not finish in time. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time in the runs of this release (doc/notes/bench_time.md). The loop bench's presets are the next to be shortened, and the rows from earlier runs are to be measured again on one machine, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).

@@ -22,7 +22,7 @@ The input presents one sg13g2_inv_1 gate to the divider, and each code bit one s
 
 ## 2. Testbench
 
-The testbench (`benches/dtc.sp`) drives `in` at 250 MHz from a pulse source behind 200 Ohm and two kit inverters, high for 1.1 ns. The code bus comes from PWL sources through kit inverters, one code per reference cycle. A 64-code run takes 3.7 minutes at tt, so the full 1024-code sweep (about an hour) was not run, and the bench runs 64 codes: 0, 1023 and both codes around every carry of bit 5 and up (31 and 32, 63 and 64, and so on). The output is loaded by two sg13g2_dfrbp_1 clock pins and 3 fF. The sweep stops 1 ns after the bypass edge that it reads (266 ns). A second transient of 11 ns then holds code 512 and raises the supply of the converter, its input buffer, code drivers and loads by 1%, and the delay of its third edge gives the supply sensitivity. The deck writes `dtc_delays.txt` in its run folder, and `alloq/dtc_post.py` fits it. Both runs use reltol 1e-4 and a 10 ps maximum step. Earlier versions took the supply step from a second converter in the sweep, which nearly doubled the transistors of the 272 ns run (doc/notes/bench_time.md).
+The testbench (`benches/dtc.sp`) drives `in` at 250 MHz from a pulse source behind 200 Ohm and two kit inverters, high for 1.1 ns. The code bus comes from PWL sources through kit inverters, one code per reference cycle. A 64-code run takes 3.7 minutes at tt, so the full 1024-code sweep (about an hour) was not run, and the bench runs 64 codes: 0, 1023 and both codes around every carry of bit 5 and up (31 and 32, 63 and 64, and so on). The output is loaded by two sg13g2_dfrbp_1 clock pins and 3 fF. The sweep stops 1 ns after the bypass edge that it reads (266 ns). A second transient of 11 ns then holds code 512 and raises the supply of the converter, its input buffer, code drivers and loads by 1%, and the delay of its third edge gives the supply sensitivity. The deck writes `dtc_delays.txt` in its run folder, and `alloq/dtc_post.py` fits it. Both runs use reltol 1e-4 and a 10 ps maximum step. Earlier versions took the supply step from a second converter in the sweep, which nearly doubled the transistors of the 272 ns run. The bench now takes 129, 83 and 124 s of CPU at tt, slow and fast (`signoff sim signoff/alloq.toml dtc --corner CORNER --samples 0`), against 182, 176 and 230 s for the earlier deck on the same machine, and its delays moved by less than the 1 ps that the time grid allows (doc/notes/bench_time.md).
 
 The fit is a least-squares line of delay against code over the swept codes. INL is the deviation from that line and DNL is taken over each step between swept codes.
 

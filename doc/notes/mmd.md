@@ -59,6 +59,8 @@ The table gives the figures of `signoff sim signoff/alloq.toml mmd --corner CORN
 | fmax_ok_4p3 | 1 | 0 | 1 | 1 |
 | CPU time (s) | 705 | 692 | 760 | |
 
+With the 4.3 GHz run at 20 points a clock period, the same figures took 340, 314 and 283 s of CPU at tt, slow and fast (`signoff sim signoff/alloq.toml mmd --corner CORNER --samples 0`), except `mmd_ratio_15_4p3` at fast, which reads 15.0008 (doc/notes/bench_time.md).
+
 At tt and fast every ratio is exact at 3.575 and 4.3 GHz, and every one of the 13 switched intervals counted the word loaded at its start. The delay at tt is 20 ps longer than that of the previous netlist (310.42 ps) and moves by 11.6 ps between the ratios, probably because the output flip-flop is set through `hb` at the end of B for 14 and through `cb` at the end of C for 13 and 15. The previous netlist used 0.94 mW at tt.
 
 The figure `mmd_p_sample_after_out_ps` is negative at tt and fast and is not valid. The bench takes the first fall of `q2b_2` after `out` rises, but `q2b_2` is a TSPC output held high, which dips below mid supply at each `ck2` edge. A scratch run at tt and 3.575 GHz with the word for 15 showed such a dip 22 ps after `out` rose, right after a `ck2` edge. The zero switch errors over the p1 toggles from 110 ns on agree with a p1 read after the output edge, but the p1 read time of this netlist has not been measured yet.

@@ -37,7 +37,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | Run | Deck | Gives |
 |---|---|---|
 | kvco_P_bB_* | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns | band, vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
-| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | Icp (mean of up and down) and the pulse width in lock |
+| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | Icp (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
 | filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
 | isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
 | core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
@@ -61,7 +61,7 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
 | bandwidth_mhz, phase_margin_deg | unity-gain frequency and margin of G |
 | lock_time_us, dtc_gain_error_pct | cold start of the cycle-by-cycle loop |
-| bench_cpu_s | CPU time of every deck of the bench |
+| bench_cpu_s | CPU time of every deck of the bench, split by deck in `deck_cpu.txt` of the run folder |
 
 ## 3. Results
 

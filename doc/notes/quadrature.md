@@ -31,7 +31,9 @@ The divider is not drawn yet, so every figure here comes from the schematics, an
 | edge_error_deg | 0.03 | 0.05 | 0.05 | |
 | CPU time of the bench (s) | 52.8 | 46.3 | 60.1 | |
 
-The mismatch run is `signoff sim signoff/alloq.toml quadrature --corner tt -j 2`, 30 samples with the kit's mismatch models and seeds 1 to 30. It took 1717 s of CPU on two cores (18 minutes of wall time) with the nominal tt run included, about 55 s a sample. The table gives the range of each figure over the samples and the sigma that signoff prints for it.
+The figures above come from the three transients of earlier versions of the deck. The single run reads the same centre figures, and the ends within a few thousandths of a degree and of a percent, in 15.3, 23.2 and 21.9 s of CPU at tt, slow and fast (doc/notes/bench_time.md).
+
+The mismatch run is `signoff sim signoff/alloq.toml quadrature --corner tt -j 2`, 30 samples with the kit's mismatch models and seeds 1 to 30. It took 1717 s of CPU on two cores (18 minutes of wall time) with the nominal tt run included, about 55 s a sample. With the single run of section 1 the same samples took 523 s, against 1010 s for the three-run deck on the same machine, and the worst quadrature error became 0.5664 degrees (sample 21) and the duty range 49.12 to 50.70 % (doc/notes/bench_time.md). The table gives the range of each figure over the samples and the sigma that signoff prints for it.
 
 | Figure | Lowest | Highest | Sigma | Limit |
 |---|---|---|---|---|
