@@ -192,19 +192,19 @@ tt.
      - Range
      - 490.5 ps
      - 738.4 ps
-     - 302.0 ps
+     - 302.1 ps
      - dtc
    * - dtc
      - INL, 64 codes
-     - 7.0 ps
+     - 6.9 ps
      - 20.2 ps
-     - 3.7 ps
+     - 3.6 ps
      - dtc
    * - dtc
      - Delay change for +1 % supply, mid code
-     - -1.85 %
-     - -1.37 %
-     - -1.90 %
+     - -1.83 %
+     - -1.36 %
+     - -1.72 %
      - dtc
    * - mmd
      - Ratios 13, 14, 15 at 3.575 and 4.3 GHz
@@ -215,7 +215,7 @@ tt.
    * - quad_divider
      - Quadrature error at the lane outputs, nominal devices
      - 0.006 deg
-     - 0.008 deg
+     - 0.007 deg
      - 0.004 deg
      - quadrature
    * - quad_divider

@@ -43,10 +43,10 @@ The table gives each figure with the run that made it and its source: schematic 
 | Phase margin, tt / slow / fast | 59.4 / 53.2 / 59.2 deg (least) | 45 deg | model, model |
 | Lock from cold start, four channels, tt / fast | 14.2 to 39.0 / 14.3 to 16.1 us (missed at P = 14 + 1/64 at tt, no lock there at slow) | 30 us | model, model |
 | DTC gain error after LMS, tt / fast | 0.84 / 1.46 % (worst channel; not measured at slow) | 2 % | model, model |
-| DTC range, tt / slow / fast | 490.5 / 738.4 / 302.0 ps | 292 ps | dtc, schematic |
+| DTC range, tt / slow / fast | 490.5 / 738.4 / 302.1 ps | 292 ps | dtc, schematic |
 | Quadrature error, worst of 30 mismatch samples, tt | 0.57 deg | 2.5 deg | quadrature, schematic |
 | Duty cycle, 30 mismatch samples, tt | 49.12 to 50.70 % | 48 to 52 % | quadrature, schematic |
-| Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.008 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
+| Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.007 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
 | Pump offset at equal edges into the floating filter, tt / slow / fast | -1.5 / -2.5 / +2.7 ps | | pumpdet, schematic |
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
 | Every modulus at 4.3 GHz, tt / fast | right / right (no output at slow) | right | mmd, schematic |
@@ -87,7 +87,7 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The dtc, mmd, quadrature, vco and model rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the quadrature samples from `signoff sim signoff/alloq.toml quadrature --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The dtc, mmd, quadrature, vco, model and pfdcp rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
@@ -97,12 +97,12 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | vco | 208 s | tt, slow, fast | about 620 s |
 | dtc | 129 s | tt, slow, fast | 336 s |
 | model | 213 s | tt, slow, fast | 698 s |
-| pfdcp | 841 s | tt with 20 samples, slow, fast | about 920 s |
+| pfdcp | 22 s, 412 s with the 20 samples | tt with 20 samples, slow, fast | 452 s |
 | pumpdet | 304 s | tt, slow, fast | about 910 s |
 | retimer | 268 s | tt, slow, fast | about 800 s |
 | refbuf | 258 s | tt, slow, fast | about 770 s |
 | divider, bias, logic | 37, 34 and 29 s | | about 230 s |
 | faults (model bench at three corners, logic bench) | | | about 730 s |
-| Sum | | | about 210 CPU minutes |
+| Sum | | | about 200 CPU minutes |
 
-The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is still above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` may not finish in time. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time in the runs of this release (doc/notes/bench_time.md). The loop bench's presets are the next to be shortened, and the rows from earlier runs are to be measured again on one machine, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is still at the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, with no margin, so on such a machine `.ci/run` may not finish in time. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time in the runs of this release (doc/notes/bench_time.md). The loop bench's presets are the next to be shortened, and the rows from earlier runs are to be measured again on one machine, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).

@@ -130,6 +130,6 @@ Every row keeps its verdict at every corner.
 
 **Model bench.** The impulse sensitivity runs take 1.4 ps so that the 4 ps kick edges are resolved, and their 3 ns start is shared by the plain and the kicked run, which ngspice cannot fork. The DTC sweep, the Kvco runs and the reference slope read the whole of their runs.
 
-**pfdcp.** The reference spur is read from 20 to 36 ns. Read from 16 to 32 ns of the same nominal tt run (`signoff sim signoff/alloq.toml pfdcp --corner tt --samples 0`, 21.9 s), the figures are -55.533 dBc and 2.389 mV against -55.531 dBc and 2.390 mV, so the run could stop at 32 ns and take 11% less. It was not cut, because the 20 mismatch samples, whose lock point moves with the offsets, were not run to check it.
+**pfdcp.** The reference spur is read from 20 to 36 ns. On the nominal tt run (`signoff sim signoff/alloq.toml pfdcp --corner tt --samples 0`, 21.9 s) a window of 16 to 32 ns reads -55.533 dBc against -55.531 dBc. A deck that stopped at 32 ns and read from 16 ns gave -55.54, -53.59 and -57.23 dBc at tt, slow and fast against -55.53, -53.58 and -57.24 dBc. On the 20 mismatch samples of the tt run (`signoff sim signoff/alloq.toml pfdcp --corner tt -j 2`, 412 s), however, the 16 to 32 ns window of the same waveforms moves the spur by -0.008 to +0.030 dB, and the worst sample (11) reads -52.956 dBc against -52.986 dBc, while a window from 12 ns moves sample 10 by almost 1 dB. That sample is still settling between 16 and 20 ns, and the shorter run would read its spur lower, so the bench keeps its 36 ns.
 
 **Other benches.** pumpdet, retimer and refbuf were not measured.
