@@ -126,7 +126,7 @@ Every row keeps its verdict at every corner.
 
 **mmd, 3.575 GHz run.** A step of 11.2 ps cut the iterations by 38% and moved the delay by 0.006 ps, but the mean supply current by 0.17%, against 0.04% between 2.8 and 5.6 ps, so the step stays at 5.6 ps. The switched-word test reads 14 output edges from 84 ns at 13 to 15 clock periods apart, which reaches about 137 ns, so the run keeps its 140 ns.
 
-**Quadrature step.** The 2.5 ps step is 56 points a cycle at 7.15 GHz, and 2.8 ps (50 points) would save about 10%. It was not tried, because the samples would move by the grid alone.
+**Quadrature step.** The 2.5 ps step is 56 points a cycle at 7.15 GHz. A nominal tt run of the single-run deck at 2.75 ps (51 points) moved the quadrature error by up to 0.0005 degrees (0.0061 to 0.0056 at the centre) for a saving of about 9%, so the step stays at 2.5 ps.
 
 **Model bench.** The impulse sensitivity runs take 1.4 ps so that the 4 ps kick edges are resolved, and their 3 ns start is shared by the plain and the kicked run, which ngspice cannot fork. The DTC sweep, the Kvco runs and the reference slope read the whole of their runs.
 
