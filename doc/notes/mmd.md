@@ -37,7 +37,7 @@ The bits are read at three instants of the cycle. The cell-2 swallow flip-flop r
 
 The testbench (`benches/mmd.sp`) drives `clk` from a pulse source behind 200 Ohm and two kit inverters (sg13g2_inv_2, sg13g2_inv_4). The clock starts high. The output is loaded by a sg13g2_inv_1 in place of the DTC input and by the clock pins of the three kit flip-flops that drive p2, p1 and p0, as the code retimer does. Between 0 and 80 ns the words give 13, 14 and 15 in turn. From 80 to 110 ns p0 toggles on every output edge (14 and 15), and from 110 to 140 ns p1 toggles (13 and 15). Every interval from 84 ns on is compared with the word present at its end, which is the word loaded after its start edge, and mismatches are counted in `mmd_switch_errors`.
 
-The delay is taken from the `clk` edge that launches the output flip-flop to the rising edge of `out`, once for each ratio. The launching edge is found on `ck1`, as the last `ck1` rise before `pulse` rises, and is traced back to `clk` by the buffer delay, because at slow the buffer and the output flip-flop together take more than one input period. The largest difference between the three delays is printed as `modulus_spread_ps`. A second transient repeats the first 80 ns at 4.3 GHz and reads 13, 14 and 15 in their own segments. `fmax_ok_4p3` is 1 only when all three are exact.
+The delay is taken from the `clk` edge that launches the output flip-flop to the rising edge of `out`, once for each ratio. The launching edge is found on `ck1`, as the last `ck1` rise before `pulse` rises, and is traced back to `clk` by the buffer delay, because at slow the buffer and the output flip-flop together take more than one input period. The largest difference between the three delays is printed as `modulus_spread_ps`. A second transient repeats the first 75 ns at 4.3 GHz and reads 13, 14 and 15 in their own segments. It reads whole output periods only, so it takes 20 points a clock period (11.63 ps) instead of the 50 of the first run (doc/notes/bench_time.md). `fmax_ok_4p3` is 1 only when all three are exact.
 
 ## 4. Results
 
@@ -63,6 +63,8 @@ The table gives the figures of `signoff sim signoff/alloq.toml mmd --corner CORN
 | CPU time (s) | 382 | 317 | 487 | 1800 |
 
 Every ratio is exact at 3.575 and 4.3 GHz at every corner, and every one of the 13 switched intervals counted the word loaded at its start. The delay now differs by at most 0.15 ps between the ratios, against 11.58 ps at tt for the netlist before F7 and F8. The delay at tt is 25 ps longer than that netlist's 330.74 ps, because of the two added buffer stages. The power at tt rose from 1.263 to 1.773 mW, mostly in the sg13g2_inv_16 and inv_8 that drive `ck1`. The mismatch samples of the bench were not run.
+
+@@MERGED@@
 
 The figure `mmd_p_sample_after_out_ps` is negative at every corner and is not valid. The bench takes the first fall of `q2b_2` after `out` rises, but `q2b_2` is a TSPC output held high, which dips below mid supply at each `ck2` edge. A scratch run at tt and 3.575 GHz with the word for 15 showed such a dip 22 ps after `out` rose, right after a `ck2` edge. The zero switch errors over the p1 toggles from 110 ns on agree with a p1 read after the output edge, but the p1 read time of this netlist has not been measured yet.
 
