@@ -64,7 +64,7 @@ The table gives the figures of `signoff sim signoff/alloq.toml mmd --corner CORN
 
 Every ratio is exact at 3.575 and 4.3 GHz at every corner, and every one of the 13 switched intervals counted the word loaded at its start. The delay now differs by at most 0.15 ps between the ratios, against 11.58 ps at tt for the netlist before F7 and F8. The delay at tt is 25 ps longer than that netlist's 330.74 ps, because of the two added buffer stages. The power at tt rose from 1.263 to 1.773 mW, mostly in the sg13g2_inv_16 and inv_8 that drive `ck1`. The mismatch samples of the bench were not run.
 
-@@MERGED@@
+The CPU times in the table come from the bench with the 4.3 GHz run at 50 points a clock period. With 20 points a period (doc/notes/bench_time.md) the same netlist gave every figure of the table unchanged at tt, slow and fast (`signoff sim signoff/alloq.toml mmd --corner CORNER --samples 0`), the 4.3 GHz ratios exact.
 
 The figure `mmd_p_sample_after_out_ps` is negative at every corner and is not valid. The bench takes the first fall of `q2b_2` after `out` rises, but `q2b_2` is a TSPC output held high, which dips below mid supply at each `ck2` edge. A scratch run at tt and 3.575 GHz with the word for 15 showed such a dip 22 ps after `out` rose, right after a `ck2` edge. The zero switch errors over the p1 toggles from 110 ns on agree with a p1 read after the output edge, but the p1 read time of this netlist has not been measured yet.
 
