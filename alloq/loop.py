@@ -61,10 +61,12 @@ LATE_STOP = 64e-9
 # The loop deck holds the pump node at the preset for HOLD_CYCLES reference
 # periods from the first comparison, so that the oscillator's amplitude and
 # bias have settled when the loop starts. The first fb edge is found with
-# the reference held until HOLD_REFERENCE (the first fb edge comes at 5.0 ns
-# at tt).
+# the reference held until HOLD_REFERENCE. The first fb edge comes at 5.0 ns
+# at tt, but at 12.9 ns at slow, where the oscillator starts at 3 ns and the
+# mmd's first output comes two cycles later (probe of the first-edge deck).
 HOLD_CYCLES = 2
 HOLD_REFERENCE = 6.5e-9
+HOLD_REFERENCE_AT = {"slow": 14.5e-9}
 
 
 # The logic's bridges make ngspice cut trtol to 1, which doubles the time
@@ -352,22 +354,22 @@ def pump_code(kvco):
     return min(7, max(0, code))
 
 
-def first_fb_edge(folder, deck_args, vdd):
+def first_fb_edge(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     """First fb edge and the reference buffer's delay. One run with the
     reference held until HOLD_REFERENCE gives both: the first fb edge comes
     before any reference edge, and the buffer inverts, so its first rising
     edge follows the falling zero crossing of the sine, half a period after
     the start."""
-    deck = loopdeck.write_deck(folder, ref_delay=HOLD_REFERENCE,
-                               stop=HOLD_REFERENCE + loopdeck.T_REF * 0.75, **deck_args)
+    deck = loopdeck.write_deck(folder, ref_delay=hold_reference,
+                               stop=hold_reference + loopdeck.T_REF * 0.75, **deck_args)
     loopdeck.run(deck)
     time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
     ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
     fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
-    ref = ref[ref > HOLD_REFERENCE]
-    if ref.size == 0 or fb.size == 0 or fb[0] > HOLD_REFERENCE:
+    ref = ref[ref > hold_reference]
+    if ref.size == 0 or fb.size == 0 or fb[0] > hold_reference:
         raise LoopError("calibration run gave no reference edge or no fb edge before the reference")
-    return fb[0], ref[0] - HOLD_REFERENCE
+    return fb[0], ref[0] - hold_reference
 
 
 def release_time(first_reference):
@@ -383,13 +385,14 @@ def errors_after(folder, release, vdd):
     return times[keep], errors[keep]
 
 
-def place_reference(folder, deck_args, vdd):
+def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     """Reference start and release time that give PHASE_ERROR at the first
     comparison after release. The first reference edge is placed
     PHASE_ERROR ahead of the first fb edge. A run through the release then
     gives the error that the hold left, and the reference moves by its
     difference, well inside the 2 ns that the word selection allows."""
-    first_fb, buffer_delay = first_fb_edge(folder / "first_edge", deck_args, vdd)
+    first_fb, buffer_delay = first_fb_edge(folder / "first_edge", deck_args, vdd,
+                                           hold_reference)
     first_reference = first_fb - PHASE_ERROR
     ref_delay = first_reference - buffer_delay
     if ref_delay < 0:
@@ -436,7 +439,8 @@ def main():
     deck_args = dict(header=header, behavioural="none", netlist=netlist, p=P, k=gain,
                      vtune=vtune, band=band, icp=icp, max_step=MAX_STEP, kick=KICK,
                      extra=start_conditions("xalloq.", vdd) + [XTRTOL])
-    ref_delay, release, hold_error = place_reference(folder / "calibration", deck_args, vdd)
+    ref_delay, release, hold_error = place_reference(
+        folder / "calibration", deck_args, vdd, HOLD_REFERENCE_AT.get(corner, HOLD_REFERENCE))
     deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, hold=release,
                                stop=release + cycles * loopdeck.T_REF, **deck_args)
     cpu, _ = loopdeck.run(deck)
