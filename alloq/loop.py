@@ -24,10 +24,14 @@ MAX_STEP = 2.8e-12
 KICK = 0.1
 WINDOW = (0.30, 0.84)
 
-# Band whose window middle lies nearest 7.15 GHz in the vco bench at tt. The
-# preset steps away from it when the fitted vtune leaves the window.
+# Band whose window middle lies nearest 7.15 GHz in the vco bench at tt. When
+# the fitted vtune leaves the window, the preset moves by the number of band
+# steps (about 60 MHz, a higher code lower) between the channel and the
+# band's frequency at mid window.
 BAND_START = 5
 BAND_TRIES = 4
+BAND_STEP = 60e6
+MID_WINDOW = 0.57
 
 # Codes the channel uses: up to K / P, about 650 at P = 14.3. The gain is fitted
 # over that span, as a calibration in this channel would find it.
@@ -224,12 +228,13 @@ def oscillator_preset(folder, header, netlist, vdd):
         if high <= low:
             raise LoopError(f"band {band}: frequency does not rise with vtune")
         vtune = 0.45 + (TARGET_HZ - low) * 0.25 / (high - low)
-        if vtune < WINDOW[0] and band + 1 <= 15 and band + 1 not in tried:
-            band += 1
-            continue
-        if vtune > WINDOW[1] and band - 1 >= 0 and band - 1 not in tried:
-            band -= 1
-            continue
+        if not WINDOW[0] <= vtune <= WINDOW[1]:
+            middle = low + (MID_WINDOW - 0.45) * (high - low) / 0.25
+            shift = round((middle - TARGET_HZ) / BAND_STEP) or (1 if vtune < WINDOW[0] else -1)
+            following = min(15, max(0, band + shift))
+            if following not in tried:
+                band = following
+                continue
         if not WINDOW[0] <= vtune <= WINDOW[1]:
             raise LoopError(f"no band puts {TARGET_HZ / 1e9:.3f} GHz inside the window")
         early, late = oscillator_frequency(folder / f"b{band}_preset", header, netlist, vdd,
