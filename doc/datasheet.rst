@@ -49,10 +49,11 @@ The frequency plan is given in the table below.
 3. Loop on transistors
 ======================
 
-The table gives the whole transistor loop at the typical corner. Its source
-is the ``loop`` bench (``signoff sim signoff/alloq.toml loop --corner tt``,
-schematic), at P = 14.3 (7.15 GHz) with a 50 ps initial phase error after
-the preset hold. The lock transient is plotted in
+The table gives the whole transistor loop. Its source is the ``loop`` bench
+(``signoff sim signoff/alloq.toml loop --corner CORNER``, schematic), at
+P = 14.3 (7.15 GHz) with a 50 ps initial phase error after the preset hold,
+40 cycles at tt and ten at slow and fast. The lock transient at tt, with the
+phase-domain model's sequence for the same start, is plotted in
 ``doc/plots/lock_transient.png``.
 
 .. list-table::
@@ -63,21 +64,29 @@ the preset hold. The lock transient is plotted in
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 10.5 ps
+     - 5.8 ps
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
-     - 40.3 mW
+     - 40.8 mW
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.74, -0.65 MHz
+     - -1.75, -0.63 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 0.63 mV
+     - 0.95 mV
      - 2 mV (plan)
      - loop, tt
+   * - Model against transistors on the 50 ps step, rms difference
+     - 3.75 % (tt), 10.86 % (slow), 5.69 % (fast)
+     - 20 %
+     - loop, tt over 40 cycles, slow and fast over ten
+   * - Error after ten cycles from the 50 ps preset, count right
+     - 33.4 ps (slow), 20.4 ps (fast)
+     -
+     - loop, slow and fast
    * - Crossover and phase margin over the window, N = 27.4 to 28.6
      - 3.5 to 4.1 MHz, 47 to 58 deg
      - 3 to 5 MHz, 45 deg

@@ -333,5 +333,8 @@ and the loop figures were recomputed from the filter's full impedance.
        ``lock`` at slow and fast.
      - ``loop_cpu_s`` in the README (tt). The settle bench meets 25 ps at
        tt, slow and fast, but takes 28 to 35 CPU minutes a corner and runs
-       as a longer sweep (``make settle``). Ten-cycle transistor runs at slow
-       and fast (to come).
+       as a longer sweep (``make settle``). The loop bench runs ten
+       transistor cycles from the preset at slow and fast: right count and
+       a correction of the right sign at both (50 to 33.4 ps and 50 to
+       20.4 ps), and ``step_error_pct`` against the model of 10.86 and
+       5.69 % (doc/notes/loop.md section 11).

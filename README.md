@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release adds the control logic with its cocotb bench around a cycle-by-cycle loop model, the phase-domain model with its bench, the pump and detector bench with the oscillator gain (reference spur), the quadrature bench, and a settling bench on a fitted behavioural oscillator. The static offset that held the first transistor loop off lock was traced to the pump's steering drivers and to the slow edge of the DTC output, and both were repaired (doc/notes/loop.md). On transistors the loop now holds lock at the typical corner: over the last 20 of 40 reference cycles the phase error stays within 10.5 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release makes the mmd divide at every corner with one delay for every modulus, which takes the three-cycle pattern out of the transistor loop: over the last 20 of 40 reference cycles at tt the phase error now stays within 5.8 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The loop bench compares the transistor loop's response to its 50 ps start with the phase-domain model's at the same corner (3.75 % at tt), and at slow and fast it runs ten transistor cycles from the preset, which count right and correct with the right sign. The control logic's gain word now covers the slow corner's DTC, so the model's cold start locks within 30 us at every corner, and a K left at its bound raises the calibration fault. The vtune window monitor is built as a cell with its bench (not yet in the analog top), a circuit fault is planted in the bias cell, and the dtc, mmd, quadrature and model benches take less CPU. The control logic, the phase-domain model, the pump and detector bench with the oscillator gain, the quadrature bench and the settling bench came with the previous release. The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,12 +26,14 @@ The table gives each figure with the run that made it and its source: schematic 
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 10.5 ps | 25 ps | loop, schematic |
-| Power, every analog cell with the lane buffers, tt | 40.3 mW | 90 mW | loop, schematic |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.74 and -0.65 MHz | | loop, schematic |
-| C1 less vtune over the last five cycles, tt | 5.0 mV | | loop, schematic |
-| Second harmonic on the pump node, peak to peak, tt | 0.63 mV | | loop, schematic |
-| Lock on transistors at slow and fast | not run (section 5) | 25 ps | open |
+| Lock error, last 20 of 40 cycles, tt | 5.8 ps | 25 ps | loop, schematic |
+| Power, every analog cell with the lane buffers, tt | 40.8 mW | 90 mW | loop, schematic |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.75 and -0.63 MHz | | loop, schematic |
+| C1 less vtune over the last five cycles, tt | 4.5 mV | | loop, schematic |
+| Second harmonic on the pump node, peak to peak, tt | 0.95 mV | | loop, schematic |
+| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 3.75 / 10.86 / 5.69 % | 20 % | loop, schematic and model |
+| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 33.4 / 50 to 20.4 ps | | loop, schematic |
+| Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
 | Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.35 / 0.53 / 0.25 ps | 1.5 ps | model, model |
@@ -89,11 +91,11 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The dtc, mmd, quadrature, vco, model and pfdcp rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs at tt alone (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop, dtc, mmd, quadrature, vco, model and pfdcp rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 4966 s (40-cycle run 3456 s) | tt | 4966 s |
+| loop | 2761 s (40-cycle run 1895 s), slow 1734 s and fast 1807 s (ten cycles) | tt, slow, fast | 6302 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
 | mmd | 340 s | tt, slow, fast | 937 s |
 | vco | 208 s | tt, slow, fast | about 620 s |
@@ -105,7 +107,7 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | refbuf | 258 s | tt, slow, fast | about 770 s |
 | vtune_monitor | 66 s | tt, slow, fast | about 190 s |
 | divider, bias, logic | 37, 34 and 29 s | | about 230 s |
-| faults (model bench at three corners, logic bench) | | | about 730 s |
-| Sum | | | about 200 CPU minutes |
+| faults (model bench and bias bench at three corners, logic bench) | | | about 830 s |
+| Sum | | | about 230 CPU minutes |
 
-The loop bench is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is still at the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, with no margin, so on such a machine `.ci/run` may not finish in time. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time in the runs of this release (doc/notes/bench_time.md). The loop bench's presets are the next to be shortened, and the rows from earlier runs are to be measured again on one machine, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench (83 minutes at tt, of which the 40-cycle run takes 58), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 230 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time (doc/notes/bench_time.md). The ten-cycle runs at slow and fast added about 59 CPU minutes, and the loop bench at tt took about 37 minutes less than in the previous release. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (46 minutes, of which the 40-cycle run takes 32) and at fast (30.1 minutes in a run that still tried four bands, where the present preset tries two), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).

@@ -159,3 +159,41 @@ Two loop benches were run at tt (`signoff sim signoff/alloq.toml loop --corner t
 The row `lock_tt` is met. The static offset of attempts 2 and 3 is gone: with the repairs alone the held error stays within 6 ps of aligned edges. In the release configuration the error repeats a three-cycle pattern of about 15 ps peak to peak (for example +3.4, -7.5, -9.5 ps), which follows the modulus sequence of P = 14.3. The rebuilt mmd's delay differs by up to 11.6 ps between moduli at tt (mmd bench), against 0.2 ps before, and the DTC cannot correct a delay that depends on the modulus. That spread is the next thing to remove in the mmd. The settle bench at tt (doc/notes/settle.md) holds -3.1 to -8.9 ps with the same pump and detector, in agreement with the run with the repairs alone.
 
 Both benches took more CPU than attempt 3 (the machine was shared with other runs), and the bench stays above an hour at tt, so the transistor loop still runs at tt only.
+
+## 10. Result at tt, attempt 5, and the comparison with the model
+
+The mmd now gives one delay for every modulus (0.05 ps spread at tt, doc/notes/mmd.md). The loop bench was run again at tt (`signoff sim signoff/alloq.toml loop --corner tt`, schematic) on this release's cells. The bench now also runs the model bench's pump and filter decks at the same corner and prints `step_error_pct`, the root-mean-square difference between the transistor loop's phase-error sequence and the phase-domain model's sequence for the same start, over the 50 ps step (alloq/model/step.py). The model starts from the transistor loop's first error and from its oscillator frequency error over the last period of the hold, and takes Icp and the filter from those decks and Kvco from the preset. Each comparison puts Icp times the error into the pump node as an impulse.
+
+| Figure | Attempt 4 | Attempt 5 |
+|---|---|---|
+| lock_error_ps | 10.48 | 5.81 |
+| held error, cycles 21 to 40 | -10.5 to +7.6 ps | -5.8 to -0.5 ps |
+| step_error_pct | not measured | 3.75 |
+| start_error_mhz, end_error_mhz | -1.74, -0.65 | -1.75, -0.63 |
+| c1_offset_mv | 5.0 | 4.5 |
+| pump_second_harmonic_mv | 0.63 | 0.95 |
+| power_mw | 40.3 | 40.8 |
+| loop_cpu_s, bench_cpu_s | 3456, 4966 | 1895, 2761 |
+
+The three-cycle pattern of attempt 4 is gone, and the held error stays within 6 ps of aligned edges. The model's sequence ends at -3.3 ps, because the oscillator's frequency error of -1.75 MHz at the release leaves a ramp that the type II loop takes out slowly. The transistor loop's last 20 cycles scatter by about 2 ps around it. The lock transient with the model's sequence is plotted in doc/plots/lock_transient.png. The bench took about 40 % less CPU than attempt 4 on the same deck size, which was not looked into further. The machine was shared with other runs in both.
+
+## 11. Slow and fast corners
+
+The 40-cycle run stays above 30 CPU minutes, so at slow and fast the bench runs ten cycles from the same preset and 50 ps error, as finding G5 allows. It prints `short_count_ok` (no cycle moves the error by an oscillator period or more, which a wrong modulus would do), `short_correction_ok` (the last error is under 0.8 of the first) and `short_end_error_ps`, and compares the ten cycles with the model (`step_error_pct`). It prints no `lock_error_ps` there, so the row `lock` stays unmeasured at slow and fast.
+
+Two changes were needed for these corners. At slow the first fb edge comes at 12.9 ns, after the reference that the first-edge run releases at 6.5 ns (a probe of that deck with the mmd's output saved showed the oscillator starting at 3 ns and the mmd's first output at 12.3 ns), so the slow corner holds the reference until 14.5 ns. The preset also moved by one band a try and needed four tries at fast. It now moves by the number of band steps between the channel and the band's frequency at mid window, which lands on band 8 at fast as before and on band 2 at slow, where vtune sits nearer mid window than on band 3, the first band inside the window.
+
+| Figure | slow | fast |
+|---|---|---|
+| short_count_ok, short_correction_ok | 1, 1 | 1, 1 |
+| error at cycles 1 and 10 | 50.0, 33.4 ps | 50.0, 20.4 ps |
+| step_error_pct | 10.86 | 5.69 |
+| band, vtune | 2, 0.542 V | 8, 0.430 V |
+| power_mw | 35.4 | 46.1 |
+| bench_cpu_s | 1734 | 1807 (four band tries, two with the present preset) |
+
+Both corners count right and correct with the right sign. At fast the transistor loop follows the model within 5.7 %. At slow it corrects more slowly than the model after the fourth cycle (33.4 ps against 24.6 ps at cycle 10), which gives 10.9 %. The model takes Icp from the pump deck with the pump output held at the preset vtune, and the cause of the slower correction was not looked into. The row `step_agreement` is met at tt, slow and fast. These runs were made with `signoff sim signoff/alloq.toml loop --corner CORNER` (schematic). The fast run still stepped one band a try, and the present preset reaches the same band 8 in two tries, so its figures stand.
+
+## 12. Failures
+
+**A loop run without logic.** The first loop run of this release ran on a fresh checkout where `make` had not built the compiled logic (build/rtl/loop_logic.vvp). d_cosim noted the missing file in the log and ran on with its outputs low, so the mmd divided by the wrong modulus and the error slipped by about 320 ps a cycle (1776 ps at the end). The deck writer now stops when the compiled logic is missing (tests/test_loop.py), and the loop bench then fails.
