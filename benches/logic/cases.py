@@ -199,6 +199,20 @@ class Bench:
         self.check(self.params.vtune_low <= vtune <= self.params.vtune_high,
                    f"vtune {vtune:.3f} V outside the window")
 
+    async def expect_fault(self, cause, good, limit, after):
+        """The calibration fault within limit clocks, then the last good
+        gain word and the fault bit in STATUS after `after` more clocks."""
+        dut = self.dut
+        clocks = await self.run_until(lambda: int(dut.cal_fault.value) == 1, limit)
+        self.check(clocks is not None, f"no calibration fault with {cause}")
+        if clocks is not None:
+            self.figures["fault_after_us"] = round(clocks * CLOCK_NS * 1e-3, 3)
+        await self.run(after)
+        self.figures["gain_word"] = self.gain
+        self.check(self.gain == good, f"gain word {self.gain}, last good was {good}")
+        status = await self.read(ADDRESS_STATUS)
+        self.check(status & 2, "status does not show the calibration fault")
+
     def finish(self):
         RESULTS.mkdir(parents=True, exist_ok=True)
         record = {"case": self.name, "passed": not self.misses, "misses": self.misses,
@@ -366,15 +380,7 @@ async def stuck_sign(dut):
     state = await bench.run_until(lambda: int(dut.sequencer.state.value) == 4, 2500)
     bench.check(state is not None, "calibration never started")
     bench.stuck_signs = (1, 1)
-    clocks = await bench.run_until(lambda: int(dut.cal_fault.value) == 1, 2500)
-    bench.check(clocks is not None, "no calibration fault with a stuck sign")
-    if clocks is not None:
-        bench.figures["fault_after_us"] = round(clocks * CLOCK_NS * 1e-3, 3)
-    await bench.run(200)
-    bench.figures["gain_word"] = bench.gain
-    bench.check(bench.gain == good, f"gain word {bench.gain}, last good was {good}")
-    status = await bench.read(ADDRESS_STATUS)
-    bench.check(status & 2, "status does not show the calibration fault")
+    await bench.expect_fault("a stuck sign", good, limit=2500, after=200)
     bench.check(not bench.lock, "lock declared with a stuck sign")
     bench.finish()
 
@@ -401,15 +407,7 @@ async def gain_out_of_range(dut):
     # range, so K ends the last gear at its bound.
     bench = Bench(dut, "gain_out_of_range", dtc_lsb=1.2e-12)
     await bench.start(14.3)
-    clocks = await bench.run_until(lambda: int(dut.cal_fault.value) == 1, 4000)
-    bench.check(clocks is not None, "no calibration fault with K held at its bound")
-    if clocks is not None:
-        bench.figures["fault_after_us"] = round(clocks * CLOCK_NS * 1e-3, 3)
-    await bench.run(10)
-    bench.figures["gain_word"] = bench.gain
-    bench.check(bench.gain == GAIN_RESET, f"gain word {bench.gain}, last good was {GAIN_RESET}")
-    status = await bench.read(ADDRESS_STATUS)
-    bench.check(status & 2, "status does not show the calibration fault")
+    await bench.expect_fault("K held at its bound", GAIN_RESET, limit=4000, after=10)
     bench.finish()
 
 
