@@ -60,6 +60,7 @@ signoff: all
 # Longer runs outside CI
 # -----------------------------------------------------------------------------
 
+# benches/loop.sp on every behavioural cell, about 40 CPU seconds
 behavioural: all
 	$(PYTHON) -m alloq.loopdeck --behavioural all --out build/loop/behavioural --p 14.3 --band 5 \
 	    --phase-error 50e-12 --run

@@ -73,28 +73,13 @@ HOLD_REFERENCE = 6.5e-9
 HOLD_REFERENCE_AT = {"slow": 14.5e-9}
 
 
-# The logic's bridges make ngspice cut trtol to 1, which doubles the time
-# points on every digital edge. The maximum step already holds the tank to
-# 50 points a cycle, so the usual trtol of 7 is restored.
-XTRTOL = ".options xtrtol=7"
-
-
-def start_conditions(prefix, vdd):
-    """Initial conditions that give the bistable cells one state for the
-    operating point. The quadrature divider starts with I high, which gives
-    the divider clock a high level (the mmd's operating point fails with its
-    clock low), and the detector's flip-flops, its pump drivers and its sign
-    latch start reset. Without the drivers the operating point failed once
-    the up drivers became inv_8 (doc/notes/loop.md)."""
-    lines = [f".ic v({prefix}phase_ip)={vdd - 0.2:.3f} v({prefix}phase_in)={vdd - 0.4:.3f}",
-             f".ic v({prefix}mmd_clk)={vdd:.3f}"]
-    if prefix:
-        pfd = prefix + "xpfd."
-        lines += [f".ic v({pfd}qup)=0 v({pfd}qdn)=0 v({pfd}qupb)={vdd:.3f} v({pfd}qdnb)={vdd:.3f}",
-                  f".ic v({pfd}sign_q)=0 v({pfd}sign_qb)={vdd:.3f}",
-                  f".ic v({prefix}up)=0 v({prefix}upb)={vdd:.3f} "
-                  f"v({prefix}down)=0 v({prefix}downb)={vdd:.3f}"]
-    return lines
+def divider_start(vdd):
+    """Initial conditions of the oscillator deck that start the quadrature
+    divider with I high, which gives the divider clock a high level (the
+    mmd's operating point fails with its clock low). The loop deck starts
+    the divider in the same way."""
+    return [f".ic v(phase_ip)={vdd - 0.2:.3f} v(phase_in)={vdd - 0.4:.3f}",
+            f".ic v(mmd_clk)={vdd:.3f}"]
 
 
 class LoopError(RuntimeError):
@@ -187,7 +172,7 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune, stop=STOP):
         "xclock_load mmd_clk_b mmd_clk vdd 0 sg13g2_inv_2",
         "* tank start, as in the loop deck",
         f".ic v(dp)={vdd + KICK / 2:.3f} v(dn)={vdd - KICK / 2:.3f}",
-        *start_conditions("", vdd),
+        *divider_start(vdd),
         ".control",
         "set num_threads=1",
         "save v(dp) v(dn)",
@@ -364,9 +349,10 @@ def first_fb_edge(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     reference held until HOLD_REFERENCE gives both: the first fb edge comes
     before any reference edge, and the buffer inverts, so its first rising
     edge follows the falling zero crossing of the sine, half a period after
-    the start."""
-    deck = loopdeck.write_deck(folder, ref_delay=hold_reference,
-                               stop=hold_reference + loopdeck.T_REF * 0.75, **deck_args)
+    the start. deck_args holds the cells and the run parameters of
+    loopdeck.prepare."""
+    deck = loopdeck.prepare(folder, ref_delay=hold_reference,
+                            stop=hold_reference + loopdeck.T_REF * 0.75, **deck_args)
     loopdeck.run(deck)
     time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
     ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
@@ -404,8 +390,8 @@ def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
         raise LoopError(f"the first fb edge at {first_fb * 1e9:.3f} ns comes before the "
                         f"reference buffer's delay of {buffer_delay * 1e9:.3f} ns allows")
     release = release_time(first_reference)
-    deck = loopdeck.write_deck(folder / "release", ref_delay=ref_delay, hold=release,
-                               stop=release + loopdeck.T_REF * 0.75, **deck_args)
+    deck = loopdeck.prepare(folder / "release", ref_delay=ref_delay, release=release,
+                            stop=release + loopdeck.T_REF * 0.75, **deck_args)
     loopdeck.run(deck)
     _, errors = errors_after(deck.parent, release, vdd)
     if errors.size == 0:
@@ -441,13 +427,13 @@ def main():
     gain, lsb = dtc_preset(folder / "dtc", header, netlist, vdd)
     icp = pump_code(kvco)
 
-    deck_args = dict(header=header, behavioural="none", netlist=netlist, p=P, k=gain,
-                     vtune=vtune, band=band, icp=icp, max_step=MAX_STEP, kick=KICK,
-                     extra=start_conditions("xalloq.", vdd) + [XTRTOL])
+    cells = dict(header=header, netlist=netlist, behavioural="none")
+    deck_args = dict(cells=cells, p=P, k=gain, vtune=vtune, band=band, icp=icp,
+                     max_step=MAX_STEP, restore_trtol=True)
     ref_delay, release, hold_error = place_reference(
         folder / "calibration", deck_args, vdd, HOLD_REFERENCE_AT.get(corner, HOLD_REFERENCE))
-    deck = loopdeck.write_deck(folder / "loop", ref_delay=ref_delay, hold=release,
-                               stop=release + cycles * loopdeck.T_REF, **deck_args)
+    deck = loopdeck.prepare(folder / "loop", ref_delay=ref_delay, release=release,
+                            stop=release + cycles * loopdeck.T_REF, **deck_args)
     cpu, _ = loopdeck.run(deck)
 
     times, errors = errors_after(deck.parent, release, vdd)

@@ -1,11 +1,12 @@
 # -----------------------------------------------------------------------------
-# loopdeck.py    Closed-loop ngspice deck writer and runner
+# loopdeck.py    Run files and runner of the closed-loop deck
 # -----------------------------------------------------------------------------
 
 import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -17,6 +18,12 @@ from alloq import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The deck and the includes that it holds, copied into every run folder
+DECK = ROOT / "benches" / "loop.sp"
+DECK_INCLUDES = (ROOT / "benches" / "loop_retimer_start.sp",)
+CELL_FILE = "loop_cells.sp"
+PARAMETER_FILE = "loop_parameters.sp"
+
 CELLS = (
     "ref_buffer", "pfd", "charge_pump", "loop_filter", "bias",
     "vco_core", "vco_tank", "quad_divider", "lane_buffer", "cml_to_cmos",
@@ -25,6 +32,22 @@ CELLS = (
 
 # The oscillator core and its tank are swapped as one block.
 GROUPS = {"vco": ("vco_core", "vco_tank")}
+
+# Start states of the deck, each set when its cell is a transistor netlist
+START_FLAGS = {
+    "tank_start":      "vco_core",
+    "divider_start":   "quad_divider",
+    "reference_start": "ref_buffer",
+    "detector_start":  "pfd",
+    "retimer_start":   "code_retimer",
+}
+
+# Values of the parameter file: .param for the circuit, .csparam for the
+# control section, and the two words of the logic's model
+PARAMETERS = ("band_count", "vtune_preset", "pump_code", "trim_code", "ref_delay",
+              "release_time")
+CONTROL_PARAMETERS = ("stop_time", "max_step", "restore_trtol")
+WORDS = ("freq_word", "gain_word")
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -48,6 +71,10 @@ VECTORS = {
 }
 COLUMNS = tuple(VECTORS)
 CORE_COLUMNS = 4
+
+
+class DeckError(ValueError):
+    """A run file of the loop deck that is missing, incomplete or garbled."""
 
 
 # -----------------------------------------------------------------------------
@@ -163,77 +190,33 @@ def vco_text(fit):
 
 
 # -----------------------------------------------------------------------------
-# Deck
+# Run files
 # -----------------------------------------------------------------------------
 
-def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
-               vtune=None, band=5, icp=4, trim=0, ref_delay=2.5e-9,
-               cycles=40, stop=None, max_step=2.8e-12, logic="cosim",
-               vvp=LOGIC_VVP, reset_time=None, vco_fit=None, kick=0.1,
-               hold=None, extra=()):
-    """Write a closed-loop deck as OUT/loop.sp and return its path.
+def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None):
+    """Write the cell file of a run into FOLDER and return its path.
 
-    out          output folder (the deck's working directory)
     header       models file: $SIGNOFF_HEADER, or one from write_header()
     behavioural  cells (or 'vco', 'all', 'none') taken from behavioural/;
                  the others are transistors
     netlist      one combined transistor netlist ($SIGNOFF_NETLIST); without
                  it each transistor cell comes from netlists/CELL.sp
-    p            average modulus (N = 2 P)
-    k            DTC codes per reference period (default 4 ns / 0.35 ps)
-    vtune        preset tuning voltage, set by .ic (default from the
-                 behavioural fit for band and p)
-    band         bank code: number of band bits high, band0 upwards
-    icp, trim    pump current code (4 nominal) and sampler trim (-32..31)
-    ref_delay    start of the reference sine (its first rising zero crossing)
-    cycles       reference cycles run after ref_delay (used when stop is None)
-    stop         stop time in seconds
-    max_step     largest time step
-    logic        'cosim' runs loop_logic in d_cosim with +freq_word and
-                 +gain_word; 'fixed' holds both words at modulus p, code 0,
-                 with the DTC bypassed (integer channel only)
-    vvp          compiled logic for 'cosim'
-    reset_time   release of the logic's reset_n (None: high from the start)
     vco_fit      replaces entries of VCO_FIT in the behavioural oscillator
-    kick         differential start voltage on the drains of a transistor
-                 oscillator, set by .ic
-    hold         time at which the testbench releases the pump node, held
-                 at vtune until then (None: free from the start)
-    extra        further deck lines placed before the control block
     """
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     behavioural = cell_set(behavioural)
     transistor = [cell for cell in CELLS if cell not in behavioural]
     fit = dict(VCO_FIT, **(vco_fit or {}))
-    k = gain_code() if k is None else k
-    vtune = preset_vtune(p, band, fit) if vtune is None else vtune
-    if stop is None:
-        stop = ref_delay + cycles * T_REF
-    if not 0 <= band <= 15 or not 0 <= icp <= 7 or not -32 <= trim <= 31:
-        raise ValueError("band, icp or trim code out of range")
-    if logic == "fixed" and abs(p - round(p)) > 1e-9:
-        raise ValueError("fixed words need an integer p")
-
-    lines = [
-        "ALLOQ closed loop",
-        "",
-        "* " + "-" * 77,
-        "* Models",
-        "* " + "-" * 77,
-        f'.include "{Path(header).resolve()}"',
-        "",
-        "* " + "-" * 77,
-        "* Cells",
-        "* " + "-" * 77,
-    ]
+    lines = [f"* {CELL_FILE}    written by alloq.loopdeck", "",
+             f'.include "{Path(header).resolve()}"']
 
     # behavioural cells
     for cell in CELLS:
         if cell not in behavioural:
             continue
         if cell == "vco_core" and fit != VCO_FIT:
-            path = out / "vco_core_fit.sp"
+            path = folder / "vco_core_fit.sp"
             path.write_text(vco_text(fit))
         else:
             path = ROOT / "behavioural" / f"{cell}.sp"
@@ -242,9 +225,12 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
     # transistor cells
     texts = []
     if transistor and netlist:
-        text = drop_subckts(Path(netlist).read_text(), behavioural)
-        path = out / "cells.sp"
-        path.write_text(text)
+        path = Path(netlist).resolve()
+        text = path.read_text()
+        if behavioural:
+            text = drop_subckts(text, behavioural)
+            path = folder / "transistor_cells.sp"
+            path.write_text(text)
         texts.append(text)
         lines.append(f'.include "{path}"')
     else:
@@ -258,174 +244,135 @@ def write_deck(out, header, behavioural=CELLS, netlist=None, p=14.3, k=None,
         lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL}"')
     lines.append(f'.include "{ROOT / "netlists" / "top" / "alloq_analog.sp"}"')
 
-    # levels
-    high = "{vdd}"
-    levels = {f"band{i}": i < band for i in range(15)}
-    levels.update({f"icp{i}": bool(icp >> i & 1) for i in range(3)})
-    levels.update({f"trim{i}": bool((trim & 63) >> i & 1) for i in range(6)})
-    levels.update({"preset": False, "bypass": logic == "fixed", "en": True})
-    lines += [
+    # start-state flags
+    lines.append("")
+    for flag, cell in START_FLAGS.items():
+        lines.append(f".param {flag:<15} = {int(cell in transistor)}")
+
+    path = folder / CELL_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
+                     ref_delay=2.5e-9, stop=None, cycles=40, max_step=2.8e-12,
+                     release=None, restore_trtol=False, vvp=LOGIC_VVP):
+    """Write the parameter file of a run into FOLDER and return its path.
+
+    p              average modulus (N = 2 P)
+    k              DTC codes per reference period (default 4 ns / 0.35 ps)
+    vtune          preset tuning voltage, set by .ic (default from the
+                   behavioural fit for band and p)
+    band           bank code: number of band bits high, band0 upwards
+    icp, trim      pump current code (4 nominal) and sampler trim (-32..31)
+    ref_delay      start of the reference sine (its first rising zero crossing)
+    stop           stop time in seconds (default ref_delay + cycles periods)
+    max_step       largest time step
+    release        time at which the testbench releases the pump node, held
+                   at vtune until then (None: free from the start)
+    restore_trtol  set trtol back to 7 after the logic's bridges cut it
+    vvp            compiled logic, run in d_cosim with +freq_word and +gain_word
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    k = gain_code() if k is None else k
+    vtune = preset_vtune(p, band) if vtune is None else vtune
+    stop = ref_delay + cycles * T_REF if stop is None else stop
+    if not 0 <= band <= 15 or not 0 <= icp <= 7 or not -32 <= trim <= 31:
+        raise ValueError("band, icp or trim code out of range")
+    if release is not None and not release > 0:
+        raise ValueError(f"release time {release} is not positive")
+    if not (stop > 0 and max_step > 0 and ref_delay >= 0):
+        raise ValueError("stop time, maximum step and reference delay must be positive")
+
+    # d_cosim only notes a missing file in the log and runs on with its
+    # outputs low, which is a loop without words.
+    if not Path(vvp).is_file():
+        raise FileNotFoundError(f"compiled logic {vvp} is missing (make builds it)")
+
+    lines = [
+        f"* {PARAMETER_FILE}    written by alloq.loopdeck",
         "",
-        "* " + "-" * 77,
-        "* Supply and static levels",
-        "* " + "-" * 77,
-        f"vsupply vdd 0 {high}",
+        f".param   band_count    = {band}",
+        f".param   vtune_preset  = {vtune:.6f}",
+        f".param   pump_code     = {icp}",
+        f".param   trim_code     = {trim}",
+        f".param   ref_delay     = {ref_delay:.6g}",
+        f".param   release_time  = {0 if release is None else format(release, '.6g')}",
+        f".csparam stop_time     = {stop:g}",
+        f".csparam max_step      = {max_step:g}",
+        f".csparam restore_trtol = {int(bool(restore_trtol))}",
+        "",
+        "* channel word P x 65536 and gain word K x 16",
+        '.model logic d_cosim simulation="ivlng" delay=0.8n',
+        f'+ sim_args=["{Path(vvp).resolve()}"',
+        f'+ "+freq_word={round(p * 65536)}" "+gain_word={round(k * 16)}"]',
     ]
-    for name, value in levels.items():
-        lines.append(f"v{name:<7} {name:<7} 0 {high if value else 0}")
+    path = folder / PARAMETER_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
-    # reference
-    lines += [
-        "",
-        "* " + "-" * 77,
-        "* Reference, 0.5 V sine behind 50 Ohm",
-        "* " + "-" * 77,
-        "* The sine rests at zero and starts rising at ref_delay, so the",
-        "* AC-coupled buffer sees no DC step.",
-        f"vref ref_source 0 sin(0 0.5 {F_REF:g} {ref_delay:.6g})",
-        "rref ref_source ref_in 50",
-    ]
 
-    # logic
-    lines += [
-        "",
-        "* " + "-" * 77,
-        "* Logic",
-        "* " + "-" * 77,
-    ]
-    word_nodes = bus("words", 23)
-    if logic == "cosim":
-        # d_cosim only notes a missing file in the log and runs on with its
-        # outputs low, which is a loop without words.
-        if not Path(vvp).is_file():
-            raise FileNotFoundError(f"compiled logic {vvp} is missing (make builds it)")
-        freq_word = round(p * 65536)
-        gain_word = round(k * 16)
-        if reset_time is None:
-            reset = f"vreset reset_n 0 {high}"
-        else:
-            reset = f"vreset reset_n 0 pwl(0 0 {reset_time:g} 0 {reset_time + 20e-12:g} {high})"
-        lines += [
-            "* With reset_n high from the start, the logic's preload also fills its",
-            "* run synchronizer, so words A and B hold steps 1 and 2 until the first",
-            "* rising edge of clk_logic and advance from then on.",
-            reset,
-            "alogic_in [reset_n clk_logic] [reset_d clk_d] logic_in",
-            "alogic [reset_d clk_d]",
-            "+ [" + " ".join(f"w{i}_d" for i in range(23, -1, -1)) + "] logic",
-            "alogic_out [" + " ".join(f"w{i}_d" for i in range(23, -1, -1)) + "]",
-            f"+ [{word_nodes}] logic_out",
-            "* One threshold, because a level between two reads as unknown and the",
-            "* logic counts 0-x-1 as two rising edges. The tiny delay hands the first",
-            "* levels over before the logic's preload starts.",
-            ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-17",
-            "+ fall_delay=1e-17)",
-            ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
-            f'.model logic d_cosim simulation="ivlng" delay=0.8n',
-            f'+ sim_args=["{Path(vvp).resolve()}"',
-            f'+ "+freq_word={freq_word}" "+gain_word={gain_word}"]',
-        ]
-    elif logic == "fixed":
-        word = (round(p) - 13) << 10
-        for i in range(23, -1, -1):
-            value = (word >> (i % 12)) & 1
-            lines.append(f"vwords{i:<2} words{i:<2} 0 {high if value else 0}")
-    else:
-        raise ValueError(f"logic must be 'cosim' or 'fixed', not {logic!r}")
+PARAMETER_LINE = re.compile(r"^\.(?:cs)?param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+WORD_ARGUMENT = re.compile(r'"\+(\w+)=(\d+)"')
+VVP_ARGUMENT = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"')
 
-    # A transistor tank has no DC reason to leave its symmetric point, so the
-    # drains start kick volts apart.
-    start_conditions = []
-    if "vco_core" not in behavioural and kick:
-        start_conditions = [
-            f".ic v(xalloq.drain_p)={{vdd+{kick / 2:g}}} v(xalloq.drain_n)={{vdd-{kick / 2:g}}}",
-        ]
 
-    # Without a sine the reference buffer's hysteresis stage keeps a rail,
-    # and the retimer's start states below assume that ref rests high.
-    if "ref_buffer" not in behavioural:
-        start_conditions.append(".ic v(xalloq.xref_buffer.stage2)=0")
+def read_parameters(path):
+    """Values of a parameter file by name, the logic's words and its
+    compiled file included. Raises DeckError for a missing or garbled file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = PARAMETER_LINE.match(line.strip())
+        if line.lstrip().lower().startswith((".param", ".csparam")) and not match:
+            raise DeckError(f"{path}: cannot read '{line.strip()}'")
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise DeckError(f"{path}: {match.group(1)} is not a number") from error
+    values.update({name: int(value) for name, value in WORD_ARGUMENT.findall(text)})
+    vvp = VVP_ARGUMENT.search(text)
+    if vvp:
+        values["vvp"] = vvp.group(1)
+    return values
 
-    # The transistor retimer's logic clock toggle has no reset. It must start
-    # high, as the behavioural one does, so both of its latches are forced
-    # consistently. The sign pair latches have no preferred state either.
-    if "code_retimer" not in behavioural:
-        retimer = "xalloq.xcode_retimer"
-        start_conditions += [
-            f".ic v({retimer}.toggle_s)=0 v({retimer}.toggle_sb)={{vdd}}"
-            f" v({retimer}.toggle_m)=0 v({retimer}.toggle_mb)={{vdd}}",
-            f".ic v({retimer}.signs1_n)={{vdd}} v({retimer}.signs0_n)={{vdd}}",
-        ]
 
-        # Source stepping of the whole loop fails unless the latches that are
-        # closed at the operating point (reference high, div and dtcout low)
-        # start in a set state. The levels give Gray count 000, modulus 0,
-        # code 0 and ref_lost low.
-        closed = {"xgray0_reg.b": "{vdd}", "xgray1_reg.b": "{vdd}", "xgray2_reg.b": "{vdd}",
-                  "xsign_b.x": "0", "xsign_d.x": "{vdd}", "xsign_f.x": "{vdd}",
-                  "loss1_b": "{vdd}", "xloss2.b": "{vdd}", "xloss3.b": "{vdd}",
-                  "xloss4.b": "{vdd}", "xp1_reg.b": "0", "xp0_reg.b": "{vdd}"}
-        closed.update({f"xcode{bit}_reg.b": "{vdd}" for bit in range(9, -1, -1)})
-        items = [f"v({retimer}.{node})={level}" for node, level in closed.items()]
-        start_conditions += [".ic " + " ".join(items[start:start + 4])
-                             for start in range(0, len(items), 4)]
+def check_run(folder):
+    """Stop before ngspice when a run folder lacks the deck, a value of the
+    parameter file, a start flag of the cell file or the compiled logic."""
+    folder = Path(folder)
+    for source in (DECK, *DECK_INCLUDES):
+        if not (folder / source.name).is_file():
+            raise DeckError(f"{folder}: no copy of {source.name}")
+    values = read_parameters(folder / PARAMETER_FILE)
+    missing = [name for name in PARAMETERS + CONTROL_PARAMETERS + WORDS + ("vvp",)
+               if name not in values]
+    if missing:
+        raise DeckError(f"{folder / PARAMETER_FILE} lacks " + ", ".join(missing))
+    if not Path(values["vvp"]).is_file():
+        raise FileNotFoundError(f"compiled logic {values['vvp']} is missing (make builds it)")
+    flags = read_parameters(folder / CELL_FILE)
+    missing = [flag for flag in START_FLAGS if flag not in flags]
+    if missing:
+        raise DeckError(f"{folder / CELL_FILE} lacks " + ", ".join(missing))
 
-    # top
-    lanes = " ".join(f"lane{n}_{pin}" for n in range(4) for pin in ("ip", "in", "qp", "qn"))
-    lines += [
-        "",
-        "* " + "-" * 77,
-        "* Loop",
-        "* " + "-" * 77,
-        "xalloq ref_in",
-        f"+ {word_nodes}",
-        "+ clk_logic",
-        f"+ {bus('band', 14)}",
-        f"+ {bus('icp', 2)} {bus('trim', 5)} preset bypass en vtune",
-        f"+ {lanes}",
-        "+ gray2 gray1 gray0 signs1 signs0 ref_lost sign vdd 0 alloq_analog",
-        "",
-        f".ic v(vtune)={vtune:.6f}",
-        *start_conditions,
-    ]
 
-    # preset hold
-    if hold is not None:
-        lines += [
-            "",
-            "* " + "-" * 77,
-            "* Preset hold",
-            "* " + "-" * 77,
-            "* The testbench holds the pump node at the preset until the oscillator's",
-            "* amplitude and bias have settled, then opens the switch between two",
-            "* comparisons. Nothing of it stays in the loop after release.",
-            f"vhold hold_source 0 {vtune:.6f}",
-            f"vhold_gate hold_gate 0 pwl(0 1 {hold:.6g} 1 {hold + 10e-12:.6g} 0)",
-            "shold hold_source vtune hold_gate 0 hold_switch",
-            ".model hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
-        ]
-
-    vectors = " ".join(VECTORS.values())
-    lines += [
-        *extra,
-        "",
-        ".control",
-        "set num_threads=1",
-        f"save {vectors}",
-        f"tran {max_step:g} {stop:g} 0 {max_step:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata loop.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    deck = out / "loop.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    (out / "loop.cfg").write_text(
-        f"p = {p}\nk = {k}\nvtune = {vtune}\nband = {band}\n"
-        f"ref_delay = {ref_delay}\nstop = {stop}\nmax_step = {max_step}\n"
-        f"behavioural = {','.join(sorted(behavioural))}\n")
-    return deck
+def prepare(folder, cells, **parameters):
+    """Copy the deck and its includes into FOLDER and write its cell file
+    (cells: arguments of write_cells) and parameter file (parameters:
+    arguments of write_parameters). Returns the path of the deck's copy."""
+    folder = Path(folder).resolve()
+    write_cells(folder, **cells)
+    write_parameters(folder, **parameters)
+    for source in (DECK, *DECK_INCLUDES):
+        shutil.copyfile(source, folder / source.name)
+    check_run(folder)
+    return folder / DECK.name
 
 
 # -----------------------------------------------------------------------------
@@ -481,15 +428,15 @@ def lock_error(folder, last=20, vdd=1.2):
     return abs(measure.largest_magnitude(errors[-last:]))
 
 
-def calibrate_ref_delay(out, phase_error, vdd=1.2, **deck_args):
+def calibrate_ref_delay(out, phase_error, cells, vdd=1.2, **parameters):
     """Reference delay that puts the first reference edge phase_error ahead
     of the first fb edge. One short run with the reference held until 8 ns
     gives the first fb edge, which only the detector's down output has seen,
     and the delay from the start of the sine to the first rising edge at the
     buffer output (half a period more when the buffer inverts)."""
     held = 8e-9
-    deck_args = dict(deck_args, ref_delay=held, stop=held + 3e-9)
-    deck = write_deck(out, **deck_args)
+    parameters = dict(parameters, ref_delay=held, stop=held + 3e-9)
+    deck = prepare(out, cells, **parameters)
     run(deck)
     time_axis, waves = read_wrdata(Path(out) / "loop.txt")
     ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
@@ -509,8 +456,8 @@ def calibrate_ref_delay(out, phase_error, vdd=1.2, **deck_args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alloq.loopdeck",
-                                     description="Write and optionally run a closed-loop deck.")
-    parser.add_argument("--out", required=True, help="output folder")
+                                     description="Prepare and optionally run the closed-loop deck.")
+    parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--behavioural", default="all",
                         help="cells from behavioural/ (comma list, vco, all or none)")
     parser.add_argument("--netlist", help="combined transistor netlist")
@@ -528,21 +475,23 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--stop", type=float)
     parser.add_argument("--max-step", type=float, default=2.8e-12)
-    parser.add_argument("--logic", choices=("cosim", "fixed"), default="cosim")
+    parser.add_argument("--restore-trtol", action="store_true",
+                        help="set trtol back to 7, as the transistor benches do")
     parser.add_argument("--run", action="store_true", help="run ngspice and print the lock error")
     args = parser.parse_args(argv)
 
     header = args.header or write_header(ROOT / "build" / "loop" / "header_tt.spice")
-    deck_args = dict(header=header, behavioural=args.behavioural, netlist=args.netlist,
-                     p=args.p, k=args.k, vtune=args.vtune, band=args.band, icp=args.icp,
-                     trim=args.trim, max_step=args.max_step, logic=args.logic)
+    cells = dict(header=header, behavioural=args.behavioural, netlist=args.netlist)
+    parameters = dict(p=args.p, k=args.k, vtune=args.vtune, band=args.band, icp=args.icp,
+                      trim=args.trim, max_step=args.max_step,
+                      restore_trtol=args.restore_trtol)
     ref_delay = args.ref_delay
     if args.phase_error is not None:
         ref_delay = calibrate_ref_delay(Path(args.out) / "calibration", args.phase_error,
-                                        **deck_args)
+                                        cells, **parameters)
         print(f"ref_delay: {ref_delay * 1e9:.4f} ns")
-    deck = write_deck(args.out, ref_delay=ref_delay, cycles=args.cycles, stop=args.stop,
-                      **deck_args)
+    deck = prepare(args.out, cells, ref_delay=ref_delay, cycles=args.cycles, stop=args.stop,
+                   **parameters)
     print(f"deck: {deck}")
     if not args.run:
         return 0

@@ -149,24 +149,14 @@ def dtc_gain(folder, header, netlist, vdd):
 # Deck arguments
 # -----------------------------------------------------------------------------
 
-def start_conditions(vdd):
-    """The loop bench's start states for the detector and its pump drivers.
-    The divider levels are left out because the behavioural divider and mmd
-    hold their own states at the operating point."""
-    divider = ("phase_ip", "phase_in", "mmd_clk")
-    lines = [line for line in loop.start_conditions("xalloq.", vdd)
-             if not any(f"xalloq.{node})" in line for node in divider)]
-    if not any("xalloq.xpfd." in line for line in lines):
-        raise SettleError("the loop bench gives the detector no start state")
-    return lines
-
-
-def deck_arguments(header, netlist, vdd, band, vtune, kvco, gain, icp):
-    return dict(header=header, behavioural=",".join(BEHAVIOURAL), netlist=netlist,
-                p=loop.P, k=gain, vtune=vtune, band=band, icp=icp,
-                max_step=SETTLE_STEP, kick=loop.KICK,
-                vco_fit=oscillator_fit(band, vtune, kvco),
-                extra=start_conditions(vdd) + [loop.XTRTOL])
+def deck_arguments(header, netlist, band, vtune, kvco, gain, icp):
+    """Cells and run parameters of the settle deck. The deck starts the
+    detector, reference buffer and retimer as the loop bench does, and
+    leaves the behavioural divider and mmd to their own states."""
+    cells = dict(header=header, behavioural=",".join(BEHAVIOURAL), netlist=netlist,
+                 vco_fit=oscillator_fit(band, vtune, kvco))
+    return dict(cells=cells, p=loop.P, k=gain, vtune=vtune, band=band, icp=icp,
+                max_step=SETTLE_STEP, restore_trtol=True)
 
 
 # -----------------------------------------------------------------------------
@@ -180,10 +170,10 @@ def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb
     fit = oscillator_fit(band, vtune, kvco)
 
     # settle run
-    deck_args = deck_arguments(header, netlist, vdd, band, vtune, kvco, gain, icp)
+    deck_args = deck_arguments(header, netlist, band, vtune, kvco, gain, icp)
     ref_delay, release, hold_error = loop.place_reference(folder / "calibration", deck_args, vdd)
-    deck = loopdeck.write_deck(folder / "settle", ref_delay=ref_delay, hold=release,
-                               stop=release + loop.CYCLES * loopdeck.T_REF, **deck_args)
+    deck = loopdeck.prepare(folder / "settle", ref_delay=ref_delay, release=release,
+                            stop=release + loop.CYCLES * loopdeck.T_REF, **deck_args)
     cpu, _ = loopdeck.run(deck)
 
     times, errors = loop.errors_after(deck.parent, release, vdd)

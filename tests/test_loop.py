@@ -2,6 +2,10 @@
 # test_loop.py    Loop bench measurements and presets
 # -----------------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -82,13 +86,12 @@ def test_pump_code(kvco, code):
     assert loop.pump_code(kvco) == code
 
 
-def test_start_conditions_name_the_loop_nodes():
-    lines = loop.start_conditions("xalloq.", VDD)
+def test_oscillator_deck_starts_the_divider_with_i_high():
+    lines = loop.divider_start(VDD)
     text = "\n".join(lines)
-    assert "v(xalloq.phase_ip)=1.000" in text
-    assert "v(xalloq.phase_in)=0.800" in text
-    assert "v(xalloq.mmd_clk)=1.200" in text
-    assert "v(xalloq.xpfd.qup)=0" in text
+    assert "v(phase_ip)=1.000" in text
+    assert "v(phase_in)=0.800" in text
+    assert "v(mmd_clk)=1.200" in text
     assert all(line.startswith(".ic ") for line in lines)
 
 
@@ -132,7 +135,214 @@ def test_channel_codes_scale_with_gain():
     assert all(abs(2 * a - b) <= 1 for a, b in zip(low, high))
 
 
-def test_deck_without_compiled_logic_fails(tmp_path):
-    header = loopdeck.write_header(tmp_path / "header.spice")
+# -----------------------------------------------------------------------------
+# Deck and run files
+# -----------------------------------------------------------------------------
+
+# Names that benches/loop.sp defines itself, and ngspice's own
+DECK_NAMES = {"vdd", "trim_word", "tank_kick", "bit", "floor", "pow", "word", "n"}
+
+
+def fake_logic(folder):
+    path = folder / "loop_logic.vvp"
+    path.write_text("")
+    return path
+
+
+def prepared(folder, **changes):
+    header = folder / "header.spice"
+    header.write_text("* models\n.param vdd=1.2\n")
+    parameters = dict(p=14.3, k=8086.2, vtune=0.5564, band=5, icp=0, trim=-3,
+                      ref_delay=4.94123e-9, release=12.3456e-9, stop=172.345e-9,
+                      max_step=2.8e-12, restore_trtol=True, vvp=fake_logic(folder))
+    parameters.update(changes)
+    cells = dict(header=header, behavioural="all")
+    return loopdeck.prepare(folder / "run", cells, **parameters)
+
+
+def test_parameter_file_known_answer(tmp_path):
+    deck = prepared(tmp_path)
+    values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
+    assert values["band_count"] == 5
+    assert values["vtune_preset"] == 0.5564
+    assert values["pump_code"] == 0
+    assert values["trim_code"] == -3
+    assert values["ref_delay"] == pytest.approx(4.94123e-9, rel=1e-12)
+    assert values["release_time"] == pytest.approx(12.3456e-9, rel=1e-12)
+    assert values["stop_time"] == pytest.approx(172.345e-9, rel=1e-12)
+    assert values["max_step"] == 2.8e-12
+    assert values["restore_trtol"] == 1
+
+    # P = 14.3 is 937165 in 16 fraction bits, K = 8086.2 is 129379 in 4
+    assert values["freq_word"] == 937165
+    assert values["gain_word"] == 129379
+    assert values["vvp"] == str(tmp_path / "loop_logic.vvp")
+
+
+def test_pump_node_free_without_release(tmp_path):
+    deck = prepared(tmp_path, release=None, restore_trtol=False)
+    values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
+    assert values["release_time"] == 0
+    assert values["restore_trtol"] == 0
+
+
+def test_run_folder_holds_the_deck_unchanged(tmp_path):
+    deck = prepared(tmp_path)
+    assert deck.read_text() == loopdeck.DECK.read_text()
+    for include in loopdeck.DECK_INCLUDES:
+        assert (deck.parent / include.name).read_text() == include.read_text()
+
+
+def test_deck_reads_every_parameter_and_only_those():
+    text = "\n".join(path.read_text() for path in (loopdeck.DECK, *loopdeck.DECK_INCLUDES))
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    used = set()
+    for expression in re.findall(r"\{([^}]*)\}", code):
+        used.update(re.findall(r"(?<![\w.])[a-z_]\w*", expression, re.I))
+    used.update(re.findall(r"\$&(\w+)", code))
+    used.update(re.findall(r"^\.if \((\w+)", code, re.M))
+    used.update(re.findall(r"^if (\w+)", code, re.M))
+    written = (set(loopdeck.PARAMETERS) | set(loopdeck.CONTROL_PARAMETERS)
+               | set(loopdeck.START_FLAGS))
+    assert used - DECK_NAMES == written
+
+
+def test_deck_writes_the_vectors_in_order():
+    text = loopdeck.DECK.read_text().replace("\n+", "")
+    vectors = " ".join(loopdeck.VECTORS.values())
+    assert f"wrdata loop.txt {vectors}\n" in text
+    assert f".save {vectors}\n" in text
+
+
+@pytest.mark.parametrize("name", loopdeck.PARAMETERS + loopdeck.CONTROL_PARAMETERS
+                         + loopdeck.WORDS)
+def test_missing_parameter_stops_the_run(tmp_path, name):
+    deck = prepared(tmp_path)
+    path = deck.parent / loopdeck.PARAMETER_FILE
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not re.search(rf"\b{name}\b", line)]
+    assert len(kept) < len(lines)
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(loopdeck.DeckError, match=name):
+        loopdeck.check_run(deck.parent)
+
+
+def test_missing_start_flag_stops_the_run(tmp_path):
+    deck = prepared(tmp_path)
+    path = deck.parent / loopdeck.CELL_FILE
+    path.write_text(path.read_text().replace(".param retimer_start", "* retimer_start"))
+    with pytest.raises(loopdeck.DeckError, match="retimer_start"):
+        loopdeck.check_run(deck.parent)
+
+
+def test_garbled_parameter_stops_the_run(tmp_path):
+    deck = prepared(tmp_path)
+    path = deck.parent / loopdeck.PARAMETER_FILE
+    path.write_text(path.read_text().replace("vtune_preset  = 0.556400",
+                                             "vtune_preset  = 0.55.64"))
+    with pytest.raises(loopdeck.DeckError, match="vtune_preset"):
+        loopdeck.check_run(deck.parent)
+
+
+def test_missing_deck_copy_stops_the_run(tmp_path):
+    deck = prepared(tmp_path)
+    (deck.parent / "loop_retimer_start.sp").unlink()
+    with pytest.raises(loopdeck.DeckError, match="loop_retimer_start"):
+        loopdeck.check_run(deck.parent)
+
+
+def test_run_without_compiled_logic_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="missing"):
-        loopdeck.write_deck(tmp_path / "deck", header, vvp=tmp_path / "nowhere.vvp")
+        prepared(tmp_path, vvp=tmp_path / "nowhere.vvp")
+
+    # a logic file removed after the parameter file was written
+    deck = prepared(tmp_path)
+    (tmp_path / "loop_logic.vvp").unlink()
+    with pytest.raises(FileNotFoundError, match="missing"):
+        loopdeck.check_run(deck.parent)
+
+
+@pytest.mark.parametrize("band, icp, trim", [(5, 0, 0), (16, 4, 0), (-1, 4, 0), (5, 8, 0),
+                                             (5, 4, 32), (5, 4, -33)])
+def test_codes_out_of_range_fail(tmp_path, band, icp, trim):
+    if (band, icp, trim) == (5, 0, 0):
+        prepared(tmp_path, band=band, icp=icp, trim=trim)
+        return
+    with pytest.raises(ValueError):
+        prepared(tmp_path, band=band, icp=icp, trim=trim)
+
+
+@pytest.mark.parametrize("behavioural, flags", [
+    ("all", set()),
+    ("none", {"tank_start", "divider_start", "reference_start", "detector_start",
+              "retimer_start"}),
+    ("vco,quad_divider,cml_to_cmos,mmd,lane_buffer",
+     {"reference_start", "detector_start", "retimer_start"}),
+    ("vco,quad_divider,ref_buffer,pfd", {"retimer_start"}),
+])
+def test_start_flags_follow_the_transistor_cells(tmp_path, behavioural, flags):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n"
+                               for cell in loopdeck.CELLS))
+    path = loopdeck.write_cells(tmp_path / "run", header, behavioural, netlist)
+    values = loopdeck.read_parameters(path)
+    assert {flag for flag in loopdeck.START_FLAGS if values[flag] == 1} == flags
+    assert {flag for flag in loopdeck.START_FLAGS if values[flag] == 0} == \
+        set(loopdeck.START_FLAGS) - flags
+
+
+def test_cell_file_drops_the_behavioural_cells_from_the_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd a b\nr1 a b 1k\n.ends pfd\n"
+                       ".subckt vco_core a b\nr1 a b 2k\n.ends vco_core\n")
+    path = loopdeck.write_cells(tmp_path / "run", header, "vco", netlist)
+    text = path.read_text()
+    assert "behavioural/vco_core.sp" in text
+    trimmed = (tmp_path / "run" / "transistor_cells.sp").read_text()
+    assert ".subckt pfd" in trimmed
+    assert "vco_core" not in trimmed
+
+    # every cell on transistors takes the netlist as it stands
+    path = loopdeck.write_cells(tmp_path / "whole", header, "none", netlist)
+    assert f'.include "{netlist}"' in path.read_text()
+
+
+def static_levels(folder, band, icp, trim):
+    """Band, pump and trim levels of benches/loop.sp, solved by ngspice."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    text = loopdeck.DECK.read_text()
+    lines = [line for line in text.splitlines()
+             if line.startswith((".func bit", ".param trim_word"))
+             or re.match(r"^v(band|icp|trim)\d+\s", line)]
+    names = [line.split()[1] for line in lines if line.startswith("v")]
+    deck = folder / "levels.sp"
+    deck.write_text("\n".join(
+        ["static levels", f".param vdd=1.2 band_count={band} pump_code={icp} trim_code={trim}",
+         *lines, ".control", "op", *[f"print v({name})" for name in names], ".endc", ".end"])
+        + "\n")
+    result = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    levels = dict(re.findall(r"^v\((\w+)\) = (\S+)", result.stdout, re.M))
+    assert len(levels) == 15 + 3 + 6, result.stdout + result.stderr
+    return {name: float(value) for name, value in levels.items()}
+
+
+def code(levels, name, width):
+    return sum(1 << bit for bit in range(width) if levels[f"{name}{bit}"] > 0.6)
+
+
+@pytest.mark.parametrize("band, icp, trim", [(5, 6, -3), (0, 1, 29), (15, 4, -32)])
+def test_deck_static_levels_known_answer(tmp_path, band, icp, trim):
+    levels = static_levels(tmp_path, band, icp, trim)
+    assert all(value in (0.0, 1.2) for value in levels.values())
+
+    # band count from band0 upwards, pump code and trim in two's complement
+    assert code(levels, "band", 15) == (1 << band) - 1
+    assert code(levels, "icp", 3) == icp
+    assert code(levels, "trim", 6) == trim & 63
+

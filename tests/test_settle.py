@@ -139,28 +139,38 @@ def test_delay_needs_three_columns():
 def test_deck_mixes_the_cells(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
-    args = settle.deck_arguments(header, None, VDD, 5, 0.5564, 314e6, 8086.0, 0)
+    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0)
     logic = tmp_path / "loop_logic.vvp"
     logic.write_text("")
-    deck = loopdeck.write_deck(tmp_path / "deck", ref_delay=1e-9, hold=10e-9, stop=20e-9,
-                               vvp=logic, **args)
-    text = deck.read_text()
+    deck = loopdeck.prepare(tmp_path / "deck", ref_delay=1e-9, release=10e-9, stop=20e-9,
+                            vvp=logic, **args)
+    cells = (deck.parent / loopdeck.CELL_FILE).read_text()
     for cell in settle.BEHAVIOURAL:
         name = "vco_core_fit.sp" if cell == "vco_core" else f"behavioural/{cell}.sp"
-        assert name in text
+        assert name in cells
     for cell in ("ref_buffer", "pfd", "charge_pump", "loop_filter", "bias", "dtc",
                  "code_retimer"):
-        assert f"netlists/{cell}.sp" in text
-    assert "tran 1e-11 2e-08 0 1e-11" in text
-    assert "xalloq.xpfd.qup" in text
-    assert "v(xalloq.mmd_clk)=" not in text
-    assert ".options xtrtol=7" in text
+        assert f"netlists/{cell}.sp" in cells
+    assert "kvco=3.14e+08" in (deck.parent / "vco_core_fit.sp").read_text()
+
+    values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
+    assert values["max_step"] == 1e-11
+    assert values["stop_time"] == 2e-8
+    assert values["restore_trtol"] == 1
+    assert values["gain_word"] == 129376
 
 
-def test_start_conditions_leave_the_divider_free():
-    lines = settle.start_conditions(VDD)
-    assert any("xalloq.xpfd.qup)=0" in line for line in lines)
-    assert not any("phase_ip" in line or "mmd_clk" in line for line in lines)
+def test_deck_starts_the_detector_and_leaves_the_divider_free(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0)
+    path = loopdeck.write_cells(tmp_path, **args["cells"])
+    flags = loopdeck.read_parameters(path)
+    assert flags["detector_start"] == 1
+    assert flags["reference_start"] == 1
+    assert flags["retimer_start"] == 1
+    assert flags["divider_start"] == 0
+    assert flags["tank_start"] == 0
 
 
 # -----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Every leaf cell has a behavioural model in `behavioural/CELL.sp` with the same subcircuit name and port order as its transistor netlist, so a loop deck can take any mix of the two. The analog top `netlists/top/alloq_analog.sp` wires the thirteen cells, and `alloq/loopdeck.py` writes the closed-loop deck around it with the loop logic in d_cosim. The models are bench models built from B-sources, ideal capacitors and XSPICE gates. They are not part of the IP.
+Every leaf cell has a behavioural model in `behavioural/CELL.sp` with the same subcircuit name and port order as its transistor netlist, so a loop deck can take any mix of the two. The analog top `netlists/top/alloq_analog.sp` wires the thirteen cells, and the plain deck `benches/loop.sp` closes the loop around it with the loop logic in d_cosim. The models are bench models built from B-sources, ideal capacitors and XSPICE gates. They are not part of the IP.
 
 Edge times in the analog models come from smooth (tanh) thresholds on capacitor nodes, never from hard comparisons, so the time step control resolves them and no edge is quantized to a time step. State is held on 1 pF nodes driven by tracking currents with a 3 to 4 ps time constant. The table below lists the models.
 
@@ -24,20 +24,20 @@ Edge times in the analog models come from smooth (tanh) thresholds on capacitor 
 
 ## 2. Loop deck
 
-The deck holds the kit models header, the cell netlists, the top, the logic in d_cosim (`+freq_word` = P x 65536, `+gain_word` = K x 16), a 250 MHz reference of 0.5 V behind 50 Ohm, static levels for band, icp, trim, bypass, preset and en, and `.ic` on vtune. It writes `loop.txt` with the PFD inputs (ref, fb), vtune and the supply current. A deck for a hand run is made and run with
+The deck is the loop bench's `benches/loop.sp` (doc/notes/loop.md, section 1). It holds the top, the logic in d_cosim (`+freq_word` = P x 65536, `+gain_word` = K x 16), a 250 MHz reference of 0.5 V behind 50 Ohm, static levels for band, icp, trim, bypass, preset and en, and `.ic` on vtune, and it writes `loop.txt` with the PFD inputs (ref, fb), vtune, the supply current, the varactor node, C1 and the mmd clock. `alloq/loopdeck.py` writes the cell file, which takes every cell from `behavioural/` or a mix, and the parameter file into a run folder beside a copy of the deck. A run is prepared and made with
 
 ```
 python3 -m alloq.loopdeck --behavioural all --out build/loop/frac143 --p 14.3 --band 5 --phase-error 50e-12 --run
 ```
 
-The reference sine rests at zero and starts rising at the reference delay, so the AC-coupled buffer sees no DC step. With `--phase-error` a short run first finds the first fb edge with the reference held until 8 ns, and the delay is set to put the first reference edge that far ahead of it.
+`make behavioural` runs the same command into build/loop/behavioural. `--behavioural` takes a comma list of cells (or `vco`, `all`, `none`), and the others come from `netlists/`. The deck starts each transistor cell as the loop bench does, and `--restore-trtol` sets trtol back to 7 as the transistor benches do. The reference sine rests at zero and starts rising at the reference delay, so the AC-coupled buffer sees no DC step. With `--phase-error` a short run first finds the first fb edge with the reference held until 8 ns, and the delay is set to put the first reference edge that far ahead of it. The integer run of section 3 held fixed words with the DTC bypassed, which the plain deck does not offer, because every bench runs the logic in d_cosim.
 
 The start of the run must meet these conditions. All but the tank kick keep the word pairs in step with the divider edges.
 
 - reset_n is high from the start, so the logic's preload also fills its run synchronizer.
 - clk_logic is high at the start and the first divider edge comes before the first falling reference edge. The first two divider edges then take steps 1 and 2 of the accumulator, and the first rising edge of clk_logic loads steps 3 and 4.
-- A transistor code_retimer has a logic clock toggle with no reset, so the deck starts it high by `.ic` on the four nodes of its two latches (toggle_s and toggle_m at 0, toggle_sb and toggle_mb at vdd). Its sign pair starts low (signs1_n and signs0_n at vdd).
-- A transistor tank starts from a 0.1 V drain difference set by `.ic` (argument `kick`).
+- A transistor code_retimer has a logic clock toggle with no reset, so the deck starts it high by `.ic` on the four nodes of its two latches (toggle_s and toggle_m at 0, toggle_sb and toggle_mb at vdd). Its sign pair starts low (signs1_n and signs0_n at vdd). These lines stand in `benches/loop_retimer_start.sp`.
+- A transistor tank starts from a 0.1 V drain difference set by `.ic` (deck parameter `tank_kick`).
 - The bridges into d_cosim have a single threshold. With two thresholds, an input passing between them reads as unknown, and Icarus counts 0-x-1 as two rising edges, so the accumulator advanced four steps a clock in the first runs.
 
 ## 3. Result
@@ -52,3 +52,5 @@ The behavioural loop locks in the fractional channel. The run used every behavio
 The phase error falls from 50 ps to zero in about 90 ns, undershoots to -3.7 ps and is still returning at the end of the run, which is the slow tail of the filter zero (R1 C1 = 160 ns). The maximum step was 2.8 ps, and the run took 85,820 time points for 163 ns. The integer run was made before the 30 mV offset went into the behavioural converter. The fractional run was repeated after it (3.632 ps before, 3.710 ps after).
 
 The behavioural filter now carries the third pole of the transistor filter (C2 0.5 pF at the pump, 2 kOhm, 0.2 pF at the varactor node, doc/notes/loop.md section 5). The same fractional run with it (`make behavioural`, tt) gives 3.137 ps in 50.2 s of CPU.
+
+On the behavioural cells of commit 27a85c4, `make behavioural` at tt gave 3.314 ps in 37.6 s of CPU before the deck writer was replaced, and the plain deck gives the same phase-error sequence and 3.314 ps (doc/notes/loop.md, section 13).

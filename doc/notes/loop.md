@@ -10,6 +10,44 @@ The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as t
 4. Reference placement. A run with the reference held until 6.5 ns gives the first fb edge (5.0 ns at tt) and the buffer's delay, and the first reference edge is placed 50 ps ahead of that fb edge. A second run goes through the release of the preset hold, two reference periods later, and the reference is moved by the difference between its first error after release and 50 ps.
 5. Loop. The pump node is held at the preset until half a reference period before the third comparison, so that the oscillator's amplitude has built up and the pump and detector run at their own operating point. The switch then opens, and the loop runs 40 reference cycles at P = 14.3 (7.15 GHz) from a 50 ps error with vtune, band, pump trim and gain preset. The deck saves only the vectors that the bench reads.
 
+The runs of steps 4 and 5 use the plain deck `benches/loop.sp`. It instantiates the analog top (`netlists/top/alloq_analog.sp`) with the supply and static levels, the 0.5 V reference sine behind 50 Ohm, the logic in d_cosim behind its bridges, the preset hold switch, the `.ic` start states, the `.save` of the probed vectors, the transient and the `wrdata` of the vectors that the bench reads. Everything that changes between runs comes from two short files that `alloq/loopdeck.py` writes into each run folder beside a copy of the deck, so that `ngspice -b loop.sp` in a run folder repeats the run. The settle bench and `make behavioural` use the same deck with other cells. The table lists the files of a run folder.
+
+| File | Contents |
+|---|---|
+| loop.sp | copy of benches/loop.sp |
+| loop_retimer_start.sp | copy of benches/loop_retimer_start.sp, the code retimer's start states |
+| loop_cells.sp | models header, cell netlists, analog top and start flags (written) |
+| loop_parameters.sp | run values and the logic's model with its two words (written) |
+
+The loop bench's cell file includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. A cell mix with behavioural cells includes them from `behavioural/` and a copy of the netlist without them (`transistor_cells.sp`), and a fitted behavioural oscillator is written beside it (`vco_core_fit.sp`). The table gives the values of the parameter file.
+
+| Value | Line | Meaning |
+|---|---|---|
+| band_count | .param | bank bits high, band0 upwards |
+| vtune_preset | .param | pump node at the operating point and in the hold, V |
+| pump_code | .param | pump current code, 4 nominal |
+| trim_code | .param | sampler trim, -32 to 31 |
+| ref_delay | .param | first rising zero crossing of the reference sine, s |
+| release_time | .param | release of the preset hold, s (0 leaves the pump node free from the start) |
+| stop_time | .csparam | end of the transient, s |
+| max_step | .csparam | largest time step, s |
+| restore_trtol | .csparam | 1 sets xtrtol = 7 before the transient |
+| freq_word, gain_word | d_cosim plusargs | channel word P x 65536 and gain word K x 16 |
+
+ngspice passes no parameter into the string arguments of d_cosim, so the logic's model line with the compiled file and the two words stands in the parameter file. ngspice also applies `.options` inside a false `.if` block, so the control section sets xtrtol from `restore_trtol`. C1 has no preset of its own: it charges to vtune_preset through R1 at the operating point.
+
+The start states of the transistor cells stand in the deck under `.if` on flags that the cell file sets for the cells it takes as transistors. The table lists them.
+
+| Flag | Transistor cell | Start state |
+|---|---|---|
+| tank_start | vco_core | drains 0.1 V apart around vdd |
+| divider_start | quad_divider | I phase 0.2 V apart, mmd clock high |
+| reference_start | ref_buffer | hysteresis stage low, so ref rests high |
+| detector_start | pfd | detector flip-flops, sign latch and pump drivers reset |
+| retimer_start | code_retimer | the lines of loop_retimer_start.sp (doc/notes/code_retimer.md, section 8) |
+
+The bench stops before ngspice, with the name of what is missing, when the parameter file lacks a value or cannot be read, when the cell file lacks a flag, when a copy of the deck or its include is missing, or when the compiled logic is missing (`loopdeck.check_run`).
+
 The bench prints the figures listed below.
 
 | Figure | Meaning |
@@ -196,4 +234,27 @@ Both corners count right and correct with the right sign. At fast the transistor
 
 ## 12. Failures
 
-**A loop run without logic.** The first loop run of this release ran on a fresh checkout where `make` had not built the compiled logic (build/rtl/loop_logic.vvp). d_cosim noted the missing file in the log and ran on with its outputs low, so the mmd divided by the wrong modulus and the error slipped by about 320 ps a cycle (1776 ps at the end). The deck writer now stops when the compiled logic is missing (tests/test_loop.py), and the loop bench then fails.
+**A loop run without logic.** The first loop run of this release ran on a fresh checkout where `make` had not built the compiled logic (build/rtl/loop_logic.vvp). d_cosim noted the missing file in the log and ran on with its outputs low, so the mmd divided by the wrong modulus and the error slipped by about 320 ps a cycle (1776 ps at the end). The bench now stops before ngspice when the compiled logic is missing (tests/test_loop.py), and the loop bench then fails.
+
+## 13. Plain deck against the deck writer
+
+Before the deck writer of `alloq/loopdeck.py` was removed, its deck and the plain deck were made for the same presets and compared by hand runs at tt. The presets were those of the loop bench at tt in sections 6 and 7 (band 5, vtune 0.5564 V, pump trim code 0, K = 8086.2, 2.8 ps maximum step, the bench's start states and trtol of 7), with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` of `signoff sim signoff/alloq.toml loop --corner tt`, which was stopped once it had written them. Three checks were made.
+
+1. Netlist. `listing expand` of both decks gave the same elements in the same order with the same values (numbers equal to 1e-12 relative) and `.ic` on the same 78 nodes with the same levels. The only differences are the place of the d_cosim model line (parameter file), xtrtol set by the control section instead of `.options`, and phase_in started at 0.7999999999999999 V instead of 0.8 V, because the deck computes it from vdd.
+2. Operating point and transient. Both decks ran with every vector saved, in the bench's first-edge case (reference held until 6.5 ns, pump node free, 7 ns) and in a hold case (reference from 4.0 ns, hold released at 5.5 ns, 7 ns). The table gives the comparison.
+3. Behavioural loop. Both decks ran the 40 cycles of `make behavioural` on the committed behavioural cells at the reference delay of its calibration (2.77313 ns).
+
+The table gives the results of the transistor runs, writer against plain deck.
+
+| Figure | First-edge case | Hold case |
+|---|---|---|
+| operating point, largest node difference (of 5070 and 5072 nodes) | 1.9e-10 V | 5.9e-11 V |
+| time points | 2524 and 2524 | 2531 and 2531 |
+| largest node difference over the run | 3.1e-10 V | 1.7e-10 V |
+| first fb edge | 6.46590 ns in both (2e-10 ps apart) | 6.47053 ns in both (2e-10 ps apart) |
+| first ref edge | | 6.13939 ns in both (7e-11 ps apart) |
+| CPU, writer and plain deck | 151 and 146 s | 173 and 170 s |
+
+The behavioural runs gave the same phase-error sequence to the last digit and 3.314 ps of lock error in both, as `make behavioural` had given before the change. Numbers that the deck takes through `.param` reach ngspice reprinted with 16 digits, which can move a value by one unit in its last place. A reference delay of 2.7731 ns did, and in the behavioural loop it moved the fb edges by up to 0.23 ps over ten cycles with the first edge unchanged, so a figure of the bench may move by a few tenths of a picosecond where an input value has such a digit pattern. The scripts of these checks were hand scripts around the old writer (commit 27a85c4) and are not kept.
+
+In both transistor decks the first fb edge came at 6.47 ns, 34 ps before the 6.5 ns at which the bench's first-edge run starts the reference (sections 1 and 11 give 5.0 ns for an earlier release). The bench stops when the first fb edge comes after that time, and it was not run with its own presets here.

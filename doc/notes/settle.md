@@ -2,7 +2,7 @@
 
 ## 1. Bench
 
-The settle bench (`python3 -m alloq.settle`, bench `settle` of the sweep configuration signoff/sweeps/settle.toml, `make settle`) runs the loop's settling from a 50 ps preset phase error at every sign-off corner. The oscillator and the dividers are behavioural models fitted at the corner, and every other block is a transistor netlist, so the offsets of the pump and detector and the DTC's own gain are in the result. The deck is the loop bench's deck (`alloq/loopdeck.py`) with a different cell mix, and the placement of the reference, the preset hold, the 40 cycles at P = 14.3 and the lock error are the loop bench's own code (`alloq/loop.py`). The bench reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+The settle bench (`python3 -m alloq.settle`, bench `settle` of the sweep configuration signoff/sweeps/settle.toml, `make settle`) runs the loop's settling from a 50 ps preset phase error at every sign-off corner. The oscillator and the dividers are behavioural models fitted at the corner, and every other block is a transistor netlist, so the offsets of the pump and detector and the DTC's own gain are in the result. The deck is the loop bench's plain deck `benches/loop.sp` with another cell file (doc/notes/loop.md, section 1), and the placement of the reference, the preset hold, the 40 cycles at P = 14.3 and the lock error are the loop bench's own code (`alloq/loop.py`). The bench reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
 
 The table lists the cells of the settle deck.
 
@@ -13,6 +13,8 @@ The table lists the cells of the settle deck.
 | lane_buffer (four, the dividers' load) | behavioural |
 | ref_buffer, pfd, charge_pump, loop_filter, bias | transistors |
 | dtc, code_retimer | transistors |
+
+The cell file includes the behavioural models, a copy of `$SIGNOFF_NETLIST` without those cells and the fitted oscillator, and its start flags start the detector, the reference buffer and the retimer as in the loop bench, while the behavioural divider and mmd keep their own states. The parameter file sets the 10 ps step and restores trtol to 7, as in the loop bench.
 
 The bench runs four steps in its run folder.
 
