@@ -46,7 +46,7 @@ The start states of the transistor cells stand in the deck under `.if` on flags 
 | detector_start | pfd | detector flip-flops, sign latch and pump drivers reset |
 | retimer_start | code_retimer | the lines of loop_retimer_start.sp (doc/notes/code_retimer.md, section 8) |
 
-The bench stops before ngspice, with the name of what is missing, when the parameter file lacks a value or cannot be read, when the cell file lacks a flag, when a copy of the deck or its include is missing, or when the compiled logic is missing (`loopdeck.check_run`).
+A new value that a cell's start states need (for example a start word of the retimer's word register) is written by `write_parameters` and listed in `PARAMETERS` of `alloq/loopdeck.py`, and read in the deck or its include as `{name}`. tests/test_loop.py holds the deck, its include and that list to the same names. The bench stops before ngspice, with the name of what is missing, when the parameter file lacks a value or cannot be read, when the cell file lacks a flag, when a copy of the deck or its include is missing, or when the compiled logic is missing (`loopdeck.check_run`).
 
 The bench prints the figures listed below.
 
