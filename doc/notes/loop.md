@@ -242,7 +242,7 @@ Before the deck writer of `alloq/loopdeck.py` was removed, its deck and the plai
 
 1. Netlist. `listing expand` of both decks gave the same elements in the same order with the same values (numbers equal to 1e-12 relative) and `.ic` on the same 78 nodes with the same levels. The only differences are the place of the d_cosim model line (parameter file), xtrtol set by the control section instead of `.options`, and phase_in started at 0.7999999999999999 V instead of 0.8 V, because the deck computes it from vdd.
 2. Operating point and transient. Both decks ran with every vector saved, in the bench's first-edge case (reference held until 6.5 ns, pump node free, 7 ns) and in a hold case (reference from 4.0 ns, hold released at 5.5 ns, 7 ns). The table gives the comparison.
-3. Behavioural loop. Both decks ran the 40 cycles of `make behavioural` on the committed behavioural cells at the reference delay of its calibration (2.77313 ns).
+3. Behavioural loop and settle mix. Both decks ran the 40 cycles of `make behavioural` on the committed behavioural cells at the reference delay of its calibration (2.77313 ns), and the settle bench's cell mix in the hold case.
 
 The table gives the results of the transistor runs, writer against plain deck.
 
@@ -255,6 +255,6 @@ The table gives the results of the transistor runs, writer against plain deck.
 | first ref edge | | 6.13939 ns in both (7e-11 ps apart) |
 | CPU, writer and plain deck | 151 and 146 s | 173 and 170 s |
 
-The behavioural runs gave the same phase-error sequence to the last digit and 3.314 ps of lock error in both, as `make behavioural` had given before the change. Numbers that the deck takes through `.param` reach ngspice reprinted with 16 digits, which can move a value by one unit in its last place. A reference delay of 2.7731 ns did, and in the behavioural loop it moved the fb edges by up to 0.23 ps over ten cycles with the first edge unchanged, so a figure of the bench may move by a few tenths of a picosecond where an input value has such a digit pattern. The scripts of these checks were hand scripts around the old writer (commit 27a85c4) and are not kept.
+The behavioural runs gave the same phase-error sequence to the last digit and 3.314 ps of lock error in both, as `make behavioural` had given before the change. The settle bench's cell mix (oscillator fitted at band 5, 0.5675 V and 314.5 MHz/V, 10 ps step) gave the same listing and `.ic` on the same 40 nodes, and its hold case gave 829 time points in both decks and the first fb and ref edges (3.18370 and 6.13988 ns) within 4e-6 ps, in 52 and 54 s of CPU. Numbers that the deck takes through `.param` reach ngspice reprinted with 16 digits, which can move a value by one unit in its last place. A reference delay of 2.7731 ns did, and in the behavioural loop it moved the fb edges by up to 0.23 ps over ten cycles with the first edge unchanged, so a figure of the bench may move by a few tenths of a picosecond where an input value has such a digit pattern. The scripts of these checks were hand scripts around the old writer (commit 27a85c4) and are not kept.
 
 In both transistor decks the first fb edge came at 6.47 ns, 34 ps before the 6.5 ns at which the bench's first-edge run starts the reference (sections 1 and 11 give 5.0 ns for an earlier release). The bench stops when the first fb edge comes after that time, and it was not run with its own presets here.
