@@ -1,4 +1,4 @@
-ALLOQ code retimer testbench
+ALLOQ code retimer testbench, written by benches/retimer_gen.py
 * -----------------------------------------------------------------------------
 * retimer.sp    word capture, Gray count, sign map and reference loss
 * -----------------------------------------------------------------------------

@@ -219,7 +219,7 @@ def retimer_deck():
 
     L = []
     a = L.append
-    a("ALLOQ code retimer testbench")
+    a("ALLOQ code retimer testbench, written by benches/retimer_gen.py")
     a("* -----------------------------------------------------------------------------")
     a("* retimer.sp    word capture, Gray count, sign map and reference loss")
     a("* -----------------------------------------------------------------------------")
@@ -489,7 +489,7 @@ def p137_deck():
 
     L = []
     a = L.append
-    a("ALLOQ code retimer and mmd at P = 13.7")
+    a("ALLOQ code retimer and mmd at P = 13.7, written by benches/retimer_gen.py")
     a("* -----------------------------------------------------------------------------")
     a("* retimer_p137.sp    P = 13.7 words through the retimer into the mmd")
     a("* -----------------------------------------------------------------------------")

@@ -1,4 +1,4 @@
-ALLOQ code retimer and mmd at P = 13.7
+ALLOQ code retimer and mmd at P = 13.7, written by benches/retimer_gen.py
 * -----------------------------------------------------------------------------
 * retimer_p137.sp    P = 13.7 words through the retimer into the mmd
 * -----------------------------------------------------------------------------

@@ -33,6 +33,8 @@ Devices are sized from the on current at VGS 1.2 V and L 0.13 um in the kit tabl
 
 The bits are read at three instants of the cycle. The cell-2 swallow flip-flop reads p1 first, at the `ck2` edge about two input periods after `out` rises. Cell 3 reads p2 about six to eight input periods after `out`, and cell 1 reads p0 at the edge that leaves A in the last cell-1 cycle, with `g` and the `hb` flip-flop. Each swallow lands before the next output edge, so a word loaded after an output edge sets the length of the cycle that this edge starts. A word must therefore settle before the p1 instant (figure `mmd_p_sample_after_out_ps`) less the setup time of the cell-2 first stage.
 
+The P = 13.7 bench of the code retimer (benches/retimer_p137.sp, doc/notes/code_retimer.md section 9.2) drives this netlist at 3.425 GHz from the transistor retimer's p outputs, with the words of the ten-step pattern of moduli 13 and 14, so p1 and p0 both change at every switch between 13 (101) and 14 (110), and the retimer's div is this cell's output. Every one of its 12 cycles lasted the modulus of its word at tt, slow and fast (`signoff sim signoff/alloq.toml retimer_p137 --corner CORNER`, schematic, row `retimer_mmd_p137`), so at every corner p1 reaches the cell-2 stage before it is read. The time between the two was not measured, so the margin is not known. The netlist was not changed for this case.
+
 ## 3. Testbench
 
 The testbench (`benches/mmd.sp`) drives `clk` from a pulse source behind 200 Ohm and two kit inverters (sg13g2_inv_2, sg13g2_inv_4). The clock starts high. The output is loaded by a sg13g2_inv_1 in place of the DTC input and by the clock pins of the three kit flip-flops that drive p2, p1 and p0, as the code retimer does. Between 0 and 80 ns the words give 13, 14 and 15 in turn. From 80 to 110 ns p0 toggles on every output edge (14 and 15), and from 110 to 140 ns p1 toggles (13 and 15). Every interval from 84 ns on is compared with the word present at its end, which is the word loaded after its start edge, and mismatches are counted in `mmd_switch_errors`.
