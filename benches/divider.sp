@@ -1,6 +1,6 @@
 divider bench: quad_divider, lane_buffer and cml_to_cmos
 * -----------------------------------------------------------------------------
-* divider.sp    I/Q divider chain at 6.55, 7.15 and 7.47 GHz
+* divider.sp    I/Q divider chain from 6.55 to 7.47 GHz
 * -----------------------------------------------------------------------------
 
 .param fclk   = 7.15g
@@ -178,6 +178,68 @@ echo "cmos_low_v = $&cmos_low_v"
 echo "quad_power_mw = $&quad_power_mw"
 echo "lane_power_mw = $&lane_power_mw"
 echo "c2c_power_mw = $&c2c_power_mw"
+
+* -----------------------------------------------------------------------------
+* Converter duty at the drive range ends, 6.85 and 7.15 GHz
+* -----------------------------------------------------------------------------
+
+* The oscillator gives 0.47 to 1.43 V peak differential over the bands and
+* corners, so each drain swings 0.235 to 0.715 V about vdd.  Both ends run at
+* every corner, which brackets the smallest and largest divider swing.
+* At slow the converter duty comes within 1 % of its final value about 7.4 ns
+* after the start kick, so it is taken from 12 ns on.
+
+* Each tran starts a new plot, so the running extremes are kept in variables.
+set duty_min = 1e3
+set duty_max = 0
+set swing_min = 1e3
+set swing_max = 0
+foreach drive 0.235 0.715
+  foreach fin 6.85e9 7.15e9
+    alterparam vpeak = $drive
+    alterparam fclk = $fin
+    reset
+    tran 2.5p 16n 0 2.5p
+
+    let vdiv = v(ip) - v(in)
+    let vck0 = v(cki) - v(vdd_c2ci) / 2
+    let period = 2 / $fin
+    meas tran tfirst when vdiv=0 rise=1 td=12n > /dev/null
+    let wstart = tfirst
+    let wstop = tfirst + 12 * period
+    let npts = length(vck0)
+    let dt = time[1,npts-1] - time[0,npts-2]
+    let inwin = (time[0,npts-2] ge wstart) * (time[0,npts-2] lt wstop)
+    let high = vck0[0,npts-2] gt 0
+    let duty_case = 100 * mean(dt * high * inwin) / mean(dt * inwin)
+    meas tran dmax max vdiv from=12n to=16n > /dev/null
+    meas tran dmin min vdiv from=12n to=16n > /dev/null
+    let swing_case = (dmax - dmin) / 2
+    echo "case $drive V $fin Hz: cmos duty $&duty_case %, divider swing $&swing_case V"
+
+    if duty_case lt $duty_min
+      set duty_min = "$&duty_case"
+    end
+    if duty_case gt $duty_max
+      set duty_max = "$&duty_case"
+    end
+    if swing_case lt $swing_min
+      set swing_min = "$&swing_case"
+    end
+    if swing_case gt $swing_max
+      set swing_max = "$&swing_case"
+    end
+  end
+end
+let cmos_duty_min_pct = $duty_min
+let cmos_duty_max_pct = $duty_max
+let div_swing_min_v = $swing_min
+let div_swing_max_v = $swing_max
+echo "cmos_duty_min_pct = $&cmos_duty_min_pct"
+echo "cmos_duty_max_pct = $&cmos_duty_max_pct"
+echo "div_swing_min_v = $&div_swing_min_v"
+echo "div_swing_max_v = $&div_swing_max_v"
+alterparam vpeak = 0.5
 
 * -----------------------------------------------------------------------------
 * Input range ends, 6.55 and 7.47 GHz

@@ -6,7 +6,7 @@ The quadrature divider (`quad_divider`) is a CML master-slave divide-by-2. Each 
 
 Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs. Each pair gate is AC-coupled to its divider output through a 10 um square MIM cap (about 150 fF) and biased from its own drain through a 10 kOhm rppd, which puts the gates at 0.90 V at tt. The coupling blocks the divider's output offset, and the drain feedback divides the pair's own offset by 1 + gm R, because duty over mismatch was out of range with the pairs DC-coupled (section 5).
 
-The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. The amplifier is AC-coupled into an inverter whose gate is biased at its own threshold by a diode-connected replica, and a kit `sg13g2_inv_2` drives the output. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
+The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. Two inverter stages follow, each AC-coupled through 75 fF and held at its own threshold by a 20 kOhm rppd from its output to its gate. The first is a 2 um by 4 um inverter, and the second is a kit `sg13g2_inv_4`, the same cell as the `sg13g2_inv_4` that drives the output, so the driver input swings about the driver's own threshold. No offset of the amplifier or of either inverter therefore moves the duty, only the mismatch between the two `sg13g2_inv_4` and the shape of the edges. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
 
 ## 2. Ports
 
@@ -29,13 +29,15 @@ The loads that these cells present to their neighbours are given below. They are
 |---|---|
 | quad_divider clock input at 7.15 GHz, differential | 40 Ohm in series with 31 fF (about 13 kOhm in parallel with 31 fF) |
 | lane_buffer input at 3.5 GHz, one pin | 17.3 fF in parallel with 5.5 kOhm (19.8 fF and 19 kOhm DC-coupled) |
-| cml_to_cmos input, one pin | 5.3 fF |
+| cml_to_cmos input at 3.5 GHz, one pin | 5.4 fF (hand AC run, inputs at 0.85 V) |
 
 ## 3. Bench
 
 The `divider` bench drives the divider from a sine pair about vdd, 0.5 V peak on each drain (1 V peak differential), each side behind 100 Ohm. The divider drives four lane buffers with a 100 fF `cap_cmim` on every output and both converters. Each converter is loaded by a copy of the mmd clock input buffer (`sg13g2_inv_2` into `sg13g2_inv_4`). Every block has its own supply, so power is read per block. A fixed current source stands in for each bias output.
 
 The nominal run is at 7.15 GHz for 11 ns. Figures are taken from 7 ns on, because the I/Q phase drifts for about 6 ns while the bias and coupling nodes settle. Two shorter runs at 6.55 and 7.47 GHz check division. A run passes (`div_ok_low`, `div_ok_high` = 1) when the rising edges of the divided clock after 2 ns number within one of the expected count, the measured frequency is within 0.5% of half the input and the differential swing exceeds 0.2 V peak to peak.
+
+Four more runs of 16 ns hold the converter to its duty over the drive range. The oscillator gives 0.47 to 1.43 V peak differential over the bands and the corners (0.47 V is the smallest swing of the vco bench at slow), so each drain is driven at 0.235 and at 0.715 V peak, at 6.85 and 7.15 GHz, at every corner. The smallest drive that reaches the converter is then the divider output at slow with 0.235 V on each drain at 7.15 GHz, and the largest is the divider output at fast with 0.715 V at 6.85 GHz. Running both drive ends at every corner brackets these two. The duty is taken over twelve periods from 12 ns on, because the converter settles within 1 % of its final duty about 7.4 ns after the start at slow (section 4). The divider bench has no 8.6 GHz input, so the 4.3 GHz clock of the mmd bench is not covered here.
 
 The printed figures are defined in the table.
 
@@ -47,43 +49,47 @@ The printed figures are defined in the table.
 | lane_swing_v | Differential peak swing at lane 0, the smaller of I and Q |
 | cmos_duty_pct | Time above vdd/2 of the I converter output over twelve periods |
 | cmos_high_v, cmos_low_v | Highest and lowest I converter output |
+| cmos_duty_min_pct, cmos_duty_max_pct | Least and largest time above vdd/2 of the I converter output over the four drive-range runs |
+| div_swing_min_v, div_swing_max_v | Least and largest differential peak of the divider I output over the four drive-range runs |
 | quad_power_mw, lane_power_mw, c2c_power_mw | Supply power of the divider, one lane buffer and one converter, without the 100 uA bias currents |
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/alloq.toml divider --corner CORNER` on the schematics.
+The figures below come from `signoff sim signoff/alloq.toml divider --corner CORNER` on the schematics. The CPU time is that of the whole command.
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
 | div_freq_ghz | 3.575 | 3.575 | 3.575 | |
-| quad_error_deg | 0.004 | 0.069 | 0.032 | 2.5 |
-| duty_pct | 49.99 | 50.02 | 49.98 | 48 to 52 |
-| lane_swing_v | 0.368 | 0.250 | 0.400 | |
-| cmos_duty_pct | 49.9 | 51.0 | 49.8 | |
-| cmos_high_v | 1.245 | 1.131 | 1.307 | |
-| cmos_low_v | -0.035 | -0.007 | -0.034 | |
+| quad_error_deg | 0.0001 | 0.071 | 0.021 | 2.5 |
+| duty_pct | 49.99 | 50.03 | 49.99 | 48 to 52 |
+| lane_swing_v | 0.368 | 0.249 | 0.400 | |
+| cmos_duty_pct | 49.89 | 49.63 | 50.19 | |
+| cmos_duty_min_pct | 49.85 | 49.29 | 50.21 | 45 |
+| cmos_duty_max_pct | 49.96 | 49.50 | 50.37 | 55 |
+| div_swing_min_v | 0.274 | 0.180 | 0.290 | |
+| div_swing_max_v | 0.380 | 0.315 | 0.390 | |
+| cmos_high_v | 1.261 | 1.147 | 1.321 | |
+| cmos_low_v | -0.040 | -0.008 | -0.041 | |
 | quad_power_mw | 5.20 | 4.29 | 5.92 | 6 |
 | lane_power_mw | 4.81 | 3.74 | 5.69 | 6 |
-| c2c_power_mw | 0.71 | 0.51 | 0.97 | 1 |
+| c2c_power_mw | 0.74 | 0.51 | 1.00 (0.996) | 1 |
 | div_ok_low, div_ok_high | 1, 1 | 1, 1 | 1, 1 | 1 |
-| CPU time of the bench (s) | 37.0 | 31.6 | 27.2 | |
+| CPU time of the bench (s) | 94.3 | 90.4 | 90.6 | |
+
+The four drive-range runs give the converter duty in the table below (percent, I output, from the same runs).
+
+| Drain swing, input | tt | slow | fast |
+|---|---|---|---|
+| 0.235 V, 6.85 GHz | 49.96 | 49.50 | 50.25 |
+| 0.235 V, 7.15 GHz | 49.85 | 49.29 | 50.26 |
+| 0.715 V, 6.85 GHz | 49.86 | 49.46 | 50.21 |
+| 0.715 V, 7.15 GHz | 49.89 | 49.44 | 50.37 |
 
 The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
 
-The drive range was checked with the bench deck at other corners and a changed `vpeak`, run by hand for 8 ns with figures from 5 ns, while the lane buffer pairs were still DC-coupled. These runs are not part of the bench and have not been repeated since. The table gives the lane swing and the converter output range, and the converter duty cycle here is taken from its edges.
+The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 20 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive, 3.7 ns at fast with the largest, and 4.3 to 5.3 ns at tt with the inverter driver of attempt 5 in section 6. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
-| Corner | Drive, peak differential | Input | lane swing (V) | Converter output (V) | Converter duty (%) |
-|---|---|---|---|---|---|
-| slow | 0.8 V | 6.55 GHz | 0.336 | -0.02 to 1.15 | 46.1 |
-| slow | 0.8 V | 7.47 GHz | 0.251 | -0.03 to 1.07 | 36.2 |
-| tt | 0.8 V | 6.55 GHz | 0.473 | -0.04 to 1.25 | 49.3 |
-| tt | 0.8 V | 7.47 GHz | 0.406 | -0.03 to 1.24 | 49.5 |
-| tt | 1.4 V | 6.55 GHz | 0.502 | -0.04 to 1.25 | 49.3 |
-| tt | 1.4 V | 7.47 GHz | 0.435 | -0.03 to 1.24 | 49.4 |
-| fast | 1.4 V | 6.55 GHz | 0.545 | -0.03 to 1.31 | 50.3 |
-| fast | 1.4 V | 7.47 GHz | 0.490 | -0.03 to 1.31 | 50.1 |
-
-The converter duty cycle falls to 36% at the slow corner with the smallest drive at 7.47 GHz. The mmd uses one clock edge, so this is reported rather than corrected.
+The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 47.2 to 51.0 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 10). These runs are not part of any bench, and no mismatch run was made at tt or fast.
 
 ## 5. Mismatch
 
@@ -125,3 +131,15 @@ The failures met during design are listed in order, each with the run that showe
 7. The quadrature error was still 0.24 degrees at 3.6 ns and settles to 0.12 degrees after about 6 ns, so figures taken from 2 ns read high. The measurement window was moved to 7 to 11 ns.
 8. The duty cycle over mismatch was out of range, 47.66 % in the worst of 30 samples, with the lane buffer pairs DC-coupled (quadrature bench, tt). The lane pairs are now AC-coupled with their gates biased from their own drains (section 5).
 9. With 20 kOhm gate bias resistors, the Q duty read 49.71 % over the 7 to 11 ns window with nominal devices, because the bias settles with the coupling cap in about 1.7 ns at tt (quadrature bench, tt). The resistors were lowered to 10 kOhm.
+10. The converter duty read 36.2 % at slow with 0.8 V peak differential drive at 7.47 GHz, in a hand run of 8 ns with figures from 5 ns. Hand runs of the chain over 20 ns showed that the replica-biased converter was still settling there. Its coupling node took up to 14 ns (Q converter, slow, smallest drive) to bring the duty within 1 % of its final value, which was 50.8 to 51.5 % at slow and 49.7 to 50.1 % at tt and fast for every drain swing from 0.235 to 0.715 V and every input from 6.85 to 7.47 GHz. The bench now takes the duty over the drive range from 12 ns on (section 3).
+11. The replica-biased converter carried any offset between the replica and its inverter to the DC-coupled `sg13g2_inv_2` driver, amplified by the inverter's gain. With the gate bias forced by hand, 0.56 and 0.60 V gave 26 and 90 % at slow with the smallest drive, about 1.6 % a mV, against about 0.1 % a mV at fast with the same drive (0.62 and 0.66 V gave 47.0 and 51.0 %). Six mismatch seeds at slow gave 22.1 to 66.1 % (section 4). The attempts below ran the chain of section 4 by hand at slow with the smallest drive and 7.15 GHz, and at fast with the largest drive and 6.85 GHz, unless stated.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Gate resistor from 20 to 10 um of rppd (5.5 kOhm) | Within 1 % of the final duty after 9.4 ns at slow instead of 14 ns. Duty over the drive range 49.4 to 51.4 % at the three corners in the bench, but still 22.1 to 66.1 % over the six seeds. |
+| 2 | Replica replaced by a duty loop. A five-transistor amplifier (1 um by 0.5 um NMOS pair, rppd tail) compares the output, filtered by two sections of 20 kOhm and 27 fF, with vdd/2 from an rppd divider, and drives the gate bias into 600 fF. | At slow the loop cycled between 13 and 67 % with a period of about 15 ns. The duty moves about 14 times more per mV of gate bias at slow than at fast, so a loop gain that settles fast at fast is unstable at slow. |
+| 3 | As 2, comparing at 0.75 vdd with a 4 um by 1 um pair on a 2 uA mirrored tail and 1.4 pF | Stable, but the amplifier slewed at slow and the duty reached 48.4 % only after 26 ns. At fast it still moved 0.1 % every 3 ns at 30 ns. Not kept. |
+| 4 | Replica replaced by two AC-coupled inverters (2 um by 4 um), each held at its threshold by 40 kOhm from its output, ahead of the `sg13g2_inv_2` driver | 44.7 to 49.4 % over the six seeds, but 46.8 % with nominal devices at slow, because the second inverter (PMOS to NMOS width 2.0) switches above the driver (1.51). |
+| 5 | As 4 with a self-biased `sg13g2_inv_2` as the second stage | 48.8 % at slow with nominal devices, but 46.3 to 53.9 % over the six seeds, still settling after 11 ns. |
+| 6 | Second stage and driver both `sg13g2_inv_4`, 20 kOhm feedback | 49.7 % at slow and 50.4 % at fast, 48.3 to 50.8 % over the six seeds, within 1 % after 7 ns, but 1.08 mW at fast against the 1 mW budget. A first inverter of 1.5 um by 3 um saved only 13 uW. |
+| 7 | As 6 with the amplifier tail at ratio 6 (167 uA) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. This is the netlist of section 1. |
