@@ -154,6 +154,8 @@ With F the fraction of P and K the DTC gain in codes per reference period, step 
 
 The code register (`xcode9_reg.b` to `xcode0_reg.b`) holds the code of the first fb edge, and step -2 would continue the same sequence (code round(0.4 K / 14.3) at 14.3). The modulus register serves only the mmd's first count from its own start state. The behavioural cell cannot take `.ic`, so its word register starts at modulus 14 and code 0 for both words, which moves only the first fb edges.
 
+A hand run of the retimer bench deck at tt, started as the loop starts (`clk_logic` high, every level of the table, start words of P = 14.3 with K = 8383, so word A is mod 1 with code 410 and word B mod 2 with code 0), converged at its operating point by gmin stepping (9 s of CPU), and its first divider edge, which came in the low phase, loaded modulus 15 and code 0 from word B. The whole loop was not run with these levels.
+
 ## 9. Testbenches
 
 ### 9.1 Retimer bench
@@ -213,7 +215,7 @@ The table gives the figures of the retimer bench (`signoff sim signoff/alloq.tom
 | sign_map_ok | 1 | 1 | 1 | 1 |
 | retimer_power_mw | 0.179 | 0.159 | 0.203 | 0.150 |
 | retimer_clk_delay_ps | 214.5 | 302.2 | 158.2 | 215 |
-| CPU time, s | 267 | 297 | 401 | 3.8 minutes of run time |
+| CPU time, s | 267 | 297 and 346 | 401 | 3.8 minutes of run time |
 
 Counted from `clk_logic`, the words may be valid up to 7.6 to 7.7 ns after its rising edge at every corner, in 0.1 ns steps, which leaves 0.3 to 0.4 ns of setup to the next edge for the register, the bench drivers and the step. The row `retimer_capture_margin` holds the margin to at least 5 ns, so words valid within 6 ns of `clk_logic` are captured at every corner, and the flow may give the words an output delay of up to 2 ns at 125 MHz. Without the register, a run of the previous netlist at slow with div 0.85 ns ahead (finding H4 of the design review) captured right only with words valid within about 0.63 ns of `clk_logic`, against 0.83 ns from the logic.
 
@@ -227,7 +229,7 @@ The P = 13.7 bench (`signoff sim signoff/alloq.toml retimer_p137 --corner CORNER
 | p137_lead_max_ps | 594.2 | 794.8 | 496.7 |
 | p137_lead_error_ps | 4.5 | 2.6 | 7.1 |
 | p137_first_div_ns | 4.935 | 5.084 | 4.833 |
-| CPU time, s | 411 | 371 | 415 |
+| CPU time, s | 411 | 350 | 415 |
 
 Every cycle of the ten-step pattern and the two after it lasted the modulus of its word, so each modulus bit, p1 among them, reached the mmd before it was read, with div ahead of the reference by the DTC delay of each residue and word A taken through the register. In a first run at tt over 22 cycles with a 5.8 ps step, the cycle lengths that it printed, read by hand, matched the pattern as well, but it stopped one divider edge short of its last measure and took 763 s, so the bench now runs 12 cycles at 25 points a divider input period.
 
