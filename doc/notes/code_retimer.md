@@ -258,4 +258,5 @@ The whole 40-cycle loop bench at tt gives the same comparison over 171 ns. With 
 - The whole loop at tt with the hand netlist failed its operating point. Gmin stepping, source stepping and the transient operating point all failed, and ngspice named xalloq.vtune_vco last. The reference buffer was not the cause, because the kit-cell retimer with the new buffer converged by source stepping. No chain of transparent latches closes a loop at the operating point, because the reference is high and div and dtcout are low, which closes the toggle slave, every flip-flop slave and every second sign latch. With the sign capture removed, or with the Gray count and loss detector removed, the loop converged by source stepping. Clocked feedback in place of the static keepers, so that no pass gate fights its keeper, did not help, and neither did `.ic` on the three Gray slaves and the three closed sign latches alone. With `.ic` on all 22 closed latch nodes, source stepping completed. The failure is therefore not one block or one ring but source stepping through many free bistable nodes at once, and it is avoided by the start conditions of section 8. Why the kit-cell netlist, whose latches are also free, converges without them is not known.
 - With the word register added, the retimer bench at tt failed its operating point (gmin stepping, source stepping and the transient operating point all failed). The bench starts `clk_logic` low, so the twelve word B slaves are closed and free at the operating point, as the latches of the previous entry were. With `.ic` on their slave nodes (the first word B) the operating point converged at all three corners. The P = 13.7 bench also failed its operating point with the mmd's output low at the start, until it started the closed latches of section 8 as the whole loop does.
 - The first P = 13.7 run at tt placed the reference from an assumed first divider edge of 4.60 ns, while the mmd gave 4.93 ns, so div led the reference by only 50 to 313 ps, and its stop time came one divider edge short of the last measure, which voided the run. The first edge of each corner is now read from a run of the deck (4.935, 5.084 and 4.832 ns), the source is set 50 ps ahead for its driver, the stop time counts from the first edge, and `p137_lead_error_ps` shows any misplacement.
+- The behavioural cell (behavioural/code_retimer.sp) shifted its sign pair on every reference falling edge, the same edge that makes `clk_logic` rise, so the logic read either the comparisons 0.5 and 1.5 reference periods before its edge, in the wrong order, or those 1.5 and 2.5 periods before, depending on event order, against 2.5 and 3.5 periods in the transistor cell. The pair now loads at the reference rising edge after a falling `clk_logic`, from a three-stage chain, as the transistor cell does, and the cell has the word register with one logic clock of latency. A hand run of the cell alone at tt (words, divider and DTC edges from sources) gave the words one logic clock after their launch and signs1 and signs0 from the comparisons 2.5 and 3.5 periods before the logic clock edge.
 
