@@ -87,9 +87,11 @@ The four drive-range runs give the converter duty in the table below (percent, I
 
 The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
 
-The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 20 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive, 3.7 ns at fast with the largest, and 4.3 to 5.3 ns at tt with the inverter driver of attempt 5 in section 6. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
+The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 20 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive, 3.7 ns at fast with the largest, and 5.4 and 5.6 ns at tt with the smallest and the largest drive. The six mismatch seeds below took at most 7.4 ns. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
 The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 47.2 to 51.0 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 10). These runs are not part of any bench, and no mismatch run was made at tt or fast.
+
+The mmd was clocked by the converter in one hand run of the mmd bench deck at slow, with the converter driven by a 0.18 V peak differential sine through 300 Ohm on each side. The `clk` pin was 49.25 % high at 3.575 GHz, and the mmd divided by 13, 14 and 15 with no switch errors (doc/notes/mmd.md, F9).
 
 ## 5. Mismatch
 
