@@ -233,6 +233,8 @@ The P = 13.7 bench (`signoff sim signoff/alloq.toml retimer_p137 --corner CORNER
 
 Every cycle of the ten-step pattern and the two after it lasted the modulus of its word, so each modulus bit, p1 among them, reached the mmd before it was read, with div ahead of the reference by the DTC delay of each residue and word A taken through the register. In a first run at tt over 22 cycles with a 5.8 ps step, the cycle lengths that it printed, read by hand, matched the pattern as well, but it stopped one divider edge short of its last measure and took 763 s, so the bench now runs 12 cycles at 25 points a divider input period.
 
+The refbuf bench drives this cell from the reference buffer. With the word register it still flagged the loss of the sine and cleared it on return at every corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, refbuf_loss_ok 1 and refbuf_rest_ok 1, 379, 369 and 105 s of CPU at tt, slow and fast), and its operating point converged by gmin stepping without start levels on the word register.
+
 ## 12. CPU time in the loop
 
 The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspice -b loop.sp` under /usr/bin/time on one thread. Both decks were written by alloq.loopdeck with p 14.3, band 5, vtune 0.556 V, a reference delay of 2.7 ns and a 2.8 ps maximum step. The old deck includes the kit-cell retimer and the previous reference buffer. The new deck includes the hand netlist, a reference buffer with a 40 kOhm pull that rests high without a sine (later replaced by the hysteresis stage, doc/notes/ref_buffer.md), and the start conditions of section 8. The operating point time was taken from a copy of each deck stopped at 28 ps, and the transient time is the difference.
