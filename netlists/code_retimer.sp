@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* code_retimer.sp    word select and capture for divider and DTC
+* code_retimer.sp    word register, select and capture for divider and DTC
 * -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
