@@ -14,6 +14,16 @@ REFERENCE_PERIOD_PS = 4000.0
 FULL_CODE = 1023
 MID_CODE = 512
 DATA_FILE = "dtc_delays.txt"
+TEMPERATURE_STEP_K = 10.0
+
+# channel of the INL tone: P = 14 + 1/64, residues k/64 in their order
+TONE_P = 14 + 1 / 64
+TONE_CYCLES = 64
+
+ROLES = ("start", "channel", "sweep", "before", "after_short", "after_long")
+STEP_RUNS = ("nominal", "supply", "hot")
+EXTRAS = ("bypass", "power") + tuple(f"{run}_{code}" for run in STEP_RUNS
+                                     for code in (MID_CODE, 0, FULL_CODE))
 
 
 # -----------------------------------------------------------------------------
@@ -31,48 +41,69 @@ def _number(text, path, line_number):
 
 
 def load_sweep(path):
-    """Read the file the dtc bench writes. Returns (codes, delays_ps, extras)
-    where extras maps bypass, supply_mid and power to their values."""
+    """Read the file the dtc bench writes. Returns (cycles, extras): cycles
+    is a list of (role, code, delay_ps) in bench order, extras maps the
+    single figures to their values. An output edge that is missing or that
+    came after the input fell fails."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
 
-    codes = []
-    delays = []
+    cycles = []
     extras = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
         key = fields[0]
-        if key == "delay" and len(fields) == 3:
+        if key in ROLES and len(fields) == 4:
             code = _number(fields[1], path, number)
             if code != int(code) or not 0 <= code <= FULL_CODE:
                 raise MeasureError(f"{path}:{number}: code {fields[1]} out of range")
-            codes.append(int(code))
-            delays.append(_number(fields[2], path, number))
-        elif key in ("bypass", "supply_mid", "power") and len(fields) == 2:
+            delay = _number(fields[2], path, number)
+            high = _number(fields[3], path, number)
+            if high <= 0:
+                raise MeasureError(f"{path}:{number}: no falling input edge")
+            if not 0 < delay < high:
+                raise MeasureError(f"{path}:{number}: the output edge of code {int(code)} did "
+                                   f"not come while the input was high ({delay:g} ps)")
+            cycles.append((key, int(code), delay))
+        elif key in EXTRAS and len(fields) == 2:
             if key in extras:
                 raise MeasureError(f"{path}:{number}: {key} given twice")
             extras[key] = _number(fields[1], path, number)
         else:
             raise MeasureError(f"{path}:{number}: cannot parse {line!r}")
 
-    if any(delay <= 0 for delay in delays) or any(value <= 0 for value in extras.values()):
+    if any(value <= 0 for value in extras.values()):
         raise MeasureError(f"{path}: a delay or the power is not positive (missing edge)")
-
-    missing = [key for key in ("bypass", "supply_mid", "power") if key not in extras]
+    missing = [key for key in EXTRAS if key not in extras]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} line")
-    if len(set(codes)) != len(codes):
-        raise MeasureError(f"{path}: a code appears twice")
+    channel = [cycle for cycle in cycles if cycle[0] == "channel"]
+    if len(channel) != TONE_CYCLES:
+        raise MeasureError(f"{path}: {len(channel)} channel codes, not {TONE_CYCLES}")
+    for role in ("after_short", "after_long"):
+        if sum(cycle[0] == role for cycle in cycles) != 1:
+            raise MeasureError(f"{path}: needs exactly one {role} line")
+    codes = {code for role, code, _ in cycles if role in ("channel", "sweep")}
     for needed in (0, MID_CODE, FULL_CODE):
         if needed not in codes:
             raise MeasureError(f"{path}: code {needed} is missing from the sweep")
-    order = np.argsort(codes)
-    return np.array(codes)[order], np.array(delays)[order], extras
+    return cycles, extras
+
+
+def transfer(cycles):
+    """Delay of each swept code, the mean where a code comes more than once."""
+    table = {}
+    for role, code, delay in cycles:
+        if role in ("channel", "sweep"):
+            table.setdefault(code, []).append(delay)
+    codes = np.array(sorted(table))
+    delays = np.array([np.mean(table[code]) for code in codes])
+    return codes, delays
 
 
 # -----------------------------------------------------------------------------
@@ -104,20 +135,53 @@ def dnl_steps(codes, delays, lsb):
     return steps / (lsb * span) - 1.0
 
 
-def figures(codes, delays, extras):
+def tone_codes(gain, p=TONE_P, cycles=TONE_CYCLES):
+    """Codes that channel P visits over one residue pattern at gain word K."""
+    return np.array([round(k / cycles * gain / p) for k in range(cycles)])
+
+
+def inl_tone(codes, inl, gain, p=TONE_P, cycles=TONE_CYCLES):
+    """Amplitude of the fundamental of the INL along the channel's sequence.
+    The INL is interpolated at the codes round(k K / (64 P)), a line in code
+    through those points is removed (the gain calibration takes it out),
+    and the first harmonic over the 64 cycles is returned."""
+    visited = tone_codes(gain, p, cycles)
+    if visited.max() > np.max(codes) or visited.min() < np.min(codes):
+        raise MeasureError(f"the channel's codes reach {visited.max()}, outside the sweep")
+    values = np.interp(visited, codes, inl)
+    slope, offset = np.polyfit(visited.astype(float), values, 1)
+    values = values - (offset + slope * visited)
+    phase = np.exp(-2j * np.pi * np.arange(cycles) / cycles)
+    return float(2.0 * abs(np.sum(values * phase)) / cycles)
+
+
+def figures(cycles, extras):
+    codes, delays = transfer(cycles)
     offset, lsb, inl = fit_line(codes, delays)
     dnl = dnl_steps(codes, delays, lsb)
     lookup = dict(zip(codes.tolist(), delays.tolist()))
-    mid = lookup[MID_CODE]
+    gain = REFERENCE_PERIOD_PS / lsb
+    full_scale = lookup[FULL_CODE] - lookup[0]
+    nominal_scale = extras["nominal_1023"] - extras["nominal_0"]
+    hot_scale = extras["hot_1023"] - extras["hot_0"]
+    if nominal_scale <= 0 or hot_scale <= 0:
+        raise MeasureError("a short run's full scale is not positive")
+    short = next(delay for role, _, delay in cycles if role == "after_short")
+    long = next(delay for role, _, delay in cycles if role == "after_long")
     return {
-        "dtc_range_ps": lookup[FULL_CODE] - lookup[0],
+        "dtc_range_ps": full_scale,
         "dtc_lsb_ps": lsb,
         "dtc_inl_ps": float(np.max(np.abs(inl))),
+        "inl_pp_ps": float(np.ptp(inl)),
+        "inl_tone_ps": inl_tone(codes, inl, gain),
         "dtc_dnl_lsb": float(np.max(np.abs(dnl))),
         "dtc_offset_ps": lookup[0],
         "dtc_bypass_ps": extras["bypass"],
-        "dtc_gain_codes_per_ref": REFERENCE_PERIOD_PS / lsb,
-        "dtc_supply_sens_pct": 100.0 * (extras["supply_mid"] - mid) / mid,
+        "dtc_gain_codes_per_ref": gain,
+        "dtc_gain_drift_ppm_per_k": 1e6 * (nominal_scale / hot_scale - 1.0) / TEMPERATURE_STEP_K,
+        "dtc_memory_ps": long - short,
+        "dtc_supply_sens_pct": 100.0 * (extras["supply_512"] - extras["nominal_512"])
+                               / extras["nominal_512"],
         "dtc_power_mw": extras["power"],
         "dtc_monotonic": float(np.all(np.diff(delays) > 0)),
     }
@@ -129,8 +193,8 @@ def main():
         print("dtc_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        codes, delays, extras = load_sweep(os.path.join(folder, DATA_FILE))
-        result = figures(codes, delays, extras)
+        cycles, extras = load_sweep(os.path.join(folder, DATA_FILE))
+        result = figures(cycles, extras)
     except MeasureError as error:
         print(f"dtc_post: {error}", file=sys.stderr)
         return 1

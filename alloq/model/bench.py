@@ -345,6 +345,9 @@ def reference_noise(runner, f):
     return noise.edge_jitter_density(f, f_table, density, slope, F_REF), slope
 
 
+NOISE_HOLD_ABOVE_TRIP = 0.05
+
+
 def dtc_noise(runner, ramp_time, f):
     """Timing noise of the DTC ramp: the current noise into the ramp node,
     integrated over the ramp, over the ramp current."""
@@ -356,8 +359,10 @@ def dtc_noise(runner, ramp_time, f):
     if falling.size != 1:
         raise BenchError(f"DTC threshold stage crosses {falling.size} times in the sweep")
     trip = float(falling[0])
+    # Held just above the trip, because at the trip the output stage turns
+    # the ramp current off and steers it to the dump path.
     folder = runner.run("dtc_noise", decks.dtc_ramp(runner.header, runner.netlist,
-                                                    runner.vdd, code, trip))
+                                                    runner.vdd, code, trip + NOISE_HOLD_ABOVE_TRIP))
     current = abs(read_value(folder / "current.txt", "current"))
     f_table, density = read_noise(folder)
     return noise.ramp_jitter_density(f, f_table, density, current, ramp_time, F_REF), current
