@@ -186,7 +186,7 @@ echo "c2c_power_mw = $&c2c_power_mw"
 * The oscillator gives 0.47 to 1.43 V peak differential over the bands and
 * corners, so each drain swings 0.235 to 0.715 V about vdd.  Both ends run at
 * every corner, which brackets the smallest and largest divider swing.
-* At slow the converter duty comes within 1 % of its final value about 7.4 ns
+* At slow the converter duty comes within 1 % of its final value about 7.6 ns
 * after the start kick, so it is taken from 12 ns on.
 
 * Each tran starts a new plot, so the running extremes are kept in variables.

@@ -6,7 +6,7 @@ The quadrature divider (`quad_divider`) is a CML master-slave divide-by-2. Each 
 
 Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs. Each pair gate is AC-coupled to its divider output through a 10 um square MIM cap (about 150 fF) and biased from its own drain through a 10 kOhm rppd, which puts the gates at 0.90 V at tt. The coupling blocks the divider's output offset, and the drain feedback divides the pair's own offset by 1 + gm R, because duty over mismatch was out of range with the pairs DC-coupled (section 5).
 
-The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. Two inverter stages follow, each AC-coupled through 75 fF and held at its own threshold by a 20 kOhm rppd from its output to its gate. The first is a 2 um by 4 um inverter, and the second is a kit `sg13g2_inv_4`, the same cell as the `sg13g2_inv_4` that drives the output, so the driver input swings about the driver's own threshold. No offset of the amplifier or of either inverter therefore moves the duty, only the mismatch between the two `sg13g2_inv_4` and the shape of the edges. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
+The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. Two inverter stages follow, each AC-coupled through 75 fF and held at its own threshold by a 20 kOhm rppd from its output to its gate. The first is a 2 um by 4 um inverter. The second copies the NMOS of the `sg13g2_inv_4` that drives the output, with a 4 um PMOS in place of 4.48 um, so its output rests slightly below the driver's threshold and the duty sits near 50.5 to 51 % at every corner. No offset of the amplifier or of the first inverter moves the duty, only the mismatch between the second stage and the driver and the shape of the edges. The mmd fails at slow with its clock 47.1 % high and passes at 53.2 % (doc/notes/mmd.md, F9), so a duty a little above 50 % is preferred to one below it. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
 
 ## 2. Ports
 
@@ -37,7 +37,7 @@ The `divider` bench drives the divider from a sine pair about vdd, 0.5 V peak on
 
 The nominal run is at 7.15 GHz for 11 ns. Figures are taken from 7 ns on, because the I/Q phase drifts for about 6 ns while the bias and coupling nodes settle. Two shorter runs at 6.55 and 7.47 GHz check division. A run passes (`div_ok_low`, `div_ok_high` = 1) when the rising edges of the divided clock after 2 ns number within one of the expected count, the measured frequency is within 0.5% of half the input and the differential swing exceeds 0.2 V peak to peak.
 
-Four more runs of 16 ns hold the converter to its duty over the drive range. The oscillator gives 0.47 to 1.43 V peak differential over the bands and the corners (0.47 V is the smallest swing of the vco bench at slow), so each drain is driven at 0.235 and at 0.715 V peak, at 6.85 and 7.15 GHz, at every corner. The smallest drive that reaches the converter is then the divider output at slow with 0.235 V on each drain at 7.15 GHz, and the largest is the divider output at fast with 0.715 V at 6.85 GHz. Running both drive ends at every corner brackets these two. The duty is taken over twelve periods from 12 ns on, because the converter settles within 1 % of its final duty about 7.4 ns after the start at slow (section 4). The divider bench has no 8.6 GHz input, so the 4.3 GHz clock of the mmd bench is not covered here.
+Four more runs of 16 ns hold the converter to its duty over the drive range. The oscillator gives 0.47 to 1.43 V peak differential over the bands and the corners (0.47 V is the smallest swing of the vco bench at slow), so each drain is driven at 0.235 and at 0.715 V peak, at 6.85 and 7.15 GHz, at every corner. The smallest drive that reaches the converter is then the divider output at slow with 0.235 V on each drain at 7.15 GHz, and the largest is the divider output at fast with 0.715 V at 6.85 GHz. Running both drive ends at every corner brackets these two. The duty is taken over twelve periods from 12 ns on, with a resolution of one 2.5 ps time step (about 0.075 %), because the converter settles within 1 % of its final duty about 7.6 ns after the start at slow (section 4). The divider bench has no 8.6 GHz input, so the 4.3 GHz clock of the mmd bench is not covered here.
 
 The printed figures are defined in the table.
 
@@ -60,38 +60,38 @@ The figures below come from `signoff sim signoff/alloq.toml divider --corner COR
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
 | div_freq_ghz | 3.575 | 3.575 | 3.575 | |
-| quad_error_deg | 0.0001 | 0.071 | 0.021 | 2.5 |
+| quad_error_deg | 0.0004 | 0.071 | 0.021 | 2.5 |
 | duty_pct | 49.99 | 50.03 | 49.99 | 48 to 52 |
 | lane_swing_v | 0.368 | 0.249 | 0.400 | |
-| cmos_duty_pct | 49.89 | 49.63 | 50.19 | |
-| cmos_duty_min_pct | 49.85 | 49.29 | 50.21 | 45 |
-| cmos_duty_max_pct | 49.96 | 49.50 | 50.37 | 55 |
+| cmos_duty_pct | 50.56 | 50.82 | 50.78 | |
+| cmos_duty_min_pct | 50.41 | 50.41 | 50.78 | 45 |
+| cmos_duty_max_pct | 50.61 | 50.71 | 50.96 | 55 |
 | div_swing_min_v | 0.274 | 0.180 | 0.290 | |
 | div_swing_max_v | 0.380 | 0.315 | 0.390 | |
-| cmos_high_v | 1.261 | 1.147 | 1.321 | |
-| cmos_low_v | -0.040 | -0.008 | -0.041 | |
+| cmos_high_v | 1.260 | 1.149 | 1.320 | |
+| cmos_low_v | -0.041 | -0.007 | -0.042 | |
 | quad_power_mw | 5.20 | 4.29 | 5.92 | 6 |
 | lane_power_mw | 4.81 | 3.74 | 5.69 | 6 |
-| c2c_power_mw | 0.74 | 0.51 | 1.00 (0.996) | 1 |
+| c2c_power_mw | 0.74 | 0.51 | 0.99 | 1 |
 | div_ok_low, div_ok_high | 1, 1 | 1, 1 | 1, 1 | 1 |
-| CPU time of the bench (s) | 94.3 | 90.4 | 90.6 | |
+| CPU time of the bench (s) | 87.1 | 86.2 | 95.2 | |
 
 The four drive-range runs give the converter duty in the table below (percent, I output, from the same runs).
 
 | Drain swing, input | tt | slow | fast |
 |---|---|---|---|
-| 0.235 V, 6.85 GHz | 49.96 | 49.50 | 50.25 |
-| 0.235 V, 7.15 GHz | 49.85 | 49.29 | 50.26 |
-| 0.715 V, 6.85 GHz | 49.86 | 49.46 | 50.21 |
-| 0.715 V, 7.15 GHz | 49.89 | 49.44 | 50.37 |
+| 0.235 V, 6.85 GHz | 50.61 | 50.50 | 50.96 |
+| 0.235 V, 7.15 GHz | 50.45 | 50.71 | 50.78 |
+| 0.715 V, 6.85 GHz | 50.57 | 50.46 | 50.93 |
+| 0.715 V, 7.15 GHz | 50.41 | 50.41 | 50.89 |
 
 The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
 
-The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 20 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive, 3.7 ns at fast with the largest, and 5.4 and 5.6 ns at tt with the smallest and the largest drive. The six mismatch seeds below took at most 7.4 ns. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
+The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
-The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 47.2 to 51.0 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 10). These runs are not part of any bench, and no mismatch run was made at tt or fast.
+The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 49.3 to 52.8 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 11). These runs are not part of any bench, and no mismatch run was made at tt or fast.
 
-The mmd was clocked by the converter in one hand run of the mmd bench deck at slow, with the converter driven by a 0.18 V peak differential sine through 300 Ohm on each side. The `clk` pin was 49.25 % high at 3.575 GHz, and the mmd divided by 13, 14 and 15 with no switch errors (doc/notes/mmd.md, F9).
+The mmd was clocked by the converter in a hand run of the mmd bench deck at slow, with the converter driven by a 0.18 V peak differential sine through 300 Ohm on each side in place of the bench's clock source and buffers. The `clk` pin was 50.72 % high at 3.575 GHz, and the mmd divided by 13, 14 and 15 with no switch errors and a modulus spread of 0.11 ps (342 CPU seconds). At 4.3 GHz the pin was 55.8 % high and the mmd gave no output. The oscillator does not reach the 8.6 GHz that this needs, so the converter never clocks the mmd there, but the run shows that the mmd's 4.3 GHz row holds only with the bench's own clock (doc/notes/mmd.md, F9).
 
 ## 5. Mismatch
 
@@ -144,4 +144,5 @@ The failures met during design are listed in order, each with the run that showe
 | 4 | Replica replaced by two AC-coupled inverters (2 um by 4 um), each held at its threshold by 40 kOhm from its output, ahead of the `sg13g2_inv_2` driver | 44.7 to 49.4 % over the six seeds, but 46.8 % with nominal devices at slow, because the second inverter (PMOS to NMOS width 2.0) switches above the driver (1.51). |
 | 5 | As 4 with a self-biased `sg13g2_inv_2` as the second stage | 48.8 % at slow with nominal devices, but 46.3 to 53.9 % over the six seeds, still settling after 11 ns. |
 | 6 | Second stage and driver both `sg13g2_inv_4`, 20 kOhm feedback | 49.7 % at slow and 50.4 % at fast, 48.3 to 50.8 % over the six seeds, within 1 % after 7 ns, but 1.08 mW at fast against the 1 mW budget. A first inverter of 1.5 um by 3 um saved only 13 uW. |
-| 7 | As 6 with the amplifier tail at ratio 6 (167 uA) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. This is the netlist of section 1. |
+| 7 | As 6 with the amplifier tail at ratio 6 (167 uA) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. A hand run of the mmd clocked by this converter at slow divided right at 3.575 GHz with the clock pin 49.25 % high, about 2 % above the 47.1 % at which the mmd failed, and gave no output at 4.3 GHz (47.6 %). |
+| 8 | As 7 with the second stage built from the driver's NMOS and a 4 um PMOS (3.7 um gave 51.9 % at slow) | 50.4 to 51.0 % over the drive range and corners in the bench, 49.3 to 52.8 % over the six seeds, 0.99 mW at fast. This is the netlist of section 1. |
