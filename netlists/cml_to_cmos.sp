@@ -37,15 +37,15 @@ xr1b     vdd p1 vss rppd w=0.5u l=6.1u
 * Differential to single-ended amplifier
 * -----------------------------------------------------------------------------
 
-* ratio 6, about 167 uA at tt.  Ratio 8 took the converter to 1.08 mW at fast.
+* ratio 6, 170 uA at tt.  Ratio 8 took the converter to 1.08 mW at fast.
 xmtail   cs nref vss vss sg13_lv_nmos w=6u l=0.5u ng=6
 + as=1.44p ad=1.14p ps=10.88u pd=8.28u
-* 10.4 uA/um in the pair, gm/ID 12.3 /V, fT 17 GHz at L 0.13 um (lv_nmos table)
+* 10.6 uA/um in the pair, gm/ID 12.2 /V, fT 17 GHz at L 0.13 um (lv_nmos table)
 xm1      d1 n1 cs vss sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm2      amp p1 cs vss sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* mirror load, 10.4 uA/um, gm/ID 10.0 /V, fT 14 GHz at L 0.13 um (lv_pmos table)
+* mirror load, 10.6 uA/um, gm/ID 9.9 /V, fT 14 GHz at L 0.13 um (lv_pmos table)
 xm3      d1 d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 + as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm4      amp d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4

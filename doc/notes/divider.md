@@ -144,5 +144,5 @@ The failures met during design are listed in order, each with the run that showe
 | 4 | Replica replaced by two AC-coupled inverters (2 um by 4 um), each held at its threshold by 40 kOhm from its output, ahead of the `sg13g2_inv_2` driver | 44.7 to 49.4 % over the six seeds, but 46.8 % with nominal devices at slow, because the second inverter (PMOS to NMOS width 2.0) switches above the driver (1.51). |
 | 5 | As 4 with a self-biased `sg13g2_inv_2` as the second stage | 48.8 % at slow with nominal devices, but 46.3 to 53.9 % over the six seeds, still settling after 11 ns. |
 | 6 | Second stage and driver both `sg13g2_inv_4`, 20 kOhm feedback | 49.7 % at slow and 50.4 % at fast, 48.3 to 50.8 % over the six seeds, within 1 % after 7 ns, but 1.08 mW at fast against the 1 mW budget. A first inverter of 1.5 um by 3 um saved only 13 uW. |
-| 7 | As 6 with the amplifier tail at ratio 6 (167 uA) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. A hand run of the mmd clocked by this converter at slow divided right at 3.575 GHz with the clock pin 49.25 % high, about 2 % above the 47.1 % at which the mmd failed, and gave no output at 4.3 GHz (47.6 %). |
+| 7 | As 6 with the amplifier tail at ratio 6 (170 uA at tt) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. A hand run of the mmd clocked by this converter at slow divided right at 3.575 GHz with the clock pin 49.25 % high, about 2 % above the 47.1 % at which the mmd failed, and gave no output at 4.3 GHz (47.6 %). |
 | 8 | As 7 with the second stage built from the driver's NMOS and a 4 um PMOS (3.7 um gave 51.9 % at slow) | 50.4 to 51.0 % over the drive range and corners in the bench, 49.3 to 52.8 % over the six seeds, 0.99 mW at fast. This is the netlist of section 1. |
