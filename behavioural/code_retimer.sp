@@ -41,32 +41,58 @@ aclk clkb_d ~ref_d null null clk_d clkb_d flop_high
 * Word register on the logic clock's rising edge
 * ---------------------------------------------------------------------------
 * Each pair is used one logic clock after its launch, as in the transistor
-* cell. Both words start at modulus 14 and code 0 (the accumulator's reset
-* word), which serve the divider edges before the first rising edge.
-areg_a11 a11_in clk_d null null a11_d null flop
-areg_a10 a10_in clk_d null null a10_d null flop_high
-areg_a9 a9_in clk_d null null a9_d null flop
-areg_a8 a8_in clk_d null null a8_d null flop
-areg_a7 a7_in clk_d null null a7_d null flop
-areg_a6 a6_in clk_d null null a6_d null flop
-areg_a5 a5_in clk_d null null a5_d null flop
-areg_a4 a4_in clk_d null null a4_d null flop
-areg_a3 a3_in clk_d null null a3_d null flop
-areg_a2 a2_in clk_d null null a2_d null flop
-areg_a1 a1_in clk_d null null a1_d null flop
-areg_a0 a0_in clk_d null null a0_d null flop
-areg_b11 b11_in clk_d null null b11_d null flop
-areg_b10 b10_in clk_d null null b10_d null flop_high
-areg_b9 b9_in clk_d null null b9_d null flop
-areg_b8 b8_in clk_d null null b8_d null flop
-areg_b7 b7_in clk_d null null b7_d null flop
-areg_b6 b6_in clk_d null null b6_d null flop
-areg_b5 b5_in clk_d null null b5_d null flop
-areg_b4 b4_in clk_d null null b4_d null flop
-areg_b3 b3_in clk_d null null b3_d null flop
-areg_b2 b2_in clk_d null null b2_d null flop
-areg_b1 b1_in clk_d null null b1_d null flop
-areg_b0 b0_in clk_d null null b0_d null flop
+* cell. Until the first rising edge the register holds the loop deck's start
+* words (start_word_a, start_word_b), accumulator steps -1 and 0, as the
+* transistor register does by .ic.
+areg_a11 a11_in clk_d null null a11_d null start_a11
+areg_a10 a10_in clk_d null null a10_d null start_a10
+areg_a9 a9_in clk_d null null a9_d null start_a9
+areg_a8 a8_in clk_d null null a8_d null start_a8
+areg_a7 a7_in clk_d null null a7_d null start_a7
+areg_a6 a6_in clk_d null null a6_d null start_a6
+areg_a5 a5_in clk_d null null a5_d null start_a5
+areg_a4 a4_in clk_d null null a4_d null start_a4
+areg_a3 a3_in clk_d null null a3_d null start_a3
+areg_a2 a2_in clk_d null null a2_d null start_a2
+areg_a1 a1_in clk_d null null a1_d null start_a1
+areg_a0 a0_in clk_d null null a0_d null start_a0
+areg_b11 b11_in clk_d null null b11_d null start_b11
+areg_b10 b10_in clk_d null null b10_d null start_b10
+areg_b9 b9_in clk_d null null b9_d null start_b9
+areg_b8 b8_in clk_d null null b8_d null start_b8
+areg_b7 b7_in clk_d null null b7_d null start_b7
+areg_b6 b6_in clk_d null null b6_d null start_b6
+areg_b5 b5_in clk_d null null b5_d null start_b5
+areg_b4 b4_in clk_d null null b4_d null start_b4
+areg_b3 b3_in clk_d null null b3_d null start_b3
+areg_b2 b2_in clk_d null null b2_d null start_b2
+areg_b1 b1_in clk_d null null b1_d null start_b1
+areg_b0 b0_in clk_d null null b0_d null start_b0
+
+.model start_a11  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 11)})
+.model start_a10  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 10)})
+.model start_a9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 9)})
+.model start_a8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 8)})
+.model start_a7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 7)})
+.model start_a6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 6)})
+.model start_a5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 5)})
+.model start_a4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 4)})
+.model start_a3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 3)})
+.model start_a2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 2)})
+.model start_a1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 1)})
+.model start_a0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 0)})
+.model start_b11  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 11)})
+.model start_b10  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 10)})
+.model start_b9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 9)})
+.model start_b8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 8)})
+.model start_b7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 7)})
+.model start_b6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 6)})
+.model start_b5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 5)})
+.model start_b4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 4)})
+.model start_b3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 3)})
+.model start_b2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 2)})
+.model start_b1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 1)})
+.model start_b0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 0)})
 
 * ---------------------------------------------------------------------------
 * Word selection at the divider edge
@@ -128,16 +154,27 @@ ap0 [s11_d ~s10_d] p0_d gate_or
 * ---------------------------------------------------------------------------
 * DTC code register at the DTC edge
 * ---------------------------------------------------------------------------
-acode9 s9_d dtc_d null null c9_d null flop
-acode8 s8_d dtc_d null null c8_d null flop
-acode7 s7_d dtc_d null null c7_d null flop
-acode6 s6_d dtc_d null null c6_d null flop
-acode5 s5_d dtc_d null null c5_d null flop
-acode4 s4_d dtc_d null null c4_d null flop
-acode3 s3_d dtc_d null null c3_d null flop
-acode2 s2_d dtc_d null null c2_d null flop
-acode1 s1_d dtc_d null null c1_d null flop
-acode0 s0_d dtc_d null null c0_d null flop
+acode9 s9_d dtc_d null null c9_d null start_c9
+acode8 s8_d dtc_d null null c8_d null start_c8
+acode7 s7_d dtc_d null null c7_d null start_c7
+acode6 s6_d dtc_d null null c6_d null start_c6
+acode5 s5_d dtc_d null null c5_d null start_c5
+acode4 s4_d dtc_d null null c4_d null start_c4
+acode3 s3_d dtc_d null null c3_d null start_c3
+acode2 s2_d dtc_d null null c2_d null start_c2
+acode1 s1_d dtc_d null null c1_d null start_c1
+acode0 s0_d dtc_d null null c0_d null start_c0
+
+.model start_c9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 9)})
+.model start_c8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 8)})
+.model start_c7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 7)})
+.model start_c6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 6)})
+.model start_c5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 5)})
+.model start_c4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 4)})
+.model start_c3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 3)})
+.model start_c2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 2)})
+.model start_c1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 1)})
+.model start_c0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 0)})
 
 * ---------------------------------------------------------------------------
 * Gray count of divider edges

@@ -11,7 +11,8 @@
 
 * Source stepping of the whole loop fails unless the latches that are closed
 * at the operating point (reference high, div and dtcout low) start in a set
-* state. The levels give Gray count 000, modulus 0, code 0 and ref_lost low.
+* state. The levels give Gray count 000, modulus 0, ref_lost low and the
+* start code of the parameter file, the code of accumulator step -2.
 .ic v(xalloq.xcode_retimer.xgray0_reg.b)={vdd} v(xalloq.xcode_retimer.xgray1_reg.b)={vdd}
 + v(xalloq.xcode_retimer.xgray2_reg.b)={vdd}
 .ic v(xalloq.xcode_retimer.xsign_b.x)=0 v(xalloq.xcode_retimer.xsign_d.x)={vdd}
@@ -19,11 +20,11 @@
 .ic v(xalloq.xcode_retimer.loss1_b)={vdd} v(xalloq.xcode_retimer.xloss2.b)={vdd}
 + v(xalloq.xcode_retimer.xloss3.b)={vdd} v(xalloq.xcode_retimer.xloss4.b)={vdd}
 .ic v(xalloq.xcode_retimer.xp1_reg.b)=0 v(xalloq.xcode_retimer.xp0_reg.b)={vdd}
-.ic v(xalloq.xcode_retimer.xcode9_reg.b)={vdd} v(xalloq.xcode_retimer.xcode8_reg.b)={vdd}
-+ v(xalloq.xcode_retimer.xcode7_reg.b)={vdd} v(xalloq.xcode_retimer.xcode6_reg.b)={vdd}
-+ v(xalloq.xcode_retimer.xcode5_reg.b)={vdd} v(xalloq.xcode_retimer.xcode4_reg.b)={vdd}
-+ v(xalloq.xcode_retimer.xcode3_reg.b)={vdd} v(xalloq.xcode_retimer.xcode2_reg.b)={vdd}
-+ v(xalloq.xcode_retimer.xcode1_reg.b)={vdd} v(xalloq.xcode_retimer.xcode0_reg.b)={vdd}
+.ic v(xalloq.xcode_retimer.xcode9_reg.b)={vdd*(1 - bit(start_code, 9))} v(xalloq.xcode_retimer.xcode8_reg.b)={vdd*(1 - bit(start_code, 8))}
++ v(xalloq.xcode_retimer.xcode7_reg.b)={vdd*(1 - bit(start_code, 7))} v(xalloq.xcode_retimer.xcode6_reg.b)={vdd*(1 - bit(start_code, 6))}
++ v(xalloq.xcode_retimer.xcode5_reg.b)={vdd*(1 - bit(start_code, 5))} v(xalloq.xcode_retimer.xcode4_reg.b)={vdd*(1 - bit(start_code, 4))}
++ v(xalloq.xcode_retimer.xcode3_reg.b)={vdd*(1 - bit(start_code, 3))} v(xalloq.xcode_retimer.xcode2_reg.b)={vdd*(1 - bit(start_code, 2))}
++ v(xalloq.xcode_retimer.xcode1_reg.b)={vdd*(1 - bit(start_code, 1))} v(xalloq.xcode_retimer.xcode0_reg.b)={vdd*(1 - bit(start_code, 0))}
 
 * The word register holds accumulator steps -1 (word A) and 0 (word B) until
 * the first rising edge of clk_logic, as the start words of the parameter
