@@ -89,7 +89,7 @@ The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, 
 
 The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
-The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 49.3 to 52.8 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 11). These runs are not part of any bench, and no mismatch run was made at tt or fast.
+The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 49.3 to 52.8 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 11). The same six seeds with the tt and ff mismatch libraries gave 50.03 to 51.02 % at tt and 50.50 to 51.19 % at fast (12 ns runs). These runs are not part of any bench.
 
 The mmd was clocked by the converter in a hand run of the mmd bench deck at slow, with the converter driven by a 0.18 V peak differential sine through 300 Ohm on each side in place of the bench's clock source and buffers. The `clk` pin was 50.72 % high at 3.575 GHz, and the mmd divided by 13, 14 and 15 with no switch errors and a modulus spread of 0.11 ps (342 CPU seconds). At 4.3 GHz the pin was 55.8 % high and the mmd gave no output. The oscillator does not reach the 8.6 GHz that this needs, so the converter never clocks the mmd there, but the run shows that the mmd's 4.3 GHz row holds only with the bench's own clock (doc/notes/mmd.md, F9).
 
