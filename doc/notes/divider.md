@@ -87,7 +87,7 @@ The four drive-range runs give the converter duty in the table below (percent, I
 
 The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
 
-The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
+The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. With the drain swing ramped from zero to 0.235 V over 10 ns at slow, as when the oscillator starts, the duty ran from 60 % at 11 ns down to within 1 % of its final 50.78 % at 16.3 ns (30 ns hand run). Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
 The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 49.3 to 52.8 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 11). The same six seeds with the tt and ff mismatch libraries gave 50.03 to 51.02 % at tt and 50.50 to 51.19 % at fast (12 ns runs). These runs are not part of any bench.
 
