@@ -30,7 +30,12 @@ xload5 load5 load5 vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.3
 
 .control
 set num_threads=1
-tran 0.1n 6u
+
+* Gear with a 0.5 ns largest step reads the start-up time within 0.5 ns
+* of 0.1 ns runs at every corner. The trapezoidal rule rings on the off
+* state at any step above 0.1 ns (1.7 uA at 1 ns, tt).
+option method=gear
+tran 0.1n 6u 0 0.5n
 linearize v(vdd) v(en) v(load0) i(vsup) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)
 let dt = 0.1n
 let itotal = i(vm0) + i(vm1) + i(vm2) + i(vm3) + i(vm4) + i(vm5)

@@ -81,7 +81,8 @@ xlf_r1 r1_in r1_in 0 loop_filter
 set num_threads=1
 
 * Results are kept in the const plot, because every analysis and every
-* linearize opens a new plot.
+* linearize opens a new plot. The runs after the lock run change their
+* sources with alter, because a reset parses the whole deck again (0.6 s).
 setplot const
 let step    = 1e-12
 let m_from  = 1.2n/step
@@ -95,6 +96,7 @@ let i_up    = vector(3)
 let i_dn    = vector(3)
 let offsets = vector(3)
 let charge  = vector(2)
+let supply  = vector(1)
 
 * -----------------------------------------------------------------------------
 * R1 from the real part of the filter admittance at 100 MHz
@@ -132,28 +134,25 @@ let power[1] = -mean(i(vdd_pump)[p_from,p_to])*base[1]
 * With fb stopped the up flop stays set after the first ref edge, so the
 * hold source sees the up current alone (and the down current alone with
 * ref stopped).
-alterparam edge = 0.2n
+let supply[0] = base[1]
 let count[0] = 0
 foreach vt 0.30 0.57 0.84
-  alterparam vhold = $vt
-  alterparam refon = 1
-  alterparam fbon  = 0
-  reset
+  alter @vhold[dc] = $vt
+  alter @vref_src[pulse] = [ 0 $&supply 0.2n 30p 30p 1.97n 4n ]
+  alter @vfb_src[pulse]  = [ 0 0 0.2n 30p 30p 1.97n 4n ]
   tran 1p 3.2n 0 20p
   linearize i(vhold)
   let idx = count[0]
   let i_up[idx] = mean(i(vhold)[m_from,m_to])
-  alterparam refon = 0
-  alterparam fbon  = 1
-  reset
+  alter @vref_src[pulse] = [ 0 0 0.2n 30p 30p 1.97n 4n ]
+  alter @vfb_src[pulse]  = [ 0 $&supply 0.2n 30p 30p 1.97n 4n ]
   tran 1p 3.2n 0 20p
   linearize i(vhold)
   let idx = count[0]
   let i_dn[idx] = -mean(i(vhold)[m_from,m_to])
   let count[0] = count[0] + 1
 end
-alterparam vhold = 0.57
-alterparam refon = 1
+alter @vhold[dc] = 0.57
 
 * -----------------------------------------------------------------------------
 * Static offset, charge a cycle into the floating filter at equal edges
@@ -161,17 +160,16 @@ alterparam refon = 1
 
 * A net charge q a cycle at equal edges holds the locked loop q / Icp from
 * aligned edges. The runs with a held output above cannot show it.
-alterparam edge  = 1n
-alterparam fbon  = 1
-alterparam float = 1
-reset
+alter @vref_src[pulse] = [ 0 $&supply 1n 30p 30p 1.97n 4n ]
+alter @vfb_src[pulse]  = [ 0 $&supply 1n 30p 30p 1.97n 4n ]
+alter @vfloat[pwl] = [ 0 1 0.1n 1 0.11n 0 ]
 tran 1p 33n 0 5p
 linearize i(vfilter)
 let o_from = 21n/step
 let o_to   = 33n/step
 let charge[0] = mean(i(vfilter)[o_from,o_to])*4n
-alterparam float = 0
-alterparam edge  = 0.2n
+alter @vfloat[pwl] = [ 0 1 0.1n 1 0.11n 1 ]
+alter @vref_src[pulse] = [ 0 $&supply 0.2n 30p 30p 1.97n 4n ]
 
 * -----------------------------------------------------------------------------
 * Sampler decision point by bisection, 10 runs for each trim code
@@ -179,27 +177,24 @@ alterparam edge  = 0.2n
 
 let count[0] = 0
 foreach code 0 -32 31
-  if $code = 0
-    alterparam t5 = 0
-  end
   if $code = -32
-    alterparam t5 = 1
+    alter @vtrim5[dc] = $&supply
   end
   if $code = 31
-    alterparam t5 = 0
-    alterparam t4 = 1
-    alterparam t3 = 1
-    alterparam t2 = 1
-    alterparam t1 = 1
-    alterparam t0 = 1
+    alter @vtrim5[dc] = 0
+    alter @vtrim4[dc] = $&supply
+    alter @vtrim3[dc] = $&supply
+    alter @vtrim2[dc] = $&supply
+    alter @vtrim1[dc] = $&supply
+    alter @vtrim0[dc] = $&supply
   end
 
   * bracket ends first, so an unbracketed point stops the run
   let bracket[0] = -40e-12
   let bracket[1] = 40e-12
   let skew_now = bracket[0]
-  alterparam skew = $&skew_now
-  reset
+  let fb_delay = 0.2n + skew_now
+  alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
   tran 1p 0.9n 0 5p
   let s_end = v(sign)[length(time)-1]
   if s_end > base[1]/2
@@ -207,8 +202,8 @@ foreach code 0 -32 31
     quit 1
   end
   let skew_now = bracket[1]
-  alterparam skew = $&skew_now
-  reset
+  let fb_delay = 0.2n + skew_now
+  alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
   tran 1p 0.9n 0 5p
   let s_end = v(sign)[length(time)-1]
   if s_end < base[1]/2
@@ -220,8 +215,8 @@ foreach code 0 -32 31
   while count[1] < 10
     let bracket[2] = (bracket[0] + bracket[1])/2
     let skew_now = bracket[2]
-    alterparam skew = $&skew_now
-    reset
+    let fb_delay = 0.2n + skew_now
+    alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
     tran 1p 0.9n 0 5p
     let s_end = v(sign)[length(time)-1]
     if s_end > base[1]/2

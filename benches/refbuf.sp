@@ -4,11 +4,17 @@ ALLOQ reference buffer testbench
 * -----------------------------------------------------------------------------
 
 .param fref=250meg
+.param losscase=0
 
 * ------------------------------------------------------------------ supplies
-vsup vdd  0 {vdd}
 vld  vddl 0 {vdd}
 vss  vss  0 0
+
+* The buffer under test and the loss case run as two transients. The buffer
+* needs 60 ns to settle its bias, and the code retimer of the loss case took
+* nine tenths of the CPU time of one shared 100 ns run.
+.if (losscase == 0)
+vsup vdd  0 {vdd}
 
 * ------------------------------------------------------------------ source
 vref src 0 sin(0 0.5 {fref}) ac 1
@@ -34,12 +40,14 @@ xff3 q3 qn3 out_rest qn3 vddl vddl vss sg13g2_dfrbp_1
 * wire load estimate
 cwire_rest out_rest vss 12f
 
+.else
+
 * ------------------------------------------------------------------ loss case
-* A third buffer loses its sine from 40 to 80 ns and drives the code
+* A third buffer loses its sine from 20 to 44 ns and drives the code
 * retimer, whose detector must flag the loss after four divider edges and
 * clear it when the reference returns. Divider and DTC edges run on.
 vloss_sup vddx 0 {vdd}
-venv envelope 0 pwl(0 1 40n 1 41n 0 80n 0 81n 1)
+venv envelope 0 pwl(0 1 20n 1 21n 0 44n 0 45n 1)
 bloss src_loss 0 v = 0.5*sin(2*pi*{fref}*time)*v(envelope)
 rloss_src src_loss in_loss 50
 xloss in_loss out_loss vddx vss ref_buffer
@@ -70,11 +78,12 @@ cwire_loss out_loss vss 12f
 .ic v(xret.xcode9_reg.b)={vdd} v(xret.xcode8_reg.b)={vdd} v(xret.xcode7_reg.b)={vdd} v(xret.xcode6_reg.b)={vdd}
 .ic v(xret.xcode5_reg.b)={vdd} v(xret.xcode4_reg.b)={vdd} v(xret.xcode3_reg.b)={vdd} v(xret.xcode2_reg.b)={vdd}
 .ic v(xret.xcode1_reg.b)={vdd} v(xret.xcode0_reg.b)={vdd}
+.endif
 
 .control
 set num_threads=1
 tran 1p 100n 0 10p
-linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup) v(out_rest) v(ref_lost)
+linearize v(in) v(out) v(xdut.self) v(xdut.stage1) v(vdd) i(vsup) v(out_rest)
 let dt = 1p
 let period = 4n
 let k0 = floor(60n / dt)
@@ -154,12 +163,7 @@ let rest_ok = (rest_span lt 0.05) * ((rest_v lt 0.1 * vsupply) + (rest_v gt 0.9 
 echo "refbuf_rest_v = $&rest_v"
 echo "refbuf_rest_ok = $&rest_ok"
 
-* ------------------------------------------------------------------ loss flag
-let lost_before = v(ref_lost)[floor(38n / dt)] lt half
-let lost_during = v(ref_lost)[floor(78n / dt)] gt half
-let lost_after  = v(ref_lost)[floor(99n / dt)] lt half
-let loss_ok = lost_before * lost_during * lost_after
-echo "refbuf_loss_ok = $&loss_ok"
+set half_v = "$&half"
 
 * ------------------------------------------------------------------ jitter estimate
 * Device noise is silent in the transient, so the edge jitter is estimated
@@ -167,5 +171,19 @@ echo "refbuf_loss_ok = $&loss_ok"
 noise v(xdut.stage1) vref dec 20 1meg 20g
 let jitter_ps = 1e12 * onoise_total / $stage1_slope
 echo "refbuf_jitter_est_ps = $&jitter_ps"
+
+* ------------------------------------------------------------------ loss flag
+* The flag is set at the fourth divider edge after the buffer's last edge
+* (35 ns at tt) and clears at its first edge after the return (45 ns). A
+* 40 ps step moves both by less than 15 ps against a 10 ps step.
+alterparam losscase=1
+reset
+tran 1p 56n 0 40p
+linearize v(ref_lost)
+let lost_before = v(ref_lost)[floor(18n / 1p)] lt $half_v
+let lost_during = v(ref_lost)[floor(42n / 1p)] gt $half_v
+let lost_after  = v(ref_lost)[floor(55n / 1p)] lt $half_v
+let loss_ok = lost_before * lost_during * lost_after
+echo "refbuf_loss_ok = $&loss_ok"
 .endc
 .end

@@ -38,7 +38,9 @@ set num_threads=1
 option reltol=1e-4
 
 * ------------------------------------------------------------------ transient
-tran 2n 690u 0 20n
+* A 50 ns largest step is 0.05 mV of the slow ramps, and each trip point
+* stays within 0.05 mV of a run with a 20 ns step.
+tran 2n 690u 0 50n
 let vsupply = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vsupply / 2
 

@@ -132,4 +132,134 @@ Every row keeps its verdict at every corner.
 
 **pfdcp.** The reference spur is read from 20 to 36 ns. On the nominal tt run (`signoff sim signoff/alloq.toml pfdcp --corner tt --samples 0`, 21.9 s) a window of 16 to 32 ns reads -55.533 dBc against -55.531 dBc. A deck that stopped at 32 ns and read from 16 ns gave -55.54, -53.59 and -57.23 dBc at tt, slow and fast against -55.53, -53.58 and -57.24 dBc. On the 20 mismatch samples of the tt run (`signoff sim signoff/alloq.toml pfdcp --corner tt -j 2`, 412 s), however, the 16 to 32 ns window of the same waveforms moves the spur by -0.008 to +0.030 dB, and the worst sample (11) reads -52.956 dBc against -52.986 dBc, while a window from 12 ns moves sample 10 by almost 1 dB. That sample is still settling between 16 and 20 ns, and the shorter run would read its spur lower, so the bench keeps its 36 ns.
 
-**Other benches.** pumpdet, retimer and refbuf were not measured.
+**Other benches.** The retimer bench was not measured. The pumpdet and refbuf benches are in section 7.
+
+## 7. Pump, reference, oscillator, bias and monitor benches
+
+The pumpdet, refbuf, vco, pfdcp, bias and vtune_monitor benches and the logic bench were measured at tt, slow and fast with `/usr/bin/time -f '%U %S %e' signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0 --out build/signoff/benchtime_BENCH_CORNER_before` (and `_after` for the changed decks), and pfdcp also with its 20 mismatch samples (`signoff sim signoff/alloq.toml pfdcp --corner tt -j 2`). Every figure is from the schematic. The machine ran other loop and block simulations at the same time, and the same pumpdet deck took 193 s in the sign-off run at tt and 118 s in a hand run an hour later, so single CPU times in this section scatter by up to 1.6 times. The time points are the data rows of the transients in each run log.
+
+### 7.1 Where the time went
+
+The table gives the probe runs, each a piece or a variant of a bench deck with the corner header of the sign-off run, run by hand with ngspice and `rusage` at tt.
+
+| Deck | Run | Time points | Iterations | CPU (s) | Result |
+|---|---|---|---|---|---|
+| refbuf, buffer under test and rest case alone, 100 ns | 10 ps step (the bench) | 10,011 | 25,891 | 28.4 | figures of section 7.4 |
+| | 20 ps step | 5,020 | 13,932 | 14.3 | slew 29.3 ps against 24.4 ps |
+| refbuf, loss case alone, 100 ns | 10 ps step (the bench) | 10,611 | 30,275 | 303.4 | flag set at 55.12 ns, cleared at 82.62 ns |
+| refbuf, loss case alone, sine off from 20 to 44 ns, 56 ns | 10 ps step | 5,947 | 17,089 | 153.2 | flag set at 35.116 ns, cleared at 44.774 ns |
+| | 40 ps step | 1,909 | 6,833 | 68.7 | 35.118 ns, 44.785 ns |
+| bias, 6 us | trapezoidal, 0.1 ns step (the bench) | 60,026 | 120,932 | 23.1 | start-up 32.2 ns, off current 0.00085 uA |
+| | trapezoidal, 1 ns | 6,044 | 12,689 | 2.6 | 32.1 ns, 1.7 uA |
+| | trapezoidal, 0.3 ns | 20,037 | 40,654 | 8.3 | 32.3 ns, -0.16 uA |
+| | gear, 0.1 ns | 60,031 | 120,840 | 22.7 | 32.0 ns, 0.00013 uA |
+| | gear, 0.5 ns | 12,044 | 24,487 | 5.2 | 32.1 ns, 0.00013 uA |
+| | gear, 1 ns | 6,053 | 12,394 | 2.6 | 34.0 ns, 0.00013 uA |
+| vtune_monitor, 690 us transient alone | 10 ns step | 69,639 | 143,979 | 73.0 | hysteresis 6.9965 mV, low trip 0.324573 V |
+| | 20 ns step (the bench) | 35,200 | 76,356 | 37.6 | 6.9965 mV, 0.324573 V |
+| | 50 ns step | 14,479 | 37,236 | 18.3 | 6.9643 mV, 0.324582 V |
+| | 100 ns step | 7,694 | 22,024 | 12.7 | 6.9033 mV, 0.324664 V |
+| pfdcp, 36 ns | 5 ps step | 7,318 | 18,243 | 54.3 | -55.525 dBc |
+| | 10 ps step (the bench) | 3,719 | 10,122 | 30.3 | -55.531 dBc |
+| | 20 ps step | 1,927 | 5,746 | 17.4 | -55.553 dBc |
+| | 40 ps step | 1,168 | 4,297 | 14.2 | -55.717 dBc |
+
+In the pumpdet bench every run after the first came from `alterparam` and `reset`, and each reset parses the deck again. A hand deck with six operating points took 16.5 s with a reset before each and 13.3 s with `alter` on the fb source, about 0.6 s a reset, and the bench made 43 of them. The rest of the pumpdet bench at tt splits as follows (hand run with `rusage` after each analysis, 269 s on the loaded machine): the lock run 24.7 s (2,452 points), the six pump current runs 24.4 s, the floating-filter run 65.4 s (6,714 points) and the 36 sampler runs 156 s, of which each operating point takes about 2.2 s (670 iterations with dynamic gmin stepping) and each 0.9 ns transient about 2 s (208 points).
+
+### 7.2 Cuts
+
+The table lists what was changed in each bench. No netlist was changed.
+
+| Bench | Change | Reason |
+|---|---|---|
+| refbuf | The buffer under test with the rest case, and the loss case with the code retimer, are two transients selected by `.if` on a parameter. The first runs 100 ns at 10 ps as before. The loss case runs 56 ns at a 40 ps step, with the sine removed from 20 to 44 ns, and ref_lost is read at 18, 42 and 55 ns instead of 38, 78 and 99 ns. | The retimer's transistors ran through the 100 ns and the 10 ps step that the buffer needs, and took nine tenths of the CPU time. In both timings the flag is set at the fourth divider edge after the buffer's last edge and cleared at its first edge after the return. It is read 7 and 10 ns after these events instead of 23 and 16 ns, which is no less strict. |
+| bias | Gear integration with a 0.5 ns largest step, in place of the trapezoidal rule with 0.1 ns. | The 0.1 ns step was needed only because the trapezoidal rule rings on the off state. Gear holds the off current at every step tried, and its start-up time at 0.1, 0.3 and 0.5 ns lies within 0.3 ns (section 7.4). |
+| vtune_monitor | The 690 us transient takes a 50 ns largest step instead of 20 ns. | On the 1 mV/us ramps this is 0.05 mV a step. The comparator edges are still resolved by the truncation error control, and each trip point stays within 0.05 mV. |
+| pumpdet | The pump current, floating-filter and sampler runs change their sources with `alter` instead of `alterparam` and `reset`. | The time points of every transient are the same as before (17,830 at tt), and every figure is the same to the last printed digit at the three corners. Run side by side on the same load, the deck of the sign-off run took 118.2 s before and 103.6 s after (12%). |
+
+### 7.3 Results
+
+The table gives the CPU time (user seconds) and the transient time points of each bench before and after, from the runs named above. The vco, pfdcp and logic benches were not changed. The logic bench (`signoff sim signoff/alloq.toml logic`) took 20.7 s and printed logic_cpu_s 19.8.
+
+| Bench | Corner | Before (s) | After (s) | Points before | Points after |
+|---|---|---|---|---|---|
+| pumpdet | tt | 192.6 | 225.2 | 17,830 | 17,830 |
+| pumpdet | slow | 214.6 | 195.1 | 17,787 | 17,787 |
+| pumpdet | fast | 274.9 | 176.3 | 17,830 | 17,830 |
+| refbuf | tt | 336.8 | 94.6 | 10,611 | 10,011 and 1,856 |
+| refbuf | slow | 434.7 | 96.6 | 10,611 | 10,011 and 1,837 |
+| refbuf | fast | 392.0 | 92.3 | 10,611 | 10,011 and 1,909 |
+| bias | tt | 24.8 | 6.7 | 60,025 | 12,042 |
+| bias | slow | 24.0 | 6.7 | 60,024 | 12,042 |
+| bias | fast | 24.9 | 6.5 | 60,026 | 12,044 |
+| vtune_monitor | tt | 85.5 | 50.4 | 35,005 and 30,075 | 14,297 and 30,075 |
+| vtune_monitor | slow | 76.6 | 46.4 | 34,935 and 30,065 | 14,304 and 30,065 |
+| vtune_monitor | fast | 81.2 | 48.9 | 35,052 and 30,066 | 14,397 and 30,066 |
+| vco | tt | 357.3 | | 41,511 | |
+| vco | slow | 349.2 | | 41,500 | |
+| vco | fast | 430.0 | | 41,644 | |
+| pfdcp | tt, nominal only | 37.8 | | 3,719 | |
+| pfdcp | tt, nominal and 20 samples | 426.1 | | | |
+| pfdcp | slow | 34.8 | | 3,719 | |
+| pfdcp | fast | 35.6 | | 3,719 | |
+
+The pumpdet runs differ by the load of the machine only, because their time points did not change. Over `signoff run`, with the bias bench counted six times (three corners and the fault `bias_startup_wiring` at three corners), the changed benches took 2236 s before and 1066 s after these runs, a saving of 1171 s (20 CPU minutes). The refbuf bench gives 880 s of it, the bias bench 108 s, the vtune_monitor bench 98 s, and the pumpdet bench 86 s within the scatter of its CPU time. The fault still fails the bias bench with the new step (hand run at tt, bias_starts 0, output current 2.3e-5 uA).
+
+### 7.4 Moved figures
+
+The table lists every printed figure that moved. Every other printed figure of these benches is the same to the last printed digit, and every row keeps its verdict at every corner.
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| refbuf, tt | refbuf_duty_pct | 50.775 | 50.782 |
+| | refbuf_delay_ps | 165.79 | 165.75 |
+| | refbuf_power_mw | 0.12445 | 0.12444 |
+| | refbuf_slew_ps | 24.288 | 24.374 |
+| | refbuf_slope_v_per_ns | 0.72401 | 0.7267 |
+| | refbuf_bias_v | 0.60519 | 0.60518 |
+| | refbuf_jitter_est_ps | 0.20204 | 0.20779 |
+| refbuf, slow | refbuf_duty_pct | 50.758 | 50.755 |
+| | refbuf_delay_ps | 229.65 | 229.72 |
+| | refbuf_power_mw | 0.095578 | 0.095576 |
+| | refbuf_slew_ps | 32.024 | 31.388 |
+| | refbuf_slope_v_per_ns | 0.73985 | 0.74159 |
+| | refbuf_jitter_est_ps | 0.24687 | 0.2471 |
+| refbuf, fast | refbuf_duty_pct | 50.917 | 50.905 |
+| | refbuf_delay_ps | 104.48 | 104.58 |
+| | refbuf_slew_ps | 19.878 | 19.128 |
+| | refbuf_slope_v_per_ns | 0.69993 | 0.70434 |
+| | refbuf_bias_v | 0.63941 | 0.63939 |
+| | refbuf_jitter_est_ps | 0.18404 | 0.18104 |
+| bias, tt | bias_startup_ns | 32.2 | 32.1 |
+| | bias_off_ua | 0.00085008 | 0.00013424 |
+| | bias_power_mw | 0.062212 | 0.062211 |
+| bias, slow | bias_startup_ns | 59.0 | 58.5 |
+| | bias_off_ua | 0.0032859 | 0.0028095 |
+| bias, fast | bias_startup_ns | 8.6 | 8.4 |
+| | bias_off_ua | 0.023823 | 0.00019714 |
+| vtune_monitor, tt | low_trip_v, low_release_v | 0.32457, 0.33157 | 0.32458, 0.33155 |
+| | high_trip_v, high_release_v | 0.81101, 0.80394 | 0.81102, 0.80397 |
+| | hysteresis_mv, decision_ns | 6.9965, 100.7 | 6.9643, 100.68 |
+| vtune_monitor, slow | low_trip_v, high_release_v | 0.32751, 0.81039 | 0.3275, 0.81042 |
+| | hysteresis_mv, decision_ns | 6.9755, 97.365 | 6.9842, 97.351 |
+| vtune_monitor, fast | low_trip_v, low_release_v | 0.32803, 0.33515 | 0.32802, 0.33517 |
+| | high_trip_v, high_release_v | 0.81981, 0.8127 | 0.81977, 0.81271 |
+| | hysteresis_mv | 7.1127 | 7.067 |
+
+The bias_iout_spread_pct figure (about 1e-11%) is rounding noise and moves in every run.
+
+**refbuf.** The buffer under test, its loads and its source are unchanged, so its figures move only with the time grid. In the shared run the retimer's edges added 600 time points, and the slew and the input slopes are read between interpolated crossings of points up to 10 ps apart, so they follow the grid by a few percent (20 ps instead of 10 ps moved the slew at tt from 24.4 to 29.3 ps). The jitter estimate is the noise over the stage1 slope and moves with it. The after figures are those of the buffer alone, the same as the table in doc/notes/ref_buffer.md, which was made before the loss case joined the bench (slew 24.4, 31.4 and 19.1 ps, slope 0.727, 0.742 and 0.704 V/ns, jitter 0.208, 0.247 and 0.181 ps). The loss flag is binary, and the flag edges of the probe runs moved by at most 11 ps with the 40 ps step.
+
+**bias.** The off current of the trapezoidal runs carried ringing of the integrator (1.7 uA at a 1 ns step and 0.024 uA at fast with the bench's 0.1 ns step), and gear gives 0.00013, 0.0028 and 0.00020 uA at tt, slow and fast at every step tried. The start-up time is counted in steps of 0.1 ns on the resampled output current. At slow, gear gave 58.8, 58.5 and 58.5 ns at 0.1, 0.3 and 0.5 ns steps against 59.0 ns trapezoidal at 0.1 ns, and at fast 8.4 ns at 0.1, 0.3 and 0.5 ns against 8.6 ns (hand runs of the sign-off decks). The change of 0.5 ns at slow thus lies within the spread of the integration method and step.
+
+**vtune_monitor.** The trip points move by 0.04 mV at most and the hysteresis by 0.05 mV at most, one ramp step of 0.05 mV, against at least 20 mV from each window edge and a hysteresis between 3 and 10 mV. The decision time moved by 0.02 ns, while the 10 ns and 20 ns runs of section 7.1 differ by 1.5 ns in it.
+
+### 7.5 Measured and not cut
+
+**vco.** A reset parses the deck in about 0.3 s (hand run at tt), so `alter` in place of the 49 resets would save about 4% of the bench, below the scatter of its CPU time, and the deck was left as it is. The settling and the step stay for the reasons of section 6.
+
+**pfdcp.** Against the 5 ps step, the 10 ps step of the bench reads the spur 0.006 dB lower, 20 ps 0.028 dB lower and 40 ps 0.19 dB lower. A larger step would read the spur low, as the shorter run of section 6 would, so the step stays at 10 ps.
+
+**pumpdet.** The sign of the window-gated latch rises about 0.7 ns into a sampler run with a clear decision, and about 0.9 ns near the decision point (v(sign) 1.14 V at 0.9 ns with a skew 0.04 ps from it), so the 0.9 ns sampler runs cannot be shortened. The floating-filter run reads cycles after out has settled (out rises by 0.8 mV over the first four cycles), and the charge a cycle still scatters by about 0.05 fC from cycle to cycle, so its three-cycle window stays. The lock run's second cycle gave the same pulse widths but a power 0.02% lower than the third, so the lock run keeps its 12 ns. The bracket checks and the ten bisection steps set the resolution of the offsets (0.08 ps) and stay.
+
+**vtune_monitor, ripple case.** The 0.5 ns step is eight points a period of the 250 MHz ripple. A larger step would sample the ripple at fewer phases and apply less of its swing to the comparators, so it stays.
