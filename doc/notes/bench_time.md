@@ -203,7 +203,7 @@ The table gives the CPU time (user seconds) and the transient time points of eac
 | pfdcp | slow | 34.8 | | 3,719 | |
 | pfdcp | fast | 35.6 | | 3,719 | |
 
-The pumpdet runs differ by the load of the machine only, because their time points did not change. Over `signoff run`, with the bias bench counted six times (three corners and the fault `bias_startup_wiring` at three corners), the changed benches took 2236 s before and 1066 s after these runs, a saving of 1171 s (20 CPU minutes). The refbuf bench gives 880 s of it, the bias bench 108 s, the vtune_monitor bench 98 s, and the pumpdet bench 86 s within the scatter of its CPU time. The fault still fails the bias bench with the new step (hand run at tt, bias_starts 0, output current 2.3e-5 uA).
+The pumpdet runs differ by the load of the machine only, because their time points did not change. Over `signoff run`, with the bias bench counted six times (three corners and the fault `bias_startup_wiring` at three corners), the changed benches took 2236 s before and 1066 s after these runs, a saving of 1171 s (20 CPU minutes). The refbuf bench gives 880 s of it, the bias bench 108 s, the vtune_monitor bench 98 s, and the pumpdet bench 86 s within the scatter of its CPU time. The fault still fails the bias bench with the new step (hand runs of the sign-off decks with the patched cell at tt, slow and fast: bias_starts 0, output current 2.3e-5, 0.047 and 6.3e-5 uA).
 
 ### 7.4 Moved figures
 
