@@ -150,11 +150,15 @@ a("* ---- short runs: nominal, 1% higher supply, 10 K hotter -------------------
 a("* Each runs the same codes, so the start of the bias loop is the same in all")
 a("* three. Edge 4 carries the mid code, edges 5 and 6 codes 0 and 1023.")
 a("alterparam sweep=0")
-a("let temp_hot = v(temperature)[0] + 10")
-for name, change in (("nominal", []), ("supply", ["alterparam supply=1.01"]),
-                     ("hot", ["alterparam supply=1", "option temp=$&temp_hot"])):
+a("* A reset would restore the corner temperature, so the hot run sets it after.")
+for name, change, after in (
+        ("nominal", [], []),
+        ("supply", ["alterparam supply=1.01"], []),
+        ("hot", ["alterparam supply=1"],
+         ["let temp_hot = v(temperature)[0] + 10", "option temp=$&temp_hot"])):
     L.extend(change)
     a("reset")
+    L.extend(after)
     a(f"tran 1p {STEP_STOP:g}n 0 10p")
     a("let level = v(vdd)[0] / 2")
     for edge, code in ((4, MID), (5, 0), (6, 1023)):

@@ -375,8 +375,9 @@ def dtc_transfer(runner):
     inputs = measure.crossings(data[:, 0], data[:, 1], runner.vdd / 2)
     outputs = measure.crossings(data[:, 0], data[:, 2], runner.vdd / 2)
     codes = np.array(decks.SWEEP_CODES)
-    if inputs.size != codes.size + 1:
-        raise BenchError(f"DTC sweep gave {inputs.size} input edges for {codes.size + 1} periods")
+    if inputs.size != codes.size + 2:
+        raise BenchError(f"DTC sweep gave {inputs.size} input edges for {codes.size + 2} periods")
+    inputs = inputs[1:]
     delays = []
     for edge in inputs:
         later = outputs[(outputs > edge) & (outputs < edge + decks.SWEEP_PERIOD / 2)]

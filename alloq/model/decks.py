@@ -361,7 +361,7 @@ def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
     input is still high, as the code retimer changes it. The converter
     latches its code while the input is low. A last period runs in bypass.
     Loads are the detector input and a retimer clock pin, as in the loop."""
-    count = len(codes) + 1
+    count = len(codes) + 2
     lines = head("DTC code sweep of the model bench", header, netlist) + [
         f"vdd vdd 0 {vdd}",
         f"vdd_drive vdd_drive 0 {vdd}",
@@ -381,12 +381,13 @@ def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
                 points.append(f"{when + 30e-12:.5e} {levels[index]}")
         return "pwl(" + " ".join(points) + ")"
 
-    sequence = list(codes) + [0]
+    # a start period first, because the latches hold no code until the first reset
+    sequence = [codes[0]] + list(codes) + [0]
     for bit in range(10):
         levels = [0 if code >> bit & 1 else vdd for code in sequence]
         lines.append(f"vbit{bit} bit{bit}_source 0 {pwl(levels)}")
         lines.append(f"xbit{bit} code{bit} bit{bit}_source vdd_drive 0 sg13g2_inv_1")
-    bypass = [vdd] * len(codes) + [0]
+    bypass = [vdd] * (len(codes) + 1) + [0]
     lines += [
         f"vbypass bypass_source 0 {pwl(bypass)}",
         "xbypass bypass bypass_source vdd_drive 0 sg13g2_inv_1",
