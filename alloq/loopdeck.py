@@ -52,7 +52,7 @@ WORDS = ("freq_word", "gain_word")
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-DTC_LSB = 0.383e-12
+DTC_LSB = 0.35e-12
 LOGIC_VVP = ROOT / "build" / "rtl" / "loop_logic.vvp"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

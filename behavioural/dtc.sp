@@ -1,11 +1,10 @@
 * -----------------------------------------------------------------------------
-* dtc.sp    behavioural digital-to-time converter, 0.383 ps LSB
+* dtc.sp    behavioural digital-to-time converter, 0.35 ps LSB
 * -----------------------------------------------------------------------------
 
 .subckt dtc in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + bypass out vdd vss
-* Fitted to the dtc bench at tt (netlists/dtc.sp): 0.383 ps LSB, 269 ps at code 0.
-.param lsb=0.383p  offset=269p  tau=3p
+.param lsb=0.35p  offset=50p  tau=3p
 
 * ---------------------------------------------------------------------------
 * Input level and code

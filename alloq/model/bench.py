@@ -345,9 +345,6 @@ def reference_noise(runner, f):
     return noise.edge_jitter_density(f, f_table, density, slope, F_REF), slope
 
 
-NOISE_HOLD_ABOVE_TRIP = 0.05
-
-
 def dtc_noise(runner, ramp_time, f):
     """Timing noise of the DTC ramp: the current noise into the ramp node,
     integrated over the ramp, over the ramp current."""
@@ -359,10 +356,8 @@ def dtc_noise(runner, ramp_time, f):
     if falling.size != 1:
         raise BenchError(f"DTC threshold stage crosses {falling.size} times in the sweep")
     trip = float(falling[0])
-    # Held just above the trip, because at the trip the output stage turns
-    # the ramp current off and steers it to the dump path.
     folder = runner.run("dtc_noise", decks.dtc_ramp(runner.header, runner.netlist,
-                                                    runner.vdd, code, trip + NOISE_HOLD_ABOVE_TRIP))
+                                                    runner.vdd, code, trip))
     current = abs(read_value(folder / "current.txt", "current"))
     f_table, density = read_noise(folder)
     return noise.ramp_jitter_density(f, f_table, density, current, ramp_time, F_REF), current
@@ -375,9 +370,8 @@ def dtc_transfer(runner):
     inputs = measure.crossings(data[:, 0], data[:, 1], runner.vdd / 2)
     outputs = measure.crossings(data[:, 0], data[:, 2], runner.vdd / 2)
     codes = np.array(decks.SWEEP_CODES)
-    if inputs.size != codes.size + 2:
-        raise BenchError(f"DTC sweep gave {inputs.size} input edges for {codes.size + 2} periods")
-    inputs = inputs[1:]
+    if inputs.size != codes.size + 1:
+        raise BenchError(f"DTC sweep gave {inputs.size} input edges for {codes.size + 1} periods")
     delays = []
     for edge in inputs:
         later = outputs[(outputs > edge) & (outputs < edge + decks.SWEEP_PERIOD / 2)]

@@ -348,20 +348,21 @@ def reference_edges(header, netlist, vdd):
 # DTC
 # -----------------------------------------------------------------------------
 
-# Every 32nd code, because at the fast corner the channels use the whole span
-# (K / P up to about 1000), and full scale for the range.
-SWEEP_CODES = tuple(range(0, 1024, 32)) + (1023,)
+# Every 32nd code over the span that the channels use (up to K / P, about 620),
+# and full scale for the range.
+SWEEP_CODES = tuple(range(0, 672, 32)) + (1023,)
 SWEEP_PERIOD = 4e-9
 SWEEP_EDGE = 1e-9
 
 
 def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
     """One input edge a reference period, driven through kit inverters as in
-    the dtc bench, with the code changed 1.2 ns after an edge while the
-    input is still high, as the code retimer changes it. The converter
-    latches its code while the input is low. A last period runs in bypass.
-    Loads are the detector input and a retimer clock pin, as in the loop."""
-    count = len(codes) + 2
+    the dtc bench, with the code changed half way between edges. A last
+    period runs in bypass. Loads are the detector input and a retimer clock
+    pin, as in the loop. The input stays high for 1.5 ns, not the dtc
+    bench's 1.1 ns, because a falling input resets the ramp and full scale
+    takes 1.28 ns at the slow corner."""
+    count = len(codes) + 1
     lines = head("DTC code sweep of the model bench", header, netlist) + [
         f"vdd vdd 0 {vdd}",
         f"vdd_drive vdd_drive 0 {vdd}",
@@ -376,18 +377,17 @@ def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
         points = [f"0 {levels[0]}"]
         for index in range(1, len(levels)):
             if levels[index] != levels[index - 1]:
-                when = SWEEP_EDGE + (index - 1) * SWEEP_PERIOD + 1.2e-9
+                when = index * SWEEP_PERIOD - 1.5e-9
                 points.append(f"{when:.5e} {levels[index - 1]}")
                 points.append(f"{when + 30e-12:.5e} {levels[index]}")
         return "pwl(" + " ".join(points) + ")"
 
-    # a start period first, because the latches hold no code until the first reset
-    sequence = [codes[0]] + list(codes) + [0]
+    sequence = list(codes) + [0]
     for bit in range(10):
         levels = [0 if code >> bit & 1 else vdd for code in sequence]
         lines.append(f"vbit{bit} bit{bit}_source 0 {pwl(levels)}")
         lines.append(f"xbit{bit} code{bit} bit{bit}_source vdd_drive 0 sg13g2_inv_1")
-    bypass = [vdd] * (len(codes) + 1) + [0]
+    bypass = [vdd] * len(codes) + [0]
     lines += [
         f"vbypass bypass_source 0 {pwl(bypass)}",
         "xbypass bypass bypass_source vdd_drive 0 sg13g2_inv_1",
@@ -434,7 +434,7 @@ def dtc_ramp(header, netlist, vdd, code, trip=None):
         lines += [
             f"dc vhold {0.25 * vdd:.4f} {0.75 * vdd:.4f} 0.002",
             "set wr_vecnames",
-            "wrdata transfer.txt v(xdtc.thr)",
+            "wrdata transfer.txt v(xdtc.rampb)",
         ]
     else:
         lines += [
