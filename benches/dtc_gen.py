@@ -6,8 +6,8 @@ import os
 
 # times in ns
 TREF    = 4.0      # reference period
-HIGH    = 1.4      # input high time, five oscillator periods at 3.575 GHz
-CHANGE  = 1.2      # code changes this far after the input edge, input still high
+HIGH    = 1.5      # input high time, longer than code 1023 at slow (1.27 ns)
+CHANGE  = 1.35     # code changes this far after the input edge, after every output edge
 EDGE    = 0.03     # source edge
 BITS    = 10
 MID     = 512      # code of the supply and temperature runs
