@@ -218,16 +218,22 @@ finding and the run that covers it.
      - serious
      - Word register in the code retimer clocked by the logic clock, and a
        DTC with a short intrinsic delay.
-     - ``retimer`` with div ahead of ref by the largest DTC delay at every
-       corner (to come).
+     - ``retimer`` places div ahead of ref by the largest DTC delay of each
+       corner (0.63, 0.85 and 0.54 ns at tt, slow and fast) and launches the
+       words 1.0 ns after the logic clock. Rows ``retimer_lead_capture`` and
+       ``retimer_capture_margin`` (6.6, 6.7 and 6.6 ns) hold at every corner
+       with the word register of both words (doc/notes/code_retimer.md).
    * - F3
      - p1 reaches the mmd about 600 ps after the div edge, after the mmd
        reads it (559 ps at tt). P = 14.3 never toggles p1.
      - serious
      - p registers clocked by div directly, p1 merged into the cell-2
        swallow stage.
-     - A P = 13.7 case through the transistor retimer and mmd at every
-       corner (to come).
+     - ``retimer_p137`` runs a P = 13.7 word pattern through the transistor
+       retimer and mmd, with ref placed by the DTC delay that the residue
+       calls for. Row ``retimer_mmd_p137``: no divider cycle of the wrong
+       length at tt, slow or fast. The margin between p1 and the mmd's read
+       is not measured.
    * - F4
      - The mmd gives no output at 3.575 GHz at slow and counts 16 for 15 at
        4.3 GHz at tt.
@@ -240,14 +246,25 @@ finding and the run that covers it.
        stage, a four-stage clock buffer keeps ``ck1`` rail to rail at slow,
        and one gate ahead of the output flip-flop makes the delay the same
        for every modulus (``modulus_spread_ps`` 0.05, 0.15 and 0.04 ps at
-       tt, slow and fast, doc/notes/mmd.md).
+       tt, slow and fast, doc/notes/mmd.md). The converter's two inverters
+       are AC-coupled and self-biased, and ``divider`` holds its duty within
+       50.41 to 50.96 % over the oscillator drive range at every corner (rows
+       ``converter_duty_min`` and ``converter_duty_max``). The mmd's own duty
+       window at slow (49.25 % passes, 47.1 % fails) is still open
+       (doc/notes/mmd.md F9).
    * - F5
      - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
        fractional-spur budget.
      - serious
      - Constant-slope DTC with its own filtered supply, a bow term in the
        LMS as fallback.
-     - ``dtc`` INL tone and the model's ``frac_spur`` (to come).
+     - ``dtc`` prints ``inl_tone_ps`` with the code changed at the output
+       edge (2.06, 2.29 and 1.77 ps at tt, slow and fast for the
+       variable-slope converter) and the model's ``frac_spur`` (-25.9 dBc at
+       tt, missed). A constant-slope converter was built and not kept: it
+       gave 5.5 ps of INL tone and lost the model's ``lock_time`` and
+       ``dtc_gain`` rows (doc/notes/dtc.md D7 to D12). Still open, two
+       attempts at ``frac_spur``.
    * - F6
      - Without a sine the reference buffer rests at 0.61 V, between the logic
        levels.
@@ -317,14 +334,20 @@ and the loop figures were recomputed from the filter's full impedance.
      - serious
      - Ramp current referred to a capacitor ratio, or at least to the pump's
        supply fraction over rppd.
-     - ``dtc`` gain drift per kelvin (to come).
+     - ``dtc`` prints ``dtc_gain_drift_ppm_per_k`` from a 10 K step in one
+       run (-340, 244 and -616 ppm a kelvin for the variable-slope converter,
+       whose ramp current is not referred). The referred ramp current is not
+       built.
    * - G4
      - The new word register has no start state, and a wrong first modulus
        is a lasting 280 ps step.
      - moderate
      - The loop deck sets the word, modulus and code registers by ``.ic``.
-     - The loop's first-cycle figures, once the word register exists (to
-       come).
+     - ``benches/loop_retimer_start.sp`` sets the word register to the
+       accumulator's steps -1 and 0 and the code register to step -2 from
+       the loop's parameter file, and ``make behavioural`` starts its
+       behavioural register the same way (3.08 ps). ``loop`` at tt with the
+       word register (this release).
    * - G5
      - The 30-minute loop target may be out of reach.
      - moderate

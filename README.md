@@ -82,8 +82,8 @@ The table lists the folders.
 | netlists/ | one transistor subcircuit a file for each leaf cell, and the analog top in netlists/top/ |
 | behavioural/ | behavioural models with the same ports, for the behavioural loop and block swaps |
 | rtl/ | the control logic in SystemVerilog (control, sequencer, band search, accumulator, DTC calibration, lock detector, registers) |
-| benches/ | ngspice testbenches, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
-| alloq/ | measurement code, post scripts, the loop deck writer, the loop and settle benches, and the phase-domain model (alloq/model/) |
+| benches/ | ngspice testbenches with the whole-loop deck benches/loop.sp, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
+| alloq/ | measurement code, post scripts, the run files and runner of the loop deck, the loop and settle benches, and the phase-domain model (alloq/model/) |
 | scripts/ | kit sweeps for the sizing tables, and plot scripts |
 | tests/ | pytest cases, with inputs written by the project in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |

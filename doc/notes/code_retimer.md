@@ -130,7 +130,7 @@ Each edge of the reference, rising or falling, makes a low pulse on `loss_clear_
 
 The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. The retimer testbench starts `clk_logic` low, which leaves the word B slaves closed at the operating point, and its operating point failed with them free (section 13), so it also starts them with its first word B.
 
-In the whole loop, the latches that are closed at the operating point must also be started by `.ic`, because source stepping fails otherwise (section 13). The reference is high, `clk_logic` is high and div and dtcout are low at that point, so the closed latches are the word A latches, the word B masters, the slaves of every other flip-flop and the sign latches sign_b, sign_d and sign_f. The next table gives the nodes under `xalloq.xcode_retimer.`. The rows above the word register are those that alloq/loopdeck.py writes today, and none of them was renamed or removed. They agree with the word inputs, which are all low at the operating point.
+In the whole loop, the latches that are closed at the operating point must also be started by `.ic`, because source stepping fails otherwise (section 13). The reference is high, `clk_logic` is high and div and dtcout are low at that point, so the closed latches are the word A latches, the word B masters, the slaves of every other flip-flop and the sign latches sign_b, sign_d and sign_f. The next table gives the nodes under `xalloq.xcode_retimer.`. The levels stand in `benches/loop_retimer_start.sp`, which the loop deck includes when the transistor retimer is in the loop, and the start words and start code come from the run's parameter file (`alloq/loopdeck.py`, `start_words`). They agree with the word inputs, which are all low at the operating point.
 
 | Nodes | Level | State |
 |---|---|---|
@@ -152,7 +152,7 @@ With F the fraction of P and K the DTC gain in codes per reference period, step 
 | 14.3 | mod 1 (14), code round(0.7 K / 14.3) | mod 2 (15), code 0 |
 | 13.7 | mod 1 (14), code round(0.3 K / 13.7) | mod 1 (14), code 0 |
 
-The code register (`xcode9_reg.b` to `xcode0_reg.b`) holds the code of the first fb edge, and step -2 would continue the same sequence (code round(0.4 K / 14.3) at 14.3). The modulus register serves only the mmd's first count from its own start state. The behavioural cell cannot take `.ic`, so its word register starts at modulus 14 and code 0 for both words, which moves only the first fb edges.
+The code register (`xcode9_reg.b` to `xcode0_reg.b`) holds the code of the first fb edge, and the loop deck starts it at the code of step -2 (`start_code`, round(0.4 K / 14.3) at 14.3), which continues the same sequence. With code 0 there instead, the first period of the behavioural loop came 0.4 of an mmd input period long and the loop held 21.9 ps (`make behavioural`, with the behavioural twin of the constant-slope DTC then in place), against 3.08 ps with the start code and the present twin. The modulus register serves only the mmd's first count from its own start state. The behavioural cell takes its start words and start code from the same parameters, as the initial states of its flip-flops.
 
 A hand run of the retimer bench deck at tt, started as the loop starts (`clk_logic` high, every level of the table, start words of P = 14.3 with K = 8383, so word A is mod 1 with code 410 and word B mod 2 with code 0), converged at its operating point by gmin stepping (9 s of CPU), and its first divider edge, which came in the low phase, loaded modulus 15 and code 0 from word B. The whole loop was not run with these levels.
 
