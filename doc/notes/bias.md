@@ -43,10 +43,10 @@ The table gives the figures of the bias bench at each corner (`signoff sim signo
 |---|---|---|---|
 | bias_iout_ua | 101.42 | 111.23 | 97.00 |
 | bias_iout_spread_pct | 2.1e-11 | 5.3e-12 | 1.5e-11 |
-| bias_startup_ns | 32.2 | 59.0 | 8.6 |
+| bias_startup_ns | 32.1 | 58.5 | 8.4 |
 | bias_power_mw | 0.062 | 0.065 | 0.063 |
 | bias_starts | 1 | 1 | 1 |
-| bias_off_ua | 0.0009 | 0.0033 | 0.024 |
+| bias_off_ua | 0.0001 | 0.0028 | 0.0002 |
 | bias_load_v | 0.516 | 0.592 | 0.462 |
 
 The output current moves from 97 to 111 uA over the corners, because a constant-gm reference holds the transconductance, not the current. The bench load holds the pins between 0.46 and 0.59 V.

@@ -76,7 +76,7 @@ The divider clock comes from the cml_to_cmos converter. Its duty cycle was read 
 |---|---|---|---|---|
 | cmos_duty_pct | 49.67 | 49.52 | 49.55 | 45 to 55 |
 
-The divider notes report 36.2% at slow with the smallest drive (0.8 V peak differential) at a 7.47 GHz input, from a hand run that was not repeated here. That case misses 45 to 55%.
+An earlier hand run reported 36.2% at slow with the smallest drive. It read the duty from 5 ns, while the converter was still settling (doc/notes/divider.md, failure 10). The divider bench now holds the rebuilt converter within 50.41 to 50.96% over the oscillator drive range at every corner.
 
 The mmd itself tolerates less duty error than that range at slow (F9).
 

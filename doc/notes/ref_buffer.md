@@ -32,15 +32,15 @@ The testbench (benches/refbuf.sp) drives `in` with a 0.5 V sine behind 50 Ohm. T
 | refbuf_bias_v | mean level of `self` |
 | refbuf_jitter_est_ps | estimated rms edge jitter from .noise (an estimate, not a transient result) |
 | refbuf_rest_ok | 1 when a second buffer without a sine rests within 10% of a rail |
-| refbuf_loss_ok | 1 when the code retimer behind a third buffer, whose sine is removed from 40 to 80 ns, has ref_lost low at 38 ns, high at 78 ns and low again at 99 ns |
+| refbuf_loss_ok | 1 when the code retimer behind a third buffer, whose sine is removed from 20 to 44 ns in a transient of its own, has ref_lost low at 18 ns, high at 42 ns and low again at 55 ns |
 
 ## 4. Results
 
-The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, schematic). The rest level is that of a second buffer in the same bench with the sine removed, and the row `refbuf_rest` holds it at a rail. The row `refbuf_loss` holds the loss case, in which the transistor code retimer sees the buffer's output while the divider and DTC edges run on. The loss case added about 3 CPU minutes a corner (4.3 minutes in all at tt).
+The table gives the figures of the refbuf bench at each corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, schematic). The rest level is that of a second buffer in the same bench with the sine removed, and the row `refbuf_rest` holds it at a rail. The row `refbuf_loss` holds the loss case, in which the transistor code retimer sees the buffer's output while the divider and DTC edges run on. The loss case runs as its own 56 ns transient at a 40 ps step, and the bench takes about 95 s of CPU a corner (doc/notes/bench_time.md, section 7).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| refbuf_duty_pct | 50.78 | 50.76 | 50.91 |
+| refbuf_duty_pct | 50.78 | 50.76 | 50.905 |
 | refbuf_delay_ps | 165.8 | 229.7 | 104.6 |
 | refbuf_power_mw | 0.124 | 0.096 | 0.188 |
 | refbuf_slew_ps | 24.4 | 31.4 | 19.1 |

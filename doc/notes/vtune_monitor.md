@@ -57,7 +57,7 @@ The table gives the figures of `signoff sim signoff/alloq.toml vtune_monitor --c
 | low_release_v | 0.3316 | 0.3345 | 0.3352 |
 | high_trip_v | 0.8110 | 0.8176 | 0.8198 |
 | high_release_v | 0.8039 | 0.8104 | 0.8127 |
-| hysteresis_mv | 7.00 | 6.98 | 7.11 |
+| hysteresis_mv | 6.96 | 6.98 | 7.07 |
 | decision_ns | 100.7 | 97.4 | 89.9 |
 | levels_ok | 1 | 1 | 1 |
 | sweep_edges | 12 | 12 | 12 |
@@ -65,7 +65,7 @@ The table gives the figures of `signoff sim signoff/alloq.toml vtune_monitor --c
 | vtune_load_na | 0.0045 | 0.0025 | 0.0059 |
 | input_cap_ff | 21.8 | 22.4 | 23.8 |
 | supply_ua | 17.8 | 18.0 | 18.4 |
-| CPU time | 59 s | 65 s | 57 s |
+| CPU time | 50 s | 46 s | 49 s |
 
 At the slow corner (125 C) vtune loses 2.5 pA to the monitor. The pump's static offset of 1.5 to 2.7 ps at 216 uA equals about 80 to 150 nA, and 2.5 pA would hold the loop 5e-5 ps off, so the load is negligible. The 22 to 24 fF on vtune add 4 to 5% to C2 (0.5 pF). All four thresholds keep at least 20 mV from the window edges at the three corners.
 
