@@ -83,7 +83,7 @@ Range and power meet their budgets at every corner, and the fast corner sets the
 
 **D6. Slow output edge.** The output inv_4 after the kit mux gave fb a 48 ps rise (10 to 90%) in the loop, where ref rises in 27.5 ps (release run of attempt 3, tt). The detector turns an edge-rate difference into a phase offset (doc/notes/pfd.md), so the output stage is now three inverters (inv_2, inv_4, inv_8) after the mux. Into the PFD, a retimer input and a 10 fF wire estimate the rise fell from 63 to 33 ps, and the intrinsic delay grew by 36 ps (hand run, tt).
 
-**D7. Constant-slope converter not kept (three attempts).** A constant-slope converter after Ru and others, "A high-linearity digital-to-time converter technique: constant-slope charging" (IEEE JSSC 2015), was built and measured at every corner (section 5), with its failures D8 to D12 below. Its INL was a compression of the low codes rather than a bow, 5.5 ps of INL tone at tt against 2.1 ps for the variable-slope converter, and with it the model lost the lock_time and dtc_gain rows that the variable-slope converter meets, so the variable-slope converter of section 1 was restored. A first cut of it charged the ramp with a cascoded PMOS source into a rising ramp. Its threshold stage tripped at 0.8 V and the input to output delay was about 470 ps at code 0 at tt (hand run, scratch deck), because three stages drove the steering switch and four followed the threshold. The ramp was turned round to an NMOS sink, which needs two stages to the switch and three after the threshold.
+**D7. Constant-slope converter not kept (three attempts).** A constant-slope converter after Ru and others, "A high-linearity digital-to-time converter technique: constant-slope charging" (IEEE JSSC 2015), was built and measured at every corner (section 5), with its failures D8 to D12 below. Its INL was a compression of the low codes rather than a bow, 5.5 ps of INL tone at tt against 2.1 ps for the variable-slope converter, and with it the model lost the lock_time and dtc_gain rows that the variable-slope converter meets, so the variable-slope converter of section 1 was restored. The whole transistor loop at tt with this converter, the retimer's word register and the rebuilt converter of the divider chain (`signoff sim signoff/alloq.toml loop --corner tt` on a copy of commit e9bae7f) held 14.6 ps over the last 20 of 40 cycles, with `step_error_pct` 13.45 % and K = 10816, and its 40-cycle run took 2960 s of CPU, because the converter holds a latch, a gate and a driver for each bit. A first cut of it charged the ramp with a cascoded PMOS source into a rising ramp. Its threshold stage tripped at 0.8 V and the input to output delay was about 470 ps at code 0 at tt (hand run, scratch deck), because three stages drove the steering switch and four followed the threshold. The ramp was turned round to an NMOS sink, which needs two stages to the switch and three after the threshold.
 
 **D8. Bridge node below ground.** With an NMOS reset on the bridge node, code 1 gave a lower start than code 0 and code 512 started 8.4 mV above code 511 against 0.6 mV expected (hand run, tt). The LSB bits pull the bridge node 0.46 V below ground, and the reset NMOS conducted there. The bridge node is now reset to `vf` through a PMOS, so it stays between ground and `vf`.
 
