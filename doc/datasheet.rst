@@ -198,29 +198,53 @@ tt.
      - -19.8 to 17.8 ps
      - pumpdet
    * - dtc
-     - Range
-     - 490.5 ps
-     - 738.4 ps
-     - 302.1 ps
+     - Range, codes changed at the output edge
+     - 481.8 ps
+     - 614.3 ps
+     - 301.9 ps
      - dtc
    * - dtc
-     - INL, 64 codes
-     - 6.9 ps
-     - 20.2 ps
-     - 3.6 ps
+     - Code-0 delay, bypass delay
+     - 380.9, 258.7 ps
+     - 533.6, 361.3 ps
+     - 273.9, 186.9 ps
+     - dtc
+   * - dtc
+     - INL peak to peak, INL tone at a fraction of 1/64 (0.2 ps planned, open)
+     - 16.4, 2.06 ps
+     - 123.4, 2.29 ps
+     - 5.2, 1.77 ps
+     - dtc
+   * - dtc
+     - Memory of the last edge, gain drift
+     - -6.0 ps, -340 ppm/K
+     - -37.5 ps, 244 ppm/K
+     - -0.9 ps, -616 ppm/K
      - dtc
    * - dtc
      - Delay change for +1 % supply, mid code
-     - -1.83 %
-     - -1.36 %
-     - -1.72 %
+     - -1.98 %
+     - -2.00 %
+     - -1.88 %
      - dtc
    * - mmd
      - Ratios 13, 14, 15 at 3.575 and 4.3 GHz
      - exact
-     - no output (open)
+     - exact
      - exact
      - mmd
+   * - mmd
+     - Divider cycles of the wrong length at P = 13.7 through the retimer
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - retimer_p137
+   * - cml_to_cmos
+     - Duty over the oscillator drive range at 6.85 and 7.15 GHz, power
+     - 50.41 to 50.61 %, 0.74 mW
+     - 50.41 to 50.71 %, 0.51 mW
+     - 50.78 to 50.96 %, 0.99 mW
+     - divider
    * - quad_divider
      - Quadrature error at the lane outputs, nominal devices
      - 0.006 deg
@@ -246,10 +270,16 @@ tt.
      - 0
      - retimer
    * - code_retimer
-     - Word A capture margin, power
-     - 0.30 ns, 0.150 mW
-     - 0.25 ns, 0.131 mW
-     - 0.30 ns, 0.172 mW
+     - Words captured with div ahead of ref by the largest DTC delay
+     - right (0.63 ns)
+     - right (0.85 ns)
+     - right (0.54 ns)
+     - retimer
+   * - code_retimer
+     - Word margin beyond 1.0 ns after the logic clock, power
+     - 6.6 ns, 0.179 mW
+     - 6.7 ns, 0.159 mW
+     - 6.6 ns, 0.203 mW
      - retimer
    * - ref_buffer
      - Duty cycle and power

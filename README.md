@@ -45,7 +45,8 @@ The table gives each figure with the run that made it and its source: schematic 
 | Phase margin, tt / slow / fast | 59.4 / 53.2 / 59.2 deg (least) | 45 deg | model, model |
 | Lock from cold start, four channels, tt / slow / fast | 14.2 to 25.2 / 14.2 to 16.6 / 14.3 to 16.1 us | 30 us | model, model |
 | DTC gain error after LMS, worst of four channels, tt / slow / fast | 0.89 / 0.96 / 1.36 % | 2 % | model, model |
-| DTC range, tt / slow / fast | 490.5 / 738.4 / 302.1 ps | 292 ps | dtc, schematic |
+| DTC range, codes changed at the output edge, tt / slow / fast | 481.8 / 614.3 / 301.9 ps | 292 ps | dtc, schematic |
+| DTC INL tone at a fraction of 1/64, tt / slow / fast | 2.06 / 2.29 / 1.77 ps (missed) | 0.2 ps (plan) | dtc, schematic |
 | Quadrature error, worst of 30 mismatch samples, tt | 0.57 deg | 2.5 deg | quadrature, schematic |
 | Duty cycle, 30 mismatch samples, tt | 49.12 to 50.70 % | 48 to 52 % | quadrature, schematic |
 | Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.007 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
@@ -53,6 +54,9 @@ The table gives each figure with the run that made it and its source: schematic 
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
 | Every modulus at 3.575 and 4.3 GHz, tt / slow / fast | right / right / right | right | mmd, schematic |
 | mmd delay, spread between moduli, tt / slow / fast | 355.6 / 491.0 / 261.9 ps, 0.05 / 0.15 / 0.04 ps | | mmd, schematic |
+| Converter duty over the oscillator drive range, tt / slow / fast | 50.41 to 50.61 / 50.41 to 50.71 / 50.78 to 50.96 % | 45 to 55 % | divider, schematic |
+| Retimer capture with div ahead of ref by 0.63 / 0.85 / 0.54 ns, word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
+| Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
