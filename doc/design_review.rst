@@ -347,7 +347,8 @@ and the loop figures were recomputed from the filter's full impedance.
        accumulator's steps -1 and 0 and the code register to step -2 from
        the loop's parameter file, and ``make behavioural`` starts its
        behavioural register the same way (3.08 ps). ``loop`` at tt with the
-       word register (this release).
+       word register holds 5.24 ps, and its first fb periods continue the
+       accumulator's sequence (doc/notes/loop.md, section 14).
    * - G5
      - The 30-minute loop target may be out of reach.
      - moderate

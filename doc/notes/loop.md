@@ -258,3 +258,22 @@ The table gives the results of the transistor runs, writer against plain deck.
 The behavioural runs gave the same phase-error sequence to the last digit and 3.314 ps of lock error in both, as `make behavioural` had given before the change. The settle bench's cell mix (oscillator fitted at band 5, 0.5675 V and 314.5 MHz/V, 10 ps step) gave the same listing and `.ic` on the same 40 nodes, and its hold case gave 829 time points in both decks and the first fb and ref edges (3.18370 and 6.13988 ns) within 4e-6 ps, in 52 and 54 s of CPU. Numbers that the deck takes through `.param` reach ngspice reprinted with 16 digits, which can move a value by one unit in its last place. A reference delay of 2.7731 ns did, and in the behavioural loop it moved the fb edges by up to 0.23 ps over ten cycles with the first edge unchanged, so a figure of the bench may move by a few tenths of a picosecond where an input value has such a digit pattern. The scripts of these checks were hand scripts around the old writer (commit 27a85c4) and are not kept.
 
 In both transistor decks the first fb edge came at 6.47 ns, 34 ps before the 6.5 ns at which the bench's first-edge run starts the reference (sections 1 and 11 give 5.0 ns for an earlier release). The bench stops when the first fb edge comes after that time, and it was not run with its own presets here.
+
+The whole bench was then run on the plain deck with the cells of commit 27a85c4 (`signoff sim signoff/alloq.toml loop --corner tt --samples 0` on a copy of commit 9fc19d1). It gave lock_error_ps 5.805, step_error_pct 3.75, start_error_mhz -1.75, end_error_mhz -0.632, c1_offset_mv 4.535 and power_mw 40.846, the figures of section 10, with loop_cpu_s 1953 and bench_cpu_s 3504 on a machine shared with other runs.
+
+## 14. Result at tt with the word register, attempt 6
+
+The code retimer now registers both words on the logic clock (doc/notes/code_retimer.md), the loop deck starts that register at accumulator steps -1 and 0 and the code register at step -2 (finding G4), and the converter of the divider chain is rebuilt (doc/notes/divider.md). The DTC is the variable-slope converter of the earlier releases. The table gives `signoff sim signoff/alloq.toml loop --corner tt --samples 0` on a copy of commit 176570a (schematic), against attempt 5.
+
+| Figure | Attempt 5 | Attempt 6 |
+|---|---|---|
+| lock_error_ps | 5.81 | 5.24 |
+| held error, cycles 21 to 40 | -5.8 to -0.5 ps | -5.2 to +2.4 ps |
+| step_error_pct | 3.75 | 5.99 |
+| start_error_mhz, end_error_mhz | -1.75, -0.63 | -1.89, -0.58 |
+| c1_offset_mv | 4.5 | 4.2 |
+| pump_second_harmonic_mv | 0.95 | 0.96 |
+| power_mw | 40.8 | 41.0 |
+| loop_cpu_s, bench_cpu_s | 1895, 2761 | 2647, 3501 |
+
+The first fb periods of the placement run were 14.582 and 14.313 mmd input periods against 14.609 and 14.291 in attempt 5, so the start words continue the accumulator's sequence. The 240 transistors of the word register raise the 40-cycle run to 2647 s of CPU, 44 minutes, and the bench to 3501 s, 58 minutes, just under the hour that the 40-cycle run at tt may take. The machine was shared with other runs. With the constant-slope DTC in place of the variable-slope one, the same bench held 14.6 ps with step_error_pct 13.45 % (doc/notes/dtc.md, D7).
