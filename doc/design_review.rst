@@ -218,22 +218,20 @@ finding and the run that covers it.
      - serious
      - Word register in the code retimer clocked by the logic clock, and a
        DTC with a short intrinsic delay.
-     - ``retimer`` places div ahead of ref by the largest DTC delay of each
-       corner (0.63, 0.85 and 0.54 ns at tt, slow and fast) and launches the
-       words 1.0 ns after the logic clock. Rows ``retimer_lead_capture`` and
-       ``retimer_capture_margin`` (6.6, 6.7 and 6.6 ns) hold at every corner
-       with the word register of both words (doc/notes/code_retimer.md).
+     - ``retimer`` with div ahead of ref by the largest DTC delay at every
+       corner (to come). A word register of both words was built, and its
+       bench held with div 0.63, 0.85 and 0.54 ns ahead at tt, slow and
+       fast, but it was not kept, because the mmd stalled at the start of
+       the loop at slow (doc/notes/code_retimer.md, last section).
    * - F3
      - p1 reaches the mmd about 600 ps after the div edge, after the mmd
        reads it (559 ps at tt). P = 14.3 never toggles p1.
      - serious
      - p registers clocked by div directly, p1 merged into the cell-2
        swallow stage.
-     - ``retimer_p137`` runs a P = 13.7 word pattern through the transistor
-       retimer and mmd, with ref placed by the DTC delay that the residue
-       calls for. Row ``retimer_mmd_p137``: no divider cycle of the wrong
-       length at tt, slow or fast. The margin between p1 and the mmd's read
-       is not measured.
+     - A P = 13.7 case through the transistor retimer and mmd at every
+       corner (to come). It was built for the retimer with the word register
+       and counted right at every corner, and goes with that cell.
    * - F4
      - The mmd gives no output at 3.575 GHz at slow and counts 16 for 15 at
        4.3 GHz at tt.
@@ -246,11 +244,11 @@ finding and the run that covers it.
        stage, a four-stage clock buffer keeps ``ck1`` rail to rail at slow,
        and one gate ahead of the output flip-flop makes the delay the same
        for every modulus (``modulus_spread_ps`` 0.05, 0.15 and 0.04 ps at
-       tt, slow and fast, doc/notes/mmd.md). The converter's two inverters
-       are AC-coupled and self-biased, and ``divider`` holds its duty within
-       50.41 to 50.96 % over the oscillator drive range at every corner (rows
-       ``converter_duty_min`` and ``converter_duty_max``). The mmd's own duty
-       window at slow (49.25 % passes, 47.1 % fails) is still open
+       tt, slow and fast, doc/notes/mmd.md). ``divider`` holds the
+       converter's settled duty within 49.63 to 51.15 % over the oscillator
+       drive range at every corner (rows ``converter_duty_min`` and
+       ``converter_duty_max``). The mmd's own duty window at slow and its
+       stall at the start of the loop at slow are still open
        (doc/notes/mmd.md F9).
    * - F5
      - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
@@ -343,11 +341,10 @@ and the loop figures were recomputed from the filter's full impedance.
        is a lasting 280 ps step.
      - moderate
      - The loop deck sets the word, modulus and code registers by ``.ic``.
-     - ``benches/loop_retimer_start.sp`` sets the word register to the
-       accumulator's steps -1 and 0 and the code register to step -2 from
-       the loop's parameter file, and ``make behavioural`` starts its
-       behavioural register the same way (3.08 ps). ``loop`` at tt with the
-       word register holds 5.24 ps, and its first fb periods continue the
+     - The loop's first-cycle figures, once the word register is kept. With
+       the register that was built, the loop deck set it to the
+       accumulator's steps -1 and 0 and the code register to step -2, and
+       ``loop`` at tt held 5.24 ps with first fb periods that continue the
        accumulator's sequence (doc/notes/loop.md, section 14).
    * - G5
      - The 30-minute loop target may be out of reach.

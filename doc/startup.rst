@@ -325,5 +325,6 @@ The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
 configuration swaps the LMS vote, and four cases then miss the 2 % gain
 limit.
 
-The word latency of 1 counts the word register of the code retimer, whose
-retimer bench checks the same sign mapping (row ``retimer_sign_map``).
+The word latency of 1 assumes the word register that the code retimer is to
+get. The transistor retimer does not have it yet, and without it the
+parameter must be 0.

@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release registers both words of the logic in the code retimer on the logic clock, so that a word is valid long before the divider edge that selects it even when div leads ref by the whole DTC delay, and the retimer bench now places div that far ahead at every corner. A P = 13.7 word pattern runs through the transistor retimer and mmd at every corner with no cycle of the wrong length. The loop deck starts the new register at the accumulator's own sequence, and over the last 20 of 40 reference cycles at tt the transistor loop holds within 5.2 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The whole loop is now a plain ngspice deck, `benches/loop.sp`, which reads a short parameter file and a cell file that the bench writes, and the settle bench and the behavioural loop use the same deck. The converter that clocks the mmd holds its duty within 50.4 to 51.0 % over the oscillator's drive range at every corner. The DTC bench now changes the code at the output edge, as the retimer does, and prints the INL tone, the memory of the last edge and the gain drift. A constant-slope DTC was built, measured and not kept, because it bowed more than the variable-slope converter and lost two model rows (doc/notes/dtc.md), so the fractional spur is still missed. Several block benches take less CPU. The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release runs the whole loop from a plain ngspice deck, `benches/loop.sp`, which reads a short parameter file and a cell file that the bench writes, and the settle bench and the behavioural loop use the same deck. On the cells of the previous release it repeats the loop exactly: over the last 20 of 40 reference cycles at tt the phase error stays within 5.8 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The DTC bench now changes the code at the output edge, as the code retimer does, and prints the INL tone, the memory of the last edge and the gain drift, and the divider bench holds the converter's duty over the oscillator's drive range at every corner. Three blocks were rebuilt and not kept, each recorded with its runs: a constant-slope DTC, which bowed more than the variable-slope converter and lost two model rows (doc/notes/dtc.md), a code retimer with a word register, whose benches held at every corner and whose loop held 5.2 ps at tt, and a self-biased converter, with both of which the mmd stalled at the start of the loop at slow (doc/notes/mmd.md, F9). Several block benches take less CPU. The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,13 +26,13 @@ The table gives each figure with the run that made it and its source: schematic 
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 5.2 ps | 25 ps | loop, schematic |
-| Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.89 and -0.58 MHz | | loop, schematic |
-| C1 less vtune over the last five cycles, tt | 4.2 mV | | loop, schematic |
-| Second harmonic on the pump node, peak to peak, tt | 0.96 mV | | loop, schematic |
-| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 5.99 / 10.86 / 5.69 % (slow and fast with the previous release's retimer) | 20 % | loop, schematic and model |
-| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 33.4 / 50 to 20.4 ps (previous release's retimer) | | loop, schematic |
+| Lock error, last 20 of 40 cycles, tt | 5.8 ps | 25 ps | loop, schematic |
+| Power, every analog cell with the lane buffers, tt | 40.8 mW | 90 mW | loop, schematic |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.75 and -0.63 MHz | | loop, schematic |
+| C1 less vtune over the last five cycles, tt | 4.5 mV | | loop, schematic |
+| Second harmonic on the pump node, peak to peak, tt | 0.95 mV | | loop, schematic |
+| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 3.75 / 10.86 / 5.69 % | 20 % | loop, schematic and model |
+| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 33.4 / 50 to 20.4 ps | | loop, schematic |
 | Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
@@ -54,9 +54,7 @@ The table gives each figure with the run that made it and its source: schematic 
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
 | Every modulus at 3.575 and 4.3 GHz, tt / slow / fast | right / right / right | right | mmd, schematic |
 | mmd delay, spread between moduli, tt / slow / fast | 355.6 / 491.0 / 261.9 ps, 0.05 / 0.15 / 0.04 ps | | mmd, schematic |
-| Converter duty over the oscillator drive range, tt / slow / fast | 50.41 to 50.61 / 50.41 to 50.71 / 50.78 to 50.96 % | 45 to 55 % | divider, schematic |
-| Retimer capture with div ahead of ref by 0.63 / 0.85 / 0.54 ns, word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
-| Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
+| Converter duty over the oscillator drive range, tt / slow / fast | 49.72 to 49.93 / 50.75 to 51.15 / 49.63 to 49.89 % | 45 to 55 % | divider, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |

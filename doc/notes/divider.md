@@ -6,7 +6,7 @@ The quadrature divider (`quad_divider`) is a CML master-slave divide-by-2. Each 
 
 Each lane buffer (`lane_buffer`) holds two CML stages, one for I and one for Q, with 300 Ohm rppd loads and tails mirrored from its own `ibias`. The input pairs are kept small (12 um) because four lanes load the divider outputs. Each pair gate is AC-coupled to its divider output through a 10 um square MIM cap (about 150 fF) and biased from its own drain through a 10 kOhm rppd, which puts the gates at 0.90 V at tt. The coupling blocks the divider's output offset, and the drain feedback divides the pair's own offset by 1 + gm R, because duty over mismatch was out of range with the pairs DC-coupled (section 5).
 
-The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. Two inverter stages follow, each AC-coupled through 75 fF and held at its own threshold by a 20 kOhm rppd from its output to its gate. The first is a 2 um by 4 um inverter. The second copies the NMOS of the `sg13g2_inv_4` that drives the output, with a 4 um PMOS in place of 4.48 um, so its output rests slightly below the driver's threshold and the duty sits near 50.5 to 51 % at every corner. No offset of the amplifier or of the first inverter moves the duty, only the mismatch between the second stage and the driver and the shape of the edges. The mmd fails at slow with its clock 47.1 % high and passes at 53.2 % (doc/notes/mmd.md, F9), so a duty a little above 50 % is preferred to one below it. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load.
+The converter (`cml_to_cmos`) has a resistor-loaded NMOS pair, which keeps the divider load symmetric, followed by a differential to single-ended amplifier with a PMOS mirror load. The amplifier is AC-coupled into an inverter whose gate is biased at its own threshold by a diode-connected replica, and a kit `sg13g2_inv_2` drives the output. The converter takes its bias from a local rppd reference and has no `ibias` pin. One converter on I drives the mmd clock, and an identical one on Q is a dummy load. A rebuilt converter with two self-biased, AC-coupled inverters held its duty over mismatch at slow but stalled the mmd at the start of the loop at slow, and was not kept (section 6, item 12).
 
 ## 2. Ports
 
@@ -55,7 +55,7 @@ The printed figures are defined in the table.
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/alloq.toml divider --corner CORNER` on the schematics. The CPU time is that of the whole command.
+The figures below come from `signoff sim signoff/alloq.toml divider --corner CORNER` on the schematics, the converter rows with the replica-biased converter of section 1 and the CPU time, which is that of the whole command, with the rebuilt converter of section 6, item 12.
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
@@ -63,20 +63,20 @@ The figures below come from `signoff sim signoff/alloq.toml divider --corner COR
 | quad_error_deg | 0.0004 | 0.071 | 0.021 | 2.5 |
 | duty_pct | 49.99 | 50.03 | 49.99 | 48 to 52 |
 | lane_swing_v | 0.368 | 0.249 | 0.400 | |
-| cmos_duty_pct | 50.56 | 50.82 | 50.78 | |
-| cmos_duty_min_pct | 50.41 | 50.41 | 50.78 | 45 |
-| cmos_duty_max_pct | 50.61 | 50.71 | 50.96 | 55 |
+| cmos_duty_pct | 49.89 | 50.97 | 49.81 | |
+| cmos_duty_min_pct | 49.72 | 50.75 | 49.63 | 45 |
+| cmos_duty_max_pct | 49.93 | 51.15 | 49.89 | 55 |
 | div_swing_min_v | 0.274 | 0.180 | 0.290 | |
 | div_swing_max_v | 0.380 | 0.315 | 0.390 | |
-| cmos_high_v | 1.260 | 1.149 | 1.320 | |
-| cmos_low_v | -0.041 | -0.007 | -0.042 | |
+| cmos_high_v | 1.245 | 1.131 | 1.307 | |
+| cmos_low_v | -0.035 | -0.007 | -0.034 | |
 | quad_power_mw | 5.20 | 4.29 | 5.92 | 6 |
 | lane_power_mw | 4.81 | 3.74 | 5.69 | 6 |
-| c2c_power_mw | 0.74 | 0.51 | 0.99 | 1 |
+| c2c_power_mw | 0.71 | 0.51 | 0.97 | 1 |
 | div_ok_low, div_ok_high | 1, 1 | 1, 1 | 1, 1 | 1 |
 | CPU time of the bench (s) | 87.1 | 86.2 | 95.2 | |
 
-The four drive-range runs give the converter duty in the table below (percent, I output, from the same runs).
+The four drive-range runs gave the rebuilt converter of section 6, item 12, the duty in the table below (percent, I output). The replica-biased converter of section 1 gives 49.72 to 49.93, 50.75 to 51.15 and 49.63 to 49.89 % over the same runs at tt, slow and fast.
 
 | Drain swing, input | tt | slow | fast |
 |---|---|---|---|
@@ -87,7 +87,7 @@ The four drive-range runs give the converter duty in the table below (percent, I
 
 The AC-coupled lane buffers lower the lane swing by about 18 % at every corner, against 0.446, 0.300 and 0.496 V with the pairs DC-coupled, because the coupling cap and the gate divide the input and the feedback resistor returns a little of the output. The small-signal gain of one lane at 3.5 GHz fell from 1.32 to 1.13 in the AC run of section 2.
 
-The converter holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. With the drain swing ramped from zero to 0.235 V over 10 ns at slow, as when the oscillator starts, the duty ran from 60 % at 11 ns down to within 1 % of its final 50.78 % at 16.3 ns (30 ns hand run). Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
+The paragraphs below describe the rebuilt converter. It holds no feedback loop apart from the two self-bias resistors. Hand runs of the bench chain (divider, four lane buffers, both converters and their loads, 14 ns, not part of the bench) gave the time after the start kick from which every period of the converter output stays within 1 % of its final duty: 7.3 ns at slow with the smallest drive at 7.15 GHz, 4.2 ns at fast with the largest drive at 7.15 GHz and 5.3 ns at tt with the smallest drive at 7.15 GHz. The six mismatch seeds below took at most 7.6 ns. With the drain swing ramped from zero to 0.235 V over 10 ns at slow, as when the oscillator starts, the duty ran from 60 % at 11 ns down to within 1 % of its final 50.78 % at 16.3 ns (30 ns hand run). Before the oscillator runs, the output rests near mid-supply, as it did with the replica bias.
 
 The converter's duty over mismatch was checked by hand at the corner where it is most sensitive. The same chain ran at slow with the kit's mismatch libraries (`mos_ss_mismatch`, seeds 1 to 6), the smallest drive and 7.15 GHz, for 14 ns. The I and Q converters together gave 12 values from 49.3 to 52.8 %, against 22.1 to 66.1 % with the replica-biased converter (section 6, item 11). The same six seeds with the tt and ff mismatch libraries gave 50.03 to 51.02 % at tt and 50.50 to 51.19 % at fast (12 ns runs). These runs are not part of any bench.
 
@@ -145,4 +145,6 @@ The failures met during design are listed in order, each with the run that showe
 | 5 | As 4 with a self-biased `sg13g2_inv_2` as the second stage | 48.8 % at slow with nominal devices, but 46.3 to 53.9 % over the six seeds, still settling after 11 ns. |
 | 6 | Second stage and driver both `sg13g2_inv_4`, 20 kOhm feedback | 49.7 % at slow and 50.4 % at fast, 48.3 to 50.8 % over the six seeds, within 1 % after 7 ns, but 1.08 mW at fast against the 1 mW budget. A first inverter of 1.5 um by 3 um saved only 13 uW. |
 | 7 | As 6 with the amplifier tail at ratio 6 (170 uA at tt) | 49.3 to 50.4 % over the drive range and corners in the bench, 47.2 to 51.0 % over the six seeds, 0.996 mW at fast. A hand run of the mmd clocked by this converter at slow divided right at 3.575 GHz with the clock pin 49.25 % high, about 2 % above the 47.1 % at which the mmd failed, and gave no output at 4.3 GHz (47.6 %). |
-| 8 | As 7 with the second stage built from the driver's NMOS and a 4 um PMOS (3.7 um gave 51.9 % at slow) | 50.4 to 51.0 % over the drive range and corners in the bench, 49.3 to 52.8 % over the six seeds, 0.99 mW at fast. This is the netlist of section 1. |
+| 8 | As 7 with the second stage built from the driver's NMOS and a 4 um PMOS (3.7 um gave 51.9 % at slow) | 50.4 to 51.0 % over the drive range and corners in the bench, 49.3 to 52.8 % over the six seeds, 0.99 mW at fast. This was the rebuilt converter, not kept (item 12). |
+
+12. The rebuilt converter of item 11, attempt 8, met every divider row and held 49.3 to 52.8 % over six mismatch seeds at slow, but in the loop bench at slow its output was only 46.6 % high over the first 5 ns after the oscillator started, and the mmd gave no output edge in 30 ns (hand run of the loop bench's first-edge deck at slow with div saved, and the loop bench in a `.ci/run`, which stopped with no fb edge before the reference). The mmd stalls at slow in a state that a short high time leaves (doc/notes/mmd.md, F9). The replica-biased converter was restored, and its mismatch at slow (22.1 to 66.1 % over six seeds) stays open with the mmd's duty window.

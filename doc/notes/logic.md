@@ -6,7 +6,7 @@ The control logic is the top `control` with the modules `sequencer`, `band_searc
 
 The accumulator rounds each code of r K / P with first-order error feedback, so the rounding error of one step is added to the next. From residue 0 the sum of the code errors is minus the error carried on, at most half a code, and at P = 14 + 1/64 the rounding tone at 3.9 MHz falls from 0.048 code with plain rounding to under a tenth of that (tests/test_logic_rounding.py). This changes the code sequence of the transistor loop, whose start conditions hold code 0 and do not depend on it.
 
-The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer, and the retimer bench checks the same mapping on the transistor cell (doc/notes/code_retimer.md).
+The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register that the code retimer is to get. The transistor retimer of today has no word register, and for it `WORD_LATENCY` must be 0.
 
 ## 2. Design failures
 

@@ -263,7 +263,7 @@ The whole bench was then run on the plain deck with the cells of commit 27a85c4 
 
 ## 14. Result at tt with the word register, attempt 6
 
-The code retimer now registers both words on the logic clock (doc/notes/code_retimer.md), the loop deck starts that register at accumulator steps -1 and 0 and the code register at step -2 (finding G4), and the converter of the divider chain is rebuilt (doc/notes/divider.md). The DTC is the variable-slope converter of the earlier releases. The table gives `signoff sim signoff/alloq.toml loop --corner tt --samples 0` on a copy of commit 176570a (schematic), against attempt 5.
+This run had a code retimer that registers both words on the logic clock, started at accumulator steps -1 and 0 with the code register at step -2 (finding G4), and a rebuilt converter in the divider chain. Neither is kept, because the mmd stalled at the start of the loop at slow (doc/notes/code_retimer.md, last section, and doc/notes/divider.md, section 6, item 12), so the released loop is that of attempt 5 on the plain deck (section 13). The DTC is the variable-slope converter of the earlier releases. The table gives `signoff sim signoff/alloq.toml loop --corner tt --samples 0` on a copy of commit 176570a (schematic), against attempt 5.
 
 | Figure | Attempt 5 | Attempt 6 |
 |---|---|---|

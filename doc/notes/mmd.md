@@ -33,8 +33,6 @@ Devices are sized from the on current at VGS 1.2 V and L 0.13 um in the kit tabl
 
 The bits are read at three instants of the cycle. The cell-2 swallow flip-flop reads p1 first, at the `ck2` edge about two input periods after `out` rises. Cell 3 reads p2 about six to eight input periods after `out`, and cell 1 reads p0 at the edge that leaves A in the last cell-1 cycle, with `g` and the `hb` flip-flop. Each swallow lands before the next output edge, so a word loaded after an output edge sets the length of the cycle that this edge starts. A word must therefore settle before the p1 instant (figure `mmd_p_sample_after_out_ps`) less the setup time of the cell-2 first stage.
 
-The P = 13.7 bench of the code retimer (benches/retimer_p137.sp, doc/notes/code_retimer.md section 9.2) drives this netlist at 3.425 GHz from the transistor retimer's p outputs, with the words of the ten-step pattern of moduli 13 and 14, so p1 and p0 both change at every switch between 13 (101) and 14 (110), and the retimer's div is this cell's output. Every one of its 12 cycles lasted the modulus of its word at tt, slow and fast (`signoff sim signoff/alloq.toml retimer_p137 --corner CORNER`, schematic, row `retimer_mmd_p137`), so at every corner p1 reaches the cell-2 stage before it is read. The time between the two was not measured, so the margin is not known. The netlist was not changed for this case.
-
 ## 3. Testbench
 
 The testbench (`benches/mmd.sp`) drives `clk` from a pulse source behind 200 Ohm and two kit inverters (sg13g2_inv_2, sg13g2_inv_4). The clock starts high. The output is loaded by a sg13g2_inv_1 in place of the DTC input and by the clock pins of the three kit flip-flops that drive p2, p1 and p0, as the code retimer does. Between 0 and 80 ns the words give 13, 14 and 15 in turn. From 80 to 110 ns p0 toggles on every output edge (14 and 15), and from 110 to 140 ns p1 toggles (13 and 15). Every interval from 84 ns on is compared with the word present at its end, which is the word loaded after its start edge, and mismatches are counted in `mmd_switch_errors`.
@@ -76,7 +74,7 @@ The divider clock comes from the cml_to_cmos converter. Its duty cycle was read 
 |---|---|---|---|---|
 | cmos_duty_pct | 49.67 | 49.52 | 49.55 | 45 to 55 |
 
-An earlier hand run reported 36.2% at slow with the smallest drive. It read the duty from 5 ns, while the converter was still settling (doc/notes/divider.md, failure 10). The divider bench now holds the rebuilt converter within 50.41 to 50.96% over the oscillator drive range at every corner.
+An earlier hand run reported 36.2% at slow with the smallest drive. It read the duty from 5 ns, while the converter was still settling (doc/notes/divider.md, section 6). Settled, the converter gives 49.72 to 49.93, 50.75 to 51.15 and 49.63 to 49.89% over the oscillator drive range at tt, slow and fast (divider bench).
 
 The mmd itself tolerates less duty error than that range at slow (F9).
 
@@ -107,7 +105,7 @@ The mmd itself tolerates less duty error than that range at slow (F9).
 
 **F8. Output delay depends on the modulus.** With the buffer of F6, the bench gave 364.95 ps for 13 and 15 and 354.55 ps for 14 at tt, and 268.95 and 261.0 ps at fast. A scratch run at tt and 3.575 GHz, with the words for 13, 14 and 15 in turn, showed `fp_b` falling 5.3 ps and `pulse` rising 9.9 ps later for 13 and 15 than for 14, while `fp_a` rose at the same time. `hb` and `cb` were a series pair in the first stage of the `pulse` flip-flop, so the node between them was charged for 13 and 15 (`hb` high, `cb` low) and discharged for 14. A kit sg13g2_and2_1 now forms `hb` and `cb` ahead of a one-input first stage. The same scratch run gave a spread of 0.05 ps at tt, 0.18 ps at slow and 3.575 GHz and 0.17 ps at slow and 4.3 GHz, and the bench gave the figures of section 4. At slow and 4.3 GHz `fp_a` crosses mid supply 39 ps before the launching edge, which is the margin of the added gate. Retiming `out` with a further `ck1` flip-flop was not needed. It would have added one input period to the delay and moved the output edge that much closer to the p1 read.
 
-**F9. Narrow clock duty window at slow (open).** With the netlist of section 1, the scratch deck at slow and 3.575 GHz (word for 15) was run with the high time of the bench source changed. At 51.1% high at the `clk` pin (`ck1` 55.4%) the ratio was 15. At 47.1% (`ck1` 46.9%, the setting called 47% below) no `out` edge rose. At slow and 4.3 GHz, 44.1% at the pin (`ck1` 41.1%) gave no output, and at 40.5% the buffer chain shrank the high time until `ck1` stayed below 0.6 V. At tt and 3.575 GHz, 45.5% gave 15. The 36.2% once reported for the converter at slow with the smallest drive was read while the converter was still settling (doc/notes/divider.md, section 6). The rebuilt converter gives 50.41 to 50.71% at slow over the oscillator's whole drive range at 6.85 and 7.15 GHz (`signoff sim signoff/alloq.toml divider --corner slow`), and 49.3 to 52.8% over six mismatch seeds at slow in hand runs.
+**F9. Narrow clock duty window at slow (open).** With the netlist of section 1, the scratch deck at slow and 3.575 GHz (word for 15) was run with the high time of the bench source changed. At 51.1% high at the `clk` pin (`ck1` 55.4%) the ratio was 15. At 47.1% (`ck1` 46.9%, the setting called 47% below) no `out` edge rose. At slow and 4.3 GHz, 44.1% at the pin (`ck1` 41.1%) gave no output, and at 40.5% the buffer chain shrank the high time until `ck1` stayed below 0.6 V. At tt and 3.575 GHz, 45.5% gave 15. The converter gives 49.52% at slow with nominal drive and 36.2% with the smallest drive, so the margin at slow is a few percent and the low-drive case fails.
 
 The flip-flops `eb`, `hb` and `cb`, each held high for most of the cycle, dip below mid supply at every `ck1` rise in all these runs, including the passing ones, because their stage-3 NMOS conduct until the precharged stage-2 node falls (the hazard of F5 attempt 2). A comparison of the node edges at 47.1% and 51.1% showed that the failure starts elsewhere: `u` fell 73 and 75 ps before a `ck1` rise in the two runs, but `g` rose 146 ps after that edge at 51.1% and could not rise within the 125 ps high time at 47.1%. A TSPC output pulls up only while the clock is high, and the `g` output stage had 1.6 um of PMOS into 6.6 um of `fe` and `fh` gates. `g` then rose one period late, to 1.06 V, and cell 1 missed the swallow window. The attempts, all in the scratch deck at slow with the source changed as above (about 50 CPU seconds each):
 
@@ -116,6 +114,6 @@ The flip-flops `eb`, `hb` and `cb`, each held high for most of the cycle, dip be
 3. `fg` stage 2 at 1.5 um PMOS and 1.2 um NMOS, `g` pull-up at 2.4 um: no output at 47%.
 4. `fg` stage 2 at 2.0 um PMOS and 2.4 um NMOS, `g` pull-up at 3.6 um: 13, 14 and 15 exact at 47% and 3.575 GHz (spread 0.03 ps). At 41.1% and 3.575 GHz it gave 15 for 13 and 17 for 15, and at 44.1% and 4.3 GHz no output. The bench with the bench clock then gave every ratio at 3.575 and 4.3 GHz at tt and slow (spread 0.07 and 0.135 ps, 338 and 302 CPU seconds), but 7 switch errors at slow, where the netlist of F8 gives none. The cause was not traced, and the change was reverted. The fast corner was not run.
 
-The netlist of section 1 is therefore that of F8. At slow it divides right at 3.575 GHz with the clock 51.1% high but not at 47.1%, and at 4.3 GHz with the bench clock (53.2%) but not at 44.1% (the thresholds were not narrowed further). A hand run of the mmd bench deck at slow with the converter in place of the bench's clock source and buffers (the converter driven by a 0.18 V peak differential sine about 0.85 V through 300 Ohm on each side, the divider's smallest output at slow) put the `clk` pin at 50.72% high at 3.575 GHz and gave 13, 14 and 15 exactly, a modulus spread of 0.11 ps and no switch errors (342 CPU seconds). An earlier converter at 49.25% also gave every ratio there. At 4.3 GHz the converter gave 55.8% (47.6% for the earlier one) and the mmd no output in both runs, so the `mmd_fmax` row holds only with the bench's own clock. The oscillator does not reach the 8.6 GHz that this needs, so the converter never clocks the mmd there. At slow and 3.575 GHz the mmd passes at 49.25% and fails at 47.1%, while the converter's mismatch spread reached 49.3% in six seeds. It stays open until every cell-1 output stage finishes within a shorter high time, with the switch test of the bench still clean.
+The netlist of section 1 is therefore that of F8. At slow it divides right at 3.575 GHz with the clock 51.1% high but not at 47.1%, and at 4.3 GHz with the bench clock (53.2%) but not at 44.1% (the thresholds were not narrowed further). The converter's settled duty stays within 49.6 to 51.2% over the drive range at every corner, but it starts further off. In the loop at slow the converter's output was 41.8% high over the first 5 ns after the oscillator started, and 46.6% with a rebuilt, AC-coupled converter (hand runs of the loop bench's first-edge deck at slow, 20 and 30 ns, with div saved). With the rebuilt converter the mmd gave no output edge in 30 ns although its clock settled at 50.1 to 50.7%, and with the present converter and a code retimer with a word register it gave one edge at 5.16 ns and none after it up to 20 ns, with p steady at 14. So the mmd at slow can stall in a state that a short high time leaves and that a good clock does not clear. In the previous release's loop at slow the first output came at 12.3 ns and the ten cycles counted right. Every cell-1 output stage must finish within a shorter high time, with the switch test of the bench still clean, or the mmd must leave such a state by itself, and the converter's mismatch at slow (doc/notes/divider.md, section 5) must be narrowed without a slower start.
 
 **In the transistor loop.** The loop bench at tt with the netlist before F6 to F8 held lock (10.5 ps over the last 20 cycles), but its phase error repeated a three-cycle pattern of about 15 ps peak to peak that followed the moduli of P = 14.3, because the output delay differed by up to 11.6 ps between moduli (doc/notes/loop.md, section 9). The netlist of section 1 brings that spread to 0.15 ps or less at every corner (section 4). It has not been run in the loop. Its delay is 25 ps longer at tt, and the clock pin is still one sg13g2_inv_2.
