@@ -93,23 +93,24 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop, dtc, mmd, quadrature, vco, model and pfdcp rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` at tt, slow and fast on this release (vco at tt alone), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The other rows come from earlier hand runs at tt. On this release the same decks ran in 0.4 to 0.6 of those earlier times (mmd 383 s against 705 s at tt), so the earlier rows may be high. The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, mmd, model, retimer and the loop at slow and fast), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 2761 s (40-cycle run 1895 s), slow 1734 s and fast 1807 s (ten cycles) | tt, slow, fast | 6302 s |
+| loop | 3504 s (40-cycle run 1953 s), slow 1734 s and fast 1807 s (ten cycles) | tt, slow, fast | 7045 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
-| mmd | 340 s | tt, slow, fast | 937 s |
-| vco | 208 s | tt, slow, fast | about 620 s |
-| dtc | 129 s | tt, slow, fast | 336 s |
+| mmd | 340 s, slow 314 s, fast 283 s | tt, slow, fast | 937 s |
+| vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
+| dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
 | model | 213 s | tt, slow, fast | 698 s |
-| pfdcp | 22 s, 412 s with the 20 samples | tt with 20 samples, slow, fast | 452 s |
-| pumpdet | 304 s | tt, slow, fast | about 910 s |
+| pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
+| pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
 | retimer | 268 s | tt, slow, fast | about 800 s |
-| refbuf | 258 s | tt, slow, fast | about 770 s |
-| vtune_monitor | 66 s | tt, slow, fast | about 190 s |
-| divider, bias, logic | 37, 34 and 29 s | | about 230 s |
-| faults (model bench and bias bench at three corners, logic bench) | | | about 830 s |
-| Sum | | | about 230 CPU minutes |
+| refbuf | 95 s, slow 97 s, fast 92 s | tt, slow, fast | 284 s |
+| vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
+| divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
+| bias, logic | 7 and 21 s | bias at tt, slow, fast | 41 s |
+| faults (model bench and bias bench at three corners, logic bench) | | | about 680 s |
+| Sum | | | about 236 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 230 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The dtc, mmd, quadrature and model benches were made cheaper without measuring less, which saved 973 s over those four benches with the fault, 23% of their time (doc/notes/bench_time.md). The ten-cycle runs at slow and fast added about 59 CPU minutes, and the loop bench at tt took about 37 minutes less than in the previous release. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (46 minutes, of which the 40-cycle run takes 32) and at fast (30.1 minutes in a run that still tried four bands, where the present preset tries two), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 236 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The refbuf, bias, vtune_monitor and pumpdet benches were made cheaper without measuring less, which saved about 20 CPU minutes (doc/notes/bench_time.md, section 7). The dtc bench now runs 100 cycles with its codes changed at the output edge and three short supply and temperature runs, and the divider bench four more drive cases, which added about 8 CPU minutes. The loop bench at tt took 3504 s in a run beside other simulations against 2761 s in the previous release for the same cells and deck. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (58 minutes, of which the 40-cycle run takes 33) and at fast (30.1 minutes in a run that still tried four bands, where the present preset tries two), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
