@@ -359,3 +359,92 @@ and the loop figures were recomputed from the filter's full impedance.
        a correction of the right sign at both (50 to 33.4 ps and 50 to
        20.4 ps), and ``step_error_pct`` against the model of 10.86 and
        5.69 % (doc/notes/loop.md section 11).
+
+6. Review of the second release
+===============================
+
+The release that met ``lock_tt`` was read again with the netlists, the
+benches, the RTL and its cocotb bench, and short runs checked each finding.
+The table gives each finding and the run that covers it. Most are still to
+come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The logic drives the bank bits as if a bit raised the frequency, and
+       the model and the cocotb plant re-index them the same way.
+     - serious
+     - The logic drives the cell's convention, and both plants map the
+       logic's bits through the vco bench's table.
+     - The logic bench and the model's cold start with that plant (to
+       come).
+   * - H2
+     - The logic misses 8 ns at the slow library by up to 10.4 ns.
+     - serious
+     - Both codes from one sum of three terms, x_A and x_B a stage earlier,
+       the LMS update registered apart.
+     - A synthesis and timing run of the logic, then the flow's setup slack
+       (to come).
+   * - H3
+     - The DTC's INL tone and a typed-in gain residue set the fractional
+       spur.
+     - serious
+     - A DTC with a 0.2 ps INL tone, a final gear that leaves 0.1 %, and a
+       spur sweep that takes the residue of its own cold starts.
+     - ``dtc`` prints ``inl_tone_ps`` (2.06, 2.29 and 1.77 ps, this
+       release). The residue and ``frac_spur`` are to come.
+   * - H4
+     - Word A is late at slow with div 0.85 ns ahead of ref.
+     - serious
+     - The word register of F2 and a shorter DTC delay.
+     - As F2. A word register was built and held its bench at every
+       corner, and was not kept (doc/notes/code_retimer.md, last section).
+   * - H5
+     - Lock is never declared in some near-integer channels.
+     - serious
+     - Lock qualified on the sign's balance, and a cold-start sweep of
+       channels and seeds.
+     - The model's ``lock_time_us`` over that sweep (to come).
+   * - H6
+     - A sign stuck after lock walks K to its bound unseen.
+     - serious
+     - The stuck, bound and trim checks run while K tracks.
+     - A logic bench case with the signs forced after lock (to come).
+   * - H7
+     - The step comparison passes a model 30 % off in bandwidth.
+     - serious
+     - A fitted loop-gain scale held to 0.85 to 1.15.
+     - ``loop`` prints ``step_gain_scale`` (to come).
+   * - H8
+     - The model's pump trim is not the logic's.
+     - serious
+     - One trim rule in the logic that both benches take.
+     - The model's bandwidth and margin with the logic's trim (to come).
+   * - H9
+     - The oscillator puts 2.04 V across its pair at fast and its swing
+       spreads three times.
+     - serious
+     - Amplitude control on the tail at every band, corner and temperature.
+     - ``vco`` prints ``peak_device_v`` and the swing spread from the bias
+       cell (to come).
+   * - H10
+     - The tank's noise is taken with its other windings grounded.
+     - moderate
+     - The noise sensed at the drains with every winding on the core.
+     - The model bench's tank noise (to come).
+   * - H11
+     - The dtc bench held its input high for 1.1 ns, shorter than code 1023
+       at slow, and changed codes during the reset.
+     - moderate
+     - A longer input pulse, a post script that fails an edge that has not
+       completed, and codes changed as the retimer changes them.
+     - ``dtc`` holds its input high for 1.5 ns, changes the code 1.35 ns
+       after each edge, after the output edge at every corner, and fails a
+       missing or late edge (this release, doc/notes/dtc.md).
