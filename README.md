@@ -93,11 +93,11 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, mmd, model, retimer and the loop at slow and fast), and the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop row comes from the `signoff run` of `.ci/run` on a clean clone of this release, and the other rows from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, mmd, model and retimer), with the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 3504 s (40-cycle run 1953 s), slow 1734 s and fast 1807 s (ten cycles) | tt, slow, fast | 7045 s |
+| loop | 2273 s (40-cycle run 1397 s), slow 1457 s and fast 1452 s (ten cycles) | tt, slow, fast | 5182 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
 | mmd | 340 s, slow 314 s, fast 283 s | tt, slow, fast | 937 s |
 | vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
@@ -111,6 +111,6 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
 | bias, logic | 7 and 21 s | bias at tt, slow, fast | 41 s |
 | faults (model bench and bias bench at three corners, logic bench) | | | about 680 s |
-| Sum | | | about 236 CPU minutes |
+| Sum | | | about 205 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 236 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The refbuf, bias, vtune_monitor and pumpdet benches were made cheaper without measuring less, which saved about 20 CPU minutes (doc/notes/bench_time.md, section 7). The dtc bench now runs 100 cycles with its codes changed at the output edge and three short supply and temperature runs, and the divider bench four more drive cases, which added about 8 CPU minutes. The loop bench at tt took 3504 s in a run beside other simulations against 2761 s in the previous release for the same cells and deck. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (58 minutes, of which the 40-cycle run takes 33) and at fast (30.1 minutes in a run that still tried four bands, where the present preset tries two), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 205 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The refbuf, bias, vtune_monitor and pumpdet benches were made cheaper without measuring less, which saved about 20 CPU minutes (doc/notes/bench_time.md, section 7). The dtc bench now runs 100 cycles with its codes changed at the output edge and three short supply and temperature runs, and the divider bench four more drive cases, which added about 8 CPU minutes. The loop bench at tt took 2273 s in `.ci/run`, and 3504 s in a hand run beside other simulations, against 2761 s in the previous release for the same cells. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (38 minutes in `.ci/run`, of which the 40-cycle run takes 23, and 58 minutes in a hand run on a loaded machine), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
