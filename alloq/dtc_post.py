@@ -155,6 +155,23 @@ def inl_tone(codes, inl, gain, p=TONE_P, cycles=TONE_CYCLES):
     return float(2.0 * abs(np.sum(values * phase)) / cycles)
 
 
+def channel_tone(cycles, bow):
+    """Fundamental of the delays measured along the channel's own sequence
+    (residues k/64 in their order), after a least-squares fit on 1 and r,
+    and on 4 r (1 - r) as well when bow is set, as the calibration takes
+    them out."""
+    delays = np.array([delay for role, _, delay in cycles if role == "channel"], dtype=float)
+    if delays.size != TONE_CYCLES:
+        raise MeasureError(f"{delays.size} channel delays, not {TONE_CYCLES}")
+    r = np.arange(TONE_CYCLES) / TONE_CYCLES
+    columns = [np.ones_like(r), r] + ([4 * r * (1 - r)] if bow else [])
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    left = delays - basis @ solution
+    phase = np.exp(-2j * np.pi * np.arange(TONE_CYCLES) / TONE_CYCLES)
+    return float(2.0 * abs(np.sum(left * phase)) / TONE_CYCLES)
+
+
 def figures(cycles, extras):
     codes, delays = transfer(cycles)
     offset, lsb, inl = fit_line(codes, delays)
@@ -174,6 +191,8 @@ def figures(cycles, extras):
         "dtc_inl_ps": float(np.max(np.abs(inl))),
         "inl_pp_ps": float(np.ptp(inl)),
         "inl_tone_ps": inl_tone(codes, inl, gain),
+        "channel_tone_ps": channel_tone(cycles, bow=False),
+        "channel_tone_bow_ps": channel_tone(cycles, bow=True),
         "dtc_dnl_lsb": float(np.max(np.abs(dnl))),
         "dtc_offset_ps": lookup[0],
         "dtc_bypass_ps": extras["bypass"],

@@ -364,11 +364,16 @@ limits are given in ``doc/notes/model.md``.
      - 179.3 dB
      - 186.2 dB
      - 174 dB stretch
-   * - Worst fractional spur, after LMS
-     - -25.9 dBc (missed, open)
-     - -27.1 dBc (missed, open)
-     - -28.8 dBc (missed, open)
+   * - Worst fractional spur, twelve channels after their own cold starts
+     - -42.07 dBc
+     - -40.39 dBc
+     - -43.77 dBc
      - -40 dBc
+   * - DTC gain residue left by the LMS, twelve channels
+     - 0.28 %
+     - 0.18 %
+     - 0.16 %
+     - 0.1 % (plan)
    * - DTC range, code 0 to 1023
      - 488.1 ps
      - 687.8 ps
@@ -385,17 +390,22 @@ limits are given in ``doc/notes/model.md``.
      - 59.2 to 59.3 deg
      - 45 deg
    * - Lock from cold start, four channels
-     - 14.2 to 25.2 us
-     - 14.2 to 16.6 us
-     - 14.3 to 16.1 us
+     - 16.2 to 18.0 us
+     - 16.2 to 18.1 us
+     - 16.3 to 18.0 us
      - 30 us
-   * - DTC gain error after LMS, four channels
-     - 0.44 to 0.89%
-     - 0.35 to 0.96%
-     - 0.94 to 1.36%
-     - 2%
+   * - DTC gain error after LMS against a line and square term, four
+       channels
+     - 0.011 to 0.184 %
+     - 0.014 to 0.096 %
+     - 0.057 to 0.193 %
+     - 2 %
 
 The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
 (model estimate). The pump's noise during the detector's reset pulse sets
-most of the jitter. The fractional spur is set by the bow of the DTC's INL
-(4.6 ps peak to peak over the codes of the worst channel at tt).
+most of the jitter. The DTC's INL bows by 4.6 ps peak to peak over the codes
+of the worst channel at tt, and the logic's bow word takes the square term of
+it out, which brings the fractional spur below -40 dBc at every corner (0.4 dB
+of margin at slow). The spur is taken from the DTC's INL at every 32nd code,
+so finer bit weights and the memory of the last edge are not in it
+(``doc/notes/model.md``, M1).

@@ -258,11 +258,15 @@ finding and the run that covers it.
        LMS as fallback.
      - ``dtc`` prints ``inl_tone_ps`` with the code changed at the output
        edge (2.06, 2.29 and 1.77 ps at tt, slow and fast for the
-       variable-slope converter) and the model's ``frac_spur`` (-25.9 dBc at
-       tt, missed). A constant-slope converter was built and not kept: it
-       gave 5.5 ps of INL tone and lost the model's ``lock_time`` and
-       ``dtc_gain`` rows (doc/notes/dtc.md D7 to D12). Still open, two
-       attempts at ``frac_spur``.
+       variable-slope converter), and ``channel_tone_bow_ps``, the tone left
+       by a line and square term along the channel's own sequence (0.24,
+       2.55 and 0.21 ps). A constant-slope converter was built and not kept:
+       it gave 5.5 ps of INL tone and lost the model's ``lock_time`` and
+       ``dtc_gain`` rows (doc/notes/dtc.md D7 to D12). The fallback, a bow
+       term fitted by the LMS, meets the model's ``frac_spur`` at every
+       corner (-42.07, -40.39 and -43.77 dBc, model bench, this release,
+       doc/notes/model.md M1). The cell's own targets (INL tone 0.2 ps,
+       intrinsic delay under 200 ps at slow) stay open.
    * - F6
      - Without a sine the reference buffer rests at 0.61 V, between the logic
        levels.
@@ -398,8 +402,13 @@ come.
      - serious
      - A DTC with a 0.2 ps INL tone, a final gear that leaves 0.1 %, and a
        spur sweep that takes the residue of its own cold starts.
-     - ``dtc`` prints ``inl_tone_ps`` (2.06, 2.29 and 1.77 ps, this
-       release). The residue and ``frac_spur`` are to come.
+     - ``dtc`` prints ``inl_tone_ps`` (2.06, 2.29 and 1.77 ps) and
+       ``channel_tone_bow_ps`` (0.24, 2.55 and 0.21 ps). The model's spur
+       sweep takes K and B from a cold start in each of its channels and
+       prints ``dtc_gain_residue_pct`` (up to 0.28, 0.18 and 0.16 % at tt,
+       slow and fast, above the 0.1 % aimed at), with ``frac_spur`` met at
+       every corner (this release). A residue of 0.1 % over channels and
+       seeds is to come.
    * - H4
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious

@@ -171,6 +171,12 @@ address is set. The map is given below.
      - 0
      - read; a write clears
      - loss-of-lock count, saturating at 255
+   * - 7
+     - BOW
+     - 12:0
+     - 0
+     - read
+     - B in DTC codes, signed, 5 fractional bits
 
 A frequency word outside 13.7 to 14.3 is clamped to the nearer end and sets
 bit 3 of STATUS.
@@ -202,12 +208,20 @@ runs from acquisition on, in every mode, so the sampler is centred where the
 loop locks before lock detection starts. It counts as balanced after a
 reversal of its step or a window of 6 to 10 ones.
 
-Sign-sign LMS then updates K from each sign and the residue of the cycle
-that the sign compared. K falls when the sign and the residue half
-(r of 1/2 or more) agree, and rises otherwise. The step is K / 64 for the
-first 128 clocks and halves every 128 clocks down to K / 2048 (0.05 %), so
-the LMS takes 768 clocks. The residue half is taken from the code, which is
-at least K / 2P exactly when r is at least 1/2.
+Sign-sign LMS then updates two words from each sign and the residue of the
+cycle that the sign compared: the gain K and the bow B. The code is
+r K / P + B q(r), with q(r) = 4 r (1 - r) formed from the upper 8 residue
+bits, so B is the extra code in the middle of the residue range that
+straightens the DTC's bow. K falls when the sign and the residue half
+(r of 1/2 or more) agree, and rises otherwise. B falls when the sign and the
+residue middle (q(r) of 2/3 or more, r from about 0.21 to 0.79) agree, and
+rises otherwise. The two regressors are uncorrelated over the residues, so
+the words settle apart. The step of K is K / 64 for the first 128 clocks and
+halves every 128 clocks down to K / 4096 (0.024 %), and the step of B halves
+from one code to 1/32 code alongside. The last gear runs 256 clocks, and K
+and B are then set to the mean of their values over it, so the LMS takes
+1024 clocks. The accumulator gives the residue half and middle of each word
+beside it.
 
 The code retimer hands the logic the sign of word A launched three clocks
 earlier and of word B launched four clocks earlier, because its word
@@ -219,17 +233,20 @@ the DTC gain.
 A channel within 1/64 of an integer is calibrated on a training word
 P - 1/16 when vtune lies above mid window after acquisition, and on
 P + 1/16 otherwise. After calibration the loop moves to P with K frozen.
-In lock the LMS keeps running at the last gear, but in such a channel it
-updates K only on the cycles in which the residue wraps (a modulus other
-than 14), because between wraps the loop follows the residue ramp and the
-sign carries nothing about K.
+In lock the LMS keeps running with a step of K / 65536 and 1/32 code, so
+that K follows the DTC's drift without wandering. In a near-integer channel
+it updates the words only on the cycles in which the residue wraps (a
+modulus other than 14), because between wraps the loop follows the residue
+ramp and the sign carries nothing about K, and there the step of K is
+K / 2048 because wraps are rare.
 
 A calibration fault is set when K or the trim sits at a bound for 1024
 updates, when K is still at a bound after the last gear, when the sign has
 not changed for 1024 reference cycles, or when calibration runs past 2000
 clocks (16 us). K may run from 4096 to 16384 codes a period (gain word
-65536 to 262143), which holds the DTC of every corner. K then returns to its value at
-the start of the calibration, the LMS stops, and the sequencer goes on to the
+65536 to 262143), which holds the DTC of every corner, and B from -128 to
++128 codes. K and B then return to their values at the start of the
+calibration, the LMS stops, and the sequencer goes on to the
 locked state with the fault shown in STATUS. The fault clears when the next
 calibration starts.
 
@@ -281,10 +298,10 @@ write of the enable bit.
      - 0 unknown outputs
    * - cold_fractional_p14_3
      - lock within 30 us, K within 2 % of the DTC gain, bank 8
-     - lock 14.7 us, K -0.05 %
+     - lock 16.2 us, K -0.01 %
    * - cold_fractional_p13_7
      - as above, bank 4; a fraction of 0.7 fails any pairing error
-     - lock 14.2 us, K -0.31 %
+     - lock 16.2 us, K -0.01 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
      - lock 8.7 us, trim -6
@@ -294,30 +311,35 @@ write of the enable bit.
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 16.0 us, K -0.23 %, +0.03 % after the drift
+     - lock 18.0 us, K -0.10 %, +0.07 % after the drift
+   * - bowed_dtc
+     - a DTC whose delay sags by 6 ps in the middle of the codes of
+       P = 14.3, lock within 30 us, B within 10 % of 6 ps / LSB, K within
+       0.5 %
+     - lock 16.2 us, B 18.09 codes against 18.18, K -0.19 %
    * - band_edge
      - target halfway between banks 4 and 5, lock with vtune in the window
-     - lock 14.6 us, bank 4, vtune 0.706 V
+     - lock 16.2 us, bank 4, vtune 0.706 V
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
      - fault after 3.7 us
    * - slow_dtc
      - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
        30 us, K within 2 %, no fault
-     - lock 14.4 us, K -0.21 %
+     - lock 16.2 us, K +0.04 %
    * - gain_out_of_range
      - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
        calibration fault after the last gear, K back at the reset value
-     - fault after 13.2 us
+     - fault after 15.2 us
    * - loss_of_lock
      - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
-     - relock 13.2 us
+     - relock 15.2 us
    * - reference_loss
      - 2 us without reference, lock low without a clock, sticky bit, relock
-     - relock 13.2 us
+     - relock 15.2 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
-     - relock 13.9 us, K +0.14 %
+     - relock 15.4 us, K +0.05 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
 19 s of CPU (``python3 -m benches.logic.run`` by hand, 13 cases). The codes carry first-order error feedback on their rounding

@@ -10,8 +10,11 @@ module accumulator (
     input  logic        freq_write,
     input  logic [20:0] freq_word,
     input  logic [17:0] gain_word,
+    input  logic signed [12:0] bow_word,
     output logic [11:0] word_a,
     output logic [11:0] word_b,
+    output logic [1:0]  class_a,
+    output logic [1:0]  class_b,
     output logic        busy,
     output logic        freq_error
 );
@@ -182,24 +185,45 @@ module accumulator (
     // -------------------------------------------------------------------------
 
     // Only the upper 14 residue bits enter the product, which adds at most
-    // 0.055 code for the largest gain word. The rounding error of each code,
-    // in units of 2^-17 code, is added to the next one. This first-order
-    // error feedback moves the rounding sawtooth of a near-integer channel
-    // out of the loop bandwidth. A saturated code carries no error.
+    // 0.055 code for the largest gain word. The bow term B q(r), with
+    // q(r) = 4 r (1 - r) from the upper 8 residue bits, straightens the
+    // DTC's bow. The rounding error of each code, in units of 2^-17 code, is
+    // added to the next one. This first-order error feedback moves the
+    // rounding sawtooth of a near-integer channel out of the loop bandwidth.
+    // A code saturated at either end carries no error.
+    function automatic logic [15:0] bow_shape(input logic [15:0] step_residue);
+        logic [7:0] upper;
+        logic [7:0] rest;
+        upper = step_residue[15:8];
+        rest  = ~upper;
+        return {8'd0, upper} * {8'd0, rest};
+    endfunction
+
     function automatic logic [27:0] round_code(input logic [15:0]        step_residue,
                                                input logic [13:0]        step_gain,
+                                               input logic signed [12:0] step_bow,
                                                input logic signed [17:0] carried);
         logic [27:0]        product;
+        logic signed [29:0] bow;
         logic signed [30:0] value;
         logic [30:0]        rounded;
         logic [13:0]        whole;
         product = 28'(step_residue[15:2]) * 28'(step_gain);
-        value   = $signed({3'b000, product}) + $signed({{13{carried[17]}}, carried});
+        bow     = $signed({14'd0, bow_shape(step_residue)}) * 30'(step_bow);
+        value   = $signed({3'b000, product}) + 31'(bow >>> 2)
+                + $signed({{13{carried[17]}}, carried});
+        if (value < -31'sd65536)
+            return 28'd0;
         rounded = 31'(value) + 31'd65536;
         whole   = rounded[30:17];
         if (whole > 14'd1023)
             return {10'd1023, 18'd0};
         return {whole[9:0], 18'(value - $signed({whole, 17'd0}))};
+    endfunction
+
+    // residue class for the calibration: r >= 1/2, and q(r) >= 2/3
+    function automatic logic [1:0] residue_class(input logic [15:0] step_residue);
+        return {step_residue[15], bow_shape(step_residue) >= 16'd10923};
     endfunction
 
     function automatic logic [1:0] modulus(input logic carry);
@@ -222,8 +246,8 @@ module accumulator (
     logic [27:0]        rounded_b;
 
     assign error_in  = holding ? 18'sd0 : round_error;
-    assign rounded_a = round_code(code_residue_a, gain_scaled, error_in);
-    assign rounded_b = round_code(code_residue_b, gain_scaled, rounded_a[17:0]);
+    assign rounded_a = round_code(code_residue_a, gain_scaled, bow_word, error_in);
+    assign rounded_b = round_code(code_residue_b, gain_scaled, bow_word, rounded_a[17:0]);
 
     // -------------------------------------------------------------------------
     // Word registers
@@ -233,15 +257,21 @@ module accumulator (
         if (!rst_n) begin
             word_a      <= WORD_14;
             word_b      <= WORD_14;
+            class_a     <= 2'b00;
+            class_b     <= 2'b00;
             round_error <= '0;
         end else if (!busy) begin
             if (integer_mode) begin
                 word_a      <= WORD_14;
                 word_b      <= WORD_14;
+                class_a     <= 2'b00;
+                class_b     <= 2'b00;
                 round_error <= '0;
             end else begin
                 word_a      <= {modulus(code_carry_a), rounded_a[27:18]};
                 word_b      <= {modulus(code_carry_b), rounded_b[27:18]};
+                class_a     <= residue_class(code_residue_a);
+                class_b     <= residue_class(code_residue_b);
                 round_error <= rounded_b[17:0];
             end
         end

@@ -111,6 +111,7 @@ module control (
     logic        search_done;
 
     logic [17:0] gain_word;
+    logic signed [12:0] bow_word;
     logic        cal_done;
 
     logic        loss_of_lock;
@@ -119,6 +120,8 @@ module control (
 
     logic [11:0] word_a;
     logic [11:0] word_b;
+    logic [1:0]  class_a;
+    logic [1:0]  class_b;
     logic        accumulator_busy;
     logic        freq_error;
 
@@ -141,6 +144,7 @@ module control (
         .trim_written    (trim_written),
         .status_clear    (status_clear),
         .gain_word       (gain_word),
+        .bow_word        (bow_word),
         .trim            (trim),
         .lock            (lock),
         .cal_fault       (cal_fault),
@@ -207,8 +211,11 @@ module control (
         .freq_write   (freq_write),
         .freq_word    (freq_target),
         .gain_word    (gain_word),
+        .bow_word     (bow_word),
         .word_a       (word_a),
         .word_b       (word_b),
+        .class_a      (class_a),
+        .class_b      (class_b),
         .busy         (accumulator_busy),
         .freq_error   (freq_error)
     );
@@ -224,12 +231,14 @@ module control (
         .signs          (signs),
         .word_a         (word_a),
         .word_b         (word_b),
-        .freq_word      (freq_target),
+        .class_a        (class_a),
+        .class_b        (class_b),
         .gain_write     (gain_write),
         .gain_written   (gain_written),
         .trim_write     (trim_write),
         .trim_written   (trim_written),
         .gain_word      (gain_word),
+        .bow_word       (bow_word),
         .trim           (trim),
         .done           (cal_done),
         .fault          (cal_fault)

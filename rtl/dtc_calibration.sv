@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dtc_calibration.sv    Sampler offset loop and sign-sign LMS of K
+// dtc_calibration.sv    Sampler offset loop and sign-sign LMS of K and B
 // -----------------------------------------------------------------------------
 
 module dtc_calibration #(
@@ -17,7 +17,8 @@ module dtc_calibration #(
     input  logic [1:0]  signs,
     input  logic [11:0] word_a,
     input  logic [11:0] word_b,
-    input  logic [20:0] freq_word,
+    input  logic [1:0]  class_a,
+    input  logic [1:0]  class_b,
 
     input  logic        gain_write,
     input  logic [17:0] gain_written,
@@ -25,6 +26,7 @@ module dtc_calibration #(
     input  logic [5:0]  trim_written,
 
     output logic [17:0] gain_word,
+    output logic signed [12:0] bow_word,
     output logic [5:0]  trim,
     output logic        done,
     output logic        fault
@@ -39,37 +41,25 @@ module dtc_calibration #(
     // 13500 at fast, so K may run from 4096 to 16384.
     localparam logic [17:0] GAIN_MIN   = 18'd65536;    // K = 4096
     localparam logic [17:0] GAIN_MAX   = 18'd262143;
+    // B in 1/32 code, up to 128 codes either way
+    localparam logic signed [12:0] BOW_MIN = -13'sd4095;
+    localparam logic signed [12:0] BOW_MAX = 13'sd4095;
     localparam logic [5:0]  TRIM_MIN   = 6'b100000;    // -32
     localparam logic [5:0]  TRIM_MAX   = 6'b011111;    // +31
 
     localparam int OFFSET_CLOCKS = 8;                  // 16 signs a trim step
     localparam int GEAR_FIRST    = 6;                  // K / 64
-    localparam int GEAR_LAST     = 11;                 // K / 2048, 0.05 %
+    localparam int GEAR_LAST     = 12;                 // K / 4096, averaged
+    localparam int GEAR_TRACK    = 16;                 // K / 65536 in lock
+    localparam int GEAR_WRAP     = 11;                 // in lock, wraps only
     localparam int GEAR_CLOCKS   = 128;
+    localparam int LAST_CLOCKS   = 256;
     localparam int BOUND_UPDATES = 1024;
     localparam int STUCK_CYCLES  = 1024;
     localparam int TIMEOUT       = 2000;               // 16 us
 
     localparam int DEPTH_A = 1 + WORD_LATENCY;
     localparam int DEPTH_B = 2 + WORD_LATENCY;
-
-    // -------------------------------------------------------------------------
-    // Residue half from the code
-    // -------------------------------------------------------------------------
-
-    // code >= K / 2P tells r >= 1/2 without a divider. It is wrong only
-    // within half a code of the middle, where the sign carries nothing.
-    logic [31:0] scaled_a;
-    logic [31:0] scaled_b;
-    logic [31:0] half_scale;
-    logic        residue_a_high;
-    logic        residue_b_high;
-
-    assign scaled_a       = {word_a[9:0], 1'b0} * freq_word;
-    assign scaled_b       = {word_b[9:0], 1'b0} * freq_word;
-    assign half_scale     = {2'b00, gain_word, 12'd0};
-    assign residue_a_high = scaled_a >= half_scale;
-    assign residue_b_high = scaled_b >= half_scale;
 
     // -------------------------------------------------------------------------
     // Sign and residue pairing
@@ -82,6 +72,8 @@ module dtc_calibration #(
     logic [1:0] sign_q;
     logic [DEPTH_B:0] high_a;
     logic [DEPTH_B:0] high_b;
+    logic [DEPTH_B:0] mid_a;
+    logic [DEPTH_B:0] mid_b;
     logic [DEPTH_B:0] wrap_a;
     logic [DEPTH_B:0] wrap_b;
 
@@ -90,12 +82,16 @@ module dtc_calibration #(
             sign_q <= 2'b00;
             high_a <= '0;
             high_b <= '0;
+            mid_a  <= '0;
+            mid_b  <= '0;
             wrap_a <= '0;
             wrap_b <= '0;
         end else begin
             sign_q <= signs;
-            high_a <= {high_a[DEPTH_B-1:0], residue_a_high};
-            high_b <= {high_b[DEPTH_B-1:0], residue_b_high};
+            high_a <= {high_a[DEPTH_B-1:0], class_a[1]};
+            high_b <= {high_b[DEPTH_B-1:0], class_b[1]};
+            mid_a  <= {mid_a[DEPTH_B-1:0], class_a[0]};
+            mid_b  <= {mid_b[DEPTH_B-1:0], class_b[0]};
             wrap_a <= {wrap_a[DEPTH_B-1:0], word_a[11:10] != 2'd1};
             wrap_b <= {wrap_b[DEPTH_B-1:0], word_b[11:10] != 2'd1};
         end
@@ -105,6 +101,8 @@ module dtc_calibration #(
     logic sign_of_b;
     logic residue_of_a;
     logic residue_of_b;
+    logic middle_of_a;
+    logic middle_of_b;
     logic use_a;
     logic use_b;
 
@@ -112,6 +110,8 @@ module dtc_calibration #(
     assign sign_of_b    = sign_q[0];
     assign residue_of_a = high_a[DEPTH_A];
     assign residue_of_b = high_b[DEPTH_B];
+    assign middle_of_a  = mid_a[DEPTH_A];
+    assign middle_of_b  = mid_b[DEPTH_B];
 
     // in a near-integer channel only a wrap tells the gain
     assign use_a = !post_wrap_only || wrap_a[DEPTH_A];
@@ -206,14 +206,19 @@ module dtc_calibration #(
 
     phase_t      phase;
     logic [3:0]  gear;
-    logic [6:0]  gear_clocks;
+    logic [7:0]  gear_clocks;
+    logic        gear_end;
+    logic [25:0] gain_total;
+    logic signed [20:0] bow_total;
     logic [10:0] timer;
     logic [10:0] gain_bound;
     logic [17:0] gain_good;
+    logic signed [12:0] bow_good;
     logic        stuck;
     logic        timed_out;
 
     assign stuck     = sign_gap >= 11'(STUCK_CYCLES);
+    assign gear_end  = gear_clocks == 8'((gear == 4'(GEAR_LAST) ? LAST_CLOCKS : GEAR_CLOCKS) - 1);
     assign timed_out = timer == 11'(TIMEOUT);
 
     // -------------------------------------------------------------------------
@@ -236,7 +241,11 @@ module dtc_calibration #(
     endfunction
 
     assign updating  = phase == LMS || (phase == IDLE && track && !fault);
-    assign step      = gain_word >> (phase == LMS ? gear : 4'(GEAR_LAST));
+    // In lock K follows the DTC's drift with a fine step. A near-integer
+    // channel votes only at its rare wraps, so there the step stays coarse.
+    assign step      = gain_word >> (phase == LMS    ? 5'(gear)
+                                   : post_wrap_only ? 5'(GEAR_WRAP)
+                                   :                  5'(GEAR_TRACK));
     assign votes     = vote(use_a, sign_of_a, residue_of_a) + vote(use_b, sign_of_b, residue_of_b);
 
     always_comb begin
@@ -255,14 +264,38 @@ module dtc_calibration #(
 
     assign gain_at_bound = gain_word == GAIN_MIN || gain_word == GAIN_MAX;
 
+    // -------------------------------------------------------------------------
+    // Bow update
+    // -------------------------------------------------------------------------
+
+    // The bow votes like the gain, with the middle of the residue range in
+    // place of its upper half. Its step halves with each gear from one code
+    // down to 1/32 code, which it keeps in the last gear and in lock.
+    logic signed [2:0]  bow_votes;
+    logic signed [7:0]  bow_step;
+    logic signed [15:0] bow_sum;
+    logic signed [12:0] bow_next;
+
+    assign bow_step  = phase == LMS && gear < 4'(GEAR_FIRST + 5) ? 8'sd1 <<< (4'(GEAR_FIRST + 5) - gear)
+                                                                  : 8'sd1;
+    assign bow_votes = vote(use_a, sign_of_a, middle_of_a) + vote(use_b, sign_of_b, middle_of_b);
+    assign bow_sum   = 16'(bow_word) + 16'(bow_votes) * 16'(bow_step);
+    assign bow_next  = bow_sum < 16'(BOW_MIN) ? BOW_MIN
+                     : bow_sum > 16'(BOW_MAX) ? BOW_MAX
+                     :                          13'(bow_sum);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
             gear        <= 4'(GEAR_FIRST);
             gear_clocks <= '0;
+            gain_total  <= '0;
+            bow_total   <= '0;
             timer       <= '0;
             gain_word   <= GAIN_RESET;
             gain_good   <= GAIN_RESET;
+            bow_word    <= '0;
+            bow_good    <= '0;
             gain_bound  <= '0;
             done        <= 1'b0;
             fault       <= 1'b0;
@@ -275,6 +308,8 @@ module dtc_calibration #(
             end else if (updating) begin
                 gain_word <= gain_next;
             end
+            if (updating)
+                bow_word <= bow_next;
 
             if (!updating || votes == 3'sd0)
                 ;
@@ -287,18 +322,22 @@ module dtc_calibration #(
                 phase       <= CENTRE;
                 gear        <= 4'(GEAR_FIRST);
                 gear_clocks <= '0;
+                gain_total  <= '0;
+                bow_total   <= '0;
                 timer       <= '0;
                 gain_bound  <= '0;
                 gain_good   <= gain_word;
+                bow_good    <= bow_word;
                 fault       <= 1'b0;
             end else if (phase != IDLE) begin
                 timer <= timer + 11'd1;
                 if (stuck || timed_out || gain_bound == 11'(BOUND_UPDATES)
                         || trim_bound == 11'(BOUND_UPDATES)) begin
-                    // hold the gain that was good before this calibration
+                    // hold the words that were good before this calibration
                     phase     <= IDLE;
                     fault     <= 1'b1;
                     gain_word <= gain_good;
+                    bow_word  <= bow_good;
                 end else if (phase == CENTRE) begin
                     if (balanced) begin
                         if (lms_allowed) begin
@@ -309,18 +348,27 @@ module dtc_calibration #(
                         end
                     end
                 end else begin
-                    gear_clocks <= gear_clocks + 7'd1;
-                    if (gear_clocks == 7'(GEAR_CLOCKS - 1)) begin
+                    gear_clocks <= gear_clocks + 8'd1;
+                    if (gear == 4'(GEAR_LAST)) begin
+                        gain_total <= gain_total + 26'(gain_next);
+                        bow_total  <= bow_total + 21'(bow_next);
+                    end
+                    if (gear_end) begin
+                        gear_clocks <= '0;
                         if (gear == 4'(GEAR_LAST) && gain_at_bound) begin
-                            // The gears last 768 clocks, fewer than the bound
+                            // The gears last 1024 clocks, no more than the bound
                             // count, so a K still at a bound after the last
                             // gear is a fault of its own.
                             phase     <= IDLE;
                             fault     <= 1'b1;
                             gain_word <= gain_good;
+                            bow_word  <= bow_good;
                         end else if (gear == 4'(GEAR_LAST)) begin
+                            // the mean of the last gear's words
                             phase     <= IDLE;
                             done      <= 1'b1;
+                            gain_word <= 18'((gain_total + 26'(gain_next)) >> 8);
+                            bow_word  <= 13'((bow_total + 21'(bow_next)) >>> 8);
                         end else begin
                             gear <= gear + 4'd1;
                         end

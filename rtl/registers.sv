@@ -24,6 +24,7 @@ module registers (
     output logic        status_clear,
 
     input  logic [17:0] gain_word,
+    input  logic signed [12:0] bow_word,
     input  logic [5:0]  trim,
     input  logic        lock,
     input  logic        cal_fault,
@@ -45,6 +46,7 @@ module registers (
     localparam logic [2:0] ADDRESS_TRIM   = 3'd4;
     localparam logic [2:0] ADDRESS_STATUS = 3'd5;
     localparam logic [2:0] ADDRESS_LOSSES = 3'd6;
+    localparam logic [2:0] ADDRESS_BOW    = 3'd7;
 
     localparam logic [20:0] FREQ_RESET = 21'd917504;    // P = 14.0
     localparam logic [1:0]  MODE_FRACTIONAL = 2'd1;
@@ -119,7 +121,7 @@ module registers (
                 ADDRESS_STATUS: reg_rdata <= {13'd0, state, band, freq_error, ref_lost_sticky,
                                               cal_fault, lock};
                 ADDRESS_LOSSES: reg_rdata <= {16'd0, loss_count};
-                default:        reg_rdata <= '0;
+                ADDRESS_BOW:    reg_rdata <= 24'(bow_word);
             endcase
         end
     end

@@ -34,6 +34,11 @@ CODE_MAX = 1023
 CODE_TOLERANCE = 1.15
 MEAN_TOLERANCE = 0.15
 
+# The bow's shape from 8 residue bits is off 4 r (1 - r) by at most 0.0156
+# and by -0.0078 on average, in units of B.
+BOW_SHAPE_TOLERANCE = 0.0156
+BOW_MEAN_TOLERANCE = 0.0078
+
 # clocks with frozen words after the clock that takes a frequency write
 FREEZE_CLOCKS = 18
 
@@ -50,10 +55,24 @@ def scaled_gain(freq_word, gain_word):
     return (gain_word * reciprocal(freq_word) + (1 << 18)) >> 19
 
 
-def dtc_code(residue, gain_scaled, carried=0):
+def bow_shape(residue):
+    """4 r (1 - r) in units of 2^-14, from the upper 8 residue bits."""
+    upper = residue >> 8
+    return upper * (255 - upper)
+
+
+def residue_class(residue):
+    """(r >= 1/2, 4 r (1 - r) >= 2/3) as the calibration reads them."""
+    return residue >> 15, int(bow_shape(residue) >= 10923)
+
+
+def dtc_code(residue, gain_scaled, carried=0, bow_word=0):
     """Code and rounding error, with the error of the previous step added
-    (units of 2^-17 code). A saturated code carries no error."""
-    value = (residue >> 2) * gain_scaled + carried
+    (units of 2^-17 code). bow_word is B in 1/32 code. A code saturated at
+    either end carries no error."""
+    value = (residue >> 2) * gain_scaled + ((bow_shape(residue) * bow_word) >> 2) + carried
+    if value < -(1 << 16):
+        return 0, 0
     whole = (value + (1 << 16)) >> 17
     if whole > CODE_MAX:
         return CODE_MAX, 0
@@ -61,9 +80,10 @@ def dtc_code(residue, gain_scaled, carried=0):
 
 
 class Reference:
-    def __init__(self, freq_word, gain_word, residue=0, error=0):
+    def __init__(self, freq_word, gain_word, residue=0, error=0, bow_word=0):
         self.freq_word = clamp(freq_word)
         self.gain_word = gain_word
+        self.bow_word = bow_word
         self.residue = residue
         self.error = error
 
@@ -75,7 +95,7 @@ class Reference:
         self.residue = total & 0xFFFF
         modulus = (1 if base_is_14 else 0) + carry
         code, self.error = dtc_code(self.residue, scaled_gain(self.freq_word, self.gain_word),
-                                    self.error)
+                                    self.error, self.bow_word)
         return modulus, code, self.residue
 
     def pair(self):
@@ -84,8 +104,9 @@ class Reference:
         return (first[0], first[1]), (second[0], second[1])
 
 
-def ideal_code(residue, freq_word, gain_word):
-    return (residue / 65536) * (gain_word / 16) / (freq_word / 65536)
+def ideal_code(residue, freq_word, gain_word, bow_word=0):
+    r = residue / 65536
+    return r * (gain_word / 16) / (freq_word / 65536) + 4 * r * (1 - r) * bow_word / 32
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +115,7 @@ def ideal_code(residue, freq_word, gain_word):
 
 TRACE = re.compile(
     r"^(reset|busy|hold|run|write|stop) (\d+) busy ([01x]) error ([01x]) "
-    r"a ([01x]{12}) b ([01x]{12})$"
+    r"a ([01x]{12}) b ([01x]{12}) class ([01x]{2}) ([01x]{2})$"
 )
 WRAPPER_TRACE = re.compile(r"^(change|sample) (\d+) a ([01x]{12}) b ([01x]{12})$")
 EDGE_TRACE = re.compile(r"^edge (\d+)$")
@@ -149,9 +170,10 @@ def trace_accumulator(vvp_file, **plusargs):
     for line in run_bench(vvp_file, plusargs):
         match = TRACE.match(line)
         if match:
-            phase, index, busy, error, word_a, word_b = match.groups()
+            phase, index, busy, error, word_a, word_b, class_a, class_b = match.groups()
             rows.append({"phase": phase, "index": int(index), "busy": busy,
-                         "error": error, "a": word_a, "b": word_b})
+                         "error": error, "a": word_a, "b": word_b,
+                         "class_a": class_a, "class_b": class_b})
         elif FINISH.match(line):
             finished = True
         else:
@@ -181,9 +203,10 @@ CASE_LIST = load_cases()
 def test_sequence(accumulator_bench, case):
     freq_word = case["freq_word"]
     gain_word = case["gain_word"]
+    bow_word = case.get("bow_word", 0)
     run_clocks = case["run_clocks"]
     rows = trace_accumulator(accumulator_bench, freq_word=freq_word, gain_word=gain_word,
-                             hold_clocks=3, run_clocks=run_clocks)
+                             bow_word=bow_word, hold_clocks=3, run_clocks=run_clocks)
 
     # reset acts before the first clock edge, with words for P = 14
     reset_row = rows[0]
@@ -198,26 +221,31 @@ def test_sequence(accumulator_bench, case):
     # held words are steps 1 and 2 from residue 0
     held = pairs(rows, {"hold"})
     assert len(held) == 3
-    first_pair = Reference(freq_word, gain_word).pair()
+    first_pair = Reference(freq_word, gain_word, bow_word=bow_word).pair()
     assert all(pair == first_pair for pair in held)
 
     # running words continue with steps 3, 4 and on
-    reference = Reference(freq_word, gain_word)
+    reference = Reference(freq_word, gain_word, bow_word=bow_word)
     reference.pair()
+    running_rows = [row for row in rows if row["phase"] == "run"]
     running = pairs(rows, {"run"})
     assert len(running) == run_clocks
     moduli = []
     code_errors = []
     for clock, (word_a, word_b) in enumerate(running):
-        for word in (word_a, word_b):
+        classes = (running_rows[clock]["class_a"], running_rows[clock]["class_b"])
+        for word, word_class in zip((word_a, word_b), classes):
             modulus, code, residue = reference.step()
             assert word == (modulus, code), f"clock {clock}"
-            ideal = min(ideal_code(residue, freq_word, gain_word), CODE_MAX)
-            assert abs(code - ideal) <= CODE_TOLERANCE, f"clock {clock}"
+            assert word_class == "%d%d" % residue_class(residue), f"clock {clock}"
+            ideal = min(ideal_code(residue, freq_word, gain_word, bow_word), CODE_MAX)
+            bow = abs(bow_word) / 32
+            assert abs(code - ideal) <= CODE_TOLERANCE + BOW_SHAPE_TOLERANCE * bow, f"clock {clock}"
             code_errors.append(code - ideal)
             moduli.append(modulus + 13)
     if max(code for pair in running for _, code in pair) < CODE_MAX:
-        assert abs(sum(code_errors) / len(code_errors)) <= MEAN_TOLERANCE + 1 / len(code_errors)
+        mean_tolerance = MEAN_TOLERANCE + BOW_MEAN_TOLERANCE * abs(bow_word) / 32
+        assert abs(sum(code_errors) / len(code_errors)) <= mean_tolerance + 1 / len(code_errors)
 
     # average modulus is P within one step of residue
     steps = len(moduli)
@@ -257,6 +285,34 @@ def test_known_codes(accumulator_bench):
                              hold_clocks=1, run_clocks=1)
     assert pairs(rows, {"hold"}) == [((1, 262), (1, 525))]
     assert pairs(rows, {"run"}) == [((1, 786), (2, 175))]
+
+
+# With B = 10 codes (bow word 320) the same steps add 4 r (1 - r) B from the
+# upper 8 residue bits: 8.30, 9.53, 3.51 and 6.35 codes for r = 0.3, 0.6, 0.9
+# and 0.2. With the error of the code before, the codes are 270.54, 533.54,
+# 789.73 and 180.88 before rounding: 271, 534, 790 and 181. Without the bow
+# they are 262, 525, 786 and 175, and a bow with the wrong sign gives 254, 515,
+# 783 and 169.
+# The classes are r >= 1/2 and 4 r (1 - r) >= 2/3: 01, 11, 10 and 00.
+
+
+def test_known_codes_with_bow(accumulator_bench):
+    rows = trace_accumulator(accumulator_bench, freq_word=937165, gain_word=200000,
+                             bow_word=320, hold_clocks=1, run_clocks=1)
+    assert pairs(rows, {"hold"}) == [((1, 271), (1, 534))]
+    assert pairs(rows, {"run"}) == [((1, 790), (2, 181))]
+    held = [row for row in rows if row["phase"] == "hold"][0]
+    running = [row for row in rows if row["phase"] == "run"][0]
+    assert (held["class_a"], held["class_b"]) == ("01", "11")
+    assert (running["class_a"], running["class_b"]) == ("10", "00")
+
+
+def test_negative_bow_never_gives_a_negative_code(accumulator_bench):
+    rows = trace_accumulator(accumulator_bench, freq_word=917760, gain_word=65536,
+                             bow_word=-4095, run_clocks=300)
+    codes = [word[1] for pair in pairs(rows, {"run"}) for word in pair]
+    assert min(codes) == 0
+    assert max(codes) < CODE_MAX
 
 
 def test_saturates_at_code_limit(accumulator_bench):

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from alloq.dtc_post import (TONE_P, dnl_steps, figures, fit_line, inl_tone, load_sweep,
-                            tone_codes)
+from alloq.dtc_post import (TONE_P, channel_tone, dnl_steps, figures, fit_line, inl_tone,
+                            load_sweep, tone_codes)
 from alloq.measure import MeasureError
 
 GAIN = 11000.0
@@ -169,6 +169,45 @@ def test_tone_of_a_bow():
 def test_tone_outside_sweep_fails():
     with pytest.raises(MeasureError):
         inl_tone(np.arange(300), np.zeros(300), GAIN)
+
+
+# -----------------------------------------------------------------------------
+# Tone along the channel's own sequence
+# -----------------------------------------------------------------------------
+
+def channel_cycles(extra):
+    """Bench cycles whose channel delays carry extra(r) on a line, with
+    r = k/64 the residue of cycle k."""
+    cycles = bench_cycles(line)
+    channel = [index for index, cycle in enumerate(cycles) if cycle[0] == "channel"]
+    for k, index in enumerate(channel):
+        role, code, delay = cycles[index]
+        cycles[index] = (role, code, delay + extra(k / 64))
+    return cycles
+
+
+def test_channel_tone_of_a_bow():
+    # A bow of height 2 ps, 4 r (1 - r), has a fundamental of 8 / pi^2 ps.
+    # A line leaves it whole, and a line with the square term removes it down
+    # to the rounding of the codes (0.3 ps a code).
+    cycles = channel_cycles(lambda r: 2.0 * 4 * r * (1 - r))
+    assert channel_tone(cycles, bow=False) == pytest.approx(8 / np.pi ** 2, rel=0.01)
+    assert channel_tone(cycles, bow=True) < 0.01
+
+
+def test_channel_tone_of_a_sine():
+    # sin(2 pi r) of 0.5 ps leaves 0.5 (1 - 6/pi^2) ps after the line, with or
+    # without the square term, which is even about r = 1/2
+    cycles = channel_cycles(lambda r: 0.5 * np.sin(2 * np.pi * r))
+    expected = 0.5 * (1 - 6 / np.pi ** 2)
+    assert channel_tone(cycles, bow=False) == pytest.approx(expected, rel=0.03)
+    assert channel_tone(cycles, bow=True) == pytest.approx(expected, rel=0.03)
+
+
+def test_channel_tone_needs_every_cycle():
+    cycles = [cycle for cycle in bench_cycles(line) if cycle[0] != "channel"][:-1]
+    with pytest.raises(MeasureError):
+        channel_tone(cycles, bow=True)
 
 
 # -----------------------------------------------------------------------------

@@ -179,3 +179,32 @@ def test_plot_table_checks(tmp_path):
         plot.load(write(tmp_path / "short.txt", "# frequency_hz total pump\n1e3 1e-8\n1e4 1e-9\n"))
     with pytest.raises(ValueError, match="cannot read"):
         plot.load(tmp_path / "missing.txt")
+
+
+# -----------------------------------------------------------------------------
+# Gain as the calibration models it
+# -----------------------------------------------------------------------------
+
+def test_fitted_gain_ignores_a_bow_and_follows_the_slope():
+    # A sag of 5 ps over the codes of P = 14 leaves the gain at T / LSB, and a
+    # slope 1 % steeper gives a gain 1 % lower. A line-only fit of the sag at
+    # its one end would not.
+    lsb = 0.475e-12
+    loop = LoopParams(dtc_lsb=lsb)
+    top = int(loop.t_ref / lsb / 14.0)
+    x = np.arange(1024) / top
+    sag = -5e-12 * np.clip(4 * x * (1 - x), 0, None)
+    assert bench.fitted_gain(loop.with_values(dtc_inl=sag), 14.0) == pytest.approx(
+        loop.t_ref / lsb, rel=1e-6)
+    steeper = 0.01 * lsb * np.arange(1024)
+    assert bench.fitted_gain(loop.with_values(dtc_inl=steeper), 14.0) == pytest.approx(
+        loop.t_ref / lsb / 1.01, rel=2e-3)
+
+
+def test_fitted_gain_rejects_a_dtc_too_short():
+    loop = LoopParams(dtc_lsb=0.1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.fitted_gain(loop, 14.0)
+    falling = LoopParams(dtc_lsb=0.475e-12, dtc_inl=-0.6e-12 * np.arange(1024))
+    with pytest.raises(bench.BenchError):
+        bench.fitted_gain(falling, 14.0)

@@ -103,3 +103,73 @@ def test_sweep_covers_the_named_channels():
     for p in (13.7, 14.3, 14 + 1 / 65536, 14 - 1 / 65536, 14 + 1 / 64, 14 - 1 / 64):
         assert p in values
     assert channels["14+peak*1.0"] == pytest.approx(14 + 2e6 / 250e6, abs=1 / 65536)
+
+
+# -----------------------------------------------------------------------------
+# Calibrated words
+# -----------------------------------------------------------------------------
+
+def bowed(depth, p):
+    """Parameters of a DTC whose delay sags by depth in the middle of the
+    codes that channel P uses."""
+    loop = params()
+    span = loop.t_ref / LSB / p
+    x = np.arange(loop.dtc_codes) / span
+    return loop.with_values(dtc_inl=-depth * np.clip(4 * x * (1 - x), 0, None))
+
+
+def test_bow_shape_from_eight_bits():
+    assert spur.bow_shape(0) == 0
+    assert spur.bow_shape(32768) == pytest.approx(128 * 127 / 16384)
+    assert spur.bow_shape(65535) == 0
+    residue = np.arange(0, 65536, 97)
+    r = residue / 65536
+    assert np.max(np.abs(spur.bow_shape(residue) - 4 * r * (1 - r))) < 0.016
+
+
+def test_bow_word_cancels_the_sag():
+    # A 4 ps sag at P = 14 + 1/64 leaves a tone of about 0.4 of its peak to
+    # peak with B = 0. B = 4 ps / LSB takes it below 0.1 ps (the bow's shape
+    # from 8 residue bits leaves about 0.06 ps), and B of the wrong sign
+    # doubles it.
+    p = 14 + 1 / 64
+    loop = bowed(4e-12, p)
+    gain = loop.t_ref / LSB
+    amplitudes = {}
+    for name, bow in (("none", 0.0), ("right", 4e-12 / LSB), ("wrong", -4e-12 / LSB)):
+        error, _ = spur.calibrated_error(p, loop, gain, bow)
+        amplitudes[name] = spur.tones(error, loop.f_ref)[1][0]
+    assert 1.0e-12 < amplitudes["none"] < 2.0e-12
+    assert amplitudes["right"] < 0.1e-12
+    assert amplitudes["wrong"] == pytest.approx(2 * amplitudes["none"], rel=0.05)
+
+
+def test_gain_residue_known_answer():
+    # K 0.3 % off the DTC's gain leaves 0.3 % of the divider period as a
+    # slope in r, in either sign, and a bow word leaves no slope
+    p = 14.3
+    loop = params()
+    for g in (0.003, -0.003):
+        gain = (1 + g) * loop.t_ref / LSB
+        for bow in (0.0, 5.0):
+            error, residue = spur.calibrated_error(p, loop, gain, bow)
+            residue_pct = spur.gain_residue(error, residue, p, loop.t_ref)
+            assert residue_pct == pytest.approx(g, abs=1e-4)
+
+
+def test_gain_residue_rejects_garbled_input():
+    with pytest.raises(ModelError):
+        spur.gain_residue(np.zeros(2), np.array([1, 2]), 14.3, 4e-9)
+    with pytest.raises(ModelError):
+        spur.gain_residue(np.zeros(5), np.arange(4), 14.3, 4e-9)
+    with pytest.raises(ModelError):
+        spur.gain_residue(np.zeros(4), np.full(4, 7), 14.3, 4e-9)
+
+
+def test_calibrated_codes_saturate_without_carry():
+    residue = spur.residues(4096)
+    low = spur.calibrated_codes(residue, 100.0, -200.0, 14.0)
+    assert low.min() == 0
+    high = spur.calibrated_codes(residue, 30000.0, 0.0, 14.0)
+    assert high.max() == 1023
+    assert np.count_nonzero(high == 1023) > 5

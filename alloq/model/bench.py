@@ -46,6 +46,7 @@ BIAS_POINTS = 8
 
 FREQUENCIES = np.logspace(3, 9, 601)
 PLOT_FILE = "phase_noise.txt"
+SPUR_FILE = "spur_sweep.txt"
 
 
 class BenchError(RuntimeError):
@@ -405,16 +406,34 @@ def channel_inl(codes, delays, p):
     return lsb, codes[used], inl
 
 
-def spur_sweep(params_by_p, codes, delays, gain_error, peak_frequency):
-    results = []
+def spur_sweep(params_by_p, loop_params, peak_frequency, seed=1):
+    """Worst spur of every sweep channel after a cold start of the
+    cycle-by-cycle loop in that channel: the gain and bow words that its
+    calibration leaves drive the DTC of the loop's parameters. Returns the
+    spur results and, for each channel, the cold start and the gain residue
+    in %, or None when a channel's calibration does not finish."""
+    from alloq.model.timeloop import cold_start
+
+    results, calibrations = [], {}
     for name, p in spur.sweep_channels(peak_frequency, F_REF).items():
-        lsb, inl_codes, inl = channel_inl(codes, delays, p)
-        params = params_by_p(p).with_values(dtc_lsb=lsb)
-        for sign in (1, -1):
-            level, offset = spur.worst_tone(p, params, inl_codes, inl, sign * gain_error)
-            results.append((f"P={p:.6f} ({name}), g={sign * gain_error * 100:+.3f}%",
-                            level, offset))
-    return results
+        result = cold_start(loop_params, p, mode="fractional", seed=seed)
+        if not result.get("calibrated") or result.get("cal_fault"):
+            print(f"model bench: the calibration at P = {p:.6f} ({name}) did not finish "
+                  f"(fault {result.get('cal_fault')}), so frac_spur_dbc is not printed",
+                  file=sys.stderr)
+            return None, None
+        gain, bow = result["k_final"], result["bow_final"]
+        error, residue = spur.calibrated_error(p, loop_params, gain, bow)
+        result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, p, loop_params.t_ref)
+        calibrations[name] = result
+        if error.size < 2:
+            continue
+        frequency, amplitude = spur.tones(error, F_REF)
+        level = spur.spur_dbc(amplitude, frequency, params_by_p(p), 2 * p)
+        index = int(np.argmax(level))
+        results.append((f"P={p:.6f} ({name}), K {gain:.2f}, B {bow:+.3f} codes",
+                        float(level[index]), float(frequency[index])))
+    return results, calibrations
 
 
 # -----------------------------------------------------------------------------
@@ -441,6 +460,23 @@ def band_plan(tuning):
     return {"f_band0_mid": float(offset), "band_step": float(step)}
 
 
+def fitted_gain(params, p):
+    """DTC gain in codes a reference period as the calibration models it: a
+    line and the square term 4 x (1 - x) fitted by least squares to the
+    delays of the codes that channel P uses, x running over those codes."""
+    top = int(params.t_ref / params.dtc_lsb / p)
+    if not 3 <= top < params.dtc_codes:
+        raise BenchError(f"channel P = {p:.4f} uses codes up to {top}, outside the DTC")
+    codes = np.arange(top + 1, dtype=float)
+    delays = params.dtc_lsb * codes + np.asarray(params.dtc_inl)[: top + 1]
+    x = codes / top
+    basis = np.column_stack([np.ones_like(codes), codes, 4 * x * (1 - x)])
+    solution, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    if solution[1] <= 0:
+        raise BenchError(f"the DTC's fitted slope at P = {p:.4f} is not positive")
+    return params.t_ref / solution[1]
+
+
 def cold_start_figures(params):
     """Lock time and DTC gain error from the cycle-by-cycle loop, one pair
     for each channel. A missing loop or a run that does not lock is
@@ -464,6 +500,8 @@ def cold_start_figures(params):
                   f"K {result.get('k_final')}), so lock_time_us and dtc_gain_error_pct "
                   f"are not printed", file=sys.stderr)
             return None
+        result["dtc_gain_error_pct"] = (result["k_final"] / fitted_gain(params, p) - 1) * 100
+        result["dtc_gain_line_pct"] = (result["k_final"] / result["k_bench"] - 1) * 100
         results[p] = result
     return results
 
@@ -533,10 +571,7 @@ def main():
     at_1mhz = float(noise.interpolate(1e6, f, oscillator_density))
     fom = noise.figure_of_merit(at_1mhz, vco["f_carrier"], 1e6, vco["power"])
 
-    # fractional spurs
     peak_db, peak_frequency = response.peaking(params, n)
-    results = spur_sweep(params_at, codes, delays, params.dtc_gain_error, peak_frequency)
-    worst_name, worst_level, worst_offset = spur.worst(results)
 
     with open(Path(env["SIGNOFF_DIR"]) / PLOT_FILE, "w") as table:
         names = list(output)
@@ -557,8 +592,6 @@ def main():
     print(f"vco_swing_v = {vco['swing']:.3f}")
     print(f"vco_isf_rms = {vco['isf_rms']:.4g}")
     print(f"vco_isf_dc = {vco['isf_dc']:.4g}")
-    print(f"frac_spur_dbc = {worst_level:.2f}")
-    print(f"frac_spur_offset_mhz = {worst_offset / 1e6:.4f}")
     print(f"dtc_range_ps = {dtc['dtc_range_ps']:.2f}")
     print(f"dtc_inl_ps = {dtc['dtc_inl_ps']:.3f}")
     print(f"dtc_ramp_current_ma = {ramp_current * 1e3:.3f}")
@@ -577,18 +610,44 @@ def main():
     for name, value in values.items():
         print(f"filter_{name} = {value:.4g}")
 
-    lsb, inl_codes, inl = channel_inl(codes, delays, NOISE_CHANNEL)
+    # cycle-by-cycle loop on the DTC as swept: INL against the line that a
+    # calibration at P = 14 fits, over every code
+    lsb, _, _ = channel_inl(codes, delays, NOISE_CHANNEL)
+    offset = np.mean(delays[codes <= F_REF ** -1 / lsb / NOISE_CHANNEL + 32]
+                     - lsb * codes[codes <= F_REF ** -1 / lsb / NOISE_CHANNEL + 32])
     every_code = np.arange(params.dtc_codes)
-    loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=np.interp(every_code, inl_codes, inl),
-                                     **band_plan(tuning))
+    swept_inl = np.interp(every_code, codes, delays - offset - lsb * codes)
+    loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=swept_inl, **band_plan(tuning))
     calibration = cold_start_figures(loop_params)
     if calibration is not None:
         for p, result in calibration.items():
             print(f"lock_time_us = {result['lock_time_us']:.3f}")
             print(f"dtc_gain_error_pct = {abs(result['dtc_gain_error_pct']):.4f}")
+            print(f"dtc_gain_line_pct = {result['dtc_gain_line_pct']:.4f}")
         print(f"band_step_mhz = {loop_params.band_step / 1e6:.2f}")
 
-    print(f"worst spur channel: {worst_name}", file=sys.stderr)
+    # fractional spurs from the words that each channel's calibration leaves
+    results, calibrations = spur_sweep(params_at, loop_params, peak_frequency)
+    if results is not None:
+        worst_name, worst_level, worst_offset = spur.worst(results)
+        print(f"frac_spur_dbc = {worst_level:.2f}")
+        print(f"frac_spur_offset_mhz = {worst_offset / 1e6:.4f}")
+        for name, result in calibrations.items():
+            print(f"dtc_gain_residue_pct = {abs(result['gain_residue_pct']):.4f}")
+        worst_residue = max(calibrations, key=lambda key: abs(calibrations[key]["gain_residue_pct"]))
+        print(f"dtc_bow_codes = {calibrations['14+peak*1.0']['bow_final']:.3f}")
+        print(f"worst spur channel: {worst_name}", file=sys.stderr)
+        print(f"worst gain residue channel: {worst_residue}", file=sys.stderr)
+        with open(Path(env["SIGNOFF_DIR"]) / SPUR_FILE, "w") as table:
+            table.write("# model estimate: every sweep channel after its own cold start\n")
+            table.write("# channel p k_codes b_codes gain_residue_pct lock_time_us spur_dbc offset_mhz\n")
+            levels = {item[0].split(" (")[1].split(")")[0]: item for item in results}
+            for name, result in calibrations.items():
+                item = levels.get(name)
+                level, where = (item[1], item[2] / 1e6) if item else (float("nan"), float("nan"))
+                table.write(f"{name} {result['p']:.6f} {result['k_final']:.4f} {result['bow_final']:.4f} "
+                            f"{result['gain_residue_pct']:.4f} {result['lock_time_us']:.3f} "
+                            f"{level:.2f} {where:.4f}\n")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
     return 0

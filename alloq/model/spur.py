@@ -58,6 +58,59 @@ def timing_error(p, params, inl_codes, inl_delays, gain_error, error_feedback=Tr
     return params.dtc_lsb * codes - wanted + inl
 
 
+def bow_shape(residue):
+    """4 r (1 - r) from the upper 8 bits of the 16-bit residue, as the
+    logic forms it."""
+    upper = np.asarray(residue, dtype=np.int64) >> 8
+    return upper * (255 - upper) / 16384
+
+
+def calibrated_codes(residue, gain, bow, p, code_max=1023):
+    """Codes r K / P + B q(r) with first-order error feedback, for the gain
+    K and bow B (both in codes) that a calibration left. A code saturated
+    at either end carries no error."""
+    ideal = residue / WORD * gain / p + bow_shape(residue) * bow
+    codes = np.empty(ideal.size, dtype=int)
+    carried = 0.0
+    for index, value in enumerate(ideal):
+        wanted = value + carried
+        code = math.floor(wanted + 0.5)
+        if code > code_max:
+            code, carried = code_max, 0.0
+        elif code < 0:
+            code, carried = 0, 0.0
+        else:
+            carried = wanted - code
+        codes[index] = code
+    return codes
+
+
+def calibrated_error(p, params, gain, bow):
+    """Detector timing error of each cycle over one accumulator period, in s,
+    for a DTC of delay LSB c + INL(c) (params.dtc_lsb and params.dtc_inl,
+    one INL value a code) driven with the words of a calibration. Returns
+    the error and the residues."""
+    _, fraction = frequency_word(p)
+    residue = residues(fraction)
+    codes = calibrated_codes(residue, gain, bow, p, params.dtc_codes - 1)
+    inl = np.asarray(params.dtc_inl, dtype=float)
+    delay = params.dtc_lsb * codes + inl[codes]
+    return delay - residue / WORD * params.t_ref / p, residue
+
+
+def gain_residue(error, residue, p, t_ref):
+    """Gain left in a timing error sequence, as a fraction of the DTC gain:
+    the slope in r of a least-squares fit of the error on 1, r and
+    4 r (1 - r), over the divider period T_ref / P."""
+    r = np.asarray(residue, dtype=float) / WORD
+    error = np.asarray(error, dtype=float)
+    if r.size != error.size or r.size < 3 or np.ptp(r) == 0:
+        raise ModelError("the gain residue needs three or more distinct residues")
+    basis = np.column_stack([np.ones_like(r), r, 4 * r * (1 - r)])
+    solution, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return float(solution[1] / (t_ref / p))
+
+
 def tones(error, f_ref):
     """Frequency and peak amplitude of every tone of a periodic sequence
     sampled at f_ref, DC left out, up to f_ref / 2."""

@@ -320,6 +320,14 @@ FREQ_14 = 14 << 16
 GAIN_RESET = 213333
 GAIN_MIN = 65536                # K 4096, below the slow corner's 5080
 GAIN_MAX = 262143
+BOW_LIMIT = 4095                # B in 1/32 code
+GEAR_FIRST = 6                  # K / 64
+GEAR_LAST = 12                  # K / 4096, its words averaged
+GEAR_TRACK = 16                 # K / 65536 while locked
+GEAR_WRAP = 11                  # while locked, in a near-integer channel
+GEAR_CLOCKS = 128
+LAST_GEAR_CLOCKS = 256
+MIDDLE = 10923                  # 4 r (1 - r) >= 2/3 in units of 2^-14
 
 
 def gray_to_binary(gray):
@@ -331,8 +339,16 @@ def gray_to_binary(gray):
     return value
 
 
+def bow_shape(residue):
+    """4 r (1 - r) in units of 2^-14 from the upper 8 bits of the residue,
+    as the logic forms it."""
+    upper = residue >> 8
+    return upper * (255 - upper)
+
+
 class Accumulator:
-    """First-order accumulator with codes r K / P, two steps a clock."""
+    """First-order accumulator with codes r K / P + B q(r), two steps a
+    clock."""
 
     def __init__(self):
         self.freq_word = FREQ_14
@@ -344,7 +360,7 @@ class Accumulator:
         self.freq_word = min(max(int(freq_word), 897843), 937165)
         self.busy = 18
 
-    def pair(self, gain_word, run, integer_mode):
+    def pair(self, gain_word, run, integer_mode, bow_word=0):
         if integer_mode:
             return [(1, 0, 0), (1, 0, 0)]
         base = 14 if self.freq_word >= FREQ_14 else 13
@@ -359,10 +375,13 @@ class Accumulator:
             total = self.residue + fraction
             carry = total >> 16
             self.residue = total & 0xFFFF
-            value = self.residue / 65536 * gain_word / 16 / (self.freq_word / 65536) + self.error
+            value = (self.residue / 65536 * gain_word / 16 / (self.freq_word / 65536)
+                     + bow_shape(self.residue) / 16384 * bow_word / 32 + self.error)
             code = math.floor(value + 0.5)
             if code > 1023:
                 code, self.error = 1023, 0.0
+            elif code < 0:
+                code, self.error = 0, 0.0
             else:
                 self.error = value - code
             words.append((base - 13 + carry, code, self.residue))
@@ -383,6 +402,8 @@ class Controller:
         self.accumulator = Accumulator()
         self.gain = gain_word
         self.gain_good = gain_word
+        self.bow = 0
+        self.bow_good = 0
         self.trim = 0
         self.state = self.S_RESET
         self.clocks = 0
@@ -393,7 +414,7 @@ class Controller:
 
         self.gray_sync = [0, 0]
         self.count_last = 0
-        self.history = []                       # (high_a, high_b, wrap_a, wrap_b)
+        self.history = []                       # (class_a, class_b, wrap_a, wrap_b)
         self.sign_last = 0
         self.gap = 0
         self.search = None
@@ -489,15 +510,18 @@ class Controller:
         depth_a, depth_b = 2 + self.word_latency, 3 + self.word_latency
         if len(self.history) <= depth_b:
             return
-        high_a, _, wrap_a, _ = self.history[-1 - depth_a]
-        _, high_b, _, wrap_b = self.history[-1 - depth_b]
-        votes = 0
-        for sign, high, wrap in ((self.sign_q[0], high_a, wrap_a), (self.sign_q[1], high_b, wrap_b)):
+        class_a, _, wrap_a, _ = self.history[-1 - depth_a]
+        _, class_b, _, wrap_b = self.history[-1 - depth_b]
+        votes, bow_votes = 0, 0
+        for sign, (high, middle), wrap in ((self.sign_q[0], class_a, wrap_a),
+                                           (self.sign_q[1], class_b, wrap_b)):
             if post_wrap_only and not wrap:
                 continue
             votes += -1 if sign == high else 1
+            bow_votes += -1 if sign == middle else 1
         step = self.gain >> shift
         self.gain = min(max(self.gain + votes * step, GAIN_MIN), GAIN_MAX)
+        self.bow = min(max(self.bow + bow_votes * (1 << max(5 - (shift - GEAR_FIRST), 0)), -BOW_LIMIT), BOW_LIMIT)
 
     def _detector_step(self, edges):
         detector = self.detector
@@ -573,8 +597,9 @@ class Controller:
                     self.settled, self.clocks = 0, 0
                 else:
                     self.state = self.S_CALIBRATE
-                    self.cal = {"phase": "centre", "gear": 6, "clocks": 0, "timer": 0, "bound": 0}
+                    self.cal = {"phase": "centre", "gear": GEAR_FIRST, "clocks": 0, "timer": 0, "bound": 0}
                     self.gain_good = self.gain
+                    self.bow_good = self.bow
                     self.fault = False
                     self.offset["balanced"] = False
         elif state == self.S_CALIBRATE:
@@ -583,15 +608,20 @@ class Controller:
                 cal["timer"] += 1
                 if cal["phase"] == "lms":
                     self._lms_step(cal["gear"], False)
+                    if cal["gear"] == GEAR_LAST:
+                        cal["gain_sum"] = cal.get("gain_sum", 0) + self.gain
+                        cal["bow_sum"] = cal.get("bow_sum", 0) + self.bow
                     at_bound = self.gain in (GAIN_MIN, GAIN_MAX)
                     cal["bound"] = cal["bound"] + 1 if at_bound else 0
                     cal["clocks"] += 1
-                    if cal["clocks"] == 128:
+                    if cal["clocks"] == (LAST_GEAR_CLOCKS if cal["gear"] == GEAR_LAST else GEAR_CLOCKS):
                         cal["clocks"] = 0
-                        if cal["gear"] == 11 and at_bound:
+                        if cal["gear"] == GEAR_LAST and at_bound:
                             cal["bound"] = 1024
-                        elif cal["gear"] == 11:
+                        elif cal["gear"] == GEAR_LAST:
                             cal["phase"] = "done"
+                            self.gain = cal["gain_sum"] // LAST_GEAR_CLOCKS
+                            self.bow = cal["bow_sum"] // LAST_GEAR_CLOCKS
                         else:
                             cal["gear"] += 1
                 elif self.offset["balanced"]:
@@ -599,6 +629,7 @@ class Controller:
                 if self.gap >= 1024 or cal["timer"] >= 2000 or cal["bound"] >= 1024:
                     self.fault = True
                     self.gain = self.gain_good
+                    self.bow = self.bow_good
                     cal["phase"] = "done"
                 if cal["phase"] == "done":
                     self.cal = None
@@ -623,7 +654,7 @@ class Controller:
             else:
                 self.window = 0
             if self.state == self.S_LOCKED and self.fractional and not self.fault:
-                self._lms_step(11, self.near_integer)
+                self._lms_step(GEAR_WRAP if self.near_integer else GEAR_TRACK, self.near_integer)
 
         if self.state in (self.S_ACQUIRE, self.S_CALIBRATE, self.S_LOCKED):
             self._offset_step(self.sign_q)
@@ -637,11 +668,10 @@ class Controller:
         if self.accumulator.busy:
             self.accumulator.busy -= 1
         else:
-            self.words = self.accumulator.pair(self.gain, run, self.mode == "integer")
+            self.words = self.accumulator.pair(self.gain, run, self.mode == "integer", self.bow)
         (mod_a, code_a, res_a), (mod_b, code_b, res_b) = self.words
-        half = self.gain << 12
-        self.history.append((2 * code_a * self.accumulator.freq_word >= half,
-                             2 * code_b * self.accumulator.freq_word >= half,
+        self.history.append(((res_a >> 15, int(bow_shape(res_a) >= MIDDLE)),
+                             (res_b >> 15, int(bow_shape(res_b) >= MIDDLE)),
                              mod_a != 1, mod_b != 1))
         self.history = self.history[-8:]
         band = self.search["band"] if self.search is not None else self.band
@@ -667,7 +697,7 @@ def frequency_word(p_word):
 
 
 def cold_start(params, p_word, mode="fractional", seed=1, gain_word=GAIN_RESET,
-               max_us=60.0):
+               max_us=60.0, locked_clocks=64):
     """Run the reference controller around the plant from reset until lock
     and the end of calibration, or until max_us."""
     freq_word = frequency_word(p_word)
@@ -677,15 +707,20 @@ def cold_start(params, p_word, mode="fractional", seed=1, gain_word=GAIN_RESET,
     clocks = int(round(max_us * 1e-6 / clock_period))
     sense = plant.clock(Drive())
     lock_clock = None
+    calibrated = False
     for clock in range(clocks):
         drive = controller.clock(sense)
         sense = plant.clock(drive)
+        calibrated |= controller.state == Controller.S_LOCKED
         if controller.lock and lock_clock is None:
             lock_clock = clock
-        if lock_clock is not None and clock >= lock_clock + 64:
+        if lock_clock is not None and clock >= lock_clock + locked_clocks:
             break
     k_final = controller.gain / 16
     return {
+        "p": freq_word / 65536,
+        "calibrated": calibrated,
+        "bow_final": controller.bow / 32,
         "locked": lock_clock is not None and controller.lock,
         "lock_time_us": (lock_clock + 1) * clock_period * 1e6 if lock_clock is not None else math.inf,
         "dtc_gain_error_pct": (k_final / plant.k_bench - 1) * 100,

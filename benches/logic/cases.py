@@ -7,6 +7,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Timer
 
 from alloq.model.params import LoopParams
@@ -49,6 +50,10 @@ def word(p):
 
 def signed6(value):
     return value - 64 if value & 32 else value
+
+
+def signed13(value):
+    return value - 8192 if value & 4096 else value
 
 
 class Bench:
@@ -351,6 +356,33 @@ async def near_integer(dut):
     bench.figures["gain_error_after_drift_pct"] = round(error, 3)
     bench.check(abs(error) <= 0.5, f"K {error:.2f} % from the drifted DTC gain after 24 us")
     bench.check(bench.lock, "lock lost while K followed the drift")
+    bench.finish()
+
+
+@cocotb.test()
+async def bowed_dtc(dut):
+    # A DTC whose delay sags by 6 ps in the middle of the codes that P = 14.3
+    # uses needs B = 6 ps / LSB codes of bow. A bow vote of the wrong sign
+    # drives B to its bound instead.
+    p = 14.3
+    lsb = PLANT["dtc_lsb"]
+    span = 1 / 250e6 / lsb / p
+    x = np.arange(1024) / span
+    sag = 6e-12
+    bench = Bench(dut, "bowed_dtc", dtc_inl=-sag * np.clip(4 * x * (1 - x), 0, None))
+    await bench.start(p)
+    lock_us = await bench.lock_within(40)
+    bench.check_locked_channel(p, lock_us)
+    await bench.run(64)
+    expected = sag / lsb
+    bow = signed13(int(dut.dtc_calibration.bow_word.value)) / 32
+    error = bench.gain_error_pct()
+    bench.figures["bow_codes"] = round(bow, 3)
+    bench.figures["bow_expected_codes"] = round(expected, 3)
+    bench.figures["gain_error_pct"] = round(error, 3)
+    bench.check(abs(bow - expected) <= 0.1 * expected,
+                f"B {bow:.2f} codes against {expected:.2f} for the DTC's bow")
+    bench.check(abs(error) <= 0.5, f"K {error:.2f} % from the DTC bench gain")
     bench.finish()
 
 

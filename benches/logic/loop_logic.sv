@@ -18,17 +18,22 @@ module loop_logic (
 
     integer      freq_arg;
     integer      gain_arg;
+    integer      bow_arg;
     integer      integer_arg;
     logic [20:0] freq_word;
     logic [17:0] gain_word;
+    logic signed [12:0] bow_word;
     logic        integer_mode;
     logic [11:0] word_a;
     logic [11:0] word_b;
+    logic [1:0]  class_a;
+    logic [1:0]  class_b;
     logic        busy;
     logic        freq_error;
 
     initial begin
         integer_arg = 0;
+        bow_arg     = 0;
         if (!$value$plusargs("freq_word=%d", freq_arg)) begin
             $display("loop_logic error: +freq_word missing");
             $finish;
@@ -38,6 +43,7 @@ module loop_logic (
             $finish;
         end
         void'($value$plusargs("integer_mode=%d", integer_arg));
+        void'($value$plusargs("bow_word=%d", bow_arg));
         if (freq_arg < 0 || freq_arg > 2097151) begin
             $display("loop_logic error: +freq_word %0d outside 0..2097151", freq_arg);
             $finish;
@@ -46,7 +52,12 @@ module loop_logic (
             $display("loop_logic error: +gain_word %0d outside 1..262143", gain_arg);
             $finish;
         end
+        if (bow_arg < -4095 || bow_arg > 4095) begin
+            $display("loop_logic error: +bow_word %0d outside -4095..4095", bow_arg);
+            $finish;
+        end
         freq_word    = 21'(freq_arg);
+        bow_word     = 13'(bow_arg);
         gain_word    = 18'(gain_arg);
         integer_mode = integer_arg != 0;
     end
@@ -109,8 +120,11 @@ module loop_logic (
         .freq_write   (freq_write),
         .freq_word    (freq_word),
         .gain_word    (gain_word),
+        .bow_word     (bow_word),
         .word_a       (word_a),
         .word_b       (word_b),
+        .class_a      (class_a),
+        .class_b      (class_b),
         .busy         (busy),
         .freq_error   (freq_error)
     );

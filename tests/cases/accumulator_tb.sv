@@ -13,13 +13,17 @@ module accumulator_tb;
     logic        freq_write   = 1'b0;
     logic [20:0] freq_word    = '0;
     logic [17:0] gain_word    = '0;
+    logic signed [12:0] bow_word = '0;
     logic [11:0] word_a;
     logic [11:0] word_b;
+    logic [1:0]  class_a;
+    logic [1:0]  class_b;
     logic        busy;
     logic        freq_error;
 
     integer freq_arg;
     integer gain_arg;
+    integer bow_arg      = 0;
     integer integer_arg  = 0;
     integer hold_clocks  = 4;
     integer run_clocks   = 16;
@@ -38,8 +42,8 @@ module accumulator_tb;
     // -------------------------------------------------------------------------
 
     task automatic trace(input string phase);
-        $display("%s %0d busy %b error %b a %b b %b", phase, clock_index, busy, freq_error,
-                 word_a, word_b);
+        $display("%s %0d busy %b error %b a %b b %b class %b %b", phase, clock_index, busy,
+                 freq_error, word_a, word_b, class_a, class_b);
     endtask
 
     task automatic tick(input string phase);
@@ -60,6 +64,7 @@ module accumulator_tb;
             $finish;
         end
         void'($value$plusargs("integer_mode=%d", integer_arg));
+        void'($value$plusargs("bow_word=%d", bow_arg));
         void'($value$plusargs("hold_clocks=%d", hold_clocks));
         void'($value$plusargs("run_clocks=%d", run_clocks));
         void'($value$plusargs("rewrite_word=%d", rewrite_arg));
@@ -67,6 +72,7 @@ module accumulator_tb;
         void'($value$plusargs("reset_at=%d", reset_at));
 
         gain_word    = 18'(gain_arg);
+        bow_word     = 13'(bow_arg);
         integer_mode = integer_arg != 0;
 
         // reset before any clock edge, released away from the edge

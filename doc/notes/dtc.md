@@ -35,6 +35,7 @@ The table defines the printed figures.
 | dtc_gain_codes_per_ref | 4000 ps over dtc_lsb_ps |
 | dtc_inl_ps, inl_pp_ps | largest deviation from that line, and its peak to peak |
 | inl_tone_ps | the INL interpolated at round(k K / (64 P)) for P = 14 + 1/64 and K = dtc_gain_codes_per_ref, less a least-squares line in code (which the gain calibration removes), and the amplitude of its first harmonic over the 64 cycles |
+| channel_tone_ps, channel_tone_bow_ps | the delays of the 64 channel cycles, in residue order (r = k/64), less a least-squares fit on 1 and r, or on 1, r and 4 r (1 - r), and the amplitude of the first harmonic of what is left. The second is what the logic's gain and bow words leave |
 | dtc_dnl_lsb | largest DNL over the steps between neighbouring swept codes |
 | dtc_monotonic | 1 when every step between swept codes is positive |
 | dtc_memory_ps | delay of code 512 after code 1023 less its delay after code 0 |
@@ -48,7 +49,7 @@ The bench takes 158, 157 and 168 s of CPU at tt, slow and fast, against 83 to 12
 
 ## 3. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml dtc --corner CORNER --samples 0` at each corner (schematic, 14 um charging PMOS), with the codes changed at the output edge as the code retimer changes them.
+The table gives the figures of `signoff sim signoff/alloq.toml dtc --corner CORNER --samples 0` at each corner (schematic, 14 um charging PMOS), with the codes changed at the output edge as the code retimer changes them. The two channel tones come from later runs of the same bench on the same cell, whose other figures were the same.
 
 | Figure | tt | slow | fast | Target |
 |---|---|---|---|---|
@@ -58,6 +59,8 @@ The table gives the figures of `signoff sim signoff/alloq.toml dtc --corner CORN
 | dtc_gain_codes_per_ref | 8409.5 | 6040.2 | 13568 | 4096 to 16384 (logic) |
 | inl_tone_ps | 2.0571 | 2.2868 | 1.773 | at most 0.2 |
 | inl_pp_ps | 16.433 | 123.36 | 5.2336 | about 0.5 |
+| channel_tone_ps | 2.7068 | 14.266 | 1.3596 | |
+| channel_tone_bow_ps | 0.23800 | 2.5458 | 0.20529 | at most 0.2 with the bow term |
 | dtc_inl_ps | 12.545 | 96.865 | 3.6036 | |
 | dtc_dnl_lsb | 15.086 | 43.886 | 5.4098 | |
 | dtc_monotonic | 0 | 0 | 0 | 1 |
@@ -68,6 +71,8 @@ The table gives the figures of `signoff sim signoff/alloq.toml dtc --corner CORN
 | dtc_power_mw | 0.44071 | 0.40182 | 0.46299 | 1 |
 
 Range and power meet their budgets at every corner, and the fast corner sets the range. The INL tone misses 0.2 ps by a factor of 9 to 11, and the intrinsic delay misses 200 ps at slow (F5, which stays open). With the code changed at the output edge the slow corner is far worse than the earlier bench showed, which changed the code while the input was low: 123 ps of INL peak to peak and 37.5 ps of memory, against 22.5 ps of INL then. A bit that turns off while the ramp is at the rail leaves its bottom plate at ground, and the falling ramp then pulls that plate below ground, so its switch conducts until the plate recovers (the polarity problem of D1, now from the code change). The mid-code delay moves by about 2 % for 1 % of supply, because the whole mid-code path scales with it. The gain drift was taken from the 10 K step of one run and changes sign between the corners. These figures were not examined further. The loop presets its gain word from its own DTC runs at the corner, and the model bench takes the DTC from its own sweep, which still changes the code while the input is low.
+
+With the gain and bow words of the logic the tone along the channel's own sequence falls to 0.24 ps at tt and 0.21 ps at fast, about the 0.2 ps that the spur budget gives the INL. At slow it stays at 2.5 ps. The sequence was written for K = 11000 from a tt run, so at slow it reaches code 773, where the slow cell's K of about 6040 reaches only code 440 in any channel, and the slow cell's top codes carry the memory and the carry steps of the table above. The model's spur sweep, which takes its INL from every 32nd code, meets -40 dBc at every corner with the bow term (doc/notes/model.md, M1). A channel sequence at each corner's own K is not yet in the bench.
 
 ## 4. Failures
 

@@ -6,6 +6,8 @@ The control logic is the top `control` with the modules `sequencer`, `band_searc
 
 The accumulator rounds each code of r K / P with first-order error feedback, so the rounding error of one step is added to the next. From residue 0 the sum of the code errors is minus the error carried on, at most half a code, and at P = 14 + 1/64 the rounding tone at 3.9 MHz falls from 0.048 code with plain rounding to under a tenth of that (tests/test_logic_rounding.py). This changes the code sequence of the transistor loop, whose start conditions hold code 0 and do not depend on it.
 
+The code is r K / P + B q(r) with q(r) = 4 r (1 - r) from the upper 8 residue bits. The bow word B takes out the square term of the DTC's INL over the codes a channel uses, which the gain alone cannot (doc/notes/model.md, M1). The same sign-sign LMS fits it, with the residue middle (q(r) of 2/3 or more) as its regressor in place of the residue half. The last gear of K (K / 4096) runs 256 clocks, and both words are set to their mean over it. Averaging took the worst gain residue over 40 cold starts (five channels, eight seeds, plan parameters with a 5 ps bow) from 0.38 % with the old last gear (K / 2048, its last value) to 0.12 %, and finer gears without the mean did not go below 0.11 % (hand runs of alloq/model/timeloop.py with the gear constants changed). In lock K tracks with a step of K / 65536, except in a near-integer channel, where it votes only at wraps and keeps K / 2048. The accumulator hands the residue half and middle of each word to the calibration beside the word, and the testbench declares both.
+
 The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register that the code retimer is to get. The transistor retimer of today has no word register, and for it `WORD_LATENCY` must be 0.
 
 ## 2. Design failures
@@ -14,7 +16,9 @@ The failures met while the logic and its bench were built are listed below with 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The accumulator tests failed to elaborate once the accumulator had residue outputs for the LMS | The accumulator testbench connects the module with `.*`, which needs a signal for every port | The accumulator was left unchanged. The calibration takes the residue half from the code instead (code x 2P at least K, no divider) |
+| The accumulator tests failed to elaborate once the accumulator had residue outputs for the LMS | The accumulator testbench connects the module with `.*`, which needs a signal for every port | The accumulator was left unchanged, and the calibration took the residue half from the code (code x 2P at least K, no divider). With the bow term the code no longer tells the residue, so the accumulator now gives the residue classes and the testbench declares them |
+| The bow's shape came out near 2^16 for most residues in the first RTL (accumulator tests, residue classes wrong from the first word) | `16'(~upper)` extends the 8-bit residue to 16 bits before it inverts, so the upper byte of the inverse is all ones | The inverse is formed in an 8-bit variable first. The accumulator tests check the residue classes against the bit-true Python reference, and a known-answer test gives the codes with B = 10 codes |
+| With the fine tracking step (K / 65536) the near-integer case missed: K stayed 0.99 % from a DTC drifted by 1 % after 24 us | In a near-integer channel K votes only at wraps, 47 times in 24 us at P = 14 + 1/128, so the fine step cannot follow | A near-integer channel keeps the step K / 2048 in lock. The case passes with K +0.07 % after the drift |
 | The plant started 2 ns out of phase, and a loop started exactly at its frequency still held 10 ps after 100 clocks | The first frame starts half a reference period before reference edge 1, while the first divider edge was set a whole divider period after it | The first divider edge is set half a period ahead, so it meets reference edge 1 at 7 GHz |
 | Loss of lock was never counted after a large oscillator jump | The window monitor saw vtune at the rail for 16 clocks and re-acquired before the 256-cycle count window ended | The window monitor acts only on clocks with exactly two divider edges, so a slipping loop is left to the count window |
 | A reference controller one clock off in its sign pairing drove K to its bound at P = 13.7 and 14.3 | A sign paired with a neighbouring residue votes against the gain when the fraction lies above 1/2 | The pairing depth is a parameter in both the RTL and the model, and tests/test_logic.py holds the wrong depths as failing cases |

@@ -24,11 +24,13 @@ A pump that conducts for t_on each period passes noise faster than its pulse sca
 
 Random jitter is the square root of the integral of the output phase density from 10 kHz to 100 MHz, over 2 pi N f_ref. The integral is exact for a power law between neighbouring frequency points. ngspice has no periodic noise analysis and its devices are silent in transient runs, so the jitter and phase noise here are estimates from .noise at bias points and simulated sensitivities. No transient gives random jitter. The oscillator figure of merit at 1 MHz is -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), with P the core's supply power.
 
-The fractional spur follows the accumulator cycle by cycle (`spur.py`). The 16-bit residue r_n steps by the fraction, the code is c_n = r_n K / P rounded with first-order error feedback, and the calibrated gain word is K = (1 + g) T_ref / LSB. The timing error at the detector is
+The fractional spur follows the accumulator cycle by cycle (`spur.py`). The 16-bit residue r_n steps by the fraction, and the code is c_n = r_n K / P + B q(r_n), rounded with first-order error feedback, where q(r) = 4 r (1 - r) is formed from the upper 8 residue bits as the logic forms it. K and B are the gain and bow words that a cold start of the cycle-by-cycle loop leaves in that very channel, so the gain residue and the bow that the calibration misses enter the spur as they are, never as a typed-in value. The timing error at the detector is
 
-    e_n = LSB c_n - r_n T_ref / P + INL(c_n)
+    e_n = LSB c_n + INL(c_n) - r_n T_ref / P
 
-over one period of the residue (up to 65536 cycles). A tone of peak amplitude a at offset f_m gives a sideband of 20 log10(pi N f_ref a abs(H(f_m))) dBc. The architecture's limit of 0.445 ps at 7.15 GHz for -40 dBc follows from it. The INL is taken against the line that a calibration in the channel fits, over the codes that the channel uses, and g is plus or minus 0.05%, the finest gear step of the LMS. The worst tone is taken over these channels: P = 13.7 and 14.3, 14 plus and minus one LSB (2^-16) and plus and minus 1/64, and 14 plus and minus 0.7, 1 and 1.4 times the closed-loop peak frequency over f_ref.
+over one period of the residue (up to 65536 cycles), with the DTC's LSB and INL as the cold start's plant has them. A tone of peak amplitude a at offset f_m gives a sideband of 20 log10(pi N f_ref a abs(H(f_m))) dBc. The architecture's limit of 0.445 ps at 7.15 GHz for -40 dBc follows from it. The worst tone is taken over these channels: P = 13.7 and 14.3, 14 plus and minus one LSB (2^-16) and plus and minus 1/64, and 14 plus and minus 0.7, 1 and 1.4 times the closed-loop peak frequency over f_ref.
+
+The gain residue of a channel is the slope in r of a least-squares fit of e_n on 1, r and q(r), as a fraction of the divider period T_ref / P. It is the gain error that the spur sees after the bow is taken out. The DTC gain error of a cold start compares K with the gain of a line and square term fitted by least squares to the delays of the codes that the channel uses, which is the law the calibration fits.
 
 ## 2. Bench
 
@@ -48,7 +50,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | dtc_sweep | DTC loaded by the detector and a retimer clock pin, every 32nd code to 640, code 1023 and bypass | range, LSB and INL |
 | dtc_transfer, dtc_noise | DTC input high with the ramp node held at the threshold stage's trip | ramp current and its noise |
 
-The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs a cold start at P = 13.7, 14.0, 14 + 1/64 and 14.3 with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code.
+The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs a cold start at P = 13.7, 14.0, 14 + 1/64 and 14.3 with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code. The DTC of that loop has the LSB of a line fitted over the codes of P = 14 and the INL of every swept code against that line, interpolated between the swept codes. The spur sweep runs one more cold start in each of its twelve channels and leaves a table of the words, residues and spurs in `spur_sweep.txt` of the run folder.
 
 The bench prints the figures below. bandwidth_mhz and phase_margin_deg are printed once for each of the three channels, and lock_time_us and dtc_gain_error_pct once for each cold-start channel, so that every value is judged.
 
@@ -58,14 +60,16 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | rj_SOURCE_ps | the part of each source, model estimate |
 | vco_fom_db, vco_pn_1mhz_dbc | oscillator figure of merit and L(1 MHz), free running, model estimate |
 | frac_spur_dbc, frac_spur_offset_mhz | worst fractional spur over the sweep and its offset |
+| dtc_gain_residue_pct, dtc_bow_codes | gain residue of each sweep channel after its cold start, and B at the closed-loop peak channel |
 | dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
 | bandwidth_mhz, phase_margin_deg | unity-gain frequency and margin of G |
 | lock_time_us, dtc_gain_error_pct | cold start of the cycle-by-cycle loop |
+| dtc_gain_line_pct | K of each cold start against the slope of a line alone fitted to the same codes, for reference |
 | bench_cpu_s | CPU time of every deck of the bench, split by deck in `deck_cpu.txt` of the run folder |
 
 ## 3. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER`, one run at each corner on the schematic netlists. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin) or the four cold-start channels.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin) or the four cold-start channels.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -78,18 +82,21 @@ The table gives the figures of `signoff sim signoff/alloq.toml model --corner CO
 | Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
 | Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur | -25.9 dBc (missed) | -27.1 dBc (missed) | -28.8 dBc (missed) | -40 dBc |
-| Offset of the worst spur | 1.88 MHz | 2.13 MHz | 2.07 MHz | |
+| Worst fractional spur, after each channel's cold start | -42.07 dBc | -40.39 dBc | -43.77 dBc | -40 dBc |
+| Offset and channel of the worst spur | 1.88 MHz, 14 - peak | 2.98 MHz, 14 - 0.7 peak | 1.45 MHz, 14 + 0.7 peak | |
+| Bow word B at the closed-loop peak channel | -9.9 codes | -4.6 codes | -14.5 codes | |
+| Gain residue over the twelve sweep channels | 0.0003 to 0.277 % | 0.019 to 0.180 % | 0.012 to 0.161 % | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
 | Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
 | Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
 | Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
-| Lock time, cold start | 14.2 to 25.2 us | 14.2 to 16.6 us | 14.3 to 16.1 us | 30 us |
-| DTC gain error after LMS | 0.44 to 0.89% | 0.35 to 0.96% | 0.94 to 1.36% | 2% |
+| Lock time, cold start | 16.2 to 18.0 us | 16.2 to 18.1 us | 16.3 to 18.0 us | 30 us |
+| DTC gain error after LMS, against line and square term | 0.011 to 0.184 % | 0.014 to 0.096 % | 0.057 to 0.193 % | 2 % |
+| The same K against a line alone | -0.21 to -0.02 % | -0.81 to -0.65 % | +1.83 to +2.18 % | |
 | Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
 | Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
 | Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
-| CPU time of the bench | 415 s | 404 s | 437 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 158 s | 153 s | 153 s | 600 s |
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -107,13 +114,17 @@ The estimate leaves out the following, each of which would need its own run:
 
 ## 5. Failures
 
-**M1. Fractional spur (missed).** The worst spur is -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gives -25.9 dBc from the INL alone, -58.4 dBc from the 0.05% gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows for the constant-slope DTC. The fix lies in the DTC (the constant-slope cell, or a bow term in the code fitted by the LMS), not in the model. Attempt 1 is this run. The row stays open with the figures above.
+**M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
+
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -42.07 dBc at tt, -40.39 dBc at slow and -43.77 dBc at fast (runs of section 3), so the row is met at every corner, with 0.4 dB of margin at slow. B settles at -9.9, -4.6 and -14.5 codes, so the DTC's delay bows above its line in the middle of the codes.
+
+The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
 **M2. Filter fit at the slow corner.** The first slow run fitted the five filter elements to the transimpedance up to 2 GHz and missed by 0.116 (log ratio or radian). Above about 500 MHz the lumped filter no longer follows the measured phase at slow. The sweep now stops at 500 MHz, where the largest misfit is under 0.05 at every corner. The loop's crossover (4 MHz) and third pole lie well below it. Note that Z(s) fixes only four coefficients, so the five elements printed are one equivalent set and R3, C2 and C3 are not unique.
 
 **M3. Full scale of the DTC at the slow corner.** With the dtc bench's 1.1 ns input pulse, code 1023 took 1.28 ns at slow, longer than the pulse, and the falling input reset the ramp. The model's sweep holds the input high for 1.5 ns.
 
-**M4. Cold start (repaired).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured.
+**M4. Cold start (repaired).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. The figures of this item come from the runs before the bow term. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured.
 
 The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 3 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
 
