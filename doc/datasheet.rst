@@ -365,14 +365,15 @@ limits are given in ``doc/notes/model.md``.
      - 186.2 dB
      - 174 dB stretch
    * - Worst fractional spur, twelve channels after their own cold starts
-     - -42.07 dBc
-     - -40.39 dBc
-     - -43.77 dBc
+     - -43.61 dBc
+     - -40.16 dBc
+     - -43.89 dBc
      - -40 dBc
-   * - DTC gain residue left by the LMS, twelve channels
-     - 0.28 %
-     - 0.18 %
-     - 0.16 %
+   * - DTC gain residue left by the LMS, worst of 44 cold starts and twelve
+       sweep channels
+     - 0.32 %
+     - 0.20 %
+     - 0.22 %
      - 0.1 % (plan)
    * - DTC range, code 0 to 1023
      - 488.1 ps
@@ -389,23 +390,23 @@ limits are given in ``doc/notes/model.md``.
      - 53.2 to 54.0 deg
      - 59.2 to 59.3 deg
      - 45 deg
-   * - Lock from cold start, four channels
-     - 16.2 to 18.0 us
-     - 16.2 to 18.1 us
-     - 16.3 to 18.0 us
+   * - Lock from cold start, worst of eleven channels and four seeds
+     - 17.13 us
+     - 17.06 us
+     - 17.42 us
      - 30 us
-   * - DTC gain error after LMS against a line and square term, four
-       channels
-     - 0.011 to 0.184 %
-     - 0.014 to 0.096 %
-     - 0.057 to 0.193 %
+   * - DTC gain error after LMS against a line and square term, worst of 44
+       cold starts
+     - 0.272 %
+     - 0.182 %
+     - 0.226 %
      - 2 %
 
 The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
 (model estimate). The pump's noise during the detector's reset pulse sets
 most of the jitter. The DTC's INL bows by 4.6 ps peak to peak over the codes
 of the worst channel at tt, and the logic's bow word takes the square term of
-it out, which brings the fractional spur below -40 dBc at every corner (0.4 dB
-of margin at slow). The spur is taken from the DTC's INL at every 32nd code,
+it out, which brings the fractional spur below -40 dBc at every corner (0.16 dB
+of margin at slow, one seed a channel). The spur is taken from the DTC's INL at every 32nd code,
 so finer bit weights and the memory of the last edge are not in it
 (``doc/notes/model.md``, M1).

@@ -264,7 +264,7 @@ finding and the run that covers it.
        it gave 5.5 ps of INL tone and lost the model's ``lock_time`` and
        ``dtc_gain`` rows (doc/notes/dtc.md D7 to D12). The fallback, a bow
        term fitted by the LMS, meets the model's ``frac_spur`` at every
-       corner (-42.07, -40.39 and -43.77 dBc, model bench, this release,
+       corner (-43.61, -40.16 and -43.89 dBc, model bench, this release,
        doc/notes/model.md M1). The cell's own targets (INL tone 0.2 ps,
        intrinsic delay under 200 ps at slow) stay open.
    * - F6
@@ -406,9 +406,10 @@ come.
        ``channel_tone_bow_ps`` (0.24, 2.55 and 0.21 ps). The model's spur
        sweep takes K and B from a cold start in each of its channels and
        prints ``dtc_gain_residue_pct`` (up to 0.28, 0.18 and 0.16 % at tt,
-       slow and fast, above the 0.1 % aimed at), with ``frac_spur`` met at
-       every corner (this release). A residue of 0.1 % over channels and
-       seeds is to come.
+       slow and fast, above the 0.1 % aimed at, and 0.32, 0.20 and 0.22 %
+       over the 44 cold starts), with ``frac_spur`` met at every corner
+       (this release). A residue of 0.1 % over channels and seeds is to
+       come.
    * - H4
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious
@@ -420,12 +421,20 @@ come.
      - serious
      - Lock qualified on the sign's balance, and a cold-start sweep of
        channels and seeds.
-     - The model's ``lock_time_us`` over that sweep (to come).
+     - The model's ``lock_time_us`` is the worst of 44 cold starts (eleven
+       channels from 13.7 to 14.3 with 14 plus and minus 2^-16, 1/256, 1/128
+       and 1/64, four seeds): 17.13, 17.06 and 17.42 us at tt, slow and fast
+       with the balance rule, and logic bench cases at 14 - 1/64 and
+       14 + 1/256 (this release). The finding's case was not reproduced with
+       this release's calibration, where the earlier rule also locked in
+       18.4 us at tt.
    * - H6
      - A sign stuck after lock walks K to its bound unseen.
      - serious
      - The stuck, bound and trim checks run while K tracks.
-     - A logic bench case with the signs forced after lock (to come).
+     - Logic bench case ``stuck_sign_after_lock``: fault after 4.1 us, K
+       within 0.01 % (this release); without the checks in lock it missed,
+       K 2.6 % off and no fault.
    * - H7
      - The step comparison passes a model 30 % off in bandwidth.
      - serious

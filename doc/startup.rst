@@ -240,6 +240,11 @@ modulus other than 14), because between wraps the loop follows the residue
 ramp and the sign carries nothing about K, and there the step of K is
 K / 2048 because wraps are rare.
 
+The same checks run while K tracks in lock. A sign that stuck after lock
+would otherwise walk K to a bound with lock still shown. A hit there sets the
+calibration fault, returns K and B to the words that the last calibration
+left, and stops tracking.
+
 A calibration fault is set when K or the trim sits at a bound for 1024
 updates, when K is still at a bound after the last gear, when the sign has
 not changed for 1024 reference cycles, or when calibration runs past 2000
@@ -255,7 +260,10 @@ calibration starts.
 
 The lock detector runs in the locked state. It declares lock after 128
 consecutive clocks (256 reference cycles) with exactly two divider edges each
-and a sign that changes at least once every 32 reference cycles. In lock it
+whose 256 signs hold from 32 to 224 ones. A window that fails the sign
+balance starts the next one. The balance is taken over the whole window
+because in a near-integer channel the residue ramp holds the sign on one
+side for up to about 144 cycles while the loop is locked. In lock it
 counts divider edges in windows of 256 reference cycles. A window whose count
 is not 256 clears lock, adds one to LOSSES and returns the sequencer to band
 search.
@@ -304,14 +312,18 @@ write of the enable bit.
      - lock 16.2 us, K -0.01 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
-     - lock 8.7 us, trim -6
+     - lock 8.0 us, trim -7
    * - cold_hold
      - lock, K unchanged, trim moved
      - lock 8.0 us, trim -6
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 18.0 us, K -0.10 %, +0.07 % after the drift
+     - lock 17.1 us, K -0.05 %, +0.02 % after the drift
+   * - near_integer_below, near_integer_above
+     - P = 14 - 1/64 and 14 + 1/256, lock within 30 us with vtune in the
+       window
+     - lock 17.1 us in both
    * - bowed_dtc
      - a DTC whose delay sags by 6 ps in the middle of the codes of
        P = 14.3, lock within 30 us, B within 10 % of 6 ps / LSB, K within
@@ -323,6 +335,10 @@ write of the enable bit.
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
      - fault after 3.7 us
+   * - stuck_sign_after_lock
+     - P = 14.2 locked, then both signs held at 1: calibration fault, K within
+       1 % of its value at lock, fault bit in STATUS
+     - fault after 4.1 us, K moved 0.01 %
    * - slow_dtc
      - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
        30 us, K within 2 %, no fault

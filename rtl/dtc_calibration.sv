@@ -318,6 +318,15 @@ module dtc_calibration #(
             else if (gain_bound != 11'(BOUND_UPDATES))
                 gain_bound <= gain_bound + 11'd1;
 
+            if (phase == IDLE && updating && (stuck || gain_bound == 11'(BOUND_UPDATES)
+                                              || trim_bound == 11'(BOUND_UPDATES))) begin
+                // A sign stuck in lock would walk K to a bound, so tracking
+                // stops and the words of the last calibration return.
+                fault     <= 1'b1;
+                gain_word <= gain_good;
+                bow_word  <= bow_good;
+            end
+
             if (start) begin
                 phase       <= CENTRE;
                 gear        <= 4'(GEAR_FIRST);
@@ -369,6 +378,8 @@ module dtc_calibration #(
                             done      <= 1'b1;
                             gain_word <= 18'((gain_total + 26'(gain_next)) >> 8);
                             bow_word  <= 13'((bow_total + 21'(bow_next)) >>> 8);
+                            gain_good <= 18'((gain_total + 26'(gain_next)) >> 8);
+                            bow_good  <= 13'((bow_total + 21'(bow_next)) >>> 8);
                         end else begin
                             gear <= gear + 4'd1;
                         end

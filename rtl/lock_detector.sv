@@ -20,36 +20,13 @@ module lock_detector (
     localparam int QUALIFY_CLOCKS = 128;    // 256 reference cycles
     localparam int WINDOW_CLOCKS  = 128;
     localparam int WINDOW_EDGES   = 256;
-    localparam int SIGN_GAP_MAX   = 32;     // reference cycles
 
-    // -------------------------------------------------------------------------
-    // Sign activity
-    // -------------------------------------------------------------------------
-
-    // signs[0] is the earlier comparison of the pair
-    logic       sign_last;
-    logic [6:0] sign_gap;
-    logic [6:0] sign_gap_next;
-
-    logic sign_now;
-    logic sign_before;
-
-    assign sign_now      = signs[1];
-    assign sign_before   = signs[0];
-    assign sign_gap_next = sign_now != sign_before  ? 7'd0
-                         : sign_before != sign_last ? 7'd1
-                         : sign_gap >= 7'd126       ? sign_gap
-                         :                            sign_gap + 7'd2;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sign_last <= 1'b0;
-            sign_gap  <= '0;
-        end else begin
-            sign_last <= signs[1];
-            sign_gap  <= sign_gap_next;
-        end
-    end
+    // Lock asks for a sign that crosses over within the qualifying window,
+    // not for a change every few cycles: in a near-integer channel the
+    // residue ramp holds the sign on one side for up to 144 cycles while
+    // the loop is locked within 2 ps.
+    localparam int BALANCE_LOW    = 32;     // ones among 256 signs
+    localparam int BALANCE_HIGH   = 224;
 
     // -------------------------------------------------------------------------
     // Qualification and window count
@@ -57,16 +34,22 @@ module lock_detector (
 
     logic       locked;
     logic [7:0] qualify_count;
+    logic [8:0] ones;
+    logic [8:0] ones_total;
     logic [7:0] window_clocks;
     logic [9:0] window_edges;
     logic [9:0] window_total;
+    logic       balanced;
 
+    assign ones_total   = ones + 9'(signs[1]) + 9'(signs[0]);
+    assign balanced     = ones_total >= 9'(BALANCE_LOW) && ones_total <= 9'(BALANCE_HIGH);
     assign window_total = window_edges + 10'(edges);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             locked        <= 1'b0;
             qualify_count <= '0;
+            ones          <= '0;
             window_clocks <= '0;
             window_edges  <= '0;
             loss_of_lock  <= 1'b0;
@@ -75,15 +58,21 @@ module lock_detector (
             if (!enable) begin
                 locked        <= 1'b0;
                 qualify_count <= '0;
+                ones          <= '0;
                 window_clocks <= '0;
                 window_edges  <= '0;
             end else if (!locked) begin
-                if (edges != 3'd2 || sign_gap_next > 7'(SIGN_GAP_MAX))
+                if (edges != 3'd2) begin
                     qualify_count <= '0;
-                else if (qualify_count == 8'(QUALIFY_CLOCKS - 1))
-                    locked <= 1'b1;
-                else
+                    ones          <= '0;
+                end else if (qualify_count == 8'(QUALIFY_CLOCKS - 1)) begin
+                    locked        <= balanced;
+                    qualify_count <= '0;
+                    ones          <= '0;
+                end else begin
                     qualify_count <= qualify_count + 8'd1;
+                    ones          <= ones_total;
+                end
                 window_clocks <= '0;
                 window_edges  <= '0;
             end else if (window_clocks == 8'(WINDOW_CLOCKS - 1)) begin
@@ -92,6 +81,7 @@ module lock_detector (
                 if (window_total != 10'(WINDOW_EDGES)) begin
                     locked        <= 1'b0;
                     qualify_count <= '0;
+                    ones          <= '0;
                     loss_of_lock  <= 1'b1;
                 end
             end else begin

@@ -149,7 +149,8 @@ def test_kick_times_step_through_the_period():
 
 def test_cold_start_figures_for_every_channel():
     results = bench.cold_start_figures(LoopParams())
-    assert set(results) == set(bench.COLD_START_CHANNELS)
+    assert set(results) == {(p, seed) for p in bench.COLD_START_CHANNELS
+                            for seed in bench.COLD_START_SEEDS}
     for result in results.values():
         assert result["locked"]
         assert 0 < result["lock_time_us"] < 60

@@ -442,7 +442,10 @@ def spur_sweep(params_by_p, loop_params, peak_frequency, seed=1):
 
 # Channels of the cold-start runs: the range ends, the middle and a
 # near-integer channel, where the LMS trains on a nearby word.
-COLD_START_CHANNELS = (13.7, 14.0, 14.0 + 1 / 64, 14.3)
+COLD_START_CHANNELS = (13.7, 14.0, 14.3,
+                       14 + 1 / 65536, 14 - 1 / 65536, 14 + 1 / 256, 14 - 1 / 256,
+                       14 + 1 / 128, 14 - 1 / 128, 14 + 1 / 64, 14 - 1 / 64)
+COLD_START_SEEDS = (1, 2, 3, 4)
 
 
 def band_plan(tuning):
@@ -478,10 +481,10 @@ def fitted_gain(params, p):
 
 
 def cold_start_figures(params):
-    """Lock time and DTC gain error from the cycle-by-cycle loop, one pair
-    for each channel. A missing loop or a run that does not lock is
-    reported and its figures are not printed, so that their rows fail as
-    unmeasured rather than pass on a placeholder."""
+    """Lock time, DTC gain error and gain residue from the cycle-by-cycle
+    loop, for each channel and seed, keyed by (P, seed). A missing loop or a
+    run that does not lock is reported and its figures are not printed, so
+    that their rows fail as unmeasured rather than pass on a placeholder."""
     try:
         from alloq.model.timeloop import cold_start
     except ImportError as error:
@@ -489,20 +492,23 @@ def cold_start_figures(params):
               f"cold_start cannot be imported ({error})", file=sys.stderr)
         return None
     results = {}
-    for p in COLD_START_CHANNELS:
-        result = cold_start(params, p, mode="fractional", seed=1)
+    for p, seed in ((p, seed) for p in COLD_START_CHANNELS for seed in COLD_START_SEEDS):
+        result = cold_start(params, p, mode="fractional", seed=seed)
         for key in ("locked", "lock_time_us", "dtc_gain_error_pct"):
             if key not in result:
                 raise BenchError(f"cold_start gave no {key}")
         if not result["locked"] or not math.isfinite(result["lock_time_us"]):
-            print(f"model bench: cold start at P = {p:.6f} did not lock (band "
+            print(f"model bench: cold start at P = {p:.6f}, seed {seed} did not lock (band "
                   f"{result.get('band')}, calibration fault {result.get('cal_fault')}, "
                   f"K {result.get('k_final')}), so lock_time_us and dtc_gain_error_pct "
                   f"are not printed", file=sys.stderr)
             return None
         result["dtc_gain_error_pct"] = (result["k_final"] / fitted_gain(params, p) - 1) * 100
         result["dtc_gain_line_pct"] = (result["k_final"] / result["k_bench"] - 1) * 100
-        results[p] = result
+        if p != 14.0:
+            error, residue = spur.calibrated_error(p, params, result["k_final"], result["bow_final"])
+            result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, p, params.t_ref)
+        results[p, seed] = result
     return results
 
 
@@ -620,10 +626,17 @@ def main():
     loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=swept_inl, **band_plan(tuning))
     calibration = cold_start_figures(loop_params)
     if calibration is not None:
-        for p, result in calibration.items():
-            print(f"lock_time_us = {result['lock_time_us']:.3f}")
-            print(f"dtc_gain_error_pct = {abs(result['dtc_gain_error_pct']):.4f}")
-            print(f"dtc_gain_line_pct = {result['dtc_gain_line_pct']:.4f}")
+        slowest = max(calibration, key=lambda key: calibration[key]["lock_time_us"])
+        widest = max(calibration, key=lambda key: abs(calibration[key]["dtc_gain_error_pct"]))
+        print(f"lock_time_us = {calibration[slowest]['lock_time_us']:.3f}")
+        print(f"lock_time_channel = {slowest[0]:.6f}")
+        print(f"lock_time_seed = {slowest[1]}")
+        print(f"dtc_gain_error_pct = {abs(calibration[widest]['dtc_gain_error_pct']):.4f}")
+        print(f"dtc_gain_error_channel = {widest[0]:.6f}")
+        print(f"dtc_gain_error_seed = {widest[1]}")
+        lines = [abs(result["dtc_gain_line_pct"]) for result in calibration.values()]
+        print(f"dtc_gain_line_pct = {max(lines):.4f}")
+        print(f"cold_starts = {len(calibration)}")
         print(f"band_step_mhz = {loop_params.band_step / 1e6:.2f}")
 
     # fractional spurs from the words that each channel's calibration leaves
@@ -632,12 +645,18 @@ def main():
         worst_name, worst_level, worst_offset = spur.worst(results)
         print(f"frac_spur_dbc = {worst_level:.2f}")
         print(f"frac_spur_offset_mhz = {worst_offset / 1e6:.4f}")
-        for name, result in calibrations.items():
-            print(f"dtc_gain_residue_pct = {abs(result['gain_residue_pct']):.4f}")
-        worst_residue = max(calibrations, key=lambda key: abs(calibrations[key]["gain_residue_pct"]))
+        residues = {(f"{result['p']:.6f}", 1): result["gain_residue_pct"]
+                    for result in calibrations.values()}
+        if calibration is not None:
+            residues.update({(f"{p:.6f}", seed): result["gain_residue_pct"]
+                             for (p, seed), result in calibration.items()
+                             if "gain_residue_pct" in result})
+        worst_residue = max(residues, key=lambda key: abs(residues[key]))
+        print(f"dtc_gain_residue_pct = {abs(residues[worst_residue]):.4f}")
+        print(f"dtc_gain_residue_channel = {worst_residue[0]}")
+        print(f"dtc_gain_residue_seed = {worst_residue[1]}")
         print(f"dtc_bow_codes = {calibrations['14+peak*1.0']['bow_final']:.3f}")
         print(f"worst spur channel: {worst_name}", file=sys.stderr)
-        print(f"worst gain residue channel: {worst_residue}", file=sys.stderr)
         with open(Path(env["SIGNOFF_DIR"]) / SPUR_FILE, "w") as table:
             table.write("# model estimate: every sweep channel after its own cold start\n")
             table.write("# channel p k_codes b_codes gain_residue_pct lock_time_us spur_dbc offset_mhz\n")

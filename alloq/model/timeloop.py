@@ -328,6 +328,9 @@ GEAR_WRAP = 11                  # while locked, in a near-integer channel
 GEAR_CLOCKS = 128
 LAST_GEAR_CLOCKS = 256
 MIDDLE = 10923                  # 4 r (1 - r) >= 2/3 in units of 2^-14
+QUALIFY_CLOCKS = 128            # 256 reference cycles with two edges a clock
+BALANCE_LOW = 32                # ones among the window's 256 signs
+BALANCE_HIGH = 224
 
 
 def gray_to_binary(gray):
@@ -404,6 +407,7 @@ class Controller:
         self.gain_good = gain_word
         self.bow = 0
         self.bow_good = 0
+        self.track_bound = 0
         self.trim = 0
         self.state = self.S_RESET
         self.clocks = 0
@@ -424,7 +428,7 @@ class Controller:
         self.moving = False
         self.cal = None
         self.offset = {"clocks": 0, "ones": 0, "last": 0, "balanced": False}
-        self.detector = {"qualify": 0, "window": 0, "edges": 0}
+        self.detector = {"qualify": 0, "ones": 0, "window": 0, "edges": 0}
         self.words = [(1, 0, 0), (1, 0, 0)]
         self.sign_q = (0, 0)
         self.window_meta = (False, False, False)
@@ -523,16 +527,19 @@ class Controller:
         self.gain = min(max(self.gain + votes * step, GAIN_MIN), GAIN_MAX)
         self.bow = min(max(self.bow + bow_votes * (1 << max(5 - (shift - GEAR_FIRST), 0)), -BOW_LIMIT), BOW_LIMIT)
 
-    def _detector_step(self, edges):
+    def _detector_step(self, edges, signs):
         detector = self.detector
         if not self.lock:
-            if edges != 2 or self.gap > 32:
-                detector["qualify"] = 0
-            else:
-                detector["qualify"] += 1
-                if detector["qualify"] == 128:
+            if edges != 2:
+                detector.update(qualify=0, ones=0)
+                return False
+            detector["qualify"] += 1
+            detector["ones"] += signs[0] + signs[1]
+            if detector["qualify"] == QUALIFY_CLOCKS:
+                if BALANCE_LOW <= detector["ones"] <= BALANCE_HIGH:
                     self.lock = True
                     detector.update(window=0, edges=0)
+                detector.update(qualify=0, ones=0)
             return False
         detector["window"] += 1
         detector["edges"] += edges
@@ -542,7 +549,7 @@ class Controller:
         detector.update(window=0, edges=0)
         if lost:
             self.lock = False
-            detector["qualify"] = 0
+            detector.update(qualify=0, ones=0)
         return lost
 
     # -------------------------------------------------------------------------
@@ -620,8 +627,8 @@ class Controller:
                             cal["bound"] = 1024
                         elif cal["gear"] == GEAR_LAST:
                             cal["phase"] = "done"
-                            self.gain = cal["gain_sum"] // LAST_GEAR_CLOCKS
-                            self.bow = cal["bow_sum"] // LAST_GEAR_CLOCKS
+                            self.gain = self.gain_good = cal["gain_sum"] // LAST_GEAR_CLOCKS
+                            self.bow = self.bow_good = cal["bow_sum"] // LAST_GEAR_CLOCKS
                         else:
                             cal["gear"] += 1
                 elif self.offset["balanced"]:
@@ -643,7 +650,7 @@ class Controller:
                 self.state = self.S_LOCKED
         elif state == self.S_LOCKED:
             outside = vtune_low or vtune_high
-            if self._detector_step(edges):
+            if self._detector_step(edges, self.sign_q):
                 self.state = self.S_BAND
             elif self.lock and edges == 2 and outside:
                 self.window += 1
@@ -655,12 +662,18 @@ class Controller:
                 self.window = 0
             if self.state == self.S_LOCKED and self.fractional and not self.fault:
                 self._lms_step(GEAR_WRAP if self.near_integer else GEAR_TRACK, self.near_integer)
+                at_bound = self.gain in (GAIN_MIN, GAIN_MAX)
+                self.track_bound = self.track_bound + 1 if at_bound else 0
+                if self.gap >= 1024 or self.track_bound >= 1024:
+                    self.fault = True
+                    self.gain = self.gain_good
+                    self.bow = self.bow_good
 
         if self.state in (self.S_ACQUIRE, self.S_CALIBRATE, self.S_LOCKED):
             self._offset_step(self.sign_q)
         if self.state != self.S_LOCKED:
             self.lock = False
-            self.detector.update(qualify=0, window=0, edges=0)
+            self.detector.update(qualify=0, ones=0, window=0, edges=0)
         self.sign_q = sense.signs
 
         # words for the next two reference cycles

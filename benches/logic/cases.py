@@ -359,6 +359,26 @@ async def near_integer(dut):
     bench.finish()
 
 
+async def near_integer_lock(dut, name, p):
+    # Locked, a channel this near an integer holds the sign on one side for
+    # long stretches while the residue ramps, and lock must still be raised.
+    bench = Bench(dut, name)
+    await bench.start(p)
+    lock_us = await bench.lock_within(40)
+    bench.check_locked_channel(p, lock_us)
+    bench.finish()
+
+
+@cocotb.test()
+async def near_integer_below(dut):
+    await near_integer_lock(dut, "near_integer_below", 14 - 1 / 64)
+
+
+@cocotb.test()
+async def near_integer_above(dut):
+    await near_integer_lock(dut, "near_integer_above", 14 + 1 / 256)
+
+
 @cocotb.test()
 async def bowed_dtc(dut):
     # A DTC whose delay sags by 6 ps in the middle of the codes that P = 14.3
@@ -414,6 +434,31 @@ async def stuck_sign(dut):
     bench.stuck_signs = (1, 1)
     await bench.expect_fault("a stuck sign", good, limit=2500, after=200)
     bench.check(not bench.lock, "lock declared with a stuck sign")
+    bench.finish()
+
+
+@cocotb.test()
+async def stuck_sign_after_lock(dut):
+    # Locked at P = 14.2, both signs then held at 1. Tracking alone would walk
+    # K to its bound with lock still shown, so the checks must run in lock.
+    p = 14.2
+    bench = Bench(dut, "stuck_sign_after_lock")
+    await bench.start(p)
+    lock_us = await bench.lock_within(40)
+    bench.check_locked_channel(p, lock_us)
+    await bench.run(64)
+    locked_gain = bench.gain
+    bench.stuck_signs = (1, 1)
+    clocks = await bench.run_until(lambda: int(dut.cal_fault.value) == 1, 6000)
+    bench.check(clocks is not None, "no calibration fault with the signs stuck in lock")
+    if clocks is not None:
+        bench.figures["fault_after_us"] = round(clocks * CLOCK_NS * 1e-3, 3)
+    await bench.run(200)
+    moved = (bench.gain / locked_gain - 1) * 100
+    bench.figures["gain_moved_pct"] = round(moved, 3)
+    bench.check(abs(moved) <= 1.0, f"K moved {moved:.2f} % after the signs stuck")
+    status = await bench.read(ADDRESS_STATUS)
+    bench.check(status & 2, "status does not show the calibration fault")
     bench.finish()
 
 

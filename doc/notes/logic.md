@@ -8,6 +8,8 @@ The accumulator rounds each code of r K / P with first-order error feedback, so 
 
 The code is r K / P + B q(r) with q(r) = 4 r (1 - r) from the upper 8 residue bits. The bow word B takes out the square term of the DTC's INL over the codes a channel uses, which the gain alone cannot (doc/notes/model.md, M1). The same sign-sign LMS fits it, with the residue middle (q(r) of 2/3 or more) as its regressor in place of the residue half. The last gear of K (K / 4096) runs 256 clocks, and both words are set to their mean over it. Averaging took the worst gain residue over 40 cold starts (five channels, eight seeds, plan parameters with a 5 ps bow) from 0.38 % with the old last gear (K / 2048, its last value) to 0.12 %, and finer gears without the mean did not go below 0.11 % (hand runs of alloq/model/timeloop.py with the gear constants changed). In lock K tracks with a step of K / 65536, except in a near-integer channel, where it votes only at wraps and keeps K / 2048. The accumulator hands the residue half and middle of each word to the calibration beside the word, and the testbench declares both.
 
+The lock detector takes the sign's balance over the whole qualifying window (32 to 224 ones of 256) in place of a sign change every 32 cycles, as the plan asks, because the residue ramp of a near-integer channel can hold the sign on one side for up to 144 cycles in lock. With the calibration of this release, the earlier rule also raised lock within 18.4 us in all 44 cold starts of the model bench at tt (a run on a copy with the earlier rule), so the failing case that led to the change was not reproduced here. The logic bench's cases at P = 14 - 1/64 and 14 + 1/256 lock with either rule on its plant.
+
 The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register that the code retimer is to get. The transistor retimer of today has no word register, and for it `WORD_LATENCY` must be 0.
 
 ## 2. Design failures
@@ -24,6 +26,7 @@ The failures met while the logic and its bench were built are listed below with 
 | A reference controller one clock off in its sign pairing drove K to its bound at P = 13.7 and 14.3 | A sign paired with a neighbouring residue votes against the gain when the fraction lies above 1/2 | The pairing depth is a parameter in both the RTL and the model, and tests/test_logic.py holds the wrong depths as failing cases |
 | At the slow corner the model's cold start held K at 6144 codes in every channel, 20.9 % above the dtc bench's 5083, and P = 14 + 1/64 did not lock within 60 us | The gain word's lower bound (98304, K = 6144) was set from the typical DTC, and the slow DTC needs fewer codes a period | The bound is 65536 (K = 4096), below the slow corner's 5083 with margin. Case `slow_dtc` runs the logic with the slow gain (it missed by 162 % with the old bound). The model's cold start at slow then locks in 14.2 to 16.6 us with K within 1 % in the four channels (model bench at slow with the new bound) |
 | The sequencer read the window monitor's levels straight from their pins | The monitor's comparators change with vtune, asynchronously to the logic clock | `control` passes vtune_low, vtune_high and vtune_above_mid through two flip-flops, and the model's controller reads them two clocks late as well. The 13 cases of the logic bench pass, and the model's cold start at tt, slow and fast gives the same figures as without it |
+| Locked at P = 14.2 with both signs then held at 1, K moved 2.6 % in about 50 us with lock still shown and no calibration fault (case `stuck_sign_after_lock` on the logic without the checks in lock, run on a copy) | The stuck, bound and trim checks ran only during calibration, while tracking updates K in lock | The checks run while K tracks. A hit sets the calibration fault, returns K and B to the words of the last calibration and stops tracking. The case passes with the fault after 4.1 us and K 0.01 % from its value at lock |
 | K sat at its bound through the whole calibration with no calibration fault | The bound count needs 1024 updates, and the six gears last 768 clocks, so the fault could never fire during calibration | A K still at a bound after the last gear raises the calibration fault and restores the last good K, in the RTL and the model. Case `gain_out_of_range` (a DTC of 1.2 ps a code, K near 3330) checks it, and missed with the old rule |
 
 ## 3. Sign-off tool

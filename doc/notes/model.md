@@ -50,7 +50,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | dtc_sweep | DTC loaded by the detector and a retimer clock pin, every 32nd code to 640, code 1023 and bypass | range, LSB and INL |
 | dtc_transfer, dtc_noise | DTC input high with the ramp node held at the threshold stage's trip | ramp current and its noise |
 
-The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs a cold start at P = 13.7, 14.0, 14 + 1/64 and 14.3 with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code. The DTC of that loop has the LSB of a line fitted over the codes of P = 14 and the INL of every swept code against that line, interpolated between the swept codes. The spur sweep runs one more cold start in each of its twelve channels and leaves a table of the words, residues and spurs in `spur_sweep.txt` of the run folder.
+The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs cold starts at eleven channels with four seeds each with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code. The DTC of that loop has the LSB of a line fitted over the codes of P = 14 and the INL of every swept code against that line, interpolated between the swept codes. The spur sweep runs one more cold start in each of its twelve channels and leaves a table of the words, residues and spurs in `spur_sweep.txt` of the run folder.
 
 The bench prints the figures below. bandwidth_mhz and phase_margin_deg are printed once for each of the three channels, and lock_time_us and dtc_gain_error_pct once for each cold-start channel, so that every value is judged.
 
@@ -60,16 +60,16 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | rj_SOURCE_ps | the part of each source, model estimate |
 | vco_fom_db, vco_pn_1mhz_dbc | oscillator figure of merit and L(1 MHz), free running, model estimate |
 | frac_spur_dbc, frac_spur_offset_mhz | worst fractional spur over the sweep and its offset |
-| dtc_gain_residue_pct, dtc_bow_codes | gain residue of each sweep channel after its cold start, and B at the closed-loop peak channel |
+| dtc_gain_residue_pct, dtc_bow_codes | worst gain residue over the cold starts and the sweep channels, with its channel and seed, and B at the closed-loop peak channel |
 | dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
 | bandwidth_mhz, phase_margin_deg | unity-gain frequency and margin of G |
-| lock_time_us, dtc_gain_error_pct | cold start of the cycle-by-cycle loop |
-| dtc_gain_line_pct | K of each cold start against the slope of a line alone fitted to the same codes, for reference |
+| lock_time_us, dtc_gain_error_pct | worst over the 44 cold starts of the cycle-by-cycle loop, each printed with its channel and seed (lock_time_channel, lock_time_seed and so on) |
+| dtc_gain_line_pct | the largest difference of K from the slope of a line alone fitted to the same codes, for reference |
 | bench_cpu_s | CPU time of every deck of the bench, split by deck in `deck_cpu.txt` of the run folder |
 
 ## 3. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin) or the four cold-start channels.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -82,21 +82,21 @@ The table gives the figures of `signoff sim signoff/alloq.toml model --corner CO
 | Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
 | Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur, after each channel's cold start | -42.07 dBc | -40.39 dBc | -43.77 dBc | -40 dBc |
-| Offset and channel of the worst spur | 1.88 MHz, 14 - peak | 2.98 MHz, 14 - 0.7 peak | 1.45 MHz, 14 + 0.7 peak | |
-| Bow word B at the closed-loop peak channel | -9.9 codes | -4.6 codes | -14.5 codes | |
-| Gain residue over the twelve sweep channels | 0.0003 to 0.277 % | 0.019 to 0.180 % | 0.012 to 0.161 % | 0.1 % (plan) |
+| Worst fractional spur, after each channel's cold start | -43.61 dBc | -40.16 dBc | -43.89 dBc | -40 dBc |
+| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 2.98 MHz, 14 - 0.7 peak | 3.91 MHz, 14 + 1/64 | |
+| Bow word B at the closed-loop peak channel | -10.0 codes | -4.6 codes | -14.4 codes | |
+| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.317 % (14.3, 2) | 0.197 % (14 - 1/256, 3) | 0.217 % (14 + 1/64, 4) | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
 | Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
 | Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
 | Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
-| Lock time, cold start | 16.2 to 18.0 us | 16.2 to 18.1 us | 16.3 to 18.0 us | 30 us |
-| DTC gain error after LMS, against line and square term | 0.011 to 0.184 % | 0.014 to 0.096 % | 0.057 to 0.193 % | 2 % |
-| The same K against a line alone | -0.21 to -0.02 % | -0.81 to -0.65 % | +1.83 to +2.18 % | |
+| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 1/256, 1) | 17.06 us (14 - 1/128, 1) | 17.42 us (14.0, 4) | 30 us |
+| DTC gain error after LMS against a line and square term, worst of 44 | 0.272 % | 0.182 % | 0.226 % | 2 % |
+| The same K against a line alone, worst of 44 | 0.37 % | 0.93 % | 2.19 % | |
 | Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
 | Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
 | Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 158 s | 153 s | 153 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 167 s | 162 s | 161 s | 600 s |
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -116,7 +116,7 @@ The estimate leaves out the following, each of which would need its own run:
 
 **M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
 
-Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -42.07 dBc at tt, -40.39 dBc at slow and -43.77 dBc at fast (runs of section 3), so the row is met at every corner, with 0.4 dB of margin at slow. B settles at -9.9, -4.6 and -14.5 codes, so the DTC's delay bows above its line in the middle of the codes.
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (runs of section 3), so the row is met at every corner, with 0.16 dB of margin at slow. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
 
 The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
