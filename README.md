@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release runs the whole loop from a plain ngspice deck, `benches/loop.sp`, which reads a short parameter file and a cell file that the bench writes, and the settle bench and the behavioural loop use the same deck. On the cells of the previous release it repeats the loop exactly: over the last 20 of 40 reference cycles at tt the phase error stays within 5.8 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The DTC bench now changes the code at the output edge, as the code retimer does, and prints the INL tone, the memory of the last edge and the gain drift, and the divider bench holds the converter's duty over the oscillator's drive range at every corner. Three blocks were rebuilt and not kept, each recorded with its runs: a constant-slope DTC, which bowed more than the variable-slope converter and lost two model rows (doc/notes/dtc.md), a code retimer with a word register, whose benches held at every corner and whose loop held 5.2 ps at tt, and a self-biased converter, with both of which the mmd stalled at the start of the loop at slow (doc/notes/mmd.md, F9). Several block benches take less CPU. The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release adds a bow term to the DTC code. The logic's code is r K / P + B q(r), and the same sign-sign LMS that fits the gain K fits B, so the square term of the variable-slope DTC's INL is taken out. With it the model's fractional spur, taken after a cold start in each of its twelve channels, is -43.6, -40.2 and -43.9 dBc at tt, slow and fast against the -40 dBc limit, with a thin margin at slow (doc/notes/model.md, M1). The lock detector now qualifies lock on the sign's balance over its window, the calibration's checks run while K tracks in lock, and the model's cold start runs eleven channels with four seeds. The transistor loop still runs with B = 0. Over the last 20 of 40 reference cycles at tt it stays within 5.8 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
