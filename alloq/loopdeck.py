@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -45,7 +46,7 @@ START_FLAGS = {
 # Values of the parameter file: .param for the circuit, .csparam for the
 # control section, and the two words of the logic's model
 PARAMETERS = ("band_count", "vtune_preset", "pump_code", "trim_code", "ref_delay",
-              "release_time")
+              "release_time", "start_word_a", "start_word_b", "start_code")
 CONTROL_PARAMETERS = ("stop_time", "max_step", "restore_trtol")
 WORDS = ("freq_word", "gain_word")
 
@@ -254,6 +255,35 @@ def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None):
     return path
 
 
+def accumulator_step(p, k, step):
+    """Modulus index (P minus 13) and DTC code of accumulator step STEP of
+    channel P, counted so that step 0 ends at residue 0 after a carry."""
+    freq_word = round(p * 65536)
+    base = 14 if freq_word >= 14 << 16 else 13
+    fraction = freq_word - (base << 16)
+    if not 0 <= fraction < 1 << 16:
+        raise ValueError(f"channel {p} outside 13 to 15")
+    residue = step * fraction % 65536
+    carry = int((step - 1) * fraction % 65536 + fraction >= 65536)
+    code = min(math.floor(residue / freq_word * k + 0.5), 1023)
+    return base - 13 + carry, code
+
+
+def start_words(p, k):
+    """Retimer start state of channel P: words A and B (mod << 10 | code) of
+    accumulator steps -1 and 0, and the code of step -2.
+
+    The code retimer's word register holds the two words until the first
+    rising edge of clk_logic, after which it takes the logic's preload words,
+    steps 1 and 2 from residue 0. The code register delays the first fb edge
+    by the code of the step before them, so moduli and codes form one
+    sequence from the first divider edge.
+    """
+    words = [modulus << 10 | code for modulus, code in
+             (accumulator_step(p, k, step) for step in (-1, 0))]
+    return words[0], words[1], accumulator_step(p, k, -2)[1]
+
+
 def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
                      ref_delay=2.5e-9, stop=None, cycles=40, max_step=2.8e-12,
                      release=None, restore_trtol=False, vvp=LOGIC_VVP):
@@ -290,6 +320,7 @@ def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
     if not Path(vvp).is_file():
         raise FileNotFoundError(f"compiled logic {vvp} is missing (make builds it)")
 
+    word_a, word_b, start_code = start_words(p, k)
     lines = [
         f"* {PARAMETER_FILE}    written by alloq.loopdeck",
         "",
@@ -299,6 +330,9 @@ def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
         f".param   trim_code     = {trim}",
         f".param   ref_delay     = {ref_delay:.6g}",
         f".param   release_time  = {0 if release is None else format(release, '.6g')}",
+        f".param   start_word_a  = {word_a}",
+        f".param   start_word_b  = {word_b}",
+        f".param   start_code    = {start_code}",
         f".csparam stop_time     = {stop:g}",
         f".csparam max_step      = {max_step:g}",
         f".csparam restore_trtol = {int(bool(restore_trtol))}",

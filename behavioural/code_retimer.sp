@@ -13,9 +13,9 @@
 * ---------------------------------------------------------------------------
 ain [ref div dtcout sign] [ref_d div_d dtc_d sign_d] to_digital
 awa [words23 words22 words21 words20 words19 words18 words17 words16 words15 words14 words13 words12]
-+ [a11_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d] to_digital
++ [a11_in a10_in a9_in a8_in a7_in a6_in a5_in a4_in a3_in a2_in a1_in a0_in] to_digital
 awb [words11 words10 words9 words8 words7 words6 words5 words4 words3 words2 words1 words0]
-+ [b11_d b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d] to_digital
++ [b11_in b10_in b9_in b8_in b7_in b6_in b5_in b4_in b3_in b2_in b1_in b0_in] to_digital
 * One threshold, so that no input passes through the unknown state
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 
@@ -36,6 +36,63 @@ atie one_d tie_high
 aclk clkb_d ~ref_d null null clk_d clkb_d flop_high
 .model flop_high d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p
 + fall_delay=1p ic=1)
+
+* ---------------------------------------------------------------------------
+* Word register on the logic clock's rising edge
+* ---------------------------------------------------------------------------
+* Each pair is used one logic clock after its launch, as in the transistor
+* cell. Until the first rising edge the register holds the loop deck's start
+* words (start_word_a, start_word_b), accumulator steps -1 and 0, as the
+* transistor register does by .ic.
+areg_a11 a11_in clk_d null null a11_d null start_a11
+areg_a10 a10_in clk_d null null a10_d null start_a10
+areg_a9 a9_in clk_d null null a9_d null start_a9
+areg_a8 a8_in clk_d null null a8_d null start_a8
+areg_a7 a7_in clk_d null null a7_d null start_a7
+areg_a6 a6_in clk_d null null a6_d null start_a6
+areg_a5 a5_in clk_d null null a5_d null start_a5
+areg_a4 a4_in clk_d null null a4_d null start_a4
+areg_a3 a3_in clk_d null null a3_d null start_a3
+areg_a2 a2_in clk_d null null a2_d null start_a2
+areg_a1 a1_in clk_d null null a1_d null start_a1
+areg_a0 a0_in clk_d null null a0_d null start_a0
+areg_b11 b11_in clk_d null null b11_d null start_b11
+areg_b10 b10_in clk_d null null b10_d null start_b10
+areg_b9 b9_in clk_d null null b9_d null start_b9
+areg_b8 b8_in clk_d null null b8_d null start_b8
+areg_b7 b7_in clk_d null null b7_d null start_b7
+areg_b6 b6_in clk_d null null b6_d null start_b6
+areg_b5 b5_in clk_d null null b5_d null start_b5
+areg_b4 b4_in clk_d null null b4_d null start_b4
+areg_b3 b3_in clk_d null null b3_d null start_b3
+areg_b2 b2_in clk_d null null b2_d null start_b2
+areg_b1 b1_in clk_d null null b1_d null start_b1
+areg_b0 b0_in clk_d null null b0_d null start_b0
+
+.model start_a11  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 11)})
+.model start_a10  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 10)})
+.model start_a9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 9)})
+.model start_a8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 8)})
+.model start_a7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 7)})
+.model start_a6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 6)})
+.model start_a5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 5)})
+.model start_a4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 4)})
+.model start_a3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 3)})
+.model start_a2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 2)})
+.model start_a1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 1)})
+.model start_a0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_a, 0)})
+.model start_b11  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 11)})
+.model start_b10  d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 10)})
+.model start_b9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 9)})
+.model start_b8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 8)})
+.model start_b7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 7)})
+.model start_b6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 6)})
+.model start_b5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 5)})
+.model start_b4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 4)})
+.model start_b3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 3)})
+.model start_b2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 2)})
+.model start_b1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 1)})
+.model start_b0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_word_b, 0)})
 
 * ---------------------------------------------------------------------------
 * Word selection at the divider edge
@@ -97,16 +154,27 @@ ap0 [s11_d ~s10_d] p0_d gate_or
 * ---------------------------------------------------------------------------
 * DTC code register at the DTC edge
 * ---------------------------------------------------------------------------
-acode9 s9_d dtc_d null null c9_d null flop
-acode8 s8_d dtc_d null null c8_d null flop
-acode7 s7_d dtc_d null null c7_d null flop
-acode6 s6_d dtc_d null null c6_d null flop
-acode5 s5_d dtc_d null null c5_d null flop
-acode4 s4_d dtc_d null null c4_d null flop
-acode3 s3_d dtc_d null null c3_d null flop
-acode2 s2_d dtc_d null null c2_d null flop
-acode1 s1_d dtc_d null null c1_d null flop
-acode0 s0_d dtc_d null null c0_d null flop
+acode9 s9_d dtc_d null null c9_d null start_c9
+acode8 s8_d dtc_d null null c8_d null start_c8
+acode7 s7_d dtc_d null null c7_d null start_c7
+acode6 s6_d dtc_d null null c6_d null start_c6
+acode5 s5_d dtc_d null null c5_d null start_c5
+acode4 s4_d dtc_d null null c4_d null start_c4
+acode3 s3_d dtc_d null null c3_d null start_c3
+acode2 s2_d dtc_d null null c2_d null start_c2
+acode1 s1_d dtc_d null null c1_d null start_c1
+acode0 s0_d dtc_d null null c0_d null start_c0
+
+.model start_c9   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 9)})
+.model start_c8   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 8)})
+.model start_c7   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 7)})
+.model start_c6   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 6)})
+.model start_c5   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 5)})
+.model start_c4   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 4)})
+.model start_c3   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 3)})
+.model start_c2   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 2)})
+.model start_c1   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 1)})
+.model start_c0   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={bit(start_code, 0)})
 
 * ---------------------------------------------------------------------------
 * Gray count of divider edges
@@ -123,8 +191,16 @@ ag0 [n1_d n0_d] g0_d gate_xor
 * ---------------------------------------------------------------------------
 * Sign capture on the falling reference edge
 * ---------------------------------------------------------------------------
+* The pair loads at the reference rising edge that ends the low phase after
+* a falling logic clock, as in the transistor cell, so at a rising logic
+* clock signs1 holds the comparison 2.5 reference periods earlier and signs0
+* the one before it.
 asg0 sign_d ~ref_d null null sg0_d null flop
 asg1 sg0_d ~ref_d null null sg1_d null flop
+asg2 sg1_d ~ref_d null null sg2_d null flop
+apair [ref_d ~clk_d] pair_clk_d gate_and
+aps1 sg1_d pair_clk_d null null ps1_d null flop
+aps0 sg2_d pair_clk_d null null ps0_d null flop
 
 * ---------------------------------------------------------------------------
 * Reference activity
@@ -151,7 +227,7 @@ alost4 k4_d div_d null null l4_d null flop
 * ---------------------------------------------------------------------------
 aout [clk_d one_d p1_d p0_d c9_d c8_d c7_d]
 + [clk_logic_unit p2_unit p1_unit p0_unit code9_unit code8_unit code7_unit] to_analog
-aout2 [c6_d c5_d c4_d c3_d c2_d c1_d c0_d n2_d g1_d g0_d sg1_d sg0_d l4_d]
+aout2 [c6_d c5_d c4_d c3_d c2_d c1_d c0_d n2_d g1_d g0_d ps1_d ps0_d l4_d]
 + [code6_unit code5_unit code4_unit code3_unit code2_unit code1_unit code0_unit gray2_unit gray1_unit gray0_unit signs1_unit signs0_unit ref_lost_unit] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 bclk_logic clk_logic vss v=v(clk_logic_unit)*v(vdd,vss)

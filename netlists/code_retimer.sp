@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* code_retimer.sp    word select and capture for divider and DTC
+* code_retimer.sp    word register, select and capture for divider and DTC
 * -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
@@ -71,6 +71,20 @@ xkeep_p        x            out          vdd          vdd sg13_lv_pmos w=0.15u l
 xkeep_n        x            out          vss          vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends retimer_latch
 
+* Non-inverting latch, q = d while en is high, held by a weak inverter
+.subckt retimer_hold q d en en_n vdd vss
+xpass_n        x            en           d            vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpass_p        x            en_n         d            vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xinv_p         xb           x            vdd          vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xinv_n         xb           x            vss          vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep_p        x            xb           vdd          vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkeep_n        x            xb           vss          vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.42/0.64 um output, as the flop's slave inverter, for the selector and
+* the register masters behind it
+xout_p         q            xb           vdd          vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+xout_n         q            xb           vss          vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+.ends retimer_hold
+
 * Clocked inverter, out = not in while en is high, floating otherwise
 * 0.3/0.42 um, two in series each side, for the slow sign path
 .subckt retimer_c2mos out in en en_n vdd vss
@@ -137,8 +151,9 @@ xtoggle_ks_pin toggle_ks_up toggle_sb    vdd          vdd sg13_lv_pmos w=0.42u l
 xtoggle_ks_pclk toggle_s     ref_n        toggle_ks_up vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 xtoggle_ks_nclk toggle_s     ref_p        toggle_ks_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtoggle_ks_nin toggle_ks_down toggle_sb    vss          vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* clk_logic and select are one gate after the slave. 1.0/2.0 um drives the
-* 30 fF of select (24 pass gates and wire) at 352 and 346 uA (lv tables).
+* clk_logic and select are one gate after the slave. select and select_n each
+* carry 26 um of gate (12 selectors and the 24 word register cells), about
+* 36 fF at 1.4 fF/um plus 16 fF of wire.
 xclk_out_p     clk_logic    toggle_s     vdd          vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclk_out_n     clk_logic    toggle_s     vss          vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel_p         select       toggle_s     vdd          vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -146,21 +161,52 @@ xsel_n         select       toggle_s     vss          vss sg13_lv_nmos w=1.0u l=
 xsel_n_p       select_n     toggle_sb    vdd          vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsel_n_n       select_n     toggle_sb    vss          vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ------------------------------------------------------------------ word register
+* Both words are registered on the clk_logic rising edge that launches the
+* next pair from the logic, so each pair is used one logic clock after its
+* launch and the logic needs only an ordinary setup to this edge. Word A is
+* read only while clk_logic is high, so one latch that closes on that edge
+* holds it. Word B is read while clk_logic is low and needs a flop.
+xword_a11  word_a11  words23 select_n select vdd vss retimer_hold
+xword_a10  word_a10  words22 select_n select vdd vss retimer_hold
+xword_a9   word_a9   words21 select_n select vdd vss retimer_hold
+xword_a8   word_a8   words20 select_n select vdd vss retimer_hold
+xword_a7   word_a7   words19 select_n select vdd vss retimer_hold
+xword_a6   word_a6   words18 select_n select vdd vss retimer_hold
+xword_a5   word_a5   words17 select_n select vdd vss retimer_hold
+xword_a4   word_a4   words16 select_n select vdd vss retimer_hold
+xword_a3   word_a3   words15 select_n select vdd vss retimer_hold
+xword_a2   word_a2   words14 select_n select vdd vss retimer_hold
+xword_a1   word_a1   words13 select_n select vdd vss retimer_hold
+xword_a0   word_a0   words12 select_n select vdd vss retimer_hold
+xword_b11  words11 select select_n word_b11 vdd vss retimer_dff
+xword_b10  words10 select select_n word_b10 vdd vss retimer_dff
+xword_b9   words9  select select_n word_b9  vdd vss retimer_dff
+xword_b8   words8  select select_n word_b8  vdd vss retimer_dff
+xword_b7   words7  select select_n word_b7  vdd vss retimer_dff
+xword_b6   words6  select select_n word_b6  vdd vss retimer_dff
+xword_b5   words5  select select_n word_b5  vdd vss retimer_dff
+xword_b4   words4  select select_n word_b4  vdd vss retimer_dff
+xword_b3   words3  select select_n word_b3  vdd vss retimer_dff
+xword_b2   words2  select select_n word_b2  vdd vss retimer_dff
+xword_b1   words1  select select_n word_b1  vdd vss retimer_dff
+xword_b0   words0  select select_n word_b0  vdd vss retimer_dff
+
 * ------------------------------------------------------------------ word select
 * clk_logic changes about 2 ns away from every divider edge in lock, so it
 * selects the word directly, for the divider and the DTC edge alike.
-xmux_mod1  mod1  words23 words11 select select_n vdd vss retimer_mux
-xmux_mod0  mod0  words22 words10 select select_n vdd vss retimer_mux
-xmux_code9  next9  words21 words9  select select_n vdd vss retimer_mux
-xmux_code8  next8  words20 words8  select select_n vdd vss retimer_mux
-xmux_code7  next7  words19 words7  select select_n vdd vss retimer_mux
-xmux_code6  next6  words18 words6  select select_n vdd vss retimer_mux
-xmux_code5  next5  words17 words5  select select_n vdd vss retimer_mux
-xmux_code4  next4  words16 words4  select select_n vdd vss retimer_mux
-xmux_code3  next3  words15 words3  select select_n vdd vss retimer_mux
-xmux_code2  next2  words14 words2  select select_n vdd vss retimer_mux
-xmux_code1  next1  words13 words1  select select_n vdd vss retimer_mux
-xmux_code0  next0  words12 words0  select select_n vdd vss retimer_mux
+xmux_mod1   mod1   word_a11 word_b11 select select_n vdd vss retimer_mux
+xmux_mod0   mod0   word_a10 word_b10 select select_n vdd vss retimer_mux
+xmux_code9  next9  word_a9  word_b9  select select_n vdd vss retimer_mux
+xmux_code8  next8  word_a8  word_b8  select select_n vdd vss retimer_mux
+xmux_code7  next7  word_a7  word_b7  select select_n vdd vss retimer_mux
+xmux_code6  next6  word_a6  word_b6  select select_n vdd vss retimer_mux
+xmux_code5  next5  word_a5  word_b5  select select_n vdd vss retimer_mux
+xmux_code4  next4  word_a4  word_b4  select select_n vdd vss retimer_mux
+xmux_code3  next3  word_a3  word_b3  select select_n vdd vss retimer_mux
+xmux_code2  next2  word_a2  word_b2  select select_n vdd vss retimer_mux
+xmux_code1  next1  word_a1  word_b1  select select_n vdd vss retimer_mux
+xmux_code0  next0  word_a0  word_b0  select select_n vdd vss retimer_mux
 
 * ------------------------------------------------------------------ modulus register
 * ratio - 8 = mod + 5, so p2 = 1, p1 = mod1 or mod0, p0 = not mod0.
@@ -305,9 +351,9 @@ cw_dtc_n        dtc_n        vss 8f
 * wire load estimate
 cw_dtcc         dtcc         vss 8f
 * wire load estimate
-cw_select       select       vss 12f
+cw_select       select       vss 16f
 * wire load estimate
-cw_select_n     select_n     vss 12f
+cw_select_n     select_n     vss 16f
 * wire load estimate
 cw_loss_clear_n loss_clear_n vss 3f
 

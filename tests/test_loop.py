@@ -179,6 +179,32 @@ def test_parameter_file_known_answer(tmp_path):
     assert values["vvp"] == str(tmp_path / "loop_logic.vvp")
 
 
+@pytest.mark.parametrize("p, word_a, word_b, code", [
+    # 14.3: step -1 ends at residue 0.7 without a carry, step 0 at 0 with
+    # one, and step -2 at residue 0.4
+    (14.3, (1 << 10) | 396, (2 << 10) | 0, 226),
+    # 13.7: both steps carry from the 13 base, step -1 ends at residue 0.3
+    # and step -2 at 0.6
+    (13.7, (1 << 10) | 177, (1 << 10) | 0, 354),
+])
+def test_start_words_known_answer(p, word_a, word_b, code):
+    assert loopdeck.start_words(p, 8086.2) == (word_a, word_b, code)
+
+
+def test_start_words_in_parameter_file(tmp_path):
+    deck = prepared(tmp_path)
+    values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
+    assert values["start_word_a"] == (1 << 10) | 396
+    assert values["start_word_b"] == 2 << 10
+    assert values["start_code"] == 226
+
+
+@pytest.mark.parametrize("p", [12.9, 15.0])
+def test_start_words_outside_the_moduli_fail(p):
+    with pytest.raises(ValueError):
+        loopdeck.start_words(p, 8086.2)
+
+
 def test_pump_node_free_without_release(tmp_path):
     deck = prepared(tmp_path, release=None, restore_trtol=False)
     values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
