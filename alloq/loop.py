@@ -65,12 +65,13 @@ LATE_STOP = 64e-9
 # The loop deck holds the pump node at the preset for HOLD_CYCLES reference
 # periods from the first comparison, so that the oscillator's amplitude and
 # bias have settled when the loop starts. The first fb edge is found with
-# the reference held until HOLD_REFERENCE. The first fb edge comes at 5.0 ns
-# at tt, but at 12.9 ns at slow, where the oscillator starts at 3 ns and the
-# mmd's first output comes two cycles later (probe of the first-edge deck).
+# the reference held until HOLD_REFERENCE. The first fb edge comes at 6.6 ns
+# at tt with the word register, where the mmd's first output comes after 18
+# of its clock periods, and at up to 12.9 ns at slow, where the oscillator
+# starts at 3 ns (probes of the first-edge deck).
 HOLD_CYCLES = 2
 HOLD_REFERENCE = 6.5e-9
-HOLD_REFERENCE_AT = {"slow": 14.5e-9}
+HOLD_REFERENCE_AT = {"tt": 8.5e-9, "slow": 14.5e-9}
 
 
 def divider_start(vdd):
