@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The code retimer sits between the 125 MHz logic and the divider path. It makes the logic clock, hands each divider cycle its modulus and each DTC edge its code from the two words that the logic launches on every logic clock, counts divider edges in Gray code, captures the sampler sign and flags a lost reference. It is built from 428 hand-drawn lv transistors and uses no kit standard cell. The kit-cell version that it replaces held 1106 transistors (sg13g2_dfrbp_1, sg13g2_mux2_1, gates, delay and tie cells) for the same ports and function.
+The code retimer sits between the 125 MHz logic and the divider path. It makes the logic clock, registers the two words that the logic launches on every logic clock, hands each divider cycle its modulus and each DTC edge its code from them, counts divider edges in Gray code, captures the sampler sign and flags a lost reference. It is built from 668 hand-drawn lv transistors and uses no kit standard cell. The version without the word register held 428, and the kit-cell version before it 1106 (sg13g2_dfrbp_1, sg13g2_mux2_1, gates, delay and tie cells) for the same ports.
 
 Every clock input enters through one inverter of sg13g2_inv_1 size, so the mmd, the DTC and the reference buffer each see one small gate. Every storage node is held by a keeper or a clocked feedback inverter, so the cell keeps its state with any clock stopped and the operating point has no floating node. No flip-flop has a reset except those of the loss detector.
 
@@ -26,7 +26,7 @@ The ports are listed in the table below.
 
 ## 2. Cells
 
-The netlist defines five small subcircuits ahead of code_retimer, listed in the next table. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um, except the keepers and the loss delay inverters.
+The netlist defines six small subcircuits ahead of code_retimer, listed in the next table. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um, except the keepers and the loss delay inverters.
 
 | Subcircuit | Devices | Function |
 |---|---|---|
@@ -34,6 +34,7 @@ The netlist defines five small subcircuits ahead of code_retimer, listed in the 
 | retimer_dff | 12 | master-slave flip-flop on the clock rising edge, transmission-gate latches, each held by a 0.15/1 um keeper inverter |
 | retimer_clear_dff | 14 | retimer_dff with a clear nmos on the master node and a clear pmos on the slave node |
 | retimer_latch | 6 | inverting latch, transmission gate, inverter and keeper |
+| retimer_hold | 8 | retimer_latch with an output inverter, q = d while en is high |
 | retimer_c2mos | 4 | clocked inverter, used for the sign pair |
 
 The flip-flops take both clock phases (clk and clk_n, one inverter apart). Each latch path has a pass gate and an inverter, about 40 ps at tt, against a clock skew of one lightly loaded inverter. The keepers give 18 uA (nmos) and 4 uA (pmos) against about 100 uA through the pass gates, so a write is never held back by more than a few ps.
@@ -44,17 +45,18 @@ The device count by function is given below.
 |---|---|
 | clock inputs and buffers | 18 |
 | logic clock toggle and drivers | 22 |
+| word register (12 retimer_hold, 12 retimer_dff) | 240 |
 | word selection (12 selectors) | 48 |
 | modulus register with coding | 33 |
 | DTC code register | 120 |
 | Gray count | 54 |
 | sign capture | 64 |
 | reference loss | 69 |
-| total | 428 |
+| total | 668 |
 
 ## 3. Logic clock
 
-The logic clock is a static master-slave toggle on reference falling edges, built from two transmission-gate latches with clocked feedback inverters. The master follows the slave node `toggle_s` while the reference is high, and the slave takes the master's inverted output `toggle_mb` while the reference is low. `clk_logic`, the word select and its complement are each one inverter after the slave, and the slave is clocked from the input inverter, because any delay of `clk_logic` comes off the setup margin of word A. `clk_logic` rises 0.22 ns after the reference falls at the pins (tt), so in lock it changes about 2.2 ns after one divider edge and 1.8 ns before the next.
+The logic clock is a static master-slave toggle on reference falling edges, built from two transmission-gate latches with clocked feedback inverters. The master follows the slave node `toggle_s` while the reference is high, and the slave takes the master's inverted output `toggle_mb` while the reference is low. `clk_logic`, the word select and its complement are each one inverter after the slave, and the slave is clocked from the input inverter, because the word register and the selectors switch with it and any delay of the select comes off the time in which word A reaches the modulus register. `clk_logic` rises 0.22 ns after the reference falls at the pins (tt), so in lock it changes about 2.2 ns plus the DTC delay after one divider edge and 1.8 ns less the DTC delay before the next (about 0.85 ns at slow, where `clk_logic` comes 0.30 ns after the reference and the delay is up to 0.85 ns).
 
 The toggle has no reset, so its start phase is set from outside by `.ic` on all four latch nodes, with the master consistent with the slave. The levels are given in the next table. They assume that the reference is high, or at the mid-level of the self-biased reference buffer, at the operating point, so that the master is open to the slave.
 
@@ -63,7 +65,11 @@ The toggle has no reset, so its start phase is set from outside by `.ic` on all 
 | testbench (`xdut.`) | vdd | 0 | vdd | 0 | low |
 | closed loop (`xalloq.xcode_retimer.`) | 0 | vdd | 0 | vdd | high |
 
-## 4. Word selection and capture
+## 4. Word register, selection and capture
+
+In lock fb meets ref, so div leads ref by the whole DTC delay, intrinsic delay plus up to one divider input period (336 to 628 ps at tt and up to 848 ps at slow with the present DTC). Word A is then needed as early as about 1.2 ns after the logic clock edge at slow, before the logic's words are valid. Both words are therefore registered in the cell on the `clk_logic` rising edge that launches the next pair from the logic, and each pair is used one logic clock after its launch. Modulus and code take the same extra clock. The logic then needs only an ordinary setup to this edge.
+
+Word A is read only while `clk_logic` is high, so each of its bits is one retimer_hold, open while `clk_logic` is low and closed by the rising edge. Word B is read while `clk_logic` is low, after the logic has launched the next pair, so each of its bits is a retimer_dff on the rising edge. This saves 48 transistors against 24 flops. The register cells are clocked by `select` and `select_n`, the same lines that switch the selectors. `select` rises with `clk_logic` at the pin, ahead of any word change, because the logic's words change only after its own clock tree and flops.
 
 `clk_logic` drives the select input of the word selectors through its own driver (`select`, `select_n`). A divider edge that finds `clk_logic` high selects word A, otherwise word B. Because `clk_logic` is steady from well before a divider edge until well after the DTC edge that follows it, the same level selects the word for both registers, and the selected word never has to pass through a register of its own.
 
@@ -71,6 +77,8 @@ The registers are listed in the next table.
 
 | Register | Clock | Data | Output |
 |---|---|---|---|
+| word A (`xword_a11` to `xword_a0`) | open while `clk_logic` is low, closed by its rising edge | words23 to words12 | word_a11 to word_a0 |
+| word B (`xword_b11` to `xword_b0`) | `clk_logic` rising | words11 to words0 | word_b11 to word_b0 |
 | modulus | div rising, from div_n and divm | selected mod, coded as p1 = mod1 or mod0, p0 = not mod0 | p1, p0 (p2 tied high by a pmos) |
 | DTC code | dtcout rising | selected code9 to code0 | code9 to code0 |
 | Gray count | div rising | next Gray state | gray2 to gray0 |
@@ -78,7 +86,7 @@ The registers are listed in the next table.
 | sign pair | reference low phase after a falling `clk_logic` | the two sign samples | signs1, signs0 |
 | loss chain | div rising, cleared by every reference edge | 1, shifted four deep | ref_lost |
 
-The modulus maps to p as follows: mod 0 gives 101 (13), mod 1 gives 110 (14) and mod 2 gives 111 (15). The nor of mod1 and mod0 is formed ahead of the p1 flip-flop, and both modulus flip-flops drive p through one 0.74/1.12 um inverter. Their clocks are div_n from the input inverter and divm, one inverter after it, so the slave opens one gate after the divider edge. The delay from div rising to p at the pins is given in the next table, for the two edges of a pattern in which p1 and p0 both change on every divider edge (5 fF on each p, build/div_to_p, schematic). The mmd reads p about 559 ps after the divider edge at tt and 600 ps at the slow corner.
+The modulus maps to p as follows: mod 0 gives 101 (13), mod 1 gives 110 (14) and mod 2 gives 111 (15). The nor of mod1 and mod0 is formed ahead of the p1 flip-flop, and both modulus flip-flops drive p through one 0.74/1.12 um inverter. Their clocks are div_n from the input inverter and divm, one inverter after it, so the slave opens one gate after the divider edge. The delay from div rising to p at the pins is given in the next table, for the two edges of a pattern in which p1 and p0 both change on every divider edge (5 fF on each p, build/div_to_p, schematic, netlist without the word register, which does not lie on this path). The mmd reads p about 559 ps after the divider edge at tt and 600 ps at the slow corner.
 
 | Corner | div to p1 | div to p0 |
 |---|---|---|
@@ -86,14 +94,14 @@ The modulus maps to p as follows: mod 0 gives 101 (13), mod 1 gives 110 (14) and
 | slow | 323 and 339 ps | 339 and 323 ps |
 | fast | 167 and 182 ps | 182 and 167 ps |
 
-The modulus loaded at a divider edge serves the divider cycle that starts there. The code loaded at the DTC edge just after it serves the DTC edge that ends that cycle. In the table below, times are counted from the reference falling edge that makes the logic clock rising edge L, and T is the reference period (4 ns). In lock the divider edges lie at 0.5 T, 1.5 T and 2.5 T.
+The modulus loaded at a divider edge serves the divider cycle that starts there. The code loaded at the DTC edge just after it serves the DTC edge that ends that cycle. In the table below, times are counted from the reference falling edge that makes the logic clock rising edge L, and T is the reference period (4 ns). In lock the divider edges lie at 0.5 T, 1.5 T and 2.5 T less the DTC delay.
 
-| Word launched at L | Selected by the divider edge at | Modulus for the cycle | Code for the DTC edge at |
-|---|---|---|---|
-| A | 0.5 T (clk_logic high) | 0.5 T to 1.5 T | 1.5 T |
-| B | 1.5 T (clk_logic low) | 1.5 T to 2.5 T | 2.5 T |
+| Word | Launched by the logic at | Selected by the divider edge at | Modulus for the cycle | Code for the DTC edge at |
+|---|---|---|---|---|
+| A | L minus one logic clock | 0.5 T (clk_logic high) | 0.5 T to 1.5 T | 1.5 T |
+| B | L minus one logic clock | 1.5 T (clk_logic low) | 1.5 T to 2.5 T | 2.5 T |
 
-Word A is captured by the divider edge at 0.5 T. With div leading the reference by 0.2 ns, that edge comes about 1.6 ns after `clk_logic` rises (tt). The words must be valid at the pins before then by at least the delay of the selector and the nor plus the setup of the master latch. The code register is clocked later, by the DTC edge, so the modulus path sets the margin.
+Word A leaves its latch at L, so the divider edge at 0.5 T less the DTC delay finds it through one selector, already switched by `select`. The words themselves must be valid at the pins before the next rising edge of `clk_logic` by the setup of the register (section 11).
 
 ## 5. Gray count
 
@@ -109,10 +117,10 @@ The mapping is given below for a logic clock rising edge L at which the logic sa
 
 | Output | Comparison | Word whose code set that edge |
 |---|---|---|
-| signs1 | at L minus 2.5 T | word A launched two logic clocks before L |
-| signs0 | at L minus 3.5 T | word B launched three logic clocks before L |
+| signs1 | at L minus 2.5 T | word A launched three logic clocks before L |
+| signs0 | at L minus 3.5 T | word B launched four logic clocks before L |
 
-So the pair at L holds word B of one logic clock and word A of the next logic clock, which are consecutive comparisons. The logic must hold the residues of its words for three clocks to pair them with these signs.
+So the pair at L holds word B of one logic clock and word A of the next logic clock, which are consecutive comparisons. The word register adds one logic clock to both, which is the word latency of 1 in the calibration logic (`WORD_LATENCY` in rtl/dtc_calibration.sv, `word_latency` in alloq/model/timeloop.py). Both pair signs1 with word A launched three clocks before L and signs0 with word B launched four clocks before, in agreement with this table (read from the source, not run).
 
 ## 7. Reference loss
 
@@ -120,9 +128,9 @@ Each edge of the reference, rising or falling, makes a low pulse on `loss_clear_
 
 ## 8. Start-up conditions
 
-The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. The retimer testbench needs no other start condition.
+The toggle must be started by `.ic` as in section 3. The two pair latches have no preferred state, so both decks also start them low with `.ic` on `signs1_n` and `signs0_n` at vdd. The retimer testbench starts `clk_logic` low, which leaves the word B slaves closed at the operating point, and its operating point failed with them free (section 13), so it also starts them with its first word B.
 
-In the whole loop, the latches that are closed at the operating point must also be started by `.ic`, because source stepping fails otherwise (section 13). The reference is high and div and dtcout are low at that point, so the closed latches are the slaves of every flip-flop and the sign latches sign_b, sign_d and sign_f. alloq/loopdeck.py writes the levels in the next table, under `xalloq.xcode_retimer.`. They agree with the word inputs, which are all low at the operating point.
+In the whole loop, the latches that are closed at the operating point must also be started by `.ic`, because source stepping fails otherwise (section 13). The reference is high, `clk_logic` is high and div and dtcout are low at that point, so the closed latches are the word A latches, the word B masters, the slaves of every other flip-flop and the sign latches sign_b, sign_d and sign_f. The next table gives the nodes under `xalloq.xcode_retimer.`. The levels stand in `benches/loop_retimer_start.sp`, which the loop deck includes when the transistor retimer is in the loop, and the start words and start code come from the run's parameter file (`alloq/loopdeck.py`, `start_words`). They agree with the word inputs, which are all low at the operating point.
 
 | Nodes | Level | State |
 |---|---|---|
@@ -131,47 +139,101 @@ In the whole loop, the latches that are closed at the operating point must also 
 | xcode9_reg.b to xcode0_reg.b | vdd | code 0 |
 | loss1_b, xloss2.b, xloss3.b, xloss4.b | vdd | ref_lost low |
 | xsign_b.x, xsign_d.x, xsign_f.x | 0, vdd, vdd | any sign history |
+| xword_a11.x to xword_a0.x | bit n of the start word A | word A register (closed) |
+| xword_b11.a to xword_b0.a | bit n of the start word B | word B master (closed) |
+| xword_b11.b to xword_b0.b | complement of bit n of the start word B | word B slave (open, set to agree) |
 
-## 9. Testbench
+Bits 11 and 10 of a word are mod1 and mod0, and bits 9 to 0 the code. The start words serve every divider edge before the first rising edge of `clk_logic`: word A those of the first `clk_logic` high phase and word B those of the low phase after it. From that rising edge on the register carries the words that the logic presents before it, which in the loop deck are the preload words (steps 1 and 2 from residue 0). The start words must therefore be the two accumulator steps before them, step -1 (word A) and step 0 (word B), so that the moduli and codes form one accumulator sequence from the first divider edge. All-low levels would give modulus 13, a lasting step of one divider period in a channel near 14.3.
 
-The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise 0.2 ns before each reference rising edge, and the DTC edge follows by 0.1, 0.2, 0.3 or 0.4 ns in turn. The words change 1.37 ns after each reference falling edge of the source, and `sign` changes 1 ns after each reference rising edge to a fixed pseudo-random pattern. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
+With F the fraction of P and K the DTC gain in codes per reference period, step 0 ends at residue 0 after a carry, and step -1 ends at residue 1 - F with a carry only when F is at least 1/2. The next table gives them for the two ends of the channel range.
 
-The run has three parts. The first 16 logic clocks carry random words and give the error count and the power. In the next 13 logic clocks word A alternates between two words that differ in every bit and changes 50 ps later on each clock, so the first wrong capture gives the margin. The reference then stops low after 238 ns and returns at 264 ns.
+| P | Word A (step -1) | Word B (step 0) |
+|---|---|---|
+| 14.3 | mod 1 (14), code round(0.7 K / 14.3) | mod 2 (15), code 0 |
+| 13.7 | mod 1 (14), code round(0.3 K / 13.7) | mod 1 (14), code 0 |
+
+The code register (`xcode9_reg.b` to `xcode0_reg.b`) holds the code of the first fb edge, and the loop deck starts it at the code of step -2 (`start_code`, round(0.4 K / 14.3) at 14.3), which continues the same sequence. With code 0 there instead, the first period of the behavioural loop came 0.4 of an mmd input period long and the loop held 21.9 ps (`make behavioural`, with the behavioural twin of the constant-slope DTC then in place), against 3.08 ps with the start code and the present twin. The modulus register serves only the mmd's first count from its own start state. The behavioural cell takes its start words and start code from the same parameters, as the initial states of its flip-flops.
+
+A hand run of the retimer bench deck at tt, started as the loop starts (`clk_logic` high, every level of the table, start words of P = 14.3 with K = 8383, so word A is mod 1 with code 410 and word B mod 2 with code 0), converged at its operating point by gmin stepping (9 s of CPU), and its first divider edge, which came in the low phase, loaded modulus 15 and code 0 from word B. The whole loop was not run with these levels.
+
+## 9. Testbenches
+
+### 9.1 Retimer bench
+
+The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise ahead of each reference rising edge by the largest DTC delay of the corner: 0.63 ns at tt, 0.85 ns at slow and 0.54 ns at fast. The deck tells the corner by its supply (1.2, 1.14 and 1.26 V), so a run at another supply takes the lead of the nearest corner, and it prints the lead it used. The DTC edge follows div by that lead less 0, 0.1, 0.2 or 0.3 ns in turn, so it lies at or just ahead of the reference edge. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
+
+The words are launched as the logic launches them, once a logic clock. They are valid 1.0 ns after `clk_logic` rises at tt (1.37 ns after the source reference falls), about where the co-simulated logic gives them (0.83 ns at slow). On even clocks of the random part they change already 0.3 ns after `clk_logic`, which checks that the register closes before the logic's next words arrive. `sign` changes 1 ns after each reference rising edge. Its level at each comparison is bit 0 of the code that set the delay of the fb edge compared there, so the sign map is checked against the words themselves.
+
+The run has three parts. The first 16 logic clocks carry random words and give the error count and the power. In the next 16 logic clocks both words alternate between two words that differ in every bit and are valid 6.0 ns after the usual time, 0.1 ns later on each clock, so the first wrong capture gives the margin. The reference then stops low after 262 ns and returns at 288 ns.
 
 The figures are listed in the next table.
 
 | Figure | Meaning |
 |---|---|
 | retimer_errors | wrong p or code values 2 ns after each divider edge of the first 16 logic clocks |
-| retimer_capture_margin_ns | largest added delay of word A, beyond the valid time at 1.37 ns after the source reference falls, at which both polarities of every bit still captured correctly |
+| retimer_capture_margin_ns | largest added delay of both words, beyond the valid time 1.0 ns after `clk_logic`, at which both polarities of every bit still captured correctly |
+| retimer_div_lead_ns | lead of div on the reference used by the run |
+| retimer_lead_ok | 1 when retimer_errors is 0 and the margin is not negative, both with div ahead by that lead |
 | refloss_ok | 1 when ref_lost stays low with the reference running, is low after the third and high after the fourth divider edge without a reference edge, and clears 1 ns after the reference returns |
 | gray_ok | 1 when the count steps by one Gray state at every divider edge of the run |
-| sign_map_ok | 1 when signs1 and signs0 hold the signs of the comparisons given in section 6 at every logic clock rising edge from the third on |
+| sign_map_ok | 1 when, at every logic clock rising edge from the fourth on, signs1 holds the sign set by word A launched three logic clocks before and signs0 the one set by word B launched four logic clocks before |
 | retimer_power_mw | mean supply power over the first 16 logic clocks |
 | retimer_clk_delay_ps | reference falling to `clk_logic` rising, at the pins |
 
-Word A alternates in the sweep, so each 50 ps step tests one polarity of p0 and of every code bit. The margin is therefore taken one step below the last step that passed.
+The words alternate in the sweep, so each 0.1 ns step tests one polarity of every bit. The margin is therefore taken one step below the last step that passed.
+
+### 9.2 P = 13.7 bench
+
+The second deck (benches/retimer_p137.sp, written by the same script) runs the words of P = 13.7 through the retimer into the transistor mmd. The mmd is clocked at 13.7 x 250 MHz (3.425 GHz) by a rail-to-rail pulse behind 200 Ohm and two kit inverters, as in the mmd bench, its output is the retimer's div and it drives a kit inverter in place of the DTC input. The words are the accumulator's steps from residue 0, moduli 13 and 14 in the ten-step pattern 13 14 14 13 14 14 13 14 14 14, with the code 612 times the residue. They are valid 1.0 ns after `clk_logic`.
+
+In lock fb meets ref, so div leads ref by the DTC delay that its code calls for: the intrinsic delay plus the residue in divider input periods. With the cycle lengths of the accumulator the reference edges are then evenly spaced, so the reference is a 250 MHz source placed at the first divider edge plus the intrinsic delay (the dtc bench's offset, 335.6 ps at tt and 240.9 ps at fast, and 529.5 ps at slow with a longer input pulse). The first divider edge of each corner was read from a run of the deck. The DTC edge stands at the reference edge. The deck starts the latches that are closed at its operating point as the whole loop does (section 8).
+
+| Figure | Meaning |
+|---|---|
+| p137_cycle_errors | divider cycles, of the 12 from the first divider edge, whose length in input periods is not the modulus of their word |
+| p137_cycles | cycles checked |
+| p137_lead_min_ps, p137_lead_max_ps | least and largest lead of div on ref at the pins |
+| p137_lead_error_ps | largest difference between the lead and the intrinsic delay plus the residue |
+| p137_first_div_ns | time of the first divider edge |
 
 ## 10. Pin loads
 
-Each clock input (ref, div, dtcout) is one inverter of 0.74 um nmos and 1.12 um pmos, about 2.3 fF of gate at about 1.2 fF/um from the lv tables. Each word input is one side of a retimer_mux, 0.42 um nmos and 0.6 um pmos of diffusion, with the master latch behind it while the word is selected and div is low (about 2 fF). `sign` is the input pass gate of sign_a, 0.3 um nmos and 0.42 um pmos, with 0.7 um of gate behind it while the reference is high (about 1.5 fF).
+Each clock input (ref, div, dtcout) is one inverter of 0.74 um nmos and 1.12 um pmos, about 2.3 fF of gate at about 1.2 fF/um from the lv tables. Each word input is the input pass gate of its register cell, 0.3 um nmos and 0.42 um pmos of diffusion, with 0.72 um of inverter gate behind it while `clk_logic` is low (about 1.5 fF). `sign` is the input pass gate of sign_a, 0.3 um nmos and 0.42 um pmos, with 0.7 um of gate behind it while the reference is high (about 1.5 fF).
 
 ## 11. Results
 
-The table gives the figures of the retimer bench (`signoff sim signoff/alloq.toml retimer --corner CORNER`, schematic), run at tt, slow and fast on the netlist as committed. The kit-cell figures are those of the previous netlist at tt and slow, which was not run at the fast corner.
+The table gives the figures of the retimer bench (`signoff sim signoff/alloq.toml retimer --corner CORNER`, schematic), run at tt, slow and fast on the netlist with the word register. The CPU time is user and system time of the command from /usr/bin/time, on a machine shared with other runs. The last column gives the figures of the netlist without the register at tt, from the bench before it placed div ahead by the DTC delay (div 0.2 ns ahead, word A alone swept in 50 ps steps from 1.37 ns after the source reference falls).
 
-| Figure | tt | slow | fast | kit cells, tt | kit cells, slow |
-|---|---|---|---|---|---|
-| retimer_errors | 0 | 0 | 0 | 0 | 0 |
-| retimer_capture_margin_ns | 0.30 | 0.25 | 0.30 | 0.25 | 0.25 |
-| refloss_ok | 1 | 1 | 1 | 1 | 1 |
-| gray_ok | 1 | 1 | 1 | 1 | 1 |
-| sign_map_ok | 1 | 1 | 1 | 1 | 1 |
-| retimer_power_mw | 0.150 | 0.131 | 0.172 | 0.408 | 0.356 |
-| retimer_clk_delay_ps | 215 | 303 | 159 | 329 | 456 |
-| bench run time, minutes | 3.8 | 3.9 | 3.8 | about 8 | |
+| Figure | tt | slow | fast | without register, tt |
+|---|---|---|---|---|
+| retimer_errors | 0 | 0 | 0 | 0 |
+| retimer_capture_margin_ns | 6.6 | 6.7 | 6.6 | 0.30 (other definition) |
+| retimer_div_lead_ns | 0.63 | 0.85 | 0.54 | 0.2 |
+| retimer_lead_ok | 1 | 1 | 1 | |
+| refloss_ok | 1 | 1 | 1 | 1 |
+| gray_ok | 1 | 1 | 1 | 1 |
+| sign_map_ok | 1 | 1 | 1 | 1 |
+| retimer_power_mw | 0.179 | 0.159 | 0.203 | 0.150 |
+| retimer_clk_delay_ps | 214.5 | 302.2 | 158.2 | 215 |
+| CPU time, s | 267 | 297 and 346 | 401 | 3.8 minutes of run time |
 
-The word timing of the bench is fixed to the reference source, so the margin counts from the source and not from `clk_logic`. Counted from `clk_logic`, the latest valid time that still worked is about 1.42 ns at tt and 1.28 ns at the slow corner, in 50 ps steps, against 1.25 ns and 1.12 ns for the kit-cell netlist. The slow corner keeps the 0.25 ns bench margin of the kit-cell netlist, and it now lies above the 1.1 ns that the logic is held to.
+Counted from `clk_logic`, the words may be valid up to 7.6 to 7.7 ns after its rising edge at every corner, in 0.1 ns steps, which leaves 0.3 to 0.4 ns of setup to the next edge for the register, the bench drivers and the step. The row `retimer_capture_margin` holds the margin to at least 5 ns, so words valid within 6 ns of `clk_logic` are captured at every corner, and the flow may give the words an output delay of up to 2 ns at 125 MHz. Without the register, a run of the previous netlist at slow with div 0.85 ns ahead (finding H4 of the design review) captured right only with words valid within about 0.63 ns of `clk_logic`, against 0.83 ns from the logic.
+
+The P = 13.7 bench (`signoff sim signoff/alloq.toml retimer_p137 --corner CORNER`, schematic) gave the figures below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| p137_cycle_errors | 0 | 0 | 0 |
+| p137_cycles | 12 | 12 | 12 |
+| p137_lead_min_ps | 331.5 | 531.7 | 234.0 |
+| p137_lead_max_ps | 594.2 | 794.8 | 496.7 |
+| p137_lead_error_ps | 4.5 | 2.6 | 7.1 |
+| p137_first_div_ns | 4.935 | 5.084 | 4.833 |
+| CPU time, s | 411 | 350 | 415 |
+
+Every cycle of the ten-step pattern and the two after it lasted the modulus of its word, so each modulus bit, p1 among them, reached the mmd before it was read, with div ahead of the reference by the DTC delay of each residue and word A taken through the register. In a first run at tt over 22 cycles with a 5.8 ps step, the cycle lengths that it printed, read by hand, matched the pattern as well, but it stopped one divider edge short of its last measure and took 763 s, so the bench now runs 12 cycles at 25 points a divider input period.
+
+The refbuf bench drives this cell from the reference buffer. With the word register it still flagged the loss of the sine and cleared it on return at every corner (`signoff sim signoff/alloq.toml refbuf --corner CORNER`, refbuf_loss_ok 1 and refbuf_rest_ok 1, 379, 369 and 105 s of CPU at tt, slow and fast), and its operating point converged by gmin stepping without start levels on the word register.
 
 ## 12. CPU time in the loop
 
@@ -181,6 +243,8 @@ The two runs below are 6 ns of the whole transistor loop at tt, run with `ngspic
 |---|---|---|---|---|---|
 | old | 1106 | 1718 | 106 s | 198 s | 304 s |
 | new | 428 | 1040 | 95 s | 82 s | 177 s |
+
+The word register adds 240 transistors, so the loop holds about 1280 with the netlists of this table. Its cost in the loop has not been run. Device evaluation sets the CPU of the loop (about 90% of it), so it may grow by up to a fifth of the transient time.
 
 Both operating points converge by source stepping after gmin stepping has failed. The transistor counts expand the kit standard cells and count an m= device once. The two decks also differ in the reference buffer, so the figures compare the two loops as run and not the retimer alone.
 
@@ -194,7 +258,7 @@ The whole 40-cycle loop bench at tt gives the same comparison over 171 ns. With 
 - A first bench with a 20 ps maximum step and 10 ps output took about 11 minutes at tt. With a 50 ps maximum step and 20 ps output it takes about 8 minutes on the kit-cell netlist.
 - The first transistor netlist used dynamic flip-flops of 8 devices (no keepers) and clocked inverters without keepers in the sign chain. It passed the bench at tt (margin 0.35 ns, 0.127 mW, 215 ps clock delay), but the operating point failed at the slow and fast corners: gmin and source stepping failed and the transient operating point stopped with NaN on every node (retimer bench). The same netlist also failed the operating point of the whole loop at tt. The storage nodes behind open pass gates and disabled clocked inverters float at DC. With `.option rshunt=1e10` added to a copy of the slow bench deck the operating point converged by gmin stepping, which confirmed the cause. A 0.15/1 um keeper inverter on every latch (4 devices a flip-flop, 2 a sign latch) gives each node a DC path, and the bench operating point now converges at all three corners. The sign latches became transmission-gate latches with keepers for the same reason.
 - The whole loop at tt with the hand netlist failed its operating point. Gmin stepping, source stepping and the transient operating point all failed, and ngspice named xalloq.vtune_vco last. The reference buffer was not the cause, because the kit-cell retimer with the new buffer converged by source stepping. No chain of transparent latches closes a loop at the operating point, because the reference is high and div and dtcout are low, which closes the toggle slave, every flip-flop slave and every second sign latch. With the sign capture removed, or with the Gray count and loss detector removed, the loop converged by source stepping. Clocked feedback in place of the static keepers, so that no pass gate fights its keeper, did not help, and neither did `.ic` on the three Gray slaves and the three closed sign latches alone. With `.ic` on all 22 closed latch nodes, source stepping completed. The failure is therefore not one block or one ring but source stepping through many free bistable nodes at once, and it is avoided by the start conditions of section 8. Why the kit-cell netlist, whose latches are also free, converges without them is not known.
+- With the word register added, the retimer bench at tt failed its operating point (gmin stepping, source stepping and the transient operating point all failed). The bench starts `clk_logic` low, so the twelve word B slaves are closed and free at the operating point, as the latches of the previous entry were. With `.ic` on their slave nodes (the first word B) the operating point converged at all three corners. The P = 13.7 bench also failed its operating point with the mmd's output low at the start, until it started the closed latches of section 8 as the whole loop does.
+- The first P = 13.7 run at tt placed the reference from an assumed first divider edge of 4.60 ns, while the mmd gave 4.93 ns, so div led the reference by only 50 to 313 ps, and its stop time came one divider edge short of the last measure, which voided the run. The first edge of each corner is now read from a run of the deck (4.935, 5.084 and 4.832 ns), the source is set 50 ps ahead for its driver, the stop time counts from the first edge, and `p137_lead_error_ps` shows any misplacement.
+- The behavioural cell (behavioural/code_retimer.sp) shifted its sign pair on every reference falling edge, the same edge that makes `clk_logic` rise, so the logic read either the comparisons 0.5 and 1.5 reference periods before its edge, in the wrong order, or those 1.5 and 2.5 periods before, depending on event order, against 2.5 and 3.5 periods in the transistor cell. The pair now loads at the reference rising edge after a falling `clk_logic`, from a three-stage chain, as the transistor cell does, and the cell has the word register with one logic clock of latency. A hand run of the cell alone at tt (words, divider and DTC edges from sources) gave the words one logic clock after their launch and signs1 and signs0 from the comparisons 2.5 and 3.5 periods before the logic clock edge.
 
-## Word register, built and not kept
-
-A word register of both words, clocked by the logic clock ahead of the selection (finding F2), was built from hand latches (668 transistors in the cell against 428) with a retimer bench that placed div ahead of ref by 0.63, 0.85 and 0.54 ns at tt, slow and fast and a P = 13.7 bench through the transistor retimer and mmd. Every row of both benches held at every corner (no capture error, 6.6 to 6.7 ns of word margin beyond 1.0 ns after the logic clock, no divider cycle of the wrong length at P = 13.7), and the transistor loop at tt held 5.24 ps with the register started at accumulator steps -1 and 0 and the code register at step -2 (doc/notes/loop.md, section 14). In the loop bench at slow, with either converter, the mmd stalled at the start (doc/notes/mmd.md, F9): with the replica-biased converter it gave one output edge at 5.16 ns, loaded modulus 14 from the register's start word, and gave no further edge up to 20 ns. The previous cell, whose mmd gave its first output at 12.3 ns at slow and counted right over ten cycles, was kept until the mmd's stall at slow is mended. The netlist, its benches and the start levels are in the history of netlists/code_retimer.sp, benches/retimer_gen.py and benches/loop_retimer_start.sp.
