@@ -33,9 +33,23 @@ BAND_TRIES = 4
 BAND_STEP = 60e6
 MID_WINDOW = 0.57
 
+# Kvco range for a band decision from the low run alone. The secant Kvco of
+# the preset runs lies between 289 and 332 MHz/V at tt, slow and fast.
+KVCO_BOUNDS = (250e6, 420e6)
+
 # Codes the channel uses: up to K / P, about 650 at P = 14.3. The gain is fitted
 # over that span, as a calibration in this channel would find it.
 DTC_CODES = (0, 160, 320, 480, 640)
+
+# DTC input edges and stop. The first edge after the operating point only
+# brings the converter to its periodic state, and the second is read. Its
+# output comes at most 1.1 ns later (code 640 at slow).
+DTC_EDGE = 0.2e-9
+DTC_STOP = 5.7e-9
+
+# The DTC runs take twice the loop's step. Against 2.8 ps this moved the
+# fitted gain by 0.02% at tt and 0.01% at slow (doc/notes/bench_time.md).
+DTC_STEP = 5.6e-12
 
 # Residues of the channel's fraction taken for its code set. At P = 14.3 the
 # 16-bit fraction 19661 gives ten residues near 0, 0.1 ... 0.9 over these steps.
@@ -65,12 +79,14 @@ LATE_STOP = 64e-9
 # The loop deck holds the pump node at the preset for HOLD_CYCLES reference
 # periods from the first comparison, so that the oscillator's amplitude and
 # bias have settled when the loop starts. The first fb edge is found with
-# the reference held until HOLD_REFERENCE. The first fb edge comes at 5.0 ns
-# at tt, but at 12.9 ns at slow, where the oscillator starts at 3 ns and the
-# mmd's first output comes two cycles later (probe of the first-edge deck).
+# the reference held until HOLD_REFERENCE. It comes at 6.47, 5.70 and
+# 5.09 ns at tt, slow and fast (first-edge runs, doc/notes/bench_time.md).
 HOLD_CYCLES = 2
 HOLD_REFERENCE = 6.5e-9
-HOLD_REFERENCE_AT = {"slow": 14.5e-9}
+
+# The first-edge run stops once the buffer's first falling edge has come,
+# 0.18 to 0.23 ns after the sine starts.
+FIRST_EDGE_READ = 0.6e-9
 
 
 def divider_start(vdd):
@@ -118,6 +134,16 @@ def run_bench(main, name, errors):
         sys.exit(1)
 
 
+def run_deck(deck, step):
+    """Run a deck and add its CPU time to deck_cpu.txt of the bench folder."""
+    cpu, wall = loopdeck.run(deck)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        with open(Path(folder) / "deck_cpu.txt", "a") as log:
+            log.write(f"{step:<24} {cpu:8.1f}  {Path(deck).parent.name}\n")
+    return cpu, wall
+
+
 def write_lines(path, lines):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -134,10 +160,11 @@ def band_levels(band, vdd):
 
 def oscillator_deck(folder, header, netlist, vdd, band, vtune, stop=STOP):
     """The oscillator with its bias, quadrature divider, lane buffers and
-    converters, as in the loop, tuned through the loop filter with the idle
-    pump on its node. The pump node is held at vtune through the same switch
-    as in the loop's preset hold, so the varactors see the filter's own
-    ripple. Same method and maximum step as the loop deck."""
+    converters, as in the loop, tuned through the loop filter. The pump node
+    is held at vtune through the same switch as in the loop's preset hold, so
+    the varactors see the filter's own ripple. Same method and maximum step
+    as the loop deck. The idle pump is left off the held node, where it
+    moved the frequency by 3 kHz and took 40% of the run's CPU time."""
     lanes = []
     for n in range(4):
         outputs = " ".join(f"l{n}{pin}" for pin in ("ip", "in", "qp", "qn"))
@@ -156,10 +183,6 @@ def oscillator_deck(folder, header, netlist, vdd, band, vtune, stop=STOP):
         "vhold_gate hold_gate 0 1",
         "shold hold_source vtune hold_gate 0 hold_switch",
         ".model hold_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)",
-        "* idle pump: up and down off, preset off, nominal current code",
-        "vidle_low idle_low 0 0",
-        f"vidle_high idle_high 0 {vdd}",
-        "xpump idle_low idle_high idle_low idle_high vtune idle_low idle_high idle_low idle_low vdd 0 charge_pump",
         "xfilter vtune vtune_vco 0 loop_filter",
         f".ic v(vtune)={vtune:.6f}",
         "xbias en ibv ibd ibl0 ibl1 ibl2 ibl3 vdd 0 bias",
@@ -189,12 +212,33 @@ def oscillator_frequency(folder, header, netlist, vdd, band, vtune, windows=((SE
     """Oscillator frequency in each (start, stop) window of one run."""
     stop = max(window[1] for window in windows)
     deck = oscillator_deck(folder, header, netlist, vdd, band, vtune, stop)
-    loopdeck.run(deck)
+    run_deck(deck, "oscillator")
     data = np.loadtxt(folder / "oscillator.txt", ndmin=2)
     if data.shape[1] != 3:
         raise LoopError(f"{folder / 'oscillator.txt'}: expected 3 columns")
     return [measure.window_frequency(data[:, 0], data[:, 1] - data[:, 2], 0.0, start, end)
             for start, end in windows]
+
+
+def band_shift(low, kvco):
+    """Secant vtune on a band from its low run and a Kvco, and the number of
+    band steps between the channel and the band's frequency at mid window."""
+    vtune = 0.45 + (TARGET_HZ - low) / kvco
+    middle = low + (MID_WINDOW - 0.45) * kvco
+    shift = round((middle - TARGET_HZ) / BAND_STEP) or (1 if vtune < WINDOW[0] else -1)
+    return vtune, shift
+
+
+def clearly_outside(low):
+    """Band shift when the low run alone puts the channel outside the window
+    for every Kvco between KVCO_BOUNDS, with the same shift at both bounds,
+    else None. The secant would then leave the window and move by that
+    shift, so the high run is not needed."""
+    ends = [band_shift(low, kvco) for kvco in KVCO_BOUNDS]
+    outside = all(vtune > WINDOW[1] for vtune, _ in ends) or all(vtune < WINDOW[0] for vtune, _ in ends)
+    if outside and ends[0][1] == ends[1][1]:
+        return ends[0][1]
+    return None
 
 
 def oscillator_preset(folder, header, netlist, vdd):
@@ -209,13 +253,17 @@ def oscillator_preset(folder, header, netlist, vdd):
     for attempt in range(BAND_TRIES):
         tried.add(band)
         low, = oscillator_frequency(folder / f"b{band}_low", header, netlist, vdd, band, 0.45)
+        shift = clearly_outside(low)
+        following = None if shift is None else min(15, max(0, band + shift))
+        if following is not None and following not in tried:
+            band = following
+            continue
         high, = oscillator_frequency(folder / f"b{band}_high", header, netlist, vdd, band, 0.70)
         if high <= low:
             raise LoopError(f"band {band}: frequency does not rise with vtune")
-        vtune = 0.45 + (TARGET_HZ - low) * 0.25 / (high - low)
+        kvco = (high - low) / 0.25
+        vtune, shift = band_shift(low, kvco)
         if not WINDOW[0] <= vtune <= WINDOW[1]:
-            middle = low + (MID_WINDOW - 0.45) * (high - low) / 0.25
-            shift = round((middle - TARGET_HZ) / BAND_STEP) or (1 if vtune < WINDOW[0] else -1)
             following = min(15, max(0, band + shift))
             if following not in tried:
                 band = following
@@ -224,7 +272,6 @@ def oscillator_preset(folder, header, netlist, vdd):
             raise LoopError(f"no band puts {TARGET_HZ / 1e9:.3f} GHz inside the window")
         early, late = oscillator_frequency(folder / f"b{band}_preset", header, netlist, vdd,
                                            band, vtune, ((SETTLE, STOP), (LATE_START, LATE_STOP)))
-        kvco = (high - low) / 0.25
         settled = vtune - (late - TARGET_HZ) / kvco
         if not WINDOW[0] <= settled <= WINDOW[1]:
             raise LoopError(f"band {band}: the settled oscillator needs vtune {settled:.3f} V, "
@@ -239,18 +286,21 @@ def oscillator_preset(folder, header, netlist, vdd):
 
 def dtc_deck(folder, header, netlist, vdd, codes=DTC_CODES):
     """The DTC loaded by the detector's fb input and a retimer clock pin,
-    one code per run, two input edges each."""
-    codes = " ".join(str(code) for code in codes)
+    one code per run, two input edges each. The code bits are changed with
+    alter, because a reset parses the whole cell file again."""
+    runs = []
+    for code in codes:
+        runs += [f"alter @vcode{i}[dc] = {vdd * (code >> i & 1)}" for i in range(10)]
+        runs += [f"tran {DTC_STEP:g} {DTC_STOP:g} 0 {DTC_STEP:g}",
+                 f"wrdata dtc_{code}.txt v(div) v(fb)"]
     lines = [
         "DTC gain preset",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        ".param code=0",
         f"vsupply vdd 0 {vdd}",
-        *[f"vcode{i} code{i} 0 {{{vdd}*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}"
-          for i in range(10)],
+        *[f"vcode{i} code{i} 0 dc 0" for i in range(10)],
         "vbypass bypass 0 0",
-        f"vin in_source 0 pulse(0 {vdd} 1n 30p 30p 1.9n 4n)",
+        f"vin in_source 0 pulse(0 {vdd} {DTC_EDGE:g} 30p 30p 1.9n 4n)",
         "rin in_source in_drive 200",
         "xin1 in_mid in_drive vdd 0 sg13g2_inv_2",
         "xin2 div in_mid vdd 0 sg13g2_inv_4",
@@ -263,15 +313,11 @@ def dtc_deck(folder, header, netlist, vdd, codes=DTC_CODES):
         "* the detector's flip-flops and sign latch need a state for the DC solution",
         f".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
         f".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
+        ".save v(div) v(fb)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"foreach c {codes}",
-        "  alterparam code=$c",
-        "  reset",
-        f"  tran {MAX_STEP:g} 10n 0 {MAX_STEP:g}",
-        "  wrdata dtc_{$c}.txt v(div) v(fb)",
-        "end",
+        *runs,
         ".endc",
         ".end",
     ]
@@ -286,11 +332,15 @@ def channel_codes(gain):
     return tuple(sorted({round(residue / 65536 * gain / P) for residue in residues}))
 
 
-def dtc_delays(folder, header, netlist, vdd, codes):
-    deck = dtc_deck(folder, header, netlist, vdd, codes)
-    loopdeck.run(deck)
-    delays = []
-    for code in codes:
+def dtc_delays(folder, header, netlist, vdd, codes, known=None):
+    """Delay of the second edge at each code. Codes already in known are
+    taken from there and not run again."""
+    known = {} if known is None else known
+    missing = [code for code in codes if code not in known]
+    if missing:
+        deck = dtc_deck(folder, header, netlist, vdd, missing)
+        run_deck(deck, "dtc")
+    for code in missing:
         data = np.loadtxt(folder / f"dtc_{code}.txt", ndmin=2)
         if data.shape[1] != 3:
             raise LoopError(f"dtc_{code}.txt: expected 3 columns")
@@ -298,18 +348,19 @@ def dtc_delays(folder, header, netlist, vdd, codes):
         end = measure.crossings(data[:, 0], data[:, 2], vdd / 2)
         if start.size < 2 or end.size < 2:
             raise LoopError(f"DTC run at code {code} gave too few edges")
-        delays.append(end[1] - start[1])
-    return delays
+        known[code] = end[1] - start[1]
+    return [known[code] for code in codes]
 
 
 def dtc_preset(folder, header, netlist, vdd):
     """Codes per reference period from a least-squares fit of delay on code,
     first over the span, then over the codes that the channel uses with
     that gain, as a calibration in this channel would find it."""
-    delays = dtc_delays(folder / "span", header, netlist, vdd, DTC_CODES)
+    known = {}
+    delays = dtc_delays(folder / "span", header, netlist, vdd, DTC_CODES, known)
     _, lsb, _ = dtc_post.fit_line(DTC_CODES, delays)
     codes = channel_codes(loopdeck.T_REF / lsb)
-    delays = dtc_delays(folder / "channel", header, netlist, vdd, codes)
+    delays = dtc_delays(folder / "channel", header, netlist, vdd, codes, known)
     _, lsb, _ = dtc_post.fit_line(codes, delays)
     return loopdeck.T_REF / lsb, lsb
 
@@ -325,10 +376,10 @@ def model_step(folder, header, netlist, vdd, band, vtune, icp_code, kvco, errors
     the model bench's pump and filter decks run here at this corner, Kvco
     from the preset."""
     runner = model_bench.Runner(folder, header, netlist, vdd)
-    pump = model_bench.pump_figures(runner, icp_code, vtune)
+    icp = model_bench.pump_icp(runner, icp_code, vtune)
     start = LoopParams(f_ref=loopdeck.F_REF)
     values = model_bench.filter_values(runner, band, vtune, start)
-    params = start.with_values(icp=pump["icp"], kvco=kvco, **values)
+    params = start.with_values(icp=icp, kvco=kvco, **values)
     modelled = step_sequence(params, 2 * P, errors[0], errors.size, frequency_error=start_error)
     return modelled, params
 
@@ -345,22 +396,26 @@ def pump_code(kvco):
 
 
 def first_fb_edge(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
-    """First fb edge and the reference buffer's delay. One run with the
-    reference held until HOLD_REFERENCE gives both: the first fb edge comes
-    before any reference edge, and the buffer inverts, so its first rising
-    edge follows the falling zero crossing of the sine, half a period after
-    the start. deck_args holds the cells and the run parameters of
+    """First fb edge and the reference buffer's delay to its first rising
+    edge. One run with the reference held until HOLD_REFERENCE gives both:
+    the first fb edge comes before any reference edge, and the buffer
+    inverts, so its first falling edge follows the sine's rising zero
+    crossing at the start. The rising edge comes half a period later, and
+    the run stops before it. Its delay is taken as half a period plus the
+    falling edge's delay, which the buffer's duty puts some 40 ps off, and
+    the release run of place_reference takes that out with the rest of the
+    error. deck_args holds the cells and the run parameters of
     loopdeck.prepare."""
     deck = loopdeck.prepare(folder, ref_delay=hold_reference,
-                            stop=hold_reference + loopdeck.T_REF * 0.75, **deck_args)
-    loopdeck.run(deck)
+                            stop=hold_reference + FIRST_EDGE_READ, **deck_args)
+    run_deck(deck, "first_edge")
     time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
-    ref = measure.crossings(time_axis, waves["ref"], vdd / 2)
+    fall = measure.crossings(time_axis, waves["ref"], vdd / 2, "fall")
     fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
-    ref = ref[ref > hold_reference]
-    if ref.size == 0 or fb.size == 0 or fb[0] > hold_reference:
+    fall = fall[fall > hold_reference]
+    if fall.size == 0 or fb.size == 0 or fb[0] > hold_reference:
         raise LoopError("calibration run gave no reference edge or no fb edge before the reference")
-    return fb[0], ref[0] - hold_reference
+    return fb[0], loopdeck.T_REF / 2 + fall[0] - hold_reference
 
 
 def release_time(first_reference):
@@ -381,7 +436,9 @@ def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     comparison after release. The first reference edge is placed
     PHASE_ERROR ahead of the first fb edge. A run through the release then
     gives the error that the hold left, and the reference moves by its
-    difference, well inside the 2 ns that the word selection allows."""
+    difference, well inside the 2 ns that the word selection allows. The
+    release is timed from that run's first reference edge, because the
+    first-edge run only estimates the buffer's delay."""
     first_fb, buffer_delay = first_fb_edge(folder / "first_edge", deck_args, vdd,
                                            hold_reference)
     first_reference = first_fb - PHASE_ERROR
@@ -392,11 +449,17 @@ def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     release = release_time(first_reference)
     deck = loopdeck.prepare(folder / "release", ref_delay=ref_delay, release=release,
                             stop=release + loopdeck.T_REF * 0.75, **deck_args)
-    loopdeck.run(deck)
+    run_deck(deck, "release")
     _, errors = errors_after(deck.parent, release, vdd)
     if errors.size == 0:
         raise LoopError("the release run gave no comparison after the release")
-    return ref_delay + errors[0] - PHASE_ERROR, release + errors[0] - PHASE_ERROR, errors[0]
+    time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
+    rising = measure.crossings(time_axis, waves["ref"], vdd / 2)
+    rising = rising[rising > ref_delay]
+    if rising.size == 0:
+        raise LoopError("the release run gave no rising reference edge")
+    shift = errors[0] - PHASE_ERROR
+    return ref_delay + shift, release_time(rising[0] + shift), errors[0]
 
 
 def start_frequency(time_axis, waves, release, vdd):
@@ -430,11 +493,10 @@ def main():
     cells = dict(header=header, netlist=netlist, behavioural="none")
     deck_args = dict(cells=cells, p=P, k=gain, vtune=vtune, band=band, icp=icp,
                      max_step=MAX_STEP, restore_trtol=True)
-    ref_delay, release, hold_error = place_reference(
-        folder / "calibration", deck_args, vdd, HOLD_REFERENCE_AT.get(corner, HOLD_REFERENCE))
+    ref_delay, release, hold_error = place_reference(folder / "calibration", deck_args, vdd)
     deck = loopdeck.prepare(folder / "loop", ref_delay=ref_delay, release=release,
                             stop=release + cycles * loopdeck.T_REF, **deck_args)
-    cpu, _ = loopdeck.run(deck)
+    cpu, _ = run_deck(deck, "loop")
 
     times, errors = errors_after(deck.parent, release, vdd)
     if times.size < cycles - 2:

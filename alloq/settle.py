@@ -14,12 +14,8 @@ BEHAVIOURAL = ("vco_core", "vco_tank", "quad_divider", "cml_to_cmos", "mmd", "la
 # The loop's 2.8 ps step resolves the transistor tank. The settle decks have
 # no tank, yet at 2.8 ps their transistor pump, detector, DTC and retimer
 # would take about 2400 s of CPU over the 40 cycles, so they take 10 ps
-# (doc/notes/settle.md). The transistor presets keep the loop's step.
+# (doc/notes/settle.md). The oscillator presets keep the loop's step.
 SETTLE_STEP = 10e-12
-
-# The DTC's second output edge comes by 6.05 ns (code 640 at slow), so its
-# preset runs stop at 7 ns instead of the loop bench's 10 ns.
-DTC_STOP = "7n"
 
 
 class SettleError(RuntimeError):
@@ -105,13 +101,8 @@ def hold_frequency(fit, band, time_axis, waves, release):
 # -----------------------------------------------------------------------------
 
 def dtc_delays(folder, header, netlist, vdd, codes):
-    """Second-edge delays of the loop bench's DTC deck, run to DTC_STOP."""
+    """Second-edge delays of the loop bench's DTC deck."""
     deck = loop.dtc_deck(folder, header, netlist, vdd, codes)
-    text = deck.read_text()
-    line = f"tran {loop.MAX_STEP:g} 10n 0 {loop.MAX_STEP:g}"
-    if text.count(line) != 1:
-        raise SettleError(f"{deck}: no single line '{line}' to shorten")
-    deck.write_text(text.replace(line, f"tran {loop.MAX_STEP:g} {DTC_STOP} 0 {loop.MAX_STEP:g}"))
     loopdeck.run(deck)
     delays = []
     for code in codes:

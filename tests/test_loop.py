@@ -95,6 +95,31 @@ def test_oscillator_deck_starts_the_divider_with_i_high():
     assert all(line.startswith(".ic ") for line in lines)
 
 
+@pytest.mark.parametrize("low, kvco", [(6937.6e6, 332e6), (7319.3e6, 290e6), (7113.4e6, 315e6)])
+def test_band_decision_from_the_low_run_agrees_with_the_secant(low, kvco):
+    shift = loop.clearly_outside(low)
+    vtune, secant_shift = loop.band_shift(low, kvco)
+    if shift is not None:
+        assert not loop.WINDOW[0] <= vtune <= loop.WINDOW[1]
+        assert shift == secant_shift
+
+
+def test_band_far_below_the_channel_is_left_without_a_high_run():
+    assert loop.clearly_outside(6937.6e6) == -3
+    assert loop.clearly_outside(7113.4e6) is None
+
+
+def test_dtc_deck_runs_each_code_without_a_reset(tmp_path):
+    deck = loop.dtc_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD,
+                         (0, 515))
+    text = deck.read_text()
+    assert not re.search(r"^\s*reset\b", text, re.M)
+    assert text.count("tran ") == 2
+    assert "alter @vcode9[dc] = 1.2" in text
+    assert "alter @vcode0[dc] = 1.2" in text
+    assert "wrdata dtc_515.txt" in text
+
+
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop.LoopError):

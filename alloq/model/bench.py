@@ -216,21 +216,34 @@ def pulse_width(time_axis, value, vdd, start, stop):
     return area / vdd / ((stop - start) / (1 / F_REF))
 
 
-def pump_figures(runner, code, vtune):
-    folder = runner.run(f"pump_code{code}", decks.pump_current(runner.header, runner.netlist,
-                                                               runner.vdd, code, vtune))
-    lock = read_table(folder / "lock.txt", 3, header_line=True)
+def pump_currents(folder, code):
     up = read_table(folder / "up.txt", 2, header_line=True)
     down = read_table(folder / "down.txt", 2, header_line=True)
-    width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, *decks.LOCK_WINDOW)
-    width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, *decks.LOCK_WINDOW)
     window = (up[:, 0] >= 1.2e-9) & (up[:, 0] <= 3.2e-9)
     i_up = np.mean(up[window, 1])
     window = (down[:, 0] >= 1.2e-9) & (down[:, 0] <= 3.2e-9)
     i_down = -np.mean(down[window, 1])
     if i_up <= 0 or i_down <= 0:
         raise BenchError(f"pump code {code}: up {i_up:g} A, down {i_down:g} A")
+    return i_up, i_down
+
+
+def pump_figures(runner, code, vtune):
+    folder = runner.run(f"pump_code{code}", decks.pump_current(runner.header, runner.netlist,
+                                                               runner.vdd, code, vtune))
+    lock = read_table(folder / "lock.txt", 3, header_line=True)
+    width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, *decks.LOCK_WINDOW)
+    width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, *decks.LOCK_WINDOW)
+    i_up, i_down = pump_currents(folder, code)
     return {"icp": 0.5 * (i_up + i_down), "on_time": 0.5 * (width_up + width_down)}
+
+
+def pump_icp(runner, code, vtune):
+    """Pump current alone, from the two current runs of the pump deck."""
+    folder = runner.run(f"pump_current_code{code}",
+                        decks.pump_current(runner.header, runner.netlist, runner.vdd, code,
+                                           vtune, lock=False))
+    return 0.5 * sum(pump_currents(folder, code))
 
 
 # -----------------------------------------------------------------------------

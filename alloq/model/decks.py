@@ -215,12 +215,13 @@ def pump_levels(code, vdd):
     return [f"vicp{k} icp{k} 0 {vdd if code >> k & 1 else 0}" for k in range(3)]
 
 
-def pump_current(header, netlist, vdd, code, vtune):
+def pump_current(header, netlist, vdd, code, vtune, lock=True):
     """Detector and pump as in the pumpdet bench. The first run has aligned
     edges and gives the pulse widths in lock, the next two stop one input
-    so that the hold source sees the up or the down current alone."""
+    so that the hold source sees the up or the down current alone. Without
+    lock only the two current runs are made."""
     lines = head("pump current and pulse width", header, netlist) + [
-        ".param refon=1 fbon=1",
+        f".param refon=1 fbon={int(lock)}",
         f"vdd_pfd vdd_pfd 0 {vdd}",
         f"vdd_pump vdd_pump 0 {vdd}",
         f"vdd_drv vdd_drv 0 {vdd}",
@@ -247,10 +248,10 @@ def pump_current(header, netlist, vdd, code, vtune):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {LOCK_STOP:g} 0 5p",
-        "wrdata lock.txt v(up) v(dn)",
-        "alterparam fbon=0",
-        "reset",
+        *([f"tran 1p {LOCK_STOP:g} 0 5p",
+           "wrdata lock.txt v(up) v(dn)",
+           "alterparam fbon=0",
+           "reset"] if lock else []),
         "tran 1p 3.2n 0 20p",
         "wrdata up.txt i(vhold)",
         "alterparam fbon=1",
