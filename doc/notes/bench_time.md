@@ -263,3 +263,116 @@ The bias_iout_spread_pct figure (about 1e-11%) is rounding noise and moves in ev
 **pumpdet.** The sign of the window-gated latch rises about 0.7 ns into a sampler run with a clear decision, and about 0.9 ns near the decision point (v(sign) 1.14 V at 0.9 ns with a skew 0.04 ps from it), so the 0.9 ns sampler runs cannot be shortened. The floating-filter run reads cycles after out has settled (out rises by 0.8 mV over the first four cycles), and the charge a cycle still scatters by about 0.05 fC from cycle to cycle, so its three-cycle window stays. The lock run's second cycle gave the same pulse widths but a power 0.02% lower than the third, so the lock run keeps its 12 ns. The bracket checks and the ten bisection steps set the resolution of the offsets (0.08 ps) and stay.
 
 **vtune_monitor, ripple case.** The 0.5 ns step is eight points a period of the 250 MHz ripple. A larger step would sample the ripple at fewer phases and apply less of its swing to the comparators, so it stays.
+
+## 8. Loop presets
+
+Before its loop run the loop bench sets the band, vtune, pump trim, DTC gain word and the reference placement from short transistor runs, and after the loop it runs the model's pump and filter decks for step_error_pct (doc/notes/loop.md, section 1). The bench now writes the CPU time of each ngspice run to `deck_cpu.txt` in its run folder, and that of the model's decks to `model/deck_cpu.txt`. Every figure of this section is from the schematic.
+
+### 8.1 Where the time went
+
+The before runs were made on the parent commit (9d343d1) with `signoff sim signoff/alloq.toml loop --corner CORNER --samples 0 --out build/signoff/preset_before_CORNER`, with a local change, not kept, that logged each run's CPU time, ran the model's pump and filter decks after the reference placement and stopped there. The after figures are the same split from the loop runs of section 8.5 (`--out build/signoff/preset_loop_CORNER`). The time points are the data rows of the transients in each run log. Two runs were made side by side at every moment, beside the simulations of other work, so the CPU time of the same deck scattered by up to 18% (the unchanged release run at tt took 161.1 s before, and 136.6 and 154.4 s in two after runs, of which the first was stopped in its loop run when the release timing of section 8.2 was changed).
+
+The table gives the runs, time points and CPU time of each step before and after.
+
+| Step | Corner | Runs before | Time points before | CPU before (s) | Runs after | Time points after | CPU after (s) |
+|---|---|---|---|---|---|---|---|
+| oscillator | tt | 3 | 37,210 | 197.2 | 3 | 37,210 | 134.4 |
+| DTC gain | tt | 15 | 54,180 | 226.8 | 14 | 14,588 | 58.7 |
+| first fb edge | tt | 1 | 3,417 | 107.4 | 1 | 2,560 | 70.8 |
+| release | tt | 1 | 5,540 | 161.1 | 1 | 5,540 | 154.4 |
+| model pump and filter | tt | 4 | 2,090 | 11.4 | 3 | 370 | 4.8 |
+| all | tt | | | 703.9 | | | 423.1 (40% less) |
+| oscillator | slow | 5 | 51,514 | 251.6 | 4 | 44,355 | 148.0 |
+| DTC gain | slow | 15 | 54,180 | 232.1 | 14 | 14,588 | 58.6 |
+| first fb edge | slow | 1 | 6,270 | 180.1 | 1 | 2,556 | 78.0 |
+| release | slow | 1 | 5,262 | 150.7 | 1 | 5,262 | 139.3 |
+| model pump and filter | slow | 4 | 2,084 | 10.6 | 3 | 364 | 3.9 |
+| all | slow | | | 825.1 | | | 427.8 (48% less) |
+| oscillator | fast | 5 | 51,560 | 236.3 | 5 | 51,560 | 197.3 |
+| DTC gain | fast | 15 | 54,180 | 187.0 | 14 | 14,588 | 58.7 |
+| first fb edge | fast | 1 | 3,423 | 98.5 | 1 | 2,566 | 86.6 |
+| release | fast | 1 | 5,053 | 126.6 | 1 | 5,053 | 148.9 |
+| model pump and filter | fast | 4 | 2,088 | 9.6 | 3 | 368 | 5.3 |
+| all | fast | | | 658.0 | | | 496.8 (24% less) |
+
+Runs counts the analyses of each step (after the change the DTC fits are two ngspice runs of five and nine transients). In these runs the presets took 40% less CPU time at tt, 48% at slow and 24% at fast. Because the machine's load moved between the before and after runs, the presets were also run side by side, before on a copy of the parent commit with the local change of the before runs and after on a copy of this change stopped at the same place (`--out build/signoff/pair_before_CORNER` and `pair_after_CORNER` in the copies). The table gives these runs.
+
+| Step | fast before (s) | fast after (s) | tt before (s) | tt after (s) |
+|---|---|---|---|---|
+| oscillator | 269.8 | 197.2 | 168.9 | 125.4 |
+| DTC gain | 203.3 | 57.2 | 185.5 | 58.8 |
+| first fb edge | 104.8 | 93.2 | 82.3 | 65.8 |
+| release | 147.6 | 146.3 | 133.4 | 129.1 |
+| model pump and filter | 9.9 | 4.5 | 10.7 | 4.2 |
+| all | 735.4 | 498.4 (32% less) | 580.8 | 383.3 (34% less) |
+
+Half of the presets' CPU time was not saved at any corner. At tt the runs that section 8.4 keeps (the release run, the 64 ns oscillator run, the first-edge run up to the first fb edge and the two secant runs) took 360 s in the after run, 51% of the old presets, so half cannot be saved there without changing what these runs measure. At fast the band search still makes both runs on band 5 (section 8.2). The first-edge run saved less than its time points, 25% fewer against 11% and 20% less CPU time in the paired runs at fast and tt, which was not looked into.
+
+### 8.2 Cuts
+
+The table lists what was changed. No netlist and no run of the loop itself was changed.
+
+| Step | Change | Reason |
+|---|---|---|
+| oscillator | The idle pump is no longer on the held pump node. | Behind the 1 Ohm hold switch its output only loads a held node. In hand runs of the 20 ns run at 0.45 V (band 5, tt) it moved the frequency by 3 kHz (7113.3559 against 7113.3527 MHz), and its 51 transistors took 40% of the CPU time (38.4 s against 22.8 s). The 64 ns run moved more (section 8.3). |
+| oscillator | When the run at 0.45 V alone puts the channel outside the tuning window with the same band step for every Kvco from 250 to 420 MHz/V, the bench moves by that step without the run at 0.70 V. | The secant Kvco of the preset runs lies between 289 and 332 MHz/V at the three corners, so the move is the one that the secant would give. At slow, band 5 reads 6937.6 MHz at 0.45 V, three band steps down at both bounds. At fast, band 5 gives three steps at 250 MHz/V and four at 420 MHz/V, so both runs are still made there. |
+| DTC gain | Each fit is one ngspice run that changes the code bits with `alter` instead of `alterparam` and `reset`. The input edges come at 0.2 and 4.2 ns instead of 1 and 5 ns, the runs stop at 5.7 ns instead of 10 ns, code 0 is run once for both fits, only div and fb are saved, and the step is 5.6 ps instead of 2.8 ps. | The second output edge comes at most 1.05 ns after its input edge (code 640 at slow), and a reset parses the whole cell file again. With the 2.8 ps step the shortened runs gave the gain word of the old runs to seven digits at tt (8086.154). The 5.6 ps step moved it by +0.023% at tt, +0.008% at slow and +0.022% at fast (hand runs of the preset with the sign-off decks), which is 0.07 ps of sawtooth over the 280 ps that the channel's codes span. |
+| first fb edge | The run stops 0.6 ns after the reference sine starts instead of 3 ns, and the buffer's delay to its first rising edge is taken as its first falling edge plus half a period. The slow corner holds the reference until 6.5 ns like tt and fast, instead of 14.5 ns. | The rising edge comes 42 ps (tt) and 17 ps (slow) earlier than half a period after the falling one, because of the buffer's duty. The release run measures the error that this leaves, and the reference is moved by it as before. The release is now timed from the release run's first rising reference edge, so that it falls half a period before the third comparison as before. The first fb edge comes at 5.70 ns at slow on this release's cells, so the 14.5 ns hold of an earlier release ran 8 ns of whole loop after it. |
+| model step | Only the two current runs of the model's pump deck are made, without its 8.4 ns lock run. | The bench takes the pump current alone from that deck. |
+
+### 8.3 Preset figures
+
+The table gives every preset figure before and after at each corner. The before figures are from the runs of section 8.1, and the after figures from the loop runs of section 8.5. The start error and the C1 offset are read over the last reference period of the hold in the release run, because the before runs stopped ahead of the loop run.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| band | 5 | 5 | 2 | 2 | 8 | 8 |
+| Kvco (MHz/V) | 314.64 | 314.62 | 331.24 | 331.24 | 288.67 | 288.74 |
+| preset_error_mhz | 2.061 | 1.992 | 2.785 | 2.778 | 0.236 | 0.217 |
+| oscillator_drift_mhz | 1.400 | 1.346 | 0.912 | 0.906 | 0.207 | -0.005 |
+| vtune (V) | 0.555464 | 0.555873 | 0.541788 | 0.541829 | 0.430408 | 0.431276 |
+| pump trim code | 0 | 0 | 0 | 0 | 1 | 1 |
+| gain_codes_per_ref | 8086.2 | 8088.0 | 5037.8 | 5038.3 | 13508.2 | 13511.3 |
+| first fb edge (ns) | 6.46615 | 6.46604 | 5.69875 | 5.69874 | 5.08648 | 5.08630 |
+| hold_error_ps | 129.81 | 171.65 | 385.59 | 404.28 | 149.16 | 218.44 |
+| reference start (ns) | 4.35657 | 4.35632 | 3.77953 | 3.77950 | 3.06004 | 3.05995 |
+| release (ns) | 12.49596 | 12.49571 | 11.98434 | 11.98431 | 11.13564 | 11.13550 |
+| start error in the release run (MHz) | -1.753 | -1.616 | 0.380 | 0.395 | 0.292 | 0.538 |
+| C1 less pump node at release (mV) | -0.006 | -0.008 | -0.101 | -0.101 | -0.001 | -0.005 |
+| model Icp (uA) | 215.5 | 215.5 | 180.1 | 180.1 | 258.9 | 258.9 |
+
+The band, the pump trim code and the model's pump current are unchanged. The reference start and the release moved by at most 0.25 ps, and every loop run started from 49.99 to 50.00 ps (section 8.5). The hold error grew by the estimate of the buffer's delay (section 8.2), which the release run takes out. The gain word moved by the 5.6 ps step of the DTC runs, by 0.02% at most.
+
+The preset vtune moved by +0.41, +0.04 and +0.87 mV, which is +0.13, +0.01 and +0.25 MHz at the preset's Kvco. It comes from the oscillator's late window (52 to 64 ns), which read 0.12, 0.01 and 0.23 MHz lower without the idle pump, while the 20 ns runs at 0.45 and 0.70 V moved by at most 18 kHz. The pump's only node in common with the oscillator is the held pump node, so the difference is taken to be numerical, from the different time steps of the oscillator's start in the two decks, which the slow bias nodes carry into the late window. This was not tested by a run. The loop tolerates it: it starts 1.6 MHz below the channel at tt and 0.1 and 0.5 MHz above it at slow and fast, and every run counts and corrects as before (section 8.5).
+
+### 8.4 Measured and not cut
+
+**Release run.** It gives the error that the loop starts from, so it keeps the loop's deck and step and runs to 3 ns after the release. At slow its fb edge comes 2.40 ns after the release, so at most 0.6 ns of the run could go.
+
+**Confirming oscillator run.** Its late window (52 to 64 ns) reads the oscillator after its slow bias nodes have settled, and the frequency still rises until about 80 ns (doc/notes/loop.md, section 4), so the run keeps its 64 ns.
+
+**Secant runs.** Read over 8 to 12 ns instead of 12 to 20 ns, the runs at 0.45 and 0.70 V would save 16 ns of oscillator a band, but gave Kvco 0.6% lower at tt and slow (312.6 against 314.6 MHz/V and 329.1 against 331.2 MHz/V) and 0.9% lower over 6 to 10 ns, because the run at 0.70 V still rises by 0.5 MHz after 12 ns. The runs keep 12 to 20 ns.
+
+**First-edge step.** At a 5.6 ps step the first fb edge came 313 ps later at tt (6.779 against 6.466 ns, hand run of the first-edge deck), after the 6.5 ns at which the reference starts, so the run keeps the loop's 2.8 ps.
+
+**DTC copies in one deck.** Five copies of the DTC deck at five codes in one 7 ns run took 27.7 ms a time point against 3.7 ms for one copy (hand runs at tt), 7.5 times as much, so the codes stay separate transients.
+
+**Operating point.** A whole-loop deck spends about 10 s in parsing and its operating point (hand run at tt), which is not worth sharing between the two runs.
+
+### 8.5 Loop runs
+
+The loop was run with the new presets at the three corners (`signoff sim signoff/alloq.toml loop --corner CORNER --samples 0 --out build/signoff/preset_loop_CORNER`, schematic). The table gives the figures that bear on the presets, and doc/notes/loop.md, section 15, gives the rest. The tt column before is the run of doc/notes/loop.md, section 13, on the plain deck with the cells of commit 27a85c4, and the slow and fast columns before are those of section 11 of that note on an earlier release. Neither is a run of this release's cells with the old presets, which was not made.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| lock_error_ps | 5.805 | 6.470 | | | | |
+| held error, cycles 21 to 40 (ps) | -5.8 to -0.5 | -6.5 to -0.5 | | | | |
+| short_count_ok, short_correction_ok | | | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| error at cycle 10 (ps) | | | 33.4 | 34.03 | 20.4 | 19.27 |
+| initial_error_ps | | 49.993 | 50.0 | 50.002 | 50.0 | 50.002 |
+| step_error_pct | 3.75 | 3.86 | 10.86 | 10.69 | 5.69 | 5.60 |
+| start_error_mhz | -1.75 | -1.613 | | 0.109 | | 0.499 |
+| loop_cpu_s | 1953 | 1544 | | 437 | | 533 |
+| bench_cpu_s | 3504 | 1967 | 1734 | 865 | 1807 | 1030 |
+
+The loop locks at tt within the 25 ps of the row `lock_tt`, and at slow and fast it counts right and corrects with the right sign. Over the ten cycles at slow and fast the error and the model's sequence are those of section 11 of the loop note within 1.2 ps at cycle 10. The sign-off run on a clean clone of this release with the old presets took 2273, 1457 and 1452 s for the whole bench at tt, slow and fast (README, section 5), against 1967, 865 and 1030 s here on a loaded machine.

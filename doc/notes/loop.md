@@ -4,10 +4,10 @@
 
 The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as transistors, with the accumulator in d_cosim on Icarus. It reads the corner's models and cell netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs five steps in its run folder.
 
-1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, and its varactors are tuned through the loop filter with the idle pump on the pump node. The bench holds the pump node at the trial vtune through the same switch that holds it in the loop deck, so the varactor node carries the filter's own ripple. All runs use trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz from the frequency over 12 to 20 ns. A third run at that vtune goes on to 64 ns. Its early frequency gives the preset frequency error, and its late frequency (52 to 64 ns), after the oscillator's slow bias nodes have settled, moves vtune by the drift, so that the loop ends on the channel rather than starts on it. When the secant leaves the 0.30 to 0.84 V window, the next band is tried (four bands at most).
-2. Gain preset. The DTC, loaded by the detector's fb input and a retimer clock pin, runs at codes 0, 160, 320, 480 and 640, the span that the channel uses (up to K / P). A least-squares line gives the LSB and the gain word K.
+1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, and its varactors are tuned through the loop filter. The bench holds the pump node at the trial vtune through the same switch that holds it in the loop deck, so the varactor node carries the filter's own ripple. The idle pump is not on the held node, where it moved the frequency by 3 kHz (doc/notes/bench_time.md, section 8). All runs use trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz from the frequency over 12 to 20 ns. A third run at that vtune goes on to 64 ns. Its early frequency gives the preset frequency error, and its late frequency (52 to 64 ns), after the oscillator's slow bias nodes have settled, moves vtune by the drift, so that the loop ends on the channel rather than starts on it. When the secant leaves the 0.30 to 0.84 V window, the bench moves by the number of band steps between the channel and the band's frequency at mid window (four bands at most). The run at 0.45 V decides such a move alone when it puts the channel outside the window with the same band step for every Kvco from 250 to 420 MHz/V, and the run at 0.70 V is then not made.
+2. Gain preset. The DTC, loaded by the detector's fb input and a retimer clock pin, runs at codes 0, 160, 320, 480 and 640, the span that the channel uses (up to K / P), and then at the ten codes that the channel uses with the gain of that first fit. Each code is a transient of two input edges 4 ns apart at a 5.6 ps step, of which the second edge is read, and code 0 is run once for both fits. A least-squares line over the channel's codes gives the LSB and the gain word K.
 3. Pump trim. The band-group trim of the pump current is set so that Icp Kvco stays near the design's 260 uA times 240 MHz/V, from the Kvco of the preset runs.
-4. Reference placement. A run with the reference held until 6.5 ns gives the first fb edge (5.0 ns at tt) and the buffer's delay, and the first reference edge is placed 50 ps ahead of that fb edge. A second run goes through the release of the preset hold, two reference periods later, and the reference is moved by the difference between its first error after release and 50 ps.
+4. Reference placement. A run with the reference held until 6.5 ns gives the first fb edge (6.47, 5.70 and 5.09 ns at tt, slow and fast) and stops 0.6 ns after the sine has started. The buffer inverts, so its first falling edge follows the sine's start, and the delay to its first rising edge is taken as half a period more. The first reference edge is placed 50 ps ahead of that fb edge. A second run goes through the release of the preset hold, two reference periods later, and the reference is moved by the difference between its first error after release and 50 ps. The release is then timed from that run's first reference edge, so that the estimate of the buffer's delay (about 40 ps off at tt, from the buffer's duty) is taken out with the rest of the error.
 5. Loop. The pump node is held at the preset until half a reference period before the third comparison, so that the oscillator's amplitude has built up and the pump and detector run at their own operating point. The switch then opens, and the loop runs 40 reference cycles at P = 14.3 (7.15 GHz) from a 50 ps error with vtune, band, pump trim and gain preset. The deck saves only the vectors that the bench reads.
 
 The runs of steps 4 and 5 use the plain deck `benches/loop.sp`. It instantiates the analog top (`netlists/top/alloq_analog.sp`) with the supply and static levels, the 0.5 V reference sine behind 50 Ohm, the logic in d_cosim behind its bridges, the preset hold switch, the `.ic` start states, the `.save` of the probed vectors, the transient and the `wrdata` of the vectors that the bench reads. Everything that changes between runs comes from two short files that `alloq/loopdeck.py` writes into each run folder beside a copy of the deck, so that `ngspice -b loop.sp` in a run folder repeats the run. The settle bench and `make behavioural` use the same deck with other cells. The table lists the files of a run folder.
@@ -63,6 +63,8 @@ The bench prints the figures listed below.
 | pump_second_harmonic_mv | peak-to-peak second harmonic of the oscillator on the pump node in the last cycle, clear of the pump pulses |
 | loop_cpu_s, bench_cpu_s | CPU time of the 40-cycle run and of the whole bench |
 
+The bench writes the CPU time of each ngspice run to `deck_cpu.txt` in its run folder, and that of the model's pump and filter decks to `model/deck_cpu.txt`.
+
 ## 2. Failures
 
 **L1. Operating point of the whole loop.** The first whole-loop deck failed its operating point (gmin stepping and source stepping failed, then the transient operating point stopped at the pump's reference tap). A hand run with `.nodeset` on the detector and divider nodes ran 13 minutes and gave NaN. The cause is the bistable and dynamic cells without a preferred state: the quadrature divider at its symmetric point gives the converter a mid-level output, and the mmd's TSPC stages do not converge with a mid-level clock. The fix holds the divider's I phase apart, the mmd clock high, the detector's flip-flops reset and the sampler latch in one state by `.ic` during the operating point, as the block benches do. The operating point then converges by source stepping in about 90 s (tt).
@@ -85,7 +87,7 @@ The loop now saves only the seven vectors that the bench reads, and the retimer 
 | Attempt 2, by hand from the bench's presets | kit cells | 171 ns | 4666 s | 5753 s |
 | Attempt 2 with the hand retimer (`signoff sim`) | hand latches | 171 ns | 3257 s | 4441 s |
 
-The presets, the DTC fit and the two placement runs take about 1200 s of the bench, of which the two whole-loop placement runs hold about 600 s and each operating point of the whole loop about 100 s. The 40-cycle run alone is over the 30 minutes a corner that the specification sets, so the bench runs it at tt only and stops with an error at the other corners, where the row `lock` stays open.
+The presets, the DTC fit and the two placement runs take about 1200 s of the bench, of which the two whole-loop placement runs hold about 600 s and each operating point of the whole loop about 100 s. On this release's cells they took 660 to 830 s, and 420 to 500 s with the shorter presets of section 15 (doc/notes/bench_time.md, section 8). The 40-cycle run alone is over the 30 minutes a corner that the specification sets, so the bench runs it at tt only and stops with an error at the other corners, where the row `lock` stays open.
 
 ## 4. Result at tt, attempt 1
 
@@ -277,3 +279,28 @@ This run had a code retimer that registers both words on the logic clock, starte
 | loop_cpu_s, bench_cpu_s | 1895, 2761 | 2647, 3501 |
 
 The first fb periods of the placement run were 14.582 and 14.313 mmd input periods against 14.609 and 14.291 in attempt 5, so the start words continue the accumulator's sequence. The 240 transistors of the word register raise the 40-cycle run to 2647 s of CPU, 44 minutes, and the bench to 3501 s, 58 minutes, just under the hour that the 40-cycle run at tt may take. The machine was shared with other runs. With the constant-slope DTC in place of the variable-slope one, the same bench held 14.6 ps with step_error_pct 13.45 % (doc/notes/dtc.md, D7).
+
+## 15. Result with the shorter presets
+
+The presets of section 1 were made cheaper without changing what the loop runs (doc/notes/bench_time.md, section 8). The idle pump is no longer on the oscillator preset's held node, the band search leaves out the run at 0.70 V on a band that the run at 0.45 V already rules out, the DTC runs are shorter and take a 5.6 ps step, and the first-edge run stops once the buffer's first falling edge has come. The first-edge run at slow now holds the reference until 6.5 ns like tt and fast, because the first fb edge comes at 5.70 ns on this release's cells, against 12.9 ns when section 11 was written. The loop bench was run at the three corners (`signoff sim signoff/alloq.toml loop --corner CORNER --samples 0 --out build/signoff/preset_loop_CORNER`, schematic). The table gives its figures.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock_error_ps | 6.470 | | |
+| held error, cycles 21 to 40 | -6.5 to -0.5 ps | | |
+| short_count_ok, short_correction_ok | | 1, 1 | 1, 1 |
+| short_end_error_ps | | 34.03 | 19.27 |
+| initial_error_ps | 49.993 | 50.002 | 50.002 |
+| step_error_pct | 3.86 | 10.69 | 5.60 |
+| hold_error_ps | 171.65 | 404.28 | 218.44 |
+| preset_error_mhz, oscillator_drift_mhz | 1.992, 1.346 | 2.778, 0.906 | 0.217, -0.005 |
+| start_error_mhz, end_error_mhz | -1.613, -0.677 | 0.109, 3.381 | 0.499, 4.338 |
+| c1_offset_mv | 4.829 | -11.044 | -13.940 |
+| pump_second_harmonic_mv | 0.953 | 0.703 | 1.193 |
+| power_mw | 40.844 | 35.377 | 46.082 |
+| band, vtune | 5, 0.5559 V | 2, 0.5418 V | 8, 0.4313 V |
+| kvco_mhz_per_v, icp_code | 314.6, 0 | 331.2, 0 | 288.7, 1 |
+| gain_codes_per_ref | 8088.0 | 5038.3 | 13511.3 |
+| loop_cpu_s, bench_cpu_s | 1544, 1967 | 437, 865 | 533, 1030 |
+
+The loop locks at tt within the 25 ps of the row `lock_tt`, and the error and the model's sequence stay within 4 ps of each other over the last 20 cycles. At slow and fast the ten cycles count right and correct with the right sign, and the error at cycle 10 is within 1.2 ps of section 11. The hold error is larger than before by the estimate of the buffer's delay, which the release run takes out (initial_error_ps 49.99 to 50.00). The presets set vtune 0.41, 0.04 and 0.87 mV higher than the old presets at tt, slow and fast, because the oscillator run's late window read lower without the idle pump (doc/notes/bench_time.md, section 8.3). The cause of that shift was not found.

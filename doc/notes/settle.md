@@ -18,14 +18,14 @@ The cell file includes the behavioural models, a copy of `$SIGNOFF_NETLIST` with
 
 The bench runs four steps in its run folder.
 
-1. Oscillator fit. The transistor oscillator with its bias, quadrature divider, lane buffers and converters, tuned through the loop filter with the idle pump held at the trial vtune, runs 20 ns at 0.45 and 0.70 V (the loop bench's oscillator deck and 12 to 20 ns window). The secant gives Kvco and the vtune of 7.15 GHz. When that vtune leaves the 0.30 to 0.84 V window, the bench moves to the band that puts 7.15 GHz nearest the window middle at 59 MHz a band step, and repeats the two runs there. The behavioural oscillator gets this Kvco and is placed exactly on 7.15 GHz at that vtune in that band.
-2. Gain fit. The loop bench's DTC deck gives the DTC gain over codes 0 to 640 and then over the ten codes that the channel uses with that gain. The runs stop at 7 ns instead of 10 ns, after the second edge that is measured. The pump trim follows from Kvco as in the loop bench.
+1. Oscillator fit. The transistor oscillator with its bias, quadrature divider, lane buffers and converters, tuned through the loop filter with the pump node held at the trial vtune, runs 20 ns at 0.45 and 0.70 V (the loop bench's oscillator deck and 12 to 20 ns window). The secant gives Kvco and the vtune of 7.15 GHz. When that vtune leaves the 0.30 to 0.84 V window, the bench moves to the band that puts 7.15 GHz nearest the window middle at 59 MHz a band step, and repeats the two runs there. The behavioural oscillator gets this Kvco and is placed exactly on 7.15 GHz at that vtune in that band.
+2. Gain fit. The loop bench's DTC deck gives the DTC gain over codes 0 to 640 and then over the ten codes that the channel uses with that gain. The runs are those of the loop bench (doc/notes/loop.md, section 1). The pump trim follows from Kvco as in the loop bench.
 3. Reference placement. The loop bench's two short runs place the first reference edge 50 ps ahead of the first fb edge and correct it by the error that the preset hold leaves.
 4. Settling. The pump node is held at the preset until half a reference period before the third comparison, and the loop then runs 40 reference cycles.
 
 The third, 64 ns oscillator run of the loop bench is left out. It follows the transistor oscillator's slow drift of about 1.5 MHz after start, which the behavioural oscillator does not have, and the secant vtune lies within about 5 mV of the drift-corrected one (1.5 MHz at about 300 MHz/V). The divider delays are not fitted. A constant delay between the oscillator and fb moves the first fb edge, and the reference is placed from that edge, so it does not enter the held error.
 
-The settle decks take a largest time step of 10 ps instead of the loop's 2.8 ps, because at 2.8 ps the 40-cycle run alone would take some 2400 s of CPU (section 3). The presets keep 2.8 ps, because they simulate the transistor tank and measure the DTC's sub-picosecond steps.
+The settle decks take a largest time step of 10 ps instead of the loop's 2.8 ps, because at 2.8 ps the 40-cycle run alone would take some 2400 s of CPU (section 3). The oscillator runs keep 2.8 ps, because they simulate the transistor tank. The DTC runs take 5.6 ps, which moves the fitted gain by 0.01 to 0.03% (doc/notes/bench_time.md, section 8).
 
 The bench prints the figures listed below.
 
@@ -94,6 +94,8 @@ The bench takes 28 to 35 minutes of CPU a corner, against the 10 minutes aimed a
 | bench | 1688 s | 1985 s | about 2080 s |
 
 The parts other than the 40-cycle run are read from the file times of the runs, on a machine that was fully loaded, so they are approximate. Only tt finished inside the time-out under signoff (29:45 of wall time).
+
+The table was made before the loop bench's presets were shortened (doc/notes/bench_time.md, section 8). The settle bench shares the oscillator, DTC and placement runs, so its oscillator fit and DTC gain fit now take less, but it has not been run again since.
 
 ## 4. Failures
 
