@@ -343,7 +343,7 @@ The table gives every preset figure before and after at each corner. The before 
 
 The band, the pump trim code and the model's pump current are unchanged. The reference start and the release moved by at most 0.25 ps, and every loop run started from 49.99 to 50.00 ps (section 8.5). The hold error grew by the estimate of the buffer's delay (section 8.2), which the release run takes out. The gain word moved by the 5.6 ps step of the DTC runs, by 0.02% at most.
 
-The preset vtune moved by +0.41, +0.04 and +0.87 mV, which is +0.13, +0.01 and +0.25 MHz at the preset's Kvco. It comes from the oscillator's late window (52 to 64 ns), which read 0.12, 0.01 and 0.23 MHz lower without the idle pump, while the 20 ns runs at 0.45 and 0.70 V moved by at most 18 kHz. The pump's only node in common with the oscillator is the held pump node, so the difference is taken to be numerical, from the different time steps of the oscillator's start in the two decks, which the slow bias nodes carry into the late window. This was not tested by a run. The loop tolerates it: it starts 1.6 MHz below the channel at tt and 0.1 and 0.5 MHz above it at slow and fast, and every run counts and corrects as before (section 8.5).
+The preset vtune moved by +0.41, +0.04 and +0.87 mV, which is +0.13, +0.01 and +0.25 MHz at the preset's Kvco. It comes from the oscillator's late window (52 to 64 ns), which read 0.12, 0.01 and 0.23 MHz lower without the idle pump, while the 20 ns runs at 0.45 and 0.70 V moved by at most 18 kHz. The pump's only node in common with the oscillator is the held pump node, and hand runs of the fast corner's 64 ns deck (band 8, 0.431942 V) show that the difference is numerical. With reltol 1e-4 (35,550 time points) the deck read 7156.1188 and 7155.4342 MHz over the early and late windows with the idle pump, and 7156.1199 and 7155.4342 MHz without it. At the default reltol of the bench (22,884 points) it read 7150.2357 and 7150.4427 MHz with the pump and 7150.1961 and 7150.1932 MHz without it. The readings of this deck thus carry some 5 to 6 MHz of error from the tolerance, of which the pump's removal moves 0.2 MHz. The loop deck runs at the same tolerance and step, so the preset still reads the oscillator as the loop simulates it. The loop tolerates the shift: it starts 1.6 MHz below the channel at tt and 0.1 and 0.5 MHz above it at slow and fast, and every run counts and corrects as before (section 8.5).
 
 ### 8.4 Measured and not cut
 

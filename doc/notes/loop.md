@@ -303,4 +303,4 @@ The presets of section 1 were made cheaper without changing what the loop runs (
 | gain_codes_per_ref | 8088.0 | 5038.3 | 13511.3 |
 | loop_cpu_s, bench_cpu_s | 1544, 1967 | 437, 865 | 533, 1030 |
 
-The loop locks at tt within the 25 ps of the row `lock_tt`, and the error and the model's sequence stay within 4 ps of each other over the last 20 cycles. At slow and fast the ten cycles count right and correct with the right sign, and the error at cycle 10 is within 1.2 ps of section 11. The hold error is larger than before by the estimate of the buffer's delay, which the release run takes out (initial_error_ps 49.99 to 50.00). The presets set vtune 0.41, 0.04 and 0.87 mV higher than the old presets at tt, slow and fast, because the oscillator run's late window read lower without the idle pump (doc/notes/bench_time.md, section 8.3). The cause of that shift was not found.
+The loop locks at tt within the 25 ps of the row `lock_tt`, and the error and the model's sequence stay within 4 ps of each other over the last 20 cycles. At slow and fast the ten cycles count right and correct with the right sign, and the error at cycle 10 is within 1.2 ps of section 11. The hold error is larger than before by the estimate of the buffer's delay, which the release run takes out (initial_error_ps 49.99 to 50.00). The presets set vtune 0.41, 0.04 and 0.87 mV higher than the old presets at tt, slow and fast, because the oscillator run's late window read lower without the idle pump. With a tighter reltol the pump moves the oscillator by 1 kHz at most, while the default reltol of the loop deck moves its readings by 5 to 6 MHz at fast, so the shift is numerical (doc/notes/bench_time.md, section 8.3).
