@@ -233,6 +233,18 @@ tt.
      - exact
      - exact
      - mmd
+   * - mmd
+     - Divider cycles of the wrong length at P = 13.7 through the retimer
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - retimer_p137
+   * - mmd
+     - Clock duty at the pin over which every ratio is right, 3.575 GHz
+     - 40.2 to 64.3 %
+     - 44.2 to 56.5 %
+     - 38.8 to 63.1 %
+     - mmd
    * - cml_to_cmos
      - Duty over the oscillator drive range at 6.85 and 7.15 GHz, power
      - 49.72 to 49.93 %, 0.71 mW
@@ -264,10 +276,16 @@ tt.
      - 0
      - retimer
    * - code_retimer
-     - Word A capture margin, power
-     - 0.30 ns, 0.150 mW
-     - 0.25 ns, 0.131 mW
-     - 0.30 ns, 0.172 mW
+     - Words captured with div ahead of ref by the largest DTC delay
+     - right (0.63 ns)
+     - right (0.85 ns)
+     - right (0.54 ns)
+     - retimer
+   * - code_retimer
+     - Word margin beyond 1.0 ns after the logic clock, power
+     - 6.6 ns, 0.179 mW
+     - 6.7 ns, 0.159 mW
+     - 6.6 ns, 0.203 mW
      - retimer
    * - ref_buffer
      - Duty cycle and power

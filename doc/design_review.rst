@@ -211,7 +211,12 @@ finding and the run that covers it.
        the loop after these repairs (unequal steering drivers and a slow
        fb edge, doc/notes/loop.md) is measured by ``pumpdet`` into the
        floating filter at every corner, row ``pump_offset`` (within plus or
-       minus 5 ps; -1.46, -2.51 and +2.68 ps at tt, slow and fast).
+       minus 5 ps; -1.46, -2.51 and +2.68 ps at tt, slow and fast). The
+       loop's oscillator preset runs hold the pump node at vtune through
+       the filter and decoupling of the loop, without the idle pump since
+       this release: on the held node it moved the frequency by at most
+       1 kHz in hand runs at reltol 1e-4 and took 40 % of each run's CPU
+       (doc/notes/bench_time.md, section 8).
    * - F2
      - In lock div leads ref by the whole DTC delay, so word A must be valid
        0.56 to 0.85 ns after the logic clock at slow, not 1.1 ns.
@@ -219,19 +224,25 @@ finding and the run that covers it.
      - Word register in the code retimer clocked by the logic clock, and a
        DTC with a short intrinsic delay.
      - ``retimer`` with div ahead of ref by the largest DTC delay at every
-       corner (to come). A word register of both words was built, and its
-       bench held with div 0.63, 0.85 and 0.54 ns ahead at tt, slow and
-       fast, but it was not kept, because the mmd stalled at the start of
-       the loop at slow (doc/notes/code_retimer.md, last section).
+       corner: both words are registered on the logic clock, and the bench
+       captures right with div 0.63, 0.85 and 0.54 ns ahead at tt, slow and
+       fast, with 6.6 to 6.7 ns of word margin (rows
+       ``retimer_lead_capture`` and ``retimer_capture_margin``, this
+       release). The register was taken out of one release because the mmd
+       stalled at the start of the loop at slow, which was the mmd's own
+       start (doc/notes/code_retimer.md, section 14, and doc/notes/mmd.md,
+       F10). The loop holds 5.57 ps at tt with it.
    * - F3
      - p1 reaches the mmd about 600 ps after the div edge, after the mmd
        reads it (559 ps at tt). P = 14.3 never toggles p1.
      - serious
      - p registers clocked by div directly, p1 merged into the cell-2
        swallow stage.
-     - A P = 13.7 case through the transistor retimer and mmd at every
-       corner (to come). It was built for the retimer with the word register
-       and counted right at every corner, and goes with that cell.
+     - ``retimer_p137``: a P = 13.7 pattern through the transistor retimer
+       and mmd with div ahead by each residue's DTC delay counts every cycle
+       right at every corner (row ``retimer_mmd_p137``, this release). The p
+       registers still take div through the retimer's input inverters, and
+       p1 is not merged into the cell-2 swallow stage (pending).
    * - F4
      - The mmd gives no output at 3.575 GHz at slow and counts 16 for 15 at
        4.3 GHz at tt.
@@ -247,9 +258,12 @@ finding and the run that covers it.
        tt, slow and fast, doc/notes/mmd.md). ``divider`` holds the
        converter's settled duty within 49.63 to 51.15 % over the oscillator
        drive range at every corner (rows ``converter_duty_min`` and
-       ``converter_duty_max``). The mmd's own duty window at slow and its
-       stall at the start of the loop at slow are still open
-       (doc/notes/mmd.md F9).
+       ``converter_duty_max``). The mmd's lookahead path was shortened so
+       that it no longer stalls at the start of the loop at slow (first
+       20 ns of the loop deck at slow with three converter mismatch seeds,
+       doc/notes/mmd.md F10), and ``mmd`` prints its clock duty window:
+       44.2 to 56.5 % at slow, short of the converter's start and mismatch
+       spread (pending).
    * - F5
      - The variable-slope DTC bows by -14 to +10.6 ps, far beyond the
        fractional-spur budget.
@@ -345,11 +359,11 @@ and the loop figures were recomputed from the filter's full impedance.
        is a lasting 280 ps step.
      - moderate
      - The loop deck sets the word, modulus and code registers by ``.ic``.
-     - The loop's first-cycle figures, once the word register is kept. With
-       the register that was built, the loop deck set it to the
-       accumulator's steps -1 and 0 and the code register to step -2, and
-       ``loop`` at tt held 5.24 ps with first fb periods that continue the
-       accumulator's sequence (doc/notes/loop.md, section 14).
+     - The loop deck sets the word register to the accumulator's steps -1
+       and 0 and the code register to step -2, and ``loop`` at tt holds
+       5.57 ps with the register (this release); the first fb periods of
+       an earlier run with it continued the accumulator's sequence
+       (doc/notes/loop.md, section 14).
    * - G5
      - The 30-minute loop target may be out of reach.
      - moderate
@@ -414,8 +428,9 @@ come.
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious
      - The word register of F2 and a shorter DTC delay.
-     - As F2. A word register was built and held its bench at every
-       corner, and was not kept (doc/notes/code_retimer.md, last section).
+     - As F2: the word register holds its bench with div 0.85 ns ahead at
+       slow (this release). The DTC's intrinsic delay is still 534 ps at
+       slow (pending).
    * - H5
      - Lock is never declared in some near-integer channels.
      - serious

@@ -358,11 +358,10 @@ write of the enable bit.
      - relock 15.4 us, K +0.05 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-19 s of CPU (``python3 -m benches.logic.run`` by hand, 13 cases). The codes carry first-order error feedback on their rounding
+14.6 s of CPU with its 17 cases (``logic_cpu_s``). The codes carry first-order error feedback on their rounding
 (doc/notes/logic.md). The fault ``logic_lms_sign_swap`` of the sign-off
-configuration swaps the LMS vote, and four cases then miss the 2 % gain
-limit.
+configuration swaps the LMS vote of K and B, and eight of the 17 cases then
+miss (a run of the bench on a patched copy).
 
-The word latency of 1 assumes the word register that the code retimer is to
-get. The transistor retimer does not have it yet, and without it the
-parameter must be 0.
+The word latency of 1 counts the word register of the code retimer, which
+holds each pair for one logic clock.

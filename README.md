@@ -55,8 +55,11 @@ The table gives each figure with the run that made it and its source: schematic 
 | Pump offset at equal edges into the floating filter, tt / slow / fast | -1.46 / -2.51 / +2.68 ps | -5 to 5 ps | pumpdet, schematic |
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
 | Every modulus at 3.575 and 4.3 GHz, tt / slow / fast | right / right / right | right | mmd, schematic |
-| mmd delay, spread between moduli, tt / slow / fast | 355.6 / 491.0 / 261.9 ps, 0.05 / 0.15 / 0.04 ps | | mmd, schematic |
+| mmd delay, spread between moduli, tt / slow / fast | 356.9 / 492.7 / 262.9 ps, 0.07 / 0.65 / 0.05 ps | | mmd, schematic |
+| mmd clock duty at the pin over which every ratio is right, 3.575 GHz, tt / slow / fast | 40.2 to 64.3 / 44.2 to 56.5 / 38.8 to 63.1 % | | mmd, schematic |
 | Converter duty over the oscillator drive range, tt / slow / fast | 49.72 to 49.93 / 50.75 to 51.15 / 49.63 to 49.89 % | 45 to 55 % | divider, schematic |
+| Retimer capture with div ahead of ref by 0.63 / 0.85 / 0.54 ns, word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
+| Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |

@@ -262,3 +262,9 @@ The whole 40-cycle loop bench at tt gives the same comparison over 171 ns. With 
 - The first P = 13.7 run at tt placed the reference from an assumed first divider edge of 4.60 ns, while the mmd gave 4.93 ns, so div led the reference by only 50 to 313 ps, and its stop time came one divider edge short of the last measure, which voided the run. The first edge of each corner is now read from a run of the deck (4.935, 5.084 and 4.832 ns), the source is set 50 ps ahead for its driver, the stop time counts from the first edge, and `p137_lead_error_ps` shows any misplacement.
 - The behavioural cell (behavioural/code_retimer.sp) shifted its sign pair on every reference falling edge, the same edge that makes `clk_logic` rise, so the logic read either the comparisons 0.5 and 1.5 reference periods before its edge, in the wrong order, or those 1.5 and 2.5 periods before, depending on event order, against 2.5 and 3.5 periods in the transistor cell. The pair now loads at the reference rising edge after a falling `clk_logic`, from a three-stage chain, as the transistor cell does, and the cell has the word register with one logic clock of latency. A hand run of the cell alone at tt (words, divider and DTC edges from sources) gave the words one logic clock after their launch and signs1 and signs0 from the comparisons 2.5 and 3.5 periods before the logic clock edge.
 
+
+## 14. Start of the loop at slow
+
+The word register was taken out of one release, because a loop bench run at slow with it found the mmd stalled after one output edge. Hand runs of the loop deck at slow with the presets of a clean-clone sign-off run (band 2, vtune 0.542 V, gain word 80606, 25 ns each, fb saved) show that the stall belongs to the mmd's start and not to this cell. With the reference held until 14.5 ns, as the bench's first-edge run then held it, the mmd gave one output and no other up to 25 ns with either retimer (fb at 5.70 ns without the word register and 5.81 ns with it), while its clock ran at full swing. With the reference placed as the bench's release run places it (3.78 ns), both gave an fb edge every reference period from 9.87 and 9.99 ns. The mmd's start is taken up in doc/notes/mmd.md (F9).
+
+The bench's first-edge run needs the first fb edge before the held reference. With the word register the first fb edge came at 6.58 ns at tt, 80 ps after the 6.5 ns hold of that release, where the mmd's first output came after 18 of its clock periods, so the loop bench failed there. The hold is now 8.5 ns at every corner (alloq/loop.py). The loop bench with the word register at slow and fast (ten cycles, the earlier presets) counted right and corrected with the right sign, 50.0 to 30.9 ps at slow and 50.0 to 16.7 ps at fast, with step_error_pct 15.04 and 8.62 (`signoff sim signoff/alloq.toml loop --corner slow` and `--corner fast` on a branch of this release). The retimer, retimer_p137 and refbuf benches were run again at every corner on this release and gave the figures of section 11.

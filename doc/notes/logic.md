@@ -10,7 +10,7 @@ The code is r K / P + B q(r) with q(r) = 4 r (1 - r) from the upper 8 residue bi
 
 The lock detector takes the sign's balance over the whole qualifying window (32 to 224 ones of 256) in place of a sign change every 32 cycles, as the plan asks, because the residue ramp of a near-integer channel can hold the sign on one side for up to 144 cycles in lock. With the calibration of this release, the earlier rule also raised lock within 18.4 us in all 44 cold starts of the model bench at tt (a run on a copy with the earlier rule), so the failing case that led to the change was not reproduced here. The logic bench's cases at P = 14 - 1/64 and 14 + 1/256 lock with either rule on its plant.
 
-The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register that the code retimer is to get. The transistor retimer of today has no word register, and for it `WORD_LATENCY` must be 0.
+The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer (doc/notes/code_retimer.md, section 4).
 
 ## 2. Design failures
 
