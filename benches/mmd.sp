@@ -3,7 +3,9 @@ mmd bench: modulus, retimed delay, power, 4.3 GHz check
 * mmd.sp    Multi-modulus divider testbench
 * -----------------------------------------------------------------------------
 
-.param tclk=279.72p
+* duty is the high fraction of the source
+.param tclk=279.72p duty=0.5
+.param tw1=30n tw2=55n tw3=80n tw4=110n
 .csparam vhalf={vdd/2}
 .csparam tclk={tclk}
 
@@ -14,7 +16,7 @@ Vmmd   vddm  0  {vdd}
 * ---- clock, 3.575 GHz rail to rail through kit inverters --------------------
 * The clock starts high because the operating point of the dynamic flops
 * does not converge with the clock held low and p1 high.
-Vck    ckraw 0  pulse({vdd} 0 0 25p 25p {tclk/2-25p} {tclk})
+Vck    ckraw 0  pulse({vdd} 0 0 25p 25p {tclk*(1-duty)-25p} {tclk})
 Rck    ckraw ck0 200
 Xck1   ck1   ck0 vdd 0 sg13g2_inv_2
 Xck2   clk   ck1 vdd 0 sg13g2_inv_4
@@ -28,10 +30,11 @@ Xld    ldo   out vdd 0 sg13g2_inv_1
 * ---- modulus drivers, registered on out like the code retimer ---------------
 * Words by segment (ns): 0-30 ratio 13, 30-55 ratio 14, 55-80 ratio 15,
 * 80-110 p0 toggles every cycle (14, 15), 110-140 p1 toggles (13, 15).
-Vv1    v1r   0  pwl(0 {vdd} 30n {vdd} 30.05n 0)
-Vv0    v0r   0  pwl(0 0 30n 0 30.05n {vdd} 55n {vdd} 55.05n 0)
-Vs0    s0r   0  pwl(0 {vdd} 80n {vdd} 80.05n 0 110n 0 110.05n {vdd})
-Vs1    s1r   0  pwl(0 {vdd} 110n {vdd} 110.05n 0)
+* The duty runs at the end move the switching times to hold one word.
+Vv1    v1r   0  pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0)
+Vv0    v0r   0  pwl(0 0 {tw1} 0 {tw1+50p} {vdd} {tw2} {vdd} {tw2+50p} 0)
+Vs0    s0r   0  pwl(0 {vdd} {tw3} {vdd} {tw3+50p} 0 {tw4} 0 {tw4+50p} {vdd})
+Vs1    s1r   0  pwl(0 {vdd} {tw4} {vdd} {tw4+50p} 0)
 Xv1    v1    v1r vdd 0 sg13g2_inv_1
 Xv0    v0    v0r vdd 0 sg13g2_inv_1
 Xs0    s0    s0r vdd 0 sg13g2_inv_1
@@ -120,6 +123,9 @@ end
 
 meas tran imean avg i(vmmd) from=8n to=80n > /dev/null
 let power = -imean * 2 * vhalf * 1e3
+meas tran tr when v(clk)=$&vhalf rise=1 td=10n > /dev/null
+meas tran tf when v(clk)=$&vhalf fall=1 td=$&tr > /dev/null
+let duty_nominal = (tf - tr) / tclk * 100
 
 echo "mmd_ratio_13 = $&ratio_13"
 echo "mmd_ratio_14 = $&ratio_14"
@@ -132,6 +138,8 @@ echo "modulus_spread_ps = $&spread"
 echo "mmd_switch_errors = $&errors"
 echo "mmd_p_sample_after_out_ps = $&sample"
 echo "mmd_power_mw = $&power"
+echo "mmd_clk_duty_pct = $&duty_nominal"
+set nominal = "$&duty_nominal"
 
 * ---- 4.3 GHz input, every ratio ----------------------------------------------
 * The word segments are the same as above, so each ratio is taken in its own.
@@ -163,5 +171,82 @@ echo "mmd_ratio_13_4p3 = $&fast_13"
 echo "mmd_ratio_14_4p3 = $&fast_14"
 echo "mmd_ratio_15_4p3 = $&fast_15"
 echo "fmax_ok_4p3 = $&fmax"
+
+* ---- clock duty window at 3.575 GHz -----------------------------------------
+* Each run holds one word and changes the high time of the source. It passes
+* when the first output period counts the word, which the drivers load at the
+* first output edge. The window is the range of pin duty around the nominal
+* clock over which every run passed, one grid step at a time. Whole periods
+* are read, so the step is 20 points a clock period, and the run stops after
+* the second output edge of 15.
+* Vectors do not outlive the next transient, so the state is kept in
+* shell variables.
+alterparam tclk=279.72p
+set low = "$nominal"
+set high = "$nominal"
+set low_open = 1
+set high_open = 1
+foreach d 0.46 0.54 0.42 0.58 0.38 0.62
+  alterparam duty=$d
+  set good = 1
+  foreach word 13 14 15
+    if $word = 13
+      alterparam tw1=30n
+      alterparam tw2=55n
+    end
+    if $word = 14
+      alterparam tw1=0.1n
+      alterparam tw2=100n
+    end
+    if $word = 15
+      alterparam tw1=0.1n
+      alterparam tw2=0.2n
+    end
+    alterparam tw3=200n
+    alterparam tw4=200n
+    reset
+    tran 2p 10.6n 0 13.99p
+* A failed meas ends the bench, so the output edges are counted first and
+* the period is read only when two are there.
+    let above = v(out) gt vhalf
+    let last = length(above) - 1
+    let before = last - 1
+    let rises = mean((above[1,$&last] - above[0,$&before]) gt 0.5) * last
+    if rises < 2
+      set good = 0
+    else
+      meas tran ta when v(out)=$&vhalf rise=1 td=1n > /dev/null
+      meas tran tb when v(out)=$&vhalf rise=2 td=1n > /dev/null
+      let first = (tb - ta) / 279.72p
+      let right = abs(first - $word) lt 0.25
+      if right = 0
+        set good = 0
+      end
+    end
+  end
+  meas tran tr when v(clk)=$&vhalf rise=1 td=9n > /dev/null
+  meas tran tf when v(clk)=$&vhalf fall=1 td=$&tr > /dev/null
+  let pin = (tf - tr) / 279.72p * 100
+  echo "mmd_duty_run: source $d pin $&pin pass $good"
+  if pin < $nominal
+    if $low_open = 1
+      if $good = 1
+        set low = "$&pin"
+      else
+        set low_open = 0
+      end
+    end
+  else
+    if $high_open = 1
+      if $good = 1
+        set high = "$&pin"
+      else
+        set high_open = 0
+      end
+    end
+  end
+end
+echo "mmd_duty_low_pct = $low"
+echo "mmd_duty_high_pct = $high"
 .endc
 .end

@@ -38,15 +38,20 @@ Xfx_n3b     fx_k     fx_b     vss      vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 as
 Xxb xb x vdd vss sg13g2_inv_1
 
 * lookahead g, set when cells 2 and 3 both enter A at the next ck2 edge
+* The path from the ck1 edge that starts a cell-1 cycle through x, ck2, q1_2
+* and u to fg_a takes close to two input periods at slow. Where it ends at
+* the sampling ck1 edge, g is neither early nor late and the chain stops
+* counting (F10), so the path is kept short and g's stages fast.
 Xn3 nx3 q2b_3 p2 q1_3 vdd vss sg13g2_a21oi_1
-Xnu u q1_2 nx3 vdd vss sg13g2_nand2b_1
-Xfg_p00     fg_u     u        vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ not timing critical, one input
-Xfg_pc      fg_a     ck1      fg_u     vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-Xfg_n00     fg_a     u        vss      vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-Xfg_p2      fg_b     ck1      vdd      vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ small stages, g has a full input period to settle
-Xfg_n2a     fg_b     fg_a     fg_m     vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
-Xfg_n2c     fg_m     ck1      vss      vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06
-Xfg_p3      g        fg_b     vdd      vdd  sg13_lv_pmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06
+Xq2n q1_2n q1_2 vdd vss sg13g2_inv_2 $ fan-out 2 into the nand2_2, 40 ps at slow
+Xnu u q1_2n nx3 vdd vss sg13g2_nand2_2 $ drives 4.8 um of fg stage 1, 55 ps at slow
+Xfg_p00     fg_u     u        vdd      vdd  sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ 4.0 um pair, fg_a rises 62 ps after u falls at slow
+Xfg_pc      fg_a     ck1      fg_u     vdd  sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+Xfg_n00     fg_a     u        vss      vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06 $ 280 uA against 350 uA of the pair (tables), so both edges of u are taken near the same instant
+Xfg_p2      fg_b     ck1      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ precharge, as in fe
+Xfg_n2a     fg_b     fg_a     fg_m     vss  sg13_lv_nmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06 $ 2-high stack, 0.8 um per level doubled
+Xfg_n2c     fg_m     ck1      vss      vss  sg13_lv_nmos w=1.60u l=0.13u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88e-06 pd=3.88e-06
+Xfg_p3      g        fg_b     vdd      vdd  sg13_lv_pmos w=3.20u l=0.13u ng=1 as=1.09e-12 ad=1.09e-12 ps=7.08e-06 pd=7.08e-06 $ 3.2 um into 6.6 um of fe and fh gates, g rises within the high time
 Xfg_n3c     g        ck1      fg_k     vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
 Xfg_n3b     fg_k     fg_b     vss      vss  sg13_lv_nmos w=1.30u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06
 
@@ -109,8 +114,11 @@ Xfp_n3c     pulse    ck1      fp_k     vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as
 Xfp_n3b     fp_k     fp_b     vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 
 * cell-2 clock, rising as cell 1 enters A
-Xc2a ck2b xb vdd vss sg13g2_inv_1
-Xc2b ck2 ck2b vdd vss sg13g2_inv_2
+* Fan-out 2 and 1.9 from xb to the 13.9 um of cell-2 clock gates, 220 ps
+* from x to ck2 at slow against 233 ps with inv_1 into inv_2. x itself takes
+* no more load, because an inv_2 at xb stopped the 4.3 GHz count at slow.
+Xc2a ck2b xb vdd vss sg13g2_inv_2
+Xc2b ck2 ck2b vdd vss sg13g2_inv_4
 
 * ---- second 2/3 cell ------------------------------------------------------
 * state a2 = not(q1_2 + q2b_2 p1 q1_3), p1 read in the first stage
@@ -127,8 +135,8 @@ Xf12_p2     f12_b    ck2      vdd      vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 as
 Xf12_n2a    f12_b    f12_a    f12_m    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf12_n2c    f12_m    ck2      vss      vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 Xf12_p3     q1_2     f12_b    vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-Xf12_n3c    q1_2     ck2      f12_k    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-Xf12_n3b    f12_k    f12_b    vss      vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+Xf12_n3c    q1_2     ck2      f12_k    vss  sg13_lv_nmos w=3.00u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ q1_2 falls on the lookahead path, 3.0 um stack
+Xf12_n3b    f12_k    f12_b    vss      vss  sg13_lv_nmos w=3.00u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
 
 * swallow state, q2b_2 = nand(q1_2b, q1_3, q2b_2, p1)
 Xf22_p00    f22_u    ck3b     vdd      vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
