@@ -304,3 +304,20 @@ The presets of section 1 were made cheaper without changing what the loop runs (
 | loop_cpu_s, bench_cpu_s | 1544, 1967 | 437, 865 | 533, 1030 |
 
 The loop locks at tt within the 25 ps of the row `lock_tt`, and the error and the model's sequence stay within 4 ps of each other over the last 20 cycles. At slow and fast the ten cycles count right and correct with the right sign, and the error at cycle 10 is within 1.2 ps of section 11. The hold error is larger than before by the estimate of the buffer's delay, which the release run takes out (initial_error_ps 49.99 to 50.00). The presets set vtune 0.41, 0.04 and 0.87 mV higher than the old presets at tt, slow and fast, because the oscillator run's late window read lower without the idle pump. With a tighter reltol the pump moves the oscillator by 1 kHz at most, while the default reltol of the loop deck moves its readings by 5 to 6 MHz at fast, so the shift is numerical (doc/notes/bench_time.md, section 8.3).
+
+## 16. Result with the word register, the shorter presets and the repaired mmd
+
+This release has the code retimer with its word register (doc/notes/code_retimer.md, section 4), the shorter presets of section 15, the reference of the first-edge run held until 8.5 ns at every corner, and the mmd whose lookahead no longer stalls at the start at slow (doc/notes/mmd.md, F10). The accumulator's bow word is held at 0 in the loop deck. The table gives `signoff sim signoff/alloq.toml loop --corner CORNER --samples 0` on this release (schematic), beside the same runs without the mmd repair.
+
+| Figure | tt | slow | fast | tt, slow and fast without the mmd repair |
+|---|---|---|---|---|
+| lock_error_ps | 5.571 | | | 5.721 |
+| short_end_error_ps (ten cycles) | | 30.29 | 15.74 | 30.86, 15.73 |
+| step_error_pct | 5.65 | 13.94 | 8.38 | 5.74, 14.94, 8.49 |
+| start_error_mhz, end_error_mhz | -1.618, -0.614 | 0.189, 2.728 | 0.496, 3.913 | -1.614 and -0.619 at tt |
+| c1_offset_mv | 4.337 | -9.339 | -12.42 | 4.378 at tt |
+| pump_second_harmonic_mv | 0.629 | 0.259 | 0.957 | 0.643 at tt |
+| power_mw | 40.97 | 35.41 | 46.08 | 40.88 at tt |
+| loop_cpu_s, bench_cpu_s | 2005, 2483 | 570, 1043 | 667, 1254 | 2004, 2482 at tt |
+
+At slow and fast the ten cycles count right and correct with the right sign. The machine ran up to eight simulations at once, so the CPU times are high against those of section 15. The 40-cycle run at tt takes 33 minutes of CPU, under the hour it may take, and the bench 41 minutes.
