@@ -64,27 +64,27 @@ phase-domain model's sequence for the same start, is plotted in
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 5.8 ps
+     - 5.57 ps
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
-     - 40.8 mW
+     - 41.0 mW
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.75, -0.63 MHz
+     - -1.62, -0.61 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 0.95 mV
+     - 0.63 mV
      - 2 mV (plan)
      - loop, tt
    * - Model against transistors on the 50 ps step, rms difference
-     - 3.75 % (tt), 10.86 % (slow), 5.69 % (fast)
+     - 5.65 % (tt), 13.94 % (slow), 8.38 % (fast)
      - 20 %
      - loop, tt over 40 cycles, slow and fast over ten
    * - Error after ten cycles from the 50 ps preset, count right
-     - 33.4 ps (slow), 20.4 ps (fast)
+     - 30.3 ps (slow), 15.7 ps (fast)
      -
      - loop, slow and fast
    * - Crossover and phase margin over the window, N = 27.4 to 28.6

@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release adds a bow term to the DTC code. The logic's code is r K / P + B q(r), and the same sign-sign LMS that fits the gain K fits B, so the square term of the variable-slope DTC's INL is taken out. With it the model's fractional spur, taken after a cold start in each of its twelve channels, is -43.6, -40.2 and -43.9 dBc at tt, slow and fast against the -40 dBc limit, with a thin margin at slow (doc/notes/model.md, M1). The lock detector now qualifies lock on the sign's balance over its window, the calibration's checks run while K tracks in lock, and the model's cold start runs eleven channels with four seeds. The transistor loop still runs with B = 0. Over the last 20 of 40 reference cycles at tt it stays within 5.8 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release adds a bow term to the DTC code. The logic's code is r K / P + B q(r), and the same sign-sign LMS that fits the gain K fits B, so the square term of the variable-slope DTC's INL is taken out. With it the model's fractional spur, taken after a cold start in each of its twelve channels, is -43.6, -40.2 and -43.9 dBc at tt, slow and fast against the -40 dBc limit, with a thin margin at slow (doc/notes/model.md, M1). The lock detector now qualifies lock on the sign's balance over its window, the calibration's checks run while K tracks in lock, and the model's cold start runs eleven channels with four seeds. The code retimer registers both words on the logic clock again, so a word is valid long before the divider edge that selects it even with div ahead of ref by the whole DTC delay, and a P = 13.7 pattern runs through the transistor retimer and mmd at every corner. The mmd no longer stalls at the start of the loop at slow, which had kept the word register out of the previous release (doc/notes/mmd.md, F10), and the loop's presets take about a third less CPU. Over the last 20 of 40 reference cycles at tt the transistor loop, which runs with B = 0, stays within 5.57 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,13 +26,13 @@ The table gives each figure with the run that made it and its source: schematic 
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 5.8 ps | 25 ps | loop, schematic |
-| Power, every analog cell with the lane buffers, tt | 40.8 mW | 90 mW | loop, schematic |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.75 and -0.63 MHz | | loop, schematic |
-| C1 less vtune over the last five cycles, tt | 4.5 mV | | loop, schematic |
-| Second harmonic on the pump node, peak to peak, tt | 0.95 mV | | loop, schematic |
-| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 3.75 / 10.86 / 5.69 % | 20 % | loop, schematic and model |
-| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 33.4 / 50 to 20.4 ps | | loop, schematic |
+| Lock error, last 20 of 40 cycles, tt | 5.57 ps | 25 ps | loop, schematic |
+| Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.62 and -0.61 MHz | | loop, schematic |
+| C1 less vtune over the last five cycles, tt | 4.3 mV | | loop, schematic |
+| Second harmonic on the pump node, peak to peak, tt | 0.63 mV | | loop, schematic |
+| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 5.65 / 13.94 / 8.38 % | 20 % | loop, schematic and model |
+| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 30.3 / 50 to 15.7 ps | | loop, schematic |
 | Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |

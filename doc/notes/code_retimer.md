@@ -160,7 +160,7 @@ A hand run of the retimer bench deck at tt, started as the loop starts (`clk_log
 
 ### 9.1 Retimer bench
 
-The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise ahead of each reference rising edge by the largest DTC delay of the corner: 0.63 ns at tt, 0.85 ns at slow and 0.54 ns at fast. The deck tells the corner by its supply (1.2, 1.14 and 1.26 V), so a run at another supply takes the div lead set for the nearest corner, and it prints the lead it used. The DTC edge follows div by that lead less 0, 0.1, 0.2 or 0.3 ns in turn, so it lies at or just ahead of the reference edge. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
+The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise ahead of each reference rising edge by the largest DTC delay of the corner: 0.63 ns at tt, 0.85 ns at slow and 0.54 ns at fast. The deck tells the corner by its supply (1.2, 1.14 and 1.26 V), so a run at another supply takes the div lead set for the nearest corner, and it prints the div lead it used. The DTC edge follows div by that lead less 0, 0.1, 0.2 or 0.3 ns in turn, so it lies at or just ahead of the reference edge. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
 
 The words are launched as the logic launches them, once a logic clock. They are valid 1.0 ns after `clk_logic` rises at tt (1.37 ns after the source reference falls), about where the co-simulated logic gives them (0.83 ns at slow). On even clocks of the random part they change already 0.3 ns after `clk_logic`, which checks that the register closes before the logic's next words arrive. `sign` changes 1 ns after each reference rising edge. Its level at each comparison is bit 0 of the code that set the delay of the fb edge compared there, so the sign map is checked against the words themselves.
 
