@@ -317,7 +317,7 @@ The table lists what was changed. No netlist and no run of the loop itself was c
 | oscillator | The idle pump is no longer on the held pump node. | Behind the 1 Ohm hold switch its output only loads a held node. In hand runs of the 20 ns run at 0.45 V (band 5, tt) it moved the frequency by 3 kHz (7113.3559 against 7113.3527 MHz), and its 51 transistors took 40% of the CPU time (38.4 s against 22.8 s). The 64 ns run moved more (section 8.3). |
 | oscillator | When the run at 0.45 V alone puts the channel outside the tuning window with the same band step for every Kvco from 250 to 420 MHz/V, the bench moves by that step without the run at 0.70 V. | The secant Kvco of the preset runs lies between 289 and 332 MHz/V at the three corners, so the move is the one that the secant would give. At slow, band 5 reads 6937.6 MHz at 0.45 V, three band steps down at both bounds. At fast, band 5 gives three steps at 250 MHz/V and four at 420 MHz/V, so both runs are still made there. |
 | DTC gain | Each fit is one ngspice run that changes the code bits with `alter` instead of `alterparam` and `reset`. The input edges come at 0.2 and 4.2 ns instead of 1 and 5 ns, the runs stop at 5.7 ns instead of 10 ns, code 0 is run once for both fits, only div and fb are saved, and the step is 5.6 ps instead of 2.8 ps. | The second output edge comes at most 1.05 ns after its input edge (code 640 at slow), and a reset parses the whole cell file again. With the 2.8 ps step the shortened runs gave the gain word of the old runs to seven digits at tt (8086.154). The 5.6 ps step moved it by +0.023% at tt, +0.008% at slow and +0.022% at fast (hand runs of the preset with the sign-off decks), which is 0.07 ps of sawtooth over the 280 ps that the channel's codes span. |
-| first fb edge | The run stops 0.6 ns after the reference sine starts instead of 3 ns, and the buffer's delay to its first rising edge is taken as its first falling edge plus half a period. The slow corner holds the reference until 6.5 ns like tt and fast, instead of 14.5 ns. | The rising edge comes 42 ps (tt) and 17 ps (slow) earlier than half a period after the falling one, because of the buffer's duty. The release run measures the error that this leaves, and the reference is moved by it as before. The release is now timed from the release run's first rising reference edge, so that it falls half a period before the third comparison as before. The first fb edge comes at 5.70 ns at slow on this release's cells, so the 14.5 ns hold of an earlier release ran 8 ns of whole loop after it. |
+| first fb edge | The run stops 0.6 ns after the reference sine starts instead of 3 ns, and the buffer's delay to its first rising edge is taken as its first falling edge plus half a period. The slow corner holds the reference until 6.5 ns like tt and fast, instead of 14.5 ns. | The rising edge comes 42 ps (tt) and 17 ps (slow) earlier than half a period after the falling one, because of the buffer's duty. The release run measures the error that this leaves, and the reference is moved by it as before. The release is now timed from the release run's first rising reference edge, so that it falls half a period before the third comparison as before. The first fb edge comes at 5.70 ns at slow on this release's cells, so the 14.5 ns hold of an earlier release ran 8 ns of whole loop after it. With the retimer's word register the first fb edge came at 6.58 ns at tt, after a 6.5 ns hold, so the hold is now 8.5 ns at every corner (doc/notes/code_retimer.md, section 14). |
 | model step | Only the two current runs of the model's pump deck are made, without its 8.4 ns lock run. | The bench takes the pump current alone from that deck. |
 
 ### 8.3 Preset figures
