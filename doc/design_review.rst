@@ -300,9 +300,12 @@ finding and the run that covers it.
      - Retimer of hand transistor latches, ``.save`` of the probed vectors
        only, a target of 30 minutes a corner.
      - The retimer is rebuilt from hand transistor latches (428 devices
-       against 1106), and ``retimer`` holds its rows at every corner.
-       ``loop`` prints ``loop_cpu_s`` (this release, tt). The deck saves only
-       the vectors it reads (this release).
+       against 1106, 668 with the word register), and ``retimer`` holds its
+       rows at every corner. ``loop`` prints ``loop_cpu_s``: the 40-cycle
+       run took 2492 s (42 minutes) at tt in ``.ci/run`` of this release,
+       above the 30-minute aim and under the hour it may take, so slow and
+       fast run ten cycles (pending). The deck saves only the vectors it
+       reads.
    * - F8
      - The oscillator swing spreads 2.2 times over the corners, with 1.76 V
        drain to source at fast.

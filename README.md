@@ -98,24 +98,25 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop row comes from the `signoff run` of `.ci/run` on a clean clone of this release, and the other rows from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, mmd, model and retimer), with the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop and model rows come from the `signoff run` of `.ci/run` on a clean clone of this release (the model's decks alone, from its `bench_cpu_s`, with about 25 s of Python cold starts besides at each corner, timed by hand), and the other rows from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, vco, pfdcp, pumpdet, refbuf, vtune_monitor, divider, dtc and bias), with the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 2273 s (40-cycle run 1397 s), slow 1457 s and fast 1452 s (ten cycles) | tt, slow, fast | 5182 s |
+| loop | 3123 s (40-cycle run 2492 s), slow 1311 s and fast 1578 s (ten cycles) | tt, slow, fast | 6012 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
-| mmd | 340 s, slow 314 s, fast 283 s | tt, slow, fast | 937 s |
+| mmd | 367 s, slow 362 s, fast 419 s | tt, slow, fast | 1148 s |
 | vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
 | dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
-| model | 213 s | tt, slow, fast | 698 s |
+| model | 185 s, slow 181 s, fast 182 s, and about 25 s of Python each | tt, slow, fast | about 620 s |
 | pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
 | pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
-| retimer | 268 s | tt, slow, fast | about 800 s |
+| retimer | 267 s, slow 297 s, fast 401 s | tt, slow, fast | 965 s |
+| retimer_p137 | 411 s, slow 350 s, fast 415 s | tt, slow, fast | 1176 s |
 | refbuf | 95 s, slow 97 s, fast 92 s | tt, slow, fast | 284 s |
 | vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
 | divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
-| bias, logic | 7 and 21 s | bias at tt, slow, fast | 41 s |
+| bias, logic | 7 and 16 s | bias at tt, slow, fast | 37 s |
 | faults (model bench and bias bench at three corners, logic bench) | | | about 680 s |
-| Sum | | | about 205 CPU minutes |
+| Sum | | | about 244 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. The sum is about 205 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The refbuf, bias, vtune_monitor and pumpdet benches were made cheaper without measuring less, which saved about 20 CPU minutes (doc/notes/bench_time.md, section 7). The dtc bench now runs 100 cycles with its codes changed at the output edge and three short supply and temperature runs, and the divider bench four more drive cases, which added about 8 CPU minutes. The loop bench at tt took 2273 s in `.ci/run`, and 3504 s in a hand run beside other simulations, against 2761 s in the previous release for the same cells. The loop's presets (about 14 minutes of each loop bench) are the next to be shortened. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (38 minutes in `.ci/run`, of which the 40-cycle run takes 23, and 58 minutes in a hand run on a loaded machine), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 68 minutes of wall time on a clean clone of this release on 8 cores. The sum is about 244 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The loop's presets take about a third less CPU than before (doc/notes/bench_time.md, section 8), but the retimer's word register makes the 40-cycle run longer (2492 s against 1397 s in the previous release's `.ci/run`), the retimer_p137 bench adds 20 minutes, and the repaired mmd's bench with its duty window adds 3. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (52 minutes in `.ci/run`, of which the 40-cycle run takes 42, and 41 minutes in a hand run), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before this release's preset decks).
