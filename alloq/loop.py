@@ -13,7 +13,7 @@ import numpy as np
 from alloq import dtc_post, loopdeck, measure
 from alloq.model import bench as model_bench
 from alloq.model.params import LoopParams
-from alloq.model.step import step_error_pct, step_sequence
+from alloq.model.step import fit_gain_scale, step_error_pct, step_sequence
 
 P = 14.3
 TARGET_HZ = 2 * P * loopdeck.F_REF
@@ -66,6 +66,10 @@ SHORT_CYCLES = 10
 # A wrong modulus moves the fb edge by two oscillator periods (280 ps), so
 # a cycle that moves the error by one period or more has miscounted.
 SLIP = 1 / TARGET_HZ
+
+# The ten-cycle runs correct with the right sign when the last error is
+# under this fraction of the first.
+CORRECTED = 0.8
 
 # Oscillator settling before its frequency is read, and the reading window.
 # The tail gate, varactor gate and varactor bias nodes take some 25 ns to
@@ -481,6 +485,26 @@ def second_harmonic(time_axis, waves, edge):
     return 2 * measure.tone_amplitude(time_axis, waves["vtune"], 2 * TARGET_HZ, start, stop)
 
 
+# -----------------------------------------------------------------------------
+# Short-run figures
+# -----------------------------------------------------------------------------
+
+def short_figures(errors):
+    """Count and correction figures of a short run, 1 or 0 each: no cycle
+    moves the error by SLIP or more, and the last error is under CORRECTED
+    of the first."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise LoopError(f"{errors.size} comparisons cannot show a count or a correction")
+    if not np.all(np.isfinite(errors)):
+        raise LoopError("a phase error of the short run is not finite")
+    if errors[0] == 0:
+        raise LoopError("the short run starts without a phase error")
+    count_ok = bool(np.all(np.abs(np.diff(errors)) < SLIP))
+    correction_ok = bool(abs(errors[-1]) < CORRECTED * abs(errors[0]))
+    return int(count_ok), int(correction_ok)
+
+
 def main():
     folder, header, netlist, corner, vdd = setting()
     cycles = CYCLES if corner in LOOP_CORNERS else SHORT_CYCLES
@@ -525,15 +549,18 @@ def main():
         table.write("# time_ns  fb_minus_ref_ps  model_ps\n")
         for when, error, expected in zip(times, errors, modelled):
             table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f} {expected * 1e12:10.4f}\n")
+    gain_scale = fit_gain_scale(model, 2 * P, errors, frequency_error=start_error)
 
     if corner in LOOP_CORNERS:
         print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
     else:
-        print(f"short_count_ok = {int(np.all(np.abs(np.diff(errors)) < SLIP))}")
-        print(f"short_correction_ok = {int(abs(errors[-1]) < 0.8 * abs(errors[0]))}")
+        count_ok, correction_ok = short_figures(errors)
+        print(f"short_count_ok = {count_ok}")
+        print(f"short_correction_ok = {correction_ok}")
         print(f"short_end_error_ps = {errors[-1] * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"step_error_pct = {step_error:.2f}")
+    print(f"step_gain_scale = {gain_scale:.3f}")
     print(f"model_icp_ua = {model.icp * 1e6:.1f}")
     print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")

@@ -145,6 +145,60 @@ def test_errors_after_release_only(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Count and correction of the short runs
+# -----------------------------------------------------------------------------
+
+def ten_cycles(start=50e-12, end=30e-12):
+    return np.linspace(start, end, 10)
+
+
+@pytest.mark.parametrize("start, end, correction", [
+    (50e-12, 30e-12, 1),
+    (50e-12, 41e-12, 0),
+    (-50e-12, -30e-12, 1),
+    (50e-12, -30e-12, 1),
+    (50e-12, 80e-12, 0),
+    (-50e-12, -80e-12, 0),
+])
+def test_short_correction_known_answer(start, end, correction):
+    assert loop.short_figures(ten_cycles(start, end)) == (1, correction)
+
+
+@pytest.mark.parametrize("cycle", [1, 5, 9])
+@pytest.mark.parametrize("slip", [2, -2])
+def test_short_count_sees_a_wrong_modulus(cycle, slip):
+    # a wrong modulus moves every later error by two oscillator periods
+    errors = ten_cycles()
+    errors[cycle:] += slip / loop.TARGET_HZ
+    count, _ = loop.short_figures(errors)
+    assert count == 0
+
+
+@pytest.mark.parametrize("order", [[100e-12, -150e-12], [-150e-12, 100e-12]])
+def test_short_count_takes_the_largest_move_in_both_orders(order):
+    # moves of 100 and 150 ps at cycles 3 and 6, against a period of 140 ps
+    errors = ten_cycles()
+    errors[3:] += order[0]
+    errors[6:] += order[1]
+    assert loop.short_figures(errors)[0] == 0
+    errors = ten_cycles()
+    errors[3:] += order[0] * 0.9
+    errors[6:] += order[1] * 0.9
+    assert loop.short_figures(errors)[0] == 1
+
+
+@pytest.mark.parametrize("errors", [
+    np.array([50e-12]),
+    np.array([50e-12, np.nan, 30e-12]),
+    np.zeros(10),
+    ten_cycles().reshape(2, 5),
+])
+def test_short_figures_refuse_garbled_input(errors):
+    with pytest.raises(loop.LoopError):
+        loop.short_figures(errors)
+
+
+# -----------------------------------------------------------------------------
 # DTC codes of the channel
 # -----------------------------------------------------------------------------
 

@@ -7,7 +7,7 @@ import pytest
 from scipy import signal
 
 from alloq.model.params import LoopParams
-from alloq.model.step import step_error_pct, step_sequence
+from alloq.model.step import fit_gain_scale, scaled_sequence, step_error_pct, step_sequence
 
 N = 28.6
 
@@ -104,3 +104,99 @@ def test_step_sequence_refuses_bad_parameters():
         step_sequence(LoopParams(), N, 50e-12, 0)
     with pytest.raises(ValueError):
         step_sequence(LoopParams(icp=-1e-6), N, 50e-12, 40)
+
+
+# -----------------------------------------------------------------------------
+# Loop-gain scale
+# -----------------------------------------------------------------------------
+
+START_ERROR = -1.75e6
+
+
+def sequence_at(scale, cycles=40, frequency_error=START_ERROR):
+    return scaled_sequence(LoopParams(), N, 50e-12, cycles, scale, frequency_error)
+
+
+def test_scale_multiplies_icp_kvco():
+    params = LoopParams()
+    by_pump = scaled_sequence(params, N, 50e-12, 40, 1.3, START_ERROR)
+    by_oscillator = step_sequence(params.with_values(kvco=1.3 * params.kvco), N, 50e-12, 40,
+                                  frequency_error=START_ERROR)
+    np.testing.assert_allclose(by_pump, by_oscillator, rtol=0, atol=1e-20)
+    np.testing.assert_array_equal(scaled_sequence(params, N, 50e-12, 40, 1.0, START_ERROR),
+                                  step_sequence(params, N, 50e-12, 40,
+                                                frequency_error=START_ERROR))
+
+
+@pytest.mark.parametrize("cycles", [10, 40])
+@pytest.mark.parametrize("scale", [0.5, 0.7, 0.85, 1.0, 1.15, 1.3, 2.0])
+def test_scale_known_answer(scale, cycles):
+    measured = sequence_at(scale, cycles)
+    assert fit_gain_scale(LoopParams(), N, measured, START_ERROR) == pytest.approx(scale, abs=1e-3)
+
+
+def test_scale_without_frequency_error():
+    measured = sequence_at(0.7, frequency_error=0.0)
+    assert fit_gain_scale(LoopParams(), N, measured) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_faster_loop_gives_a_scale_above_one():
+    # a faster loop has corrected more of the step by cycle 5
+    fast = sequence_at(1.3)
+    slow = sequence_at(0.7)
+    nominal = sequence_at(1.0)
+    assert fast[5] < nominal[5] < slow[5]
+    assert fit_gain_scale(LoopParams(), N, fast, START_ERROR) > 1.2
+    assert fit_gain_scale(LoopParams(), N, slow, START_ERROR) < 0.8
+
+
+def test_scale_refers_to_the_model():
+    # the same measured sequence against a model with twice the pump
+    # current needs half the scale
+    measured = sequence_at(1.0)
+    params = LoopParams()
+    doubled = params.with_values(icp=2 * params.icp)
+    assert fit_gain_scale(doubled, N, measured, START_ERROR) == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("cycles, tolerance", [(40, 0.05), (10, 0.15)])
+def test_scale_with_noise(cycles, tolerance):
+    # 2 ps rms, fixed seed. Over 200 seeds the fitted scale spread by 0.015
+    # rms at 40 cycles and 0.05 at ten.
+    rng = np.random.default_rng(1)
+    measured = sequence_at(1.3, cycles)
+    measured[1:] += rng.normal(0.0, 2e-12, cycles - 1)
+    assert fit_gain_scale(LoopParams(), N, measured, START_ERROR) == pytest.approx(1.3,
+                                                                                   abs=tolerance)
+
+
+def test_scale_beyond_the_bounds_fails():
+    measured = sequence_at(8.0)
+    with pytest.raises(ValueError, match="bound"):
+        fit_gain_scale(LoopParams(), N, measured, START_ERROR)
+
+
+def nan_inside():
+    measured = sequence_at(1.0)
+    measured[7] = np.nan
+    return measured
+
+
+@pytest.mark.parametrize("measured, frequency_error", [
+    (np.array([]), START_ERROR),
+    (sequence_at(1.0, 4), START_ERROR),
+    (sequence_at(1.0).reshape(4, 10), START_ERROR),
+    (nan_inside(), START_ERROR),
+    (sequence_at(1.0), np.inf),
+    (np.zeros(40), 0.0),
+])
+def test_scale_refuses_garbled_input(measured, frequency_error):
+    with pytest.raises(ValueError):
+        fit_gain_scale(LoopParams(), N, measured, frequency_error)
+
+
+def test_scale_refuses_bad_bounds():
+    with pytest.raises(ValueError):
+        fit_gain_scale(LoopParams(), N, sequence_at(1.0), START_ERROR, bounds=(2.0, 0.5))
+    with pytest.raises(ValueError):
+        fit_gain_scale(LoopParams(), N, sequence_at(1.0), START_ERROR, bounds=(0.0, 5.0))

@@ -6,8 +6,15 @@ import math
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import minimize_scalar
 
 from alloq.model.timeloop import filter_state_matrix
+
+# Gain scale search
+SCALE_BOUNDS = (0.2, 5.0)
+SCALE_GRID = 61
+SCALE_TOLERANCE = 1e-6
+FIT_CYCLES_MIN = 5
 
 
 def period_matrix(params):
@@ -62,3 +69,55 @@ def step_error_pct(measured, modelled, step):
     if not (math.isfinite(step) and step != 0):
         raise ValueError(f"step {step!r} is not a usable size")
     return 100 * math.sqrt(np.mean((measured - modelled) ** 2)) / abs(step)
+
+
+def scaled_sequence(params, n, initial_error, cycles, scale, frequency_error=0.0):
+    """step_sequence with Icp Kvco multiplied by scale, applied to icp. The
+    sequence depends on the product alone, and the frequency error is left
+    as it is."""
+    return step_sequence(params.with_values(icp=scale * params.icp), n, initial_error, cycles,
+                         frequency_error=frequency_error)
+
+
+def fit_gain_scale(params, n, measured, frequency_error=0.0, bounds=SCALE_BOUNDS):
+    """Scale s of the model's Icp Kvco whose sequence fits the measured
+    phase errors best in least squares. The model starts from measured[0]
+    and frequency_error, as in the comparison, so s > 1 means that the
+    measured loop corrects faster than the model. The search takes the best
+    point of a logarithmic grid over bounds and refines it between its
+    neighbours, because the sum of squares need not have one minimum over
+    so wide a span."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < FIT_CYCLES_MIN:
+        raise ValueError(f"a fit needs at least {FIT_CYCLES_MIN} comparisons, "
+                         f"found {measured.size}")
+    if not np.all(np.isfinite(measured)) or not math.isfinite(frequency_error):
+        raise ValueError("a phase error or the frequency error is not finite")
+    low, high = bounds
+    if not 0 < low < high:
+        raise ValueError(f"scale bounds {bounds!r} are not usable")
+
+    # sum of squares in ps^2
+    def cost(scale):
+        modelled = scaled_sequence(params, n, measured[0], measured.size, scale,
+                                   frequency_error)
+        return float(np.sum(((modelled - measured) * 1e12) ** 2))
+
+    grid = np.geomspace(low, high, SCALE_GRID)
+    costs = np.array([cost(scale) for scale in grid])
+    if not np.all(np.isfinite(costs)):
+        raise ValueError("the model's sequence is not finite inside the scale bounds")
+    if costs.max() - costs.min() <= 1e-9 * max(costs.max(), 1e-30):
+        raise ValueError("the model's sequence does not depend on the gain scale")
+
+    best = int(np.argmin(costs))
+    bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
+    result = minimize_scalar(cost, bounds=bracket, method="bounded",
+                             options={"xatol": SCALE_TOLERANCE})
+    if not result.success or not math.isfinite(result.x):
+        raise ValueError(f"the gain scale fit did not converge: {result.message}")
+    scale = float(result.x)
+    if scale <= low * (1 + 1e-3) or scale >= high * (1 - 1e-3):
+        raise ValueError(f"the gain scale fit stops at a bound ({scale:.3f} in {low:g} "
+                         f"to {high:g})")
+    return scale

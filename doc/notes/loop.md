@@ -53,7 +53,12 @@ The bench prints the figures listed below.
 | Figure | Meaning |
 |---|---|
 | lock_error_ps | largest fb - ref at the detector over the last 20 of the 40 cycles after release |
+| short_count_ok | 1 when no cycle of the ten at slow and fast moves the error by an oscillator period or more |
+| short_correction_ok | 1 when the error after ten cycles at slow and fast is under 0.8 of the first |
+| short_end_error_ps | fb - ref after ten cycles at slow and fast |
 | initial_error_ps | fb - ref at the first comparison after release |
+| step_error_pct | rms difference between the transistor and model sequences in per cent of the 50 ps step |
+| step_gain_scale | scale of the model's Icp Kvco that fits its sequence to the transistors' (section 17) |
 | power_mw | supply power of every analog cell, the lane buffers and their 100 fF loads included, over the last 20 cycles |
 | preset_error_mhz | early frequency of the confirming preset run less the channel |
 | oscillator_drift_mhz | late less early frequency of the confirming preset run |
@@ -238,6 +243,8 @@ Both corners count right and correct with the right sign. At fast the transistor
 
 **A loop run without logic.** The first loop run of this release ran on a fresh checkout where `make` had not built the compiled logic (build/rtl/loop_logic.vvp). d_cosim noted the missing file in the log and ran on with its outputs low, so the mmd divided by the wrong modulus and the error slipped by about 320 ps a cycle (1776 ps at the end). The bench now stops before ngspice when the compiled logic is missing (tests/test_loop.py), and the loop bench then fails.
 
+**Loop-gain scale at slow.** The scale of section 17 is 0.805 at slow in the clean-clone run of this release, outside the 0.85 to 1.15 of the row `step_gain_scale`, while step_error_pct (13.94 %) stays inside its 20 %. The transistor loop corrects more slowly than the model, which takes Icp from the pump deck's DC current with the pump output held at the preset vtune and Kvco from the preset's secant. The cause has not been isolated and nothing has been changed. The row stands.
+
 ## 13. Plain deck against the deck writer
 
 Before the deck writer of `alloq/loopdeck.py` was removed, its deck and the plain deck were made for the same presets and compared by hand runs at tt. The presets were those of the loop bench at tt in sections 6 and 7 (band 5, vtune 0.5564 V, pump trim code 0, K = 8086.2, 2.8 ps maximum step, the bench's start states and trtol of 7), with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` of `signoff sim signoff/alloq.toml loop --corner tt`, which was stopped once it had written them. Three checks were made.
@@ -321,3 +328,27 @@ This release has the code retimer with its word register (doc/notes/code_retimer
 | loop_cpu_s, bench_cpu_s | 2005, 2483 | 570, 1043 | 667, 1254 | 2004, 2482 at tt |
 
 At slow and fast the ten cycles count right and correct with the right sign. The machine ran up to eight simulations at once, so the CPU times are high against those of section 15. The 40-cycle run at tt takes 33 minutes of CPU, under the hour it may take, and the bench 41 minutes.
+
+## 17. Loop-gain scale against the model
+
+step_error_pct cannot see a wrong bandwidth. Against the transistor sequence at tt, models with 0.7 and 1.3 times the loop's bandwidth still score 9.2 to 16.4 %, inside the 20 % of the row `step_agreement`. The bench therefore also fits one scale s to the model's Icp Kvco, so that the model's sequence matches the transistors' in least squares over every compared cycle, and prints it as `step_gain_scale`. The model starts from the transistors' first error and start frequency error as in the comparison, and only the product Icp Kvco is scaled (applied to Icp, the sequence depends on the product alone). The figure is 1.0 when the two agree and above 1 when the transistors correct faster than the model. The row `step_gain_scale` holds it to 0.85 to 1.15 at tt (40 cycles) and at slow and fast (ten cycles).
+
+The rows `short_count` and `short_correction` hold short_count_ok and short_correction_ok at 1 at slow and fast, where the ten cycles stand in for the 40-cycle run. Both figures come from `short_figures` in alloq/loop.py, which fails the bench on fewer than two comparisons, an error that is not finite or a run that starts without an error.
+
+The fit (`fit_gain_scale` in alloq/model/step.py) takes the best point of a logarithmic grid of 61 scales from 0.2 to 5 and refines it between the grid's neighbours with a bounded scalar search to 1e-6. The bench fails instead of printing a scale when the sequence holds fewer than five comparisons or a value that is not finite, when the model's sequence does not depend on the scale, when the search does not converge, or when the scale stops at a bound. On sequences of the design's loop with 2 ps rms of added noise, the fitted scale spread by 0.015 rms over 40 cycles and 0.05 over ten in a hand run of 200 seeds, and tests/test_model_step.py holds one fixed seed to 0.05 and 0.15.
+
+The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the model of a stored loop run from its pump and filter sub-runs and its printed kvco_mhz_per_v and start_error_mhz, checks the rebuilt sequence against the stored model column (within 0.005 ps here, the printed figures being rounded to 0.1 MHz/V and 1 kHz), and fits the scale. The table gives its figures for two sets of stored runs of `python3 -m alloq.loop` (schematic): the `signoff run` of `.ci/run` on a clean clone of this release (commit ec47bb3, the clean-clone run below) and the runs without the mmd repair of section 16. The standard error comes from the rms residual at the fit and the sequence's slope in s, taking the residuals as independent, which the one-cycle dips at slow (below) are not.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| step_gain_scale, clean-clone run | 1.104 | 0.805 | 1.119 |
+| step_error_pct, clean-clone run (printed) | 5.65 | 13.94 | 8.38 |
+| standard error of the scale, clean-clone run | 0.023 | 0.18 | 0.09 |
+| rms residual at the fitted scale, clean-clone run | 2.24 ps | 6.55 ps | 3.80 ps |
+| step_gain_scale, runs without the mmd repair | 1.109 | 0.796 | 1.122 |
+| step_error_pct, runs without the mmd repair (printed) | 5.74 | 14.94 | 8.49 |
+
+At tt and fast the scale lies inside the row, and at slow it does not (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges, and their cause has not been looked into. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs), too small for them. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
+
+The stored runs do not show which of Icp and Kvco the model has too high at slow. The model takes the pump's DC current (180.1 uA at code 0), and the loop's charge for errors of 15 to 50 ps has not been measured. A line through the oscillator's frequency in each cycle (from the mmd clock) against the mean varactor node over that cycle, in the loop waveforms of the clean-clone run, gave 368 MHz/V at slow against the preset's 331 MHz/V (300 and 266 MHz/V at tt and fast against 315 and 289). The line also takes in any drift of the oscillator over the run, but it gives no sign that the loop's Kvco is lower than the model's at slow. That points at the charge that the pump delivers for a short pulse at slow, which a pump deck driven by pulses of 15 to 50 ps would measure. A count of the filter's charge from the same waveforms (fitted C1, C2 and C3 times their node voltages, each averaged over the 1.3 ns before a comparison) gave 0.74 to 0.78 of the DC current at tt, where the fit gives a loop faster than the model, so that count is not used. The scripts of these two checks were hand scripts and are not kept.
+
