@@ -106,6 +106,13 @@ def read_noise(folder):
     return data[:, 0], data[:, 1] ** 2
 
 
+def read_tank_noise(folder):
+    """Density in A^2/Hz of the coil's resistors alone, from the amplitude
+    density of each that the tank deck wrote."""
+    data = read_table(Path(folder) / "noise.txt", 1 + len(decks.TANK_RESISTORS))
+    return data[:, 0], np.sum(data[:, 1:] ** 2, axis=1)
+
+
 def read_value(path, name):
     try:
         fields = Path(path).read_text().split()
@@ -288,7 +295,7 @@ def oscillator_noise(runner, tuning, f):
     start = edges["plain"][edges["plain"] < times[0] - period][-1]
     bias_phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     names = ("dp", "dn", "gp", "gn", "sp", "sn", "vtune")
-    low, white = [], []
+    low, white, tank_densities = [], [], []
     for index, phase in enumerate(bias_phases):
         when = start + phase / (2 * np.pi) * measured_period
         point = {name: float(np.interp(when, plain[:, 0], plain[:, 1 + column]))
@@ -298,12 +305,19 @@ def oscillator_noise(runner, tuning, f):
         f_table, density = read_noise(folder)
         low.append(noise.interpolate(f, f_table, density))
         white.append(float(noise.interpolate(f_channel, f_table, density)))
+        folder = runner.run(f"tank_noise_{index}", decks.tank_noise(
+            runner.header, runner.netlist, runner.vdd, tuning["band"], point))
+        tank_table, density = read_tank_noise(folder)
+        if tank_table.shape != f_table.shape or not np.allclose(tank_table, f_table):
+            raise BenchError(f"tank and core noise of point {index} are on different sweeps")
+        tank_densities.append(density)
     h_bias = oscillator.evaluate_series(series, bias_phases)
     devices = oscillator.device_phase_noise(f, h_bias, np.array(low), np.array(white))
 
-    folder = runner.run("tank_noise", decks.tank_noise(runner.header, runner.netlist, runner.vdd))
-    f_table, density = read_noise(folder)
-    tank = oscillator.stationary_phase_noise(f, series, f_channel, f_table, density)
+    # The core's load on the windings changes over the cycle, so the tank's
+    # density is averaged over the bias points.
+    tank_density = np.mean(tank_densities, axis=0)
+    tank = oscillator.stationary_phase_noise(f, series, f_channel, f_table, tank_density)
 
     window = plain[:, 0] >= times[0] - 5 * period
     window &= plain[:, 0] < times[0]
@@ -313,7 +327,8 @@ def oscillator_noise(runner, tuning, f):
     figures = {"f_carrier": 1 / measured_period, "power": power, "swing": swing,
                "isf_rms": math.sqrt(np.mean(oscillator.evaluate_series(
                    series, np.linspace(0, 2 * np.pi, 64, endpoint=False)) ** 2)),
-               "isf_dc": series[0].real}
+               "isf_dc": series[0].real,
+               "tank_density": float(noise.interpolate(f_channel, f_table, tank_density))}
     return devices + tank, devices, tank, figures
 
 
@@ -611,6 +626,7 @@ def main():
     print(f"vco_swing_v = {vco['swing']:.3f}")
     print(f"vco_isf_rms = {vco['isf_rms']:.4g}")
     print(f"vco_isf_dc = {vco['isf_dc']:.4g}")
+    print(f"vco_tank_noise_a2_per_hz = {vco['tank_density']:.4g}")
     print(f"dtc_range_ps = {dtc['dtc_range_ps']:.2f}")
     print(f"dtc_inl_ps = {dtc['dtc_inl_ps']:.3f}")
     print(f"dtc_ramp_current_ma = {ramp_current * 1e3:.3f}")
@@ -680,6 +696,7 @@ def main():
                 table.write(f"{name} {result['p']:.6f} {result['k_final']:.4f} {result['bow_final']:.4f} "
                             f"{result['gain_residue_pct']:.4f} {result['lock_time_us']:.3f} "
                             f"{level:.2f} {where:.4f}\n")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")
     return 0

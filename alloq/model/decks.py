@@ -131,25 +131,47 @@ def core_noise(header, netlist, vdd, band, point):
     return lines
 
 
-def tank_noise(header, netlist, vdd):
-    """The coil model with every port at AC ground, the drain pair sensed
-    as in the core deck."""
-    lines = head("tank noise at the drain pair", header, netlist) + [
+# Feeds that hold the gate and source ports at a bias point. They are open at
+# every frequency of the noise sweep (6 MOhm at 1 kHz), and the amperes of DC
+# that the held ports drive through the windings do not change a linear coil.
+FEED_INDUCTANCE = 1e3
+
+# Loss resistors of the coil model, whose noise is the tank's.
+TANK_RESISTORS = ("rga", "rgb", "rda", "rdb", "rsa", "rsb")
+
+
+def tank_noise(header, netlist, vdd, band, point):
+    """The coil model with its gate and source windings on the core, held
+    at one bias point of the cycle as in the core deck, the drain pair
+    sensed as there. The contribution of each coil resistor is written
+    alone, because the core's own noise is taken by the core deck."""
+    feeds = []
+    for node in ("gp", "gn", "sp", "sn"):
+        feeds.append(f"vhold_{node} hold_{node} 0 {point[node]:.6f}")
+        feeds.append(f"lfeed_{node} hold_{node} {node} {FEED_INDUCTANCE:g}")
+    contributions = " ".join(f"onoise_r.xtank.{name}" for name in TANK_RESISTORS)
+    lines = head("tank noise at the drain pair with the windings on the core",
+                 header, netlist) + [
         f"vsupply vdd 0 {vdd}",
-        *[f"vhold_{node} {node} 0 0" for node in ("gp", "gn", "sp", "sn", "ctg", "cts")],
-        "vhold_dp hold_dp 0 0 ac 1",
-        "vhold_dn hold_dn 0 0",
+        *oscillator_bias(vdd),
+        *band_sources(band, vdd),
+        f"vtune vtune_vco 0 {point['vtune']:.6f}",
+        core_instance("vtune_vco"),
+        "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
+        "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
+        *feeds,
+        f"vhold_dp hold_dp 0 {point['dp']:.6f} ac 1",
+        f"vhold_dn hold_dn 0 {point['dn']:.6f}",
         "vsense_dp dp hold_dp 0",
         "vsense_dn dn hold_dn 0",
         "hsense_dp sense middle vsense_dp 0.5",
         "hsense_dn middle 0 vsense_dn -0.5",
-        "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"noise v(sense) vhold_dp {NOISE_SWEEP}",
+        f"noise v(sense) vhold_dp {NOISE_SWEEP} 1",
         "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
+        f"wrdata noise.txt {contributions}",
         ".endc",
         ".end",
     ]

@@ -18,7 +18,7 @@ The oscillator's phase density comes from its impulse sensitivity h(theta) in ra
 
     S_phi(f) (2 pi f)^2 = mean(h_k^2 S_k,white) - mean(h_k sqrt(S_k,white))^2 + mean(h_k sqrt(S_k(f)))^2
 
-so white noise enters through every harmonic of h and low-frequency noise through its average alone. The tank's loss noise is stationary and enters as sum over n of abs(c_n)^2 S_tank(n f0), with c_n the Fourier coefficients of h.
+so white noise enters through every harmonic of h and low-frequency noise through its average alone. The tank's loss noise is stationary and enters as sum over n of abs(c_n)^2 S_tank(n f0), with c_n the Fourier coefficients of h. S_tank is the noise of the coil's resistors alone at the drain pair, with the gate and source windings on the core, taken at each of the K bias points and averaged.
 
 A pump that conducts for t_on each period passes noise faster than its pulse scaled by the duty t_on f_ref, and slower noise scaled by the duty squared, because that noise holds through the pulse (`noise.pulsed_current_density`). Edge noise is sampled once a reference period: node noise below f_ref / 2 passes as it is over the squared slope, and the power above folds down as a flat floor. The DTC ramp integrates the current noise into the ramp node over the ramp time, a charge variance of S t / 2 each edge over the ramp current squared.
 
@@ -43,7 +43,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
 | isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
 | core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
-| tank_noise | coil model with every port at AC ground | tank loss noise at the drain pair |
+| tank_noise_K | core and coil model, the drains held and sensed as in core_noise_K, the gate and source ports held at bias point K through 1 kH feeds, so that the windings see the core | noise of the six coil resistors at the drain pair, averaged over the eight points |
 | pump_noise | pump with up and down on, output held at vtune | pump current noise in the reset pulse |
 | filter_noise | filter alone, pump node held by a noiseless 1 pS | voltage noise at the varactor node |
 | reference_noise, reference_edges | reference buffer at its self-biased trip point, and with the 0.5 V sine | noise and slope of the first stage |
@@ -59,6 +59,7 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | rj_ps | random jitter 10 kHz to 100 MHz at P = 14, model estimate |
 | rj_SOURCE_ps | the part of each source, model estimate |
 | vco_fom_db, vco_pn_1mhz_dbc | oscillator figure of merit and L(1 MHz), free running, model estimate |
+| vco_tank_noise_a2_per_hz | tank noise at the drain pair at the carrier, mean of the bias points |
 | frac_spur_dbc, frac_spur_offset_mhz | worst fractional spur over the sweep and its offset |
 | dtc_gain_residue_pct, dtc_bow_codes | worst gain residue over the cold starts and the sweep channels, with its channel and seed, and B at the closed-loop peak channel |
 | dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
@@ -73,14 +74,15 @@ The table gives the figures of `signoff sim signoff/alloq.toml model --corner CO
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz (estimate) | 0.350 ps | 0.525 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.349 ps | 0.522 ps | 0.248 ps | 1.5 ps at slow, 1.1 ps stretch |
 | of which pump | 0.323 ps | 0.476 ps | 0.230 ps | |
 | of which DTC | 0.103 ps | 0.179 ps | 0.059 ps | |
 | of which loop filter | 0.063 ps | 0.095 ps | 0.049 ps | |
 | of which reference buffer | 0.054 ps | 0.064 ps | 0.049 ps | |
-| of which oscillator | 0.033 ps | 0.061 ps | 0.022 ps | |
-| Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
-| Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
+| of which oscillator | 0.019 ps | 0.033 ps | 0.014 ps | |
+| Oscillator L(1 MHz), free running (estimate) | -121.7 dBc/Hz | -118.0 dBc/Hz | -124.0 dBc/Hz | |
+| Oscillator figure of merit at 1 MHz (estimate) | 188.0 dB | 184.7 dB | 189.8 dB | 174 dB stretch |
+| Tank noise at the drain pair at the carrier, mean of eight bias points | 1.51e-22 A2/Hz | 2.76e-22 A2/Hz | 8.72e-23 A2/Hz | |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
 | Worst fractional spur, after each channel's cold start | -43.61 dBc | -40.16 dBc | -43.89 dBc | -40 dBc |
 | Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 2.98 MHz, 14 - 0.7 peak | 3.91 MHz, 14 + 1/64 | |
@@ -94,9 +96,11 @@ The table gives the figures of `signoff sim signoff/alloq.toml model --corner CO
 | DTC gain error after LMS against a line and square term, worst of 44 | 0.272 % | 0.182 % | 0.226 % | 2 % |
 | The same K against a line alone, worst of 44 | 0.37 % | 0.93 % | 2.19 % | |
 | Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
-| Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
+| Pump current at P = 14 (trim code) | 230.5 uA (1) | 181.9 uA (0) | 277.8 uA (2) | |
 | Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 167 s | 162 s | 161 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 194 s | 192 s | 191 s | 600 s |
+
+The runs of the bench before the tank repair (M6) took 195, 191 and 188 s of deck CPU at tt, slow and fast on the same shared machine, so the eight tank decks add a few seconds.
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -106,7 +110,8 @@ The phase noise by source at tt is plotted in `doc/plots/phase_noise.png`, writt
 
 The estimate leaves out the following, each of which would need its own run:
 
-- Noise at the gate and source windings is sensed nowhere. The tank's gate and source losses reach the drain pair only through the coupling, with their ports at AC ground, and the core's noise current into its sources is left out.
+- The core's noise is sensed at the drains alone, with its gate and source ports held, so its noise current into the source winding is left out.
+- The tank's noise is averaged over the bias points and treated as stationary, so its correlation with the impulse sensitivity is left out.
 - The tail's noise near the second harmonic and the quadrature divider's noise are not modelled.
 - The reference buffer's jitter is taken at its first stage alone, and the DTC's at its ramp alone. The threshold and output inverters of both are left out.
 - The filter's varactor load is taken at the core's DC bias, not at its average over the cycle.
@@ -129,6 +134,21 @@ The margin rests on the model's view of the DTC, which takes its INL from every 
 The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 3 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
+
+**M6. Tank noise with the windings at AC ground.** The tank deck held every port of the coil model at AC ground and read 1.09e-21 A2/Hz at the drain pair at 7 GHz at tt. The noise of the gate and source windings' resistors then circulated through the shorted ports and coupled into the drain short in full, so the tank gave -118.2 dBc/Hz of the free-running L(1 MHz) of -117.1 dBc/Hz, above the core's devices (-123.7 dBc/Hz). In the oscillator those windings end on the core's gates and sources. The deck now places the core on the windings, holds the gate and source ports at each of the eight bias points of the core deck through 1 kH feeds, and writes the noise of the six coil resistors alone, because the core's own noise is taken by the core deck. At tt the density at the carrier runs from 1.16e-22 to 1.81e-22 A2/Hz over the points, and the tank's part of L(1 MHz) falls to -126.1 dBc/Hz. With the core on the windings the density near the third harmonic rises to 0.8e-21 to 5.5e-21 A2/Hz, where the windings resonate, but it enters through the small c_3 and gives -138.9 dBc/Hz at 1 MHz. The jitter hardly moves, because the pump sets it in band. The parts of L(1 MHz) at tt were taken apart from the decks of the tt runs with the model's own functions (`oscillator.stationary_phase_noise` on each tank density).
+
+The table gives the bench's figures before and after the repair, from runs of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0` on the schematic netlists (model estimate). The tank noise with the windings at AC ground is read from the tank deck of each run before the repair, at tt from a hand run of that deck with the same models. Every other figure of the bench was the same in both runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Tank noise at the carrier, windings at AC ground | 1.09e-21 A2/Hz | 1.79e-21 A2/Hz | 6.61e-22 A2/Hz |
+| Tank noise at the carrier, windings on the core, mean of eight points | 1.51e-22 A2/Hz | 2.76e-22 A2/Hz | 8.72e-23 A2/Hz |
+| L(1 MHz), windings at AC ground | -117.09 dBc/Hz | -112.51 dBc/Hz | -120.35 dBc/Hz |
+| L(1 MHz), windings on the core | -121.74 dBc/Hz | -117.95 dBc/Hz | -123.97 dBc/Hz |
+| Figure of merit, windings at AC ground | 183.37 dB | 179.29 dB | 186.21 dB |
+| Figure of merit, windings on the core | 188.01 dB | 184.74 dB | 189.83 dB |
+| Random jitter, windings at AC ground | 0.3501 ps | 0.5247 ps | 0.2486 ps |
+| Random jitter, windings on the core | 0.3491 ps | 0.5221 ps | 0.2480 ps |
 
 ## 6. Fault
 
