@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from alloq import dtc_post, loopdeck, measure
-from alloq.model import decks, noise, oscillator, response, spur
+from alloq.model import decks, fitted, noise, oscillator, response, spur
 from alloq.model.params import LoopParams
 from alloq.model.response import ModelError
 
@@ -696,6 +696,41 @@ def main():
                 table.write(f"{name} {result['p']:.6f} {result['k_final']:.4f} {result['bow_final']:.4f} "
                             f"{result['gain_residue_pct']:.4f} {result['lock_time_us']:.3f} "
                             f"{level:.2f} {where:.4f}\n")
+
+    # the corner's table of model/parameters.json for the model command
+    try:
+        process, temperature = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"SIGNOFF_PROCESS or SIGNOFF_TEMP unset or garbled ({error})") from error
+    channels = []
+    for p in CHANNELS:
+        code = pump_code(tuning[p]["kvco"])
+        channels.append({"p": p, "band": tuning[p]["band"], "vtune_v": tuning[p]["vtune"],
+                         "kvco_hz_per_v": tuning[p]["kvco"],
+                         "frequency_hz": tuning[p]["frequency"], "pump_code": code,
+                         "icp_a": pump[code]["icp"], "pump_on_time_s": pump[code]["on_time"]})
+    shown = {
+        "rj_ps": jitter * 1e12,
+        "rj_by_source_ps": {name: value * 1e12 for name, value in by_source.items()},
+        "bandwidth_mhz": {f"{p:.6f}": loop_figures[p][0] / 1e6 for p in CHANNELS},
+        "phase_margin_deg": {f"{p:.6f}": loop_figures[p][1] for p in CHANNELS},
+        "peaking_db": peak_db,
+    }
+    if calibration is not None:
+        shown["lock_time_us_seed_1"] = {f"{p:.6f}": calibration[p, 1]["lock_time_us"]
+                                        for p in COLD_START_CHANNELS}
+    if results is not None:
+        shown["frac_spur_dbc_offset_hz_seed_1"] = {
+            text.split()[0].removeprefix("P="): [level, where] for text, level, where in results}
+    oscillator_figures = {"carrier_hz": vco["f_carrier"], "power_w": vco["power"],
+                          "swing_v": vco["swing"], "tank_noise_a2_per_hz": vco["tank_density"],
+                          "pn_1mhz_dbc": float(noise.single_sideband_dbc(at_1mhz)),
+                          "fom_db": fom}
+    dtc_figures = {"codes": codes, "delays_s": delays, "bypass_s": bypass,
+                   "ramp_current_a": ramp_current}
+    fitted.write_corner(fitted.DEFAULT_PATH, fitted.corner_section(
+        env["SIGNOFF_CORNER"], process, vdd, temperature, loop_params, channels, f, sources,
+        oscillator_figures, dtc_figures, shown))
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.0f}")

@@ -45,18 +45,9 @@ def load(path):
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase noise by source")
-    parser.add_argument("table", help="phase_noise.txt of a model bench run")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="Model estimate, P = 14, tt")
-    args = parser.parse_args(argv)
-    try:
-        f, curves = load(args.table)
-    except ValueError as error:
-        print(f"plot: {error}", file=sys.stderr)
-        return 1
-
+def draw(f, curves, out, title):
+    """Single-sideband phase noise of each curve (one-sided phase density in
+    rad^2/Hz) on one axis, written to out."""
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for name, density in curves.items():
         style = {"linewidth": 2.0, "color": "black"} if name == "total" else {"linewidth": 1.0}
@@ -68,11 +59,26 @@ def main(argv=None):
     axis.axvspan(1e4, 1e8, color="0.93", zorder=0)
     axis.set_xlabel("Offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(args.title)
+    axis.set_title(title)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(args.out)
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase noise by source")
+    parser.add_argument("table", help="phase_noise.txt of a model bench run")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--title", default="Model estimate, P = 14, tt")
+    args = parser.parse_args(argv)
+    try:
+        f, curves = load(args.table)
+    except ValueError as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+    draw(f, curves, args.out, args.title)
     return 0
 
 

@@ -34,7 +34,7 @@ The gain residue of a channel is the slope in r of a least-squares fit of e_n on
 
 ## 2. Bench
 
-The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs the block decks below in its run folder. It stops with an error when a deck fails or a result cannot be read. No parameter comes from a file of an earlier run.
+The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs the block decks below in its run folder. It stops with an error when a deck fails or a result cannot be read. No parameter comes from a file of an earlier run. At its end it writes its corner's table of `model/parameters.json` for the model command (section 3).
 
 | Run | Deck | Gives |
 |---|---|---|
@@ -68,7 +68,61 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | dtc_gain_line_pct | the largest difference of K from the slope of a line alone fitted to the same codes, for reference |
 | bench_cpu_s | CPU time of every deck of the bench, split by deck in `deck_cpu.txt` of the run folder |
 
-## 3. Results
+## 3. Model command
+
+The command `python3 -m alloq.model` gives the figures of one channel at one corner from `model/parameters.json`, with NumPy, SciPy and Matplotlib alone. It needs neither ngspice nor the kit. Each run of the model bench writes its own corner's table into that file, and no bench reads it. A table holds every field of `LoopParams` as the bench's cold starts use them (DTC LSB and INL of every code included), the band, vtune, Kvco and pump current of the three bench channels, the five noise sources of P = 14 at ten points a decade, the DTC's swept delays, the corner's process, supply and temperature, and the bench's own figures for comparison. The file is about 70 kB for the three corners.
+
+The options are given in the table below.
+
+| Option | Meaning |
+|---|---|
+| `--corner` | corner of the file (tt, slow, fast) |
+| `--channel` | output frequency in Hz, 6.85e9 to 7.15e9 |
+| `--parameters` | parameters file, by default the committed `model/parameters.json` |
+| `--plot` | PNG of the phase noise by source, by default `phase_noise.png` |
+| `--seed` | seed of the cold start, by default 1 |
+
+P is taken from the channel's 16-bit frequency word, and the pump current and Kvco from the nearest bench channel, as the bench takes them. The command prints the random jitter from 10 kHz to 100 MHz with the part of each source, the bandwidth, phase margin and peaking. It then runs one cold start of the cycle-by-cycle loop, which gives the band and vtune that its controller lands on, the lock time and the gain and bow words. The fractional spur follows from those words as in the bench's spur sweep, and the three largest tones are printed. Note that the noise densities are those of P = 14 at every channel. At P = 13.7 and 14.0 the command repeats the bench's figures of the same corner within 0.01 % of jitter, and with the same lock time and spur (`tests/test_model_command.py`).
+
+The command stops with a message and exit status 1 for a corner that the file does not hold, a channel outside 6.85 to 7.15 GHz, a file that cannot be read or does not match the fields of `LoopParams`, and a cold start that does not lock or calibrate. An integer channel has no fractional spur, and the command says so. After a change to `LoopParams` the model bench must be run again at the three corners to write the file.
+
+The run `python3 -m alloq.model --corner tt --channel 7.1e9` on the file of this release printed the following (model estimate, schematic block runs).
+
+```
+# model estimate from the fitted parameters of corner tt (tt, 1.2 V, 27 C)
+# noise densities of the bench channel P = 14, loop at the channel's own P
+channel_ghz = 7.099998
+p = 14.199997
+frequency_word = 930611
+rj_ps = 0.3142
+rj_oscillator_ps = 0.0189
+rj_pump_ps = 0.2862
+rj_filter_ps = 0.0554
+rj_reference_ps = 0.0538
+rj_dtc_ps = 0.1026
+bandwidth_mhz = 4.020
+phase_margin_deg = 59.60
+peaking_db = 1.63
+cold_start_seed = 1
+band = 9
+vtune_v = 0.5515
+lock_time_us = 16.248
+dtc_gain_k_codes = 8145.2500
+dtc_bow_codes = -8.250
+dtc_gain_error_pct = -0.1008
+dtc_gain_residue_pct = -0.0137
+frac_spur_dbc = -44.69
+frac_spur_offset_mhz = 0.0038
+frac_spur_2_dbc = -56.19
+frac_spur_2_offset_mhz = 0.0076
+frac_spur_3_dbc = -68.56
+frac_spur_3_offset_mhz = 0.0114
+plot = phase_noise.png
+```
+
+The band is the index of the cycle-by-cycle loop, which is 15 less the bank code. The run takes about 2 s.
+
+## 4. Results
 
 The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
@@ -106,7 +160,7 @@ The pump's noise in the detector's reset pulse sets most of the jitter. The puls
 
 The phase noise by source at tt is plotted in `doc/plots/phase_noise.png`, written by `python3 -m alloq.model.plot` from the `phase_noise.txt` that the bench leaves in its run folder (`make plots`).
 
-## 4. Limits of the estimate
+## 5. Limits of the estimate
 
 The estimate leaves out the following, each of which would need its own run:
 
@@ -117,11 +171,11 @@ The estimate leaves out the following, each of which would need its own run:
 - The filter's varactor load is taken at the core's DC bias, not at its average over the cycle.
 - The divider's noise is not modelled.
 
-## 5. Failures
+## 6. Failures
 
 **M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
 
-Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (runs of section 3), so the row is met at every corner, with 0.16 dB of margin at slow. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (runs of section 4), so the row is met at every corner, with 0.16 dB of margin at slow. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
 
 The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
@@ -131,7 +185,7 @@ The margin rests on the model's view of the DTC, which takes its INL from every 
 
 **M4. Cold start (repaired).** The cycle-by-cycle loop runs the channels in the order P = 13.7, 14.0, 14 + 1/64 and 14.3. The figures of this item come from the runs before the bow term. At tt and fast it locks at P = 13.7, 14.0 and 14.3 within 14.2 to 16.1 us. At P = 14 + 1/64 it takes 39.0 us at tt (15.6 us at fast), and at slow it does not lock within 60 us (band 10, no calibration fault, K 6144 codes against a bench fit near 5070). The bench then prints neither figure at slow, so the rows lock_time and dtc_gain fail there as unmeasured.
 
-The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 3 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
+The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 4 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
 
@@ -150,6 +204,6 @@ The table gives the bench's figures before and after the repair, from runs of `s
 | Random jitter, windings at AC ground | 0.3501 ps | 0.5247 ps | 0.2486 ps |
 | Random jitter, windings on the core | 0.3491 ps | 0.5221 ps | 0.2480 ps |
 
-## 6. Fault
+## 7. Fault
 
 The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
