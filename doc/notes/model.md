@@ -82,7 +82,7 @@ The options are given in the table below.
 | `--plot` | PNG of the phase noise by source, by default `phase_noise.png` |
 | `--seed` | seed of the cold start, by default 1 |
 
-P is taken from the channel's 16-bit frequency word, and the pump current and Kvco from the nearest bench channel, as the bench takes them. The command prints the random jitter from 10 kHz to 100 MHz with the part of each source, the bandwidth, phase margin and peaking. It then runs one cold start of the cycle-by-cycle loop, which gives the band and vtune that its controller lands on, the lock time and the gain and bow words. The fractional spur follows from those words as in the bench's spur sweep, and the three largest tones are printed. Note that the noise densities are those of P = 14 at every channel. At P = 13.7 and 14.0 the command repeats the bench's figures of the same corner within 0.01 % of jitter, and with the same lock time and spur (`tests/test_model_command.py`).
+P is taken from the channel's 16-bit frequency word, and the pump current and Kvco from the nearest bench channel, as the bench takes them. The command prints the random jitter from 10 kHz to 100 MHz with the part of each source, the bandwidth, phase margin and peaking. It then runs one cold start of the cycle-by-cycle loop, which gives the band and vtune that its controller lands on, the lock time and the gain and bow words. The fractional spur follows from those words as in the bench's spur sweep, and the three largest tones are printed. Note that the noise densities are those of P = 14 at every channel. At P = 13.7 and 14.0 the command repeats the bench's figures of the same corner, within 0.013 % of jitter and 0.01 dB of spur and with the same lock time at every corner, and `tests/test_model_command.py` fails on more than 1 % of jitter, 0.02 dB of spur or 0.02 us of lock time. The small differences come from the file's ten points a decade and its six significant digits in arrays.
 
 The command stops with a message and exit status 1 for a corner that the file does not hold, a channel outside 6.85 to 7.15 GHz, a file that cannot be read or does not match the fields of `LoopParams`, and a cold start that does not lock or calibrate. An integer channel has no fractional spur, and the command says so. After a change to `LoopParams` the model bench must be run again at the three corners to write the file.
 
