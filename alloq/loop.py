@@ -14,6 +14,7 @@ from alloq import dtc_post, loopdeck, measure
 from alloq.model import bench as model_bench
 from alloq.model.params import LoopParams
 from alloq.model.step import step_error_pct, step_sequence
+from alloq.model.timeloop import pump_trim
 
 P = 14.3
 TARGET_HZ = 2 * P * loopdeck.F_REF
@@ -390,13 +391,6 @@ def model_step(folder, header, netlist, vdd, band, vtune, icp_code, kvco, errors
 # Loop
 # -----------------------------------------------------------------------------
 
-def pump_code(kvco):
-    """Band-group trim of the pump current that holds Icp Kvco at the
-    design's 260 uA times 240 MHz/V. Code 4 is nominal, 5% a step."""
-    code = round(4 + (240e6 / kvco - 1) / 0.05)
-    return min(7, max(0, code))
-
-
 def first_fb_edge(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     """First fb edge and the reference buffer's delay to its first rising
     edge. One run with the reference held until HOLD_REFERENCE gives both:
@@ -490,7 +484,7 @@ def main():
     band, vtune, preset_error, drift, kvco = oscillator_preset(folder / "oscillator", header,
                                                                 netlist, vdd)
     gain, lsb = dtc_preset(folder / "dtc", header, netlist, vdd)
-    icp = pump_code(kvco)
+    icp = pump_trim(band)
 
     cells = dict(header=header, netlist=netlist, behavioural="none")
     deck_args = dict(cells=cells, p=P, k=gain, vtune=vtune, band=band, icp=icp,

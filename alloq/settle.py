@@ -157,7 +157,7 @@ def deck_arguments(header, netlist, band, vtune, kvco, gain, icp):
 def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb):
     """Reference placement and the 40-cycle run from the presets, with the
     figures printed."""
-    icp = loop.pump_code(kvco)
+    icp = loop.pump_trim(band)
     fit = oscillator_fit(band, vtune, kvco)
 
     # settle run

@@ -14,9 +14,8 @@ clock domain, the reference divided by 2. It is reset asynchronously by
 ``rst_n``, whose release must be synchronous to the clock. The top module
 ``control`` holds the sequencer, the band search, the accumulator, the DTC
 calibration, the lock detector and the register block. It drives the bank
-code, the pump preset, the band-group pump trim, the sampler trim, the DTC
-bypass and the two words that the code retimer hands to the divider and the
-DTC. It reads the retimer's Gray count of divider edges, its sign pair and
+code, the pump preset, the pump trim, the sampler trim, the DTC bypass and
+the two words that the code retimer hands to the divider and the DTC. It reads the retimer's Gray count of divider edges, its sign pair and
 its reference-loss flag, and the three flags of the vtune window monitor.
 
 After reset the logic waits with vtune preset until software sets the enable
@@ -145,7 +144,7 @@ address is set. The map is given below.
      - 4, 3:0
      - 0, 0
      - read, write
-     - band override enable, forced bank count
+     - band override enable, forced bank code
    * - 3
      - GAIN
      - 17:0
@@ -164,7 +163,7 @@ address is set. The map is given below.
      - 0
      - read; a write clears bit 2
      - lock (0), calibration fault (1), reference lost, sticky (2), frequency
-       word clamped (3), bank count (7:4), state (10:8)
+       word clamped (3), bank code (7:4), state (10:8)
    * - 6
      - LOSSES
      - 7:0
@@ -184,16 +183,40 @@ bit 3 of STATUS.
 5. Band search and acquisition
 ==============================
 
-Band search is binary over the bank counts 0 to 15 with vtune preset to mid
+The bank code is the number of bank bits at 1, and ``band_code`` drives it
+as a thermometer from bit 0. A bit at 1 switches a bank capacitor of
+``vco_core`` in, so a higher code gives a lower frequency. The BAND and
+STATUS registers, the band search and the window monitor all count in this
+code.
+
+Band search is binary over the bank codes 0 to 15 with vtune preset to mid
 window and the accumulator running at P. Each trial settles for 8 clocks and
 then counts divider edges for 128 clocks (256 reference cycles), and the
 count is compared with 256. One count is about 27 MHz of oscillator
-frequency. A trial whose count is below 256 is kept. After the fourth trial
-one more count is made on the neighbouring code, and of the two codes either
-side of the target the one whose count lies nearer 256 is chosen. The landing
-error is then at most half a bank step plus one count.
+frequency. A trial bit is kept when the count reaches 256, because one more
+bit can then still lower the frequency toward the channel, and it is cleared
+when the count falls below 256. After the fourth trial one more count is made
+on the neighbouring code, and of the two codes either side of the target the
+one whose count lies nearer 256 is chosen. The landing error is then at most
+half a bank step plus one count.
 
-The band-group pump trim ``icp_trim`` is the bank count divided by 2.
+The pump trim ``icp_trim`` follows the bank code as given in the table
+below. The pump mirrors 16 plus the trim units of its master, so one trim
+step is 5 % of the code 4 current. With the Kvco of the vco bench at tt the
+table holds Icp Kvco within 5 % of 260 uA times 240 MHz/V over the bank
+(doc/notes/logic.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank code
+     - ``icp_trim``
+   * - 0 to 1
+     - 0
+   * - 2 to 12
+     - 1
+   * - 13 to 15
+     - 2
 
 Acquisition releases the preset and waits for 64 consecutive clocks with
 exactly two divider edges each. It returns to band search after 1024 clocks
@@ -268,9 +291,10 @@ counts divider edges in windows of 256 reference cycles. A window whose count
 is not 256 clears lock, adds one to LOSSES and returns the sequencer to band
 search.
 
-The window monitor steps the bank count by one and returns to acquisition
-when vtune stays above the window (up) or below it (down) for 16 clocks in
-lock, with two divider edges in every one of them.
+The window monitor steps the bank code by one and returns to acquisition
+when vtune stays outside the window for 16 clocks in lock, with two divider
+edges in every one of them. Above the window the oscillator needs more
+frequency, so the code falls by one, and below the window it rises by one.
 
 Loss of the reference stops the logic clock. The retimer's ``ref_lost``
 clears the lock output without a clock and sets the sticky STATUS bit and a
@@ -286,14 +310,19 @@ The logic bench (``signoff sim signoff/alloq.toml logic``) drives the RTL of
 cycle-by-cycle plant of ``alloq/model/timeloop.py``, two reference cycles a
 logic clock, with the Gray count, the sign pair and ``ref_lost`` as the
 retimer delivers them and one clock of word latency in the retimer. The plant
-uses the loop parameters of the plan (``alloq/model/params.py``) with a DTC
-step of 0.33 ps (K 9 % below its reset value), 3 ps of sampler offset and
-0.5 uA of pump offset. The figures are therefore from the model and the RTL,
-not from transistors.
+takes ``band_code`` and ``icp_trim`` as ``control`` drives them. Its
+oscillator is the vco bench's table of frequency against bank code and vtune
+at tt (``tests/cases/vco_tuning_tt.txt``, schematic), linear in vtune between
+0.30, 0.57 and 0.84 V, and its pump current moves with the trim by 16 + trim
+mirror units. The other loop parameters are those of the plan
+(``alloq/model/params.py``) with a DTC step of 0.33 ps (K 9 % below its reset
+value), 3 ps of sampler offset and 0.5 uA of pump offset. The figures are
+therefore from the model and the RTL, not from transistors.
 
 The cases and their results are listed below (``signoff sim
 signoff/alloq.toml logic``, Icarus 13, cocotb 2.1). Lock times count from the
-write of the enable bit.
+write of the enable bit, and every case that locks also checks that
+``icp_trim`` is the table's trim for the bank code.
 
 .. list-table::
    :header-rows: 1
@@ -305,21 +334,22 @@ write of the enable bit.
      - no X or Z on any output during and after reset
      - 0 unknown outputs
    * - cold_fractional_p14_3
-     - lock within 30 us, K within 2 % of the DTC gain, bank 8
-     - lock 16.2 us, K -0.01 %
+     - lock within 30 us, K within 2 % of the DTC gain, bank code 5
+     - lock 16.2 us, code 5, K -0.003 %
    * - cold_fractional_p13_7
-     - as above, bank 4; a fraction of 0.7 fails any pairing error
-     - lock 16.2 us, K -0.01 %
+     - as above, bank code 10 or 11 (one count apart); a fraction of 0.7
+       fails any pairing error
+     - lock 16.2 us, code 10, K -0.04 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
-     - lock 8.0 us, trim -7
+     - lock 9.1 us, trim -10
    * - cold_hold
      - lock, K unchanged, trim moved
-     - lock 8.0 us, trim -6
+     - lock 8.0 us, trim -10
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 17.1 us, K -0.05 %, +0.02 % after the drift
+     - lock 17.1 us, K -0.05 %, +0.22 % after the drift
    * - near_integer_below, near_integer_above
      - P = 14 - 1/64 and 14 + 1/256, lock within 30 us with vtune in the
        window
@@ -328,40 +358,53 @@ write of the enable bit.
      - a DTC whose delay sags by 6 ps in the middle of the codes of
        P = 14.3, lock within 30 us, B within 10 % of 6 ps / LSB, K within
        0.5 %
-     - lock 16.2 us, B 18.09 codes against 18.18, K -0.19 %
+     - lock 16.2 us, B 18.28 codes against 18.18, K -0.14 %
    * - band_edge
-     - target halfway between banks 4 and 5, lock with vtune in the window
-     - lock 16.2 us, bank 4, vtune 0.706 V
+     - target halfway between bank codes 7 and 8, lock with vtune in the
+       window
+     - lock 16.2 us, code 7, vtune 0.480 V
+   * - window_step
+     - locked at P = 14.3, the oscillator drifts 100 MHz down over 16 us:
+       the window monitor takes one bit out (code 4), relock with vtune in
+       the window, LOSSES = 0
+     - code 5 to 4, vtune 0.710 V, no loss
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
-     - fault after 3.7 us
+     - fault after 4.1 us
    * - stuck_sign_after_lock
      - P = 14.2 locked, then both signs held at 1: calibration fault, K within
        1 % of its value at lock, fault bit in STATUS
-     - fault after 4.1 us, K moved 0.01 %
+     - fault after 4.1 us, K moved 0.006 %
    * - slow_dtc
      - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
        30 us, K within 2 %, no fault
-     - lock 16.2 us, K +0.04 %
+     - lock 16.2 us, K +0.01 %
    * - gain_out_of_range
      - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
        calibration fault after the last gear, K back at the reset value
      - fault after 15.2 us
    * - loss_of_lock
-     - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
-     - relock 15.2 us
+     - a 400 MHz rise of the oscillator clears lock, LOSSES = 1, relock on
+       bank code 12 or 13
+     - relock 15.2 us on code 12
    * - reference_loss
      - 2 us without reference, lock low without a clock, sticky bit, relock
      - relock 15.2 us
    * - channel_write
-     - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
-     - relock 15.4 us, K +0.05 %
+     - P = 14.3 to 13.7 while locked, lock drops, relock on bank code 10
+       or 11
+     - relock 15.4 us on code 11, K -0.02 %
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-14.6 s of CPU with its 17 cases (``logic_cpu_s``). The codes carry first-order error feedback on their rounding
-(doc/notes/logic.md). The fault ``logic_lms_sign_swap`` of the sign-off
-configuration swaps the LMS vote of K and B, and eight of the 17 cases then
-miss (a run of the bench on a patched copy).
+16.3 s of CPU with its 18 cases (``logic_cpu_s``). The codes carry first-order
+error feedback on their rounding (doc/notes/logic.md). The fault
+``logic_lms_sign_swap`` of the sign-off configuration swaps the LMS vote of K
+and B, and nine of the 18 cases then miss (a run of the bench on a patched
+copy). With the window monitor's two steps swapped, window_step misses with
+code 6 and vtune at 1.149 V (a run of that case on a copy), and the first
+release's logic, which took more bits for more frequency, locks in none of
+the cold starts at P = 13.7, 14.0, 14 + 1/64 and 14.3 on this plant
+(doc/notes/logic.md, section 2).
 
 The word latency of 1 counts the word register of the code retimer, which
 holds each pair for one logic clock.

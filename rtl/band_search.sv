@@ -23,14 +23,16 @@ module band_search (
     logic [6:0] clocks;
     logic [9:0] count;
     logic [9:0] count_total;
-    logic [9:0] count_low;      // at code
-    logic [9:0] count_high;     // at code + 1
-    logic       low_known;
-    logic       high_known;
-    logic       slow;
+    logic [9:0] count_code;     // at code
+    logic [9:0] count_next;     // at code + 1
+    logic       code_known;
+    logic       next_known;
+    logic       keep;
 
+    // A bit at 1 adds bank capacitance and lowers the frequency, so a trial
+    // bit stays only while the count still reaches the target.
     assign count_total = count + 10'(edges);
-    assign slow        = count_total < TARGET;
+    assign keep        = count_total >= TARGET;
 
     function automatic logic [9:0] distance(input logic [9:0] value);
         return value >= TARGET ? value - TARGET : TARGET - value;
@@ -44,10 +46,10 @@ module band_search (
             trial_bit  <= '0;
             clocks     <= '0;
             count      <= '0;
-            count_low  <= '0;
-            count_high <= '0;
-            low_known  <= 1'b0;
-            high_known <= 1'b0;
+            count_code <= '0;
+            count_next <= '0;
+            code_known <= 1'b0;
+            next_known <= 1'b0;
             done       <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -58,8 +60,8 @@ module band_search (
                 code       <= '0;
                 band       <= 4'b1000;
                 trial_bit  <= 4'b1000;
-                low_known  <= 1'b0;
-                high_known <= 1'b0;
+                code_known <= 1'b0;
+                next_known <= 1'b0;
                 clocks     <= '0;
             end else case (phase)
 
@@ -86,32 +88,32 @@ module band_search (
                         phase  <= SETTLE;
 
                         if (trial_bit != 4'd0) begin
-                            if (slow) begin
-                                code      <= band;
-                                count_low <= count_total;
-                                low_known <= 1'b1;
+                            if (keep) begin
+                                code       <= band;
+                                count_code <= count_total;
+                                code_known <= 1'b1;
                             end else begin
-                                count_high <= count_total;
-                                high_known <= 1'b1;
+                                count_next <= count_total;
+                                next_known <= 1'b1;
                             end
                             trial_bit <= trial_bit >> 1;
 
                             // after the last bit, count the neighbour of the trial
                             if (trial_bit != 4'b0001)
-                                band <= (slow ? band : code) | (trial_bit >> 1);
-                            else if (slow && band != 4'd15)
+                                band <= (keep ? band : code) | (trial_bit >> 1);
+                            else if (keep && band != 4'd15)
                                 band <= band + 4'd1;
-                            else if (!slow)
+                            else if (!keep)
                                 band <= code;
                             else
                                 phase <= CHOOSE;
                         end else begin
                             if (band == code) begin
-                                count_low <= count_total;
-                                low_known <= 1'b1;
+                                count_code <= count_total;
+                                code_known <= 1'b1;
                             end else begin
-                                count_high <= count_total;
-                                high_known <= 1'b1;
+                                count_next <= count_total;
+                                next_known <= 1'b1;
                             end
                             phase <= CHOOSE;
                         end
@@ -123,7 +125,7 @@ module band_search (
                 // -------------------------------------------------------------
 
                 CHOOSE: begin
-                    if (high_known && (!low_known || distance(count_high) < distance(count_low)))
+                    if (next_known && (!code_known || distance(count_next) < distance(count_code)))
                         band <= code + 4'd1;
                     else
                         band <= code;

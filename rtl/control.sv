@@ -263,9 +263,20 @@ module control (
     // Outputs
     // -------------------------------------------------------------------------
 
+    // Pump trim by bank code. It holds Icp Kvco near 260 uA x 240 MHz/V with
+    // the Kvco of the vco bench at tt, fitted by a line over the codes.
+    function automatic logic [2:0] pump_trim(input logic [3:0] code);
+        case (code)
+            4'd0, 4'd1:          return 3'd0;
+            4'd13, 4'd14, 4'd15: return 3'd2;
+            default:             return 3'd1;
+        endcase
+    endfunction
+
+    // bits at 1 switch bank capacitors in, thermometer from bit 0
     assign words      = {word_a, word_b};
     assign band_code  = 15'((16'd1 << band) - 16'd1);
-    assign icp_trim   = band[3:1];
+    assign icp_trim   = pump_trim(band);
     assign dtc_bypass = integer_mode;
 
 endmodule

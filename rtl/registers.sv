@@ -41,7 +41,7 @@ module registers (
 
     localparam logic [2:0] ADDRESS_FREQ   = 3'd0;
     localparam logic [2:0] ADDRESS_MODE   = 3'd1;
-    localparam logic [2:0] ADDRESS_BAND   = 3'd2;
+    localparam logic [2:0] ADDRESS_BAND   = 3'd2;     // bank code, bits at 1 lower the frequency
     localparam logic [2:0] ADDRESS_GAIN   = 3'd3;
     localparam logic [2:0] ADDRESS_TRIM   = 3'd4;
     localparam logic [2:0] ADDRESS_STATUS = 3'd5;

@@ -246,8 +246,9 @@ module sequencer (
                             window_clocks <= window_clocks + 5'd1;
                             if (window_clocks == 5'(WINDOW_CLOCKS - 1)) begin
                                 window_clocks <= '0;
-                                if (vtune_high && band_held != 4'd15) band_held <= band_held + 4'd1;
-                                if (vtune_low  && band_held != 4'd0)  band_held <= band_held - 4'd1;
+                                // vtune high asks for more frequency, so one bit fewer
+                                if (vtune_high && band_held != 4'd0)  band_held <= band_held - 4'd1;
+                                if (vtune_low  && band_held != 4'd15) band_held <= band_held + 4'd1;
                                 state   <= S_ACQUIRE;
                                 clocks  <= '0;
                                 settled <= '0;

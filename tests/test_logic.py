@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from alloq.model.params import LoopParams
+from alloq.model.params import LoopParams, read_vco_table
 from alloq.model.timeloop import (GAIN_RESET, Controller, Drive, Plant, cold_start,
-                                  frequency_word)
+                                  frequency_word, pump_trim)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_PLANT = {"dtc_lsb": 0.33e-12, "sampler_offset": 3e-12, "pump_offset": 0.5e-6}
+VCO_TABLE = ROOT / "tests" / "cases" / "vco_tuning_tt.txt"
 
 
 def run_loop(p, clocks, mode="fractional", word_latency=1, until_lock=False):
@@ -44,6 +45,35 @@ def test_lms_pairs_each_sign_with_its_own_residue(p, word_latency, converges):
     plant, controller, _ = run_loop(p, 5000, word_latency=word_latency)
     error = gain_error_pct(plant, controller)
     assert (abs(error) <= 2) == converges, error
+
+
+# -----------------------------------------------------------------------------
+# Bank order on the vco bench's table
+# -----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("p, bands", [(13.7, (10, 11)), (14.0, (8,)), (14 + 1 / 64, (8,)),
+                                      (14.3, (5,))])
+def test_cold_start_locks_with_the_cell_bank_order_only(p, bands):
+    # A bit at 1 lowers the frequency. The first release's rule, which took
+    # more bits for more frequency, ends on code 0, 1 or 15 with vtune at a
+    # rail and never locks.
+    vtunes, table = read_vco_table(VCO_TABLE)
+    params = LoopParams(**BENCH_PLANT, vco_vtunes=vtunes, vco_table=table)
+    right = cold_start(params, p)
+    assert right["locked"] and right["lock_time_us"] <= 30
+    assert right["band"] in bands
+    assert right["icp_trim"] == pump_trim(right["band"])
+    assert params.vtune_low <= right["vtune"] <= params.vtune_high
+
+    wrong = cold_start(params, p, bank_order="reversed")
+    assert not wrong["locked"]
+    assert wrong["band"] in (0, 1, 15)
+
+
+def test_unknown_bank_order_fails():
+    with pytest.raises(ValueError, match="bank order"):
+        Controller(frequency_word(14.3), bank_order="gray")
 
 
 # -----------------------------------------------------------------------------

@@ -81,9 +81,10 @@ def test_missing_table_fails(tmp_path):
 # Presets
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kvco, code", [(240e6, 4), (300e6, 0), (218e6, 6), (150e6, 7)])
-def test_pump_code(kvco, code):
-    assert loop.pump_code(kvco) == code
+@pytest.mark.parametrize("band, code", [(0, 0), (5, 1), (12, 1), (15, 2)])
+def test_pump_trim_is_the_logic_rule_for_the_preset_band(band, code):
+    assert loop.pump_trim(band) == code
+    assert not hasattr(loop, "pump_code")
 
 
 def test_oscillator_deck_starts_the_divider_with_i_high():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from alloq.model import bench, response
-from alloq.model.params import LoopParams
+from alloq.model.params import LoopParams, read_vco_table
 
 
 def write(path, text):
@@ -118,13 +118,6 @@ def test_channel_inl_removes_the_line():
     assert lsb == pytest.approx(0.48e-12, rel=0.02)
 
 
-def test_pump_code_in_both_directions():
-    assert bench.pump_code(240e6) == 4
-    assert bench.pump_code(300e6) < 4
-    assert bench.pump_code(200e6) > 4
-    assert bench.pump_code(1e9) == 0
-
-
 def test_missing_cold_start_is_reported(capsys, monkeypatch):
     import builtins
     real_import = builtins.__import__
@@ -156,17 +149,78 @@ def test_cold_start_figures_for_every_channel():
         assert 0 < result["lock_time_us"] < 60
 
 
-def test_band_plan_rises_with_index():
-    tuning = {
-        13.7: {"band": 10, "vtune": 0.57, "kvco": 280e6, "frequency": 6.85e9},
-        14.3: {"band": 5, "vtune": 0.67, "kvco": 280e6, "frequency": 7.15e9},
-    }
-    plan = bench.band_plan(tuning)
-    assert plan["band_step"] == pytest.approx((7.15e9 - 28e6 - 6.85e9) / 5)
-    assert plan["f_band0_mid"] + 5 * plan["band_step"] == pytest.approx(6.85e9)
-    tuning[14.3]["band"] = 10
-    with pytest.raises(bench.BenchError):
-        bench.band_plan(tuning)
+# -----------------------------------------------------------------------------
+# Bank table and channel tuning
+# -----------------------------------------------------------------------------
+
+def secant_table(top=7.43e9, step=55e6, kvco=280e6):
+    """Bank at the bench's secant points, code 0 highest."""
+    codes = np.arange(16)[:, None]
+    return top - codes * step + kvco * (np.array(bench.SECANT)[None, :] - 0.57)
+
+
+@pytest.mark.parametrize("p, code", [(14.3, 5), (14.0, 8), (13.7, 10)])
+def test_landing_code_is_the_logic_search_on_the_table(p, code):
+    # 7.15 GHz lies 8 MHz from code 5 of the vco bench at tt, 6.85 GHz a
+    # count from both 10 and 11, where the search keeps the code it kept
+    vtunes, table = read_vco_table(bench.Path(__file__).parent / "cases" / "vco_tuning_tt.txt")
+    assert bench.landing_code(vtunes, table, p) == code
+
+
+def test_landing_code_moves_the_right_way():
+    # a bank 110 MHz higher everywhere lands two codes higher
+    low = bench.landing_code(bench.SECANT, secant_table(), 14.3)
+    high = bench.landing_code(bench.SECANT, secant_table(top=7.54e9), 14.3)
+    assert low == 5
+    assert high == low + 2
+
+
+class FakeOscillator:
+    """oscillator_frequency on a table, logging the runs by name."""
+
+    def __init__(self, table, fit_offset=0.0):
+        self.table = table
+        self.fit_offset = fit_offset
+        self.names = []
+
+    def __call__(self, runner, name, band, vtune):
+        self.names.append(name)
+        row = self.table[band]
+        slope = (row[1] - row[0]) / (bench.SECANT[1] - bench.SECANT[0])
+        offset = self.fit_offset if name.endswith("_fit") else 0.0
+        return row[0] + slope * (vtune - bench.SECANT[0]) + offset
+
+
+def test_channel_tuning_takes_the_secant_from_the_table(monkeypatch):
+    table = secant_table()
+    fake = FakeOscillator(table, fit_offset=2.8e6)
+    monkeypatch.setattr(bench, "oscillator_frequency", fake)
+    vtunes, swept = bench.bank_table(None)
+    assert np.allclose(swept, table)
+    assert len(fake.names) == 32
+    result = bench.channel_tuning(None, 14.3, vtunes, swept)
+    assert fake.names[-1] == f"kvco_14.3_b{result['band']}_fit" and len(fake.names) == 33
+    target = 7.15e9
+    assert result["band"] == 5
+    expected_vtune = 0.57 + (target - (7.43e9 - 5 * 55e6)) / 280e6
+    assert result["vtune"] == pytest.approx(expected_vtune)
+    # the fit run reads 2.8 MHz above the secant, 10 mV from the nearer point
+    near = min(bench.SECANT, key=lambda vtune: abs(vtune - expected_vtune))
+    assert result["kvco"] == pytest.approx(280e6 + 2.8e6 / (expected_vtune - near))
+
+
+def test_bank_sweep_rising_with_code_fails(monkeypatch):
+    monkeypatch.setattr(bench, "oscillator_frequency", FakeOscillator(secant_table()[::-1]))
+    with pytest.raises(bench.BenchError, match="fall as bank bits"):
+        bench.bank_table(None)
+
+
+def test_channel_outside_the_window_fails(monkeypatch):
+    # a bank with 200 MHz steps leaves 7.15 GHz outside the fine range
+    table = secant_table(top=8.1e9, step=200e6, kvco=100e6)
+    monkeypatch.setattr(bench, "oscillator_frequency", FakeOscillator(table))
+    with pytest.raises(bench.BenchError, match="outside the window"):
+        bench.channel_tuning(None, 14.3, bench.SECANT, table)
 
 
 def test_plot_table_checks(tmp_path):

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from alloq.model.params import LoopParams
+from alloq.model.params import LoopParams, plan_table, read_vco_table
 from alloq.model.timeloop import (GRAY, Accumulator, Drive, Plant, check_params,
-                                  cold_start, filter_state_matrix, gray_to_binary)
+                                  cold_start, filter_state_matrix, gray_to_binary,
+                                  thermometer)
 
 # -----------------------------------------------------------------------------
 # Helpers
@@ -19,16 +20,17 @@ from alloq.model.timeloop import (GRAY, Accumulator, Drive, Plant, check_params,
 QUIET = {"ref_jitter": 0.0, "pump_offset": 0.0, "sampler_offset": 0.0}
 
 
-def locked_plant(params, band, frequency):
-    """A plant started exactly in lock at frequency on band."""
-    vtune = params.vtune_mid + (frequency - params.band_frequency(band, params.vtune_mid)) / params.kvco
+def locked_plant(params, code, frequency):
+    """A plant started exactly in lock at frequency on a bank code."""
+    vtune = params.vtune_mid + (frequency - params.bank_frequency(code, params.vtune_mid)) / params.kvco
     plant = Plant(params)
     plant.x = np.full(3, vtune)
     return plant
 
 
-def integer_drive(band):
-    return Drive(word_a=(1, 0), word_b=(1, 0), band=band, preset=False, bias=True, bypass=True)
+def integer_drive(code):
+    return Drive(word_a=(1, 0), word_b=(1, 0), band_code=thermometer(code), preset=False,
+                 bias=True, bypass=True)
 
 
 def linear_step_response(params, step, frames, n=28):
@@ -57,9 +59,9 @@ def linear_step_response(params, step, frames, n=28):
 
 def test_plant_holds_lock_from_an_exact_start():
     params = LoopParams(**QUIET)
-    plant = locked_plant(params, 6, 7.0e9)
+    plant = locked_plant(params, 9, 7.0e9)
     for _ in range(100):
-        plant.clock(integer_drive(6))
+        plant.clock(integer_drive(9))
     errors = [error for _, error in plant.errors[-50:]]
     assert max(abs(error) for error in errors) < 0.05e-12
 
@@ -67,14 +69,14 @@ def test_plant_holds_lock_from_an_exact_start():
 @pytest.mark.parametrize("step", [2e6, -3e6])
 def test_frequency_step_follows_the_linear_loop(step):
     params = LoopParams(**QUIET)
-    plant = locked_plant(params, 6, 7.0e9)
+    plant = locked_plant(params, 9, 7.0e9)
     for _ in range(20):
-        plant.clock(integer_drive(6))
+        plant.clock(integer_drive(9))
     start_vtune = plant.x[2]
     first = len(plant.errors)
     plant.f_offset = step
     for _ in range(600):
-        plant.clock(integer_drive(6))
+        plant.clock(integer_drive(9))
     errors = np.array([error for _, error in plant.errors[first:]])
     expected = linear_step_response(params, step, len(errors))
 
@@ -90,18 +92,18 @@ def test_frequency_step_follows_the_linear_loop(step):
     assert plant.x[2] - start_vtune == pytest.approx(-step / params.kvco, rel=0.01)
 
 
-@pytest.mark.parametrize("band", [0, 5, 15])
-def test_preset_count_matches_the_band_frequency(band):
+@pytest.mark.parametrize("code", [0, 5, 15])
+def test_preset_count_matches_the_bank_frequency(code):
     # about 27 MHz a count, so a wrong modulus or a doubled divider shows
     params = LoopParams(**QUIET)
     plant = Plant(params)
-    drive = Drive(band=band, preset=True, bias=True)
+    drive = Drive(band_code=thermometer(code), preset=True, bias=True)
     for _ in range(8):
         plant.clock(drive)
     start = plant.div_count
     for _ in range(128):
         sense = plant.clock(drive)
-    expected = 256 * params.band_frequency(band, params.vtune_mid) / (28 * params.f_ref)
+    expected = 256 * params.bank_frequency(code, params.vtune_mid) / (28 * params.f_ref)
     assert abs(plant.div_count - start - expected) <= 1
     assert gray_to_binary(sense.gray) == plant.div_count % 8
 
@@ -113,14 +115,14 @@ def test_dtc_cancels_the_divider_quantization(gain_scale, spread_ps):
     # 25.2 ps peak to peak. A code applied to the wrong edge leaves a
     # sawtooth of most of a divider period.
     params = LoopParams(**QUIET)
-    plant = locked_plant(params, 8, 7.15e9)
+    plant = locked_plant(params, 7, 7.15e9)
     accumulator = Accumulator()
     accumulator.write(937165)
     accumulator.busy = 0
     gain_word = round(plant.k_bench * 16 * gain_scale)
     for _ in range(400):
         (mod_a, code_a, _), (mod_b, code_b, _) = accumulator.pair(gain_word, True, False)
-        plant.clock(Drive(word_a=(mod_a, code_a), word_b=(mod_b, code_b), band=8,
+        plant.clock(Drive(word_a=(mod_a, code_a), word_b=(mod_b, code_b), band_code=thermometer(7),
                           preset=False, bias=True))
     errors = np.array([error for _, error in plant.errors[-200:]])
     spread = (errors.max() - errors.min()) * 1e12
@@ -130,9 +132,9 @@ def test_dtc_cancels_the_divider_quantization(gain_scale, spread_ps):
 def test_sign_follows_the_sampler_offset_and_trim():
     # 1 uA of pump offset holds fb 15 ps ahead of ref, so the sign is 0
     params = LoopParams(ref_jitter=0.0, pump_offset=1e-6, sampler_offset=0.0)
-    plant = locked_plant(params, 6, 7.0e9)
+    plant = locked_plant(params, 9, 7.0e9)
     for _ in range(400):
-        sense = plant.clock(integer_drive(6))
+        sense = plant.clock(integer_drive(9))
     static = plant.errors[-1][1]
     assert static == pytest.approx(-1e-6 * params.t_ref / params.icp, rel=0.05)
     assert sense.signs == (0, 0)
@@ -140,7 +142,7 @@ def test_sign_follows_the_sampler_offset_and_trim():
     # a trim past the offset turns it to 1, one short of it leaves 0
     steps = -static / params.sampler_trim_step
     for trim, expected in ((-math.ceil(steps) - 1, (1, 1)), (-math.floor(steps) + 1, (0, 0))):
-        drive = integer_drive(6)
+        drive = integer_drive(9)
         drive.trim = trim
         for _ in range(4):
             sense = plant.clock(drive)
@@ -149,8 +151,8 @@ def test_sign_follows_the_sampler_offset_and_trim():
 
 def test_reference_loss_flag_and_return():
     params = LoopParams(**QUIET)
-    plant = locked_plant(params, 6, 7.0e9)
-    drive = integer_drive(6)
+    plant = locked_plant(params, 9, 7.0e9)
+    drive = integer_drive(9)
     for _ in range(10):
         assert not plant.clock(drive).ref_lost
     plant.ref_present = False
@@ -174,7 +176,7 @@ def test_gray_sequence_steps_one_bit():
 BENCH_PLANT = {"dtc_lsb": 0.33e-12, "sampler_offset": 3e-12, "pump_offset": 0.5e-6}
 
 
-@pytest.mark.parametrize("p, band", [(14.3, 8), (13.7, 4)])
+@pytest.mark.parametrize("p, band", [(14.3, 6), (13.7, 11)])
 def test_cold_start_fractional(p, band):
     result = cold_start(LoopParams(**BENCH_PLANT), p)
     assert result["locked"]
@@ -212,10 +214,16 @@ def garbled(**values):
     garbled(dtc_lsb=0.0),
     garbled(dtc_inl=np.zeros(512)),
     garbled(vtune_low=0.9),
-    garbled(bands=1.5),
+    garbled(vco_table=plan_table()[:15]),
+    garbled(vco_table=plan_table()[::-1]),
+    garbled(vco_table=plan_table()[:, ::-1]),
+    garbled(vco_vtunes=(0.84, 0.30)),
+    garbled(vco_table=np.where(np.arange(32).reshape(16, 2) == 7, np.nan, plan_table())),
+    garbled(icp_code=8),
     garbled(modulus_min=8),
 ], ids=["none", "dict", "missing_r1", "nan_c1", "negative_icp", "text_kvco", "zero_lsb",
-        "short_inl", "inverted_window", "fractional_bands", "wrong_modulus"])
+        "short_inl", "inverted_window", "fifteen_codes", "bank_rising_with_code",
+        "falling_with_vtune", "falling_vtunes", "nan_frequency", "trim_8", "wrong_modulus"])
 def test_bad_parameters_fail(params):
     with pytest.raises(ValueError):
         check_params(params)
@@ -230,3 +238,76 @@ def test_bad_parameters_fail(params):
 def test_bad_cold_start_arguments_fail(p_word, mode):
     with pytest.raises(ValueError):
         cold_start(LoopParams(), p_word, mode=mode, max_us=1)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator table and pump trim of the plant
+# -----------------------------------------------------------------------------
+
+TABLE_TEXT = """# code vtune_v freq_hz
+""" + "".join(f"{code} {vtune:.2f} {7.4e9 - code * 50e6 + (vtune - 0.57) * slope:.6e}\n"
+              for code in range(16) for vtune, slope in ((0.30, 300e6), (0.57, 300e6), (0.84, 200e6)))
+
+
+def test_bank_frequency_is_linear_between_and_beyond_the_points(tmp_path):
+    path = tmp_path / "vco_tuning.txt"
+    path.write_text("# generated by hand for this test\n" + TABLE_TEXT)
+    vtunes, table = read_vco_table(path)
+    assert vtunes == (0.30, 0.57, 0.84)
+    params = LoopParams(vco_vtunes=vtunes, vco_table=table)
+
+    # code 3 lies 150 MHz below code 0, 300 MHz/V below mid and 200 above
+    assert params.bank_frequency(3, 0.57) == pytest.approx(7.25e9)
+    assert params.bank_frequency(3, 0.47) == pytest.approx(7.25e9 - 30e6)
+    assert params.bank_frequency(3, 0.67) == pytest.approx(7.25e9 + 20e6)
+    assert params.bank_frequency(3, 0.20) == pytest.approx(7.25e9 - 111e6)
+    assert params.bank_frequency(3, 1.04) == pytest.approx(7.25e9 + 54e6 + 40e6)
+
+
+def test_plant_takes_the_bank_bits_as_the_logic_drives_them():
+    params = LoopParams(**QUIET)
+    plant = Plant(params)
+    assert plant.frequency(thermometer(0), 0.57) > plant.frequency(thermometer(1), 0.57)
+    assert plant.frequency(0b111, 0.57) == pytest.approx(params.bank_frequency(3, 0.57))
+    with pytest.raises(ValueError, match="thermometer"):
+        plant.frequency(0b100, 0.57)
+    with pytest.raises(ValueError, match="thermometer"):
+        plant.clock(Drive(band_code=0b1010, preset=True, bias=True))
+
+
+@pytest.mark.parametrize("trim", [0, 7])
+def test_plant_scales_the_pump_with_the_trim(trim):
+    # the static error of a pump offset is offset T / Icp, and Icp runs as
+    # 16 + trim units of the mirror, icp holding at icp_code
+    params = LoopParams(ref_jitter=0.0, pump_offset=1e-6, sampler_offset=0.0, icp=250e-6, icp_code=2)
+    plant = locked_plant(params, 9, 7.0e9)
+    drive = integer_drive(9)
+    drive.icp_trim = trim
+    for _ in range(400):
+        plant.clock(drive)
+    icp = 250e-6 * (16 + trim) / 18
+    assert plant.errors[-1][1] == pytest.approx(-1e-6 * params.t_ref / icp, rel=0.05)
+    drive.icp_trim = 8
+    with pytest.raises(ValueError, match="pump trim"):
+        plant.clock(drive)
+
+
+@pytest.mark.parametrize("text, message", [
+    (TABLE_TEXT.replace("15 0.84", "#15 0.84"), "no frequency for code 15"),
+    (TABLE_TEXT.replace("4 0.57 ", "4 0.57 x"), "expected"),
+    (TABLE_TEXT + "16 0.57 7e9\n", "expected"),
+    (TABLE_TEXT + "3 0.57 7e9\n", "twice"),
+    (TABLE_TEXT.replace("2 0.30 ", "2 0.30 nan #"), "not a finite"),
+    ("# code vtune_v freq_hz\n" + "".join(f"{code} 0.57 7e9\n" for code in range(16)), "two or more"),
+    ("", "two or more"),
+])
+def test_garbled_vco_table_fails(tmp_path, text, message):
+    path = tmp_path / "vco_tuning.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_vco_table(path)
+
+
+def test_missing_vco_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        read_vco_table(tmp_path / "none.txt")

@@ -13,8 +13,10 @@ from scipy.optimize import least_squares
 
 from alloq import dtc_post, loopdeck, measure
 from alloq.model import decks, noise, oscillator, response, spur
-from alloq.model.params import LoopParams
+from alloq.model.params import BANK_CODES, LoopParams
 from alloq.model.response import ModelError
+from alloq.model.timeloop import (Controller, Drive, Plant, check_vco_table, frequency_word,
+                                  pump_trim)
 
 F_REF = 250e6
 WINDOW = (0.30, 0.84)
@@ -25,16 +27,8 @@ SECANT = (0.45, 0.70)
 CHANNELS = (13.7, 14.0, 14.3)
 NOISE_CHANNEL = 14.0
 
-# First band tried for the first channel, from the vco bench at tt. The next
-# channels start from the band found, moved by the band step. A higher code
-# adds bank capacitance and lowers the frequency.
-BAND_GUESS = 8
-BAND_STEP = 60e6
-BAND_TRIES = 4
-
-# The band search lands within half a step and one count (27 MHz) of the
-# channel at mid window, so the model takes its Kvco where the search would.
-LANDING = BAND_STEP / 2 + 27e6
+# The logic's band search from reset to acquisition takes about 830 clocks
+SEARCH_CLOCKS = 2000
 
 # Kicks for the impulse sensitivity: 20 kicks, four periods and 1/20 of a
 # period apart, each 0.5% of the tank's charge.
@@ -134,43 +128,51 @@ def oscillator_frequency(runner, name, band, vtune):
                                     decks.OSC_SETTLE, decks.OSC_STOP)
 
 
-def channel_tuning(runner, p, band):
-    """Band, vtune and local Kvco that put the oscillator on 2 P f_ref. Two
-    runs give a secant, a third at the fitted vtune gives the local slope.
-    A vtune farther from mid window than the band search lands moves the
-    band by the steps that bring it to the middle."""
+def bank_table(runner):
+    """Frequency of every bank code at the two secant points of vtune, a
+    row per code. The channels' secants take their two runs from here."""
+    table = np.empty((BANK_CODES, len(SECANT)))
+    for code in range(BANK_CODES):
+        for column, (name, vtune) in enumerate(zip(("low", "high"), SECANT)):
+            table[code, column] = oscillator_frequency(runner, f"bank_b{code}_{name}", code, vtune)
+    try:
+        check_vco_table(SECANT, table)
+    except ValueError as error:
+        raise BenchError(f"bank sweep: {error}") from error
+    return SECANT, table
+
+
+def landing_code(vtunes, table, p):
+    """Bank code on which the logic's band search ends at channel P: the
+    reference controller from reset around a plant on the table, with
+    vtune preset through the search."""
+    plant = Plant(LoopParams(f_ref=F_REF, vco_vtunes=vtunes, vco_table=table))
+    controller = Controller(frequency_word(p))
+    sense = plant.clock(Drive())
+    for _ in range(SEARCH_CLOCKS):
+        sense = plant.clock(controller.clock(sense))
+        if controller.state == Controller.S_ACQUIRE:
+            return controller.band
+    raise BenchError(f"the band search at P = {p} did not end within {SEARCH_CLOCKS} clocks")
+
+
+def channel_tuning(runner, p, vtunes, table):
+    """Bank code, vtune and local Kvco that put the oscillator on 2 P f_ref
+    on the code where the logic's search lands. The table's two runs give a
+    secant, a third run at the fitted vtune gives the local slope."""
     target = 2 * p * F_REF
-    tried = set()
-    for _ in range(BAND_TRIES):
-        tried.add(band)
-        low = oscillator_frequency(runner, f"kvco_{p}_b{band}_low", band, SECANT[0])
-        high = oscillator_frequency(runner, f"kvco_{p}_b{band}_high", band, SECANT[1])
-        if high <= low:
-            raise BenchError(f"band {band}: frequency does not rise with vtune")
-        slope = (high - low) / (SECANT[1] - SECANT[0])
-        vtune = SECANT[0] + (target - low) / slope
-        middle = 0.5 * (WINDOW[0] + WINDOW[1])
-        if abs(vtune - middle) > LANDING / slope:
-            steps = max(1, round(abs(vtune - middle) * slope / BAND_STEP))
-            step = steps if vtune < middle else -steps
-            following = min(15, max(0, band + step))
-            if following not in tried:
-                band = following
-                continue
-        if not WINDOW[0] <= vtune <= WINDOW[1]:
-            raise BenchError(f"no band puts {target / 1e9:.3f} GHz inside the window")
-        fitted = oscillator_frequency(runner, f"kvco_{p}_b{band}_fit", band, vtune)
-        near, f_near = min(((SECANT[0], low), (SECANT[1], high)),
-                           key=lambda pair: abs(pair[0] - vtune))
-        kvco = (fitted - f_near) / (vtune - near)
-        return {"band": band, "vtune": vtune, "kvco": kvco, "frequency": fitted}
-    raise BenchError(f"band search for P = {p} stopped after {BAND_TRIES} bands")
-
-
-def pump_code(kvco):
-    """Band-group trim that holds Icp Kvco at 260 uA times 240 MHz/V, code 4
-    nominal, 5% a step."""
-    return min(7, max(0, round(4 + (240e6 / kvco - 1) / 0.05)))
+    band = landing_code(vtunes, table, p)
+    low, high = table[band]
+    slope = (high - low) / (SECANT[1] - SECANT[0])
+    vtune = SECANT[0] + (target - low) / slope
+    if not WINDOW[0] <= vtune <= WINDOW[1]:
+        raise BenchError(f"bank code {band} puts {target / 1e9:.3f} GHz at vtune {vtune:.3f} V, "
+                         "outside the window")
+    fitted = oscillator_frequency(runner, f"kvco_{p}_b{band}_fit", band, vtune)
+    near, f_near = min(((SECANT[0], low), (SECANT[1], high)),
+                       key=lambda pair: abs(pair[0] - vtune))
+    kvco = (fitted - f_near) / (vtune - near)
+    return {"band": band, "vtune": vtune, "kvco": kvco, "frequency": fitted}
 
 
 # -----------------------------------------------------------------------------
@@ -461,21 +463,6 @@ COLD_START_CHANNELS = (13.7, 14.0, 14.3,
 COLD_START_SEEDS = (1, 2, 3, 4)
 
 
-def band_plan(tuning):
-    """f_band0_mid and band_step of the cycle-by-cycle loop, whose band index
-    raises the frequency, fitted to the channels found. The bank code
-    lowers it, so the index is taken as 15 less the code."""
-    index = np.array([15 - entry["band"] for entry in tuning.values()], dtype=float)
-    centre = np.array([entry["frequency"] - entry["kvco"] * (entry["vtune"] - sum(WINDOW) / 2)
-                       for entry in tuning.values()])
-    if np.ptp(index) == 0:
-        raise BenchError("the channels share one band, so the band step cannot be fitted")
-    step, offset = np.polyfit(index, centre, 1)
-    if step <= 0:
-        raise BenchError(f"fitted band step {step / 1e6:.1f} MHz is not positive")
-    return {"f_band0_mid": float(offset), "band_step": float(step)}
-
-
 def fitted_gain(params, p):
     """DTC gain in codes a reference period as the calibration models it: a
     line and the square term 4 x (1 - x) fitted by least squares to the
@@ -535,20 +522,14 @@ def main():
     runner = Runner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
     f = FREQUENCIES
 
-    # oscillator gain and pump current at each channel
-    tuning = {}
-    band, previous = BAND_GUESS, None
-    for p in (NOISE_CHANNEL,) + tuple(q for q in CHANNELS if q != NOISE_CHANNEL):
-        if previous is not None:
-            band = tuning[previous]["band"] + round(2 * (previous - p) * F_REF / BAND_STEP)
-            band = min(15, max(0, band))
-        tuning[p] = channel_tuning(runner, p, band)
-        previous = p
+    # bank table, oscillator gain and the logic's pump trim at each channel
+    bank_vtunes, bank = bank_table(runner)
+    tuning = {p: channel_tuning(runner, p, bank_vtunes, bank) for p in CHANNELS}
+    trims = {p: pump_trim(tuning[p]["band"]) for p in CHANNELS}
     pump = {}
     for p in CHANNELS:
-        code = pump_code(tuning[p]["kvco"])
-        if code not in pump:
-            pump[code] = pump_figures(runner, code, tuning[p]["vtune"])
+        if trims[p] not in pump:
+            pump[trims[p]] = pump_figures(runner, trims[p], tuning[p]["vtune"])
 
     # filter, fitted with the varactor load of the noise channel
     middle = tuning[NOISE_CHANNEL]
@@ -557,8 +538,8 @@ def main():
 
     def params_at(p):
         nearest = min(CHANNELS, key=lambda q: abs(q - p))
-        code = pump_code(tuning[nearest]["kvco"])
-        return base.with_values(icp=pump[code]["icp"], kvco=tuning[nearest]["kvco"],
+        code = trims[nearest]
+        return base.with_values(icp=pump[code]["icp"], icp_code=code, kvco=tuning[nearest]["kvco"],
                                 f_ref=F_REF)
 
     loop_figures = {}
@@ -567,7 +548,7 @@ def main():
 
     # noise sources
     oscillator_density, devices, tank, vco = oscillator_noise(runner, middle, f)
-    middle_code = pump_code(middle["kvco"])
+    middle_code = trims[NOISE_CHANNEL]
     sources = {
         "oscillator": oscillator_density,
         "pump": pump_noise(runner, middle_code, middle["vtune"], pump[middle_code]["on_time"], f),
@@ -622,6 +603,7 @@ def main():
     for p in CHANNELS:
         print(f"kvco_{int(round(p * 10))}_mhz_per_v = {tuning[p]['kvco'] / 1e6:.1f}")
         print(f"band_{int(round(p * 10))} = {tuning[p]['band']}")
+        print(f"icp_trim_{int(round(p * 10))} = {trims[p]}")
     for code, figures in sorted(pump.items()):
         print(f"icp_code{code}_ua = {figures['icp'] * 1e6:.2f}")
     print(f"pump_on_time_ps = {pump[middle_code]['on_time'] * 1e12:.1f}")
@@ -636,7 +618,8 @@ def main():
                      - lsb * codes[codes <= F_REF ** -1 / lsb / NOISE_CHANNEL + 32])
     every_code = np.arange(params.dtc_codes)
     swept_inl = np.interp(every_code, codes, delays - offset - lsb * codes)
-    loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=swept_inl, **band_plan(tuning))
+    loop_params = params.with_values(dtc_lsb=lsb, dtc_inl=swept_inl, vco_vtunes=bank_vtunes,
+                                     vco_table=bank)
     calibration = cold_start_figures(loop_params)
     if calibration is not None:
         slowest = max(calibration, key=lambda key: calibration[key]["lock_time_us"])
@@ -650,7 +633,6 @@ def main():
         lines = [abs(result["dtc_gain_line_pct"]) for result in calibration.values()]
         print(f"dtc_gain_line_pct = {max(lines):.4f}")
         print(f"cold_starts = {len(calibration)}")
-        print(f"band_step_mhz = {loop_params.band_step / 1e6:.2f}")
 
     # fractional spurs from the words that each channel's calibration leaves
     results, calibrations = spur_sweep(params_at, loop_params, peak_frequency)

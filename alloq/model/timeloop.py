@@ -8,14 +8,14 @@ from dataclasses import dataclass, fields
 import numpy as np
 from scipy.linalg import expm
 
-from alloq.model.params import LoopParams
+from alloq.model.params import BANK_CODES, LoopParams
 
 # -----------------------------------------------------------------------------
 # Parameter checks
 # -----------------------------------------------------------------------------
 
-POSITIVE = ("f_ref", "icp", "r1", "c1", "c2", "r3", "c3", "kvco", "band_step",
-            "f_band0_mid", "dtc_lsb", "sampler_trim_step", "vdd")
+POSITIVE = ("f_ref", "icp", "r1", "c1", "c2", "r3", "c3", "kvco", "dtc_lsb",
+            "sampler_trim_step", "vdd")
 FINITE = ("ref_jitter", "pump_offset", "vtune_low", "vtune_high", "vtune_mid",
           "sampler_offset")
 
@@ -39,8 +39,9 @@ def check_params(params):
         raise ValueError("parameter ref_jitter must not be negative")
     if not params.vtune_low < params.vtune_mid < params.vtune_high < params.vdd:
         raise ValueError("vtune window must run low < mid < high < vdd")
-    if not (isinstance(params.bands, int) and params.bands >= 2):
-        raise ValueError(f"parameter bands must be an integer of at least 2: {params.bands!r}")
+    check_vco_table(params.vco_vtunes, params.vco_table)
+    if not (isinstance(params.icp_code, int) and 0 <= params.icp_code <= 7):
+        raise ValueError(f"parameter icp_code must be a pump trim from 0 to 7: {params.icp_code!r}")
     if not (isinstance(params.dtc_codes, int) and params.dtc_codes >= 2):
         raise ValueError(f"parameter dtc_codes must be an integer: {params.dtc_codes!r}")
     inl = np.asarray(params.dtc_inl, dtype=float)
@@ -49,6 +50,56 @@ def check_params(params):
     if params.modulus_min != 13 or params.modulus_max != 15:
         raise ValueError("the divider moduli must run from 13 to 15")
     return params
+
+
+def check_vco_table(vtunes, table):
+    """Raise ValueError unless the table holds a finite frequency for every
+    bank code at every vtune point, rising with vtune and falling as bits
+    are added."""
+    try:
+        vtunes = np.asarray(vtunes, dtype=float)
+        table = np.asarray(table, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"oscillator table is not numeric: {error}") from error
+    if vtunes.ndim != 1 or vtunes.size < 2 or not np.all(np.diff(vtunes) > 0):
+        raise ValueError("vco_vtunes must hold two or more rising vtune points")
+    if table.shape != (BANK_CODES, vtunes.size):
+        raise ValueError(f"vco_table must hold {BANK_CODES} codes at {vtunes.size} vtune points, "
+                         f"found shape {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("vco_table holds a frequency that is not finite and positive")
+    if not np.all(np.diff(table, axis=1) > 0):
+        raise ValueError("vco_table must rise with vtune at every code")
+    if not np.all(np.diff(table, axis=0) < 0):
+        raise ValueError("vco_table must fall as bank bits are added")
+
+
+def thermometer(code):
+    """Bank bits of a bank code, thermometer from bit 0."""
+    return (1 << code) - 1
+
+
+def bank_code(bits):
+    """Bank code of the 15 bank bits, which must be a thermometer from bit 0."""
+    code = bin(bits).count("1") if isinstance(bits, int) and bits >= 0 else -1
+    if not 0 <= code < BANK_CODES or bits != thermometer(code):
+        raise ValueError(f"bank bits {bits!r} are not a thermometer from bit 0")
+    return code
+
+
+# -----------------------------------------------------------------------------
+# Pump trim of the logic
+# -----------------------------------------------------------------------------
+
+# The trim that control drives for each bank code (rtl/control.sv, pump_trim)
+PUMP_TRIM = (0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 2, 2, 2)
+
+
+def pump_trim(code):
+    """Pump trim that the logic sets for a bank code."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < BANK_CODES):
+        raise ValueError(f"bank code must be an integer from 0 to 15: {code!r}")
+    return PUMP_TRIM[code]
 
 
 # -----------------------------------------------------------------------------
@@ -91,7 +142,8 @@ class Drive:
     """What the logic launches at one logic clock edge."""
     word_a: tuple = (1, 0)          # (modulus - 13, code)
     word_b: tuple = (1, 0)
-    band: int = 0
+    band_code: int = 0              # bank bits, thermometer from bit 0
+    icp_trim: int = 4
     preset: bool = True
     bias: bool = False
     bypass: bool = False
@@ -127,6 +179,7 @@ class Plant:
         self.t_ref = params.t_ref
 
         self.x = np.full(3, params.vtune_mid)
+        self.icp = params.icp
         # Frame 1 starts half a period before reference edge 1, so the first
         # divider edge meets it at 7 GHz.
         self.theta = 0.0                        # oscillator cycles
@@ -151,8 +204,8 @@ class Plant:
     # Oscillator and DTC
     # -------------------------------------------------------------------------
 
-    def frequency(self, band, vtune):
-        return self.params.band_frequency(band, vtune) + self.f_offset
+    def frequency(self, bits, vtune):
+        return self.params.bank_frequency(bank_code(bits), vtune) + self.f_offset
 
     def dtc_delay(self, code, bypass):
         if bypass:
@@ -171,7 +224,7 @@ class Plant:
 
     def _pump(self, time, last, charge):
         state = (self.up_since is not None) - (self.dn_since is not None)
-        return charge + self.params.icp * state * (time - last)
+        return charge + self.icp * state * (time - last)
 
     def _frame(self, drive, word):
         p = self.params
@@ -179,15 +232,19 @@ class Plant:
         start = (n - 0.5) * self.t_ref
         end = start + self.t_ref
 
-        # filter and oscillator phase over the frame
+        if drive.icp_trim not in range(8):
+            raise ValueError(f"pump trim {drive.icp_trim!r} is not a code from 0 to 7")
+        self.icp = p.pump_current(drive.icp_trim)
+
+        # filter and oscillator phase over the frame, the phase from the
+        # mean vtune, exact where the table is linear
         x0 = self.x
         y = self.phi @ np.array([x0[0], x0[1], x0[2], 0.0, p.pump_offset])
         x1 = np.clip(y[:3], 0.0, p.vdd)
-        f0 = self.frequency(drive.band, x0[2])
-        f1 = self.frequency(drive.band, x1[2])
+        f0 = self.frequency(drive.band_code, x0[2])
+        f1 = self.frequency(drive.band_code, x1[2])
         if drive.bias:
-            advance = (self.frequency(drive.band, p.vtune_mid) * self.t_ref
-                       + p.kvco * (y[3] - p.vtune_mid * self.t_ref))
+            advance = self.frequency(drive.band_code, y[3] / self.t_ref) * self.t_ref
         else:
             advance, f0, f1 = 0.0, 0.0, 0.0
         theta0 = self.theta
@@ -393,13 +450,20 @@ class Accumulator:
 
 class Controller:
     """The sequencer, band search, calibration and lock detection of the
-    logic, one logic clock a step, on the same rules and counts."""
+    logic, one logic clock a step, on the same rules and counts.
+
+    bank_order "reversed" takes the first release's rule, in which more
+    bits were taken to raise the frequency, for the cases that must fail."""
 
     S_RESET, S_BIAS, S_BAND, S_ACQUIRE, S_CALIBRATE, S_LOCKED = range(6)
 
-    def __init__(self, freq_word, mode="fractional", gain_word=GAIN_RESET, word_latency=1):
+    def __init__(self, freq_word, mode="fractional", gain_word=GAIN_RESET, word_latency=1,
+                 bank_order="cell"):
         if mode not in ("integer", "fractional", "hold"):
             raise ValueError(f"unknown mode {mode!r}")
+        if bank_order not in ("cell", "reversed"):
+            raise ValueError(f"unknown bank order {bank_order!r}")
+        self.bank_sense = 1 if bank_order == "cell" else -1
         self.mode = mode
         self.freq_word = int(freq_word)
         self.accumulator = Accumulator()
@@ -464,29 +528,30 @@ class Controller:
         if search["clocks"] < 128:
             return
         count, bit = search["count"], search["bit"]
-        slow = count < 256
+        # a bit at 1 lowers the frequency, so a trial stays while the count reaches 256
+        keep = count >= 256 if self.bank_sense > 0 else count < 256
         search.update(phase="settle", clocks=0)
         if bit:
-            if slow:
+            if keep:
                 search["code"] = search["band"]
-                search["low"] = count
+                search["at_code"] = count
             else:
-                search["high"] = count
+                search["at_next"] = count
             search["bit"] = bit >> 1
             if bit != 1:
-                search["band"] = (search["band"] if slow else search["code"]) | (bit >> 1)
-            elif slow and search["band"] != 15:
+                search["band"] = (search["band"] if keep else search["code"]) | (bit >> 1)
+            elif keep and search["band"] != 15:
                 search["band"] += 1
-            elif not slow:
+            elif not keep:
                 search["band"] = search["code"]
             else:
                 search["done"] = True
         else:
-            search["low" if search["band"] == search["code"] else "high"] = count
+            search["at_code" if search["band"] == search["code"] else "at_next"] = count
             search["done"] = True
         if search["done"]:
-            code, low, high = search["code"], search["low"], search["high"]
-            if high is not None and (low is None or abs(high - 256) < abs(low - 256)):
+            code, at_code, at_next = search["code"], search["at_code"], search["at_next"]
+            if at_next is not None and (at_code is None or abs(at_next - 256) < abs(at_code - 256)):
                 code += 1
             search["band"] = code
 
@@ -584,7 +649,7 @@ class Controller:
         elif state == self.S_BAND:
             if self.search is None and not self.accumulator.busy:
                 self.search = {"phase": "settle", "clocks": 0, "band": 8, "bit": 8, "code": 0,
-                               "low": None, "high": None, "done": False, "count": 0}
+                               "at_code": None, "at_next": None, "done": False, "count": 0}
             elif self.search is not None:
                 self._band_step(edges)
                 if self.search["done"]:
@@ -655,7 +720,8 @@ class Controller:
             elif self.lock and edges == 2 and outside:
                 self.window += 1
                 if self.window == 16:
-                    step = 1 if vtune_high else -1
+                    # vtune high asks for more frequency, so one bit fewer
+                    step = -self.bank_sense if vtune_high else self.bank_sense
                     self.band = min(max(self.band + step, 0), 15)
                     self.state, self.clocks, self.settled, self.window = self.S_ACQUIRE, 0, 0, 0
             else:
@@ -688,7 +754,8 @@ class Controller:
                              mod_a != 1, mod_b != 1))
         self.history = self.history[-8:]
         band = self.search["band"] if self.search is not None else self.band
-        return Drive(word_a=(mod_a, code_a), word_b=(mod_b, code_b), band=band,
+        return Drive(word_a=(mod_a, code_a), word_b=(mod_b, code_b),
+                     band_code=thermometer(band), icp_trim=pump_trim(band),
                      preset=self.state in (self.S_RESET, self.S_BIAS, self.S_BAND),
                      bias=self.state != self.S_RESET, bypass=self.mode == "integer",
                      trim=self.trim)
@@ -710,12 +777,12 @@ def frequency_word(p_word):
 
 
 def cold_start(params, p_word, mode="fractional", seed=1, gain_word=GAIN_RESET,
-               max_us=60.0, locked_clocks=64):
+               max_us=60.0, locked_clocks=64, bank_order="cell"):
     """Run the reference controller around the plant from reset until lock
     and the end of calibration, or until max_us."""
     freq_word = frequency_word(p_word)
     plant = Plant(params, seed=seed)
-    controller = Controller(freq_word, mode=mode, gain_word=gain_word)
+    controller = Controller(freq_word, mode=mode, gain_word=gain_word, bank_order=bank_order)
     clock_period = 2 * plant.t_ref
     clocks = int(round(max_us * 1e-6 / clock_period))
     sense = plant.clock(Drive())
@@ -740,6 +807,7 @@ def cold_start(params, p_word, mode="fractional", seed=1, gain_word=GAIN_RESET,
         "k_final": k_final,
         "k_bench": plant.k_bench,
         "band": controller.band,
+        "icp_trim": pump_trim(controller.band),
         "trim": controller.trim,
         "cal_fault": controller.fault,
         "vtune": float(plant.x[2]),

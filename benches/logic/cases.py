@@ -10,8 +10,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
-from alloq.model.params import LoopParams
-from alloq.model.timeloop import Drive, Plant, Sense
+from alloq.model.params import LoopParams, read_vco_table
+from alloq.model.timeloop import Drive, Plant, Sense, bank_code, pump_trim
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -35,7 +35,9 @@ CLOCK_NS = 8.0
 
 # The plant's DTC is 10 % slower than the reset gain assumes, and the
 # sampler and pump carry offsets, so every case has something to calibrate.
+# The oscillator is the vco bench's table at tt, taken by bank code.
 PLANT = {"dtc_lsb": 0.33e-12, "sampler_offset": 3e-12, "pump_offset": 0.5e-6}
+VCO_TABLE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "vco_tuning_tt.txt"
 
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "build/logic/results"))
 
@@ -60,7 +62,8 @@ class Bench:
     def __init__(self, dut, name, **plant_values):
         self.dut = dut
         self.name = name
-        self.params = LoopParams(**dict(PLANT, **plant_values))
+        vtunes, table = read_vco_table(VCO_TABLE)
+        self.params = LoopParams(**dict(PLANT, vco_vtunes=vtunes, vco_table=table, **plant_values))
         self.plant = Plant(self.params, seed=1)
         self.sense = Sense(gray=0, signs=(0, 0), ref_lost=False, vtune_low=False,
                            vtune_high=False, vtune_above_mid=False)
@@ -87,13 +90,17 @@ class Bench:
     def read_drive(self):
         dut = self.dut
         words = int(dut.words.value)
-        band = bin(int(dut.band_code.value)).count("1")
         return Drive(word_a=((words >> 22) & 3, (words >> 12) & 0x3FF),
                      word_b=((words >> 10) & 3, words & 0x3FF),
-                     band=band, preset=bool(int(dut.preset.value)),
+                     band_code=int(dut.band_code.value), icp_trim=int(dut.icp_trim.value),
+                     preset=bool(int(dut.preset.value)),
                      bias=bool(int(dut.bias_enable.value)),
                      bypass=bool(int(dut.dtc_bypass.value)),
                      trim=signed6(int(dut.trim.value)))
+
+    @property
+    def band(self):
+        return bank_code(self.drive.band_code)
 
     @property
     def lock(self):
@@ -108,7 +115,7 @@ class Bench:
         return self.clocks * CLOCK_NS * 1e-3
 
     def frequency(self):
-        return self.plant.frequency(self.drive.band, self.plant.x[2])
+        return self.plant.frequency(self.drive.band_code, self.plant.x[2])
 
     # -------------------------------------------------------------------------
     # Clocking
@@ -203,6 +210,11 @@ class Bench:
         self.figures["vtune"] = round(float(vtune), 3)
         self.check(self.params.vtune_low <= vtune <= self.params.vtune_high,
                    f"vtune {vtune:.3f} V outside the window")
+        self.figures["band"] = self.band
+        self.figures["icp_trim"] = self.drive.icp_trim
+        self.check(self.drive.icp_trim == pump_trim(self.band),
+                   f"pump trim {self.drive.icp_trim} on bank code {self.band}, "
+                   f"the rule gives {pump_trim(self.band)}")
 
     async def expect_fault(self, cause, good, limit, after):
         """The calibration fault within limit clocks, then the last good
@@ -286,7 +298,7 @@ async def cold_fractional_p14_3(dut):
     error = bench.gain_error_pct()
     bench.figures["gain_error_pct"] = round(error, 3)
     bench.check(abs(error) <= GAIN_ERROR_MAX_PCT, f"K {error:.2f} % from the DTC bench gain")
-    bench.check(bench.drive.band == 8, f"band {bench.drive.band}, nearest is 8")
+    bench.check(bench.band == 5, f"bank code {bench.band}, nearest is 5")
     bench.finish()
 
 
@@ -298,7 +310,8 @@ async def cold_fractional_p13_7(dut):
     error = bench.gain_error_pct()
     bench.figures["gain_error_pct"] = round(error, 3)
     bench.check(abs(error) <= GAIN_ERROR_MAX_PCT, f"K {error:.2f} % from the DTC bench gain")
-    bench.check(bench.drive.band == 4, f"band {bench.drive.band}, nearest is 4")
+    # codes 10 and 11 lie 31 and 25 MHz from the channel at mid window, one count apart
+    bench.check(bench.band in (10, 11), f"bank code {bench.band}, nearest are 10 and 11")
     bench.finish()
 
 
@@ -408,14 +421,42 @@ async def bowed_dtc(dut):
 
 @cocotb.test()
 async def band_edge(dut):
-    # halfway between the mid-window frequencies of bands 4 and 5
-    p = (6.60e9 + 4.5 * 65e6) / 500e6
+    # halfway between the mid-window frequencies of codes 7 and 8
     bench = Bench(dut, "band_edge")
+    params = bench.params
+    p = (params.bank_frequency(7, params.vtune_mid) + params.bank_frequency(8, params.vtune_mid)) / 500e6 / 2
     await bench.start(p)
     lock_us = await bench.lock_within(40)
     bench.check_locked_channel(p, lock_us)
-    bench.figures["band"] = bench.drive.band
-    bench.check(bench.drive.band in (4, 5), f"band {bench.drive.band}, expected 4 or 5")
+    bench.check(bench.band in (7, 8), f"bank code {bench.band}, expected 7 or 8")
+    bench.finish()
+
+
+@cocotb.test()
+async def window_step(dut):
+    # Locked at P = 14.3 on code 5, the oscillator then drifts 100 MHz down
+    # over 16 us, so vtune rises above the window in lock. The monitor must
+    # take one bit out (code 4) and the loop settle there without a loss.
+    p = 14.3
+    bench = Bench(dut, "window_step")
+    await bench.start(p)
+    lock_us = await bench.lock_within(40)
+    bench.check_locked_channel(p, lock_us)
+    start_band = bench.band
+    bands = []
+    for clock in range(2500):
+        bench.plant.f_offset = -100e6 * min(clock / 2000, 1.0)
+        await bench.tick()
+        if bench.band != (bands[-1] if bands else start_band):
+            bands.append(bench.band)
+    lock_us = await bench.lock_within(40)
+    bench.figures["bands_after_drift"] = bands
+    bench.check(bands[:1] == [start_band - 1],
+                f"bank codes {bands} after vtune rose above the window on code {start_band}")
+    bench.check_locked_channel(p, lock_us)
+    losses = await bench.read(ADDRESS_LOSSES)
+    bench.figures["losses"] = losses
+    bench.check(losses == 0, f"loss-of-lock count {losses}, expected 0")
     bench.finish()
 
 
@@ -495,8 +536,8 @@ async def loss_of_lock(dut):
     lock_us = await bench.lock_within(40)
     bench.check(lock_us is not None, "no first lock")
 
-    # the oscillator falls by 400 MHz, far more than the window holds
-    bench.plant.f_offset = -400e6
+    # the oscillator rises by 400 MHz, far more than the window holds
+    bench.plant.f_offset = 400e6
     lost = await bench.run_until(lambda: not bench.lock, 1000)
     bench.check(lost is not None, "lock kept after a 400 MHz jump")
     relock = await bench.lock_within(40)
@@ -504,7 +545,7 @@ async def loss_of_lock(dut):
     losses = await bench.read(ADDRESS_LOSSES)
     bench.figures["losses"] = losses
     bench.check(losses == 1, f"loss-of-lock count {losses}, expected 1")
-    bench.check(bench.drive.band in (14, 15), f"band {bench.drive.band} after the jump, expected 14 or 15")
+    bench.check(bench.band in (12, 13), f"bank code {bench.band} after the jump, expected 12 or 13")
     bench.finish()
 
 
@@ -549,7 +590,7 @@ async def channel_write(dut):
     bench.check(dropped is not None, "lock kept for 4 clocks after a new channel")
     relock = await bench.lock_within(40)
     bench.check_locked_channel(13.7, relock)
-    bench.check(bench.drive.band == 4, f"band {bench.drive.band}, nearest is 4")
+    bench.check(bench.band in (10, 11), f"bank code {bench.band}, nearest are 10 and 11")
     await bench.run(64)
     error = bench.gain_error_pct()
     bench.figures["gain_error_pct"] = round(error, 3)

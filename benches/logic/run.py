@@ -17,7 +17,8 @@ SOURCES = ["control.sv", "registers.sv", "sequencer.sv", "band_search.sv",
 
 CASES = ["reset_unknowns", "cold_fractional_p14_3", "cold_fractional_p13_7", "cold_integer",
          "cold_hold", "near_integer", "near_integer_below",
-         "near_integer_above", "bowed_dtc", "band_edge", "stuck_sign", "stuck_sign_after_lock",
+         "near_integer_above", "bowed_dtc", "band_edge", "window_step", "stuck_sign",
+         "stuck_sign_after_lock",
          "slow_dtc",
          "gain_out_of_range", "loss_of_lock", "reference_loss", "channel_write"]
 

@@ -6,7 +6,7 @@ The loop bench (`python3 -m alloq.loop`, bench `loop`) runs every leaf cell as t
 
 1. Oscillator preset. The oscillator runs with its bias, quadrature divider, four lane buffers and two converters, as in the loop, and its varactors are tuned through the loop filter. The bench holds the pump node at the trial vtune through the same switch that holds it in the loop deck, so the varactor node carries the filter's own ripple. The idle pump is not on the held node, where it moved the frequency by 3 kHz (doc/notes/bench_time.md, section 8). All runs use trap and the loop's 2.8 ps maximum step. Two runs at 0.45 and 0.70 V give a secant to 7.15 GHz from the frequency over 12 to 20 ns. A third run at that vtune goes on to 64 ns. Its early frequency gives the preset frequency error, and its late frequency (52 to 64 ns), after the oscillator's slow bias nodes have settled, moves vtune by the drift, so that the loop ends on the channel rather than starts on it. When the secant leaves the 0.30 to 0.84 V window, the bench moves by the number of band steps between the channel and the band's frequency at mid window (four bands at most). The run at 0.45 V decides such a move alone when it puts the channel outside the window with the same band step for every Kvco from 250 to 420 MHz/V, and the run at 0.70 V is then not made.
 2. Gain preset. The DTC, loaded by the detector's fb input and a retimer clock pin, runs at codes 0, 160, 320, 480 and 640, the span that the channel uses (up to K / P), and then at the ten codes that the channel uses with the gain of that first fit. Each code is a transient of two input edges 4 ns apart at a 5.6 ps step, of which the second edge is read, and code 0 is run once for both fits. A least-squares line over the channel's codes gives the LSB and the gain word K.
-3. Pump trim. The band-group trim of the pump current is set so that Icp Kvco stays near the design's 260 uA times 240 MHz/V, from the Kvco of the preset runs.
+3. Pump trim. The pump trim is the one that the logic sets for the preset band (`pump_trim` of `control`, doc/notes/logic.md), and the model's sequence takes the pump current measured at that trim. Runs before this rule took the trim from the Kvco of the preset runs, code 0 on band 5 at tt where the logic sets 1.
 4. Reference placement. A run with the reference held until 6.5 ns gives the first fb edge (6.47, 5.70 and 5.09 ns at tt, slow and fast) and stops 0.6 ns after the sine has started. The buffer inverts, so its first falling edge follows the sine's start, and the delay to its first rising edge is taken as half a period more. The first reference edge is placed 50 ps ahead of that fb edge. A second run goes through the release of the preset hold, two reference periods later, and the reference is moved by the difference between its first error after release and 50 ps. The release is then timed from that run's first reference edge, so that the estimate of the buffer's delay (about 40 ps off at tt, from the buffer's duty) is taken out with the rest of the error.
 5. Loop. The pump node is held at the preset until half a reference period before the third comparison, so that the oscillator's amplitude has built up and the pump and detector run at their own operating point. The switch then opens, and the loop runs 40 reference cycles at P = 14.3 (7.15 GHz) from a 50 ps error with vtune, band, pump trim and gain preset. The deck saves only the vectors that the bench reads.
 

@@ -38,8 +38,9 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 
 | Run | Deck | Gives |
 |---|---|---|
-| kvco_P_bB_* | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns | band, vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
-| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | Icp (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
+| bank_bC_low, bank_bC_high | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns, every bank code C at 0.45 and 0.70 V | the bank's frequency table, and the secant of each channel |
+| kvco_P_bB_fit | the same deck at the secant's vtune on the code B where the logic's search lands | vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
+| pump_codeC | detector and pump as in the pumpdet bench at the pump trim C that the logic sets for the channel's bank code | Icp (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
 | filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
 | isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
 | core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
@@ -50,7 +51,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | dtc_sweep | DTC loaded by the detector and a retimer clock pin, every 32nd code to 640, code 1023 and bypass | range, LSB and INL |
 | dtc_transfer, dtc_noise | DTC input high with the ramp node held at the threshold stage's trip | ramp current and its noise |
 
-The band search follows the logic's landing rule: a band is kept when the fitted vtune lies within half a bank step and one count (57 MHz) of mid window. The cycle-by-cycle loop of `alloq/model/timeloop.py` then runs cold starts at eleven channels with four seeds each with the fitted filter, pump current, Kvco, DTC LSB and INL, and a band plan fitted to the three channels found. Its band index raises the frequency, so it is taken as 15 less the bank code. The DTC of that loop has the LSB of a line fitted over the codes of P = 14 and the INL of every swept code against that line, interpolated between the swept codes. The spur sweep runs one more cold start in each of its twelve channels and leaves a table of the words, residues and spurs in `spur_sweep.txt` of the run folder.
+The bank code of each channel is the one on which the logic's search ends: the reference controller of `alloq/model/timeloop.py` runs from reset around a plant on the bank table, with vtune preset, until acquisition. The pump trim of each channel is the one that the logic sets for that code (doc/notes/logic.md), and the bandwidth and margin take the pump current measured at that trim, at the vtune of the first channel that uses it. The cycle-by-cycle loop then runs cold starts at eleven channels with four seeds each with the fitted filter, pump current, DTC LSB and INL and the bank table. Its plant takes the bank bits and the pump trim as the controller drives them, reads the frequency from the table (linear in vtune through and beyond 0.45 and 0.70 V), and scales the pump current measured at the noise channel's trim by 16 + trim mirror units. The DTC of that loop has the LSB of a line fitted over the codes of P = 14 and the INL of every swept code against that line, interpolated between the swept codes. The spur sweep runs one more cold start in each of its twelve channels and leaves a table of the words, residues and spurs in `spur_sweep.txt` of the run folder.
 
 The bench prints the figures below. bandwidth_mhz and phase_margin_deg are printed once for each of the three channels, and lock_time_us and dtc_gain_error_pct once for each cold-start channel, so that every value is judged.
 
@@ -63,40 +64,45 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 | dtc_gain_residue_pct, dtc_bow_codes | worst gain residue over the cold starts and the sweep channels, with its channel and seed, and B at the closed-loop peak channel |
 | dtc_range_ps, dtc_inl_ps | code 1023 less code 0, and the largest INL of the sweep |
 | bandwidth_mhz, phase_margin_deg | unity-gain frequency and margin of G |
+| band_P, icp_trim_P, kvco_P_mhz_per_v | bank code, pump trim and local Kvco at each of the three channels |
 | lock_time_us, dtc_gain_error_pct | worst over the 44 cold starts of the cycle-by-cycle loop, each printed with its channel and seed (lock_time_channel, lock_time_seed and so on) |
 | dtc_gain_line_pct | the largest difference of K from the slope of a line alone fitted to the same codes, for reference |
 | bench_cpu_s | CPU time of every deck of the bench, split by deck in `deck_cpu.txt` of the run folder |
 
 ## 3. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic and with the bank code and pump trim that the logic sets. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz (estimate) | 0.350 ps | 0.525 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
-| of which pump | 0.323 ps | 0.476 ps | 0.230 ps | |
-| of which DTC | 0.103 ps | 0.179 ps | 0.059 ps | |
-| of which loop filter | 0.063 ps | 0.095 ps | 0.049 ps | |
-| of which reference buffer | 0.054 ps | 0.064 ps | 0.049 ps | |
-| of which oscillator | 0.033 ps | 0.061 ps | 0.022 ps | |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.359 ps | 0.525 ps | 0.251 ps | 1.5 ps at slow, 1.1 ps stretch |
+| of which pump | 0.332 ps | 0.476 ps | 0.233 ps | |
+| of which DTC | 0.103 ps | 0.180 ps | 0.059 ps | |
+| of which loop filter | 0.064 ps | 0.094 ps | 0.050 ps | |
+| of which reference buffer | 0.054 ps | 0.065 ps | 0.048 ps | |
+| of which oscillator | 0.033 ps | 0.060 ps | 0.022 ps | |
 | Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
 | Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur, after each channel's cold start | -43.61 dBc | -40.16 dBc | -43.89 dBc | -40 dBc |
-| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 2.98 MHz, 14 - 0.7 peak | 3.91 MHz, 14 + 1/64 | |
-| Bow word B at the closed-loop peak channel | -10.0 codes | -4.6 codes | -14.4 codes | |
-| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.317 % (14.3, 2) | 0.197 % (14 - 1/256, 3) | 0.217 % (14 + 1/64, 4) | 0.1 % (plan) |
+| Worst fractional spur, after each channel's cold start | -43.42 dBc | -40.52 dBc | -42.26 dBc | -40 dBc |
+| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 3.15 MHz, 14 + 0.7 peak | 3.91 MHz, 14 - 1/64 | |
+| Bow word B at the closed-loop peak channel | -9.8 codes | -4.5 codes | -14.2 codes | |
+| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.321 % (14.3, 1) | 0.240 % (14 - 1/256, 4) | 0.263 % (14 + 2^-16, 4) | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
-| Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
-| Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
-| Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
-| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 1/256, 1) | 17.06 us (14 - 1/128, 1) | 17.42 us (14.0, 4) | 30 us |
-| DTC gain error after LMS against a line and square term, worst of 44 | 0.272 % | 0.182 % | 0.226 % | 2 % |
-| The same K against a line alone, worst of 44 | 0.37 % | 0.93 % | 2.19 % | |
-| Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
-| Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
-| Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 167 s | 162 s | 161 s | 600 s |
+| Bank code at P = 13.7, 14.0, 14.3, where the logic's search lands | 10, 8, 5 | 7, 5, 2 | 14, 11, 9 | |
+| Pump trim of the logic at those codes | 1, 1, 1 | 1, 1, 1 | 2, 1, 1 | |
+| Bandwidth at P = 13.7, 14.0, 14.3 | 4.47, 3.98, 4.59 MHz | 4.44, 3.84, 4.47 MHz | 4.56, 4.09, 4.01 MHz | 3 to 5 MHz |
+| Phase margin at P = 13.7, 14.0, 14.3 | 59.2, 59.6, 59.1 deg | 51.1, 52.9, 51.0 deg | 59.3, 59.2, 59.1 deg | 45 deg |
+| Closed-loop peaking at P = 14 | 1.64 dB | 1.76 dB | 1.88 dB | |
+| Lock time, worst of 44 cold starts (channel, seed) | 17.11 us (14 - 1/256, 1) | 17.09 us (14 - 1/256, 1) | 17.53 us (14 + 1/64, 1) | 30 us |
+| DTC gain error after LMS against a line and square term, worst of 44 | 0.255 % | 0.148 % | 0.290 % | 2 % |
+| The same K against a line alone, worst of 44 | 0.35 % | 0.89 % | 2.20 % | |
+| Kvco at P = 13.7, 14.0, 14.3 | 317, 284, 341 MHz/V | 374, 320, 394 MHz/V | 279, 269, 269 MHz/V | |
+| Pump current at P = 14 (trim code) | 222.5 uA (1) | 189.1 uA (1) | 263.4 uA (1) | |
+| Reset pulse of the detector in lock | 532 ps | 738 ps | 383 ps | |
+| CPU time of the bench's decks (bench_cpu_s) | 281 s | 269 s | 311 s | 600 s |
+
+The local Kvco depends on where vtune lands more than on the bank code: at slow the channels at P = 13.7 and 14.3 land low in the window, where the varactor is steepest, and give 374 and 394 MHz/V against 320 MHz/V at P = 14.0. The pump trim by bank code cannot follow this, and the bandwidth spreads by up to 0.64 MHz over the channels at one corner. The bank sweep adds 32 oscillator runs, 119 to 154 s of CPU at the three corners, and leaves one fit run per channel. In all the bench took 85 to 116 s more than before (196, 183 and 195 s in runs of commit 50b2b71 made side by side with these).
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -116,7 +122,7 @@ The estimate leaves out the following, each of which would need its own run:
 
 **M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
 
-Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (runs of section 3), so the row is met at every corner, with 0.16 dB of margin at slow. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.42 dBc at tt, -40.52 dBc at slow and -42.26 dBc at fast (runs of section 3), so the row is met at every corner, with 0.52 dB of margin at slow. Before the logic's bank order and pump trim (M6) the same bench gave -43.61, -40.16 and -43.89 dBc. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -9.8, -4.5 and -14.2 codes, so the DTC's delay bows above its line in the middle of the codes.
 
 The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
@@ -129,6 +135,24 @@ The margin rests on the model's view of the DTC, which takes its INL from every 
 The cause at slow was the gain word's lower bound. It held K at 6144 codes a period, 20.9 % above the 5083 of the DTC at slow, in every channel, and no calibration fault was raised because the bound count could not fill within the gears (doc/notes/logic.md). With the bound at K = 4096 and a fault for a K left at a bound after the last gear, the cold start locks at slow in 14.2 to 16.6 us with K within 0.96 %. The lock time and gain figures of the table in section 3 come from the model bench's fitted parameters at each corner (runs of `signoff sim signoff/alloq.toml model` at tt, slow and fast on the cells of this release) with the cold start of the present controller. The 39.0 us of the first tt run was not reproduced: the present tt run takes 25.2 us at P = 14 + 1/64 with the old controller as well. What changed between the two runs was not looked into.
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
+
+**M6. Bank order and pump trim.** The cold starts ran on a band plan whose index raised the frequency, fitted to the three channels and taken as 15 less the bank code, so the plant agreed with the logic's search, which took more bits for more frequency, and not with `vco_core`, where a bit lowers it. The bandwidth rows took the pump trim from the measured Kvco, not the trim of the logic. The plant now takes the bits and the trim as the controller drives them, with the bank table of the bench's own sweep, and the rows take the logic's trim (doc/notes/logic.md, section 2). The table below gives the figures that moved, from runs of commit 50b2b71 (before) and of this release (after), each `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| Bank code at P = 13.7, 14.0, 14.3 | 11, 8, 6 | 10, 8, 5 | 8, 5, 3 | 7, 5, 2 | 14, 11, 9 | 14, 11, 9 |
+| Pump trim | 2, 1, 3 | 1, 1, 1 | 1, 0, 1 | 1, 1, 1 | 1, 2, 2 | 2, 1, 1 |
+| Bandwidth (MHz) | 4.25, 4.11, 4.00 | 4.47, 3.98, 4.59 | 3.66, 3.71, 3.39 | 4.44, 3.84, 4.47 | 4.36, 4.28, 4.20 | 4.56, 4.09, 4.01 |
+| Phase margin (deg) | 59.4, 59.5, 59.6 | 59.2, 59.6, 59.1 | 53.3, 53.2, 54.0 | 51.1, 52.9, 51.0 | 59.3, 59.3, 59.2 | 59.3, 59.2, 59.1 |
+| Kvco (MHz/V) | 272, 284, 251 | 317, 284, 341 | 289, 320, 275 | 374, 320, 394 | 279, 269, 269 | 279, 269, 269 |
+| rj_ps | 0.350 | 0.359 | 0.525 | 0.525 | 0.249 | 0.251 |
+| frac_spur_dbc | -43.61 | -43.42 | -40.16 | -40.52 | -43.89 | -42.26 |
+| lock_time_us | 17.13 | 17.11 | 17.06 | 17.09 | 17.42 | 17.53 |
+| dtc_gain_error_pct | 0.272 | 0.255 | 0.182 | 0.148 | 0.226 | 0.290 |
+| dtc_gain_residue_pct | 0.317 | 0.321 | 0.197 | 0.240 | 0.217 | 0.263 |
+| bench_cpu_s | 196 | 281 | 183 | 269 | 195 | 311 |
+
+The codes moved at tt and slow because the bench's own search kept a code whose fitted vtune lay within 57 MHz of mid window, while the logic keeps the code whose count at the preset lies nearest 256. At slow that puts P = 13.7 and 14.3 low in the window, where Kvco is highest. The bandwidth stays within 3 to 5 MHz at every channel and corner.
 
 ## 6. Fault
 

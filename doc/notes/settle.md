@@ -19,7 +19,7 @@ The cell file includes the behavioural models, a copy of `$SIGNOFF_NETLIST` with
 The bench runs four steps in its run folder.
 
 1. Oscillator fit. The transistor oscillator with its bias, quadrature divider, lane buffers and converters, tuned through the loop filter with the pump node held at the trial vtune, runs 20 ns at 0.45 and 0.70 V (the loop bench's oscillator deck and 12 to 20 ns window). The secant gives Kvco and the vtune of 7.15 GHz. When that vtune leaves the 0.30 to 0.84 V window, the bench moves to the band that puts 7.15 GHz nearest the window middle at 59 MHz a band step, and repeats the two runs there. The behavioural oscillator gets this Kvco and is placed exactly on 7.15 GHz at that vtune in that band.
-2. Gain fit. The loop bench's DTC deck gives the DTC gain over codes 0 to 640 and then over the ten codes that the channel uses with that gain. The runs are those of the loop bench (doc/notes/loop.md, section 1). The pump trim follows from Kvco as in the loop bench.
+2. Gain fit. The loop bench's DTC deck gives the DTC gain over codes 0 to 640 and then over the ten codes that the channel uses with that gain. The runs are those of the loop bench (doc/notes/loop.md, section 1). The pump trim is the one that the logic sets for the band, as in the loop bench.
 3. Reference placement. The loop bench's two short runs place the first reference edge 50 ps ahead of the first fb edge and correct it by the error that the preset hold leaves.
 4. Settling. The pump node is held at the preset until half a reference period before the third comparison, and the loop then runs 40 reference cycles.
 
