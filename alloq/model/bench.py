@@ -452,14 +452,16 @@ def spur_sweep(params_by_p, loop_params, peak_frequency, seed=1):
                   f"(fault {result.get('cal_fault')}), so frac_spur_dbc is not printed",
                   file=sys.stderr)
             return None, None
-        gain, bow = result["k_final"], result["bow_final"]
-        error, residue = spur.calibrated_error(p, loop_params, gain, bow)
-        result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, p, loop_params.t_ref)
+        # the divider period is T_ref over the word's own P, not the channel's nominal P
+        gain, bow, word_p = result["k_final"], result["bow_final"], result["p"]
+        error, residue = spur.calibrated_error(word_p, loop_params, gain, bow)
+        result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, word_p,
+                                                             loop_params.t_ref)
         calibrations[name] = result
         if error.size < 2:
             continue
         frequency, amplitude = spur.tones(error, F_REF)
-        level = spur.spur_dbc(amplitude, frequency, params_by_p(p), 2 * p)
+        level = spur.spur_dbc(amplitude, frequency, params_by_p(p), 2 * word_p)
         index = int(np.argmax(level))
         results.append((f"P={p:.6f} ({name}), K {gain:.2f}, B {bow:+.3f} codes",
                         float(level[index]), float(frequency[index])))
@@ -521,8 +523,10 @@ def cold_start_figures(params):
         result["dtc_gain_error_pct"] = (result["k_final"] / fitted_gain(params, p) - 1) * 100
         result["dtc_gain_line_pct"] = (result["k_final"] / result["k_bench"] - 1) * 100
         if p != 14.0:
-            error, residue = spur.calibrated_error(p, params, result["k_final"], result["bow_final"])
-            result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, p, params.t_ref)
+            error, residue = spur.calibrated_error(result["p"], params, result["k_final"],
+                                                   result["bow_final"])
+            result["gain_residue_pct"] = 100 * spur.gain_residue(error, residue, result["p"],
+                                                                 params.t_ref)
         results[p, seed] = result
     return results
 
