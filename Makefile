@@ -11,7 +11,7 @@ TABLES := build/tables/lv_nmos.csv build/tables/lv_pmos.csv build/tables/cells.c
 LOGIC  := build/rtl/loop_logic.vvp build/rtl/control.vvp
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all tables rtl test pytest signoff behavioural settle plots clean
+.PHONY: all tables rtl logic-timing test pytest signoff behavioural settle plots clean
 
 all: tables rtl
 
@@ -40,6 +40,10 @@ build/rtl/loop_logic.vvp: rtl/accumulator.sv benches/logic/loop_logic.sv
 build/rtl/control.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s control -o $@ $(RTL)
+
+# synthesis onto the slow library and setup timing at 125 MHz, under a minute
+logic-timing:
+	$(PYTHON) scripts/logic_timing.py
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
