@@ -206,7 +206,9 @@ The offset loop steps the sampler trim by one every 8 clocks (16 signs),
 upward when more than half the signs are 1 and downward when fewer are. It
 runs from acquisition on, in every mode, so the sampler is centred where the
 loop locks before lock detection starts. It counts as balanced after a
-reversal of its step or a window of 6 to 10 ones.
+reversal of its step or a window of 6 to 10 ones. The start of a calibration
+clears the balance and restarts the window, so the LMS waits for a whole
+window of signs taken after the start.
 
 Sign-sign LMS then updates two words from each sign and the residue of the
 cycle that the sign compared: the gain K and the bow B. The code is
@@ -221,7 +223,7 @@ halves every 128 clocks down to K / 4096 (0.024 %), and the step of B halves
 from one code to 1/32 code alongside. The last gear runs 256 clocks, and K
 and B are then set to the mean of their values over it, so the LMS takes
 1024 clocks. The accumulator gives the residue half and middle of each word
-beside it.
+beside it, and a new K or B reaches its codes four clocks after the update.
 
 The code retimer hands the logic the sign of word A launched three clocks
 earlier and of word B launched four clocks earlier, because its word
@@ -306,20 +308,20 @@ write of the enable bit.
      - 0 unknown outputs
    * - cold_fractional_p14_3
      - lock within 30 us, K within 2 % of the DTC gain, bank 8
-     - lock 16.2 us, K -0.01 %
+     - lock 16.3 us, K -0.005 %
    * - cold_fractional_p13_7
      - as above, bank 4; a fraction of 0.7 fails any pairing error
-     - lock 16.2 us, K -0.01 %
+     - lock 16.3 us, K 0.00 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
-     - lock 8.0 us, trim -7
+     - lock 8.9 us, trim -8
    * - cold_hold
      - lock, K unchanged, trim moved
-     - lock 8.0 us, trim -6
+     - lock 8.1 us, trim -6
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 17.1 us, K -0.05 %, +0.02 % after the drift
+     - lock 17.1 us, K +0.01 %, -0.02 % after the drift
    * - near_integer_below, near_integer_above
      - P = 14 - 1/64 and 14 + 1/256, lock within 30 us with vtune in the
        window
@@ -328,39 +330,43 @@ write of the enable bit.
      - a DTC whose delay sags by 6 ps in the middle of the codes of
        P = 14.3, lock within 30 us, B within 10 % of 6 ps / LSB, K within
        0.5 %
-     - lock 16.2 us, B 18.09 codes against 18.18, K -0.19 %
+     - lock 16.3 us, B 18.44 codes against 18.18, K -0.15 %
    * - band_edge
      - target halfway between banks 4 and 5, lock with vtune in the window
-     - lock 16.2 us, bank 4, vtune 0.706 V
+     - lock 16.4 us, bank 4, vtune 0.706 V
    * - stuck_sign
      - calibration fault, K held at the written 200000, no lock
      - fault after 3.7 us
    * - stuck_sign_after_lock
      - P = 14.2 locked, then both signs held at 1: calibration fault, K within
        1 % of its value at lock, fault bit in STATUS
-     - fault after 4.1 us, K moved 0.01 %
+     - fault after 4.1 us, K moved -0.004 %
    * - slow_dtc
      - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
        30 us, K within 2 %, no fault
-     - lock 16.2 us, K +0.04 %
+     - lock 16.3 us, K -0.03 %
    * - gain_out_of_range
      - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
        calibration fault after the last gear, K back at the reset value
-     - fault after 15.2 us
+     - fault after 15.3 us
    * - loss_of_lock
      - a 400 MHz oscillator jump clears lock, LOSSES = 1, relock
-     - relock 15.2 us
+     - relock 16.3 us
    * - reference_loss
      - 2 us without reference, lock low without a clock, sticky bit, relock
-     - relock 15.2 us
+     - relock 15.4 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank 4
-     - relock 15.4 us, K +0.05 %
+     - relock 15.6 us, K -0.03 %
+   * - offset_before_lms
+     - P = 14.3, the LMS starts no sooner than a whole offset window after
+       the calibration starts
+     - LMS after 10 clocks, trim +7 there and -8 in lock
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-14.6 s of CPU with its 17 cases (``logic_cpu_s``). The codes carry first-order error feedback on their rounding
+23.6 s of CPU with its 18 cases (``logic_cpu_s``). The codes carry first-order error feedback on their rounding
 (doc/notes/logic.md). The fault ``logic_lms_sign_swap`` of the sign-off
-configuration swaps the LMS vote of K and B, and eight of the 17 cases then
+configuration swaps the LMS vote of K and B, and nine of the 18 cases then
 miss (a run of the bench on a patched copy).
 
 The word latency of 1 counts the word register of the code retimer, which

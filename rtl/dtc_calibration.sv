@@ -106,6 +106,21 @@ module dtc_calibration #(
     logic use_a;
     logic use_b;
 
+    // The sequencer's tracking flags come from a compare on the frequency
+    // word, so they are registered before they steer the update.
+    logic track_held;
+    logic post_wrap_held;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            track_held     <= 1'b0;
+            post_wrap_held <= 1'b0;
+        end else begin
+            track_held     <= track;
+            post_wrap_held <= post_wrap_only;
+        end
+    end
+
     assign sign_of_a    = sign_q[1];
     assign sign_of_b    = sign_q[0];
     assign residue_of_a = high_a[DEPTH_A];
@@ -114,8 +129,8 @@ module dtc_calibration #(
     assign middle_of_b  = mid_b[DEPTH_B];
 
     // in a near-integer channel only a wrap tells the gain
-    assign use_a = !post_wrap_only || wrap_a[DEPTH_A];
-    assign use_b = !post_wrap_only || wrap_b[DEPTH_B];
+    assign use_a = !post_wrap_held || wrap_a[DEPTH_A];
+    assign use_b = !post_wrap_held || wrap_b[DEPTH_B];
 
     // -------------------------------------------------------------------------
     // Sign activity
@@ -171,6 +186,13 @@ module dtc_calibration #(
             balanced      <= 1'b0;
             last_step     <= 2'b00;
             trim_bound    <= '0;
+        end else if (start) begin
+            // A new calibration judges the balance afresh, from a whole
+            // window of signs taken after its start, so that the LMS does
+            // not start on a balance found during acquisition.
+            offset_clocks <= '0;
+            ones          <= '0;
+            balanced      <= 1'b0;
         end else begin
             offset_clocks <= offset_clocks + 3'd1;
             ones          <= ones_total;
@@ -240,12 +262,12 @@ module dtc_calibration #(
         else                           return 3'sd1;
     endfunction
 
-    assign updating  = phase == LMS || (phase == IDLE && track && !fault);
+    assign updating  = phase == LMS || (phase == IDLE && track_held && !fault);
     // In lock K follows the DTC's drift with a fine step. A near-integer
     // channel votes only at its rare wraps, so there the step stays coarse.
-    assign step      = gain_word >> (phase == LMS    ? 5'(gear)
-                                   : post_wrap_only ? 5'(GEAR_WRAP)
-                                   :                  5'(GEAR_TRACK));
+    assign step      = phase == LMS    ? gain_word >> gear
+                     : post_wrap_held ? gain_word >> GEAR_WRAP
+                     :                  gain_word >> GEAR_TRACK;
     assign votes     = vote(use_a, sign_of_a, residue_of_a) + vote(use_b, sign_of_b, residue_of_b);
 
     always_comb begin
@@ -275,6 +297,12 @@ module dtc_calibration #(
     logic signed [7:0]  bow_step;
     logic signed [15:0] bow_sum;
     logic signed [12:0] bow_next;
+
+    logic [17:0]        gain_mean;
+    logic signed [12:0] bow_mean;
+
+    assign gain_mean = 18'((gain_total + 26'(gain_word)) >> 8);
+    assign bow_mean  = 13'((bow_total + 21'(bow_word)) >>> 8);
 
     assign bow_step  = phase == LMS && gear < 4'(GEAR_FIRST + 5) ? 8'sd1 <<< (4'(GEAR_FIRST + 5) - gear)
                                                                   : 8'sd1;
@@ -359,8 +387,8 @@ module dtc_calibration #(
                 end else begin
                     gear_clocks <= gear_clocks + 8'd1;
                     if (gear == 4'(GEAR_LAST)) begin
-                        gain_total <= gain_total + 26'(gain_next);
-                        bow_total  <= bow_total + 21'(bow_next);
+                        gain_total <= gain_total + 26'(gain_word);
+                        bow_total  <= bow_total + 21'(bow_word);
                     end
                     if (gear_end) begin
                         gear_clocks <= '0;
@@ -373,13 +401,15 @@ module dtc_calibration #(
                             gain_word <= gain_good;
                             bow_word  <= bow_good;
                         end else if (gear == 4'(GEAR_LAST)) begin
-                            // the mean of the last gear's words
+                            // The mean of the words held through the last
+                            // gear, each taken before its update, so that
+                            // the sum starts from registers.
                             phase     <= IDLE;
                             done      <= 1'b1;
-                            gain_word <= 18'((gain_total + 26'(gain_next)) >> 8);
-                            bow_word  <= 13'((bow_total + 21'(bow_next)) >>> 8);
-                            gain_good <= 18'((gain_total + 26'(gain_next)) >> 8);
-                            bow_good  <= 13'((bow_total + 21'(bow_next)) >>> 8);
+                            gain_word <= gain_mean;
+                            bow_word  <= bow_mean;
+                            gain_good <= gain_mean;
+                            bow_good  <= bow_mean;
                         end else begin
                             gear <= gear + 4'd1;
                         end

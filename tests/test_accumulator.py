@@ -373,7 +373,7 @@ def test_rewrite_holds_words_then_continues(accumulator_bench, first_word, secon
     for row in running[:write_index + 1]:
         assert (decode(row["a"]), decode(row["b"])) == reference.pair()
 
-    # words freeze for the 16 quotient bits and the two settling clocks
+    # words freeze for the 15 quotient clocks and the three settling clocks
     frozen = running[write_index]
     after_write = running[write_index + 1:]
     for row in after_write[:FREEZE_CLOCKS]:
@@ -389,12 +389,49 @@ def test_rewrite_holds_words_then_continues(accumulator_bench, first_word, secon
         assert (decode(row["a"]), decode(row["b"])) == reference.pair()
 
 
-def test_stop_restarts_from_residue_zero(accumulator_bench):
-    rows = trace_accumulator(accumulator_bench, freq_word=937165, gain_word=200000,
-                             hold_clocks=1, run_clocks=12, reset_at=8)
-    first_pair = Reference(937165, 200000).pair()
-    assert pairs(rows, {"stop"}) == [first_pair, first_pair]
+# Run low is registered once, the residues restart from 0 at the next edge,
+# and the restarted pair passes the product and code stages before it
+# reaches the words, at the fifth rising edge after run falls.
+RESTART_EDGE = 5
 
+# A gain or bow word written after one edge reaches the words at the fourth.
+WORD_LATENCY = 4
+
+
+def test_short_stop_restarts_from_residue_zero(accumulator_bench):
+    rows = trace_accumulator(accumulator_bench, freq_word=937165, gain_word=200000,
+                             hold_clocks=1, run_clocks=16, reset_at=8, stop_clocks=2)
+    reference = Reference(937165, 200000)
+    reference.pair()
+    phases = [row["phase"] for row in rows]
+    first_stop = phases.index("stop")
+    after_hold = rows[phases.index("run"):]
+    stop_at = first_stop - phases.index("run")
+
+    # the sequence runs on until the restarted pair arrives
+    for row in after_hold[:stop_at + RESTART_EDGE - 1]:
+        assert (decode(row["a"]), decode(row["b"])) == reference.pair(), row
+    restarted = Reference(937165, 200000)
+    for row in after_hold[stop_at + RESTART_EDGE - 1:]:
+        assert (decode(row["a"]), decode(row["b"])) == restarted.pair(), row
+    assert len(after_hold[stop_at + RESTART_EDGE - 1:]) >= 4
+
+
+def test_long_stop_holds_steps_one_and_two(accumulator_bench):
+    rows = trace_accumulator(accumulator_bench, freq_word=937165, gain_word=200000,
+                             hold_clocks=1, run_clocks=12, reset_at=8, stop_clocks=9)
+    stops = pairs(rows, {"stop"})
+    assert len(stops) == 9
+    first_pair = Reference(937165, 200000).pair()
+    running = Reference(937165, 200000)
+    running.pair()
+    for _ in range(8):
+        running.pair()
+    for word_pair in stops[:RESTART_EDGE - 1]:
+        assert word_pair == running.pair()
+    assert stops[RESTART_EDGE - 1:] == [first_pair] * (9 - RESTART_EDGE + 1)
+
+    # the first clock with run high moves the words to steps 3 and 4
     phases = [row["phase"] for row in rows]
     last_stop = len(phases) - 1 - phases[::-1].index("stop")
     after = pairs(rows[last_stop + 1:], {"run"})
@@ -403,6 +440,41 @@ def test_stop_restarts_from_residue_zero(accumulator_bench):
     reference.pair()
     for word_pair in after:
         assert word_pair == reference.pair()
+
+
+# -----------------------------------------------------------------------------
+# Gain and bow words written while running
+# -----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("gain_change, bow_change", [(230000, 0), (170000, 0), (200000, 640),
+                                                     (200000, -900), (225000, -300)])
+def test_word_change_reaches_the_words_at_the_fourth_edge(accumulator_bench, gain_change,
+                                                          bow_change):
+    rows = trace_accumulator(accumulator_bench, freq_word=918528, gain_word=200000,
+                             hold_clocks=1, run_clocks=40, change_at=10,
+                             gain_change=gain_change, bow_change=bow_change)
+    running = pairs(rows, {"run"})
+    reference = Reference(918528, 200000)
+    reference.pair()
+    switched = 10 + WORD_LATENCY - 1
+    for clock, word_pair in enumerate(running):
+        if clock == switched:
+            reference.gain_word = gain_change
+            reference.bow_word = bow_change
+        assert word_pair == reference.pair(), f"clock {clock}"
+
+    # one clock earlier or later gives other codes
+    for shift in (-1, 1):
+        other = Reference(918528, 200000)
+        other.pair()
+        pairs_other = []
+        for clock in range(len(running)):
+            if clock == switched + shift:
+                other.gain_word = gain_change
+                other.bow_word = bow_change
+            pairs_other.append(other.pair())
+        assert pairs_other != running
 
 
 # -----------------------------------------------------------------------------
@@ -469,14 +541,18 @@ def test_wrapper_reset_release_latency(wrapper_bench):
 
 def test_wrapper_reset_pulse_restarts(wrapper_bench):
     sample, changes, edges = trace_wrapper(wrapper_bench, freq_word=937165, gain_word=200000,
-                                           stop_at_ns=43, end_ns=70)
-    first_pair = Reference(937165, 200000).pair()
-    later = {time: words for time, words in changes if time >= 43 * NS}
-    assert later[50 * NS] == first_pair
-    assert 58 * NS not in later
+                                           stop_at_ns=43, end_ns=100)
     reference = Reference(937165, 200000)
     reference.pair()
-    assert later[66 * NS] == reference.pair()
+    later = {time: words for time, words in changes if time >= 2 * NS}
+
+    # the pulse at 43 ns lets four more pairs through, the restarted words
+    # follow at the fifth rising edge after it (82 ns)
+    for time in range(2, 75, 8):
+        assert later[time * NS] == reference.pair(), time
+    restarted = Reference(937165, 200000)
+    assert later[82 * NS] == restarted.pair()
+    assert later[90 * NS] == restarted.pair()
 
 
 @pytest.mark.parametrize("plusargs, message", [

@@ -331,6 +331,7 @@ MIDDLE = 10923                  # 4 r (1 - r) >= 2/3 in units of 2^-14
 QUALIFY_CLOCKS = 128            # 256 reference cycles with two edges a clock
 BALANCE_LOW = 32                # ones among the window's 256 signs
 BALANCE_HIGH = 224
+WORD_LATENCY = 4                # clocks from a gain or bow update to the words
 
 
 def gray_to_binary(gray):
@@ -408,6 +409,8 @@ class Controller:
         self.bow = 0
         self.bow_good = 0
         self.track_bound = 0
+        self.track_held = False
+        self.applied = [(gain_word, 0)] * WORD_LATENCY
         self.trim = 0
         self.state = self.S_RESET
         self.clocks = 0
@@ -574,6 +577,8 @@ class Controller:
         self.sign_last = sign_now
 
         state = self.state
+        track = state == self.S_LOCKED and self.fractional and not self.fault
+        offset_restart = False
         if state == self.S_RESET:
             self.accumulator.write(self.freq_word)
             self.state, self.clocks = self.S_BIAS, 0
@@ -608,16 +613,18 @@ class Controller:
                     self.gain_good = self.gain
                     self.bow_good = self.bow
                     self.fault = False
-                    self.offset["balanced"] = False
+                    self.offset.update(clocks=0, ones=0, balanced=False)
+                    offset_restart = True
         elif state == self.S_CALIBRATE:
             if self.cal is not None:
                 cal = self.cal
                 cal["timer"] += 1
                 if cal["phase"] == "lms":
-                    self._lms_step(cal["gear"], False)
+                    # the last gear's mean takes each word before its update
                     if cal["gear"] == GEAR_LAST:
                         cal["gain_sum"] = cal.get("gain_sum", 0) + self.gain
                         cal["bow_sum"] = cal.get("bow_sum", 0) + self.bow
+                    self._lms_step(cal["gear"], False)
                     at_bound = self.gain in (GAIN_MIN, GAIN_MAX)
                     cal["bound"] = cal["bound"] + 1 if at_bound else 0
                     cal["clocks"] += 1
@@ -660,28 +667,36 @@ class Controller:
                     self.state, self.clocks, self.settled, self.window = self.S_ACQUIRE, 0, 0, 0
             else:
                 self.window = 0
-            if self.state == self.S_LOCKED and self.fractional and not self.fault:
-                self._lms_step(GEAR_WRAP if self.near_integer else GEAR_TRACK, self.near_integer)
-                at_bound = self.gain in (GAIN_MIN, GAIN_MAX)
-                self.track_bound = self.track_bound + 1 if at_bound else 0
-                if self.gap >= 1024 or self.track_bound >= 1024:
-                    self.fault = True
-                    self.gain = self.gain_good
-                    self.bow = self.bow_good
 
-        if self.state in (self.S_ACQUIRE, self.S_CALIBRATE, self.S_LOCKED):
+        # the logic registers the sequencer's tracking flags, so K tracks
+        # from the second clock in lock to the first clock after it
+        if self.track_held and self.cal is None and not self.fault:
+            self._lms_step(GEAR_WRAP if self.near_integer else GEAR_TRACK, self.near_integer)
+            at_bound = self.gain in (GAIN_MIN, GAIN_MAX)
+            self.track_bound = self.track_bound + 1 if at_bound else 0
+            if self.gap >= 1024 or self.track_bound >= 1024:
+                self.fault = True
+                self.gain = self.gain_good
+                self.bow = self.bow_good
+        self.track_held = track
+
+        # a calibration start drops its own clock's signs from the window
+        if self.state in (self.S_ACQUIRE, self.S_CALIBRATE, self.S_LOCKED) and not offset_restart:
             self._offset_step(self.sign_q)
         if self.state != self.S_LOCKED:
             self.lock = False
             self.detector.update(qualify=0, ones=0, window=0, edges=0)
         self.sign_q = sense.signs
 
-        # words for the next two reference cycles
+        # words for the next two reference cycles, with the gain and bow
+        # words of WORD_LATENCY clocks before
         run = self.state not in (self.S_RESET, self.S_BIAS)
+        self.applied.append((self.gain, self.bow))
+        gain, bow = self.applied.pop(0)
         if self.accumulator.busy:
             self.accumulator.busy -= 1
         else:
-            self.words = self.accumulator.pair(self.gain, run, self.mode == "integer", self.bow)
+            self.words = self.accumulator.pair(gain, run, self.mode == "integer", bow)
         (mod_a, code_a, res_a), (mod_b, code_b, res_b) = self.words
         self.history.append(((res_a >> 15, int(bow_shape(res_a) >= MIDDLE)),
                              (res_b >> 15, int(bow_shape(res_b) >= MIDDLE)),

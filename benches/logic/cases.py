@@ -555,3 +555,46 @@ async def channel_write(dut):
     bench.figures["gain_error_pct"] = round(error, 3)
     bench.check(abs(error) <= GAIN_ERROR_MAX_PCT, f"K {error:.2f} % from the DTC bench gain")
     bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# Offset loop before the LMS
+# -----------------------------------------------------------------------------
+
+OFFSET_WINDOW = 8               # clocks of signs a trim decision takes
+STATE_CALIBRATE = 4
+PHASE_LMS = 2
+
+
+@cocotb.test()
+async def offset_before_lms(dut):
+    # The sampler trim is balanced during acquisition already. A calibration
+    # must judge the balance again on signs of its own before the LMS starts:
+    # the start pulse and the phase register take one clock each, then a
+    # whole offset window.
+    bench = Bench(dut, "offset_before_lms")
+    await bench.start(14.3)
+    calibrate_clock = None
+    lms_clock = None
+    trim_at_lms = None
+    for clock in range(5000):
+        await bench.tick()
+        if calibrate_clock is None and int(dut.sequencer.state.value) == STATE_CALIBRATE:
+            calibrate_clock = clock
+        if lms_clock is None and int(dut.dtc_calibration.phase.value) == PHASE_LMS:
+            lms_clock = clock
+            trim_at_lms = bench.drive.trim
+        if bench.lock:
+            break
+    bench.check(calibrate_clock is not None and lms_clock is not None,
+                "calibration or LMS never started")
+    if calibrate_clock is not None and lms_clock is not None:
+        wait = lms_clock - calibrate_clock
+        bench.figures["lms_after_start_clocks"] = wait
+        bench.figures["trim_at_lms"] = trim_at_lms
+        bench.check(wait >= 2 + OFFSET_WINDOW,
+                    f"LMS started {wait} clocks after calibration, before an offset window")
+    bench.check(bench.lock, "no lock within 40 us")
+    await bench.run(64)
+    bench.figures["trim_final"] = bench.drive.trim
+    bench.finish()

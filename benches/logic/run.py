@@ -19,7 +19,8 @@ CASES = ["reset_unknowns", "cold_fractional_p14_3", "cold_fractional_p13_7", "co
          "cold_hold", "near_integer", "near_integer_below",
          "near_integer_above", "bowed_dtc", "band_edge", "stuck_sign", "stuck_sign_after_lock",
          "slow_dtc",
-         "gain_out_of_range", "loss_of_lock", "reference_loss", "channel_write"]
+         "gain_out_of_range", "loss_of_lock", "reference_loss", "channel_write",
+         "offset_before_lms"]
 
 
 def fail(message):

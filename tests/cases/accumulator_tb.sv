@@ -30,6 +30,10 @@ module accumulator_tb;
     integer rewrite_arg  = -1;
     integer rewrite_at   = -1;
     integer reset_at     = -1;
+    integer stop_clocks  = 2;
+    integer change_at    = -1;
+    integer gain_change;
+    integer bow_change;
     integer clock_index  = 0;
     integer run_index;
 
@@ -70,6 +74,12 @@ module accumulator_tb;
         void'($value$plusargs("rewrite_word=%d", rewrite_arg));
         void'($value$plusargs("rewrite_at=%d", rewrite_at));
         void'($value$plusargs("reset_at=%d", reset_at));
+        void'($value$plusargs("stop_clocks=%d", stop_clocks));
+        void'($value$plusargs("change_at=%d", change_at));
+        gain_change = gain_arg;
+        bow_change  = bow_arg;
+        void'($value$plusargs("gain_change=%d", gain_change));
+        void'($value$plusargs("bow_change=%d", bow_change));
 
         gain_word    = 18'(gain_arg);
         bow_word     = 13'(bow_arg);
@@ -95,6 +105,10 @@ module accumulator_tb;
         @(negedge clk);
         run = 1'b1;
         for (run_index = 0; run_index < run_clocks; run_index = run_index + 1) begin
+            if (run_index == change_at) begin
+                gain_word = 18'(gain_change);
+                bow_word  = 13'(bow_change);
+            end
             if (run_index == rewrite_at) begin
                 freq_word  = 21'(rewrite_arg);
                 freq_write = 1'b1;
@@ -102,8 +116,7 @@ module accumulator_tb;
                 freq_write = 1'b0;
             end else if (run_index == reset_at) begin
                 run = 1'b0;
-                tick("stop");
-                tick("stop");
+                repeat (stop_clocks) tick("stop");
                 run = 1'b1;
             end else begin
                 tick("run");

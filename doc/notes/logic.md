@@ -10,7 +10,11 @@ The code is r K / P + B q(r) with q(r) = 4 r (1 - r) from the upper 8 residue bi
 
 The lock detector takes the sign's balance over the whole qualifying window (32 to 224 ones of 256) in place of a sign change every 32 cycles, as the plan asks, because the residue ramp of a near-integer channel can hold the sign on one side for up to 144 cycles in lock. With the calibration of this release, the earlier rule also raised lock within 18.4 us in all 44 cold starts of the model bench at tt (a run on a copy with the earlier rule), so the failing case that led to the change was not reproduced here. The logic bench's cases at P = 14 - 1/64 and 14 + 1/256 lock with either rule on its plant.
 
-The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer (doc/notes/code_retimer.md, section 4).
+The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer (doc/notes/code_retimer.md, section 4). The pairing concerns the words as they leave the accumulator, whose timing the pipeline of doc/notes/accumulator.md did not change.
+
+A new K or B reaches the codes four clocks after the update, and the model's controller (alloq/model/timeloop.py) takes the words with the K and B of four clocks before (`WORD_LATENCY`). Before the pipeline the logic took two clocks for K and one for B while the model took none. The calibration registers the sequencer's `track` and `post_wrap_only`, so K tracks from the second clock in the locked state to the first clock after it, in the model too. The mean of the last gear is taken over the 256 words held before each update, so its sum starts from registers.
+
+The start of a calibration clears `balanced` and restarts the offset window, so the LMS waits for a whole window of signs taken after the start (case `offset_before_lms`, 10 clocks from the calibration state to the LMS). On the logic before this change the LMS began 2 clocks after the calibration state, on a balance found during acquisition, and the case misses there (run of the case on a copy of commit 50b2b71). The change does not bring the trim to its final value before the LMS. In that case the trim is +7 when the LMS starts and -8 in lock, against +6 and -7 before the change, because the trim climbs during acquisition while K is 10 % off and comes down as K converges, so the balance point moves with K during the LMS. Two more plants (sampler offset +12 and -8 ps, runs of a scratch case on both versions) gave +9 against +7 and +4 against -24 with the change, and +6 against +8 and +5 against -25 without it.
 
 ## 2. Design failures
 
@@ -27,8 +31,27 @@ The failures met while the logic and its bench were built are listed below with 
 | At the slow corner the model's cold start held K at 6144 codes in every channel, 20.9 % above the dtc bench's 5083, and P = 14 + 1/64 did not lock within 60 us | The gain word's lower bound (98304, K = 6144) was set from the typical DTC, and the slow DTC needs fewer codes a period | The bound is 65536 (K = 4096), below the slow corner's 5083 with margin. Case `slow_dtc` runs the logic with the slow gain (it missed by 162 % with the old bound). The model's cold start at slow then locks in 14.2 to 16.6 us with K within 1 % in the four channels (model bench at slow with the new bound) |
 | The sequencer read the window monitor's levels straight from their pins | The monitor's comparators change with vtune, asynchronously to the logic clock | `control` passes vtune_low, vtune_high and vtune_above_mid through two flip-flops, and the model's controller reads them two clocks late as well. The 13 cases of the logic bench pass, and the model's cold start at tt, slow and fast gives the same figures as without it |
 | Locked at P = 14.2 with both signs then held at 1, K moved 2.6 % in about 50 us with lock still shown and no calibration fault (case `stuck_sign_after_lock` on the logic without the checks in lock, run on a copy) | The stuck, bound and trim checks ran only during calibration, while tracking updates K in lock | The checks run while K tracks. A hit sets the calibration fault, returns K and B to the words of the last calibration and stops tracking. The case passes with the fault after 4.1 us and K 0.01 % from its value at lock |
+| The LMS update of the gain word came to -9.73 ns at 8 ns (plain synthesis of section 3) | The sequencer's near-integer flag, a 21-bit compare on the frequency word, chose the step's shift amount ahead of the barrel shift, the adders, the clamp and the mean of the last gear | `track` and `post_wrap_only` are registered in the calibration, the step is chosen among three shifted words, and the mean sums the registered words. The gain word ends at +1.24 ns (flow recipe of section 3) |
+| The LMS started 2 clocks after the calibration state (case `offset_before_lms` on the logic before this change) | `balanced` kept the value found during acquisition | The start of a calibration clears it and restarts the offset window, in the RTL and the model. The LMS then starts after 10 clocks. The trim at that point is still far from its value in lock (section 1) |
 | K sat at its bound through the whole calibration with no calibration fault | The bound count needs 1024 updates, and the six gears last 768 clocks, so the fault could never fire during calibration | A K still at a bound after the last gear raises the calibration fault and restores the last good K, in the RTL and the model. Case `gain_out_of_range` (a DTC of 1.2 ps a code, K near 3330) checks it, and missed with the old rule |
 
-## 3. Sign-off tool
+## 3. Timing
+
+`make logic-timing` runs scripts/logic_timing.py. It reads rtl/*.sv into Yosys with `read_slang` (top `control`) and follows the synthesis steps of the OpenROAD flow's Yosys script: `synth -flatten` with the Kogge-Stone adder map, flip-flops by `dfflibmap`, the flow's ABC speed script with its driver cell and load, hilomap and buffers for pass-through wires. The Liberty file and the cells left out are those of the flow's platform configuration (SLOW_LIB_FILES and DONT_USE_CELLS), `sg13g2_stdcell_slow_1p08V_125C.lib` of the flow's ihp-sg13g2 platform. OpenSTA then times the netlist with an ideal 8 ns clock on `clk`, a 5% late derate (`set_timing_derate -late 1.05`) and no wire load. Inputs and outputs carry no delay, so only register-to-register paths are timed. The script prints the worst setup slack, the total negative slack, the cell count and the worst slack of each register. It fails when a tool fails or stops early, when a cell is left unmapped, or when a line of the report cannot be read. `--liberty` takes another Liberty file, and `--recipe plain` maps with plain `synth -flatten`, `dfflibmap` and `abc`, as in the design review. Its outputs go to build/logic_timing.
+
+The figures before and after the accumulator's pipeline (doc/notes/accumulator.md, section 4) and the calibration changes of section 1 are listed below, all from `python3 scripts/logic_timing.py` on the whole control logic (RTL synthesis, no wires). The libs.ref copy of the kit (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`, revision 0.1.4, the flow's copy is 0.1.3) differs in the pin capacitance ranges and gives slower paths.
+
+| RTL | Library, recipe | Worst setup slack | Worst end point | Cells | Registers |
+|-----|-----------------|-------------------|-----------------|-------|-----------|
+| Before (commit 50b2b71, before the pipeline) | flow, flow | -7.31 ns | accumulator.round_error | 17177 | 682 |
+| Before | kit libs.ref, flow | -8.02 ns | accumulator.round_error | 17177 | 682 |
+| Before | flow, plain | -15.68 ns | accumulator.round_error | 10815 | 682 |
+| After | flow, flow | +1.24 ns | dtc_calibration.gain_word | 15740 | 931 |
+| After | kit libs.ref, flow | +1.03 ns | dtc_calibration.gain_word | 15740 | 931 |
+| After | flow, plain | -6.70 ns | accumulator.step_carry_b | 11610 | 931 |
+
+The plain recipe inserts no buffers. Its worst path is the stage enable, which passes nets of 55, 82, 139 and 66 loads on single-strength gates and spends 13 of its 14.5 ns there, so it measures the missing buffers rather than the logic depth. Before the pipeline the same recipe failed on the logic itself, from the register mode through the holding multiplexer, the 14 by 14 product, both roundings and the error feedback. The figures do not replace the flow's own slack, which adds wires, clock skew and its output delays.
+
+## 4. Sign-off tool
 
 `signoff run signoff/alloq.toml --only faults` was run once to check the fault. Besides the faulted copy it started a clean run of every bench row at every corner, the loop bench among them, and it ended after 82 s without a verdict line. The faulted copy's own run gave `failures = 4` on the logic bench (report in build/signoff/alloq/faults). The fault was then checked by hand on a clean copy of the branch with the patch applied (`python3 -m benches.logic.run`, 4 of 11 cases missed, K 35 % high), and the faults check was not run again.
