@@ -229,7 +229,9 @@ The offset loop steps the sampler trim by one every 8 clocks (16 signs),
 upward when more than half the signs are 1 and downward when fewer are. It
 runs from acquisition on, in every mode, so the sampler is centred where the
 loop locks before lock detection starts. It counts as balanced after a
-reversal of its step or a window of 6 to 10 ones.
+reversal of its step or a window of 6 to 10 ones. The start of a calibration
+clears the balance and restarts the window, so the LMS waits for a whole
+window of signs taken after the start.
 
 Sign-sign LMS then updates two words from each sign and the residue of the
 cycle that the sign compared: the gain K and the bow B. The code is
@@ -244,7 +246,7 @@ halves every 128 clocks down to K / 4096 (0.024 %), and the step of B halves
 from one code to 1/32 code alongside. The last gear runs 256 clocks, and K
 and B are then set to the mean of their values over it, so the LMS takes
 1024 clocks. The accumulator gives the residue half and middle of each word
-beside it.
+beside it, and a new K or B reaches its codes four clocks after the update.
 
 The code retimer hands the logic the sign of word A launched three clocks
 earlier and of word B launched four clocks earlier, because its word
@@ -382,18 +384,22 @@ write of the enable bit, and every case that locks also checks that
    * - gain_out_of_range
      - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
        calibration fault after the last gear, K back at the reset value
-     - fault after 15.2 us
+     - fault after 15.3 us
    * - loss_of_lock
      - a 400 MHz rise of the oscillator clears lock, LOSSES = 1, relock on
        bank code 12 or 13
      - relock 15.2 us on code 12
    * - reference_loss
      - 2 us without reference, lock low without a clock, sticky bit, relock
-     - relock 15.2 us
+     - relock 15.4 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank code 10
        or 11
      - relock 15.4 us on code 11, K -0.02 %
+   * - offset_before_lms
+     - P = 14.3, the LMS starts no sooner than a whole offset window after
+       the calibration starts
+     - LMS after 10 clocks, trim +7 there and -8 in lock
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
 16.3 s of CPU with its 18 cases (``logic_cpu_s``). The codes carry first-order

@@ -20,7 +20,8 @@ CASES = ["reset_unknowns", "cold_fractional_p14_3", "cold_fractional_p13_7", "co
          "near_integer_above", "bowed_dtc", "band_edge", "window_step", "stuck_sign",
          "stuck_sign_after_lock",
          "slow_dtc",
-         "gain_out_of_range", "loss_of_lock", "reference_loss", "channel_write"]
+         "gain_out_of_range", "loss_of_lock", "reference_loss", "channel_write",
+         "offset_before_lms"]
 
 
 def fail(message):

@@ -35,7 +35,11 @@ The code is r K / P + B q(r) with q(r) = 4 r (1 - r) from the upper 8 residue bi
 
 The lock detector takes the sign's balance over the whole qualifying window (32 to 224 ones of 256) in place of a sign change every 32 cycles, as the plan asks, because the residue ramp of a near-integer channel can hold the sign on one side for up to 144 cycles in lock. With the calibration of this release, the earlier rule also raised lock within 18.4 us in all 44 cold starts of the model bench at tt (a run on a copy with the earlier rule), so the failing case that led to the change was not reproduced here. The logic bench's cases at P = 14 - 1/64 and 14 + 1/256 lock with either rule on its plant.
 
-The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer (doc/notes/code_retimer.md, section 4).
+The calibration pairs the sign of word A with the residue launched three clocks before the sign pair is sampled, and the sign of word B with the one launched four clocks before. This counts the word register of the code retimer (doc/notes/code_retimer.md, section 4). The pairing concerns the words as they leave the accumulator, whose timing the pipeline of doc/notes/accumulator.md did not change.
+
+A new K or B reaches the codes four clocks after the update, and the model's controller (alloq/model/timeloop.py) takes the words with the K and B of four clocks before (`WORD_LATENCY`). Before the pipeline the logic took two clocks for K and one for B while the model took none. The calibration registers the sequencer's `track` and `post_wrap_only`, so K tracks from the second clock in the locked state to the first clock after it, in the model too. The mean of the last gear is taken over the 256 words held before each update, so its sum starts from registers.
+
+The start of a calibration clears `balanced` and restarts the offset window, so the LMS waits for a whole window of signs taken after the start (case `offset_before_lms`, 10 clocks from the calibration state to the LMS). On the logic before this change the LMS began 2 clocks after the calibration state, on a balance found during acquisition, and the case misses there (run of the case on a copy of commit 50b2b71). The change does not bring the trim to its final value before the LMS. In that case the trim is +7 when the LMS starts and -8 in lock, against +6 and -7 before the change, because the trim climbs during acquisition while K is 10 % off and comes down as K converges, so the balance point moves with K during the LMS. Two more plants (sampler offset +12 and -8 ps, runs of a scratch case on both versions) gave +9 against +7 and +4 against -24 with the change, and +6 against +8 and +5 against -25 without it.
 
 ## 2. Design failures
 
@@ -54,8 +58,27 @@ The failures met while the logic and its bench were built are listed below with 
 | Locked at P = 14.2 with both signs then held at 1, K moved 2.6 % in about 50 us with lock still shown and no calibration fault (case `stuck_sign_after_lock` on the logic without the checks in lock, run on a copy) | The stuck, bound and trim checks ran only during calibration, while tracking updates K in lock | The checks run while K tracks. A hit sets the calibration fault, returns K and B to the words of the last calibration and stops tracking. The case passes with the fault after 4.1 us and K 0.01 % from its value at lock |
 | On a plant that takes the bank bits as `control` drives them through the vco bench's table at tt, the logic never locked within 60 us at P = 13.7, 14.0, 14 + 1/64 and 14.3. Its searches ended on code 1 at P = 13.7 (vtune at 0 V in acquisition, four times), on 1, 1, 1 and then 15 at P = 14.0, alternately on 15 and 1 at P = 14 + 1/64 (vtune at 1.2 V and at 0 V), and on 15 at P = 14.3 (vtune at the 1.2 V rail, 6.76 GHz, five times). Run of the earlier RTL on a copy, driven by this release's logic bench plant from reset | The search kept a trial bit when the count fell below 256 and the window monitor added a bit for vtune above the window, as if a bit raised the frequency, while a bit of `vco_core` switches its capacitor in and lowers it. The model bench re-indexed its plant's bank as 15 less the code and the logic bench's plant counted bits the same way, so both plants agreed with the logic and neither with the cell | The search keeps a bit while the count reaches 256, the window monitor takes a bit out for vtune above the window, and both plants take the bits as `control` drives them through a frequency table of the cell. The same script on the repaired RTL locks in 16.3, 17.1, 17.1 and 16.3 us from reset on codes 10, 8, 8 and 5 with vtune at 0.469, 0.606, 0.637 and 0.545 V. tests/test_logic.py runs the first release's rule on the same plant as a failing case, and case `window_step` misses with the monitor's steps swapped |
 | The pump trim of the logic was the bank code over 2, while the model and loop benches chose it from the measured Kvco, so the bandwidth rows were not taken with the trim that the logic sets. At tt the model bench landed on codes 11, 8 and 6, where the logic set trims 5, 4 and 3 and the model used 2, 1 and 3 | Two rules for one trim | One table in `control`, derived from the vco bench's Kvco at tt (section 1), mirrored in the model and taken by the model bench, the loop bench and the cycle-by-cycle plant. tests/test_pump_trim.py runs the RTL over the 16 codes against the mirror. With the logic's trim the model bench gives 3.98 to 4.59 MHz of bandwidth at tt, 3.84 to 4.47 MHz at slow and 4.01 to 4.56 MHz at fast (doc/notes/model.md, M6) |
+| The LMS update of the gain word came to -9.73 ns at 8 ns (plain synthesis of section 3) | The sequencer's near-integer flag, a 21-bit compare on the frequency word, chose the step's shift amount ahead of the barrel shift, the adders, the clamp and the mean of the last gear | `track` and `post_wrap_only` are registered in the calibration, the step is chosen among three shifted words, and the mean sums the registered words. The gain word ends at +1.24 ns (flow recipe of section 3) |
+| The LMS started 2 clocks after the calibration state (case `offset_before_lms` on the logic before this change) | `balanced` kept the value found during acquisition | The start of a calibration clears it and restarts the offset window, in the RTL and the model. The LMS then starts after 10 clocks. The trim at that point is still far from its value in lock (section 1) |
 | K sat at its bound through the whole calibration with no calibration fault | The bound count needs 1024 updates, and the six gears last 768 clocks, so the fault could never fire during calibration | A K still at a bound after the last gear raises the calibration fault and restores the last good K, in the RTL and the model. Case `gain_out_of_range` (a DTC of 1.2 ps a code, K near 3330) checks it, and missed with the old rule |
 
-## 3. Sign-off tool
+## 3. Timing
+
+`make logic-timing` runs scripts/logic_timing.py. It reads rtl/*.sv into Yosys with `read_slang` (top `control`) and follows the synthesis steps of the OpenROAD flow's Yosys script: `synth -flatten` with the Kogge-Stone adder map, flip-flops by `dfflibmap`, the flow's ABC speed script with its driver cell and load, hilomap and buffers for pass-through wires. The Liberty file and the cells left out are those of the flow's platform configuration (SLOW_LIB_FILES and DONT_USE_CELLS), `sg13g2_stdcell_slow_1p08V_125C.lib` of the flow's ihp-sg13g2 platform. OpenSTA then times the netlist with an ideal 8 ns clock on `clk`, a 5% late derate (`set_timing_derate -late 1.05`) and no wire load. Inputs and outputs carry no delay, so only register-to-register paths are timed. The script prints the worst setup slack, the total negative slack, the cell count and the worst slack of each register. It fails when a tool fails or stops early, when a cell is left unmapped, or when a line of the report cannot be read. `--liberty` takes another Liberty file, and `--recipe plain` maps with plain `synth -flatten`, `dfflibmap` and `abc`, as in the design review. Its outputs go to build/logic_timing.
+
+The figures before and after the accumulator's pipeline (doc/notes/accumulator.md, section 4) and the calibration changes of section 1 are listed below, all from `python3 scripts/logic_timing.py` on the whole control logic (RTL synthesis, no wires). The libs.ref copy of the kit (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`, revision 0.1.4, the flow's copy is 0.1.3) differs in the pin capacitance ranges and gives slower paths.
+
+| RTL | Library, recipe | Worst setup slack | Worst end point | Cells | Registers |
+|-----|-----------------|-------------------|-----------------|-------|-----------|
+| Before (commit 50b2b71, before the pipeline) | flow, flow | -7.31 ns | accumulator.round_error | 17177 | 682 |
+| Before | kit libs.ref, flow | -8.02 ns | accumulator.round_error | 17177 | 682 |
+| Before | flow, plain | -15.68 ns | accumulator.round_error | 10815 | 682 |
+| After | flow, flow | +1.24 ns | dtc_calibration.gain_word | 15740 | 931 |
+| After | kit libs.ref, flow | +1.03 ns | dtc_calibration.gain_word | 15740 | 931 |
+| After | flow, plain | -6.70 ns | accumulator.step_carry_b | 11610 | 931 |
+
+The plain recipe inserts no buffers. Its worst path is the stage enable, which passes nets of 55, 82, 139 and 66 loads on single-strength gates and spends 13 of its 14.5 ns there, so it measures the missing buffers rather than the logic depth. Before the pipeline the same recipe failed on the logic itself, from the register mode through the holding multiplexer, the 14 by 14 product, both roundings and the error feedback. The figures do not replace the flow's own slack, which adds wires, clock skew and its output delays.
+
+## 4. Sign-off tool
 
 `signoff run signoff/alloq.toml --only faults` was run once to check the fault. Besides the faulted copy it started a clean run of every bench row at every corner, the loop bench among them, and it ended after 82 s without a verdict line. The faulted copy's own run gave `failures = 4` on the logic bench (report in build/signoff/alloq/faults). The fault was then checked by hand on a clean copy of the branch with the patch applied (`python3 -m benches.logic.run`, 4 of 11 cases missed, K 35 % high), and the faults check was not run again.
