@@ -378,11 +378,11 @@ def dtc_preset(folder, header, netlist, vdd):
 def model_step(folder, header, netlist, vdd, band, vtune, icp_code, kvco, errors, start_error):
     """The phase-domain model's sequence for the transistor loop's own
     start: its first comparison's error and the oscillator's frequency
-    error over the last period of the hold. Icp and the filter come from
-    the model bench's pump and filter decks run here at this corner, Kvco
-    from the preset."""
+    error over the last period of the hold. Icp (the pump's charge gain)
+    and the filter come from the model bench's pump and filter decks run
+    here at this corner, Kvco from the preset."""
     runner = model_bench.Runner(folder, header, netlist, vdd)
-    icp = model_bench.pump_icp(runner, icp_code, vtune)
+    icp = model_bench.pump_gain(runner, icp_code, vtune)
     start = LoopParams(f_ref=loopdeck.F_REF)
     values = model_bench.filter_values(runner, band, vtune, start)
     params = start.with_values(icp=icp, kvco=kvco, **values)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from alloq.model import bench, response
+from alloq.model import bench, decks, response
 from alloq.model.params import LoopParams
 
 
@@ -94,6 +94,103 @@ def test_pulse_width_known_answer():
     phase = (t % 4e-9)
     value = np.where((phase >= 1e-9) & (phase < 1.45e-9), 1.2, 0.0)
     assert bench.pulse_width(t, value, 1.2, 4e-9, 8e-9) == pytest.approx(450e-12, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Pump charge gain
+# -----------------------------------------------------------------------------
+
+def pump_pulses(skew, up=180e-6, down=170e-6, reset=737e-12):
+    """Held-node current of a detector and pump with fb skew after ref: up
+    from the ref edge and down from the fb edge, both until the reset pulse
+    after the later one."""
+    stop = decks.gain_windows()[-1] + decks.GAIN_PERIOD
+    t = np.arange(0, stop + 0.5e-12, 0.5e-12)
+    half = decks.GAIN_PERIOD / 2
+    phase = (t - decks.GAIN_EDGE + half) % decks.GAIN_PERIOD - half
+    end = max(skew, 0.0) + reset
+    up_on = (phase >= 0) & (phase < end)
+    down_on = (phase >= skew) & (phase < end)
+    return t, np.where(up_on, up, 0.0) - np.where(down_on, down, 0.0)
+
+
+def write_charge_run(folder, skews, **pulses):
+    folder.mkdir(parents=True, exist_ok=True)
+    for index, skew in enumerate(skews):
+        t, current = pump_pulses(skew, **pulses)
+        rows = np.column_stack([t, current, np.zeros_like(t), np.zeros_like(t)])
+        np.savetxt(folder / f"charge_{index}.txt", rows, header="time i(vhold) v(up) v(dn)",
+                   comments="")
+    return folder
+
+
+def test_window_charge_known_answer():
+    t, current = pump_pulses(20e-12)
+    charges = bench.window_charges(t, current, decks.gain_windows(), decks.GAIN_PERIOD)
+    expected = 180e-6 * (737e-12 + 20e-12) - 170e-6 * 737e-12
+    assert charges == pytest.approx([expected] * decks.GAIN_PERIODS, rel=2e-3)
+
+
+def test_window_outside_the_run_fails():
+    t, current = pump_pulses(0.0)
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.window_charges(t, current, [t[-1] - 1e-9], decks.GAIN_PERIOD)
+
+
+def test_charge_gain_known_answer(tmp_path):
+    # up alone fills a late fb and down alone an early one, so the slope over
+    # symmetric skews is the mean of the two currents, and the intercept is
+    # their difference over the reset pulse
+    folder = write_charge_run(tmp_path / "run", decks.GAIN_SKEWS)
+    gain, offset = bench.charge_gain(decks.GAIN_SKEWS, bench.read_charges(folder))
+    assert gain == pytest.approx(175e-6, rel=5e-3)
+    assert offset == pytest.approx(10e-6 * 737e-12, rel=0.02)
+
+
+def test_charge_gain_in_both_orders():
+    skews = np.array([-20e-12, 0.0, 20e-12])
+    charges = 150e-6 * skews - 2e-15
+    forward = bench.charge_gain(skews, charges)
+    backward = bench.charge_gain(skews[::-1], charges[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(150e-6)
+
+
+def test_charge_falling_with_skew_fails():
+    skews = np.array([-20e-12, 0.0, 20e-12])
+    with pytest.raises(bench.BenchError, match="falls"):
+        bench.charge_gain(skews, -150e-6 * skews)
+
+
+def test_charge_gain_needs_two_skews():
+    with pytest.raises(bench.BenchError, match="two skews"):
+        bench.charge_gain([10e-12, 10e-12], [1e-15, 2e-15])
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.charge_gain([0.0, 10e-12], [1e-15, np.nan])
+
+
+def test_missing_or_garbled_charge_run_fails(tmp_path):
+    folder = write_charge_run(tmp_path / "run", decks.GAIN_SKEWS)
+    (folder / "charge_2.txt").unlink()
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_charges(folder)
+    write(folder / "charge_2.txt", "time i(vhold) v(up) v(dn)\n0 1e-6 0\n1e-9 1e-6 0\n")
+    with pytest.raises(bench.BenchError, match="expected 4 columns"):
+        bench.read_charges(folder)
+    write(folder / "charge_2.txt", "time i(vhold) v(up) v(dn)\n0 1e-6 0 0\n1e-9 1e-6 0 0\n")
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.read_charges(folder)
+
+
+def test_charge_deck_covers_its_windows():
+    lines = decks.pump_charge("header.spice", "cells.spice", 1.2, 3, 0.55)
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert len(runs) == len(decks.GAIN_SKEWS)
+    stop = float(runs[0].split()[2])
+    assert stop >= decks.gain_windows()[-1] + decks.GAIN_PERIOD - 1e-15
+    delays = [float(line.split("= [")[1].split()[2]) for line in lines if "@vfb_src" in line]
+    assert np.diff(delays) == pytest.approx(np.diff(decks.GAIN_SKEWS))
+    assert "vicp0 icp0 0 1.2" in lines and "vicp2 icp2 0 0" in lines
 
 
 def test_edge_slope_of_a_sine():

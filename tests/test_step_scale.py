@@ -9,12 +9,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alloq.model import response
+from alloq.model import bench as model_bench
+from alloq.model import decks, response
 from alloq.model.params import LoopParams
 from alloq.model.step import scaled_sequence
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "step_scale.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+import step_scale                                                       # noqa: E402
 N = 28.6
 ICP = 200e-6
 KVCO = 300e6
@@ -39,7 +42,8 @@ def make_run(folder, scale=1.3, model_scale=1.0, cycles=40, code=2, log=None):
 
     if log is None:
         log = (f"lock_error_ps = 5.000\nstep_error_pct = 9.99\nkvco_mhz_per_v = {KVCO / 1e6:.1f}\n"
-               f"icp_code = {code}\nstart_error_mhz = {START_ERROR / 1e6:.3f}\n")
+               f"icp_code = {code}\nstart_error_mhz = {START_ERROR / 1e6:.3f}\n"
+               f"model_icp_ua = {ICP * 1e6:.1f}\n")
     (folder / "command.log").write_text(log)
 
     pump = folder / "model" / f"pump_current_code{code}"
@@ -92,14 +96,14 @@ def test_model_that_differs_from_the_stored_one_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    log = "icp_code = 2\nstart_error_mhz = -1.500\n"
+    log = "icp_code = 2\nstart_error_mhz = -1.500\nmodel_icp_ua = 200.0\n"
     result = run(make_run(tmp_path, log=log))
     assert result.returncode != 0
     assert "kvco_mhz_per_v" in result.stderr
 
 
 def test_garbled_figure_fails(tmp_path):
-    log = "icp_code = 2\nkvco_mhz_per_v = 300.0x\nstart_error_mhz = -1.500\n"
+    log = "icp_code = 2\nkvco_mhz_per_v = 300.0x\nstart_error_mhz = -1.500\nmodel_icp_ua = 200.0\n"
     result = run(make_run(tmp_path, log=log))
     assert result.returncode != 0
     assert "not a number" in result.stderr
@@ -120,3 +124,93 @@ def test_missing_file_fails(tmp_path, name):
     folder = make_run(tmp_path)
     (folder / name).unlink()
     assert run(folder).returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Runs whose model takes the pump's charge gain
+# -----------------------------------------------------------------------------
+
+def gain_run(folder, code, gain, offset=-2e-15):
+    """A pump gain sub-run whose charge a period is offset + gain skew."""
+    pump = folder / "model" / f"pump_gain_code{code}"
+    pump.mkdir(parents=True)
+    stop = decks.gain_windows()[-1] + decks.GAIN_PERIOD
+    time = np.linspace(0, stop, 1601)
+    for index, skew in enumerate(decks.GAIN_SKEWS):
+        current = np.full_like(time, (offset + gain * skew) / decks.GAIN_PERIOD)
+        rows = np.column_stack([time, current, np.zeros_like(time), np.zeros_like(time)])
+        np.savetxt(pump / f"charge_{index}.txt", rows, header="time i(vhold) v(up) v(dn)",
+                   comments="")
+
+
+def test_run_with_a_gain_sub_run_takes_the_gain(tmp_path):
+    folder = make_run(tmp_path, scale=1.3)
+    gain_run(folder, 2, ICP)
+    (folder / "model" / "pump_current_code2" / "up.txt").unlink()
+    result = run(folder)
+    assert result.returncode == 0, result.stderr
+    assert scale_of(result.stdout) == pytest.approx(1.3, abs=2e-3)
+
+
+def test_printed_icp_that_the_sub_run_does_not_give_fails(tmp_path):
+    folder = make_run(tmp_path)
+    gain_run(folder, 2, 0.9 * ICP)
+    result = run(folder)
+    assert result.returncode != 0
+    assert "model_icp_ua" in result.stderr
+
+
+def write_deck_files(folder, vdd="1.14", vtune="0.541829"):
+    (folder / "header.spice").write_text(f"* slow\n.temp 125\n.param vdd={vdd}\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / "loop").mkdir()
+    (folder / "loop" / "loop_parameters.sp").write_text(
+        f".param   band_count    = 2\n.param   vtune_preset  = {vtune}\n")
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.25])
+def test_scale_at_a_measured_gain(tmp_path, monkeypatch, capsys, ratio):
+    # the sequence depends on Icp Kvco alone, so a gain of ratio times the
+    # run's Icp must give the run's scale over ratio
+    (tmp_path / "slow").mkdir()
+    folder = make_run(tmp_path / "slow", scale=1.3)
+    write_deck_files(folder)
+    calls = []
+
+    def fake_gain(runner, code, vtune):
+        calls.append((code, vtune, runner.vdd, runner.header.name))
+        return ratio * ICP
+
+    monkeypatch.setattr(model_bench, "pump_gain", fake_gain)
+    step_scale.main([str(folder), "--gain-dir", str(tmp_path / "gain")])
+    output = capsys.readouterr().out
+    assert calls == [(2, 0.541829, 1.14, "header.spice")]
+    assert float(output.split("step_gain_scale_at_gain = ")[1].split()[0]) == \
+        pytest.approx(1.3 / ratio, abs=3e-3)
+    assert float(output.split("gain_over_icp = ")[1].split()[0]) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("text", ["", ".param vtune_preset = 0.5x\n",
+                                  ".param vtune_preset = 0.5\n.param vtune_preset = 0.6\n"])
+def test_missing_or_garbled_parameter_fails(tmp_path, text):
+    path = tmp_path / "loop_parameters.sp"
+    path.write_text(text)
+    with pytest.raises(step_scale.StoredRunError):
+        step_scale.parameter(path, "vtune_preset")
+    with pytest.raises(step_scale.StoredRunError, match="cannot read"):
+        step_scale.parameter(tmp_path / "missing.sp", "vtune_preset")
+
+
+def test_parameter_of_a_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* fast\n.temp -40\n.param vdd=1.26\n")
+    assert step_scale.parameter(path, "vdd") == 1.26
+
+
+def test_gain_run_missing_a_skew_fails(tmp_path):
+    folder = make_run(tmp_path)
+    gain_run(folder, 2, ICP)
+    (folder / "model" / "pump_gain_code2" / "charge_1.txt").unlink()
+    result = run(folder)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr

@@ -236,15 +236,62 @@ def pump_figures(runner, code, vtune):
     width_up = pulse_width(lock[:, 0], lock[:, 1], runner.vdd, *decks.LOCK_WINDOW)
     width_down = pulse_width(lock[:, 0], lock[:, 2], runner.vdd, *decks.LOCK_WINDOW)
     i_up, i_down = pump_currents(folder, code)
-    return {"icp": 0.5 * (i_up + i_down), "on_time": 0.5 * (width_up + width_down)}
+    return {"icp": 0.5 * (i_up + i_down), "gain": pump_gain(runner, code, vtune),
+            "on_time": 0.5 * (width_up + width_down)}
 
 
-def pump_icp(runner, code, vtune):
-    """Pump current alone, from the two current runs of the pump deck."""
-    folder = runner.run(f"pump_current_code{code}",
-                        decks.pump_current(runner.header, runner.netlist, runner.vdd, code,
-                                           vtune, lock=False))
-    return 0.5 * sum(pump_currents(folder, code))
+def window_charges(time_axis, current, starts, period):
+    """Charge of current over each window [start, start + period], the ends
+    interpolated."""
+    charges = []
+    for start in starts:
+        stop = start + period
+        if start < time_axis[0] - 1e-15 or stop > time_axis[-1] + 1e-15:
+            raise BenchError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside "
+                             f"the run")
+        keep = (time_axis > start) & (time_axis < stop)
+        points = np.concatenate(([start], time_axis[keep], [stop]))
+        charges.append(np.trapezoid(np.interp(points, time_axis, current), points))
+    return np.array(charges)
+
+
+def charge_gain(skews, charges):
+    """Slope and intercept of the charge a cycle on fb - ref, by least
+    squares. The slope is the pump's small-signal gain in A."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or np.unique(skews).size < 2:
+        raise BenchError("a charge gain needs charges at two skews or more")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise BenchError("a skew or a charge is not finite")
+    gain, offset = np.polyfit(skews, charges, 1)
+    if gain <= 0:
+        raise BenchError(f"the charge falls as fb lags ({gain * 1e6:.1f} uA)")
+    return gain, offset
+
+
+def read_charges(folder, skews=decks.GAIN_SKEWS, settle=decks.GAIN_SETTLE,
+                 periods=decks.GAIN_PERIODS):
+    """Mean charge a period into the held node at each skew of a pump
+    charge run."""
+    charges = []
+    for index in range(len(skews)):
+        data = read_table(Path(folder) / f"charge_{index}.txt", 4, header_line=True)
+        charges.append(np.mean(window_charges(data[:, 0], data[:, 1],
+                                              decks.gain_windows(settle, periods),
+                                              decks.GAIN_PERIOD)))
+    return np.array(charges)
+
+
+def pump_gain(runner, code, vtune):
+    """Small-signal charge gain of detector and pump in A, the charge a
+    period per second of fb - ref around aligned edges. In lock both pulses
+    last the reset pulse, and this gain lies up to 13% below the DC current
+    at the top of the vtune window."""
+    folder = runner.run(f"pump_gain_code{code}",
+                        decks.pump_charge(runner.header, runner.netlist, runner.vdd, code, vtune))
+    gain, _ = charge_gain(decks.GAIN_SKEWS, read_charges(folder))
+    return gain
 
 
 # -----------------------------------------------------------------------------
@@ -558,7 +605,7 @@ def main():
     def params_at(p):
         nearest = min(CHANNELS, key=lambda q: abs(q - p))
         code = pump_code(tuning[nearest]["kvco"])
-        return base.with_values(icp=pump[code]["icp"], kvco=tuning[nearest]["kvco"],
+        return base.with_values(icp=pump[code]["gain"], kvco=tuning[nearest]["kvco"],
                                 f_ref=F_REF)
 
     loop_figures = {}
@@ -624,6 +671,7 @@ def main():
         print(f"band_{int(round(p * 10))} = {tuning[p]['band']}")
     for code, figures in sorted(pump.items()):
         print(f"icp_code{code}_ua = {figures['icp'] * 1e6:.2f}")
+        print(f"icp_gain_code{code}_ua = {figures['gain'] * 1e6:.2f}")
     print(f"pump_on_time_ps = {pump[middle_code]['on_time'] * 1e12:.1f}")
     print(f"peaking_db = {peak_db:.2f}")
     for name, value in values.items():

@@ -265,6 +265,66 @@ def pump_current(header, netlist, vdd, code, vtune, lock=True):
     return lines
 
 
+# Charge gain runs: fb - ref skews, the periods let pass from the operating
+# point and the whole periods over which the held node's charge is read.
+GAIN_SKEWS = (-20e-12, 0.0, 20e-12)
+GAIN_SETTLE = 2
+GAIN_PERIODS = 2
+GAIN_EDGE = 1e-9
+GAIN_PERIOD = 4e-9
+
+
+def gain_windows(settle=GAIN_SETTLE, periods=GAIN_PERIODS):
+    """Start of each read period, 1 ns before its edge pair, where the
+    pulses of the pair before have long ended."""
+    return [GAIN_EDGE - 1e-9 + (settle + k) * GAIN_PERIOD for k in range(periods)]
+
+
+def pump_charge(header, netlist, vdd, code, vtune, skews=GAIN_SKEWS, settle=GAIN_SETTLE,
+                periods=GAIN_PERIODS):
+    """Detector and pump as in pump_current with both inputs running, fb
+    skewed against ref by each of skews in turn. The fb source is changed
+    with alter, because a reset parses the whole cell file again."""
+    stop = gain_windows(settle, periods)[-1] + GAIN_PERIOD
+    runs = []
+    for index, skew in enumerate(skews):
+        runs += [f"alter @vfb_src[pulse] = [ 0 {vdd} {GAIN_EDGE + skew:.6e} 30p 30p 1.97n 4n ]",
+                 f"tran 1p {stop:g} 0 2p",
+                 f"wrdata charge_{index}.txt i(vhold) v(up) v(dn)"]
+    lines = head("pump charge against edge skew", header, netlist) + [
+        f"vdd_pfd vdd_pfd 0 {vdd}",
+        f"vdd_pump vdd_pump 0 {vdd}",
+        f"vdd_drv vdd_drv 0 {vdd}",
+        f"vref_src ref_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
+        f"vfb_src fb_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
+        "rref_src ref_src ref_r 100",
+        "rfb_src fb_src fb_r 100",
+        "xref_d1 ref_i ref_r vdd_drv 0 sg13g2_inv_2",
+        "xref_d2 ref ref_i vdd_drv 0 sg13g2_inv_4",
+        "xfb_d1 fb_i fb_r vdd_drv 0 sg13g2_inv_2",
+        "xfb_d2 fb fb_i vdd_drv 0 sg13g2_inv_4",
+        *[f"vtrim{k} trim{k} 0 0" for k in range(6)],
+        *pump_levels(code, vdd),
+        "vpreset preset 0 0",
+        "xpfd ref fb up upb dn dnb sign trim5 trim4 trim3 trim2 trim1 trim0 vdd_pfd 0 pfd",
+        "xpump up upb dn dnb out preset icp2 icp1 icp0 vdd_pump 0 charge_pump",
+        "xlf out lf_vco 0 loop_filter",
+        "xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1",
+        f"vhold hold 0 {vtune:.6f}",
+        "rhold hold out 10",
+        f".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
+        f".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *runs,
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
 def pump_noise(header, netlist, vdd, code, vtune):
     """Pump with up and down both on, as during the reset pulse in lock,
     its output held at vtune and its current sensed."""
