@@ -44,7 +44,44 @@ Icp R1 moves by -6.5% and +6.7% from tt, against -5% and +5% for the supply. Cod
 
 The dump buffer has 19 uA tails. It holds the dump node in lock, where up and down are steered together, but not while one source alone is steered to dump for long (during acquisition and in the current measurement above). No mismatch run has been made.
 
-## 5. Design failures
+## 5. Charge gain
+
+In lock the up and down pulses both last the detector's reset pulse, and a phase error lengthens one of them. The loop therefore sees the net charge a reference period per second of fb - ref around aligned edges, which need not equal the DC current of section 4. The deck `pump_charge` (alloq/model/decks.py) runs the detector and the pump as the pumpdet bench does, with both inputs at 250 MHz, fb skewed against ref and the output held at vtune through 10 Ohm. The charge into the hold source is integrated over whole periods, each starting 1 ns before its edge pair. The gain is the least-squares slope of that charge on the skew (`pump_gain` in alloq/model/bench.py). The model bench and the loop bench take it as Icp. The bench deck runs skews of -20, 0 and +20 ps, lets two periods pass from the operating point and reads the next two, which takes about 90 s of CPU for each trim code.
+
+The first table gives hand runs of the deck with seven skews, five periods to settle and five read, on the models header and cell file of the clean-clone loop runs of this release (doc/notes/loop.md, section 17), at each run's trim code and preset vtune (schematic). The DC current is the mean of up and down from each loop run's own pump current sub-run.
+
+| fb - ref | tt (code 0, 0.5559 V) | slow (code 0, 0.5418 V) | fast (code 1, 0.4313 V) |
+|---|---|---|---|
+| -50 ps | -12.255 fC | -10.409 fC | -14.029 fC |
+| -20 ps | -6.110 fC | -5.404 fC | -6.406 fC |
+| -10 ps | -4.020 fC | -3.716 fC | -3.830 fC |
+| 0 ps | -1.912 fC | -2.014 fC | -1.224 fC |
+| +10 ps | 0.214 fC | -0.301 fC | 1.408 fC |
+| +20 ps | 2.354 fC | 1.419 fC | 4.052 fC |
+| +50 ps | 8.847 fC | 6.650 fC | 11.943 fC |
+| Slope over -20 to +20 ps | 211.6 uA | 170.6 uA | 261.6 uA |
+| Slope over -50 to +50 ps | 211.1 uA | 170.6 uA | 260.0 uA |
+| DC current | 215.5 uA | 180.1 uA | 258.9 uA |
+| Slope over -20 to +20 ps against the DC current | 0.982 | 0.947 | 1.010 |
+| Slope of the bench deck (three skews, 2 + 2 periods) | 211.4 uA | 170.2 uA | 261.6 uA |
+
+The charge is linear in the skew to within 0.6% over 50 ps either way. The difference of the up and down pulse areas follows the skew with a slope of 0.998 to 1.000, so the detector passes the error unchanged and the loss lies in the pump. The slope read from any single period from the second on agrees with the five-period figure within 1%. With the output held, the charge at aligned edges is -1.9, -2.0 and -1.2 fC at codes 0 and 1, against -0.6 to +0.6 fC for the floating filter at code 4 in doc/notes/pfd.md.
+
+The model bench runs the deck at each channel's own code and vtune. The second table gives its figures from `signoff sim signoff/alloq.toml model --corner CORNER --samples 0` (schematic). The gain falls below the DC current as vtune rises, to 0.87 at 0.67 V (slow). Code and vtune move together here, and the mechanism has not been looked into.
+
+| Corner | Code | vtune | DC current | Charge gain | Ratio |
+|---|---|---|---|---|---|
+| fast | 2 | 0.4715 V | 277.8 uA | 280.3 uA | 1.009 |
+| fast | 1 | 0.5119 V | 267.5 uA | 270.7 uA | 1.012 |
+| tt | 1 | 0.6067 V | 230.5 uA | 221.4 uA | 0.961 |
+| tt | 2 | 0.6563 V | 244.4 uA | 228.5 uA | 0.935 |
+| tt | 3 | 0.7351 V | 258.2 uA | 230.2 uA | 0.892 |
+| slow | 0 | 0.6079 V | 181.9 uA | 165.7 uA | 0.911 |
+| slow | 1 | 0.6743 V | 193.3 uA | 168.4 uA | 0.871 |
+
+The pump recovers slowly from a long one-sided pulse. A hand run of the deck at slow (code 0, 0.5418 V) with the first fb edge held back by one period, so that the up source alone drove the output for 4.05 ns, and fb 50 ps late from then on gave -9.10, 2.73, 8.80, 9.68, 7.35, 5.14, 5.00 and 6.29 fC in the eight periods that followed, against 6.65 fC when settled. The transistor loop at slow meets such a pulse in its hold (doc/notes/loop.md, section 12).
+
+## 6. Design failures
 
 **Preset did not stop the up source.** The first preset grounded only the down bias, on the idea that the replica loop would then shut the up source. With up held high, out rose to 1.18 V (hand DC run, tt), because the amplifier holds the replica node at out and out followed the up current. A PMOS switch now lifts pgate to vdd during preset, and out then sits at 0.568 V with up held high.
 

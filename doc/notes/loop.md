@@ -243,7 +243,11 @@ Both corners count right and correct with the right sign. At fast the transistor
 
 **A loop run without logic.** The first loop run of this release ran on a fresh checkout where `make` had not built the compiled logic (build/rtl/loop_logic.vvp). d_cosim noted the missing file in the log and ran on with its outputs low, so the mmd divided by the wrong modulus and the error slipped by about 320 ps a cycle (1776 ps at the end). The bench now stops before ngspice when the compiled logic is missing (tests/test_loop.py), and the loop bench then fails.
 
-**Loop-gain scale at slow.** The scale of section 17 is 0.805 at slow in the clean-clone run of this release, outside the 0.85 to 1.15 of the row `step_gain_scale`, while step_error_pct (13.94 %) stays inside its 20 %. The transistor loop corrects more slowly than the model, which takes Icp from the pump deck's DC current with the pump output held at the preset vtune and Kvco from the preset's secant. The cause has not been isolated and nothing has been changed. The row stands.
+**Loop-gain scale at slow.** The scale of section 17 is 0.805 at slow in the clean-clone run of this release, outside the 0.85 to 1.15 of the row `step_gain_scale`, while step_error_pct (13.94 %) stays inside its 20 %. The transistor loop corrects more slowly than the model. Part of it was the model's Icp, the pump's DC current, which is 5.3% above the pump's charge gain at the slow preset (doc/notes/charge_pump.md, section 5). The model now takes the charge gain, which moves the scale to 0.852 on the same run. The two bench faults below bear on the rest. Neither has been repaired, and the row stands.
+
+**First fb edge lost at slow.** In the first-edge run at slow, with the reference held until 8.5 ns, fb first rises at 5.814 ns. In the release run and the loop run, where the reference sine starts at 3.54 and 3.61 ns, fb does not rise there, and its first edge comes at 9.99 ns, 166 ps after the second reference edge (both stored run sets of section 17). The up source therefore drove the held pump node alone from 5.82 to 9.99 ns, and the pump takes more than 30 ns to recover from such a pulse (doc/notes/charge_pump.md, section 5). In the loop run, after the first compared edge pair with fb 50 ps late, the pump node settled about 2.5 mV below C1 and C1 fell by 0.1 mV, so the pump delivered net negative charge in that period. At tt and fast the first fb edge comes 24 and 17 ps before the first reference edge. The runs keep no mmd, retimer or logic vectors, so why the edge is lost was not found. A repair must keep the pump from a long one-sided pulse before the release, and the slow loop must then be run again.
+
+**Reference edges still settling at the step.** The reference sine starts a little over two periods before the release, and the buffer's edges are still moving late when the step is read. In both stored run sets the first reference period is 4006.0, 4004.0 and 4008.9 ps at tt, slow and fast, and the excess over 4 ns falls by about 0.78 a period. Over the compared cycles the reference edge moves 16.1, 12.2 and 15.9 ps later than a 250 MHz grid (40 cycles at tt, ten at slow and fast), and the transistors' error shrinks by that drift on top of the loop's correction. At fast, for example, the fb edges moved 18.4 ps earlier over the ten cycles against 34.8 ps in the model (clean-clone run). The model takes an ideal reference. With the measured reference periods fed to the model's sequence as a phase input (each error less the excess of the reference period that precedes it), the fitted scale of the clean-clone runs becomes 0.899, 0.206 and 0.508 at tt, slow and fast with the DC current, and 0.917, 0.218 and 0.503 with the charge gain (hand script, not kept). The scales inside the row at tt and fast therefore owe much to the drift. A repair must let the buffer settle before the step, and the loop must then be run again at every corner.
 
 ## 13. Plain deck against the deck writer
 
@@ -337,7 +341,7 @@ The rows `short_count` and `short_correction` hold short_count_ok and short_corr
 
 The fit (`fit_gain_scale` in alloq/model/step.py) takes the best point of a logarithmic grid of 61 scales from 0.2 to 5 and refines it between the grid's neighbours with a bounded scalar search to 1e-6. The bench fails instead of printing a scale when the sequence holds fewer than five comparisons or a value that is not finite, when the model's sequence does not depend on the scale, when the search does not converge, or when the scale stops at a bound. On sequences of the design's loop with 2 ps rms of added noise, the fitted scale spread by 0.015 rms over 40 cycles and 0.05 over ten in a hand run of 200 seeds, and tests/test_model_step.py holds one fixed seed to 0.05 and 0.15.
 
-The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the model of a stored loop run from its pump and filter sub-runs and its printed kvco_mhz_per_v and start_error_mhz, checks the rebuilt sequence against the stored model column (within 0.005 ps here, the printed figures being rounded to 0.1 MHz/V and 1 kHz), and fits the scale. The table gives its figures for two sets of stored runs of `python3 -m alloq.loop` (schematic): the `signoff run` of `.ci/run` on a clean clone of this release (commit ec47bb3, the clean-clone run below) and the runs without the mmd repair of section 16. The standard error comes from the rms residual at the fit and the sequence's slope in s, taking the residuals as independent, which the one-cycle dips at slow (below) are not.
+The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the model of a stored loop run from its pump and filter sub-runs and its printed kvco_mhz_per_v and start_error_mhz, checks the rebuilt sequence against the stored model column (within 0.005 ps here, the printed figures being rounded to 0.1 MHz/V and 1 kHz), and fits the scale. It checks the Icp that it reads from the pump sub-run against the printed model_icp_ua. With `--gain-dir DIR` it also runs the pump charge deck of the model bench at each run's trim code and preset vtune, with the run's own models header and cell file, and fits the scale again with that charge gain as Icp (211.4, 170.2 and 261.6 uA at tt, slow and fast, against DC currents of 215.5, 180.1 and 258.9 uA). The table gives its figures for two sets of stored runs of `python3 -m alloq.loop` (schematic): the `signoff run` of `.ci/run` on a clean clone of this release (commit ec47bb3, the clean-clone run below) and the runs without the mmd repair of section 16. The standard error comes from the rms residual at the fit and the sequence's slope in s, taking the residuals as independent, which the one-cycle dips at slow (below) are not.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -347,8 +351,9 @@ The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the mo
 | rms residual at the fitted scale, clean-clone run | 2.24 ps | 6.55 ps | 3.80 ps |
 | step_gain_scale, runs without the mmd repair | 1.109 | 0.796 | 1.122 |
 | step_error_pct, runs without the mmd repair (printed) | 5.74 | 14.94 | 8.49 |
+| step_gain_scale with the pump's charge gain as Icp, clean-clone run | 1.126 | 0.852 | 1.108 |
+| step_gain_scale with the pump's charge gain as Icp, runs without the mmd repair | 1.131 | 0.842 | 1.110 |
 
-At tt and fast the scale lies inside the row, and at slow it does not (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges, and their cause has not been looked into. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs), too small for them. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
+At tt and fast the scale lies inside the row, and at slow it does not (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges. The stored vectors show that the fb edge itself was early. Against the last rising edge of the mmd's input clock (period T_in of 279.6 ps), every other compared fb edge lies within 2.5 ps of where r T_in puts it, with the residue r stepping by 0.3 from 0.7 at the first compared edge. At cycle 3 (r = 0.3, code about 106 at K / P = 352.3, modulus 14 after a cycle of 15) the fb edge came 17.3 ps early, and at cycle 6 (r = 0.2, code about 70, modulus 15) 9.3 ps early (clean-clone run, 18.7 and 10.2 ps in the runs without the mmd repair). Cycle 9 (r = 0.1, modulus 15) shows no dip. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs, smooth through codes 40, 80 and 119), too small for them. The runs keep no code, mmd or retimer vectors, so whether the mmd or the DTC made the early edge cannot be told. At tt the same count puts every one of the 40 fb edges within 4 ps of the pattern. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
 
-The stored runs do not show which of Icp and Kvco the model has too high at slow. The model takes the pump's DC current (180.1 uA at code 0), and the loop's charge for errors of 15 to 50 ps has not been measured. A line through the oscillator's frequency in each cycle (from the mmd clock) against the mean varactor node over that cycle, in the loop waveforms of the clean-clone run, gave 368 MHz/V at slow against the preset's 331 MHz/V (300 and 266 MHz/V at tt and fast against 315 and 289). The line also takes in any drift of the oscillator over the run, but it gives no sign that the loop's Kvco is lower than the model's at slow. That points at the charge that the pump delivers for a short pulse at slow, which a pump deck driven by pulses of 15 to 50 ps would measure. A count of the filter's charge from the same waveforms (fitted C1, C2 and C3 times their node voltages, each averaged over the 1.3 ns before a comparison) gave 0.74 to 0.78 of the DC current at tt, where the fit gives a loop faster than the model, so that count is not used. The scripts of these two checks were hand scripts and are not kept.
-
+The model took the pump's DC current (180.1 uA at code 0 at slow). The pump's charge gain for errors of up to 50 ps, at each run's code and preset vtune, is 0.982, 0.947 and 1.010 of it at tt, slow and fast (doc/notes/charge_pump.md, section 5), and both benches now take the gain. With it the scale becomes 1.126, 0.852 and 1.108 on the clean-clone runs, so the pump's small-signal gain accounts for about a quarter of the shortfall at slow. A line through the oscillator's frequency in each cycle (from the mmd clock) against the mean varactor node over that cycle, in the loop waveforms of the clean-clone run, gave 368 MHz/V at slow against the preset's 331 MHz/V (300 and 266 MHz/V at tt and fast against 315 and 289). The line also takes in any drift of the oscillator over the run, but it gives no sign that the loop's Kvco is lower than the model's at slow. The rest of the shortfall at slow comes with the lost first fb edge, after which the pump's charge departs from its settled value for more than 30 ns, and at every corner the step is read against reference edges that are still settling (section 12). Neither is in the model. A count of the filter's charge from the same waveforms (fitted C1, C2 and C3 times their node voltages, each averaged over the 1.3 ns before a comparison) gave 0.74 to 0.78 of the DC current at tt, where the fit gives a loop faster than the model, so that count is not used. The scripts of these checks were hand scripts and are not kept.

@@ -39,7 +39,8 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | Run | Deck | Gives |
 |---|---|---|
 | kvco_P_bB_* | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns | band, vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
-| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | Icp (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
+| pump_codeC | detector and pump as in the pumpdet bench at the pump trim that Kvco calls for | DC current (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
+| pump_gain_codeC | the same detector and pump with both inputs running, fb skewed by -20, 0 and +20 ps, output held at vtune, two periods to settle and two read | Icp, the charge a period per second of skew (doc/notes/charge_pump.md, section 5) |
 | filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
 | isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
 | core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
@@ -69,34 +70,34 @@ The bench prints the figures below. bandwidth_mhz and phase_margin_deg are print
 
 ## 3. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic and the pump's charge gain as Icp. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz (estimate) | 0.350 ps | 0.525 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
-| of which pump | 0.323 ps | 0.476 ps | 0.230 ps | |
-| of which DTC | 0.103 ps | 0.179 ps | 0.059 ps | |
-| of which loop filter | 0.063 ps | 0.095 ps | 0.049 ps | |
-| of which reference buffer | 0.054 ps | 0.064 ps | 0.049 ps | |
-| of which oscillator | 0.033 ps | 0.061 ps | 0.022 ps | |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.359 ps | 0.556 ps | 0.247 ps | 1.5 ps at slow, 1.1 ps stretch |
+| of which pump | 0.332 ps | 0.509 ps | 0.229 ps | |
+| of which DTC | 0.103 ps | 0.178 ps | 0.059 ps | |
+| of which loop filter | 0.064 ps | 0.099 ps | 0.049 ps | |
+| of which reference buffer | 0.053 ps | 0.061 ps | 0.050 ps | |
+| of which oscillator | 0.033 ps | 0.063 ps | 0.022 ps | |
 | Oscillator L(1 MHz), free running (estimate) | -117.1 dBc/Hz | -112.5 dBc/Hz | -120.4 dBc/Hz | |
 | Oscillator figure of merit at 1 MHz (estimate) | 183.4 dB | 179.3 dB | 186.2 dB | 174 dB stretch |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur, after each channel's cold start | -43.61 dBc | -40.16 dBc | -43.89 dBc | -40 dBc |
-| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 2.98 MHz, 14 - 0.7 peak | 3.91 MHz, 14 + 1/64 | |
-| Bow word B at the closed-loop peak channel | -10.0 codes | -4.6 codes | -14.4 codes | |
-| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.317 % (14.3, 2) | 0.197 % (14 - 1/256, 3) | 0.217 % (14 + 1/64, 4) | 0.1 % (plan) |
+| Worst fractional spur, after each channel's cold start | -43.37 dBc | -39.69 dBc | -43.37 dBc | -40 dBc |
+| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 2.66 MHz, 14 - 0.7 peak | 3.91 MHz, 14 - 1/64 | |
+| Bow word B at the closed-loop peak channel | -9.9 codes | -4.6 codes | -14.0 codes | |
+| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.349 % (14.3, 3) | 0.267 % (14 + 1/64, 2) | 0.174 % (13.699997, 1) | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
-| Bandwidth over P = 13.7 to 14.3 | 4.00 to 4.25 MHz | 3.39 to 3.71 MHz | 4.20 to 4.36 MHz | 3 to 5 MHz |
-| Phase margin over P = 13.7 to 14.3 | 59.4 to 59.6 deg | 53.2 to 54.0 deg | 59.2 to 59.3 deg | 45 deg |
-| Closed-loop peaking at P = 14 | 1.61 dB | 1.77 dB | 1.82 dB | |
-| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 1/256, 1) | 17.06 us (14 - 1/128, 1) | 17.42 us (14.0, 4) | 30 us |
-| DTC gain error after LMS against a line and square term, worst of 44 | 0.272 % | 0.182 % | 0.226 % | 2 % |
-| The same K against a line alone, worst of 44 | 0.37 % | 0.93 % | 2.19 % | |
+| Bandwidth over P = 13.7 to 14.3 | 3.61 to 4.00 MHz | 3.01 to 3.44 MHz | 4.23 to 4.40 MHz | 3 to 5 MHz |
+| Phase margin over P = 13.7 to 14.3 | 59.6 to 59.7 deg | 53.9 to 54.6 deg | 59.2 to 59.3 deg | 45 deg |
+| Closed-loop peaking at P = 14 | 1.64 dB | 1.82 dB | 1.81 dB | |
+| Lock time, worst of 44 cold starts (channel, seed) | 17.14 us (14 - 1/256, 1) | 17.07 us (14 - 1/128, 1) | 17.42 us (14.0, 1) | 30 us |
+| DTC gain error after LMS against a line and square term, worst of 44 | 0.367 % | 0.188 % | 0.206 % | 2 % |
+| The same K against a line alone, worst of 44 | 0.46 % | 0.93 % | 2.20 % | |
 | Kvco at P = 13.7, 14.0, 14.3 | 272, 284, 251 MHz/V | 289, 320, 275 MHz/V | 279, 269, 269 MHz/V | |
-| Pump current at P = 14 (trim code) | 244.4 uA (2) | 181.9 uA (0) | 267.5 uA (1) | |
+| Pump at P = 14, DC current and charge gain (trim code) | 230.5 and 221.4 uA (1) | 181.9 and 165.7 uA (0) | 277.8 and 280.3 uA (2) | |
 | Reset pulse of the detector in lock | 530 ps | 737 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 167 s | 162 s | 161 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 464 s | 371 s | 392 s | 600 s |
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -116,7 +117,7 @@ The estimate leaves out the following, each of which would need its own run:
 
 **M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
 
-Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (runs of section 3), so the row is met at every corner, with 0.16 dB of margin at slow. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.61 dBc at tt, -40.16 dBc at slow and -43.89 dBc at fast (the `signoff run` of `.ci/run` on a clean clone at commit ec47bb3, with the DC current as Icp), so the row was met at every corner, with 0.16 dB of margin at slow. With the pump's charge gain as Icp (M6) the slow figure is -39.69 dBc and the row is missed by 0.31 dB. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -10.0, -4.6 and -14.4 codes, so the DTC's delay bows above its line in the middle of the codes.
 
 The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
@@ -130,6 +131,8 @@ The cause at slow was the gain word's lower bound. It held K at 6144 codes a per
 
 **M5. Early band search.** The first band search stepped one band at a time from a fixed guess and needed up to four tries at fast. It now moves by the number of bank steps that bring vtune to mid window, starts each channel from the band of the previous one, and keeps a band where the logic's search would land.
 
+**M6. Icp taken as the DC current.** The model took Icp as the mean of the pump's up and down currents with the other detector input stopped. In lock both pulses last the reset pulse, and the loop sees the charge a period per second of error, which lies 1% above to 13% below the DC current over the channels' codes and vtune (doc/notes/charge_pump.md, section 5). The bench now runs the pump charge deck at each code and takes its slope as Icp. Against the clean-clone run of M1, which took the DC current, the bandwidth fell from 4.00 to 4.25 MHz to 3.61 to 4.00 MHz at tt and from 3.39 to 3.71 MHz to 3.01 to 3.44 MHz at slow, and rose from 4.20 to 4.36 MHz to 4.23 to 4.40 MHz at fast (runs of section 3). The bandwidth at slow now lies 0.014 MHz above the 3 MHz row, at P = 14.3. The worst fractional spur at slow moved from -40.16 to -39.69 dBc, so the row frac_spur is missed at slow, and the random jitter at slow rose from 0.525 to 0.556 ps. The charge runs raised the bench's CPU time from about 180 s to 371 to 464 s. Nothing else has been changed, and both rows stand.
+
 ## 6. Fault
 
-The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
+The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. That run took the DC current as Icp, and the fault has not been run with the charge gain. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
