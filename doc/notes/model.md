@@ -41,6 +41,7 @@ The bench `model` (`python3 -m alloq.model.bench`) reads the corner's models and
 | bank_bC_low, bank_bC_high | core and tank with the quadrature divider, vtune through the loop filter, 2.8 ps steps, frequency from 2.2 to 4.2 ns, every bank code C at 0.45 and 0.70 V | the bank's frequency table, and the secant of each channel |
 | kvco_P_bB_fit | the same deck at the secant's vtune on the code B where the logic's search lands | vtune and local Kvco at P = 13.7, 14.0 and 14.3 |
 | pump_codeC | detector and pump as in the pumpdet bench at the pump trim C that the logic sets for the channel's bank code | Icp (mean of up and down) and the pulse width in lock, read from 4.2 to 8.2 ns of a lock run that stops at 8.4 ns |
+| pump_gain_codeC | the same detector and pump with both inputs running, fb skewed by -20, 0 and +20 ps, output held at vtune, two periods to settle and two read | Icp, the charge a period per second of skew (doc/notes/charge_pump.md, section 5) |
 | filter_ac | AC current into the pump node, filter loaded by the core at its DC bias, 10 kHz to 500 MHz | R1, C1, C2, R3, C3 fitted to the transimpedance |
 | isf_plain, isf_kicked | oscillator at P = 14 with 20 triangular 10 fC kicks between the drains, four periods and 1/20 period apart, 1.4 ps steps | impulse sensitivity, eight bias points, core power and swing |
 | core_noise_K | core with its six tank ports held at bias point K, drain currents sensed by noiseless CCVS | device noise at the drain pair |
@@ -226,6 +227,20 @@ The table gives the bench's figures before and after the repair, from runs of `s
 
 The codes moved at tt and slow because the bench's own search kept a code whose fitted vtune lay within 57 MHz of mid window, while the logic keeps the code whose count at the preset lies nearest 256. At slow that puts P = 13.7 and 14.3 low in the window, where Kvco is highest. The bandwidth stays within 3 to 5 MHz at every channel and corner.
 
+
+**M8. Icp taken as the DC current.** The model took Icp as the mean of the pump's up and down currents with the other detector input stopped. In lock both pulses last the reset pulse, and the loop sees the charge a period per second of error, which lies 1% above to 13% below the DC current over the channels' codes and vtune (doc/notes/charge_pump.md, section 5). The bench now runs the pump charge deck at each code and takes its slope as Icp. Against the clean-clone run of M1, which took the DC current, the bandwidth fell from 4.00 to 4.25 MHz to 3.61 to 4.00 MHz at tt and from 3.39 to 3.71 MHz to 3.01 to 3.44 MHz at slow, and rose from 4.20 to 4.36 MHz to 4.23 to 4.40 MHz at fast (runs of this change made before the bank order of M7, against the DC-current runs of that time). The bandwidth at slow now lies 0.014 MHz above the 3 MHz row, at P = 14.3. The worst fractional spur at slow moved from -40.16 to -39.69 dBc, so the row frac_spur is missed at slow, and the random jitter at slow rose from 0.525 to 0.556 ps. The charge runs raised the bench's CPU time from about 180 s to 371 to 464 s. Nothing else has been changed, and both rows stand.
+
+**M9. Gain residue above 0.1 % (three attempts, not met).** The plan asks the LMS to leave at most 0.1 % of gain residue, the slope in r that a least-squares fit of the calibrated timing error on 1, r and q(r) still finds. The bench's worst over its cold starts and sweep channels is 0.317 % at tt (P = 14.3), 0.197 % at slow and 0.217 % at fast (section 3). The attempts below ran the model's cold start (eleven channels, four seeds) on the parameters that the model bench fitted at each corner, with the controller changed on a copy of alloq/model/timeloop.py. The last gear's mean over 256 clocks, kept since the bow term came in, took the residue from 0.38 % to 0.12 % with the plan's parameters (doc/notes/logic.md).
+
+| Attempt | tt | slow | fast | Worst lock time |
+|---|---|---|---|---|
+| As built (last gear K / 4096, 256 clocks, mean) | 0.317 % | 0.153 % | 0.167 % | 17.42 us |
+| 1. Last gear run for 1024 clocks | 0.279 % | 0.220 % | 0.199 % | 23.56 us |
+| 2. Bow word with four more internal bits, its step shrinking with the gears | 0.322 % | 0.225 % | 0.192 % | 17.42 us |
+| 3. Sign-data LMS (the residue's upper 3 bits as regressor for K and q(r) - 2/3 for B), P = 14.3 and 13.7 at tt, two seeds | 0.363 % | | | 16.25 us |
+
+The residue does not come from noise. With the reference jitter set to 0 the residue at P = 14.3 is 0.300 % for every seed, and with an ideal DTC it falls to 0.01 to 0.05 %. A sampler trim 32 times finer left it at 0.29 to 0.37 %. It is the equilibrium of the sign-sign update on what is left of the DTC's INL after the line and square term, over the ten residues of P = 14.3, which is not the least-squares slope. Tracking in lock moves K towards it slowly (0.02 % after 4000 clocks at P = 14.3). In near-integer channels the calibration runs on the training word and K is then frozen, and the wrap votes of tracking drift K by up to 0.5 % over 4000 clocks at P = 14 - 1/256 with the real INL. A residue of 0.1 % at every channel would need a DTC whose INL after the square term is far smaller (finding_dtc_constant_slope). The fractional spur, which the residue serves, is met at every corner with the K and B that each channel's cold start leaves (M1), and dtc_gain_residue stays on the pending list with its figure.
+
 ## 7. Fault
 
-The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
+The fault `model_pump_scale` (`tests/cases/model_pump_scale.patch`) gives the fixed part of the pump's scaled mirror 8 units instead of 16. A run of the model bench at tt on a patched copy gave a pump current of 128 to 156 uA over the trim codes (56 to 61% of the clean run) and a bandwidth of 2.46 to 2.65 MHz, so the row bandwidth fails. That run took the DC current as Icp, and the fault has not been run with the charge gain. The slow and fast corners of the fault were not run by hand, and the fault reruns the whole model bench at every corner (about 7 CPU minutes each).
