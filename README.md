@@ -80,6 +80,14 @@ make test
 
 `make behavioural` runs the loop on behavioural cells, `make settle` runs the settling bench at the three corners (about 30 CPU minutes each, outside `make test`), and `make plots` redraws the plots from the last sign-off run. The plots are the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The start-up sequence, the modes and the registers are given in doc/startup.rst.
 
+The phase-domain model runs without ngspice or the kit from the parameters that the model bench fits at each corner (`model/parameters.json`, written by that bench). One command prints the random jitter by source, the bandwidth, the phase margin, the lock time from a cold start and the worst fractional spurs of one channel, and draws its phase noise by source:
+
+```
+python3 -m alloq.model --corner slow --channel 7.1e9 --plot phase_noise.png
+```
+
+It fails with a message on an unknown corner or a channel outside 6.85 to 7.15 GHz (doc/notes/model.md, section 3). `make logic-timing` synthesises the control logic onto the slow sg13g2 library with Yosys and times it with OpenSTA at 8 ns with a 5 % derate (doc/notes/logic.md, section 3).
+
 ## 4. Contents
 
 The table lists the folders.
@@ -91,7 +99,8 @@ The table lists the folders.
 | rtl/ | the control logic in SystemVerilog (control, sequencer, band search, accumulator, DTC calibration, lock detector, registers) |
 | benches/ | ngspice testbenches with the whole-loop deck benches/loop.sp, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
 | alloq/ | measurement code, post scripts, the run files and runner of the loop deck, the loop and settle benches, and the phase-domain model (alloq/model/) |
-| scripts/ | kit sweeps for the sizing tables, and plot scripts |
+| scripts/ | kit sweeps for the sizing tables, the logic's synthesis and timing run, the step-scale check of stored loop runs, and plot scripts |
+| model/ | the model's fitted parameters at each corner, written by the model bench |
 | tests/ | pytest cases, with inputs written by the project in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |
 | doc/ | design review, datasheet, start-up sequence and modes, plots and design notes |
