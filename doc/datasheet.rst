@@ -341,28 +341,43 @@ tt.
 
 The control logic (``rtl/``) runs the start-up sequence: reset, bias settle,
 band search, acquisition, calibration (offset loop on the sampler trim, then
-sign-sign LMS of the DTC gain) and lock. The integer, fractional and hold
-modes, the register map and the timing of each state are given in
-``doc/startup.rst``. The logic bench (``signoff sim signoff/alloq.toml
-logic``, RTL on Icarus around the cycle-by-cycle loop model) runs 13 cases
-with no failure and finds no unknown output after reset. The transistor
-loop of section 3 runs in the fractional mode from preset band, vtune, pump
-trim and gain word, with the accumulator acting through d_cosim.
+sign-sign LMS of the DTC gain and bow words) and lock. It drives the
+oscillator's bank in the cell's convention, where a bit at 1 switches its
+capacitor in and lowers the frequency, and sets the pump trim from one table
+of the bank code, which the model and the loop bench take as well. The
+integer, fractional and hold modes, the register map and the timing of each
+state are given in ``doc/startup.rst``. The logic bench (``signoff sim
+signoff/alloq.toml logic``, RTL on Icarus around the cycle-by-cycle loop
+model, whose oscillator is the vco bench's table of frequency against bank
+code at tt) runs 19 cases with no failure and finds no unknown output after
+reset. Synthesised onto the slow sg13g2 library with Yosys and timed with
+OpenSTA at 8 ns with a 5 % derate and no wires (``make logic-timing``), the
+logic's worst setup slack is +1.24 ns (RTL synthesis, not the routed flow,
+which is not built yet). The transistor loop of section 3 runs in the
+fractional mode from preset band, vtune, pump trim and gain word, with the
+accumulator acting through d_cosim.
 
 6. Phase-domain model
 =====================
 
 The phase-domain model (``alloq/model/``) is fitted at each corner to block
-runs of the same ``model`` bench: the oscillator's gain at three channels and
-its impulse sensitivity from 20 charge kicks, .noise of the oscillator core at
-eight bias points of its cycle, of the tank, the pump, the filter, the
-reference buffer and the DTC ramp, the pump current and the DTC's code sweep.
-Every figure in the table comes from the model and its block runs, one run of
-``signoff sim signoff/alloq.toml model --corner CORNER`` on the schematic
-netlists at each corner. The DTC range is read from its code sweep. Random
-jitter and phase noise are estimates from .noise and simulated sensitivities,
-because ngspice devices are silent in transient runs. The method and its
-limits are given in ``doc/notes/model.md``.
+runs of the same ``model`` bench: the oscillator's frequency at every bank code
+and its gain at three channels, its impulse sensitivity from 20 charge kicks,
+.noise of the oscillator core at eight bias points of its cycle, of the tank
+with its gate and source windings on the core, of the pump, the filter, the
+reference buffer and the DTC ramp, the pump's charge gain for small phase
+errors at the trim that the logic sets, and the DTC's code sweep. Every figure
+in the table comes from the model and its block runs, one run of ``signoff sim
+signoff/alloq.toml model --corner CORNER`` on the schematic netlists at each
+corner. Random jitter and phase noise are estimates from .noise and simulated
+sensitivities, because ngspice devices are silent in transient runs. The
+method and its limits are given in ``doc/notes/model.md``.
+
+The model ships with the parameters that the bench fits at each corner
+(``model/parameters.json``, written by the bench), and runs without ngspice or
+the kit: ``python3 -m alloq.model --corner CORNER --channel HZ`` prints the
+jitter by source, bandwidth, margin, lock time and the worst fractional spurs
+of one channel and draws its phase noise by source.
 
 .. list-table::
    :header-rows: 1
@@ -373,58 +388,60 @@ limits are given in ``doc/notes/model.md``.
      - fast
      - Limit
    * - Random jitter, 10 kHz to 100 MHz, P = 14 (estimate)
-     - 0.35 ps
-     - 0.53 ps
+     - 0.36 ps
+     - 0.54 ps
      - 0.25 ps
      - 1.5 ps at slow, 1.1 ps stretch
    * - Oscillator figure of merit at 1 MHz (estimate)
-     - 183.4 dB
-     - 179.3 dB
-     - 186.2 dB
+     - 188.0 dB
+     - 184.7 dB
+     - 189.8 dB
      - 174 dB stretch
    * - Worst fractional spur, twelve channels after their own cold starts
-     - -43.61 dBc
-     - -40.16 dBc
-     - -43.89 dBc
+     - -43.05 dBc
+     - -39.94 dBc (missed)
+     - -42.76 dBc
      - -40 dBc
    * - DTC gain residue left by the LMS, worst of 44 cold starts and twelve
        sweep channels
-     - 0.32 %
-     - 0.20 %
-     - 0.22 %
+     - 0.38 % (missed)
+     - 0.32 % (missed)
+     - 0.34 % (missed)
      - 0.1 % (plan)
    * - DTC range, code 0 to 1023
      - 488.1 ps
      - 687.8 ps
      - 301.5 ps
      - 292 ps
-   * - Bandwidth, P = 13.7 to 14.3
-     - 4.00 to 4.25 MHz
-     - 3.39 to 3.71 MHz
-     - 4.20 to 4.36 MHz
+   * - Bandwidth, P = 13.7 to 14.3, with the logic's pump trim
+     - 3.95 to 4.55 MHz
+     - 3.68 to 4.30 MHz
+     - 4.04 to 4.59 MHz
      - 3 to 5 MHz
    * - Phase margin, P = 13.7 to 14.3
-     - 59.4 to 59.6 deg
-     - 53.2 to 54.0 deg
-     - 59.2 to 59.3 deg
+     - 59.1 to 59.6 deg
+     - 51.5 to 53.3 deg
+     - 59.1 to 59.3 deg
      - 45 deg
    * - Lock from cold start, worst of eleven channels and four seeds
      - 17.13 us
-     - 17.06 us
-     - 17.42 us
+     - 17.10 us
+     - 17.48 us
      - 30 us
    * - DTC gain error after LMS against a line and square term, worst of 44
        cold starts
-     - 0.272 %
-     - 0.182 %
-     - 0.226 %
+     - 0.291 %
+     - 0.264 %
+     - 0.373 %
      - 2 %
 
 The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
 (model estimate). The pump's noise during the detector's reset pulse sets
 most of the jitter. The DTC's INL bows by 4.6 ps peak to peak over the codes
 of the worst channel at tt, and the logic's bow word takes the square term of
-it out, which brings the fractional spur below -40 dBc at every corner (0.16 dB
-of margin at slow, one seed a channel). The spur is taken from the DTC's INL at every 32nd code,
-so finer bit weights and the memory of the last edge are not in it
-(``doc/notes/model.md``, M1).
+it out. What is left of the INL, with the gain that the sign-sign LMS leaves
+on it, holds the fractional spur at the limit at slow: -39.94 dBc with the
+cold starts' seed 1, and -39.90 and -40.22 dBc with seeds 2 and 3, so the row
+is missed at slow by 0.06 dB and stands on the pending list. The spur is taken
+from the DTC's INL at every 32nd code, so finer bit weights and the memory of
+the last edge are not in it (``doc/notes/model.md``, M1).

@@ -386,8 +386,9 @@ and the loop figures were recomputed from the filter's full impedance.
 
 The release that met ``lock_tt`` was read again with the netlists, the
 benches, the RTL and its cocotb bench, and short runs checked each finding.
-The table gives each finding and the run that covers it. Most are still to
-come.
+The table gives each finding and the run that covers it. The runs named
+"this release" are the model bench at tt, slow and fast, the logic bench, the
+timing run of the logic and the loop bench, each on this release.
 
 .. list-table::
    :header-rows: 1
@@ -404,15 +405,25 @@ come.
      - serious
      - The logic drives the cell's convention, and both plants map the
        logic's bits through the vco bench's table.
-     - The logic bench and the model's cold start with that plant (to
-       come).
+     - Both plants take the bits as ``control`` drives them, through the
+       vco bench's table at tt (logic bench) or the model bench's own sweep
+       of the 16 codes (model). The 19 logic cases and the model's 44 cold
+       starts at each corner lock. The earlier RTL on the same plant locked
+       in none of the cold starts at P = 13.7, 14.0, 14 + 1/64 and 14.3, and
+       tests/test_logic.py keeps the reversed order as a case that must not
+       lock. Case ``window_step`` misses with the monitor's steps swapped
+       (this release, doc/notes/logic.md).
    * - H2
      - The logic misses 8 ns at the slow library by up to 10.4 ns.
      - serious
      - Both codes from one sum of three terms, x_A and x_B a stage earlier,
        the LMS update registered apart.
-     - A synthesis and timing run of the logic, then the flow's setup slack
-       (to come).
+     - ``make logic-timing`` (Yosys with read_slang and the flow's
+       synthesis steps onto the slow sg13g2 library, OpenSTA at 8 ns with a
+       5 % derate, no wires): -7.31 ns before, +1.24 ns after, +1.03 ns with
+       the kit's newer copy of the library, and a pytest case that fails on
+       negative slack (this release, doc/notes/logic.md section 3). The
+       flow's setup slack is still to come (pending).
    * - H3
      - The DTC's INL tone and a typed-in gain residue set the fractional
        spur.
@@ -423,16 +434,18 @@ come.
        ``channel_tone_bow_ps`` (0.24, 2.55 and 0.21 ps). The model's spur
        sweep takes K and B from a cold start in each of its channels and
        prints ``dtc_gain_residue_pct`` (up to 0.28, 0.18 and 0.16 % at tt,
-       slow and fast, above the 0.1 % aimed at, and 0.32, 0.20 and 0.22 %
-       over the 44 cold starts), with ``frac_spur`` met at every corner
-       (this release). A residue of 0.1 % over channels and seeds is to
-       come.
+       slow and fast in the previous release). In this release the row
+       ``dtc_gain_residue`` holds it to 0.1 %: 0.382, 0.316 and 0.337 %,
+       missed after three recorded attempts (doc/notes/model.md, M9), and
+       ``frac_spur`` misses at slow by 0.06 dB with the pump's charge gain
+       in the model (-43.05, -39.94 and -42.76 dBc, M1). Both stand on the
+       pending list.
    * - H4
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious
      - The word register of F2 and a shorter DTC delay.
      - As F2: the word register holds its bench with div 0.85 ns ahead at
-       slow (this release). The DTC's intrinsic delay is still 534 ps at
+       slow (previous release). The DTC's intrinsic delay is still 534 ps at
        slow (pending).
    * - H5
      - Lock is never declared in some near-integer channels.
@@ -443,15 +456,15 @@ come.
        channels from 13.7 to 14.3 with 14 plus and minus 2^-16, 1/256, 1/128
        and 1/64, four seeds): 17.13, 17.06 and 17.42 us at tt, slow and fast
        with the balance rule, and logic bench cases at 14 - 1/64 and
-       14 + 1/256 (this release). The finding's case was not reproduced with
-       this release's calibration, where the earlier rule also locked in
+       14 + 1/256 (previous release). The finding's case was not reproduced with
+       the previous release's calibration, where the earlier rule also locked in
        18.4 us at tt.
    * - H6
      - A sign stuck after lock walks K to its bound unseen.
      - serious
      - The stuck, bound and trim checks run while K tracks.
      - Logic bench case ``stuck_sign_after_lock``: fault after 4.1 us, K
-       within 0.01 % (this release); without the checks in lock it missed,
+       within 0.01 % (previous release); without the checks in lock it missed,
        K 2.6 % off and no fault.
    * - H7
      - The step comparison passes a model 30 % off in bandwidth.
@@ -462,7 +475,12 @@ come.
      - The model's pump trim is not the logic's.
      - serious
      - One trim rule in the logic that both benches take.
-     - The model's bandwidth and margin with the logic's trim (to come).
+     - One table of the bank code in ``control`` (trims 0 to 2 from the vco
+       bench's Kvco at tt), mirrored in the model and checked against the RTL
+       over all 16 codes (tests/test_pump_trim.py). The model bench takes it
+       with the pump's charge gain at that trim: 3.95 to 4.55, 3.68 to 4.30
+       and 4.04 to 4.59 MHz at tt, slow and fast, margin 51.5 deg or more.
+       The loop bench presets the same trim (this release).
    * - H9
      - The oscillator puts 2.04 V across its pair at fast and its swing
        spreads three times.
@@ -474,7 +492,10 @@ come.
      - The tank's noise is taken with its other windings grounded.
      - moderate
      - The noise sensed at the drains with every winding on the core.
-     - The model bench's tank noise (to come).
+     - The tank deck places the core on the gate and source windings and
+       writes the coil resistors' noise alone: 1.51e-22 A2/Hz at tt against
+       1.09e-21, and ``vco_fom_db`` 188.0, 184.7 and 189.8 dB at tt, slow
+       and fast (this release, doc/notes/model.md M6).
    * - H11
      - The dtc bench held its input high for 1.1 ns, shorter than code 1023
        at slow, and changed codes during the reset.
@@ -483,4 +504,15 @@ come.
        completed, and codes changed as the retimer changes them.
      - ``dtc`` holds its input high for 1.5 ns, changes the code 1.35 ns
        after each edge, after the output edge at every corner, and fails a
-       missing or late edge (this release, doc/notes/dtc.md).
+       missing or late edge (previous release, doc/notes/dtc.md).
+   * - Minor
+     - Calibration starts the LMS before the offset loop has settled,
+       because ``balanced`` is not cleared at its start.
+     - minor
+     - The start of a calibration clears ``balanced`` and restarts the
+       offset window.
+     - Case ``offset_before_lms``: the LMS starts 26 clocks after the
+       calibration, with the trim at -9 as in lock. On the earlier logic it
+       started after 2 clocks (this release, doc/notes/logic.md). With that
+       bench's plant before the bank order was repaired, the trim was still
+       +7 against -8 in lock, so the clear alone does not settle the trim.

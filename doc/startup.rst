@@ -337,21 +337,21 @@ write of the enable bit, and every case that locks also checks that
      - 0 unknown outputs
    * - cold_fractional_p14_3
      - lock within 30 us, K within 2 % of the DTC gain, bank code 5
-     - lock 16.2 us, code 5, K -0.003 %
+     - lock 16.4 us, code 5, K -0.02 %
    * - cold_fractional_p13_7
      - as above, bank code 10 or 11 (one count apart); a fraction of 0.7
        fails any pairing error
-     - lock 16.2 us, code 10, K -0.04 %
+     - lock 16.3 us, code 10, K -0.03 %
    * - cold_integer
      - lock, DTC bypassed, words fixed, K unchanged, trim moved
-     - lock 9.1 us, trim -10
+     - lock 9.1 us, trim -9
    * - cold_hold
      - lock, K unchanged, trim moved
-     - lock 8.0 us, trim -10
+     - lock 8.2 us, trim -9
    * - near_integer
      - P = 14 + 1/128, one training word, move to P, K within 2 %, then
        within 0.5 % of a DTC drifted by 1 % after 24 us
-     - lock 17.1 us, K -0.05 %, +0.22 % after the drift
+     - lock 17.2 us, K +0.06 %, -0.07 % after the drift
    * - near_integer_below, near_integer_above
      - P = 14 - 1/64 and 14 + 1/256, lock within 30 us with vtune in the
        window
@@ -360,11 +360,11 @@ write of the enable bit, and every case that locks also checks that
      - a DTC whose delay sags by 6 ps in the middle of the codes of
        P = 14.3, lock within 30 us, B within 10 % of 6 ps / LSB, K within
        0.5 %
-     - lock 16.2 us, B 18.28 codes against 18.18, K -0.14 %
+     - lock 16.5 us, B 18.28 codes against 18.18, K -0.19 %
    * - band_edge
      - target halfway between bank codes 7 and 8, lock with vtune in the
        window
-     - lock 16.2 us, code 7, vtune 0.480 V
+     - lock 16.5 us, code 7, vtune 0.480 V
    * - window_step
      - locked at P = 14.3, the oscillator drifts 100 MHz down over 16 us:
        the window monitor takes one bit out (code 4), relock with vtune in
@@ -376,11 +376,11 @@ write of the enable bit, and every case that locks also checks that
    * - stuck_sign_after_lock
      - P = 14.2 locked, then both signs held at 1: calibration fault, K within
        1 % of its value at lock, fault bit in STATUS
-     - fault after 4.1 us, K moved 0.006 %
+     - fault after 4.1 us, K moved 0.008 %
    * - slow_dtc
      - the slow corner's DTC (0.787 ps a code, K near 5080), lock within
        30 us, K within 2 %, no fault
-     - lock 16.2 us, K +0.01 %
+     - lock 16.3 us, K +0.002 %
    * - gain_out_of_range
      - a DTC of 1.2 ps a code (K near 3330, below the gain word's range),
        calibration fault after the last gear, K back at the reset value
@@ -388,24 +388,24 @@ write of the enable bit, and every case that locks also checks that
    * - loss_of_lock
      - a 400 MHz rise of the oscillator clears lock, LOSSES = 1, relock on
        bank code 12 or 13
-     - relock 15.2 us on code 12
+     - relock 16.1 us on code 12
    * - reference_loss
      - 2 us without reference, lock low without a clock, sticky bit, relock
      - relock 15.4 us
    * - channel_write
      - P = 14.3 to 13.7 while locked, lock drops, relock on bank code 10
        or 11
-     - relock 15.4 us on code 11, K -0.02 %
+     - relock 15.5 us on code 11, K +0.03 %
    * - offset_before_lms
      - P = 14.3, the LMS starts no sooner than a whole offset window after
        the calibration starts
-     - LMS after 10 clocks, trim +7 there and -8 in lock
+     - LMS after 26 clocks, trim -9 there and in lock
 
 The bench prints ``failures``, ``cases`` and ``unknown_outputs``, and took
-16.3 s of CPU with its 18 cases (``logic_cpu_s``). The codes carry first-order
+34.8 s of CPU with its 19 cases (``logic_cpu_s``, a run on a shared machine). The codes carry first-order
 error feedback on their rounding (doc/notes/logic.md). The fault
 ``logic_lms_sign_swap`` of the sign-off configuration swaps the LMS vote of K
-and B, and nine of the 18 cases then miss (a run of the bench on a patched
+and B, and nine of the 19 cases then miss (a run of the bench on a patched
 copy). With the window monitor's two steps swapped, window_step misses with
 code 6 and vtune at 1.149 V (a run of that case on a copy), and the first
 release's logic, which took more bits for more frequency, locks in none of

@@ -36,16 +36,16 @@ The table gives each figure with the run that made it and its source: schematic 
 | Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
-| Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.35 / 0.53 / 0.25 ps | 1.5 ps | model, model |
-| Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate) | 183.4 / 179.3 / 186.2 dB | 174 dB (stretch) | model, model |
+| Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.54 / 0.25 ps | 1.5 ps | model, model |
+| Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate), tank noise with its windings on the core | 188.0 / 184.7 / 189.8 dB | 174 dB (stretch) | model, model |
 | Reference spur, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
 | Reference spur, worst of 20 mismatch samples, tt | -53.2 dBc | -42 dBc | pfdcp, schematic |
-| Worst fractional spur, twelve channels each after its own cold start, tt / slow / fast | -43.61 / -40.16 / -43.89 dBc | -40 dBc | model, model |
-| DTC gain residue left by the LMS, worst of 44 cold starts and twelve sweep channels, tt / slow / fast | 0.32 / 0.20 / 0.22 % | 0.1 % (plan) | model, model |
-| Bandwidth, P = 13.7 to 14.3, tt / slow / fast | 4.00 to 4.25 / 3.39 to 3.71 / 4.20 to 4.36 MHz | 3 to 5 MHz | model, model |
-| Phase margin, tt / slow / fast | 59.4 / 53.2 / 59.2 deg (least) | 45 deg | model, model |
-| Lock from cold start, worst of eleven channels and four seeds, tt / slow / fast | 17.13 / 17.06 / 17.42 us | 30 us | model, model |
-| DTC gain error after LMS against a line and square term, worst of 44 cold starts, tt / slow / fast | 0.27 / 0.18 / 0.23 % | 2 % | model, model |
+| Worst fractional spur, twelve channels each after its own cold start, tt / slow / fast | -43.05 / -39.94 (missed) / -42.76 dBc | -40 dBc | model, model |
+| DTC gain residue left by the LMS, worst of 44 cold starts and twelve sweep channels, tt / slow / fast | 0.38 / 0.32 / 0.34 % (missed) | 0.1 % (row of the plan) | model, model |
+| Bandwidth, P = 13.7 to 14.3, with the logic's pump trim and the pump's charge gain, tt / slow / fast | 3.95 to 4.55 / 3.68 to 4.30 / 4.04 to 4.59 MHz | 3 to 5 MHz | model, model |
+| Phase margin, tt / slow / fast | 59.1 / 51.5 / 59.1 deg (least) | 45 deg | model, model |
+| Lock from cold start on the logic's bank bits and trim, worst of eleven channels and four seeds, tt / slow / fast | 17.13 / 17.10 / 17.48 us | 30 us | model, model |
+| DTC gain error after LMS against a line and square term, worst of 44 cold starts, tt / slow / fast | 0.29 / 0.26 / 0.37 % | 2 % | model, model |
 | DTC range, codes changed at the output edge, tt / slow / fast | 481.8 / 614.3 / 301.9 ps | 292 ps | dtc, schematic |
 | DTC INL tone at a fraction of 1/64, tt / slow / fast | 2.06 / 2.29 / 1.77 ps (missed) | 0.2 ps (plan) | dtc, schematic |
 | DTC tone along the channel's sequence after the gain and bow words, tt / slow / fast | 0.24 / 2.55 / 0.21 ps | 0.2 ps (plan) | dtc, schematic |
@@ -63,7 +63,8 @@ The table gives each figure with the run that made it and its source: schematic 
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
 | Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 17, 0 | 0, 8 or more, 0 | logic, RTL |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 19, 0 | 0, 8 or more, 0 | logic, RTL |
+| Worst setup slack of the logic at the slow library, 8 ns, 5 % derate, no wires | +1.24 ns | 0 ns (the flow's row, not built yet) | make logic-timing, RTL synthesis |
 
 The model rows come from one run of the model bench at each corner. The settle figures at slow and fast come from hand runs of the same bench (doc/notes/settle.md), because it takes longer than a bench of `signoff run` may. The vco bench tunes the varactors through the loop filter, as the loop does.
 

@@ -85,7 +85,7 @@ The options are given in the table below.
 | `--plot` | PNG of the phase noise by source, by default `phase_noise.png` |
 | `--seed` | seed of the cold start, by default 1 |
 
-P is taken from the channel's 16-bit frequency word, and the pump current and Kvco from the nearest bench channel, as the bench takes them. The command prints the random jitter from 10 kHz to 100 MHz with the part of each source, the bandwidth, phase margin and peaking. It then runs one cold start of the cycle-by-cycle loop, which gives the band and vtune that its controller lands on, the lock time and the gain and bow words. The fractional spur follows from those words as in the bench's spur sweep, and the three largest tones are printed. Note that the noise densities are those of P = 14 at every channel. At P = 13.7 and 14.0 the command repeats the bench's figures of the same corner, within 0.013 % of jitter and 0.01 dB of spur and with the same lock time at every corner, and `tests/test_model_command.py` fails on more than 1 % of jitter, 0.02 dB of spur or 0.02 us of lock time. The small differences come from the file's ten points a decade and its six significant digits in arrays.
+P is taken from the channel's 16-bit frequency word, and the pump current and Kvco from the nearest bench channel, as the bench takes them. The command prints the random jitter from 10 kHz to 100 MHz with the part of each source, the bandwidth, phase margin and peaking. It then runs one cold start of the cycle-by-cycle loop, which gives the bank code and vtune that its controller lands on, the lock time and the gain and bow words. The fractional spur follows from those words as in the bench's spur sweep, and the three largest tones are printed. Note that the noise densities are those of P = 14 at every channel. At P = 13.7 and 14.0 the command repeats the bench's figures of the same corner, within 0.013 % of jitter and 0.01 dB of spur and with the same lock time at every corner, and `tests/test_model_command.py` fails on more than 1 % of jitter, 0.02 dB of spur or 0.02 us of lock time. The small differences come from the file's ten points a decade and its six significant digits in arrays.
 
 The command stops with a message and exit status 1 for a corner that the file does not hold, a channel outside 6.85 to 7.15 GHz, a file that cannot be read or does not match the fields of `LoopParams`, and a cold start that does not lock or calibrate. An integer channel has no fractional spur, and the command says so. After a change to `LoopParams` the model bench must be run again at the three corners to write the file.
 
@@ -97,28 +97,28 @@ The run `python3 -m alloq.model --corner tt --channel 7.1e9` on the file of this
 channel_ghz = 7.099998
 p = 14.199997
 frequency_word = 930611
-rj_ps = 0.3142
-rj_oscillator_ps = 0.0189
-rj_pump_ps = 0.2862
-rj_filter_ps = 0.0554
-rj_reference_ps = 0.0538
-rj_dtc_ps = 0.1026
-bandwidth_mhz = 4.020
-phase_margin_deg = 59.60
-peaking_db = 1.63
+rj_ps = 0.3765
+rj_oscillator_ps = 0.0179
+rj_pump_ps = 0.3500
+rj_filter_ps = 0.0704
+rj_reference_ps = 0.0572
+rj_dtc_ps = 0.1038
+bandwidth_mhz = 4.578
+phase_margin_deg = 59.09
+peaking_db = 1.50
 cold_start_seed = 1
-band = 9
-vtune_v = 0.5515
-lock_time_us = 16.248
-dtc_gain_k_codes = 8145.2500
-dtc_bow_codes = -8.250
-dtc_gain_error_pct = -0.1008
-dtc_gain_residue_pct = -0.0137
-frac_spur_dbc = -44.69
+band = 6
+vtune_v = 0.5748
+lock_time_us = 16.256
+dtc_gain_k_codes = 8144.2500
+dtc_bow_codes = -8.500
+dtc_gain_error_pct = -0.1130
+dtc_gain_residue_pct = -0.0251
+frac_spur_dbc = -44.65
 frac_spur_offset_mhz = 0.0038
-frac_spur_2_dbc = -56.19
+frac_spur_2_dbc = -56.15
 frac_spur_2_offset_mhz = 0.0076
-frac_spur_3_dbc = -68.56
+frac_spur_3_dbc = -68.79
 frac_spur_3_offset_mhz = 0.0114
 plot = phase_noise.png
 ```
@@ -127,39 +127,41 @@ The run takes about 2 s.
 
 ## 4. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the bow term in the logic and with the bank code and pump trim that the logic sets. Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists of this release: the bow term and the pipelined accumulator in the logic, the bank code and pump trim that the logic sets, the pump's charge gain as Icp (M8) and the tank's noise with its windings on the core (M6). Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz (estimate) | 0.349 ps | 0.522 ps | 0.248 ps | 1.5 ps at slow, 1.1 ps stretch |
-| of which pump | 0.323 ps | 0.476 ps | 0.230 ps | |
-| of which DTC | 0.103 ps | 0.179 ps | 0.059 ps | |
-| of which loop filter | 0.063 ps | 0.095 ps | 0.049 ps | |
-| of which reference buffer | 0.054 ps | 0.064 ps | 0.049 ps | |
-| of which oscillator | 0.019 ps | 0.033 ps | 0.014 ps | |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.360 ps | 0.538 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
+| of which pump | 0.335 ps | 0.493 ps | 0.231 ps | |
+| of which DTC | 0.102 ps | 0.179 ps | 0.059 ps | |
+| of which loop filter | 0.064 ps | 0.096 ps | 0.050 ps | |
+| of which reference buffer | 0.053 ps | 0.063 ps | 0.049 ps | |
+| of which oscillator | 0.019 ps | 0.033 ps | 0.015 ps | |
 | Oscillator L(1 MHz), free running (estimate) | -121.7 dBc/Hz | -118.0 dBc/Hz | -124.0 dBc/Hz | |
 | Oscillator figure of merit at 1 MHz (estimate) | 188.0 dB | 184.7 dB | 189.8 dB | 174 dB stretch |
 | Tank noise at the drain pair at the carrier, mean of eight bias points | 1.51e-22 A2/Hz | 2.76e-22 A2/Hz | 8.72e-23 A2/Hz | |
 | Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur, after each channel's cold start | -43.42 dBc | -40.52 dBc | -42.26 dBc | -40 dBc |
-| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 3.15 MHz, 14 + 0.7 peak | 3.91 MHz, 14 - 1/64 | |
-| Bow word B at the closed-loop peak channel | -9.8 codes | -4.5 codes | -14.2 codes | |
-| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.321 % (14.3, 1) | 0.240 % (14 - 1/256, 4) | 0.263 % (14 + 2^-16, 4) | 0.1 % (plan) |
+| Worst fractional spur, after each channel's cold start | -43.05 dBc | -39.94 dBc (missed) | -42.76 dBc | -40 dBc |
+| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 0.008 MHz, 14 - 1 LSB | 3.91 MHz, 14 - 1/64 | |
+| Bow word B at the closed-loop peak channel | -9.9 codes | -4.8 codes | -13.5 codes | |
+| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.382 % (14.3, 2) | 0.316 % (14 - 2^-16, 1) | 0.337 % (14 + 2^-16, 4) | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
 | Bank code at P = 13.7, 14.0, 14.3, where the logic's search lands | 10, 8, 5 | 7, 5, 2 | 14, 11, 9 | |
 | Pump trim of the logic at those codes | 1, 1, 1 | 1, 1, 1 | 2, 1, 1 | |
-| Bandwidth at P = 13.7, 14.0, 14.3 | 4.47, 3.98, 4.59 MHz | 4.44, 3.84, 4.47 MHz | 4.56, 4.09, 4.01 MHz | 3 to 5 MHz |
-| Phase margin at P = 13.7, 14.0, 14.3 | 59.2, 59.6, 59.1 deg | 51.1, 52.9, 51.0 deg | 59.3, 59.2, 59.1 deg | 45 deg |
-| Closed-loop peaking at P = 14 | 1.64 dB | 1.76 dB | 1.88 dB | |
-| Lock time, worst of 44 cold starts (channel, seed) | 17.11 us (14 - 1/256, 1) | 17.09 us (14 - 1/256, 1) | 17.53 us (14 + 1/64, 1) | 30 us |
-| DTC gain error after LMS against a line and square term, worst of 44 | 0.255 % | 0.148 % | 0.290 % | 2 % |
-| The same K against a line alone, worst of 44 | 0.35 % | 0.89 % | 2.20 % | |
+| Bandwidth at P = 13.7, 14.0, 14.3 | 4.43, 3.95, 4.55 MHz | 4.27, 3.68, 4.30 MHz | 4.59, 4.12, 4.04 MHz | 3 to 5 MHz |
+| Phase margin at P = 13.7, 14.0, 14.3 | 59.3, 59.6, 59.1 deg | 51.6, 53.3, 51.5 deg | 59.3, 59.2, 59.1 deg | 45 deg |
+| Closed-loop peaking at P = 14 | 1.65 dB | 1.78 dB | 1.87 dB | |
+| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 2^-16, 1) | 17.10 us (14 - 2^-16, 1) | 17.48 us (14 + 1/64, 1) | 30 us |
+| DTC gain error after LMS against a line and square term, worst of 44 (channel, seed) | 0.291 % (14.3, 2) | 0.264 % (14 - 1/64, 1) | 0.373 % (14 + 2^-16, 4) | 2 % |
+| The same K against a line alone, worst of 44 | 0.30 % | 1.00 % | 2.28 % | |
 | Kvco at P = 13.7, 14.0, 14.3 | 317, 284, 341 MHz/V | 374, 320, 394 MHz/V | 279, 269, 269 MHz/V | |
-| Pump current at P = 14 (trim code) | 222.5 uA (1) | 189.1 uA (1) | 263.4 uA (1) | |
+| Pump at P = 14, DC current and charge gain (trim code) | 222.5 and 220.2 uA (1) | 189.1 and 180.2 uA (1) | 263.4 and 265.9 uA (1) | |
 | Reset pulse of the detector in lock | 532 ps | 738 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 281 s | 269 s | 311 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 334 s | 313 s | 390 s | 600 s |
 
-The local Kvco depends on where vtune lands more than on the bank code: at slow the channels at P = 13.7 and 14.3 land low in the window, where the varactor is steepest, and give 374 and 394 MHz/V against 320 MHz/V at P = 14.0. The pump trim by bank code cannot follow this, and the bandwidth spreads by up to 0.64 MHz over the channels at one corner. The bank sweep adds 32 oscillator runs, 119 to 154 s of CPU at the three corners, and leaves one fit run per channel. In all the bench took 85 to 116 s more than before (196, 183 and 195 s in runs of commit 50b2b71 made side by side with these).
+The local Kvco depends on where vtune lands more than on the bank code: at slow the channels at P = 13.7 and 14.3 land low in the window, where the varactor is steepest, and give 374 and 394 MHz/V against 320 MHz/V at P = 14.0. The pump trim by bank code cannot follow this, and the bandwidth spreads by up to 0.6 MHz over the channels at one corner. The bank sweep adds 32 oscillator runs (119 to 154 s of CPU at the three corners) and the charge gain one run of about 35 s a trim code. The runs shared the machine with the loop bench and each other, so the CPU times are not exact.
+
+The fractional spur at slow misses by 0.06 dB. Its worst channel moves with the seed of the cold starts: the sweep at slow gave -39.91, -39.90 and -40.22 dBc with seeds 1, 2 and 3 (hand runs of the bench's spur sweep with the seed changed, on block runs of this release made with a 2 ps step in the charge deck, which gave -39.91 dBc with seed 1). The margin is therefore nil at slow, whichever seed is taken, and the row stands on the pending list (M1).
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 
@@ -178,9 +180,9 @@ The estimate leaves out the following, each of which would need its own run:
 
 ## 6. Failures
 
-**M1. Fractional spur (met with the bow term, attempt 3).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
+**M1. Fractional spur (attempt 3 met it until this release, now missed at slow by 0.06 dB).** The first model gave -25.9 dBc at tt, -27.1 dBc at slow and -28.8 dBc at fast, in the channel whose fundamental lies at the closed-loop peak (P = 14.0075 at tt). A breakdown at tt in that channel gave -25.9 dBc from the INL alone, -58.4 dBc from a 0.05 % gain residue alone and -101 dBc from the code rounding with error feedback (-73 dBc without it). The cause is the DTC's bow: its INL against the line over the codes the channel uses (0 to about 600) is 4.6 ps peak to peak at tt, against the 0.5 ps that the architecture allows. Attempt 1 is that run. Attempt 2, the constant-slope DTC, gave -16.9, -14.9 and -19.2 dBc and was not kept (doc/notes/dtc.md, D7 to D12).
 
-Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep now takes K and B from a cold start in every sweep channel. With it the worst spur is -43.42 dBc at tt, -40.52 dBc at slow and -42.26 dBc at fast (runs of section 4), so the row is met at every corner, with 0.52 dB of margin at slow. Before the logic's bank order and pump trim (M7) the same bench gave -43.61, -40.16 and -43.89 dBc. Each sweep channel runs one cold start (seed 1), and other seeds were not run for the spur, so the slow corner's margin is within what another seed may take. A run before the lock rule and tracking checks of this release gave -42.07, -40.39 and -43.77 dBc. B settles at -9.8, -4.5 and -14.2 codes, so the DTC's delay bows above its line in the middle of the codes.
+Attempt 3 adds the bow term B q(r) to the code, fitted by the same sign-sign LMS (doc/notes/logic.md), and sets K and B to their mean over a last gear of 256 clocks. The spur sweep takes K and B from a cold start in every sweep channel. It met the row at every corner in the previous release (-43.61, -40.16 and -43.89 dBc, 0.16 dB of margin at slow). With this release's model, which takes the pump's charge gain as Icp (M8), the logic's bank code and trim (M7) and the pipelined accumulator, whose gain and bow words reach the codes four clocks after an update, the worst spur is -43.05 dBc at tt, -39.94 dBc at slow and -42.76 dBc at fast (runs of section 4), so the row is missed at slow by 0.06 dB. Each sweep channel runs one cold start, and seeds 2 and 3 at slow gave -39.90 and -40.22 dBc (section 4), so the slow figure lies at the limit with any seed. Averaging the last gear over 512 clocks gave -40.13, -39.92 and -40.00 dBc with seeds 1 to 3 at slow (hand runs on a copy), no better than the seed's spread, and was not kept. B settles at -9.9, -4.8 and -13.5 codes, so the DTC's delay bows above its line in the middle of the codes. What is left at slow is the DTC's INL beyond the square term and the K that the sign-sign LMS leaves on it (M9), which the constant-slope DTC was to remove (doc/notes/dtc.md).
 
 The margin rests on the model's view of the DTC, which takes its INL from every 32nd code (and code 1023) and interpolates between them, with the code loaded while the input is low. It leaves out the bit weights below 32 codes and the memory of the last edge. The dtc bench measures the channel P = 14 + 1/64 in its own order, with the code loaded at the output edge, and gives the tone left after a line and after a line and square term (channel_tone_ps and channel_tone_bow_ps, doc/notes/dtc.md). The transistor loop runs with B = 0, because its deck holds the bow word of the accumulator at 0.
 
@@ -230,11 +232,11 @@ The codes moved at tt and slow because the bench's own search kept a code whose 
 
 **M8. Icp taken as the DC current.** The model took Icp as the mean of the pump's up and down currents with the other detector input stopped. In lock both pulses last the reset pulse, and the loop sees the charge a period per second of error, which lies 1% above to 13% below the DC current over the channels' codes and vtune (doc/notes/charge_pump.md, section 5). The bench now runs the pump charge deck at each code and takes its slope as Icp. Against the clean-clone run of M1, which took the DC current, the bandwidth fell from 4.00 to 4.25 MHz to 3.61 to 4.00 MHz at tt and from 3.39 to 3.71 MHz to 3.01 to 3.44 MHz at slow, and rose from 4.20 to 4.36 MHz to 4.23 to 4.40 MHz at fast (runs of this change made before the bank order of M7, against the DC-current runs of that time). The bandwidth at slow now lies 0.014 MHz above the 3 MHz row, at P = 14.3. The worst fractional spur at slow moved from -40.16 to -39.69 dBc, so the row frac_spur is missed at slow, and the random jitter at slow rose from 0.525 to 0.556 ps. The charge runs raised the bench's CPU time from about 180 s to 371 to 464 s. Nothing else has been changed, and both rows stand.
 
-**M9. Gain residue above 0.1 % (three attempts, not met).** The plan asks the LMS to leave at most 0.1 % of gain residue, the slope in r that a least-squares fit of the calibrated timing error on 1, r and q(r) still finds. The bench's worst over its cold starts and sweep channels is 0.317 % at tt (P = 14.3), 0.197 % at slow and 0.217 % at fast (section 3). The attempts below ran the model's cold start (eleven channels, four seeds) on the parameters that the model bench fitted at each corner, with the controller changed on a copy of alloq/model/timeloop.py. The last gear's mean over 256 clocks, kept since the bow term came in, took the residue from 0.38 % to 0.12 % with the plan's parameters (doc/notes/logic.md).
+**M9. Gain residue above 0.1 % (three attempts, not met).** The plan asks the LMS to leave at most 0.1 % of gain residue, the slope in r that a least-squares fit of the calibrated timing error on 1, r and q(r) still finds. The bench's worst over its cold starts and sweep channels was 0.317, 0.197 and 0.217 % at tt, slow and fast in the previous release, and is 0.382, 0.316 and 0.337 % in this one (section 4). The rise came with the pipelined accumulator, whose gain and bow words reach the codes four clocks after an update instead of one or two (a model bench at tt with the mirror's delay set back to two clocks gave 0.274 % of gain error against 0.400 %, a hand run on a copy). The attempts below ran the model's cold start (eleven channels, four seeds) on the parameters that the model bench fitted at each corner in the previous release, with the controller changed on a copy of alloq/model/timeloop.py. The last gear's mean over 256 clocks, kept since the bow term came in, took the residue from 0.38 % to 0.12 % with the plan's parameters (doc/notes/logic.md).
 
 | Attempt | tt | slow | fast | Worst lock time |
 |---|---|---|---|---|
-| As built (last gear K / 4096, 256 clocks, mean) | 0.317 % | 0.153 % | 0.167 % | 17.42 us |
+| As built before the pipelined accumulator, 44 cold starts (last gear K / 4096, 256 clocks, mean) | 0.317 % | 0.153 % | 0.167 % | 17.42 us |
 | 1. Last gear run for 1024 clocks | 0.279 % | 0.220 % | 0.199 % | 23.56 us |
 | 2. Bow word with four more internal bits, its step shrinking with the gears | 0.322 % | 0.225 % | 0.192 % | 17.42 us |
 | 3. Sign-data LMS (the residue's upper 3 bits as regressor for K and q(r) - 2/3 for B), P = 14.3 and 13.7 at tt, two seeds | 0.363 % | | | 16.25 us |
