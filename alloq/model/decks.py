@@ -237,18 +237,14 @@ def pump_levels(code, vdd):
     return [f"vicp{k} icp{k} 0 {vdd if code >> k & 1 else 0}" for k in range(3)]
 
 
-def pump_current(header, netlist, vdd, code, vtune, lock=True):
-    """Detector and pump as in the pumpdet bench. The first run has aligned
-    edges and gives the pulse widths in lock, the next two stop one input
-    so that the hold source sees the up or the down current alone. Without
-    lock only the two current runs are made."""
-    lines = head("pump current and pulse width", header, netlist) + [
-        f".param refon=1 fbon={int(lock)}",
+def detector_and_pump(vdd, code, vtune):
+    """Supplies, edge drivers, detector, pump at a trim code and filter, the
+    pump's output held at vtune through 10 Ohm, as in the pumpdet bench.
+    The ref_src and fb_src sources are the caller's."""
+    return [
         f"vdd_pfd vdd_pfd 0 {vdd}",
         f"vdd_pump vdd_pump 0 {vdd}",
         f"vdd_drv vdd_drv 0 {vdd}",
-        f"vref_src ref_src 0 pulse(0 {{{vdd}*refon}} 0.2n 30p 30p 1.97n 4n)",
-        f"vfb_src fb_src 0 pulse(0 {{{vdd}*fbon}} 0.2n 30p 30p 1.97n 4n)",
         "rref_src ref_src ref_r 100",
         "rfb_src fb_src fb_r 100",
         "xref_d1 ref_i ref_r vdd_drv 0 sg13g2_inv_2",
@@ -264,8 +260,21 @@ def pump_current(header, netlist, vdd, code, vtune, lock=True):
         "xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1",
         f"vhold hold 0 {vtune:.6f}",
         "rhold hold out 10",
-        ".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
-        ".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
+        f".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
+        f".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
+    ]
+
+
+def pump_current(header, netlist, vdd, code, vtune, lock=True):
+    """Detector and pump as in the pumpdet bench. The first run has aligned
+    edges and gives the pulse widths in lock, the next two stop one input
+    so that the hold source sees the up or the down current alone. Without
+    lock only the two current runs are made."""
+    lines = head("pump current and pulse width", header, netlist) + [
+        f".param refon=1 fbon={int(lock)}",
+        f"vref_src ref_src 0 pulse(0 {{{vdd}*refon}} 0.2n 30p 30p 1.97n 4n)",
+        f"vfb_src fb_src 0 pulse(0 {{{vdd}*fbon}} 0.2n 30p 30p 1.97n 4n)",
+        *detector_and_pump(vdd, code, vtune),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -316,28 +325,9 @@ def pump_charge(header, netlist, vdd, code, vtune, skews=GAIN_SKEWS, settle=GAIN
                  f"tran 2p {stop:g} 0 6p",
                  f"wrdata charge_{index}.txt i(vhold) v(up) v(dn)"]
     lines = head("pump charge against edge skew", header, netlist) + [
-        f"vdd_pfd vdd_pfd 0 {vdd}",
-        f"vdd_pump vdd_pump 0 {vdd}",
-        f"vdd_drv vdd_drv 0 {vdd}",
         f"vref_src ref_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
         f"vfb_src fb_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
-        "rref_src ref_src ref_r 100",
-        "rfb_src fb_src fb_r 100",
-        "xref_d1 ref_i ref_r vdd_drv 0 sg13g2_inv_2",
-        "xref_d2 ref ref_i vdd_drv 0 sg13g2_inv_4",
-        "xfb_d1 fb_i fb_r vdd_drv 0 sg13g2_inv_2",
-        "xfb_d2 fb fb_i vdd_drv 0 sg13g2_inv_4",
-        *[f"vtrim{k} trim{k} 0 0" for k in range(6)],
-        *pump_levels(code, vdd),
-        "vpreset preset 0 0",
-        "xpfd ref fb up upb dn dnb sign trim5 trim4 trim3 trim2 trim1 trim0 vdd_pfd 0 pfd",
-        "xpump up upb dn dnb out preset icp2 icp1 icp0 vdd_pump 0 charge_pump",
-        "xlf out lf_vco 0 loop_filter",
-        "xsign_load sign_b sign vdd_drv 0 sg13g2_inv_1",
-        f"vhold hold 0 {vtune:.6f}",
-        "rhold hold out 10",
-        f".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
-        f".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
+        *detector_and_pump(vdd, code, vtune),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
