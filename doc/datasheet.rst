@@ -64,7 +64,7 @@ phase-domain model's sequence for the same start, is plotted in
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 5.57 ps
+     - 5.23 ps
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
@@ -72,19 +72,26 @@ phase-domain model's sequence for the same start, is plotted in
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.62, -0.61 MHz
+     - -1.62, -0.71 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 0.63 mV
+     - 0.64 mV
      - 2 mV (plan)
      - loop, tt
    * - Model against transistors on the 50 ps step, rms difference
-     - 5.65 % (tt), 13.94 % (slow), 8.38 % (fast)
+     - 5.59 % (tt), 13.56 % (slow), 8.28 % (fast)
      - 20 %
      - loop, tt over 40 cycles, slow and fast over ten
+   * - Loop-gain scale that fits the model's step response to the
+       transistors' (model with the logic's band, trim and gain word)
+     - 1.099 (tt), 0.868 (slow), 1.110 (fast)
+     - 0.85 to 1.15
+     - loop, tt over 40 cycles, slow and fast over ten; read against
+       reference edges that are still settling (finding_loop_reference_settling
+       in signoff/pending, doc/notes/loop.md section 12)
    * - Error after ten cycles from the 50 ps preset, count right
-     - 30.3 ps (slow), 15.7 ps (fast)
+     - 29.0 ps (slow), 15.7 ps (fast)
      -
      - loop, slow and fast
    * - Crossover and phase margin over the window, N = 27.4 to 28.6

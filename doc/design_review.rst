@@ -470,7 +470,16 @@ timing run of the logic and the loop bench, each on this release.
      - The step comparison passes a model 30 % off in bandwidth.
      - serious
      - A fitted loop-gain scale held to 0.85 to 1.15.
-     - ``loop`` prints ``step_gain_scale`` (to come).
+     - ``loop`` fits the scale of the model's Icp Kvco, with the band, trim
+       and gain word that the logic would choose and the pump's charge gain
+       as Icp, and the row ``step_gain_scale`` holds it at every corner:
+       1.099 at tt (40 cycles), 0.868 at slow and 1.110 at fast (ten cycles,
+       rows ``short_count`` and ``short_correction`` met), hand runs of this
+       release. The fit's standard error at slow is about 0.18, and the
+       reference buffer's edges still settle by 12 to 16 ps over the
+       compared cycles, which the model does not have, so the comparison
+       stands on the pending list until the buffer settles before the step
+       (doc/notes/loop.md, sections 12 and 17).
    * - H8
      - The model's pump trim is not the logic's.
      - serious

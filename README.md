@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release adds a bow term to the DTC code. The logic's code is r K / P + B q(r), and the same sign-sign LMS that fits the gain K fits B, so the square term of the variable-slope DTC's INL is taken out. With it the model's fractional spur, taken after a cold start in each of its twelve channels, is -43.6, -40.2 and -43.9 dBc at tt, slow and fast against the -40 dBc limit, with a thin margin at slow (doc/notes/model.md, M1). The lock detector now qualifies lock on the sign's balance over its window, the calibration's checks run while K tracks in lock, and the model's cold start runs eleven channels with four seeds. The code retimer registers both words on the logic clock again, so a word is valid long before the divider edge that selects it even with div ahead of ref by the whole DTC delay, and a P = 13.7 pattern runs through the transistor retimer and mmd at every corner. The mmd no longer stalls at the start of the loop at slow, which had kept the word register out of the previous release (doc/notes/mmd.md, F10), and the loop's presets take about a third less CPU. Over the last 20 of 40 reference cycles at tt the transistor loop, which runs with B = 0, stays within 5.57 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The figures that are not met yet, and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release checks the self-calibration against the cells as the netlists draw them. The logic now drives the oscillator's bank in the cell's convention, where a bit at 1 lowers the frequency, and sets the pump trim from one table of the bank code, and both the model and the logic bench drive their plant with those bits and that trim through a table of frequency against bank code. The accumulator is pipelined so that the logic closes at 125 MHz on the slow library (+1.24 ns of setup slack from Yosys and OpenSTA, no wires), and a calibration clears the offset loop's balance at its start. The model takes the pump's charge gain for small phase errors as Icp and the oscillator tank's noise with its windings on the core, and it ships with its fitted parameters and a command that prints one channel's figures without ngspice or the kit. The loop bench fits one loop-gain scale of the model to the transistor step response. Over the last 20 of 40 reference cycles at tt the transistor loop stays within 5.23 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The fractional spur now misses at slow by 0.06 dB and the DTC gain residue stays above the plan's 0.1 %, and these, with the other figures not met yet and the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,13 +26,14 @@ The table gives each figure with the run that made it and its source: schematic 
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 5.57 ps | 25 ps | loop, schematic |
+| Lock error, last 20 of 40 cycles, tt | 5.23 ps | 25 ps | loop, schematic |
 | Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.62 and -0.61 MHz | | loop, schematic |
-| C1 less vtune over the last five cycles, tt | 4.3 mV | | loop, schematic |
-| Second harmonic on the pump node, peak to peak, tt | 0.63 mV | | loop, schematic |
-| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 5.65 / 13.94 / 8.38 % | 20 % | loop, schematic and model |
-| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 30.3 / 50 to 15.7 ps | | loop, schematic |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.62 and -0.71 MHz | | loop, schematic |
+| C1 less vtune over the last five cycles, tt | 4.4 mV | | loop, schematic |
+| Second harmonic on the pump node, peak to peak, tt | 0.64 mV | | loop, schematic |
+| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 5.59 / 13.56 / 8.28 % | 20 % | loop, schematic and model |
+| Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast (reference edges still settling, signoff/pending) | 1.099 / 0.868 / 1.110 | 0.85 to 1.15 | loop, schematic and model |
+| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 29.0 / 50 to 15.7 ps | right count, below 40 ps | loop, schematic |
 | Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
@@ -112,12 +113,12 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 3123 s (40-cycle run 2492 s), slow 1311 s and fast 1578 s (ten cycles) | tt, slow, fast | 6012 s |
+| loop | 2938 s (40-cycle run 2299 s), slow 1314 s and fast 1563 s (ten cycles) | tt, slow, fast | 5815 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
 | mmd | 367 s, slow 362 s, fast 419 s | tt, slow, fast | 1148 s |
 | vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
 | dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
-| model | 185 s, slow 181 s, fast 182 s, and about 25 s of Python each | tt, slow, fast | about 620 s |
+| model | 334 s, slow 313 s, fast 390 s, and about 25 s of Python each | tt, slow, fast | about 1110 s |
 | pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
 | pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
 | retimer | 267 s, slow 297 s, fast 401 s | tt, slow, fast | 965 s |
@@ -125,8 +126,8 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | refbuf | 95 s, slow 97 s, fast 92 s | tt, slow, fast | 284 s |
 | vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
 | divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
-| bias, logic | 7 and 16 s | bias at tt, slow, fast | 37 s |
-| faults (model bench and bias bench at three corners, logic bench) | | | about 680 s |
-| Sum | | | about 244 CPU minutes |
+| bias, logic | 7 and 35 s | bias at tt, slow, fast | 56 s |
+| faults (model bench and bias bench at three corners, logic bench) | | | about 1170 s |
+| Sum | | | about 257 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 68 minutes of wall time on a clean clone of this release on 8 cores. The sum is about 244 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. The loop's presets take about a third less CPU than before (doc/notes/bench_time.md, section 8), but the retimer's word register makes the 40-cycle run longer (2492 s against 1397 s in the previous release's `.ci/run`), the retimer_p137 bench adds 20 minutes, and the repaired mmd's bench with its duty window adds 3. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (52 minutes in `.ci/run`, of which the 40-cycle run takes 42, and 41 minutes in a hand run), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before this release's preset decks).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took CI_WALL minutes of wall time on a clean clone of this release on 8 cores. The sum is about 257 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. This release's model bench sweeps the oscillator over its 16 bank codes and runs the pump's charge deck, which take it from about 185 s to 313 to 390 s of decks a corner. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (49 minutes in a hand run of this release, of which the 40-cycle run takes 38), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).

@@ -354,6 +354,6 @@ The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the mo
 | step_gain_scale with the pump's charge gain as Icp, clean-clone run | 1.126 | 0.852 | 1.108 |
 | step_gain_scale with the pump's charge gain as Icp, runs without the mmd repair | 1.131 | 0.842 | 1.110 |
 
-At tt and fast the scale lies inside the row, and at slow it does not (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges. The stored vectors show that the fb edge itself was early. Against the last rising edge of the mmd's input clock (period T_in of 279.6 ps), every other compared fb edge lies within 2.5 ps of where r T_in puts it, with the residue r stepping by 0.3 from 0.7 at the first compared edge. At cycle 3 (r = 0.3, code about 106 at K / P = 352.3, modulus 14 after a cycle of 15) the fb edge came 17.3 ps early, and at cycle 6 (r = 0.2, code about 70, modulus 15) 9.3 ps early (clean-clone run, 18.7 and 10.2 ps in the runs without the mmd repair). Cycle 9 (r = 0.1, modulus 15) shows no dip. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs, smooth through codes 40, 80 and 119), too small for them. The runs keep no code, mmd or retimer vectors, so whether the mmd or the DTC made the early edge cannot be told. At tt the same count puts every one of the 40 fb edges within 4 ps of the pattern. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
+The loop bench with the fit, the logic's pump trim (code 1 at every corner) and the charge gain as Icp printed 1.099 at tt (40 cycles, step_error_pct 5.59 %, lock_error_ps 5.233), 0.868 at slow (13.56 %, 50 to 29.0 ps in ten cycles) and 1.110 at fast (8.28 %, 50 to 15.7 ps), hand runs of `signoff sim signoff/alloq.toml loop --corner CORNER --samples 0` on this release (schematic). The row holds at every corner in those runs, though at slow only by 0.018 with a standard error of about 0.18. On the stored runs of the earlier release the scale at slow was outside the row, as the table gives (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges. The stored vectors show that the fb edge itself was early. Against the last rising edge of the mmd's input clock (period T_in of 279.6 ps), every other compared fb edge lies within 2.5 ps of where r T_in puts it, with the residue r stepping by 0.3 from 0.7 at the first compared edge. At cycle 3 (r = 0.3, code about 106 at K / P = 352.3, modulus 14 after a cycle of 15) the fb edge came 17.3 ps early, and at cycle 6 (r = 0.2, code about 70, modulus 15) 9.3 ps early (clean-clone run, 18.7 and 10.2 ps in the runs without the mmd repair). Cycle 9 (r = 0.1, modulus 15) shows no dip. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs, smooth through codes 40, 80 and 119), too small for them. The runs keep no code, mmd or retimer vectors, so whether the mmd or the DTC made the early edge cannot be told. At tt the same count puts every one of the 40 fb edges within 4 ps of the pattern. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
 
 The model took the pump's DC current (180.1 uA at code 0 at slow). The pump's charge gain for errors of up to 50 ps, at each run's code and preset vtune, is 0.982, 0.947 and 1.010 of it at tt, slow and fast (doc/notes/charge_pump.md, section 5), and both benches now take the gain. With it the scale becomes 1.126, 0.852 and 1.108 on the clean-clone runs, so the pump's small-signal gain accounts for about a quarter of the shortfall at slow. A line through the oscillator's frequency in each cycle (from the mmd clock) against the mean varactor node over that cycle, in the loop waveforms of the clean-clone run, gave 368 MHz/V at slow against the preset's 331 MHz/V (300 and 266 MHz/V at tt and fast against 315 and 289). The line also takes in any drift of the oscillator over the run, but it gives no sign that the loop's Kvco is lower than the model's at slow. The rest of the shortfall at slow comes with the lost first fb edge, after which the pump's charge departs from its settled value for more than 30 ns, and at every corner the step is read against reference edges that are still settling (section 12). Neither is in the model. A count of the filter's charge from the same waveforms (fitted C1, C2 and C3 times their node voltages, each averaged over the 1.3 ns before a comparison) gave 0.74 to 0.78 of the DC current at tt, where the fit gives a loop faster than the model, so that count is not used. The scripts of these checks were hand scripts and are not kept.
