@@ -71,7 +71,7 @@ The model rows come from one run of the model bench at each corner. The settle f
 
 ## 3. Set-up
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang and OpenSTA (`sta`) for the timing run of the logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
 
 Two commands are needed. The first builds the sizing tables and the co-simulated logic, and the second runs the tests and `signoff run` on each configuration in `signoff/`.
 
