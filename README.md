@@ -113,12 +113,12 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 2938 s (40-cycle run 2299 s), slow 1314 s and fast 1563 s (ten cycles) | tt, slow, fast | 5815 s |
+| loop | 2619 s (40-cycle run 2072 s), slow 1130 s and fast 1343 s (ten cycles) | tt, slow, fast | 5092 s |
 | quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
 | mmd | 367 s, slow 362 s, fast 419 s | tt, slow, fast | 1148 s |
 | vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
 | dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
-| model | 334 s, slow 313 s, fast 390 s, and about 25 s of Python each | tt, slow, fast | about 1110 s |
+| model | 326 s, slow 279 s, fast 290 s, and about 25 s of Python each | tt, slow, fast | about 970 s |
 | pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
 | pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
 | retimer | 267 s, slow 297 s, fast 401 s | tt, slow, fast | 965 s |
@@ -127,7 +127,7 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
 | divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
 | bias, logic | 7 and 35 s | bias at tt, slow, fast | 56 s |
-| faults (model bench and bias bench at three corners, logic bench) | | | about 1170 s |
-| Sum | | | about 257 CPU minutes |
+| faults (model bench and bias bench at three corners, logic bench) | | | about 1100 s (654 s of wall time in `.ci/run`) |
+| Sum | | | about 242 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took CI_WALL minutes of wall time on a clean clone of this release on 8 cores. The sum is about 257 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. This release's model bench sweeps the oscillator over its 16 bank codes and runs the pump's charge deck, which take it from about 185 s to 313 to 390 s of decks a corner. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (49 minutes in a hand run of this release, of which the 40-cycle run takes 38), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 62 minutes of wall time on a clean clone of this release on 8 cores. The sum is about 242 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. This release's model bench sweeps the oscillator over its 16 bank codes and runs the pump's charge deck, which take it from about 185 s to 279 to 326 s of decks a corner in `.ci/run`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (44 minutes in `.ci/run`, of which the 40-cycle run takes 35, and 49 minutes in a hand run beside other runs), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).
