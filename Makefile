@@ -10,10 +10,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := build/tables/lv_nmos.csv build/tables/lv_pmos.csv build/tables/cells.csv
 LOGIC  := build/rtl/loop_logic.vvp build/rtl/control.vvp
 RTL    := $(wildcard rtl/*.sv)
+GDS    := build/gds/quad_divider.gds
 
-.PHONY: all tables rtl logic-timing test pytest signoff behavioural settle plots clean
+.PHONY: all tables rtl layout logic-timing test pytest signoff behavioural settle plots clean
 
-all: tables rtl
+all: tables rtl layout
 
 # -----------------------------------------------------------------------------
 # Sizing tables from the kit
@@ -44,6 +45,15 @@ build/rtl/control.vvp: $(RTL)
 # synthesis onto the slow library and setup timing at 125 MHz, under a minute
 logic-timing:
 	$(PYTHON) scripts/logic_timing.py
+
+# -----------------------------------------------------------------------------
+# Layout of the quadrature divider
+# -----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): layout/quad_divider.py
+	$(PYTHON) layout/quad_divider.py --out $@
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -79,7 +89,8 @@ settle: all
 	        --out build/signoff/settle_$$corner || exit 1; \
 	done
 
-plots:
+plots: layout
+	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/quad_divider_layout.png
 	$(PYTHON) scripts/plot_tuning.py $(RUNS)/vco/tt/vco_tuning.txt --out doc/plots/tuning_curves.png
 	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/tt doc/plots/lock_transient.png
 	$(PYTHON) -m alloq.model.plot $(RUNS)/model/tt/phase_noise.txt --out doc/plots/phase_noise.png

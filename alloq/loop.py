@@ -84,12 +84,13 @@ LATE_STOP = 64e-9
 # The loop deck holds the pump node at the preset for HOLD_CYCLES reference
 # periods from the first comparison, so that the oscillator's amplitude and
 # bias have settled when the loop starts. The first fb edge is found with
-# the reference held until HOLD_REFERENCE. It comes at 6.47, 5.70 and
-# 5.09 ns at tt, slow and fast without the retimer's word register and at
-# 6.58 ns at tt with it (first-edge runs, doc/notes/bench_time.md and
-# doc/notes/code_retimer.md), so the hold leaves 2 ns beyond the latest.
+# the reference held until HOLD_REFERENCE. With the extracted divider it
+# comes at 6.83, 10.20 and 5.48 ns at tt, slow and fast, because at slow the
+# divider and its converter give the mmd a clock only from 3.3 ns
+# (first-edge runs, doc/notes/layout.md), so the hold leaves 2 ns beyond
+# the latest.
 HOLD_CYCLES = 2
-HOLD_REFERENCE = 8.5e-9
+HOLD_REFERENCE = 12.5e-9
 
 # The first-edge run stops once the buffer's first falling edge has come,
 # 0.18 to 0.23 ns after the sine starts.

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-TITLE = "Lock at P = 14.3 (7.15 GHz), transistor loop, schematic, tt"
+TITLE = "Lock at P = 14.3 (7.15 GHz), transistor loop with the extracted divider, tt"
 VTUNE = "v(vtune)"
 
 
