@@ -17,11 +17,11 @@ phases at 3.425 to 3.575 GHz to four lane buffers. A TSPC multi-modulus
 divider and a 10-bit DTC close the loop, and a first-order accumulator in the
 125 MHz logic gives the modulus and the DTC code of each reference cycle.
 
-Every figure below names the run that made it. Sections 3 to 5 come from
-schematic netlists (kit devices, junction areas, estimated wire loads) and
-section 6 from the phase-domain model fitted to block runs of its bench. No
-figure comes from an extracted layout yet. A row marked *open* is listed in
-``signoff/pending``.
+Every figure below names the run that made it. Sections 3, 4 and 6 come from
+schematic netlists (kit devices, junction areas, estimated wire loads) in
+which the quadrature divider is its extracted layout, section 5 from the
+drawn divider, and section 7 from the phase-domain model fitted to block
+runs of its bench. A row marked *open* is listed in ``signoff/pending``.
 
 2. Frequency plan
 =================
@@ -50,7 +50,8 @@ The frequency plan is given in the table below.
 ======================
 
 The table gives the whole transistor loop. Its source is the ``loop`` bench
-(``signoff sim signoff/alloq.toml loop --corner CORNER``, schematic), at
+(``signoff sim signoff/alloq.toml loop --corner CORNER``, schematic with the
+extracted divider), at
 P = 14.3 (7.15 GHz) with a 50 ps initial phase error after the preset hold,
 40 cycles at tt and ten at slow and fast. The lock transient at tt, with the
 phase-domain model's sequence for the same start, is plotted in
@@ -64,7 +65,7 @@ phase-domain model's sequence for the same start, is plotted in
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 5.23 ps
+     - 7.70 ps (5.35 ps with every cell as its schematic)
      - 25 ps
      - loop, tt
    * - Supply power of every analog cell with the lane buffers
@@ -72,26 +73,26 @@ phase-domain model's sequence for the same start, is plotted in
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.62, -0.71 MHz
+     - -1.89, -0.96 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 0.64 mV
+     - 0.65 mV
      - 2 mV (plan)
      - loop, tt
    * - Model against transistors on the 50 ps step, rms difference
-     - 5.59 % (tt), 13.56 % (slow), 8.28 % (fast)
+     - 9.87 % (tt), 21.14 % (slow, missed, open), 8.72 % (fast)
      - 20 %
      - loop, tt over 40 cycles, slow and fast over ten
    * - Loop-gain scale that fits the model's step response to the
        transistors' (model with the logic's band, trim and gain word)
-     - 1.099 (tt), 0.868 (slow), 1.110 (fast)
+     - 1.254 (tt), 1.584 (slow), 1.153 (fast), missed (open)
      - 0.85 to 1.15
      - loop, tt over 40 cycles, slow and fast over ten; read against
-       reference edges that are still settling (finding_loop_reference_settling
-       in signoff/pending, doc/notes/loop.md section 12)
+       a reference and an oscillator that are still settling
+       (doc/notes/loop.md, sections 12 and 18)
    * - Error after ten cycles from the 50 ps preset, count right
-     - 29.0 ps (slow), 15.7 ps (fast)
+     - 22.4 ps (slow), 14.5 ps (fast)
      -
      - loop, slow and fast
    * - Crossover and phase margin over the window, N = 27.4 to 28.6
@@ -108,8 +109,11 @@ phase-domain model's sequence for the same start, is plotted in
 =========
 
 The block figures below come from ``signoff sim signoff/alloq.toml BENCH
---corner CORNER`` (schematic). Where a corner is not named, the figure is at
-tt.
+--corner CORNER`` (schematic, with the extracted divider in the vco, divider
+and quadrature benches). The benches without the divider were not run again
+for this release, because their decks and netlists are unchanged, and their
+figures come from the runs of the previous release. Where a corner is not
+named, the figure is at tt.
 
 .. list-table::
    :header-rows: 1
@@ -122,32 +126,32 @@ tt.
      - Bench
    * - vco_core
      - Lowest and highest frequency, vtune 0.30 to 0.84 V through the loop filter
-     - 6.532, 7.512 GHz
-     - 6.335, 7.372 GHz
-     - 6.744, 7.689 GHz
+     - 6.525, 7.502 GHz
+     - 6.328, 7.361 GHz
+     - 6.738, 7.681 GHz
      - vco
    * - vco_core
      - Smallest overlap of adjacent codes
      - 91.0 MHz
-     - 95.9 MHz
-     - 80.1 MHz
+     - 95.5 MHz
+     - 80.3 MHz
      - vco
    * - vco_core
      - Largest bank step
-     - 59.2 MHz
-     - 62.2 MHz
-     - 61.5 MHz
+     - 59.1 MHz
+     - 62.0 MHz
+     - 61.4 MHz
      - vco
    * - vco_core
      - Kvco over the window
      - 265 to 292 MHz/V
-     - 278 to 327 MHz/V
+     - 276 to 325 MHz/V
      - 246 to 269 MHz/V
      - vco
    * - vco_core
      - Start from a 10 uV disturbance
      - 3.6 ns
-     - 7.3 ns
+     - 7.4 ns
      - 2.8 ns
      - vco
    * - vco_core
@@ -254,27 +258,27 @@ tt.
      - mmd
    * - cml_to_cmos
      - Duty over the oscillator drive range at 6.85 and 7.15 GHz, power
-     - 49.72 to 49.93 %, 0.71 mW
-     - 50.75 to 51.15 %, 0.51 mW
-     - 49.63 to 49.89 %, 0.97 mW
+     - 49.61 to 49.96 %, 0.70 mW
+     - 50.37 to 51.19 %, 0.50 mW
+     - 49.74 to 49.86 %, 0.97 mW
      - divider
    * - quad_divider
      - Quadrature error at the lane outputs, nominal devices
+     - 0.003 deg
      - 0.006 deg
-     - 0.007 deg
-     - 0.004 deg
+     - 0.002 deg
      - quadrature
    * - quad_divider
      - Quadrature error and duty, 30 mismatch samples
-     - 0.57 deg, 49.12 to 50.70 %
+     - 0.88 deg, 48.82 to 50.97 %
      -
      -
      - quadrature
    * - lane_buffer
      - Differential output swing into 100 fF
-     - 0.37 V
-     - 0.25 V
-     - 0.40 V
+     - 0.34 V
+     - 0.21 V
+     - 0.38 V
      - divider
    * - code_retimer
      - Capture errors over the word pattern
@@ -343,7 +347,118 @@ tt.
      - 5.9 pA, 23.8 fF
      - vtune_monitor
 
-5. Modes and start-up
+5. Quadrature divider
+=====================
+
+The CML divide-by-2 is the one drawn block (``layout/quad_divider.py``,
+``doc/notes/layout.md``, picture in ``doc/plots/quad_divider_layout.png``).
+Its two latches stand in mirrored columns with interdigitated pairs and end
+dummies inside a substrate ring, and its extraction (capacitance only)
+stands in for the schematic in every bench and in the transistor loop. The
+table gives its pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer, place
+     - Function
+   * - clkp, clkn
+     - TopMetal1, bottom edge
+     - oscillator drains, AC-coupled through 12 um MIM caps inside the cell
+   * - ip, in, qp, qn
+     - Metal3, top edge
+     - I and Q, CML, to the four lane buffers and the two converters
+   * - ibias
+     - Metal2, left edge
+     - sinks 100 uA from the bias cell
+   * - vdd, vss
+     - Metal3, 2 um straps on the left (vdd) and right (vss) edges
+     - 1.2 V supply, substrate ring
+
+The table gives the divider's figures. The rows marked quad_divider come
+from ``signoff run signoff/quad_divider.toml`` (extracted layout, the divider
+alone with 0.235 V on each drain and 75 fF on every output), the others from
+``signoff sim signoff/alloq.toml BENCH --corner CORNER`` (extracted divider,
+lane buffers, converters and bias cell as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Bench
+   * - Division at 6.85 and 7.15 GHz
+     - right
+     - right
+     - right
+     - right
+     - quad_divider
+   * - Supply power at 7.0 GHz
+     - 5.34 mW
+     - 4.42 mW
+     - 6.07 mW
+     - 6 mW (plan)
+     - quad_divider
+   * - Supply current at 7.0 GHz, the 100 uA bias current not included
+     - 4.45 mA
+     - 3.88 mA
+     - 4.82 mA
+     -
+     - quad_divider
+   * - Area within the cell boundary
+     - 3101 um2 (43.5 by 71.3 um)
+     -
+     -
+     -
+     - quad_divider (LVS)
+   * - DRC with the kit's deck, LVS against ``netlists/quad_divider.sp``
+     - no violation, match
+     -
+     -
+     - no violation, match
+     - quad_divider
+   * - Quadrature error at the lane outputs, nominal devices
+     - 0.003 deg
+     - 0.006 deg
+     - 0.002 deg
+     - 2.5 deg
+     - quadrature
+   * - Duty cycle at the lane outputs, nominal devices
+     - 49.96 %
+     - 49.96 %
+     - 49.95 %
+     - 48 to 52 %
+     - quadrature
+   * - Quadrature error, worst of 30 mismatch samples
+     - 0.88 deg
+     -
+     -
+     - 2.5 deg
+     - quadrature
+   * - Duty cycle, 30 mismatch samples
+     - 48.82 to 50.97 %
+     -
+     -
+     - 48 to 52 %
+     - quadrature
+   * - Quadrature error from the divider's mismatch, 3 sigma
+     - 0.90 deg
+     -
+     -
+     - 1 deg (plan)
+     - scripts/quad_matching.py (schematic)
+   * - Lane swing into 100 fF, peak differential
+     - 0.343 V
+     - 0.208 V
+     - 0.381 V
+     -
+     - divider
+
+6. Modes and start-up
 =====================
 
 The control logic (``rtl/``) runs the start-up sequence: reset, bias settle,
@@ -364,7 +479,7 @@ which is not built yet). The transistor loop of section 3 runs in the
 fractional mode from preset band, vtune, pump trim and gain word, with the
 accumulator acting through d_cosim.
 
-6. Phase-domain model
+7. Phase-domain model
 =====================
 
 The phase-domain model (``alloq/model/``) is fitted at each corner to block
@@ -375,8 +490,8 @@ with its gate and source windings on the core, of the pump, the filter, the
 reference buffer and the DTC ramp, the pump's charge gain for small phase
 errors at the trim that the logic sets, and the DTC's code sweep. Every figure
 in the table comes from the model and its block runs, one run of ``signoff sim
-signoff/alloq.toml model --corner CORNER`` on the schematic netlists at each
-corner. Random jitter and phase noise are estimates from .noise and simulated
+signoff/alloq.toml model --corner CORNER`` on the schematic netlists, with
+the extracted divider on the oscillator, at each corner. Random jitter and phase noise are estimates from .noise and simulated
 sensitivities, because ngspice devices are silent in transient runs. The
 method and its limits are given in ``doc/notes/model.md``.
 
@@ -396,24 +511,24 @@ of one channel and draws its phase noise by source.
      - Limit
    * - Random jitter, 10 kHz to 100 MHz, P = 14 (estimate)
      - 0.36 ps
-     - 0.54 ps
+     - 0.53 ps
      - 0.25 ps
      - 1.5 ps at slow, 1.1 ps stretch
    * - Oscillator figure of merit at 1 MHz (estimate)
      - 188.0 dB
-     - 184.7 dB
-     - 189.8 dB
+     - 184.8 dB
+     - 189.9 dB
      - 174 dB stretch
    * - Worst fractional spur, twelve channels after their own cold starts
-     - -43.05 dBc
-     - -39.94 dBc (missed)
-     - -42.76 dBc
+     - -43.08 dBc
+     - -39.70 dBc (missed)
+     - -44.07 dBc
      - -40 dBc
    * - DTC gain residue left by the LMS, worst of 44 cold starts and twelve
        sweep channels
      - 0.38 % (missed)
-     - 0.32 % (missed)
-     - 0.34 % (missed)
+     - 0.22 % (missed)
+     - 0.31 % (missed)
      - 0.1 % (plan)
    * - DTC range, code 0 to 1023
      - 488.1 ps
@@ -421,25 +536,25 @@ of one channel and draws its phase noise by source.
      - 301.5 ps
      - 292 ps
    * - Bandwidth, P = 13.7 to 14.3, with the logic's pump trim
-     - 3.95 to 4.55 MHz
-     - 3.68 to 4.30 MHz
-     - 4.04 to 4.59 MHz
+     - 3.88 to 4.52 MHz
+     - 3.56 to 4.27 MHz
+     - 4.33 to 4.68 MHz
      - 3 to 5 MHz
    * - Phase margin, P = 13.7 to 14.3
-     - 59.1 to 59.6 deg
-     - 51.5 to 53.3 deg
-     - 59.1 to 59.3 deg
+     - 59.2 to 59.7 deg
+     - 51.6 to 53.6 deg
+     - 59.3 to 59.3 deg
      - 45 deg
    * - Lock from cold start, worst of eleven channels and four seeds
      - 17.13 us
-     - 17.10 us
-     - 17.48 us
+     - 17.09 us
+     - 17.62 us
      - 30 us
    * - DTC gain error after LMS against a line and square term, worst of 44
        cold starts
-     - 0.291 %
-     - 0.264 %
-     - 0.373 %
+     - 0.282 %
+     - 0.176 %
+     - 0.345 %
      - 2 %
 
 The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
@@ -447,8 +562,13 @@ The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``
 most of the jitter. The DTC's INL bows by 4.6 ps peak to peak over the codes
 of the worst channel at tt, and the logic's bow word takes the square term of
 it out. What is left of the INL, with the gain that the sign-sign LMS leaves
-on it, holds the fractional spur at the limit at slow: -39.94 dBc with the
-cold starts' seed 1, and -39.90 and -40.22 dBc with seeds 2 and 3, so the row
-is missed at slow by 0.06 dB and stands on the pending list. The spur is taken
+on it, holds the fractional spur at the limit at slow: -39.70 dBc with the
+cold starts' seed 1, so the row is missed at slow by 0.30 dB and stands on the
+pending list. With the schematic divider of the previous release the same
+run gave -39.94 dBc, and seeds 2 and 3 -39.90 and -40.22 dBc. The model's
+oscillator runs now carry the extracted divider, whose clock input holds more
+wiring than the schematic's estimate (the vco bench's range moved 6 to 11 MHz
+lower), and the cause of the 0.24 dB within the spur sweep was not traced
+further. The spur is taken
 from the DTC's INL at every 32nd code, so finer bit weights and the memory of
 the last edge are not in it (``doc/notes/model.md``, M1).

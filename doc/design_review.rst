@@ -434,12 +434,14 @@ timing run of the logic and the loop bench, each on this release.
        ``channel_tone_bow_ps`` (0.24, 2.55 and 0.21 ps). The model's spur
        sweep takes K and B from a cold start in each of its channels and
        prints ``dtc_gain_residue_pct`` (up to 0.28, 0.18 and 0.16 % at tt,
-       slow and fast in the previous release). In this release the row
-       ``dtc_gain_residue`` holds it to 0.1 %: 0.382, 0.316 and 0.337 %,
-       missed after three recorded attempts (doc/notes/model.md, M9), and
-       ``frac_spur`` misses at slow by 0.06 dB with the pump's charge gain
-       in the model (-43.05, -39.94 and -42.76 dBc, M1). Both stand on the
-       pending list.
+       slow and fast two releases ago). The row ``dtc_gain_residue`` holds
+       it to 0.1 %: 0.382, 0.316 and 0.337 % in the previous release, missed
+       after three recorded attempts (doc/notes/model.md, M9), and 0.376,
+       0.220 and 0.308 % with the extracted divider in this release.
+       ``frac_spur`` missed at slow by 0.06 dB with the pump's charge gain
+       in the model (-43.05, -39.94 and -42.76 dBc, M1), and misses by
+       0.30 dB with the extracted divider (-43.08, -39.70 and -44.07 dBc).
+       Both stand on the pending list.
    * - H4
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious

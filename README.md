@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release checks the self-calibration against the cells as the netlists draw them. The logic now drives the oscillator's bank in the cell's convention, where a bit at 1 lowers the frequency, and sets the pump trim from one table of the bank code, and both the model and the logic bench drive their plant with those bits and that trim through a table of frequency against bank code. The accumulator is pipelined so that the logic closes at 125 MHz on the slow library (+1.24 ns of setup slack from Yosys and OpenSTA, no wires), and a calibration clears the offset loop's balance at its start. The model takes the pump's charge gain for small phase errors as Icp and the oscillator tank's noise with its windings on the core, and it ships with its fitted parameters and a command that prints one channel's figures without ngspice or the kit. The loop bench fits one loop-gain scale of the model to the transistor step response. Over the last 20 of 40 reference cycles at tt the transistor loop stays within 5.23 ps of aligned edges, against the 25 ps limit (row `lock_tt`). The fractional spur now misses at slow by 0.06 dB and the DTC gain residue stays above the plan's 0.1 %, and these, with the other figures not met yet and the parts of the specification not built yet, are listed in `signoff/pending`.
+This release draws the quadrature divider. A short gdstk script lays it out on the kit's layers, with its two latches in mirrored columns of interdigitated pairs with end dummies, inside a substrate ring (`layout/quad_divider.py`, built by `make`, doc/notes/layout.md). The kit's KLayout deck finds no violation in it, Magic and netgen match it to its schematic, and the divider alone divides the channel range at every corner from its extraction (`signoff/quad_divider.toml`, which also plants a layout fault that LVS catches). Every bench of `signoff/alloq.toml` and the transistor loop simulate that extraction (capacitance only) in place of the schematic. A matching budget from the kit's mismatch models gives the divider 0.90 degrees of quadrature error at 3 sigma against the plan's 1 degree, and over 30 mismatch samples at tt the extracted divider and the lane buffers reach 0.88 degrees against the 2.5 degree limit. Over the last 20 of 40 reference cycles at tt the transistor loop with the extracted divider stays within 7.70 ps of aligned edges, against the 25 ps limit (row `lock_tt`, 5.35 ps with the schematic divider). Its comparison with the model moved: the fitted loop-gain scale leaves its row at every corner and the step difference misses at slow. At tt the extracted run departs from the schematic one as a loop answers a slow frequency drift, and the oscillator's drift in the preset runs grew from 1.33 to 1.67 MHz, while at slow the known one-cycle dips deepened (doc/notes/loop.md, section 18). These rows, the fractional spur at slow, the DTC gain residue and the other figures not met yet, with the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -22,43 +22,49 @@ The diagram shows the signal path with the cell names of the netlists.
 
 ## 2. Results
 
-The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads) or model (the phase-domain model fitted to block runs of its own bench at the same corner). No figure comes from an extracted layout yet. The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER`, and the same benches run in `signoff run`.
+The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads), with the quadrature divider taken from its extracted layout wherever a bench holds it, extracted (the divider alone, from its layout) or model (the phase-domain model fitted to block runs of its own bench at the same corner, those runs also on the extracted divider). The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER` and, for the divider alone, `signoff run signoff/quad_divider.toml`, and the same benches run in `signoff run`. The benches that hold the divider (loop, model, vco, quadrature, divider and the divider alone) were run for this release. The other benches and their netlists are unchanged, and their figures come from the runs of the previous release.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 5.23 ps | 25 ps | loop, schematic |
-| Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.62 and -0.71 MHz | | loop, schematic |
-| C1 less vtune over the last five cycles, tt | 4.4 mV | | loop, schematic |
-| Second harmonic on the pump node, peak to peak, tt | 0.64 mV | | loop, schematic |
-| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 5.59 / 13.56 / 8.28 % | 20 % | loop, schematic and model |
-| Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast (reference edges still settling, signoff/pending) | 1.099 / 0.868 / 1.110 | 0.85 to 1.15 | loop, schematic and model |
-| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 29.0 / 50 to 15.7 ps | right count, below 40 ps | loop, schematic |
+| Lock error, last 20 of 40 cycles, tt | 7.70 ps | 25 ps | loop, schematic with the extracted divider |
+| Lock error, last 20 of 40 cycles, tt, every cell as its schematic | 5.35 ps | 25 ps | loop (`--schematic`), schematic |
+| Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic with the extracted divider |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.89 and -0.96 MHz | | loop, schematic with the extracted divider |
+| C1 less vtune over the last five cycles, tt | 5.3 mV | | loop, schematic with the extracted divider |
+| Second harmonic on the pump node, peak to peak, tt | 0.65 mV | | loop, schematic with the extracted divider |
+| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 9.87 / 21.14 (missed) / 8.72 % | 20 % | loop, schematic with the extracted divider, and model |
+| Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast (reference and oscillator still settling, signoff/pending) | 1.254 / 1.584 / 1.153 (missed) | 0.85 to 1.15 | loop, schematic with the extracted divider, and model |
+| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 22.4 / 50 to 14.5 ps | right count, below 40 ps | loop, schematic with the extracted divider |
 | Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
-| Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.532 to 7.512 / 6.335 to 7.372 / 6.744 to 7.689 GHz | 6.85 to 7.15 GHz | vco, schematic |
-| Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.9 / 80.1 MHz | 0 MHz | vco, schematic |
-| Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.54 / 0.25 ps | 1.5 ps | model, model |
-| Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate), tank noise with its windings on the core | 188.0 / 184.7 / 189.8 dB | 174 dB (stretch) | model, model |
+| Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.525 to 7.502 / 6.328 to 7.361 / 6.738 to 7.681 GHz | 6.85 to 7.15 GHz | vco, schematic |
+| Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.5 / 80.3 MHz | 0 MHz | vco, schematic |
+| Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.53 / 0.25 ps | 1.5 ps | model, model |
+| Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate), tank noise with its windings on the core | 188.0 / 184.8 / 189.9 dB | 174 dB (stretch) | model, model |
 | Reference spur, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
 | Reference spur, worst of 20 mismatch samples, tt | -53.2 dBc | -42 dBc | pfdcp, schematic |
-| Worst fractional spur, twelve channels each after its own cold start, tt / slow / fast | -43.05 / -39.94 (missed) / -42.76 dBc | -40 dBc | model, model |
-| DTC gain residue left by the LMS, worst of 44 cold starts and twelve sweep channels, tt / slow / fast | 0.38 / 0.32 / 0.34 % (missed) | 0.1 % (row of the plan) | model, model |
-| Bandwidth, P = 13.7 to 14.3, with the logic's pump trim and the pump's charge gain, tt / slow / fast | 3.95 to 4.55 / 3.68 to 4.30 / 4.04 to 4.59 MHz | 3 to 5 MHz | model, model |
-| Phase margin, tt / slow / fast | 59.1 / 51.5 / 59.1 deg (least) | 45 deg | model, model |
-| Lock from cold start on the logic's bank bits and trim, worst of eleven channels and four seeds, tt / slow / fast | 17.13 / 17.10 / 17.48 us | 30 us | model, model |
-| DTC gain error after LMS against a line and square term, worst of 44 cold starts, tt / slow / fast | 0.29 / 0.26 / 0.37 % | 2 % | model, model |
+| Worst fractional spur, twelve channels each after its own cold start, tt / slow / fast | -43.08 / -39.70 (missed) / -44.07 dBc | -40 dBc | model, model |
+| DTC gain residue left by the LMS, worst of 44 cold starts and twelve sweep channels, tt / slow / fast | 0.38 / 0.22 / 0.31 % (missed) | 0.1 % (row of the plan) | model, model |
+| Bandwidth, P = 13.7 to 14.3, with the logic's pump trim and the pump's charge gain, tt / slow / fast | 3.88 to 4.52 / 3.56 to 4.27 / 4.33 to 4.68 MHz | 3 to 5 MHz | model, model |
+| Phase margin, tt / slow / fast | 59.2 / 51.6 / 59.3 deg (least) | 45 deg | model, model |
+| Lock from cold start on the logic's bank bits and trim, worst of eleven channels and four seeds, tt / slow / fast | 17.13 / 17.09 / 17.62 us | 30 us | model, model |
+| DTC gain error after LMS against a line and square term, worst of 44 cold starts, tt / slow / fast | 0.28 / 0.18 / 0.34 % | 2 % | model, model |
 | DTC range, codes changed at the output edge, tt / slow / fast | 481.8 / 614.3 / 301.9 ps | 292 ps | dtc, schematic |
 | DTC INL tone at a fraction of 1/64, tt / slow / fast | 2.06 / 2.29 / 1.77 ps (missed) | 0.2 ps (plan) | dtc, schematic |
 | DTC tone along the channel's sequence after the gain and bow words, tt / slow / fast | 0.24 / 2.55 / 0.21 ps | 0.2 ps (plan) | dtc, schematic |
-| Quadrature error, worst of 30 mismatch samples, tt | 0.57 deg | 2.5 deg | quadrature, schematic |
-| Duty cycle, 30 mismatch samples, tt | 49.12 to 50.70 % | 48 to 52 % | quadrature, schematic |
-| Quadrature error and duty, nominal devices, tt / slow / fast | 0.006 / 0.007 / 0.004 deg, 49.98 to 50.01 % | 2.5 deg, 48 to 52 % | quadrature, schematic |
+| Quadrature error, worst of 30 mismatch samples, tt | 0.88 deg | 2.5 deg | quadrature, schematic with the extracted divider |
+| Duty cycle, 30 mismatch samples, tt | 48.82 to 50.97 % | 48 to 52 % | quadrature, schematic with the extracted divider |
+| Quadrature error and duty, nominal devices, tt / slow / fast | 0.003 / 0.006 / 0.002 deg, 49.95 to 49.96 % | 2.5 deg, 48 to 52 % | quadrature, schematic with the extracted divider |
+| Quadrature error from the divider's mismatch, 3 sigma, matching budget, tt | 0.90 deg | 1 deg (plan) | scripts/quad_matching.py, schematic |
+| Divider alone, division at 6.85 and 7.15 GHz with 0.235 V on each drain, tt / slow / fast | right / right / right | right | quad_divider, extracted |
+| Divider alone, output swing at 7.15 GHz with that drive, peak differential, tt / slow / fast | 0.341 / 0.191 / 0.379 V | | quad_divider, extracted |
+| Divider alone, supply power at 7.0 GHz, tt / slow / fast | 5.34 / 4.42 / 6.07 mW | 6 mW (plan) | quad_divider, extracted |
+| Divider layout: DRC with the kit's deck, LVS against the schematic, area | no violation, match, 3101 um2 | no violation, match | quad_divider configuration, extracted |
 | Pump offset at equal edges into the floating filter, tt / slow / fast | -1.46 / -2.51 / +2.68 ps | -5 to 5 ps | pumpdet, schematic |
 | Up and down mismatch at 0.30 and 0.84 V, worst corner | 0.52 and 0.74 % | 2 % | pumpdet, schematic |
 | Every modulus at 3.575 and 4.3 GHz, tt / slow / fast | right / right / right | right | mmd, schematic |
 | mmd delay, spread between moduli, tt / slow / fast | 356.9 / 492.7 / 262.9 ps, 0.07 / 0.65 / 0.05 ps | | mmd, schematic |
 | mmd clock duty at the pin over which every ratio is right, 3.575 GHz, tt / slow / fast | 40.2 to 64.3 / 44.2 to 56.5 / 38.8 to 63.1 % | | mmd, schematic |
-| Converter duty over the oscillator drive range, tt / slow / fast | 49.72 to 49.93 / 50.75 to 51.15 / 49.63 to 49.89 % | 45 to 55 % | divider, schematic |
+| Converter duty over the oscillator drive range, tt / slow / fast | 49.61 to 49.96 / 50.37 to 51.19 / 49.74 to 49.86 % | 45 to 55 % | divider, schematic with the extracted divider |
 | Retimer capture with div ahead of ref by 0.63 / 0.85 / 0.54 ns, word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
 | Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
@@ -71,16 +77,16 @@ The model rows come from one run of the model bench at each corner. The settle f
 
 ## 3. Set-up
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang and OpenSTA (`sta`) for the timing run of the logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang and OpenSTA (`sta`) for the timing run of the logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk) and KLayout's Python module for the layout picture, Magic, netgen and KLayout, which `signoff` calls for the divider's extraction, LVS and DRC, and `signoff`, the sign-off command of this workplace. `signoff` runs the benches at the corners of `signoff/alloq.limits.toml` and holds every figure to the specification, and checks the drawn divider in `signoff/quad_divider.toml`. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
 
-Two commands are needed. The first builds the sizing tables and the co-simulated logic, and the second runs the tests and `signoff run` on each configuration in `signoff/`.
+Two commands are needed. The first builds the sizing tables, the co-simulated logic and the divider's layout (`build/gds/quad_divider.gds`, never committed), and the second runs the tests and `signoff run` on each configuration in `signoff/`.
 
 ```
 make
 make test
 ```
 
-`make behavioural` runs the loop on behavioural cells, `make settle` runs the settling bench at the three corners (about 30 CPU minutes each, outside `make test`), and `make plots` redraws the plots from the last sign-off run. The plots are the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The start-up sequence, the modes and the registers are given in doc/startup.rst.
+`make behavioural` runs the loop on behavioural cells, `make settle` runs the settling bench at the three corners (about 30 CPU minutes each, outside `make test`), and `make plots` redraws the plots from the last sign-off run and the GDS that `make` builds. The plots are the divider's layout (doc/plots/quad_divider_layout.png), the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic with the extracted divider), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic with the extracted divider) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The committed plots were drawn from the hand runs of this release named in section 2. The start-up sequence, the modes and the registers are given in doc/startup.rst.
 
 The phase-domain model runs without ngspice or the kit from the parameters that the model bench fits at each corner (`model/parameters.json`, written by that bench). One command prints the random jitter by source, the bandwidth, the phase margin, the lock time from a cold start and the worst fractional spurs of one channel, and draws its phase noise by source:
 
@@ -88,7 +94,7 @@ The phase-domain model runs without ngspice or the kit from the parameters that 
 python3 -m alloq.model --corner slow --channel 7.1e9 --plot phase_noise.png
 ```
 
-It fails with a message on an unknown corner or a channel outside 6.85 to 7.15 GHz (doc/notes/model.md, section 3). `make logic-timing` synthesises the control logic onto the slow sg13g2 library with Yosys and times it with OpenSTA at 8 ns with a 5 % derate (doc/notes/logic.md, section 3).
+It fails with a message on an unknown corner or a channel outside 6.85 to 7.15 GHz (doc/notes/model.md, section 3). `python3 scripts/quad_matching.py` works out the quadrature divider's matching budget from the kit's mismatch models in about 6 CPU minutes (doc/notes/quadrature.md, section 5). `make logic-timing` synthesises the control logic onto the slow sg13g2 library with Yosys and times it with OpenSTA at 8 ns with a 5 % derate (doc/notes/logic.md, section 3).
 
 ## 4. Contents
 
@@ -98,13 +104,14 @@ The table lists the folders.
 |---|---|
 | netlists/ | one transistor subcircuit a file for each leaf cell, and the analog top in netlists/top/ |
 | behavioural/ | behavioural models with the same ports, for the behavioural loop and block swaps |
+| layout/ | the layout script of the quadrature divider, the one drawn block (doc/notes/layout.md) |
 | rtl/ | the control logic in SystemVerilog (control, sequencer, band search, accumulator, DTC calibration, lock detector, registers) |
 | benches/ | ngspice testbenches with the whole-loop deck benches/loop.sp, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
 | alloq/ | measurement code, post scripts, the run files and runner of the loop deck, the loop and settle benches, and the phase-domain model (alloq/model/) |
-| scripts/ | kit sweeps for the sizing tables, the logic's synthesis and timing run, the step-scale check of stored loop runs, and plot scripts |
+| scripts/ | kit sweeps for the sizing tables, the divider's matching budget, the logic's synthesis and timing run, the step-scale check of stored loop runs, and plot scripts |
 | model/ | the model's fitted parameters at each corner, written by the model bench |
 | tests/ | pytest cases, with inputs written by the project in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |
+| signoff/ | sign-off configurations (the design, and the drawn divider alone), the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |
 | doc/ | design review, datasheet, start-up sequence and modes, plots and design notes |
 
 ## 5. Sign-off time

@@ -376,3 +376,21 @@ The loop was run with the new presets at the three corners (`signoff sim signoff
 | bench_cpu_s | 3504 | 1967 | 1734 | 865 | 1807 | 1030 |
 
 The loop locks at tt within the 25 ps of the row `lock_tt`, and at slow and fast it counts right and corrects with the right sign. Over the ten cycles at slow and fast the error and the model's sequence are those of section 11 of the loop note within 1.2 ps at cycle 10. The sign-off run on a clean clone of this release with the old presets took 2273, 1457 and 1452 s for the whole bench at tt, slow and fast (README, section 5), against 1967, 865 and 1030 s here on a loaded machine.
+
+## 9. Extracted divider
+
+The drawn divider is simulated from its extraction, which holds 165 transistors (149 fingers and 16 shorted dummies) where the schematic held 15 devices, and its wiring capacitance. The tails were redrawn as 26 fingers of 8 um and the pairs as 8 fingers of 3 or 4 um before the extraction, because 2 um fingers would have given about 390 transistors (doc/notes/layout.md, section 3). The table gives the user CPU time of the benches that hold the divider, hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER` on this release beside up to seven other simulations, against the times of the previous release in the README.
+
+| Bench | Corner | Schematic divider (s) | Extracted divider (s) |
+|---|---|---|---|
+| loop, whole bench | tt | 2619 (2596 in a hand run of this release with `--schematic`) | 2872 |
+| loop, 40-cycle run | tt | 2072 (2039) | 2094 |
+| loop, whole bench | slow | 1130 | 1517 |
+| loop, whole bench | fast | 1343 | 1667 |
+| quadrature, nominal | tt | 15 | 34 |
+| quadrature, 30 samples with the nominal run | tt | 523 | 1129 |
+| vco | tt | 357 | 426 |
+| divider | tt | 87 | 150 |
+| model, whole bench | tt | about 351 | 536 |
+
+The loop's first-edge run now holds the reference until 12.5 ns instead of 8.5 ns (doc/notes/loop.md, section 18), which took it from 131 to 230 s at tt and to 203 and 218 s at slow and fast. The 40-cycle run itself grew by 2.7 % at tt, while the quadrature bench, where the divider is a larger share of the transistors, doubled.

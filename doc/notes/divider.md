@@ -93,6 +93,18 @@ The converter's duty over mismatch was checked by hand at the corner where it is
 
 The mmd was clocked by the converter in a hand run of the mmd bench deck at slow, with the converter driven by a 0.18 V peak differential sine through 300 Ohm on each side in place of the bench's clock source and buffers. The `clk` pin was 50.72 % high at 3.575 GHz, and the mmd divided by 13, 14 and 15 with no switch errors and a modulus spread of 0.11 ps (342 CPU seconds). At 4.3 GHz the pin was 55.8 % high and the mmd gave no output. The oscillator does not reach the 8.6 GHz that this needs, so the converter never clocks the mmd there, but the run shows that the mmd's 4.3 GHz row holds only with the bench's own clock (doc/notes/mmd.md, F9).
 
+The divider is now drawn, and the bench simulates its extraction (doc/notes/layout.md). The table gives the figures that moved, from `signoff sim signoff/alloq.toml divider --corner CORNER` with the extracted divider. Division at 6.55 and 7.47 GHz and the other rows hold at every corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lane_swing_v | 0.343 | 0.208 | 0.381 |
+| div_swing_min_v, div_swing_max_v | 0.249, 0.354 | 0.123, 0.278 | 0.273, 0.370 |
+| cmos_duty_min_pct, cmos_duty_max_pct | 49.61, 49.96 | 50.37, 51.19 | 49.74, 49.86 |
+| quad_power_mw | 5.30 | 4.38 | 6.02 |
+| CPU time of the bench (s) | 150 | 120 | 127 |
+
+The divider's own output swing falls most at slow with the least drive (0.123 V against 0.180 V on the schematic), where the wiring of the drawn cell is felt most (doc/notes/layout.md, section 6).
+
 ## 5. Mismatch
 
 The quadrature and duty rows over mismatch are judged by the `quadrature` bench (doc/notes/quadrature.md) at the lane outputs, over 30 samples at tt. An earlier mismatch run of ten samples of the divider bench at tt gave 0.16 to 2.99 degrees. That bench takes the I to Q spacing from rising edges only, so its figure holds the duty error of both phases as well. The quadrature bench separates the two, and with the lane buffer pairs DC-coupled its 30-sample run gave a quadrature error of 0.09 to 0.61 degrees, within the limit, and a duty cycle of 47.66 to 51.85 %, with two samples (seeds 17 and 21) below 48 %.

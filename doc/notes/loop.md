@@ -357,3 +357,29 @@ The bench has not been run with the fit. `scripts/step_scale.py` rebuilds the mo
 The loop bench with the fit, the logic's pump trim (code 1 at every corner) and the charge gain as Icp printed 1.099 at tt (40 cycles, step_error_pct 5.59 %, lock_error_ps 5.233), 0.868 at slow (13.56 %, 50 to 29.0 ps in ten cycles) and 1.110 at fast (8.28 %, 50 to 15.7 ps), hand runs of `signoff sim signoff/alloq.toml loop --corner CORNER --samples 0` on this release (schematic). The row holds at every corner in those runs, though at slow only by 0.018 with a standard error of about 0.18. On the stored runs of the earlier release the scale at slow was outside the row, as the table gives (section 12). The ten-cycle figures are not the same measure as the 40-cycle one. Over its first ten cycles alone, the tt sequence gives 1.26 against 1.10 over 40, because the transistor loop takes 5 ps off the step in the first cycle where the model takes 0.5 ps. At slow the sequence holds two one-cycle dips, at cycles 3 and 6 (48.6, 30.1, 44.0 ps and 43.6, 31.7, 36.5 ps in the clean-clone run), after which the error returns to its course. A change of loop gain cannot move one cycle and not the next, so the dips are a timing error of those fb edges. The stored vectors show that the fb edge itself was early. Against the last rising edge of the mmd's input clock (period T_in of 279.6 ps), every other compared fb edge lies within 2.5 ps of where r T_in puts it, with the residue r stepping by 0.3 from 0.7 at the first compared edge. At cycle 3 (r = 0.3, code about 106 at K / P = 352.3, modulus 14 after a cycle of 15) the fb edge came 17.3 ps early, and at cycle 6 (r = 0.2, code about 70, modulus 15) 9.3 ps early (clean-clone run, 18.7 and 10.2 ps in the runs without the mmd repair). Cycle 9 (r = 0.1, modulus 15) shows no dip. The DTC's residue from its fitted line over the channel's codes is 2.4 ps at most at slow (the run's own DTC preset runs, smooth through codes 40, 80 and 119), too small for them. The runs keep no code, mmd or retimer vectors, so whether the mmd or the DTC made the early edge cannot be told. At tt the same count puts every one of the 40 fb edges within 4 ps of the pattern. Left out of the fit, the two cycles give 0.71 instead of 0.805, near the 0.73 at which the model's error at cycle 10 alone meets the transistors' 30.3 ps (24.2 ps at 1.0).
 
 The model took the pump's DC current (180.1 uA at code 0 at slow). The pump's charge gain for errors of up to 50 ps, at each run's code and preset vtune, is 0.982, 0.947 and 1.010 of it at tt, slow and fast (doc/notes/charge_pump.md, section 5), and both benches now take the gain. With it the scale becomes 1.126, 0.852 and 1.108 on the clean-clone runs, so the pump's small-signal gain accounts for about a quarter of the shortfall at slow. A line through the oscillator's frequency in each cycle (from the mmd clock) against the mean varactor node over that cycle, in the loop waveforms of the clean-clone run, gave 368 MHz/V at slow against the preset's 331 MHz/V (300 and 266 MHz/V at tt and fast against 315 and 289). The line also takes in any drift of the oscillator over the run, but it gives no sign that the loop's Kvco is lower than the model's at slow. The rest of the shortfall at slow comes with the lost first fb edge, after which the pump's charge departs from its settled value for more than 30 ns, and at every corner the step is read against reference edges that are still settling (section 12). Neither is in the model. A count of the filter's charge from the same waveforms (fitted C1, C2 and C3 times their node voltages, each averaged over the 1.3 ns before a comparison) gave 0.74 to 0.78 of the DC current at tt, where the fit gives a loop faster than the model, so that count is not used. The scripts of these checks were hand scripts and are not kept.
+
+## 18. Extracted divider
+
+The loop bench now simulates the quadrature divider from its extracted layout (doc/notes/layout.md), and its presets, first edge and reference placement are taken again from its own runs with that divider. The table gives hand runs of this release, `signoff sim signoff/alloq.toml loop --corner CORNER`, and at tt the same bench with every cell as its schematic (`--schematic`), which differs from the other tt run in the divider alone.
+
+| Figure | tt, schematic divider | tt | slow | fast |
+|---|---|---|---|---|
+| lock_error_ps | 5.351 | 7.696 | | |
+| short_count_ok, short_correction_ok | | | 1, 1 | 1, 1 |
+| error after ten cycles (ps) | | | 22.43 | 14.51 |
+| step_error_pct | 5.48 | 9.87 | 21.14 | 8.72 |
+| step_gain_scale | 1.092 | 1.254 | 1.584 | 1.153 |
+| hold_error_ps | 170.69 | -346.52 | -52.02 | 223.49 |
+| preset_error_mhz, oscillator_drift_mhz | 1.940, 1.326 | 2.227, 1.670 | 3.175, 1.136 | -0.060, 0.058 |
+| start_error_mhz, end_error_mhz | -1.559, -0.700 | -1.889, -0.957 | -1.181, 3.503 | 0.376, 4.291 |
+| c1_offset_mv | 4.454 | 5.267 | -10.578 | -13.036 |
+| power_mw | 41.164 | 41.025 | 35.403 | 46.141 |
+| preset_band, preset_vtune_v | 5, 0.5527 | 5, 0.5816 | 2, 0.5698 | 8, 0.4587 |
+| release_ns | 12.611 | 12.337 | 16.026 | 11.535 |
+| loop_cpu_s, bench_cpu_s | 2039, 2596 | 2094, 2872 | 706, 1517 | 750, 1667 |
+
+The loop locks at tt within the 25 ps of `lock_tt` with either divider, and at slow and fast it counts right and corrects with the right sign. The comparison with the model moved. At tt the extracted run's phase error departs from the schematic run's by a smooth curve: 0.2 ps lower at the second comparison, 2.0 ps lower at 36 ns after release, 2.9 ps lower at 80 to 90 ns, and 1.1 ps lower at the end. That is the shape of a loop's answer to a slow frequency drift. The oscillator's drift between the early and late windows of the preset run, which the bench compensates in the preset but which the model does not follow over the run, is 1.67 MHz with the extracted divider against 1.33 MHz with the schematic one. The model's own sequences of the two runs differ by at most 1.5 ps, in the other direction. The fit answers the hump with a scale of 1.254 against 1.092. Where in the divider the slower drift comes from was not traced.
+
+At slow the ten cycles hold the one-cycle dips of section 17 at cycles 3 and 6, now 20 and 12 ps below their course (47.2, 26.8, 39.0 ps and 37.8, 25.5, 30.1 ps), which take step_error_pct to 21.14 % and the scale to 1.584. At fast the scale is 1.153, 0.003 above the row. The rows `step_agreement` at slow and `step_gain_scale` at every corner are missed and stand in `signoff/pending`. The comparison over 40 cycles at every corner, on an oscillator and a reference that have settled before release, is the repair that findings finding_loop_reference_settling and finding_loop_first_edge_slow already call for, and it has not been made.
+
+With the extracted divider the first fb edge of the first-edge run came after the 8.5 ns for which the reference was held at slow, so the hold is now 12.5 ns (doc/notes/layout.md, section 6, item 7). A run with the 8.5 ns hold at tt gave the same figures as the table's tt run (hold_error_ps -346.53 against -346.52, the others to the last digit printed).

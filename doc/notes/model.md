@@ -127,41 +127,41 @@ The run takes about 2 s.
 
 ## 4. Results
 
-The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists of this release: the bow term and the pipelined accumulator in the logic, the bank code and pump trim that the logic sets, the pump's charge gain as Icp (M8) and the tank's noise with its windings on the core (M6). Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
+The table gives the figures of `signoff sim signoff/alloq.toml model --corner CORNER --samples 0`, one run at each corner on the schematic netlists with the extracted divider on the oscillator (doc/notes/layout.md): the bow term and the pipelined accumulator in the logic, the bank code and pump trim that the logic sets, the pump's charge gain as Icp (M8) and the tank's noise with its windings on the core (M6). Every figure is a model estimate from those block runs. The jitter and phase noise are at P = 14, and the ranges cover the three channels (bandwidth and margin). The cold starts run eleven channels (P = 13.7, 14.0, 14.3, and 14 plus and minus 2^-16, 1/256, 1/128 and 1/64) with four seeds each.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 100 MHz (estimate) | 0.360 ps | 0.538 ps | 0.249 ps | 1.5 ps at slow, 1.1 ps stretch |
-| of which pump | 0.335 ps | 0.493 ps | 0.231 ps | |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 0.356 ps | 0.534 ps | 0.253 ps | 1.5 ps at slow, 1.1 ps stretch |
+| of which pump | 0.331 ps | 0.490 ps | 0.235 ps | |
 | of which DTC | 0.102 ps | 0.179 ps | 0.059 ps | |
-| of which loop filter | 0.064 ps | 0.096 ps | 0.050 ps | |
-| of which reference buffer | 0.053 ps | 0.063 ps | 0.049 ps | |
-| of which oscillator | 0.019 ps | 0.033 ps | 0.015 ps | |
-| Oscillator L(1 MHz), free running (estimate) | -121.7 dBc/Hz | -118.0 dBc/Hz | -124.0 dBc/Hz | |
-| Oscillator figure of merit at 1 MHz (estimate) | 188.0 dB | 184.7 dB | 189.8 dB | 174 dB stretch |
-| Tank noise at the drain pair at the carrier, mean of eight bias points | 1.51e-22 A2/Hz | 2.76e-22 A2/Hz | 8.72e-23 A2/Hz | |
-| Oscillator core power and differential swing | 11.6 mW, 0.98 V | 10.3 mW, 0.72 V | 12.7 mW, 1.13 V | |
-| Worst fractional spur, after each channel's cold start | -43.05 dBc | -39.94 dBc (missed) | -42.76 dBc | -40 dBc |
-| Offset and channel of the worst spur | 0.019 MHz, 14 - 1 LSB | 0.008 MHz, 14 - 1 LSB | 3.91 MHz, 14 - 1/64 | |
-| Bow word B at the closed-loop peak channel | -9.9 codes | -4.8 codes | -13.5 codes | |
-| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.382 % (14.3, 2) | 0.316 % (14 - 2^-16, 1) | 0.337 % (14 + 2^-16, 4) | 0.1 % (plan) |
+| of which loop filter | 0.063 ps | 0.094 ps | 0.052 ps | |
+| of which reference buffer | 0.053 ps | 0.062 ps | 0.050 ps | |
+| of which oscillator | 0.019 ps | 0.033 ps | 0.014 ps | |
+| Oscillator L(1 MHz), free running (estimate) | -121.8 dBc/Hz | -118.1 dBc/Hz | -124.0 dBc/Hz | |
+| Oscillator figure of merit at 1 MHz (estimate) | 188.0 dB | 184.8 dB | 189.9 dB | 174 dB stretch |
+| Tank noise at the drain pair at the carrier, mean of eight bias points | 1.51e-22 A2/Hz | 2.75e-22 A2/Hz | 8.67e-23 A2/Hz | |
+| Oscillator core power and differential swing | 11.6 mW, 0.99 V | 10.3 mW, 0.73 V | 12.7 mW, 1.14 V | |
+| Worst fractional spur, after each channel's cold start | -43.08 dBc | -39.70 dBc (missed) | -44.07 dBc | -40 dBc |
+| Offset and channel of the worst spur | 0.0191 MHz, 14 - 1 LSB | 2.8 MHz, P = 13.9944 | 2.98 MHz, P = 14.0119 | |
+| Bow word B at the closed-loop peak channel | -9.8 codes | -4.7 codes | -13.3 codes | |
+| Worst gain residue, 44 cold starts and twelve sweep channels (channel, seed) | 0.376 % (14.3, 2) | 0.220 % (14 + 1/64, 2) | 0.308 % (14 + 2^-16, 3) | 0.1 % (plan) |
 | DTC range, code 0 to 1023 | 488.1 ps | 687.8 ps | 301.5 ps | 292 ps |
-| Bank code at P = 13.7, 14.0, 14.3, where the logic's search lands | 10, 8, 5 | 7, 5, 2 | 14, 11, 9 | |
+| Bank code at P = 13.7, 14.0, 14.3, where the logic's search lands | 10, 8, 4 | 7, 5, 2 | 14, 11, 8 | |
 | Pump trim of the logic at those codes | 1, 1, 1 | 1, 1, 1 | 2, 1, 1 | |
-| Bandwidth at P = 13.7, 14.0, 14.3 | 4.43, 3.95, 4.55 MHz | 4.27, 3.68, 4.30 MHz | 4.59, 4.12, 4.04 MHz | 3 to 5 MHz |
-| Phase margin at P = 13.7, 14.0, 14.3 | 59.3, 59.6, 59.1 deg | 51.6, 53.3, 51.5 deg | 59.3, 59.2, 59.1 deg | 45 deg |
-| Closed-loop peaking at P = 14 | 1.65 dB | 1.78 dB | 1.87 dB | |
-| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 2^-16, 1) | 17.10 us (14 - 2^-16, 1) | 17.48 us (14 + 1/64, 1) | 30 us |
-| DTC gain error after LMS against a line and square term, worst of 44 (channel, seed) | 0.291 % (14.3, 2) | 0.264 % (14 - 1/64, 1) | 0.373 % (14 + 2^-16, 4) | 2 % |
-| The same K against a line alone, worst of 44 | 0.30 % | 1.00 % | 2.28 % | |
-| Kvco at P = 13.7, 14.0, 14.3 | 317, 284, 341 MHz/V | 374, 320, 394 MHz/V | 279, 269, 269 MHz/V | |
-| Pump at P = 14, DC current and charge gain (trim code) | 222.5 and 220.2 uA (1) | 189.1 and 180.2 uA (1) | 263.4 and 265.9 uA (1) | |
+| Bandwidth at P = 13.7, 14.0, 14.3 | 4.52, 3.88, 4.35 MHz | 4.24, 3.56, 4.27 MHz | 4.67, 4.45, 4.33 MHz | 3 to 5 MHz |
+| Phase margin at P = 13.7, 14.0, 14.3 | 59.2, 59.7, 59.3 deg | 51.7, 53.6, 51.6 deg | 59.3, 59.3, 59.3 deg | 45 deg |
+| Closed-loop peaking at P = 14 | 1.67 dB | 1.80 dB | 1.77 dB | |
+| Lock time, worst of 44 cold starts (channel, seed) | 17.13 us (14 - 2^-16, 1) | 17.09 us (14 - 1/256, 1) | 17.62 us (14 - 1/256, 1) | 30 us |
+| DTC gain error after LMS against a line and square term, worst of 44 (channel, seed) | 0.282 % (14.3, 2) | 0.176 % (14 - 1/64, 2) | 0.345 % (14 + 2^-16, 3) | 2 % |
+| The same K against a line alone, worst of 44 | 0.37 % | 0.91 % | 2.25 % | |
+| Kvco at P = 13.7, 14.0, 14.3 | 322, 276, 322 MHz/V | 372, 308, 392 MHz/V | 282, 291, 288 MHz/V | |
+| Pump at P = 14, DC current and charge gain (trim code) | 224.5 and 221.8 uA (1) | 190.2 and 179.6 uA (1) | 266.1 and 268.7 uA (1) | |
 | Reset pulse of the detector in lock | 532 ps | 738 ps | 383 ps | |
-| CPU time of the bench's decks (bench_cpu_s) | 334 s | 313 s | 390 s | 600 s |
+| CPU time of the bench's decks (bench_cpu_s) | 526 s | 447 s | 560 s | 600 s |
 
-The local Kvco depends on where vtune lands more than on the bank code: at slow the channels at P = 13.7 and 14.3 land low in the window, where the varactor is steepest, and give 374 and 394 MHz/V against 320 MHz/V at P = 14.0. The pump trim by bank code cannot follow this, and the bandwidth spreads by up to 0.6 MHz over the channels at one corner. The bank sweep adds 32 oscillator runs (119 to 154 s of CPU at the three corners) and the charge gain one run of about 35 s a trim code. The runs shared the machine with the loop bench and each other, so the CPU times are not exact.
+The local Kvco depends on where vtune lands more than on the bank code: at slow the channels at P = 13.7 and 14.3 land low in the window, where the varactor is steepest, and give 372 and 392 MHz/V against 308 MHz/V at P = 14.0. The pump trim by bank code cannot follow this, and the bandwidth spreads by up to 0.6 MHz over the channels at one corner. The bank sweep adds 32 oscillator runs (119 to 154 s of CPU at the three corners) and the charge gain one run of about 35 s a trim code. The runs shared the machine with the loop bench and each other, so the CPU times are not exact.
 
-The fractional spur at slow misses by 0.06 dB. Its worst channel moves with the seed of the cold starts: the sweep at slow gave -39.91, -39.90 and -40.22 dBc with seeds 1, 2 and 3 (hand runs of the bench's spur sweep with the seed changed, on block runs of this release made with a 2 ps step in the charge deck, which gave -39.91 dBc with seed 1). The margin is therefore nil at slow, whichever seed is taken, and the row stands on the pending list (M1).
+The fractional spur at slow misses by 0.30 dB (-39.70 dBc with seed 1, at P = 13.9944, a sweep channel that puts its tone near the closed-loop peak). With the schematic divider of the previous release the same sweep gave -39.94 dBc, and its worst channel moved with the seed of the cold starts: -39.91, -39.90 and -40.22 dBc with seeds 1, 2 and 3 (hand runs of the bench's spur sweep with the seed changed, on block runs made with a 2 ps step in the charge deck, which gave -39.91 dBc with seed 1). Seeds 2 and 3 were not run with the extracted divider. The margin is nil at slow, whichever seed is taken, and the row stands on the pending list (M1).
 
 The pump's noise in the detector's reset pulse sets most of the jitter. The pulse is long (383 to 737 ps), and the pump's flicker noise holds through it, so it enters with the square of the duty.
 

@@ -63,31 +63,31 @@ The figures are defined in the next table.
 
 ## 4. Results
 
-The table gives one run at each corner (`signoff sim signoff/alloq.toml vco --corner tt|slow|fast`, schematic, about 5 minutes at tt).
+The table gives one run at each corner (`signoff sim signoff/alloq.toml vco --corner tt|slow|fast`, schematic with the extracted divider as the tank's load, about 7 minutes of CPU at each corner).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| f_low_ghz | 6.536 | 6.336 | 6.744 |
-| f_high_ghz | 7.499 | 7.371 | 7.657 |
-| band_overlap_mhz | 85.23 | 94.78 | 67.34 |
-| fine_range_min_mhz | 137.5 | 148.9 | 119.3 |
-| step_max_mhz | 58.79 | 61.88 | 60.85 |
-| fine_cover_mhz | 24.74 | 32.98 | 4.478 |
-| kvco_min_mhz_per_v | 254.7 | 275.7 | 221 |
-| kvco_max_mhz_per_v | 277 | 320.9 | 242.5 |
-| kvco_spread_pct | 1.956 | 8.58 | 10.87 |
-| vco_power_mw | 11.78 | 10.43 | 13 |
-| swing_v | 0.7904 | 0.4696 | 1.041 |
+| f_low_ghz | 6.525 | 6.328 | 6.738 |
+| f_high_ghz | 7.502 | 7.361 | 7.681 |
+| band_overlap_mhz | 90.97 | 95.47 | 80.25 |
+| fine_range_min_mhz | 143 | 149.2 | 132.9 |
+| step_max_mhz | 59.14 | 62.02 | 61.37 |
+| fine_cover_mhz | 29.87 | 33.18 | 17.52 |
+| kvco_min_mhz_per_v | 264.8 | 276.3 | 246.1 |
+| kvco_max_mhz_per_v | 291.7 | 325.3 | 269.3 |
+| kvco_spread_pct | 11.42 | 13.98 | 9.503 |
+| vco_power_mw | 11.74 | 10.43 | 12.91 |
+| swing_v | 0.7944 | 0.47 | 1.052 |
 | drain_cm_v | 1.198 | 1.137 | 1.258 |
-| ibias_v | 0.5522 | 0.6055 | 0.506 |
-| peak_vds_v | 1.622 | 1.462 | 1.764 |
-| peak_vgs_v | 1.261 | 1.103 | 1.399 |
-| peak_vgd_v | 1.647 | 1.462 | 1.96 |
-| startup_ns | 3.635 | 7.299 | 2.707 |
-| band_for_7p15 | 5 | 2 | 8 |
-| kvco_7p15_mhz_per_v | 275.4 | 320.8 | 229.6 |
+| ibias_v | 0.5522 | 0.6055 | 0.5059 |
+| peak_vds_v | 1.643 | 1.471 | 1.8 |
+| peak_vgs_v | 1.277 | 1.109 | 1.424 |
+| peak_vgd_v | 1.691 | 1.471 | 2.04 |
+| startup_ns | 3.639 | 7.386 | 2.785 |
+| band_for_7p15 | 5 | 2 | 9 |
+| kvco_7p15_mhz_per_v | 289.6 | 324.3 | 261.3 |
 
-At tt the band covers the design range of 6.55 to 7.47 GHz. Both extreme corners still cover 6.85 to 7.15 GHz with overlapping codes, and fine_cover stays positive. The bank step exceeds 59 MHz at slow and fast, and the Kvco spread exceeds 8% there, because the MIM bank and the varactor move differently over the corners.
+At tt the band covers the design range of 6.55 to 7.47 GHz. Both extreme corners still cover 6.85 to 7.15 GHz with overlapping codes, and fine_cover stays positive. The bank step exceeds 59 MHz at every corner, and the Kvco spread is 9.5 to 14.0 %, because the MIM bank and the varactor move differently over the corners.
 
 The capacitance at each drain node was taken from an AC run of the core and the divider with the gates and sources held at AC ground (tt, vtune 0.57 V). It is 3.05 pF at code 0 and 4.17 pF at code 15, without the 30 fF shunt C of the coil.
 
