@@ -116,25 +116,26 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop and model rows come from the `signoff run` of `.ci/run` on a clean clone of this release (the model's decks alone, from its `bench_cpu_s`, with about 25 s of Python cold starts besides at each corner, timed by hand), and the other rows from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER --samples 0` on this release or, where the deck has not changed, on the previous one (quadrature, vco, pfdcp, pumpdet, refbuf, vtune_monitor, divider, dtc and bias), with the mismatch samples from `signoff sim signoff/alloq.toml BENCH --corner tt -j 2`. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md).
+The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop and model rows come from the `signoff run` of `.ci/run` on a clean clone of this release (the model's decks alone, from its `bench_cpu_s`, with about 25 s of Python cold starts besides at each corner). The quadrature, vco and divider rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER` on this release (the mismatch samples with `-j 2`), and the other rows, whose decks and netlists did not change, from the previous release. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md). Every bench that holds the quadrature divider now simulates its extraction, which costs most in the quadrature bench (doc/notes/bench_time.md, section 9).
 
 | Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
 |---|---|---|---|
-| loop | 2619 s (40-cycle run 2072 s), slow 1130 s and fast 1343 s (ten cycles) | tt, slow, fast | 5092 s |
-| quadrature | 15 s, 523 s with the 30 samples | tt with 30 samples, slow, fast | 568 s |
+| loop | 2701 s (40-cycle run 2021 s), slow 1408 s and fast 1571 s (ten cycles) | tt, slow, fast | 5680 s |
+| quadrature | 34 s, 1129 s with the 30 samples | tt with 30 samples, slow, fast | 1191 s |
 | mmd | 367 s, slow 362 s, fast 419 s | tt, slow, fast | 1148 s |
-| vco | 357 s, slow 349 s, fast 430 s | tt, slow, fast | 1136 s |
+| vco | 426 s, slow 374 s, fast 454 s | tt, slow, fast | 1254 s |
 | dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
-| model | 326 s, slow 279 s, fast 290 s, and about 25 s of Python each | tt, slow, fast | about 970 s |
+| model | 486 s, slow 459 s, fast 522 s, and about 25 s of Python each | tt, slow, fast | about 1540 s |
 | pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
 | pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
 | retimer | 267 s, slow 297 s, fast 401 s | tt, slow, fast | 965 s |
 | retimer_p137 | 411 s, slow 350 s, fast 415 s | tt, slow, fast | 1176 s |
 | refbuf | 95 s, slow 97 s, fast 92 s | tt, slow, fast | 284 s |
 | vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
-| divider | 87 s, slow 86 s, fast 95 s | tt, slow, fast | 268 s |
+| divider | 150 s, slow 120 s, fast 127 s | tt, slow, fast | 397 s |
 | bias, logic | 7 and 35 s | bias at tt, slow, fast | 56 s |
-| faults (model bench and bias bench at three corners, logic bench) | | | about 1100 s (654 s of wall time in `.ci/run`) |
-| Sum | | | about 242 CPU minutes |
+| quad_divider configuration (DRC, LVS, extraction, the divider alone at three corners, the layout fault) | | | about 60 s (31 s of wall time in `.ci/run`) |
+| faults of the design configuration (model bench and bias bench at three corners, logic bench) | | | about 1500 s (926 s of wall time in `.ci/run`) |
+| Sum | | | about 280 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 62 minutes of wall time on a clean clone of this release on 8 cores. The sum is about 242 CPU minutes, above the 200 that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. This release's model bench sweeps the oscillator over its 16 bank codes and runs the pump's charge deck, which take it from about 185 s to 279 to 326 s of decks a corner in `.ci/run`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (44 minutes in `.ci/run`, of which the 40-cycle run takes 35, and 49 minutes in a hand run beside other runs), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 72 minutes of wall time and 248 CPU minutes of user time on a clean clone of this release on 8 cores, of which the loop bench at tt took 45 minutes of wall time. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (45 minutes in `.ci/run`, of which the 40-cycle run takes 34), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).
