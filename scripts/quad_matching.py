@@ -5,10 +5,8 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from alloq.measure import MeasureError                                  # noqa: E402
 from alloq.quadrature_post import SPACING_DEG, measure_input             # noqa: E402
+from kit import KitError, kit_root, prepare_run_dir, run_ngspice         # noqa: E402
 
 RUN_DIR = ROOT / "build" / "quad_matching"
 BENCH = ROOT / "benches" / "quadrature.sp"
@@ -87,10 +86,10 @@ GROUPS = [
     ("lane",    "Q gate bias",        ("xrbqp", "xrbqn"),     "lane_bias", "load", 2.0),
 ]
 
-# sign-off mismatch run of the quadrature bench, tt
-MEASURED_SIGMA_DEG    = 0.14
-MEASURED_SMALLEST_DEG = 0.09
-MEASURED_LARGEST_DEG  = 0.57
+# sign-off mismatch run of the quadrature bench, tt, extracted divider
+MEASURED_SIGMA_DEG    = 0.18
+MEASURED_SMALLEST_DEG = 0.11
+MEASURED_LARGEST_DEG  = 0.88
 MEASURED_SAMPLES     = 30
 
 
@@ -185,18 +184,8 @@ def split_samples(errors):
 
 
 # -----------------------------------------------------------------------------
-# Kit and ngspice
+# Kit models and parallel runs
 # -----------------------------------------------------------------------------
-
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MatchingError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise MatchingError(f"no IHP SG13G2 kit under {pdk_root}")
-    return kit
-
 
 def model_lines(kit, seed=None):
     models = kit / "libs.tech" / "ngspice" / "models"
@@ -208,21 +197,6 @@ def model_lines(kit, seed=None):
             f".option seed={seed or SEED}",
             ".temp 27",
             ".param vdd=1.2"]
-
-
-def run_ngspice(deck):
-    # The kit .spiceinit loads the PSP OSDI library from $PDK_ROOT/$PDK, and
-    # PDK may be set for another kit in the shell, so it is forced here.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.search(r"error|timestep too small|aborted", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise MatchingError(f"ngspice failed on {deck.name}: " + "; ".join(errors[:3]))
-    return log
 
 
 def run_all(decks):
@@ -568,7 +542,7 @@ def print_comparison(totals, errors=None):
         divider, lane = split_samples(errors)
         figure_row(f"{len(errors)} samples at 7.0 GHz", np.max(np.abs(errors), axis=1),
                    divider, lane)
-    print(f"{'sign-off run, 3 inputs':<30} {'':>9} {'':>9} {'':>9}"
+    print(f"{'sign-off run, extracted':<30} {'':>9} {'':>9} {'':>9}"
           f" {MEASURED_SIGMA_DEG:>9.2f} {MEASURED_SMALLEST_DEG:>9.2f}"
           f" {MEASURED_LARGEST_DEG:>9.2f}")
 
@@ -595,8 +569,7 @@ def main():
     start = time.time()
     kit = kit_root()
     shutil.rmtree(RUN_DIR, ignore_errors=True)
-    RUN_DIR.mkdir(parents=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", RUN_DIR / ".spiceinit")
+    prepare_run_dir(RUN_DIR, kit)
 
     points = operating_points(kit)
     sigma = kit_mismatch(kit, points)
@@ -614,5 +587,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MatchingError, MeasureError) as error:
+    except (MatchingError, MeasureError, KitError) as error:
         sys.exit(f"quad_matching: {error}")

@@ -5,9 +5,6 @@
 
 import argparse
 import csv
-import os
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -18,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from alloq.measure import MeasureError, crossings, load_wrdata  # noqa: E402
+from kit import KitError, kit_root, prepare_run_dir, run_ngspice  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "sweep_cells"
 
@@ -45,18 +43,8 @@ FLOP = "sg13g2_dfrbp_1"
 
 
 # -----------------------------------------------------------------------------
-# Kit set-up
+# Decks
 # -----------------------------------------------------------------------------
-
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("sweep_cells: PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        sys.exit(f"sweep_cells: no IHP SG13G2 kit under {pdk_root}")
-    return kit
-
 
 def deck_head(kit, title):
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
@@ -76,23 +64,6 @@ def deck_tail(data_file):
             ".endc",
             ".end"]
 
-
-def run_ngspice(deck):
-    # The kit .spiceinit loads the PSP OSDI library from $PDK_ROOT/$PDK, and
-    # PDK may be set for another kit in the shell, so it is forced here.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        sys.exit(f"sweep_cells: ngspice failed on {deck}:\n" + "\n".join(errors[:10]))
-
-
-# -----------------------------------------------------------------------------
-# Decks
-# -----------------------------------------------------------------------------
 
 def stage(name, cell, template, inp, out, dummies):
     """One cell driving the next stage plus dummies of the same cell."""
@@ -199,8 +170,7 @@ def main():
 
     start = time.time()
     kit = kit_root()
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", RUN_DIR / ".spiceinit")
+    prepare_run_dir(RUN_DIR, kit)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -233,4 +203,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except KitError as error:
+        sys.exit(f"sweep_cells: {error}")

@@ -6,14 +6,13 @@
 import argparse
 import csv
 import math
-import os
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+
+from kit import KitError, kit_root, prepare_run_dir, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "sweep_mos"
@@ -39,23 +38,8 @@ OPERATING_POINT = ["ids", "gm", "cgg", "cgsol", "cgdol", "cdd", "cjd", "vdss"]
 
 
 # -----------------------------------------------------------------------------
-# Kit set-up
+# Junction geometry
 # -----------------------------------------------------------------------------
-
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("sweep_mos: PDK_ROOT is not set")
-    kit = Path(pdk_root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        sys.exit(f"sweep_mos: no IHP SG13G2 kit under {pdk_root}")
-    return kit
-
-
-def prepare_run_dir(kit):
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", RUN_DIR / ".spiceinit")
-
 
 def junction_geometry(width, fingers, z1=0.34e-6, z2=0.38e-6, wmin=0.15e-6):
     """Drain and source areas and perimeters, the kit's formulas for an even
@@ -103,19 +87,6 @@ def write_deck(kit, device, polarity, corner, path, data_file):
               ".endc",
               ".end"]
     path.write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(deck):
-    # The kit .spiceinit loads the PSP OSDI library from $PDK_ROOT/$PDK, and
-    # PDK may be set for another kit in the shell, so it is forced here.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (deck.with_suffix(".log")).write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        sys.exit(f"sweep_mos: ngspice failed on {deck}:\n" + "\n".join(errors[:10]))
 
 
 # -----------------------------------------------------------------------------
@@ -189,7 +160,7 @@ def main():
 
     start = time.time()
     kit = kit_root()
-    prepare_run_dir(kit)
+    prepare_run_dir(RUN_DIR, kit)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -208,4 +179,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except KitError as error:
+        sys.exit(f"sweep_mos: {error}")

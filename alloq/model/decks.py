@@ -49,6 +49,17 @@ def oscillator_bias(vdd):
     ]
 
 
+def drain_sense(point):
+    """Drains held at their bias point, with the AC source on dp, and the
+    differential drain current sensed as v(sense)."""
+    return [f"vhold_dp hold_dp 0 {point['dp']:.6f} ac 1",
+            f"vhold_dn hold_dn 0 {point['dn']:.6f}",
+            "vsense_dp dp hold_dp 0",
+            "vsense_dn dn hold_dn 0",
+            "hsense_dp sense middle vsense_dp 0.5",
+            "hsense_dn middle 0 vsense_dn -0.5"]
+
+
 def core_instance(vtune_node):
     return ("xcore gp gn dp dn sp sn ctg cts " + vtune_node + " " + bus("band", 14)
             + " ibias vdd 0 vco_core")
@@ -113,12 +124,7 @@ def core_noise(header, netlist, vdd, band, point):
         core_instance("vtune_vco"),
         "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
         *holds,
-        f"vhold_dp hold_dp 0 {point['dp']:.6f} ac 1",
-        f"vhold_dn hold_dn 0 {point['dn']:.6f}",
-        "vsense_dp dp hold_dp 0",
-        "vsense_dn dn hold_dn 0",
-        "hsense_dp sense middle vsense_dp 0.5",
-        "hsense_dn middle 0 vsense_dn -0.5",
+        *drain_sense(point),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -160,12 +166,7 @@ def tank_noise(header, netlist, vdd, band, point):
         "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
         "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
         *feeds,
-        f"vhold_dp hold_dp 0 {point['dp']:.6f} ac 1",
-        f"vhold_dn hold_dn 0 {point['dn']:.6f}",
-        "vsense_dp dp hold_dp 0",
-        "vsense_dn dn hold_dn 0",
-        "hsense_dp sense middle vsense_dp 0.5",
-        "hsense_dn middle 0 vsense_dn -0.5",
+        *drain_sense(point),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

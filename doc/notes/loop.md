@@ -380,6 +380,6 @@ The loop bench now simulates the quadrature divider from its extracted layout (d
 
 The loop locks at tt within the 25 ps of `lock_tt` with either divider, and at slow and fast it counts right and corrects with the right sign. The comparison with the model moved. At tt the extracted run's phase error departs from the schematic run's by a smooth curve: 0.2 ps lower at the second comparison, 2.0 ps lower at 36 ns after release, 2.9 ps lower at 80 to 90 ns, and 1.1 ps lower at the end. That is the shape of a loop's answer to a slow frequency drift. The oscillator's drift between the early and late windows of the preset run, which the bench compensates in the preset but which the model does not follow over the run, is 1.67 MHz with the extracted divider against 1.33 MHz with the schematic one. The model's own sequences of the two runs differ by at most 1.5 ps, in the other direction. The fit answers the hump with a scale of 1.254 against 1.092. Where in the divider the slower drift comes from was not traced.
 
-At slow the ten cycles hold the one-cycle dips of section 17 at cycles 3 and 6, now 20 and 12 ps below their course (47.2, 26.8, 39.0 ps and 37.8, 25.5, 30.1 ps), which take step_error_pct to 21.14 % and the scale to 1.584. At fast the scale is 1.153, 0.003 above the row. The rows `step_agreement` at slow and `step_gain_scale` at every corner are missed and stand in `signoff/pending`. The comparison over 40 cycles at every corner, on an oscillator and a reference that have settled before release, is the repair that findings finding_loop_reference_settling and finding_loop_first_edge_slow already call for, and it has not been made.
+At slow the ten cycles hold the one-cycle dips of section 17 at cycles 3 and 6, now 16 and 8 ps below the mean of the cycles beside them (47.2, 26.8, 39.0 ps and 37.8, 25.5, 30.1 ps), which take step_error_pct to 21.14 % and the scale to 1.584. At fast the scale is 1.153, 0.003 above the row. The rows `step_agreement` at slow and `step_gain_scale` at every corner are missed and stand in `signoff/pending`. The comparison over 40 cycles at every corner, on an oscillator and a reference that have settled before release, is the repair that findings finding_loop_reference_settling and finding_loop_first_edge_slow already call for, and it has not been made.
 
-With the extracted divider the first fb edge of the first-edge run came after the 8.5 ns for which the reference was held at slow, so the hold is now 12.5 ns (doc/notes/layout.md, section 6, item 7). A run with the 8.5 ns hold at tt gave the same figures as the table's tt run (hold_error_ps -346.53 against -346.52, the others to the last digit printed).
+With the extracted divider the first fb edge of the first-edge run came after the 8.5 ns for which the reference was held at slow, so the hold is now 12.5 ns (doc/notes/layout.md, section 6, item 7). A run with the 8.5 ns hold at tt gave the same figures as the table's tt run (hold_error_ps -346.53 against -346.52, the others to the last digit printed). At slow the release and loop runs, whose reference sine starts earlier than in the first-edge run, give an fb edge at 5.83 ns before the 10.08 ns edge that follows the first-edge run's 10.20 ns (`.ci/run` of this release), so the finding finding_loop_first_edge_slow stands in another form.
