@@ -12,7 +12,7 @@ LOGIC  := build/rtl/loop_logic.vvp build/rtl/control.vvp
 RTL    := $(wildcard rtl/*.sv)
 GDS    := build/gds/quad_divider.gds
 
-.PHONY: all tables rtl layout logic-timing test pytest signoff behavioural settle plots clean
+.PHONY: all tables rtl layout logic-timing test pytest signoff behavioural plots clean
 
 all: tables rtl layout
 
@@ -81,13 +81,6 @@ behavioural: all
 
 # Plots read the run folders of the last signoff run
 RUNS := build/signoff/alloq/spec
-
-# settling on a fitted behavioural oscillator, 28 to 35 CPU minutes a corner
-settle: all
-	@for corner in tt slow fast; do \
-	    $(SIGNOFF) sim signoff/sweeps/settle.toml settle --corner $$corner \
-	        --out build/signoff/settle_$$corner || exit 1; \
-	done
 
 plots: layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/quad_divider_layout.png

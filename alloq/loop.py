@@ -56,21 +56,17 @@ DTC_STEP = 5.6e-12
 # 16-bit fraction 19661 gives ten residues near 0, 0.1 ... 0.9 over these steps.
 CODE_STEPS = 10
 
-# The whole transistor loop takes about an hour of CPU at tt (doc/notes/loop.md),
-# so the 40-cycle run is made at tt only. The other corners run ten cycles
-# from the same preset, which show the right count and a correction of the
-# right sign, and compare the sequence with the model. They print no
-# lock_error_ps, so the lock row stays unmeasured there.
-LOOP_CORNERS = ("tt",)
-SHORT_CYCLES = 10
+# An edge of ref or fb with no edge of the other within a quarter period
+# drives the pump alone until the other's next edge.
+PAIR_WINDOW = loopdeck.T_REF / 4
 
-# A wrong modulus moves the fb edge by two oscillator periods (280 ps), so
-# a cycle that moves the error by one period or more has miscounted.
-SLIP = 1 / TARGET_HZ
-
-# The ten-cycle runs correct with the right sign when the last error is
-# under this fraction of the first.
-CORRECTED = 0.8
+# Reference buffer run that gives the self-bias level of its driven state:
+# the period's excess falls by about 0.78 a period, so 50 periods leave
+# 1e-5 of the start's, and the last three samples must agree to 0.05 mV
+# (about 0.06 ps of edge time at the sine's slope).
+REFERENCE_START = 0.1e-9
+REFERENCE_PERIODS = 50
+REFERENCE_SETTLED = 0.05e-3
 
 # Oscillator settling before its frequency is read, and the reading window.
 # The tail gate, varactor gate and varactor bias nodes take some 25 ns to
@@ -92,9 +88,13 @@ LATE_STOP = 64e-9
 HOLD_CYCLES = 2
 HOLD_REFERENCE = 12.5e-9
 
-# The first-edge run stops once the buffer's first falling edge has come,
-# 0.18 to 0.23 ns after the sine starts.
+# The first-edge run stops once the buffer's first rising edge has come,
+# about 0.2 ns after the sine's first falling zero crossing.
 FIRST_EDGE_READ = 0.6e-9
+
+# Placement runs before the loop run. A second is made only when the first
+# release run finds an fb edge that no reference edge answers.
+PLACEMENTS = 2
 
 
 def divider_start(vdd):
@@ -289,6 +289,68 @@ def oscillator_preset(folder, header, netlist, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Reference buffer start
+# -----------------------------------------------------------------------------
+
+def reference_deck(folder, header, netlist, vdd):
+    """The reference buffer alone on the loop's 0.5 V sine behind 50 Ohm,
+    loaded by two flip-flop clock pins as in the refbuf bench."""
+    stop = REFERENCE_START + REFERENCE_PERIODS * loopdeck.T_REF
+    lines = [
+        "reference buffer start",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vsupply vdd 0 {vdd}",
+        f"vref ref_source 0 sin(0 0.5 250meg {REFERENCE_START:g})",
+        "rref ref_source ref_in 50",
+        "xbuffer ref_in ref vdd 0 ref_buffer",
+        "xff1 q1 qn1 ref qn1 vdd vdd 0 sg13g2_dfrbp_1",
+        "xff2 q2 qn2 ref qn2 vdd vdd 0 sg13g2_dfrbp_1",
+        ".ic v(xbuffer.stage2)=0",
+        ".control",
+        "set num_threads=1",
+        "save v(xbuffer.self)",
+        f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+        "set wr_singlescale",
+        "wrdata reference.txt v(xbuffer.self)",
+        ".endc",
+        ".end",
+    ]
+    return write_lines(folder / "reference.sp", lines)
+
+
+def settled_level(time_axis, level, start=REFERENCE_START, period=loopdeck.T_REF):
+    """The self-bias node at each rising zero crossing of the sine, and its
+    last value once the last three agree to REFERENCE_SETTLED."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != level.shape or time_axis.size < 2:
+        raise LoopError("the reference run gave no usable self-bias waveform")
+    if not (np.all(np.isfinite(time_axis)) and np.all(np.isfinite(level))):
+        raise LoopError("the reference run's self-bias node holds a value that is not finite")
+    count = int(np.floor((time_axis[-1] - start) / period + 1e-9))
+    if count < 3:
+        raise LoopError("the reference run is too short to show its self-bias level settled")
+    samples = np.interp(start + period * np.arange(1, count + 1), time_axis, level)
+    if np.ptp(samples[-3:]) > REFERENCE_SETTLED:
+        raise LoopError(f"the reference buffer's self-bias node moved {np.ptp(samples[-3:]) * 1e3:.3f} mV "
+                        "over its last three periods")
+    return float(samples[-1]), samples
+
+
+def reference_start(folder, header, netlist, vdd):
+    """Self-bias level of the driven reference buffer at the sine's rising
+    zero crossing, from a run of the buffer alone."""
+    deck = reference_deck(folder, header, netlist, vdd)
+    run_deck(deck, "reference")
+    data = np.loadtxt(folder / "reference.txt", ndmin=2)
+    if data.shape[1] != 2:
+        raise LoopError(f"{folder / 'reference.txt'}: expected 2 columns")
+    level, _ = settled_level(data[:, 0], data[:, 1])
+    return level
+
+
+# -----------------------------------------------------------------------------
 # DTC gain preset
 # -----------------------------------------------------------------------------
 
@@ -399,24 +461,24 @@ def model_step(folder, header, netlist, vdd, band, vtune, icp_code, kvco, errors
 def first_fb_edge(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     """First fb edge and the reference buffer's delay to its first rising
     edge. One run with the reference held until HOLD_REFERENCE gives both:
-    the first fb edge comes before any reference edge, and the buffer
-    inverts, so its first falling edge follows the sine's rising zero
-    crossing at the start. The rising edge comes half a period later, and
-    the run stops before it. Its delay is taken as half a period plus the
-    falling edge's delay, which the buffer's duty puts some 40 ps off, and
-    the release run of place_reference takes that out with the rest of the
-    error. deck_args holds the cells and the run parameters of
-    loopdeck.prepare."""
-    deck = loopdeck.prepare(folder, ref_delay=hold_reference,
-                            stop=hold_reference + FIRST_EDGE_READ, **deck_args)
+    the first fb edge comes before any reference edge, and the buffer's
+    first rising edge follows the sine's falling zero crossing half a
+    period after its start. The run holds the pump node through the same
+    switch as the loop run, released after its stop, because the
+    oscillator's start and with it the mmd's first edge change with any
+    difference of the deck before the sine starts. deck_args holds the
+    cells and the run parameters of loopdeck.prepare."""
+    stop = hold_reference + loopdeck.T_REF / 2 + FIRST_EDGE_READ
+    deck = loopdeck.prepare(folder, ref_delay=hold_reference, stop=stop,
+                            release=stop + loopdeck.T_REF, **deck_args)
     run_deck(deck, "first_edge")
     time_axis, waves = loopdeck.read_wrdata(folder / "loop.txt")
-    fall = measure.crossings(time_axis, waves["ref"], vdd / 2, "fall")
+    rise = measure.crossings(time_axis, waves["ref"], vdd / 2)
     fb = measure.crossings(time_axis, waves["fb"], vdd / 2)
-    fall = fall[fall > hold_reference]
-    if fall.size == 0 or fb.size == 0 or fb[0] > hold_reference:
+    rise = rise[rise > hold_reference]
+    if rise.size == 0 or fb.size == 0 or fb[0] > hold_reference:
         raise LoopError("calibration run gave no reference edge or no fb edge before the reference")
-    return fb[0], loopdeck.T_REF / 2 + fall[0] - hold_reference
+    return fb[0], rise[0] - hold_reference
 
 
 def release_time(first_reference):
@@ -432,6 +494,16 @@ def errors_after(folder, release, vdd):
     return times[keep], errors[keep]
 
 
+def unanswered_fb(reference, feedback):
+    """fb edges that come before the first reference edge by PAIR_WINDOW or
+    more, which the detector answers with a pulse on its own."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise LoopError("a placement run gave no reference or no fb edge")
+    return feedback[feedback <= reference[0] - PAIR_WINDOW]
+
+
 def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     """Reference start and release time that give PHASE_ERROR at the first
     comparison after release. The first reference edge is placed
@@ -439,26 +511,36 @@ def place_reference(folder, deck_args, vdd, hold_reference=HOLD_REFERENCE):
     gives the error that the hold left, and the reference moves by its
     difference, well inside the 2 ns that the word selection allows. The
     release is timed from that run's first reference edge, because the
-    first-edge run only estimates the buffer's delay."""
+    first-edge run only estimates the buffer's delay. When the release run
+    finds an fb edge ahead of every reference edge, the reference is placed
+    again on that edge. Returns the reference delay, the release and the
+    hold's error."""
     first_fb, buffer_delay = first_fb_edge(folder / "first_edge", deck_args, vdd,
                                            hold_reference)
-    first_reference = first_fb - PHASE_ERROR
-    ref_delay = first_reference - buffer_delay
-    if ref_delay < 0:
-        raise LoopError(f"the first fb edge at {first_fb * 1e9:.3f} ns comes before the "
-                        f"reference buffer's delay of {buffer_delay * 1e9:.3f} ns allows")
-    release = release_time(first_reference)
-    deck = loopdeck.prepare(folder / "release", ref_delay=ref_delay, release=release,
-                            stop=release + loopdeck.T_REF * 0.75, **deck_args)
-    run_deck(deck, "release")
+    for placement in range(PLACEMENTS):
+        first_reference = first_fb - PHASE_ERROR
+        ref_delay = first_reference - buffer_delay
+        if ref_delay < 0:
+            raise LoopError(f"the first fb edge at {first_fb * 1e9:.3f} ns comes before the "
+                            f"reference buffer's delay of {buffer_delay * 1e9:.3f} ns allows")
+        release = release_time(first_reference)
+        name = "release" if placement == 0 else f"release{placement + 1}"
+        deck = loopdeck.prepare(folder / name, ref_delay=ref_delay, release=release,
+                                stop=release + loopdeck.T_REF * 0.75, **deck_args)
+        run_deck(deck, "release")
+        time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
+        rising = measure.crossings(time_axis, waves["ref"], vdd / 2)
+        rising = rising[rising > ref_delay]
+        early = unanswered_fb(rising, measure.crossings(time_axis, waves["fb"], vdd / 2))
+        if early.size == 0:
+            break
+        first_fb = early[0]
+    else:
+        raise LoopError(f"after {PLACEMENTS} placements an fb edge at {first_fb * 1e9:.3f} ns "
+                        "still comes before every reference edge")
     _, errors = errors_after(deck.parent, release, vdd)
     if errors.size == 0:
         raise LoopError("the release run gave no comparison after the release")
-    time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
-    rising = measure.crossings(time_axis, waves["ref"], vdd / 2)
-    rising = rising[rising > ref_delay]
-    if rising.size == 0:
-        raise LoopError("the release run gave no rising reference edge")
     shift = errors[0] - PHASE_ERROR
     return ref_delay + shift, release_time(rising[0] + shift), errors[0]
 
@@ -481,55 +563,66 @@ def second_harmonic(time_axis, waves, edge):
 
 
 # -----------------------------------------------------------------------------
-# Short-run figures
+# Start figures
 # -----------------------------------------------------------------------------
 
-def short_figures(errors):
-    """Count and correction figures of a short run, 1 or 0 each: no cycle
-    moves the error by SLIP or more, and the last error is under CORRECTED
-    of the first."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 2:
-        raise LoopError(f"{errors.size} comparisons cannot show a count or a correction")
-    if not np.all(np.isfinite(errors)):
-        raise LoopError("a phase error of the short run is not finite")
-    if errors[0] == 0:
-        raise LoopError("the short run starts without a phase error")
-    count_ok = bool(np.all(np.abs(np.diff(errors)) < SLIP))
-    correction_ok = bool(abs(errors[-1]) < CORRECTED * abs(errors[0]))
-    return int(count_ok), int(correction_ok)
+def start_figures(time_axis, waves, vdd, compared):
+    """First reference and fb edges of a run, the number of edges that no
+    edge of the other input answers within PAIR_WINDOW (edges too near the
+    run's end for an answer are left out), and the reference's drift from a
+    250 MHz grid over the compared cycles."""
+    reference = measure.crossings(time_axis, waves["ref"], vdd / 2)
+    feedback = measure.crossings(time_axis, waves["fb"], vdd / 2)
+    if reference.size == 0 or feedback.size == 0:
+        raise LoopError("the loop run gave no reference or no fb edge")
+    end = time_axis[-1] - PAIR_WINDOW
+    unpaired = measure.unpaired_edges(reference[reference < end], feedback[feedback < end],
+                                      PAIR_WINDOW)
+    compared = reference[(reference > compared[0] - PAIR_WINDOW)
+                         & (reference < compared[-1] + PAIR_WINDOW)]
+    drift = measure.grid_drift(compared, loopdeck.T_REF)
+    return reference[0], feedback[0], unpaired, drift
+
+
+def first_edge_run_fb(folder, vdd):
+    """The first fb edge of the placement's first-edge run."""
+    time_axis, waves = loopdeck.read_wrdata(Path(folder) / "first_edge" / "loop.txt")
+    feedback = measure.crossings(time_axis, waves["fb"], vdd / 2)
+    if feedback.size == 0:
+        raise LoopError("the first-edge run gave no fb edge")
+    return feedback[0]
 
 
 def main():
     folder, header, netlist, corner, vdd = setting()
-    cycles = CYCLES if corner in LOOP_CORNERS else SHORT_CYCLES
-    held_cycles = HELD if corner in LOOP_CORNERS else cycles // 2
     wall = time.time()
 
     band, vtune, preset_error, drift, kvco = oscillator_preset(folder / "oscillator", header,
                                                                 netlist, vdd)
     gain, lsb = dtc_preset(folder / "dtc", header, netlist, vdd)
     icp = pump_trim(band)
+    ref_self = reference_start(folder / "reference", header, netlist, vdd)
 
     cells = dict(header=header, netlist=netlist, behavioural="none")
     deck_args = dict(cells=cells, p=P, k=gain, vtune=vtune, band=band, icp=icp,
-                     max_step=MAX_STEP, restore_trtol=True)
+                     max_step=MAX_STEP, restore_trtol=True, ref_self=ref_self)
     ref_delay, release, hold_error = place_reference(folder / "calibration", deck_args, vdd)
     deck = loopdeck.prepare(folder / "loop", ref_delay=ref_delay, release=release,
-                            stop=release + cycles * loopdeck.T_REF, **deck_args)
+                            stop=release + CYCLES * loopdeck.T_REF, **deck_args)
     cpu, _ = run_deck(deck, "loop")
 
     times, errors = errors_after(deck.parent, release, vdd)
-    if times.size < cycles - 2:
-        raise LoopError(f"only {times.size} of {cycles} reference edges after the release "
+    if times.size < CYCLES - 2:
+        raise LoopError(f"only {times.size} of {CYCLES} reference edges after the release "
                         "found a fb edge")
-    held = errors[-held_cycles:]
+    held = errors[-HELD:]
     time_axis, waves = loopdeck.read_wrdata(deck.parent / "loop.txt")
     for name in loopdeck.COLUMNS:
         if name not in waves:
             raise LoopError(f"loop.txt has no column {name}")
+    first_reference, first_fb, unpaired, ref_drift = start_figures(time_axis, waves, vdd, times)
     power = measure.average_power(time_axis, waves["supply"], vdd,
-                                  start=times[-held_cycles], stop=time_axis[-1])
+                                  start=times[-HELD], stop=time_axis[-1])
     start_error = start_frequency(time_axis, waves, release, vdd) - TARGET_HZ
     end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
                                              times[-5], times[-1]) - TARGET_HZ
@@ -546,17 +639,17 @@ def main():
             table.write(f"{when * 1e9:10.4f} {error * 1e12:10.4f} {expected * 1e12:10.4f}\n")
     gain_scale = fit_gain_scale(model, 2 * P, errors, frequency_error=start_error)
 
-    if corner in LOOP_CORNERS:
-        print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
-    else:
-        count_ok, correction_ok = short_figures(errors)
-        print(f"short_count_ok = {count_ok}")
-        print(f"short_correction_ok = {correction_ok}")
-        print(f"short_end_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"step_error_pct = {step_error:.2f}")
     print(f"step_gain_scale = {gain_scale:.3f}")
     print(f"model_icp_ua = {model.icp * 1e6:.1f}")
+    print(f"ref_drift_ps = {ref_drift * 1e12:.3f}")
+    print(f"unpaired_edges = {unpaired}")
+    print(f"first_ref_edge_ns = {first_reference * 1e9:.4f}")
+    print(f"first_fb_edge_ns = {first_fb * 1e9:.4f}")
+    print(f"first_edge_run_fb_ns = {first_edge_run_fb(folder / 'calibration', vdd) * 1e9:.4f}")
+    print(f"ref_self_v = {ref_self:.5f}")
     print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")

@@ -46,7 +46,7 @@ START_FLAGS = {
 # Values of the parameter file: .param for the circuit, .csparam for the
 # control section, and the two words of the logic's model
 PARAMETERS = ("band_count", "vtune_preset", "pump_code", "trim_code", "ref_delay",
-              "release_time", "start_word_a", "start_word_b", "start_code")
+              "release_time", "ref_self", "start_word_a", "start_word_b", "start_code")
 CONTROL_PARAMETERS = ("stop_time", "max_step", "restore_trtol")
 WORDS = ("freq_word", "gain_word")
 
@@ -180,21 +180,43 @@ def needs_stdcells(texts):
     return bool(called) and not defined
 
 
-def vco_text(fit):
-    """The behavioural oscillator with its fit parameters replaced."""
-    text = (ROOT / "behavioural" / "vco_core.sp").read_text()
-    for name, value in fit.items():
+def cell_text(path, values):
+    """A behavioural cell with some of its .param values replaced."""
+    path = Path(path)
+    text = path.read_text()
+    for name, value in values.items():
         text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:.6g}", text, count=1)
         if count != 1:
-            raise ValueError(f"vco_core.sp has no parameter {name}")
+            raise ValueError(f"{path.name} has no parameter {name}")
     return text
+
+
+def vco_text(fit, phase=False):
+    """The behavioural oscillator with its fit parameters replaced."""
+    return cell_text(behavioural_path("vco_core", phase), fit)
+
+
+def phase_cells():
+    """Cells that have a carrier-free model in behavioural/phase/."""
+    return {path.stem for path in (ROOT / "behavioural" / "phase").glob("*.sp")}
+
+
+def behavioural_path(cell, phase=False):
+    """Behavioural model of a cell: the carrier-free one of
+    behavioural/phase/ when phase is set and the cell has one, else the
+    one of behavioural/."""
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell!r}")
+    if phase and cell in phase_cells():
+        return ROOT / "behavioural" / "phase" / f"{cell}.sp"
+    return ROOT / "behavioural" / f"{cell}.sp"
 
 
 # -----------------------------------------------------------------------------
 # Run files
 # -----------------------------------------------------------------------------
 
-def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None):
+def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None, phase=None):
     """Write the cell file of a run into FOLDER and return its path.
 
     header       models file: $SIGNOFF_HEADER, or one from write_header()
@@ -203,6 +225,9 @@ def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None):
     netlist      one combined transistor netlist ($SIGNOFF_NETLIST); without
                  it each transistor cell comes from netlists/CELL.sp
     vco_fit      replaces entries of VCO_FIT in the behavioural oscillator
+    phase        parameter values by cell for the carrier-free cells of
+                 behavioural/phase/, which then replace their carrier
+                 twins ({} for their own values; None keeps the carrier)
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -212,15 +237,29 @@ def write_cells(folder, header, behavioural=CELLS, netlist=None, vco_fit=None):
     lines = [f"* {CELL_FILE}    written by alloq.loopdeck", "",
              f'.include "{Path(header).resolve()}"']
 
+    # The carrier-free cells pass a rate in place of a clock, so they replace
+    # the whole chain from the oscillator to the mmd or none of it.
+    if phase is not None:
+        missing = sorted(phase_cells() - behavioural)
+        if missing:
+            raise ValueError("the carrier-free chain needs behavioural " + ", ".join(missing))
+        unknown = sorted(set(phase) - phase_cells())
+        if unknown:
+            raise ValueError("no carrier-free model of " + ", ".join(unknown))
+
     # behavioural cells
     for cell in CELLS:
         if cell not in behavioural:
             continue
+        values = dict((phase or {}).get(cell, {}))
         if cell == "vco_core" and fit != VCO_FIT:
-            path = folder / "vco_core_fit.sp"
-            path.write_text(vco_text(fit))
+            values.update(fit)
+        source = behavioural_path(cell, phase is not None)
+        if values:
+            path = folder / f"{cell}_fit.sp"
+            path.write_text(cell_text(source, values))
         else:
-            path = ROOT / "behavioural" / f"{cell}.sp"
+            path = source
         lines.append(f'.include "{path}"')
 
     # transistor cells
@@ -286,7 +325,7 @@ def start_words(p, k):
 
 def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
                      ref_delay=2.5e-9, stop=None, cycles=40, max_step=2.8e-12,
-                     release=None, restore_trtol=False, vvp=LOGIC_VVP):
+                     release=None, ref_self=None, restore_trtol=False, vvp=LOGIC_VVP):
     """Write the parameter file of a run into FOLDER and return its path.
 
     p              average modulus (N = 2 P)
@@ -300,6 +339,8 @@ def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
     max_step       largest time step
     release        time at which the testbench releases the pump node, held
                    at vtune until then (None: free from the start)
+    ref_self       level at which the reference buffer's self-bias node is
+                   held until ref_delay (None: free from the start)
     restore_trtol  set trtol back to 7 after the logic's bridges cut it
     vvp            compiled logic, run in d_cosim with +freq_word and +gain_word
     """
@@ -312,6 +353,8 @@ def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
         raise ValueError("band, icp or trim code out of range")
     if release is not None and not release > 0:
         raise ValueError(f"release time {release} is not positive")
+    if ref_self is not None and not 0 < ref_self < 2:
+        raise ValueError(f"reference self-bias level {ref_self} V is out of range")
     if not (stop > 0 and max_step > 0 and ref_delay >= 0):
         raise ValueError("stop time, maximum step and reference delay must be positive")
 
@@ -330,6 +373,7 @@ def write_parameters(folder, p=14.3, k=None, vtune=None, band=5, icp=4, trim=0,
         f".param   trim_code     = {trim}",
         f".param   ref_delay     = {ref_delay:.6g}",
         f".param   release_time  = {0 if release is None else format(release, '.6g')}",
+        f".param   ref_self      = {0 if ref_self is None else format(ref_self, '.6f')}",
         f".param   start_word_a  = {word_a}",
         f".param   start_word_b  = {word_b}",
         f".param   start_code    = {start_code}",

@@ -156,6 +156,46 @@ def phase_errors(reference_edges, feedback_edges, period):
     return np.array(times), np.array(errors)
 
 
+def grid_drift(edges, period):
+    """Peak-to-peak departure of edge times from a grid of the given period
+    with a free start, so a source that runs at exactly that period gives
+    zero and one whose period settles gives the settling's total drift."""
+    edges = np.asarray(edges, dtype=float)
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError(f"period must be positive, not {period}")
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("grid drift needs at least two edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and rising in time")
+    counts = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(counts) != 1):
+        raise MeasureError("edges are not one period apart; an edge is missing or extra")
+    departure = edges - edges[0] - counts * period
+    return float(departure.max() - departure.min())
+
+
+def unpaired_edges(reference_edges, feedback_edges, window):
+    """Number of edges of either input with no edge of the other within
+    window. The detector answers such an edge with a pump pulse that lasts
+    until the other input's next edge."""
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if window <= 0 or not math.isfinite(window):
+        raise MeasureError(f"window must be positive, not {window}")
+    if reference.ndim != 1 or feedback.ndim != 1:
+        raise MeasureError("edge lists must be one-dimensional")
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no reference or no feedback edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not finite")
+
+    def alone(edges, others):
+        gaps = np.abs(edges[:, None] - others[None, :]).min(axis=1)
+        return int(np.count_nonzero(gaps >= window))
+
+    return alone(reference, feedback) + alone(feedback, reference)
+
+
 def largest_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = np.asarray(values, dtype=float)

@@ -8,14 +8,20 @@ import numpy as np
 
 from alloq import dtc_post, loop, loopdeck, measure
 
-# Cells taken from behavioural/. The lane buffers stay as the dividers' load.
+# Cells taken from behavioural/, the chain from the oscillator to the mmd in
+# its carrier-free form (behavioural/phase/)
 BEHAVIOURAL = ("vco_core", "vco_tank", "quad_divider", "cml_to_cmos", "mmd", "lane_buffer")
 
-# The loop's 2.8 ps step resolves the transistor tank. The settle decks have
-# no tank, yet at 2.8 ps their transistor pump, detector, DTC and retimer
-# would take about 2400 s of CPU over the 40 cycles, so they take 10 ps
-# (doc/notes/settle.md). The oscillator presets keep the loop's step.
-SETTLE_STEP = 10e-12
+# Clock-to-output delay of the transistor mmd by corner, mmd_delay_ps of the
+# mmd bench (doc/notes/mmd.md, section 4)
+MMD_DELAY = {"tt": 356.91e-12, "slow": 492.69e-12, "fast": 262.90e-12}
+
+# The settle decks have no tank and no carrier, and the transistor pump,
+# detector, DTC, retimer and reference buffer set their step. At 5 ps the
+# phase errors of the first ten cycles stay within 0.1 ps of a run at the
+# loop's 2.8 ps, and at 6, 8 and 10 ps they do not (doc/notes/settle.md,
+# section 4). The oscillator presets keep the loop's step.
+SETTLE_STEP = 5e-12
 
 
 class SettleError(RuntimeError):
@@ -84,16 +90,36 @@ def fitted_frequency(fit, band, vtune):
     return fit["f_top"] - fit["f_step"] * band + fit["kvco"] * (vtune - fit["v_mid"])
 
 
+def window_mean(time_axis, values, start, stop):
+    """Mean of a sampled waveform from start to stop, linear between samples."""
+    if not stop > start:
+        raise SettleError(f"empty window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    if time_axis.size < 2 or start < time_axis[0] or stop > time_axis[-1]:
+        raise SettleError(f"no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time_axis > start) & (time_axis < stop)
+    times = np.concatenate(([start], time_axis[inside], [stop]))
+    levels = np.interp(times, time_axis, values)
+    return np.trapezoid(levels, times) / (stop - start)
+
+
 def hold_frequency(fit, band, time_axis, waves, release):
     """Frequency of the fitted oscillator at the mean varactor node over the
-    last reference period of the hold. At the settle step the clock edges
-    carry a few picoseconds of interpolation error, which puts some 3 MHz of
-    noise on a frequency counted over one reference period."""
-    window = (time_axis >= release - loopdeck.T_REF) & (time_axis <= release)
-    if np.count_nonzero(window) < 2:
-        raise SettleError("no samples of the varactor node in the last period of the hold")
-    level = np.trapezoid(waves["vtune_vco"][window], time_axis[window]) / np.ptp(time_axis[window])
+    last reference period of the hold."""
+    level = window_mean(time_axis, waves["vtune_vco"], release - loopdeck.T_REF, release)
     return fitted_frequency(fit, band, level)
+
+
+def clock_frequency(time_axis, waves, start, stop):
+    """Oscillator frequency over a window, from the rate in GHz that the
+    carrier-free dividers pass to the mmd (twice its mean)."""
+    return 2e9 * window_mean(time_axis, waves["clock"], start, stop)
+
+
+def mmd_delay(corner):
+    """Clock-to-output delay of the mmd at a sign-off corner."""
+    if corner not in MMD_DELAY:
+        raise SettleError(f"no mmd delay for corner {corner!r}")
+    return MMD_DELAY[corner]
 
 
 # -----------------------------------------------------------------------------
@@ -140,12 +166,13 @@ def dtc_gain(folder, header, netlist, vdd):
 # Deck arguments
 # -----------------------------------------------------------------------------
 
-def deck_arguments(header, netlist, band, vtune, kvco, gain, icp):
-    """Cells and run parameters of the settle deck. The deck starts the
-    detector, reference buffer and retimer as the loop bench does, and
-    leaves the behavioural divider and mmd to their own states."""
+def deck_arguments(header, netlist, band, vtune, kvco, gain, icp, delay):
+    """Cells and run parameters of the settle deck, with the mmd's
+    clock-to-output delay. The deck starts the detector, reference buffer
+    and retimer as the loop bench does, and leaves the behavioural mmd to
+    its own state."""
     cells = dict(header=header, behavioural=",".join(BEHAVIOURAL), netlist=netlist,
-                 vco_fit=oscillator_fit(band, vtune, kvco))
+                 vco_fit=oscillator_fit(band, vtune, kvco), phase={"mmd": {"delay": delay}})
     return dict(cells=cells, p=loop.P, k=gain, vtune=vtune, band=band, icp=icp,
                 max_step=SETTLE_STEP, restore_trtol=True)
 
@@ -154,14 +181,15 @@ def deck_arguments(header, netlist, band, vtune, kvco, gain, icp):
 # Bench
 # -----------------------------------------------------------------------------
 
-def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb):
+def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb, delay):
     """Reference placement and the 40-cycle run from the presets, with the
     figures printed."""
     icp = loop.pump_trim(band)
     fit = oscillator_fit(band, vtune, kvco)
 
     # settle run
-    deck_args = deck_arguments(header, netlist, band, vtune, kvco, gain, icp)
+    deck_args = deck_arguments(header, netlist, band, vtune, kvco, gain, icp, delay)
+    deck_args["ref_self"] = loop.reference_start(folder / "reference", header, netlist, vdd)
     ref_delay, release, hold_error = loop.place_reference(folder / "calibration", deck_args, vdd)
     deck = loopdeck.prepare(folder / "settle", ref_delay=ref_delay, release=release,
                             stop=release + loop.CYCLES * loopdeck.T_REF, **deck_args)
@@ -176,10 +204,12 @@ def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb
     for name in loopdeck.COLUMNS:
         if name not in waves:
             raise SettleError(f"loop.txt has no column {name}")
+    first_reference, first_fb, unpaired, ref_drift = loop.start_figures(time_axis, waves, vdd,
+                                                                         times)
     preset_error = hold_frequency(fit, band, time_axis, waves, release) - loop.TARGET_HZ
-    clock_error = loop.start_frequency(time_axis, waves, release, vdd) - loop.TARGET_HZ
-    end_error = 2 * measure.window_frequency(time_axis, waves["clock"], vdd / 2,
-                                             times[-5], times[-1]) - loop.TARGET_HZ
+    clock_error = clock_frequency(time_axis, waves, release - loopdeck.T_REF,
+                                  release) - loop.TARGET_HZ
+    end_error = clock_frequency(time_axis, waves, times[-5], times[-1]) - loop.TARGET_HZ
 
     with open(folder / "phase_error.txt", "w") as table:
         table.write("# time_ns  fb_minus_ref_ps\n")
@@ -189,6 +219,11 @@ def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb
     print(f"lock_error_ps = {abs(measure.largest_magnitude(held)) * 1e12:.3f}")
     print(f"held_mean_ps = {held.mean() * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"ref_drift_ps = {ref_drift * 1e12:.3f}")
+    print(f"unpaired_edges = {unpaired}")
+    print(f"first_ref_edge_ns = {first_reference * 1e9:.4f}")
+    print(f"first_fb_edge_ns = {first_fb * 1e9:.4f}")
+    print(f"ref_self_v = {deck_args['ref_self']:.5f}")
     print(f"hold_error_ps = {hold_error * 1e12:.3f}")
     print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
     print(f"preset_clock_error_mhz = {clock_error / 1e6:.3f}")
@@ -201,19 +236,21 @@ def settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"release_ns = {release * 1e9:.3f}")
     print(f"icp_code = {icp}")
+    print(f"mmd_delay_ps = {delay * 1e12:.2f}")
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
     print(f"gain_codes_per_ref = {gain:.1f}")
     print(f"settle_cpu_s = {cpu:.0f}")
 
 
 def main():
-    folder, header, netlist, _, vdd = loop.setting()
+    folder, header, netlist, corner, vdd = loop.setting()
+    delay = mmd_delay(corner)
     wall = time.time()
 
     # transistor presets
     band, vtune, kvco, low, high = oscillator_secant(folder / "oscillator", header, netlist, vdd)
     gain, lsb = dtc_gain(folder / "dtc", header, netlist, vdd)
-    settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb)
+    settle(folder, header, netlist, vdd, band, vtune, kvco, low, high, gain, lsb, delay)
     loop.print_bench_time(wall)
     return 0
 

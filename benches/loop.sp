@@ -132,6 +132,22 @@ xalloq ref_in
 .endif
 
 * -----------------------------------------------------------------------------
+* Reference buffer start
+* -----------------------------------------------------------------------------
+
+* The buffer's self-bias node settles over some 20 reference periods once the
+* sine runs. The testbench holds it at the level that the buffer's own
+* driven run reaches at the sine's rising zero crossing, and lets go as the
+* sine starts, so that the edges run at 4 ns from the first. A level of 0
+* leaves the node free.
+.if (ref_self > 0)
+vself_hold self_source 0 {ref_self}
+vself_gate self_gate 0 pwl(0 1 {ref_delay} 1 {ref_delay + 10e-12} 0)
+sself self_source xalloq.xref_buffer.self self_gate 0 self_switch
+.model self_switch sw(vt=0.5 vh=0 ron=1 roff=1e12)
+.endif
+
+* -----------------------------------------------------------------------------
 * Preset hold
 * -----------------------------------------------------------------------------
 

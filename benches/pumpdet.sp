@@ -77,6 +77,11 @@ xlf_r1 r1_in r1_in 0 loop_filter
 .nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}
 .nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}
 
+* The sign latch is held cleared through every transient operating point,
+* because a nodeset acts only in the first gmin step, where the latch has no
+* gain yet. At ss and -40 C the runs after an alter otherwise started set.
+.ic v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}
+
 .control
 set num_threads=1
 
@@ -175,6 +180,10 @@ alter @vref_src[pulse] = [ 0 $&supply 0.2n 30p 30p 1.97n 4n ]
 * Sampler decision point by bisection, 10 runs for each trim code
 * -----------------------------------------------------------------------------
 
+* The sign is read 2 ns into each run. At a slow process it has not reached
+* half swing 0.9 ns in near the decision point, which moved the point by 3 to
+* 6 ps towards a later fb.
+
 let count[0] = 0
 foreach code 0 -32 31
   if $code = -32
@@ -195,7 +204,7 @@ foreach code 0 -32 31
   let skew_now = bracket[0]
   let fb_delay = 0.2n + skew_now
   alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
-  tran 1p 0.9n 0 5p
+  tran 1p 2.0n 0 5p
   let s_end = v(sign)[length(time)-1]
   if s_end > base[1]/2
     echo "error: sign is 1 at the lower bracket end, trim $code"
@@ -204,7 +213,7 @@ foreach code 0 -32 31
   let skew_now = bracket[1]
   let fb_delay = 0.2n + skew_now
   alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
-  tran 1p 0.9n 0 5p
+  tran 1p 2.0n 0 5p
   let s_end = v(sign)[length(time)-1]
   if s_end < base[1]/2
     echo "error: sign is 0 at the upper bracket end, trim $code"
@@ -217,7 +226,7 @@ foreach code 0 -32 31
     let skew_now = bracket[2]
     let fb_delay = 0.2n + skew_now
     alter @vfb_src[pulse] = [ 0 $&supply $&fb_delay 30p 30p 1.97n 4n ]
-    tran 1p 0.9n 0 5p
+    tran 1p 2.0n 0 5p
     let s_end = v(sign)[length(time)-1]
     if s_end > base[1]/2
       let bracket[1] = bracket[2]

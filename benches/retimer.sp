@@ -5,13 +5,44 @@ ALLOQ code retimer testbench, written by benches/retimer_gen.py
 
 * Written by benches/retimer_gen.py, which holds the word and sign patterns.
 
-.param lead = {vdd < 1.17 ? 0.85n : (vdd > 1.23 ? 0.54n : 0.63n)}
+* The DTC runs alone first (probe 1), and lead is set from its delay at the
+* largest code before the bench runs.
+.param probe = 1
+.param dtc_code = 0
+.param lead = 0
 .csparam lead = {lead}
 
 * ------------------------------------------------------------------ supplies
 vsup vdd  0 {vdd}
 vld  vddl 0 {vdd}
 vss  vss  0 0
+
+.if (probe == 1)
+
+* ------------------------------------------------------------------ DTC alone
+* input and loads as in the dtc bench
+vprobe_src probe_src 0 pulse(0 {vdd} 1n 30p 30p 1.5n 4n)
+rprobe     probe_src probe_in0 200
+xprobe_in1 probe_in1 probe_in0 vdd vss sg13g2_inv_2
+xprobe_in2 probe_in  probe_in1 vdd vss sg13g2_inv_4
+vprobe_code9 probe_code9 0 {vdd * (floor(dtc_code / 512) - 2 * floor(dtc_code / 1024))}
+vprobe_code8 probe_code8 0 {vdd * (floor(dtc_code / 256) - 2 * floor(dtc_code / 512))}
+vprobe_code7 probe_code7 0 {vdd * (floor(dtc_code / 128) - 2 * floor(dtc_code / 256))}
+vprobe_code6 probe_code6 0 {vdd * (floor(dtc_code / 64) - 2 * floor(dtc_code / 128))}
+vprobe_code5 probe_code5 0 {vdd * (floor(dtc_code / 32) - 2 * floor(dtc_code / 64))}
+vprobe_code4 probe_code4 0 {vdd * (floor(dtc_code / 16) - 2 * floor(dtc_code / 32))}
+vprobe_code3 probe_code3 0 {vdd * (floor(dtc_code / 8) - 2 * floor(dtc_code / 16))}
+vprobe_code2 probe_code2 0 {vdd * (floor(dtc_code / 4) - 2 * floor(dtc_code / 8))}
+vprobe_code1 probe_code1 0 {vdd * (floor(dtc_code / 2) - 2 * floor(dtc_code / 4))}
+vprobe_code0 probe_code0 0 {vdd * (floor(dtc_code / 1) - 2 * floor(dtc_code / 2))}
+vprobe_bypass probe_bypass 0 0
+xprobe probe_in probe_code9 probe_code8 probe_code7 probe_code6 probe_code5 probe_code4 probe_code3 probe_code2 probe_code1 probe_code0
++ probe_bypass probe_out vdd vss dtc
+xprobe_load1 probe_q1 probe_qn1 probe_out vdd vdd vdd vss sg13g2_dfrbp_1
+xprobe_load2 probe_q2 probe_qn2 probe_out vdd vdd vdd vss sg13g2_dfrbp_1
+cprobe_load  probe_out vss 10f
+
+.else
 
 * ------------------------------------------------------------------ clocks
 * Reference at 250 MHz, high at the start, stopped low after 262 ns and
@@ -464,8 +495,118 @@ xload_ref_lost ref_lost_load ref_lost vddl vss sg13g2_inv_1
 * wire load estimate
 cw_clk_logic clk_logic vss 10f
 
+.endif
+
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------ DTC over the span
+alterparam dtc_code = 0
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_0 = "$&delay"
+alterparam dtc_code = 160
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_160 = "$&delay"
+alterparam dtc_code = 320
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_320 = "$&delay"
+alterparam dtc_code = 480
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_480 = "$&delay"
+alterparam dtc_code = 640
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_640 = "$&delay"
+
+* ------------------------------------------------------------------ largest code
+* K from a line over the span, and the code of one whole divider input period
+* at P = 13.7, K / P
+let probe_bad = 0
+compose span_code values 0 160 320 480 640
+if length(span_code) ne 5
+  let probe_bad = 1
+end
+compose span_delay values $delay_0 $delay_160 $delay_320 $delay_480 $delay_640
+if length(span_delay) ne 5
+  let probe_bad = 1
+end
+let code_offset = span_code - mean(span_code)
+let slope = mean(code_offset * span_delay) / mean(code_offset * code_offset)
+let probe_bad = probe_bad or (vecmin(span_delay) le 0) or (slope le 0)
+* a failed run adds 1 to the slope, which keeps the division finite
+let largest_code = floor(4n / (slope + probe_bad) / 13.7 + 0.5)
+let largest_code = largest_code - (largest_code - 1023) * (largest_code gt 1023)
+set largest_code = "$&largest_code"
+set probe_bad = "$&probe_bad"
+alterparam dtc_code = $largest_code
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_largest = "$&delay"
+let probe_bad = $probe_bad or ($delay_largest le 0)
+set probe_bad = "$&probe_bad"
+
+* ------------------------------------------------------------------ bench
+alterparam lead = $delay_largest
+alterparam probe = 0
+reset
 tran 20p 300n 0 50p
 linearize v(vdd) i(vsup) v(ref) v(ref_lost) v(clk_logic) v(p2) v(p1) v(p0) v(code0) v(code1)
 + v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(gray2) v(gray1) v(gray0) v(signs1) v(signs0)
@@ -626,8 +767,10 @@ let kp0 = floor(8n / dt)
 let kp1 = floor(136n / dt)
 let power = -1000 * vsupply * mean(i(vsup)[kp0,kp1])
 
-* A list that did not parse to its full length voids every check.
-if list_bad
+* A list that did not parse to its full length, or a DTC run without an
+* output edge, voids every check.
+let probe_bad = $probe_bad
+if list_bad or probe_bad
   let errors = 1000
   let margin = -1
   let gray_ok = 0
@@ -645,5 +788,10 @@ echo "gray_ok = $&gray_ok"
 echo "sign_map_ok = $&sign_map_ok"
 echo "retimer_power_mw = $&power"
 echo "retimer_clk_delay_ps = $&clk_delay_ps"
+let intrinsic_ps = $delay_0 * 1e12
+let largest_ps = $delay_largest * 1e12
+echo "retimer_dtc_intrinsic_ps = $&intrinsic_ps"
+echo "retimer_dtc_largest_code = $largest_code"
+echo "retimer_dtc_largest_ps = $&largest_ps"
 .endc
 .end

@@ -20,9 +20,10 @@ M_STOP      = 65      # last reference rising edge before the loss test
 M_RETURN    = 72      # reference returns with this rising edge
 T_END       = 300.0
 
-# Largest DTC delay by which div leads ref in lock: intrinsic delay plus a
-# whole divider input period. The deck tells the corner by its supply.
-LEAD = "{vdd < 1.17 ? 0.85n : (vdd > 1.23 ? 0.54n : 0.63n)}"
+# DTC runs ahead of the bench
+P_RATIO     = 13.7                      # channel of the largest code, K / P
+SPAN_CODES  = (0, 160, 320, 480, 640)   # line for K, as the loop's gain preset
+PROBE_STOP  = 7.0                       # second input edge at 5 ns
 
 
 # -----------------------------------------------------------------------------
@@ -99,10 +100,10 @@ def pair_signs(words, j):
     return sign_of(words[j - 3][0]), sign_of(words[j - 4][1])
 
 
-def list_check(name, values, count):
+def list_check(name, values, count, flag="list_bad"):
     return [f"compose {name} values " + " ".join(values),
             f"if length({name}) ne {count}",
-            "  let list_bad = 1",
+            f"  let {flag} = 1",
             "end"]
 
 
@@ -112,6 +113,51 @@ def slave_ic(word):
     bits = word_bits(word)
     items = [f"v(xdut.xword_b{11 - i}.b)={'0' if bit else '{vdd}'}" for i, bit in enumerate(bits)]
     return [".ic " + " ".join(items[s:s + 4]) for s in range(0, 12, 4)]
+
+
+# -----------------------------------------------------------------------------
+# DTC alone, run before the bench
+# -----------------------------------------------------------------------------
+
+def code_bit_level(bit):
+    """Level of one code bit of parameter dtc_code."""
+    return f"{{vdd * (floor(dtc_code / {1 << bit}) - 2 * floor(dtc_code / {2 << bit}))}}"
+
+
+def probe_lines():
+    # The input stays high for 1.5 ns, longer than code 1023 at slow, because
+    # a falling input resets the ramp.
+    lines = ["* input and loads as in the dtc bench",
+             "vprobe_src probe_src 0 pulse(0 {vdd} 1n 30p 30p 1.5n 4n)",
+             "rprobe     probe_src probe_in0 200",
+             "xprobe_in1 probe_in1 probe_in0 vdd vss sg13g2_inv_2",
+             "xprobe_in2 probe_in  probe_in1 vdd vss sg13g2_inv_4"]
+    lines += [f"vprobe_code{bit} probe_code{bit} 0 {code_bit_level(bit)}" for bit in range(9, -1, -1)]
+    lines += ["vprobe_bypass probe_bypass 0 0",
+              "xprobe probe_in " + " ".join(f"probe_code{bit}" for bit in range(9, -1, -1)),
+              "+ probe_bypass probe_out vdd vss dtc",
+              "xprobe_load1 probe_q1 probe_qn1 probe_out vdd vdd vdd vss sg13g2_dfrbp_1",
+              "xprobe_load2 probe_q2 probe_qn2 probe_out vdd vdd vdd vss sg13g2_dfrbp_1",
+              "cprobe_load  probe_out vss 10f"]
+    return lines
+
+
+def probe_run(code, name):
+    """Control lines that run the DTC alone at code and keep the delay of its
+    second edge in variable name, 0 if it gave no output edge."""
+    return [f"alterparam dtc_code = {code}",
+            "reset",
+            f"tran 2p {PROBE_STOP:.0f}n 0 5p",
+            "let probe_half = v(vdd)[0] / 2",
+            "let tin = 0",
+            "let tout = -1",
+            "meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null",
+            "meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null",
+            "let delay = 0",
+            "if tout gt tin",
+            "  let delay = tout - tin",
+            "end",
+            f'set {name} = "$&delay"']
 
 
 NAMES = [f"words{i}" for i in range(23, -1, -1)]
@@ -179,8 +225,8 @@ def retimer_deck():
             ref.append((4 * m + 2, 0))
     ref_points = [p for p in ref if p[0] < T_END]
 
-    # div leads each reference rising edge by LEAD, and the DTC edge comes
-    # LEAD after div less 0, 0.1, 0.2 or 0.3 ns in turn
+    # div leads each reference rising edge by lead, and the DTC edge comes
+    # lead after div less 0, 0.1, 0.2 or 0.3 ns in turn
     div_times = [4 * m for m in range(1, M_RETURN + 4) if 4 * m < T_END - 1]
     div_points = [(0, 0)]
     dtc_points = [(0, 0)]
@@ -198,7 +244,7 @@ def retimer_deck():
         for i in range(24):
             word_points[i].append((launch, bits[i]))
 
-    # expected p and code 2 ns after each divider edge (times less LEAD);
+    # expected p and code 2 ns after each divider edge (times less lead);
     # region 0 is the main pattern, region j the sweep clock j
     checks = []
     for m in range(1, n_div + 1):
@@ -226,13 +272,24 @@ def retimer_deck():
     a("")
     a("* Written by benches/retimer_gen.py, which holds the word and sign patterns.")
     a("")
-    a(f".param lead = {LEAD}")
+    a("* The DTC runs alone first (probe 1), and lead is set from its delay at the")
+    a("* largest code before the bench runs.")
+    a(".param probe = 1")
+    a(".param dtc_code = 0")
+    a(".param lead = 0")
     a(".csparam lead = {lead}")
     a("")
     a("* ------------------------------------------------------------------ supplies")
     a("vsup vdd  0 {vdd}")
     a("vld  vddl 0 {vdd}")
     a("vss  vss  0 0")
+    a("")
+    a(".if (probe == 1)")
+    a("")
+    a("* ------------------------------------------------------------------ DTC alone")
+    L.extend(probe_lines())
+    a("")
+    a(".else")
     a("")
     a("* ------------------------------------------------------------------ clocks")
     a("* Reference at 250 MHz, high at the start, stopped low after "
@@ -272,8 +329,38 @@ def retimer_deck():
     a("* ------------------------------------------------------------------ loads")
     L.extend(load_lines())
     a("")
+    a(".endif")
+    a("")
     a(".control")
     a("set num_threads=1")
+    a("")
+    a("* ------------------------------------------------------------------ DTC over the span")
+    for code in SPAN_CODES:
+        L.extend(probe_run(code, f"delay_{code}"))
+    a("")
+    a("* ------------------------------------------------------------------ largest code")
+    a("* K from a line over the span, and the code of one whole divider input period")
+    a(f"* at P = {P_RATIO}, K / P")
+    a("let probe_bad = 0")
+    count = len(SPAN_CODES)
+    L.extend(list_check("span_code", [str(code) for code in SPAN_CODES], count, "probe_bad"))
+    L.extend(list_check("span_delay", [f"$delay_{code}" for code in SPAN_CODES], count, "probe_bad"))
+    a("let code_offset = span_code - mean(span_code)")
+    a("let slope = mean(code_offset * span_delay) / mean(code_offset * code_offset)")
+    a("let probe_bad = probe_bad or (vecmin(span_delay) le 0) or (slope le 0)")
+    a("* a failed run adds 1 to the slope, which keeps the division finite")
+    a(f"let largest_code = floor(4n / (slope + probe_bad) / {P_RATIO} + 0.5)")
+    a("let largest_code = largest_code - (largest_code - 1023) * (largest_code gt 1023)")
+    a('set largest_code = "$&largest_code"')
+    a('set probe_bad = "$&probe_bad"')
+    L.extend(probe_run("$largest_code", "delay_largest"))
+    a("let probe_bad = $probe_bad or ($delay_largest le 0)")
+    a('set probe_bad = "$&probe_bad"')
+    a("")
+    a("* ------------------------------------------------------------------ bench")
+    a("alterparam lead = $delay_largest")
+    a("alterparam probe = 0")
+    a("reset")
     a(f"tran 20p {T_END:.0f}n 0 50p")
     vecs = ["v(vdd)", "i(vsup)", "v(ref)", "v(ref_lost)", "v(clk_logic)", "v(p2)", "v(p1)",
             "v(p0)"] + [f"v(code{i})" for i in range(10)] + \
@@ -408,8 +495,10 @@ def retimer_deck():
     a(f"let kp1 = floor({8 * J_MAIN + 8}n / dt)")
     a("let power = -1000 * vsupply * mean(i(vsup)[kp0,kp1])")
     a("")
-    a("* A list that did not parse to its full length voids every check.")
-    a("if list_bad")
+    a("* A list that did not parse to its full length, or a DTC run without an")
+    a("* output edge, voids every check.")
+    a("let probe_bad = $probe_bad")
+    a("if list_bad or probe_bad")
     a("  let errors = 1000")
     a("  let margin = -1")
     a("  let gray_ok = 0")
@@ -427,6 +516,11 @@ def retimer_deck():
     a('echo "sign_map_ok = $&sign_map_ok"')
     a('echo "retimer_power_mw = $&power"')
     a('echo "retimer_clk_delay_ps = $&clk_delay_ps"')
+    a("let intrinsic_ps = $delay_0 * 1e12")
+    a("let largest_ps = $delay_largest * 1e12")
+    a('echo "retimer_dtc_intrinsic_ps = $&intrinsic_ps"')
+    a('echo "retimer_dtc_largest_code = $largest_code"')
+    a('echo "retimer_dtc_largest_ps = $&largest_ps"')
     a(".endc")
     a(".end")
     return L
@@ -440,11 +534,9 @@ def retimer_deck():
 P_CYCLES = 12         # divider cycles checked, the ten-step pattern and two more
 K_OVER_P = 612        # codes per unit residue (K / P at tt)
 
-# DTC intrinsic delay (dtc bench offset: 335.6 ps at tt, 240.9 ps at fast;
-# 529.5 ps at slow with the bench's input pulse lengthened) and the first
-# divider edge of this deck (hand runs of it at each corner).
-P_INTRINSIC = "{vdd < 1.17 ? 0.5295n : (vdd > 1.23 ? 0.2409n : 0.3356n)}"
-P_FIRST_DIV = "{vdd < 1.17 ? 5.084n : (vdd > 1.23 ? 4.832n : 4.933n)}"
+FIRST_GUESS = 4.9      # first divider edge assumed by the first-edge run
+FIRST_LIMIT = 20.0     # first-edge run gives up here
+AFTER_FIRST = 50.0     # main run stops this long after the first divider edge
 
 
 def accumulator_steps(count):
@@ -485,7 +577,6 @@ def p137_deck():
 
     moduli = [13 + s[0] for s in steps[:P_CYCLES]]
     leads = [0.0] + [s[2] for s in steps[:P_CYCLES - 1]]
-    t_stop = 4 * P_CYCLES + 7.0
 
     L = []
     a = L.append
@@ -496,12 +587,18 @@ def p137_deck():
     a("")
     a("* Written by benches/retimer_gen.py, which holds the word pattern.")
     a("")
+    a("* The DTC runs alone first (probe 1) for its intrinsic delay, and a short")
+    a("* run of the bench then gives the first divider edge. Both are set here")
+    a("* before the main run.")
+    a(".param probe = 1")
+    a(".param dtc_code = 0")
     a(".param tclk = 291.97p")
-    a(f".param intrinsic = {P_INTRINSIC}")
-    a(f".param first_div = {P_FIRST_DIV}")
+    a(".param intrinsic = 0")
+    a(f".param first_div = {FIRST_GUESS:.1f}n")
     a("* The reference source leads its pin by about 50 ps (half its edge and the")
     a("* driver).")
     a(".param ref0 = {first_div + intrinsic - 50p}")
+    a(".csparam vsupply = {vdd}")
     a(".csparam tclk = {tclk}")
     a(".csparam intrinsic = {intrinsic}")
     a(".csparam ref0 = {ref0}")
@@ -510,6 +607,13 @@ def p137_deck():
     a("vsup vdd  0 {vdd}")
     a("vld  vddl 0 {vdd}")
     a("vss  vss  0 0")
+    a("")
+    a(".if (probe == 1)")
+    a("")
+    a("* ------------------------------------------------------------------ DTC alone")
+    L.extend(probe_lines())
+    a("")
+    a(".else")
     a("")
     a("* ------------------------------------------------------------------ divider clock")
     a("* 13.7 x 250 MHz rail to rail behind 200 Ohm and two kit inverters, as in")
@@ -562,10 +666,41 @@ def p137_deck():
     a("* ------------------------------------------------------------------ loads")
     L.extend(load_lines(skip=("p2", "p1", "p0")))
     a("")
+    a(".endif")
+    a("")
     a(".control")
     a("set num_threads=1")
+    a("")
+    a("* ------------------------------------------------------------------ intrinsic delay")
+    L.extend(probe_run(0, "delay_0"))
+    a("let probe_bad = $delay_0 le 0")
+    a('set probe_bad = "$&probe_bad"')
+    a("")
+    a("* ------------------------------------------------------------------ first divider edge")
+    a("* The reference edges of this run follow an assumed first edge, but none")
+    a("* of them reaches div before it, because p changes only on div edges.")
+    a("* The run stops once div is high.")
+    a("alterparam intrinsic = $delay_0")
+    a("alterparam probe = 0")
+    a("reset")
+    a("let stop_level = 0.8 * vsupply")
+    a("stop when v(div) > $&stop_level")
+    a(f"tran 2p {FIRST_LIMIT:.0f}n 0 11.68p")
+    a("let half = vsupply / 2")
+    a("let first_run = 0")
+    a("meas tran first_run when v(div)=$&half rise=1 > /dev/null")
+    a("* the stop would end the main run as well")
+    a("delete all")
+    a("let probe_bad = $probe_bad or (first_run le 0)")
+    a('set probe_bad = "$&probe_bad"')
+    a('set first_run = "$&first_run"')
+    a("")
+    a("* ------------------------------------------------------------------ main run")
+    a("alterparam first_div = $first_run")
+    a("reset")
+    a(f"let run_stop = $first_run + {AFTER_FIRST:.0f}n")
     a("* 25 points a divider input period, as the mmd bench's ratio run")
-    a(f"tran 2p {t_stop:.1f}n 0 11.68p")
+    a("tran 2p $&run_stop 0 11.68p")
     a("let half = mean(v(vdd)) / 2")
     a("let list_bad = 0")
     L.extend(list_check("modulus", [str(n) for n in moduli], P_CYCLES))
@@ -593,10 +728,13 @@ def p137_deck():
     a("  let k = k + 1")
     a("end")
     a("meas tran first when v(div)=$&half rise=1 > /dev/null")
-    a("if list_bad")
+    a("let probe_bad = $probe_bad")
+    a("if list_bad or probe_bad")
     a("  let cycle_errors = 1000")
     a("end")
     a("let first_ns = first * 1e9")
+    a("let intrinsic_ps = $delay_0 * 1e12")
+    a("let first_run_ns = $first_run * 1e9")
     a("let lead_max_ps = lead_max * 1e12")
     a("let lead_min_ps = lead_min * 1e12")
     a("let lead_error_ps = lead_error * 1e12")
@@ -606,6 +744,8 @@ def p137_deck():
     a('echo "p137_lead_max_ps = $&lead_max_ps"')
     a('echo "p137_lead_error_ps = $&lead_error_ps"')
     a('echo "p137_first_div_ns = $&first_ns"')
+    a('echo "p137_dtc_intrinsic_ps = $&intrinsic_ps"')
+    a('echo "p137_first_div_placed_ns = $&first_run_ns"')
     a(".endc")
     a(".end")
     return L

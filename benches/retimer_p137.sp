@@ -5,12 +5,18 @@ ALLOQ code retimer and mmd at P = 13.7, written by benches/retimer_gen.py
 
 * Written by benches/retimer_gen.py, which holds the word pattern.
 
+* The DTC runs alone first (probe 1) for its intrinsic delay, and a short
+* run of the bench then gives the first divider edge. Both are set here
+* before the main run.
+.param probe = 1
+.param dtc_code = 0
 .param tclk = 291.97p
-.param intrinsic = {vdd < 1.17 ? 0.5295n : (vdd > 1.23 ? 0.2409n : 0.3356n)}
-.param first_div = {vdd < 1.17 ? 5.084n : (vdd > 1.23 ? 4.832n : 4.933n)}
+.param intrinsic = 0
+.param first_div = 4.9n
 * The reference source leads its pin by about 50 ps (half its edge and the
 * driver).
 .param ref0 = {first_div + intrinsic - 50p}
+.csparam vsupply = {vdd}
 .csparam tclk = {tclk}
 .csparam intrinsic = {intrinsic}
 .csparam ref0 = {ref0}
@@ -19,6 +25,33 @@ ALLOQ code retimer and mmd at P = 13.7, written by benches/retimer_gen.py
 vsup vdd  0 {vdd}
 vld  vddl 0 {vdd}
 vss  vss  0 0
+
+.if (probe == 1)
+
+* ------------------------------------------------------------------ DTC alone
+* input and loads as in the dtc bench
+vprobe_src probe_src 0 pulse(0 {vdd} 1n 30p 30p 1.5n 4n)
+rprobe     probe_src probe_in0 200
+xprobe_in1 probe_in1 probe_in0 vdd vss sg13g2_inv_2
+xprobe_in2 probe_in  probe_in1 vdd vss sg13g2_inv_4
+vprobe_code9 probe_code9 0 {vdd * (floor(dtc_code / 512) - 2 * floor(dtc_code / 1024))}
+vprobe_code8 probe_code8 0 {vdd * (floor(dtc_code / 256) - 2 * floor(dtc_code / 512))}
+vprobe_code7 probe_code7 0 {vdd * (floor(dtc_code / 128) - 2 * floor(dtc_code / 256))}
+vprobe_code6 probe_code6 0 {vdd * (floor(dtc_code / 64) - 2 * floor(dtc_code / 128))}
+vprobe_code5 probe_code5 0 {vdd * (floor(dtc_code / 32) - 2 * floor(dtc_code / 64))}
+vprobe_code4 probe_code4 0 {vdd * (floor(dtc_code / 16) - 2 * floor(dtc_code / 32))}
+vprobe_code3 probe_code3 0 {vdd * (floor(dtc_code / 8) - 2 * floor(dtc_code / 16))}
+vprobe_code2 probe_code2 0 {vdd * (floor(dtc_code / 4) - 2 * floor(dtc_code / 8))}
+vprobe_code1 probe_code1 0 {vdd * (floor(dtc_code / 2) - 2 * floor(dtc_code / 4))}
+vprobe_code0 probe_code0 0 {vdd * (floor(dtc_code / 1) - 2 * floor(dtc_code / 2))}
+vprobe_bypass probe_bypass 0 0
+xprobe probe_in probe_code9 probe_code8 probe_code7 probe_code6 probe_code5 probe_code4 probe_code3 probe_code2 probe_code1 probe_code0
++ probe_bypass probe_out vdd vss dtc
+xprobe_load1 probe_q1 probe_qn1 probe_out vdd vdd vdd vss sg13g2_dfrbp_1
+xprobe_load2 probe_q2 probe_qn2 probe_out vdd vdd vdd vss sg13g2_dfrbp_1
+cprobe_load  probe_out vss 10f
+
+.else
 
 * ------------------------------------------------------------------ divider clock
 * 13.7 x 250 MHz rail to rail behind 200 Ohm and two kit inverters, as in
@@ -201,10 +234,53 @@ xload_ref_lost ref_lost_load ref_lost vddl vss sg13g2_inv_1
 * wire load estimate
 cw_clk_logic clk_logic vss 10f
 
+.endif
+
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------ intrinsic delay
+alterparam dtc_code = 0
+reset
+tran 2p 7n 0 5p
+let probe_half = v(vdd)[0] / 2
+let tin = 0
+let tout = -1
+meas tran tin when v(probe_in)=$&probe_half rise=2 > /dev/null
+meas tran tout when v(probe_out)=$&probe_half rise=1 td=$&tin > /dev/null
+let delay = 0
+if tout gt tin
+  let delay = tout - tin
+end
+set delay_0 = "$&delay"
+let probe_bad = $delay_0 le 0
+set probe_bad = "$&probe_bad"
+
+* ------------------------------------------------------------------ first divider edge
+* The reference edges of this run follow an assumed first edge, but none
+* of them reaches div before it, because p changes only on div edges.
+* The run stops once div is high.
+alterparam intrinsic = $delay_0
+alterparam probe = 0
+reset
+let stop_level = 0.8 * vsupply
+stop when v(div) > $&stop_level
+tran 2p 20n 0 11.68p
+let half = vsupply / 2
+let first_run = 0
+meas tran first_run when v(div)=$&half rise=1 > /dev/null
+* the stop would end the main run as well
+delete all
+let probe_bad = $probe_bad or (first_run le 0)
+set probe_bad = "$&probe_bad"
+set first_run = "$&first_run"
+
+* ------------------------------------------------------------------ main run
+alterparam first_div = $first_run
+reset
+let run_stop = $first_run + 50n
 * 25 points a divider input period, as the mmd bench's ratio run
-tran 2p 55.0n 0 11.68p
+tran 2p $&run_stop 0 11.68p
 let half = mean(v(vdd)) / 2
 let list_bad = 0
 compose modulus values 13 14 14 13 14 14 13 14 14 14 13 14
@@ -238,10 +314,13 @@ while k le 12
   let k = k + 1
 end
 meas tran first when v(div)=$&half rise=1 > /dev/null
-if list_bad
+let probe_bad = $probe_bad
+if list_bad or probe_bad
   let cycle_errors = 1000
 end
 let first_ns = first * 1e9
+let intrinsic_ps = $delay_0 * 1e12
+let first_run_ns = $first_run * 1e9
 let lead_max_ps = lead_max * 1e12
 let lead_min_ps = lead_min * 1e12
 let lead_error_ps = lead_error * 1e12
@@ -251,5 +330,7 @@ echo "p137_lead_min_ps = $&lead_min_ps"
 echo "p137_lead_max_ps = $&lead_max_ps"
 echo "p137_lead_error_ps = $&lead_error_ps"
 echo "p137_first_div_ns = $&first_ns"
+echo "p137_dtc_intrinsic_ps = $&intrinsic_ps"
+echo "p137_first_div_placed_ns = $&first_run_ns"
 .endc
 .end

@@ -53,7 +53,8 @@ The table gives the whole transistor loop. Its source is the ``loop`` bench
 (``signoff sim signoff/alloq.toml loop --corner CORNER``, schematic with the
 extracted divider), at
 P = 14.3 (7.15 GHz) with a 50 ps initial phase error after the preset hold,
-40 cycles at tt and ten at slow and fast. The lock transient at tt, with the
+40 cycles at every corner, with the reference buffer started in its driven
+state. The lock transient at tt, with the
 phase-domain model's sequence for the same start, is plotted in
 ``doc/plots/lock_transient.png``.
 
@@ -65,45 +66,48 @@ phase-domain model's sequence for the same start, is plotted in
      - Limit
      - Source
    * - Phase error held, last 20 of 40 cycles
-     - 7.70 ps (5.35 ps with every cell as its schematic)
+     - 12.17 ps (tt), 20.74 ps (slow), 17.72 ps (fast)
      - 25 ps
-     - loop, tt
+     - loop, tt, slow, fast
+   * - Reference edges against a 250 MHz grid over the compared cycles
+     - 0.335 ps (tt), 0.328 ps (slow), 0.015 ps (fast)
+     - 1 ps
+     - loop, tt, slow, fast
+   * - Ref or fb edges without the other's within a quarter period
+     - 0 at every corner
+     - 0
+     - loop, tt, slow, fast
    * - Supply power of every analog cell with the lane buffers
      - 41.0 mW
      - 90 mW
      - loop, tt
    * - Oscillator frequency at the release and at the end, less the channel
-     - -1.89, -0.96 MHz
+     - -1.89, -1.07 MHz
      -
      - loop, tt
    * - Second harmonic on the pump node, peak to peak
-     - 0.65 mV
+     - 0.68 mV
      - 2 mV (plan)
      - loop, tt
-   * - Model against transistors on the 50 ps step, rms difference
-     - 9.87 % (tt), 21.14 % (slow, missed, open), 8.72 % (fast)
+   * - Model against transistors on the 50 ps step, rms difference over
+       40 cycles
+     - 10.63 % (tt), 17.08 % (slow), 14.14 % (fast)
      - 20 %
-     - loop, tt over 40 cycles, slow and fast over ten
+     - loop, tt, slow, fast
    * - Loop-gain scale that fits the model's step response to the
        transistors' (model with the logic's band, trim and gain word)
-     - 1.254 (tt), 1.584 (slow), 1.153 (fast), missed (open)
+     - 1.004 (tt), 0.723 (slow, missed), 0.692 (fast, missed), open
      - 0.85 to 1.15
-     - loop, tt over 40 cycles, slow and fast over ten; read against
-       a reference and an oscillator that are still settling
-       (doc/notes/loop.md, sections 12 and 18)
-   * - Error after ten cycles from the 50 ps preset, count right
-     - 22.4 ps (slow), 14.5 ps (fast)
-     -
-     - loop, slow and fast
+     - loop, tt, slow, fast (doc/notes/loop.md, section 19)
    * - Crossover and phase margin over the window, N = 27.4 to 28.6
      - 3.5 to 4.1 MHz, 47 to 58 deg
      - 3 to 5 MHz, 45 deg
      - alloq/loopgain.py from the filter values and the varactors at rest (not a bench)
-   * - Lock over the slow and fast corners, settling on a fitted behavioural
+   * - Lock over the corners, settling on a fitted carrier-free
        oscillator and dividers
-     - 10.2 ps (slow), 10.7 ps (fast)
+     - 11.34 ps (tt), 8.83 ps (slow), 12.27 ps (fast)
      - 25 ps
-     - settle, hand runs outside ``signoff run`` (open)
+     - settle, tt, slow, fast (doc/notes/settle.md)
 
 4. Blocks
 =========

@@ -375,7 +375,8 @@ and the loop figures were recomputed from the filter's full impedance.
        ``lock`` at slow and fast.
      - ``loop_cpu_s`` in the README (tt). The settle bench meets 25 ps at
        tt, slow and fast, but takes 28 to 35 CPU minutes a corner and runs
-       as a longer sweep (``make settle``). The loop bench runs ten
+       as a longer sweep (``make settle``), since then replaced by the
+       carrier-free bench in ``signoff run`` (J2). The loop bench runs ten
        transistor cycles from the preset at slow and fast: right count and
        a correction of the right sign at both (50 to 33.4 ps and 50 to
        20.4 ps), and ``step_error_pct`` against the model of 10.86 and
@@ -527,3 +528,95 @@ timing run of the logic and the loop bench, each on this release.
        started after 2 clocks (this release, doc/notes/logic.md). With that
        bench's plant before the bank order was repaired, the trim was still
        +7 against -8 in lock, so the clear alone does not settle the trim.
+
+7. Review of the third release
+==============================
+
+The release that brought self-calibration against the netlists was read
+again with the loop bench and its notes, the settle bench, the pending list
+and the CI log. The table gives each finding and the run that covers it. The
+runs named "this release" are ``signoff sim signoff/alloq.toml BENCH
+--corner CORNER`` on its working tree and the ``signoff run`` of its
+``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The loop-gain scale passed on a reference whose edges drifted 12 to
+       16 ps over the compared cycles, over ten cycles at slow and fast.
+     - serious
+     - The reference buffer starts in its driven state, the drift is
+       printed and held by a row, and the comparison runs 40 cycles at
+       every corner.
+     - ``ref_drift_ps`` 0.335, 0.328 and 0.015 ps at tt, slow and fast
+       (rows ``loop_ref_drift`` and ``settle_ref_drift``). ``step_error_pct``
+       10.63, 17.08 and 14.14 % over 40 cycles (met). ``step_gain_scale``
+       1.004, 0.723 and 0.692: missed at slow and fast, with the checks of
+       doc/notes/loop.md section 19 (Kvco within 4 % of the model's, the
+       dips and the oscillator drift not the cause), on the pending list
+       (loop bench, this release).
+   * - J2
+     - Lock over the corners rested on runs outside sign-off.
+     - serious
+     - The 40-cycle loop and the settle bench in ``signoff run`` at every
+       corner, the settle bench on a carrier-free oscillator and dividers.
+     - ``lock`` 12.17, 20.74 and 17.72 ps at tt, slow and fast (loop bench,
+       this release). The settle bench's mmd counts the integral of the
+       fitted frequency and makes each edge from it (doc/notes/settle.md),
+       878 CPU seconds at tt against 1688, and ``settle`` holds 11.34,
+       8.83 and 12.27 ps. The CI wall time is in the
+       README, section 5.
+   * - J3
+     - At slow the first fb edge of the first-edge run did not come in the
+       loop run, and the detector drove the held pump node alone for 4 ns.
+     - serious
+     - The first-edge run holds the pump node through the same switch as
+       the other runs, so that every run sees the same oscillator start,
+       and a release run that finds an fb edge ahead of every reference
+       edge places the reference again.
+     - The first fb edge of the first-edge run and of the loop run agree to
+       0.1 ps at every corner (5.8301 and 5.8300 ns at slow), and
+       ``unpaired_edges`` is 0 at every corner (rows ``loop_edge_pairs`` and
+       ``settle_edge_pairs``). The edge was not lost: the first-edge run
+       without the switch started the oscillator differently
+       (doc/notes/loop.md section 19, this release).
+   * - J4
+     - The fractional spur at slow and the DTC gain residue.
+     - moderate
+     - A correction of the DTC's INL beyond the square term, or the
+       constant-slope cell of F5.
+     - Not built. ``frac_spur`` and ``dtc_gain_residue`` stay on the
+       pending list.
+   * - J5
+     - The ten-cycle rows pass a loop with its pump off.
+     - serious
+     - ``lock`` over 40 cycles at every corner.
+     - Rows ``short_count`` and ``short_correction`` left the configuration
+       with the ten-cycle runs. No run with the pump off was made.
+   * - J6
+     - The retimer decks chose the DTC's delay by the supply, and the
+       pumpdet bisection stopped at a slow process with a cold die.
+     - serious
+     - The delays measured in the deck, and the sign latch started cleared
+       in every run.
+     - ``retimer`` and ``retimer_p137`` measure the DTC's delay at code 0
+       and at K / 13.7 and the first divider edge in short runs of their
+       own deck (380.68 and 673.86 ps and 4.9364 ns at tt,
+       doc/notes/code_retimer.md section 15). ``pumpdet`` holds the sign
+       latch cleared with ``.ic`` and finds every decision point at ss,
+       1.14 V and -40 C (doc/notes/pfd.md B1), and reads the sign 2 ns into
+       each run (B2). At that crossing ``pump_offset_ps`` reads -8.51 ps
+       against the 5 ps row, on the pending list (this release).
+   * - J7
+     - The DTC at a slow process with a cold die has 73.6 ps of INL and no
+       row on INL or monotonicity.
+     - serious
+     - The DTC targets of the oscillator amplitude and DTC work.
+     - Not built yet (pending, finding_dtc_constant_slope).

@@ -146,57 +146,81 @@ def test_errors_after_release_only(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Count and correction of the short runs
+# Reference buffer start level
 # -----------------------------------------------------------------------------
 
-def ten_cycles(start=50e-12, end=30e-12):
-    return np.linspace(start, end, 10)
+def self_bias_wave(settled=0.6, excess=0.02, ratio=0.78, periods=50):
+    # node level decaying by ratio a period towards settled, with a sine on it
+    time_axis = np.linspace(0, loop.REFERENCE_START + periods * T_REF, periods * 400 + 1)
+    cycles = (time_axis - loop.REFERENCE_START) / T_REF
+    level = settled + excess * ratio ** np.clip(cycles, 0, None)
+    return time_axis, level + 0.3 * np.sin(2 * np.pi * np.clip(cycles, 0, None))
 
 
-@pytest.mark.parametrize("start, end, correction", [
-    (50e-12, 30e-12, 1),
-    (50e-12, 41e-12, 0),
-    (-50e-12, -30e-12, 1),
-    (50e-12, -30e-12, 1),
-    (50e-12, 80e-12, 0),
-    (-50e-12, -80e-12, 0),
+def test_settled_level_reads_the_zero_crossings():
+    time_axis, level = self_bias_wave()
+    found, samples = loop.settled_level(time_axis, level)
+    assert found == pytest.approx(0.6, abs=2e-6)
+    assert samples[0] == pytest.approx(0.6 + 0.02 * 0.78, abs=2e-5)
+
+
+def test_settled_level_refuses_a_node_still_moving():
+    time_axis, level = self_bias_wave(periods=12)
+    with pytest.raises(loop.LoopError, match="moved"):
+        loop.settled_level(time_axis, level)
+
+
+@pytest.mark.parametrize("time_axis, level", [
+    ([0.0], [0.5]),
+    (np.linspace(0, 4e-9, 10), np.full(10, 0.5)),
+    (np.linspace(0, 40e-9, 10), np.r_[np.full(9, 0.5), np.nan]),
+    (np.linspace(0, 40e-9, 10), np.full(9, 0.5)),
 ])
-def test_short_correction_known_answer(start, end, correction):
-    assert loop.short_figures(ten_cycles(start, end)) == (1, correction)
-
-
-@pytest.mark.parametrize("cycle", [1, 5, 9])
-@pytest.mark.parametrize("slip", [2, -2])
-def test_short_count_sees_a_wrong_modulus(cycle, slip):
-    # a wrong modulus moves every later error by two oscillator periods
-    errors = ten_cycles()
-    errors[cycle:] += slip / loop.TARGET_HZ
-    count, _ = loop.short_figures(errors)
-    assert count == 0
-
-
-@pytest.mark.parametrize("order", [[100e-12, -150e-12], [-150e-12, 100e-12]])
-def test_short_count_takes_the_largest_move_in_both_orders(order):
-    # moves of 100 and 150 ps at cycles 3 and 6, against a period of 140 ps
-    errors = ten_cycles()
-    errors[3:] += order[0]
-    errors[6:] += order[1]
-    assert loop.short_figures(errors)[0] == 0
-    errors = ten_cycles()
-    errors[3:] += order[0] * 0.9
-    errors[6:] += order[1] * 0.9
-    assert loop.short_figures(errors)[0] == 1
-
-
-@pytest.mark.parametrize("errors", [
-    np.array([50e-12]),
-    np.array([50e-12, np.nan, 30e-12]),
-    np.zeros(10),
-    ten_cycles().reshape(2, 5),
-])
-def test_short_figures_refuse_garbled_input(errors):
+def test_settled_level_garbled(time_axis, level):
     with pytest.raises(loop.LoopError):
-        loop.short_figures(errors)
+        loop.settled_level(time_axis, level)
+
+
+# -----------------------------------------------------------------------------
+# First edges
+# -----------------------------------------------------------------------------
+
+def test_unanswered_fb_finds_the_early_edge():
+    reference = np.array([10.03, 14.03, 18.03]) * 1e-9
+    feedback = np.array([5.83, 10.08, 14.08]) * 1e-9
+    assert loop.unanswered_fb(reference, feedback) == pytest.approx([5.83e-9])
+    assert loop.unanswered_fb(reference, feedback[1:]).size == 0
+    # an fb edge 24 ps ahead of the first reference edge is a comparison
+    assert loop.unanswered_fb(reference, reference - 24e-12).size == 0
+    with pytest.raises(loop.LoopError):
+        loop.unanswered_fb([], feedback)
+
+
+def edge_waves(reference, feedback, stop):
+    time_axis = np.linspace(0, stop, int(stop / 1e-12) + 1)
+
+    # 20 ps ramps, so that the crossing falls exactly on the edge
+    def pulses(edges):
+        wave = np.zeros_like(time_axis)
+        for edge in edges:
+            wave += np.clip((time_axis - edge) / 20e-12 + 0.5, 0, 1)
+            wave -= np.clip((time_axis - edge - 1e-9) / 20e-12 + 0.5, 0, 1)
+        return VDD * wave
+
+    return time_axis, {"ref": pulses(reference), "fb": pulses(feedback)}
+
+
+def test_start_figures_count_and_drift():
+    reference = 6e-9 + T_REF * np.arange(10) + 1e-12 * np.arange(10)
+    feedback = np.r_[2e-9, reference + 50e-12]
+    time_axis, waves = edge_waves(reference, feedback, 46e-9)
+    first_reference, first_fb, unpaired, drift = loop.start_figures(
+        time_axis, waves, VDD, reference[2:])
+    assert first_reference == pytest.approx(6e-9, abs=1e-12)
+    assert first_fb == pytest.approx(2e-9, abs=1e-12)
+    assert unpaired == 1
+    # eight compared edges, 1 ps later each
+    assert drift == pytest.approx(7e-12, abs=0.1e-12)
 
 
 # -----------------------------------------------------------------------------

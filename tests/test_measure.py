@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from alloq import measure
 from alloq.measure import (
     MeasureError,
     average_power,
@@ -379,3 +380,77 @@ def test_tone_amplitude_bad_input_fails():
     wave[50] = np.nan
     with pytest.raises(MeasureError):
         tone_amplitude(time, wave, 14.3e9, 0.1e-9, 0.9e-9)
+
+
+# -----------------------------------------------------------------------------
+# Grid drift and unpaired edges
+# -----------------------------------------------------------------------------
+
+def test_grid_drift_of_settling_source():
+    # period excess of 8 ps falling by 0.78 a period: total 8 / 0.22 = 36.4 ps
+    period = 4e-9
+    excess = 8e-12 * 0.78 ** np.arange(60)
+    edges = 1e-9 + np.concatenate(([0.0], np.cumsum(period + excess)))
+    assert measure.grid_drift(edges, period) == pytest.approx(8e-12 * (1 - 0.78 ** 60) / 0.22, rel=1e-6)
+
+
+def test_grid_drift_of_exact_grid_is_zero():
+    edges = 3e-9 + 4e-9 * np.arange(40)
+    assert measure.grid_drift(edges, 4e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_grid_drift_against_wrong_period():
+    # a 4 ns grid read against 4.002 ns drifts 2 ps a period
+    edges = 4e-9 * np.arange(11)
+    assert measure.grid_drift(edges, 4.002e-9) == pytest.approx(20e-12, rel=1e-6)
+
+
+def test_grid_drift_sign_does_not_matter():
+    period = 4e-9
+    early = period * np.arange(10) - 1e-12 * np.arange(10)
+    late = period * np.arange(10) + 1e-12 * np.arange(10)
+    assert measure.grid_drift(early, period) == pytest.approx(9e-12, rel=1e-6)
+    assert measure.grid_drift(late, period) == pytest.approx(9e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, period", [
+    ([1e-9], 4e-9),
+    ([1e-9, 9e-9], 4e-9),
+    ([1e-9, 5e-9, 5e-9], 4e-9),
+    ([1e-9, float("nan")], 4e-9),
+    ([1e-9, 5e-9], 0.0),
+    ([], 4e-9),
+])
+def test_grid_drift_garbled(edges, period):
+    with pytest.raises(measure.MeasureError):
+        measure.grid_drift(edges, period)
+
+
+def test_unpaired_edges_counts_both_inputs():
+    reference = np.array([10.0, 14.0, 18.0]) * 1e-9
+    paired = reference + 50e-12
+    assert measure.unpaired_edges(reference, paired, 1e-9) == 0
+    # an fb edge 4.2 ns before the first reference edge, as at slow
+    early = np.concatenate(([5.83e-9], paired))
+    assert measure.unpaired_edges(reference, early, 1e-9) == 1
+    assert measure.unpaired_edges(early, reference, 1e-9) == 1
+    # a lost fb edge leaves its reference edge alone
+    assert measure.unpaired_edges(reference, paired[1:], 1e-9) == 1
+    assert measure.unpaired_edges(reference, paired[1:], 4.1e-9) == 0
+
+
+def test_unpaired_edges_window_edge():
+    assert measure.unpaired_edges([0.0], [1e-9], 1e-9) == 2
+    assert measure.unpaired_edges([0.0], [0.999e-9], 1e-9) == 0
+
+
+@pytest.mark.parametrize("reference, feedback, window", [
+    ([], [1e-9], 1e-9),
+    ([1e-9], [], 1e-9),
+    ([1e-9], [float("inf")], 1e-9),
+    ([1e-9], [1e-9], 0.0),
+    ([[1e-9]], [1e-9], 1e-9),
+])
+def test_unpaired_edges_garbled(reference, feedback, window):
+    with pytest.raises(measure.MeasureError):
+        measure.unpaired_edges(reference, feedback, window)

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -113,7 +114,6 @@ def test_retimer_deck_lists_and_lead():
     assert lengths["check_time"] == 2 * (gen.J_MAIN + gen.J_SWEEP) + 2
     assert lengths["sign_time"] == lengths["sign_one"] == lengths["sign_zero"]
     assert "{4.000n-lead}" in text
-    assert "0.85n" in text and "0.63n" in text and "0.54n" in text
     # every list carries its own length check
     for name, count in lengths.items():
         assert f"if length({name}) ne {count}" in text
@@ -131,3 +131,68 @@ def test_p137_deck_moduli_list():
     line = re.search(r"^compose modulus values (.*)$", text, re.M).group(1)
     assert [int(v) for v in line.split()] == [13 + s[0] for s in gen.accumulator_steps(gen.P_CYCLES)]
     assert "xmmd clk p2 p1 p0 div vdd vss mmd" in text
+
+
+# -----------------------------------------------------------------------------
+# DTC runs ahead of the bench
+# -----------------------------------------------------------------------------
+
+def bit_value(expression, code):
+    body = expression.strip("{}").replace("vdd", "1").replace("dtc_code", str(code))
+    return eval(body, {"floor": math.floor})
+
+
+@pytest.mark.parametrize("code", [0, 1, 160, 595, 640, 1023])
+def test_code_bit_levels_spell_the_code(code):
+    bits = [bit_value(gen.code_bit_level(bit), code) for bit in range(10)]
+    assert bits == [(code >> bit) & 1 for bit in range(10)]
+
+
+def test_probe_run_reads_the_second_edge_at_its_code():
+    lines = gen.probe_run(160, "delay_160")
+    assert lines[:2] == ["alterparam dtc_code = 160", "reset"]
+    assert any("v(probe_in)" in line and "rise=2" in line for line in lines)
+    assert lines[-1] == 'set delay_160 = "$&delay"'
+    # a failed meas keeps its old value, so both are cleared first
+    assert lines.index("let tout = -1") < next(i for i, line in enumerate(lines)
+                                              if "v(probe_out)" in line)
+
+
+def test_probe_cell_is_the_dtc_with_every_code_bit():
+    text = "\n".join(gen.probe_lines())
+    assert re.search(r"^\+ probe_bypass probe_out vdd vss dtc$", text, re.M)
+    for bit in range(10):
+        assert f"vprobe_code{bit} probe_code{bit} 0 " in text
+
+
+def control_lines(text):
+    return text[text.index(".control"):].splitlines()
+
+
+def test_retimer_deck_sets_lead_from_the_largest_code():
+    text = "\n".join(gen.retimer_deck())
+    assert "vdd <" not in text and "vdd >" not in text
+    assert text.index(".if (probe == 1)") < text.index("xprobe ") < text.index(".else") \
+        < text.index("xdut ") < text.index(".endif")
+    lines = control_lines(text)
+    runs = [line for line in lines if line.startswith("alterparam dtc_code")]
+    assert runs == [f"alterparam dtc_code = {code}" for code in gen.SPAN_CODES] + \
+        ["alterparam dtc_code = $largest_code"]
+    bench = lines.index("alterparam probe = 0")
+    assert lines[bench - 1] == "alterparam lead = $delay_largest"
+    assert lines[bench + 1] == "reset"
+    assert lines[bench + 2].startswith("tran 20p")
+
+
+def test_p137_deck_places_ref_from_measured_edges():
+    text = "\n".join(gen.p137_deck())
+    assert "vdd <" not in text and "vdd >" not in text
+    lines = control_lines(text)
+    assert lines.index("alterparam dtc_code = 0") < lines.index("alterparam intrinsic = $delay_0") \
+        < lines.index("alterparam probe = 0")
+    stop = next(i for i, line in enumerate(lines) if line.startswith("stop when v(div)"))
+    place = lines.index("alterparam first_div = $first_run")
+    assert stop < lines.index("delete all") < place
+    assert lines[place + 1] == "reset"
+    main = next(line for line in lines[place:] if line.startswith("tran "))
+    assert main == "tran 2p $&run_stop 0 11.68p"

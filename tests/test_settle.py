@@ -139,22 +139,24 @@ def test_delay_needs_three_columns():
 def test_deck_mixes_the_cells(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
-    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0)
+    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0, 3.5691e-10)
     logic = tmp_path / "loop_logic.vvp"
     logic.write_text("")
     deck = loopdeck.prepare(tmp_path / "deck", ref_delay=1e-9, release=10e-9, stop=20e-9,
                             vvp=logic, **args)
     cells = (deck.parent / loopdeck.CELL_FILE).read_text()
-    for cell in settle.BEHAVIOURAL:
-        name = "vco_core_fit.sp" if cell == "vco_core" else f"behavioural/{cell}.sp"
+    for name in ("vco_core_fit.sp", "mmd_fit.sp", "behavioural/vco_tank.sp",
+                 "behavioural/phase/quad_divider.sp", "behavioural/phase/cml_to_cmos.sp",
+                 "behavioural/phase/lane_buffer.sp"):
         assert name in cells
     for cell in ("ref_buffer", "pfd", "charge_pump", "loop_filter", "bias", "dtc",
                  "code_retimer"):
         assert f"netlists/{cell}.sp" in cells
     assert "kvco=3.14e+08" in (deck.parent / "vco_core_fit.sp").read_text()
+    assert "delay=3.5691e-10" in (deck.parent / "mmd_fit.sp").read_text()
 
     values = loopdeck.read_parameters(deck.parent / loopdeck.PARAMETER_FILE)
-    assert values["max_step"] == 1e-11
+    assert values["max_step"] == settle.SETTLE_STEP == 5e-12
     assert values["stop_time"] == 2e-8
     assert values["restore_trtol"] == 1
     assert values["gain_word"] == 129376
@@ -163,7 +165,7 @@ def test_deck_mixes_the_cells(tmp_path):
 def test_deck_starts_the_detector_and_leaves_the_divider_free(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
-    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0)
+    args = settle.deck_arguments(header, None, 5, 0.5564, 314e6, 8086.0, 0, 3.5691e-10)
     path = loopdeck.write_cells(tmp_path, **args["cells"])
     flags = loopdeck.read_parameters(path)
     assert flags["detector_start"] == 1
@@ -195,3 +197,34 @@ def test_hold_frequency_needs_samples():
         settle.hold_frequency(fit, 5, time_axis, {"vtune_vco": np.full(2, 0.58)}, 9e-9)
     with pytest.raises(KeyError):
         settle.hold_frequency(fit, 5, np.linspace(0, 12e-9, 13), {}, 9e-9)
+
+
+def test_window_mean_interpolates_the_ends():
+    # a ramp of 1 V/ns read from 1.5 to 3.5 ns between samples at whole ns
+    time_axis = np.arange(6) * 1e-9
+    mean = settle.window_mean(time_axis, time_axis * 1e9, 1.5e-9, 3.5e-9)
+    assert mean == pytest.approx(2.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(3e-9, 3e-9), (4e-9, 2e-9), (-1e-9, 2e-9),
+                                         (1e-9, 6e-9)])
+def test_window_mean_refuses_bad_windows(start, stop):
+    time_axis = np.arange(6) * 1e-9
+    with pytest.raises(settle.SettleError):
+        settle.window_mean(time_axis, time_axis, start, stop)
+
+
+def test_clock_frequency_doubles_the_rate():
+    time_axis = np.linspace(0, 8e-9, 81)
+    rate = np.where(time_axis < 4e-9, 3.57, 3.58)
+    frequency = settle.clock_frequency(time_axis, {"clock": rate}, 4e-9, 8e-9)
+    assert frequency == pytest.approx(7.16e9, rel=1e-6)
+    with pytest.raises(KeyError):
+        settle.clock_frequency(time_axis, {}, 4e-9, 8e-9)
+
+
+def test_mmd_delay_by_corner():
+    assert settle.mmd_delay("tt") == pytest.approx(356.91e-12)
+    assert settle.mmd_delay("slow") > settle.mmd_delay("tt") > settle.mmd_delay("fast")
+    with pytest.raises(settle.SettleError):
+        settle.mmd_delay("typical")

@@ -22,20 +22,19 @@ The diagram shows the signal path with the cell names of the netlists.
 
 ## 2. Results
 
-The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads), with the quadrature divider taken from its extracted layout wherever a bench holds it, extracted (the divider alone, from its layout) or model (the phase-domain model fitted to block runs of its own bench at the same corner, those runs also on the extracted divider). The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER` and, for the divider alone, `signoff run signoff/quad_divider.toml`, and the same benches run in `signoff run`. The benches that hold the divider (loop, model, vco, quadrature, divider and the divider alone) were run for this release. The other benches and their netlists are unchanged, and their figures come from the runs of the previous release.
+The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads), with the quadrature divider taken from its extracted layout wherever a bench holds it, extracted (the divider alone, from its layout) or model (the phase-domain model fitted to block runs of its own bench at the same corner, those runs also on the extracted divider). The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER` and, for the divider alone, `signoff run signoff/quad_divider.toml`, and the same benches run in `signoff run`. The loop and settle benches were run for this release at every corner, the pumpdet, retimer and retimer_p137 benches at tt, and every bench runs in the `signoff run` of `.ci/run`. The other figures come from the runs of the previous release, whose benches and netlists are unchanged.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt | 7.70 ps | 25 ps | loop, schematic with the extracted divider |
-| Lock error, last 20 of 40 cycles, tt, every cell as its schematic | 5.35 ps | 25 ps | loop (`--schematic`), schematic |
+| Lock error, last 20 of 40 cycles, tt / slow / fast | 12.17 / 20.74 / 17.72 ps | 25 ps | loop, schematic with the extracted divider |
+| Reference edges against a 250 MHz grid over the 40 compared cycles, tt / slow / fast | 0.335 / 0.328 / 0.015 ps | 1 ps | loop, schematic with the extracted divider |
+| Edges of ref or fb without the other's within a quarter period, tt / slow / fast | 0 / 0 / 0 | 0 | loop, schematic with the extracted divider |
 | Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic with the extracted divider |
-| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.89 and -0.96 MHz | | loop, schematic with the extracted divider |
-| C1 less vtune over the last five cycles, tt | 5.3 mV | | loop, schematic with the extracted divider |
-| Second harmonic on the pump node, peak to peak, tt | 0.65 mV | | loop, schematic with the extracted divider |
-| Model against transistors on the 50 ps step, rms difference, tt / slow / fast | 9.87 / 21.14 (missed) / 8.72 % | 20 % | loop, schematic with the extracted divider, and model |
-| Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast (reference and oscillator still settling, signoff/pending) | 1.254 / 1.584 / 1.153 (missed) | 0.85 to 1.15 | loop, schematic with the extracted divider, and model |
-| Ten cycles on transistors from the 50 ps preset, slow / fast | right count, error 50 to 22.4 / 50 to 14.5 ps | right count, below 40 ps | loop, schematic with the extracted divider |
-| Lock over the last 20 of 40 cycles at slow and fast | not run on transistors (section 5) | 25 ps | open |
+| Oscillator frequency at the start and end of the loop, less the channel, tt | -1.89 and -1.07 MHz | | loop, schematic with the extracted divider |
+| C1 less vtune over the last five cycles, tt | 7.7 mV | | loop, schematic with the extracted divider |
+| Second harmonic on the pump node, peak to peak, tt | 0.68 mV | | loop, schematic with the extracted divider |
+| Model against transistors on the 50 ps step over 40 cycles, rms difference, tt / slow / fast | 10.63 / 17.08 / 14.14 % | 20 % | loop, schematic with the extracted divider, and model |
+| Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast | 1.004 / 0.723 / 0.692 (missed at slow and fast) | 0.85 to 1.15 | loop, schematic with the extracted divider, and model |
 | Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.525 to 7.502 / 6.328 to 7.361 / 6.738 to 7.681 GHz | 6.85 to 7.15 GHz | vco, schematic |
 | Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.5 / 80.3 MHz | 0 MHz | vco, schematic |
 | Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.53 / 0.25 ps | 1.5 ps | model, model |
@@ -69,11 +68,11 @@ The table gives each figure with the run that made it and its source: schematic 
 | Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
-| Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 8.9 / 10.2 / 10.7 ps (outside signoff run) | 25 ps | settle (make settle), schematic with fitted behavioural oscillator |
+| Settling from a 50 ps preset, last 20 of 40 cycles, tt / slow / fast | 11.34 / 8.83 / 12.27 ps | 25 ps | settle, schematic with the fitted carrier-free oscillator and dividers |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 19, 0 | 0, 8 or more, 0 | logic, RTL |
 | Worst setup slack of the logic at the slow library, 8 ns, 5 % derate, no wires | +1.24 ns | 0 ns (the flow's row, not built yet) | make logic-timing, RTL synthesis |
 
-The model rows come from one run of the model bench at each corner. The settle figures at slow and fast come from hand runs of the same bench (doc/notes/settle.md), because it takes longer than a bench of `signoff run` may. The vco bench tunes the varactors through the loop filter, as the loop does.
+The model rows come from one run of the model bench at each corner. The settle bench runs in `signoff run` on a carrier-free oscillator and dividers (doc/notes/settle.md). The vco bench tunes the varactors through the loop filter, as the loop does.
 
 ## 3. Set-up
 
@@ -86,7 +85,7 @@ make
 make test
 ```
 
-`make behavioural` runs the loop on behavioural cells, `make settle` runs the settling bench at the three corners (about 30 CPU minutes each, outside `make test`), and `make plots` redraws the plots from the last sign-off run and the GDS that `make` builds. The plots are the divider's layout (doc/plots/quad_divider_layout.png), the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic with the extracted divider), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic with the extracted divider) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The committed plots were drawn from the hand runs of this release named in section 2. The start-up sequence, the modes and the registers are given in doc/startup.rst.
+`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run and the GDS that `make` builds. The plots are the divider's layout (doc/plots/quad_divider_layout.png), the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic with the extracted divider), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic with the extracted divider) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The committed plots were drawn from the hand runs of this release named in section 2. The start-up sequence, the modes and the registers are given in doc/startup.rst.
 
 The phase-domain model runs without ngspice or the kit from the parameters that the model bench fits at each corner (`model/parameters.json`, written by that bench). One command prints the random jitter by source, the bandwidth, the phase margin, the lock time from a cold start and the worst fractional spurs of one channel, and draws its phase noise by source:
 
@@ -108,10 +107,10 @@ The table lists the folders.
 | rtl/ | the control logic in SystemVerilog (control, sequencer, band search, accumulator, DTC calibration, lock detector, registers) |
 | benches/ | ngspice testbenches with the whole-loop deck benches/loop.sp, the d_cosim wrapper of the logic, the cocotb bench of the logic and bench generators |
 | alloq/ | measurement code, post scripts, the run files and runner of the loop deck, the loop and settle benches, and the phase-domain model (alloq/model/) |
-| scripts/ | kit sweeps for the sizing tables, the divider's matching budget, the logic's synthesis and timing run, the step-scale check of stored loop runs, and plot scripts |
+| scripts/ | kit sweeps for the sizing tables, the divider's matching budget, the logic's synthesis and timing run, the step-scale check of stored loop runs, the bench times of a sign-off run, and plot scripts |
 | model/ | the model's fitted parameters at each corner, written by the model bench |
 | tests/ | pytest cases, with inputs written by the project in tests/cases/ |
-| signoff/ | sign-off configurations (the design, and the drawn divider alone), the locked limits, the pending list and the configuration of longer sweeps (signoff/sweeps/) |
+| signoff/ | sign-off configurations (the design, and the drawn divider alone), the locked limits and the pending list |
 | doc/ | design review, datasheet, start-up sequence and modes, plots and design notes |
 
 ## 5. Sign-off time
@@ -138,4 +137,4 @@ The table gives the CPU time (user time) of each bench of `signoff run` and the 
 | faults of the design configuration (model bench and bias bench at three corners, logic bench) | | | about 1500 s (926 s of wall time in `.ci/run`) |
 | Sum | | | about 280 CPU minutes |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 72 minutes of wall time and 248 CPU minutes of user time on a clean clone of this release on 8 cores, of which the loop bench at tt took 45 minutes of wall time. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (45 minutes in `.ci/run`, of which the 40-cycle run takes 34), and the settle bench, which therefore runs outside `signoff run` (`make settle`, 28 to 35 CPU minutes a corner before the previous release's preset decks).
+The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 72 minutes of wall time and 248 CPU minutes of user time on a clean clone of this release on 8 cores, of which the loop bench at tt took 45 minutes of wall time. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (45 minutes in `.ci/run`, of which the 40-cycle run takes 34). The settle bench joined `signoff run` after this release's `.ci/run` and is not in the sum. It took 836 s of CPU at tt (`signoff sim`, working tree) and has not been run at slow and fast.

@@ -67,7 +67,7 @@ The toggle has no reset, so its start phase is set from outside by `.ic` on all 
 
 ## 4. Word register, selection and capture
 
-In lock fb meets ref, so div leads ref by the whole DTC delay, intrinsic delay plus up to one divider input period (336 to 628 ps at tt and up to 848 ps at slow with the present DTC). Word A is then needed as early as about 1.2 ns after the logic clock edge at slow, before the logic's words are valid. Both words are therefore registered in the cell on the `clk_logic` rising edge that launches the next pair from the logic, and each pair is used one logic clock after its launch. Modulus and code take the same extra clock. The logic then needs only an ordinary setup to this edge.
+In lock fb meets ref, so div leads ref by the whole DTC delay, intrinsic delay plus up to one divider input period (381 to 674 ps at tt, section 15, and up to 848 ps at slow with the present DTC). Word A is then needed as early as about 1.2 ns after the logic clock edge at slow, before the logic's words are valid. Both words are therefore registered in the cell on the `clk_logic` rising edge that launches the next pair from the logic, and each pair is used one logic clock after its launch. Modulus and code take the same extra clock. The logic then needs only an ordinary setup to this edge.
 
 Word A is read only while `clk_logic` is high, so each of its bits is one retimer_hold, open while `clk_logic` is low and closed by the rising edge. Word B is read while `clk_logic` is low, after the logic has launched the next pair, so each of its bits is a retimer_dff on the rising edge. This saves 48 transistors against 24 flops. The register cells are clocked by `select` and `select_n`, the same lines that switch the selectors. `select` rises with `clk_logic` at the pin, ahead of any word change, because the logic's words change only after its own clock tree and flops.
 
@@ -160,7 +160,7 @@ A hand run of the retimer bench deck at tt, started as the loop starts (`clk_log
 
 ### 9.1 Retimer bench
 
-The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise ahead of each reference rising edge by the largest DTC delay of the corner: 0.63 ns at tt, 0.85 ns at slow and 0.54 ns at fast. The deck tells the corner by its supply (1.2, 1.14 and 1.26 V), so a run at another supply takes the div lead set for the nearest corner, and it prints the div lead it used. The DTC edge follows div by that lead less 0, 0.1, 0.2 or 0.3 ns in turn, so it lies at or just ahead of the reference edge. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
+The testbench (benches/retimer.sp, written with its patterns by benches/retimer_gen.py) drives every input through a kit inverter from a PWL source with 50 ps edges. The reference starts high, so `clk_logic` first rises at about 2.3 ns. Divider edges rise ahead of each reference rising edge by the largest DTC delay of the corner, which the deck measures on the DTC cell before the main run (section 15), and it prints the div lead it used. The DTC edge follows div by that lead less 0, 0.1, 0.2 or 0.3 ns in turn, so it lies at or just ahead of the reference edge. Every output is loaded with a kit inverter, and the loads and drivers have their own supply.
 
 The words are launched as the logic launches them, once a logic clock. They are valid 1.0 ns after `clk_logic` rises at tt (1.37 ns after the source reference falls), about where the co-simulated logic gives them (0.83 ns at slow). On even clocks of the random part they change already 0.3 ns after `clk_logic`, which checks that the register closes before the logic's next words arrive. `sign` changes 1 ns after each reference rising edge. Its level at each comparison is bit 0 of the code that set the delay of the fb edge compared there, so the sign map is checked against the words themselves.
 
@@ -179,6 +179,9 @@ The figures are listed in the next table.
 | sign_map_ok | 1 when, at every logic clock rising edge from the fourth on, signs1 holds the sign set by word A launched three logic clocks before and signs0 the one set by word B launched four logic clocks before |
 | retimer_power_mw | mean supply power over the first 16 logic clocks |
 | retimer_clk_delay_ps | reference falling to `clk_logic` rising, at the pins |
+| retimer_dtc_intrinsic_ps | DTC delay at code 0, from the run of the DTC alone |
+| retimer_dtc_largest_code | code of one whole divider input period at P = 13.7 (K / 13.7) |
+| retimer_dtc_largest_ps | DTC delay at that code, used as the div lead |
 
 The words alternate in the sweep, so each 0.1 ns step tests one polarity of every bit. The margin is therefore taken one step below the last step that passed.
 
@@ -186,7 +189,7 @@ The words alternate in the sweep, so each 0.1 ns step tests one polarity of ever
 
 The second deck (benches/retimer_p137.sp, written by the same script) runs the words of P = 13.7 through the retimer into the transistor mmd. The mmd is clocked at 13.7 x 250 MHz (3.425 GHz) by a rail-to-rail pulse behind 200 Ohm and two kit inverters, as in the mmd bench, its output is the retimer's div and it drives a kit inverter in place of the DTC input. The words are the accumulator's steps from residue 0, moduli 13 and 14 in the ten-step pattern 13 14 14 13 14 14 13 14 14 14, with the code 612 times the residue. They are valid 1.0 ns after `clk_logic`.
 
-In lock fb meets ref, so div leads ref by the DTC delay that its code calls for: the intrinsic delay plus the residue in divider input periods. With the cycle lengths of the accumulator the reference edges are then evenly spaced, so the reference is a 250 MHz source placed at the first divider edge plus the intrinsic delay (the dtc bench's offset, 335.6 ps at tt and 240.9 ps at fast, and 529.5 ps at slow with a longer input pulse). The first divider edge of each corner was read from a run of the deck. The DTC edge stands at the reference edge. The deck starts the latches that are closed at its operating point as the whole loop does (section 8).
+In lock fb meets ref, so div leads ref by the DTC delay that its code calls for: the intrinsic delay plus the residue in divider input periods. With the cycle lengths of the accumulator the reference edges are then evenly spaced, so the reference is a 250 MHz source placed at the first divider edge plus the intrinsic delay. Both are measured by the deck before its main run (section 15). The DTC edge stands at the reference edge. The deck starts the latches that are closed at its operating point as the whole loop does (section 8).
 
 | Figure | Meaning |
 |---|---|
@@ -195,12 +198,16 @@ In lock fb meets ref, so div leads ref by the DTC delay that its code calls for:
 | p137_lead_min_ps, p137_lead_max_ps | least and largest lead of div on ref at the pins |
 | p137_lead_error_ps | largest difference between the div lead and the intrinsic delay plus the residue |
 | p137_first_div_ns | time of the first divider edge |
+| p137_dtc_intrinsic_ps | DTC delay at code 0, from the run of the DTC alone |
+| p137_first_div_placed_ns | first divider edge of the short first run, from which the reference is placed |
 
 ## 10. Pin loads
 
 Each clock input (ref, div, dtcout) is one inverter of 0.74 um nmos and 1.12 um pmos, about 2.3 fF of gate at about 1.2 fF/um from the lv tables. Each word input is the input pass gate of its register cell, 0.3 um nmos and 0.42 um pmos of diffusion, with 0.72 um of inverter gate behind it while `clk_logic` is low (about 1.5 fF). `sign` is the input pass gate of sign_a, 0.3 um nmos and 0.42 um pmos, with 0.7 um of gate behind it while the reference is high (about 1.5 fF).
 
 ## 11. Results
+
+The runs of this section placed div and the reference from values that the decks chose by their supply. The decks now measure these values, and section 15 gives their figures at tt.
 
 The table gives the figures of the retimer bench (`signoff sim signoff/alloq.toml retimer --corner CORNER`, schematic), run at tt, slow and fast on the netlist with the word register. The CPU time is user and system time of the command from /usr/bin/time, on a machine shared with other runs. The last column gives the figures of the netlist without the register at tt, from the bench before it placed div ahead by the DTC delay (div 0.2 ns ahead, word A alone swept in 50 ps steps from 1.37 ns after the source reference falls).
 
@@ -268,3 +275,51 @@ The whole 40-cycle loop bench at tt gives the same comparison over 171 ns. With 
 The word register was taken out of one release, because a loop bench run at slow with it found the mmd stalled after one output edge. Hand runs of the loop deck at slow with the presets of a clean-clone sign-off run (band 2, vtune 0.542 V, gain word 80606, 25 ns each, fb saved) show that the stall belongs to the mmd's start and not to this cell. With the reference held until 14.5 ns, as the bench's first-edge run then held it, the mmd gave one output and no other up to 25 ns with either retimer (fb at 5.70 ns without the word register and 5.81 ns with it), while its clock ran at full swing. With the reference placed as the bench's release run places it (3.78 ns), both gave an fb edge every reference period from 9.87 and 9.99 ns. The mmd's start is taken up in doc/notes/mmd.md (F9).
 
 The bench's first-edge run needs the first fb edge before the held reference. With the word register the first fb edge came at 6.58 ns at tt, 80 ps after the 6.5 ns hold of that release, where the mmd's first output came after 18 of its clock periods, so the loop bench failed there. The hold is now 8.5 ns at every corner (alloq/loop.py). The loop bench with the word register at slow and fast (ten cycles, the earlier presets) counted right and corrected with the right sign, 50.0 to 30.9 ps at slow and 50.0 to 16.7 ps at fast, with step_error_pct 15.04 and 8.62 (`signoff sim signoff/alloq.toml loop --corner slow` and `--corner fast` on a branch of this release). The retimer, retimer_p137 and refbuf benches were run again at every corner on this release and gave the figures of section 11.
+
+
+## 15. Measured DTC delay and first divider edge
+
+Both benches measure the delays that place div and the reference inside the deck, before the main run. The earlier decks chose them by the supply: a run below 1.17 V took the slow values, a run above 1.23 V the fast values, and any other run those of tt. A fast process at a low supply would therefore have been run with the delays of the slow corner. The values chosen before are listed in the next table.
+
+| Value | Bench | tt | slow | fast | Now |
+|---|---|---|---|---|---|
+| div lead (`lead`) | retimer | 0.63 ns | 0.85 ns | 0.54 ns | DTC delay at code K / 13.7 |
+| intrinsic delay (`intrinsic`) | retimer_p137 | 335.6 ps | 529.5 ps | 240.9 ps | DTC delay at code 0 |
+| first divider edge (`first_div`) | retimer_p137 | 4.933 ns | 5.084 ns | 4.832 ns | first edge of a short run of the deck |
+
+The deck is read with the parameter `probe` at 1, which selects the DTC cell alone, driven and loaded as in the dtc bench. Its input is a 250 MHz pulse behind 200 Ohm and two kit inverters, and its output drives two sg13g2_dfrbp_1 clock pins and 10 fF. The input stays high for 1.5 ns, longer than the delay of code 1023 at slow, because a falling input resets the ramp. Each DTC run holds one code from DC sources, is set by `alterparam dtc_code` and `reset`, lasts 7 ns at a 5 ps maximum step, and reads the second input edge.
+
+The retimer bench runs codes 0, 160, 320, 480 and 640, the span of the loop's first gain fit. A least-squares line over them gives the LSB, and K is 4 ns over the LSB. The largest code is K / 13.7 rounded, at most 1023, which is one whole divider input period at P = 13.7, the same bound as the earlier lead of intrinsic delay plus one divider input period. A last DTC run at that code gives the div lead. `alterparam` then sets `lead` and sets `probe` to 0, and `reset` loads the bench itself.
+
+The P = 13.7 bench runs code 0 only. It then runs the bench with the reference placed from an assumed first edge of 4.9 ns and stops as soon as div has risen (`stop when`). The reference cannot change the first cycle, because p changes only on div edges. The main run places the reference from the measured first edge and the measured intrinsic delay, and it ends 50 ns after that edge. A DTC run without an output edge, or a first-edge run without a divider edge, voids the checks of its bench (retimer_errors and p137_cycle_errors 1000).
+
+The figures at tt before and after the change are given below. The earlier decks were run with `signoff sim signoff/alloq.toml retimer --corner tt` and `signoff sim signoff/alloq.toml retimer_p137 --corner tt`, and the measuring decks with the same two commands. The CPU time is user and system time of each command from /usr/bin/time, on a machine shared with other runs.
+
+| Figure | Before, tt | After, tt |
+|---|---|---|
+| retimer_errors | 0 | 0 |
+| retimer_capture_margin_ns | 6.6 | 6.6 |
+| retimer_div_lead_ns | 0.63 | 0.67386 |
+| retimer_lead_ok | 1 | 1 |
+| refloss_ok | 1 | 1 |
+| gray_ok | 1 | 1 |
+| sign_map_ok | 1 | 1 |
+| retimer_power_mw | 0.17852 | 0.17934 |
+| retimer_clk_delay_ps | 214.51 | 214.51 |
+| retimer_dtc_intrinsic_ps | | 380.68 |
+| retimer_dtc_largest_code | | 595 |
+| retimer_dtc_largest_ps | | 673.86 |
+| CPU time of retimer, s | 164.6 | 172.3 |
+| p137_cycle_errors | 0 | 0 |
+| p137_cycles | 12 | 12 |
+| p137_lead_min_ps | 330.31 | 378.27 |
+| p137_lead_max_ps | 592.93 | 641.47 |
+| p137_lead_error_ps | 5.874 | 2.412 |
+| p137_first_div_ns | 4.9364 | 4.937 |
+| p137_dtc_intrinsic_ps | | 380.68 |
+| p137_first_div_placed_ns | | 4.9364 |
+| CPU time of retimer_p137, s | 163.5 | 196.6 |
+
+At tt the present DTC takes 380.68 ps at code 0, 45 ps more than the 335.6 ps that the earlier P = 13.7 deck assumed. Its reference therefore comes 48 ps later, and the largest difference between the div lead and the DTC delay of its residue fell from 5.9 to 2.4 ps. The div lead of the retimer bench grew from 0.63 to 0.674 ns, and the words were captured with the same margin. The main run's first divider edge came 0.6 ps after that of the first-edge run. The CPU time grew by 8 s and 33 s.
+
+The measuring decks were not run at slow or fast here. Those corners run in the project's CI.

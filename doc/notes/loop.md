@@ -383,3 +383,46 @@ The loop locks at tt within the 25 ps of `lock_tt` with either divider, and at s
 At slow the ten cycles hold the one-cycle dips of section 17 at cycles 3 and 6, now 16 and 8 ps below the mean of the cycles beside them (47.2, 26.8, 39.0 ps and 37.8, 25.5, 30.1 ps), which take step_error_pct to 21.14 % and the scale to 1.584. At fast the scale is 1.153, 0.003 above the row. The rows `step_agreement` at slow and `step_gain_scale` at every corner are missed and stand in `signoff/pending`. The comparison over 40 cycles at every corner, on an oscillator and a reference that have settled before release, is the repair that findings finding_loop_reference_settling and finding_loop_first_edge_slow already call for, and it has not been made.
 
 With the extracted divider the first fb edge of the first-edge run came after the 8.5 ns for which the reference was held at slow, so the hold is now 12.5 ns (doc/notes/layout.md, section 6, item 7). A run with the 8.5 ns hold at tt gave the same figures as the table's tt run (hold_error_ps -346.53 against -346.52, the others to the last digit printed). At slow the release and loop runs, whose reference sine starts earlier than in the first-edge run, give an fb edge at 5.83 ns before the 10.08 ns edge that follows the first-edge run's 10.20 ns (`.ci/run` of this release), so the finding finding_loop_first_edge_slow stands in another form.
+
+## 19. Settled reference, first edges and lock at every corner
+
+**Reference start.** The reference buffer's self-bias node (1.35 pF coupling capacitor on the 20 kOhm feedback resistor) took some 20 reference periods to settle once the sine ran, and the step was read against edges still moving by 12 to 16 ps (section 12). The bench now runs the buffer alone on the same sine for 50 periods (`reference_start` in alloq/loop.py, loaded by two flip-flop clock pins as in the refbuf bench) and reads the node at the sine's rising zero crossings. The last three samples must agree to 0.05 mV, or the bench fails. The loop deck holds the node at that level through a switch until the sine starts (block "Reference buffer start" of benches/loop.sp), so the buffer starts in its driven state. The levels were 0.63473, 0.59718 and 0.67536 V at tt, slow and fast. The loop and settle benches print `ref_drift_ps`, the peak-to-peak departure of the reference edges from a 250 MHz grid over the 40 compared cycles (`measure.grid_drift`), and the rows `loop_ref_drift` and `settle_ref_drift` hold it to 1 ps at every corner. With the held start the first reference periods of the placement runs were 3999.8 and 3999.9 ps at tt and slow (hand probes of the placement alone, from the stored presets of the previous release's clean-clone run), where they had been 4006.0 and 4004.0 ps.
+
+**First fb edge at slow.** The first-edge run had no hold switch on the pump node, because it has no release. Every other run has one. The oscillator's start and with it the mmd's first cycle are sensitive to any difference of the deck before the sine starts, so the first-edge run and the loop run did not see the same mmd start. In the hand probes at slow the first-edge run without the switch gave its first fb edge at 10.20 ns and the release run at 5.83 ns, as in the previous release's clean-clone run. The first-edge run now holds the pump node through the same switch, released after its stop, and the first-edge, release and loop runs give their first fb edge at the same time to 0.1 ps at every corner (table below). No edge was lost. The first-edge run reads the buffer's first rising edge directly, half a period after the sine starts, because the held self-bias level leaves the buffer's output low at rest, and it runs 2 ns longer for that. When a release run still finds an fb edge a quarter period or more ahead of every reference edge, the reference is placed again on that edge (`unanswered_fb`), at most once. No run of this release needed it.
+
+The loop and settle benches print the first reference and fb edges of the loop run and `unpaired_edges`, the number of ref or fb edges with no edge of the other within a quarter period, from the start of the run to a quarter period before its end (`measure.unpaired_edges`). Such an edge drives the pump alone until the other input's next edge, as the 4 ns pulse of section 12 did. The rows `loop_edge_pairs` and `settle_edge_pairs` hold the count at 0 at every corner. The first fb period is longer than the next (4080.6 against 4004.7 ps at tt and 4332.6 against 4003.9 ps at slow in the placement probes), from the start states of the mmd, the retimer and the DTC. The reference is moved by the hold's error after the placement, so in the loop runs the first fb edge comes 36, 287 and 32 ps before the first reference edge. That is a comparison of one reference period into the held node, not a pulse without a partner, and the pump node is held until the release 1.5 periods after the second comparison.
+
+**Lock at every corner.** The 40-cycle run now runs at tt, slow and fast, and the ten-cycle rows `short_count` and `short_correction` left the configuration. The review of the third release found that a loop with its pump off passes the second of them (J5 in doc/design_review.rst). The table gives the loop bench with the extracted divider, `signoff sim signoff/alloq.toml loop --corner CORNER` on the working tree of this release, the three corners run side by side.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock_error_ps (last 20 of 40 cycles) | 12.167 | 20.741 | 17.721 |
+| step_error_pct | 10.63 | 17.08 | 14.14 |
+| step_gain_scale | 1.004 | 0.723 | 0.692 |
+| ref_drift_ps | 0.335 | 0.328 | 0.015 |
+| unpaired_edges | 0 | 0 | 0 |
+| first_ref_edge_ns, first_fb_edge_ns | 6.3478, 6.3122 | 6.1167, 5.8300 | 5.5501, 5.5176 |
+| first_edge_run_fb_ns | 6.3122 | 5.8301 | 5.5176 |
+| hold_error_ps | 135.62 | 386.67 | 132.50 |
+| start_error_mhz, end_error_mhz | -1.894, -1.074 | -0.144, -0.780 | 0.389, -0.762 |
+| oscillator_drift_mhz | 1.670 | 1.136 | 0.058 |
+| preset_band, preset_vtune_v | 5, 0.5816 | 2, 0.5698 | 8, 0.4587 |
+| model_icp_ua, kvco_mhz_per_v | 222.8, 314.7 | 177.6, 330.7 | 264.4, 289.0 |
+| power_mw | 41.016 | 35.387 | 46.071 |
+| loop_cpu_s, bench_cpu_s | 1863, 2634 | 1718, 2476 | 1982, 2867 |
+
+Every corner meets the 25 ps of `lock` and the 20 % of `step_agreement`. The held error is larger than the 7.70 ps of the previous release at tt, because the reference's drift had taken 16 ps off the transistors' error over the compared cycles.
+
+**Loop-gain scale, attempt 1 (settled reference).** On the settled reference the scale is 1.004 at tt and 0.723 and 0.692 at slow and fast, below the 0.85 of `step_gain_scale`: at slow and fast the transistor loop corrects more slowly than the model. At fast the transistor error follows the model for three cycles, lies 10 to 15 ps above it from cycle 7 to 15, crosses zero four cycles later and ends at -14 to -17 ps against the model's -9 to -11 ps. At slow the sequence holds the dips of section 17 at cycles 3, 6, 13, 16, 23, 26, 33 and 36, every ten cycles with the channel's residues, 15 to 20 ps and 5 to 10 ps below their neighbours. The error between the dips lies 7 to 12 ps above the model from cycle 8 on. The short checks below were hand scripts on the stored runs and hand probes, not kept.
+
+| Check | tt | slow | fast |
+|---|---|---|---|
+| scale with the dip cycles left out of the fit | 1.002 | 0.628 | 0.693 |
+| scale with the start error 1 MHz lower, higher | 1.151, 0.858 | 0.924, 0.507 | 0.843, 0.528 |
+| scale with the preset run's oscillator drift fed to the model | 0.710 | 0.408 | |
+| Kvco from vtune 25 mV either side of the preset, 20 ns runs (MHz/V) | 322.8 | 343.3 | 283.9 |
+| the same against the preset's secant | 1.026 | 1.038 | 0.982 |
+
+The dips do not cause the low scale, which falls further without them. Kvco at the preset lies within 4 % of the secant that the model takes, and the pump's charge gain is already taken around aligned edges (skews of -20, 0 and 20 ps), so neither accounts for 0.7. The scale moves by about 0.15 for each MHz of the start frequency error, and the oscillator's bias nodes still drift after release (by 1.7, 1.1 and 0.06 MHz between the early and late windows of the preset run). Fed to the model as an exponential through the preset run's 4 ns windows, that drift takes the scale further from 1, so the transistor loop corrects more slowly than the model with or without it. The cause at slow and fast is not found yet, and the row stands on the pending list with these figures.
+
+**Oscillator warm start (not kept).** To give the comparison a settled oscillator as well, the preset run's eleven slow nodes of the core (tail gate, both centre taps, the varactor bias nodes and the six varactor gates) were read over whole oscillator cycles at 42, 52 and 62 ns and extrapolated, and a second run started from them with `.ic`. At tt it started 4.86 MHz above the cold run's late frequency and fell back with a time constant of about 30 ns (5.05 MHz with the extrapolated levels, 4.86 MHz with the plain means at 62 ns), against -1.79 MHz for the cold start (hand probes, not kept). The varactor gates hold their charge, not their mean voltage, through the start, so a mean-voltage start does not settle the oscillator, and the warm start was left out.

@@ -62,3 +62,30 @@ No mismatch run has been made, so the offset above is the systematic part alone.
 **Static offset from unequal steering drivers.** With `sg13g2_inv_2` on all four outputs the pump put 2.5 fC a cycle more charge up than down at equal ref and fb edges, which holds a locked loop about 9 ps from aligned edges (hand runs of the detector and pump into the floating loop filter with current probes on the two output switches, tt). The up side integrated 120.1 fC a cycle and the dn side 117.6 fC. The PMOS steering pair has twice the gate of the NMOS pair, so its edges were slower and set a different conduction window. The charge a cycle at equal edges was then 1.4 fC with `sg13g2_inv_4` on up and upb, -0.6 fC with `sg13g2_inv_8`, and -2.0 fC with `sg13g2_inv_8` and `sg13g2_inv_4` on dn. Driving up and upb apart (one `inv_4`, one `inv_8`) gave +4.2 and -2.3 fC, so the two steering edges must stay together. With `sg13g2_inv_8` on both up outputs the charge is -0.6, -0.7 and +0.6 fC at tt, slow and fast (3 ps or less), against 2.5, 3.0 and 2.4 fC before. The pumpdet bench now measures this case (pump_charge_fc, pump_offset_ps), and the reset pulse grew to 513 ps at tt because the larger drivers load the flops.
 
 **Offset from the input edge rate.** With equal drivers, an fb edge of 60 ps (0 to 100%) against a ref edge of 34 ps added 1.7 fC a cycle at the same half-supply crossing (6 ps), and the same happened with two kit inverters ahead of each flop, so the sensitivity lies in the CMOS gates themselves. In the loop fb rose in 48 ps (10 to 90%) against 27 ps for ref (release run of attempt 3, tt). The DTC output stage was made faster (doc/notes/dtc.md).
+
+## 6. Bench failures
+
+**B1. Sign latch set at the start of the sampler runs.** After the pumpdet deck moved from `alterparam` and `reset` to `alter` (doc/notes/bench_time.md, section 7.2), the bench stopped at ss, 1.14 V and -40 C with "sign is 1 at the lower bracket end, trim -32" (`signoff sim signoff/alloq.toml pumpdet --corner slow --at temp=-40`). The initial transient solutions in its log show the latch set in two of the six pump runs and in every run from the floating-filter run on. Nothing is carried over from the previous run. Every operating point of the deck needs dynamic gmin stepping, which restarts from zero with 1e-3 S on every node, and a nodeset acts only in that first step. There the latch has no gain (sign_q 0.05 V and sign_qb 0.09 V in an `op` with gshunt 1e-3), so the state it takes as the shunt is lowered is set by round-off. In hand decks on the run folder, `alter @vhold[dc] = 0.57` gave a set latch where the parsed 0.57 V gave a cleared one, and 0.5699999 V and 0.5700001 V gave opposite states. The old deck parsed every run afresh and landed cleared. A set start matters because the sign has not settled at the 0.9 ns read at this crossing (B2), so a run that must clear it still reads 1. The deck now holds the latch cleared with `.ic`, which ngspice applies in every iteration of a transient operating point, and keeps the nodesets for the `ac` operating point.
+
+The table gives the sampler figures. The tt columns come from `signoff sim signoff/alloq.toml pumpdet --corner tt` on the deck of the parent commit and on the repaired deck, and the last column from the command above on the repaired deck.
+
+| Figure | tt, before | tt, after | ss, 1.14 V, -40 C, after |
+|---|---|---|---|
+| sampler_offset_ps | -0.58594 | -0.58594 | 3.7891 |
+| trim_range_neg_ps | -21.602 | -21.602 | -29.727 |
+| trim_range_pos_ps | 19.648 | 19.648 | 36.68 |
+
+Every other figure at tt, and every figure at slow and fast (`--corner slow` and `--corner fast` on both decks), is the same to the last printed digit, with the same time points in every run. The deck from before the move to `alter` (commit 1f14ed1's parent) gives all twelve figures at ss, 1.14 V and -40 C exactly as the repaired deck does, in 121.2 s of CPU against 89.2 s. At tt the deck took 76,309 Newton iterations against 77,759, with the same 47,407 transient iterations (hand runs of both sign-off decks with `rusage`), and the bench took 87.0 s against 91.4 s, within the scatter of doc/notes/bench_time.md, section 7. At this crossing pump_offset_ps reads -8.51 ps, outside the 5 ps of the row pump_offset, and the deck from before the move to `alter` reads the same. The crossing is not a corner of the specification, and no other crossing was run.
+
+**B2. Sign read before it settles at ss.** The bisection reads the sign 0.7 ns after the source edges. At ss a sign that must rise near the decision point has not reached half swing by then, so the decision point moves towards a later fb. The table compares a hand copy of the bisection read at 0.9 ns and at 2.0 ns into the run, on the circuit of each sign-off run of B1 with the repaired deck.
+
+| Corner | Read (ns) | sampler_offset_ps | trim_range_neg_ps | trim_range_pos_ps |
+|---|---|---|---|---|
+| tt | 0.9 | -0.59 | -21.60 | 19.65 |
+| tt | 2.0 | -0.66 | -21.68 | 19.57 |
+| slow | 0.9 | 3.48 | -20.12 | 26.68 |
+| slow | 2.0 | -0.74 | -23.01 | 20.74 |
+| ss, 1.14 V, -40 C | 0.9 | 3.79 | -29.73 | 36.68 |
+| ss, 1.14 V, -40 C | 2.0 | -0.98 | -33.40 | 30.12 |
+
+The bench now reads the sign 2.0 ns into each run. At tt it printed sampler_offset_ps -0.66406, trim_range_neg_ps -21.68 and trim_range_pos_ps 19.57, as the hand copy, and took 115 s of CPU against 87 s (`signoff sim signoff/alloq.toml pumpdet --corner tt`). The slow and fast figures come from the project's CI run, and the figures of section 4 read at 0.9 ns are superseded there.
