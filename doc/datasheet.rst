@@ -291,10 +291,11 @@ named, the figure is at tt.
      - 0
      - retimer
    * - code_retimer
-     - Words captured with div ahead of ref by the largest DTC delay
-     - right (0.63 ns)
-     - right (0.85 ns)
-     - right (0.54 ns)
+     - Words captured with div ahead of ref by the DTC delay at code
+       K / 13.7, measured in the deck
+     - right (0.674 ns)
+     - right (0.840 ns)
+     - right (0.561 ns)
      - retimer
    * - code_retimer
      - Word margin beyond 1.0 ns after the logic clock, power

@@ -64,7 +64,7 @@ The table gives each figure with the run that made it and its source: schematic 
 | mmd delay, spread between moduli, tt / slow / fast | 356.9 / 492.7 / 262.9 ps, 0.07 / 0.65 / 0.05 ps | | mmd, schematic |
 | mmd clock duty at the pin over which every ratio is right, 3.575 GHz, tt / slow / fast | 40.2 to 64.3 / 44.2 to 56.5 / 38.8 to 63.1 % | | mmd, schematic |
 | Converter duty over the oscillator drive range, tt / slow / fast | 49.61 to 49.96 / 50.37 to 51.19 / 49.74 to 49.86 % | 45 to 55 % | divider, schematic with the extracted divider |
-| Retimer capture with div ahead of ref by 0.63 / 0.85 / 0.54 ns, word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
+| Retimer capture with div ahead of ref by the DTC delay at code K / 13.7, measured in the deck (0.674 / 0.840 / 0.561 ns), word margin, tt / slow / fast | right, 6.6 / 6.7 / 6.6 ns | right, 5 ns | retimer, schematic |
 | Divider cycles of the wrong length at P = 13.7 through the retimer and mmd, tt / slow / fast | 0 / 0 / 0 of 12 | 0 | retimer_p137, schematic |
 | vtune monitor thresholds, low and high, tt / slow / fast | 0.325 and 0.811 / 0.328 and 0.818 / 0.328 and 0.820 V (not yet in the analog top) | inside 0.30 to 0.84 V | vtune_monitor, schematic |
 | Retimer flags a reference buffer without its sine, tt / slow / fast | yes | yes | refbuf, schematic |
@@ -85,7 +85,7 @@ make
 make test
 ```
 
-`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run and the GDS that `make` builds. The plots are the divider's layout (doc/plots/quad_divider_layout.png), the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic with the extracted divider), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic with the extracted divider) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The committed plots were drawn from the hand runs of this release named in section 2. The start-up sequence, the modes and the registers are given in doc/startup.rst.
+`make behavioural` runs the loop on behavioural cells, and `make plots` redraws the plots from the last sign-off run and the GDS that `make` builds. The plots are the divider's layout (doc/plots/quad_divider_layout.png), the tuning curves of the vco bench at tt (doc/plots/tuning_curves.png, schematic with the extracted divider), the lock transient of the loop bench at tt (doc/plots/lock_transient.png, schematic with the extracted divider) and the phase noise by source at tt (doc/plots/phase_noise.png, model estimate). The lock transient was drawn from the `signoff run` of this release's `.ci/run`, whose loop figures equal the hand runs of section 2 to the last printed digit, and the other plots from the runs named in section 2. The start-up sequence, the modes and the registers are given in doc/startup.rst.
 
 The phase-domain model runs without ngspice or the kit from the parameters that the model bench fits at each corner (`model/parameters.json`, written by that bench). One command prints the random jitter by source, the bandwidth, the phase margin, the lock time from a cold start and the worst fractional spurs of one channel, and draws its phase noise by source:
 
@@ -115,26 +115,27 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-The table gives the CPU time (user time) of each bench of `signoff run` and the sum over the corners at which each bench runs. The loop and model rows come from the `signoff run` of `.ci/run` on a clean clone of this release (the model's decks alone, from its `bench_cpu_s`, with about 25 s of Python cold starts besides at each corner). The quadrature, vco and divider rows come from hand runs of `signoff sim signoff/alloq.toml BENCH --corner CORNER` on this release (the mismatch samples with `-j 2`), and the other rows, whose decks and netlists did not change, from the previous release. The machine was shared with other simulations in every run, and the same deck gave up to 1.6 times the CPU time from one run to the next (doc/notes/bench_time.md). The loop bench runs 40 cycles at tt and ten at slow and fast (section 2 and doc/notes/loop.md). Every bench that holds the quadrature divider now simulates its extraction, which costs most in the quadrature bench (doc/notes/bench_time.md, section 9).
+`.ci/run` prints its wall time, the CPU time of its runs and the wall time of every bench at every corner (`scripts/bench_time.py`, from the times at which `signoff run` starts and ends each run). On a clean clone of this release on 8 cores, with an empty HOME, it took 73 minutes of wall time (01:36 to 02:49), of which `make test` took 4395 s, and 331 CPU minutes of user time. The table gives the wall time of each bench at each corner in that run. The benches ran side by side, so a bench's wall time includes its share of a loaded machine.
 
-| Bench | CPU at tt | Corners, samples | CPU in `signoff run` |
-|---|---|---|---|
-| loop | 2701 s (40-cycle run 2021 s), slow 1408 s and fast 1571 s (ten cycles) | tt, slow, fast | 5680 s |
-| quadrature | 34 s, 1129 s with the 30 samples | tt with 30 samples, slow, fast | 1191 s |
-| mmd | 367 s, slow 362 s, fast 419 s | tt, slow, fast | 1148 s |
-| vco | 426 s, slow 374 s, fast 454 s | tt, slow, fast | 1254 s |
-| dtc | 158 s, slow 157 s, fast 168 s | tt, slow, fast | 483 s |
-| model | 486 s, slow 459 s, fast 522 s, and about 25 s of Python each | tt, slow, fast | about 1540 s |
-| pfdcp | 38 s, 426 s with the 20 samples | tt with 20 samples, slow, fast | 497 s |
-| pumpdet | 225 s, slow 195 s, fast 176 s | tt, slow, fast | 596 s |
-| retimer | 267 s, slow 297 s, fast 401 s | tt, slow, fast | 965 s |
-| retimer_p137 | 411 s, slow 350 s, fast 415 s | tt, slow, fast | 1176 s |
-| refbuf | 95 s, slow 97 s, fast 92 s | tt, slow, fast | 284 s |
-| vtune_monitor | 50 s, slow 46 s, fast 49 s | tt, slow, fast | 145 s |
-| divider | 150 s, slow 120 s, fast 127 s | tt, slow, fast | 397 s |
-| bias, logic | 7 and 35 s | bias at tt, slow, fast | 56 s |
-| quad_divider configuration (DRC, LVS, extraction, the divider alone at three corners, the layout fault) | | | about 60 s (31 s of wall time in `.ci/run`) |
-| faults of the design configuration (model bench and bias bench at three corners, logic bench) | | | about 1500 s (926 s of wall time in `.ci/run`) |
-| Sum | | | about 280 CPU minutes |
+| Bench | tt | slow | fast | Mismatch samples at tt |
+|---|---|---|---|---|
+| loop | 2560 s | 2416 s | 2817 s | |
+| settle | 951 s | 1002 s | 1064 s | |
+| model | 477 s | 445 s | 517 s | |
+| vco | 390 s | 375 s | 419 s | |
+| mmd | 389 s | 366 s | 399 s | |
+| retimer | 177 s | 166 s | 163 s | |
+| retimer_p137 | 171 s | 161 s | 171 s | |
+| dtc | 126 s | 127 s | 134 s | |
+| divider | 122 s | 113 s | 125 s | |
+| pumpdet | 109 s | 111 s | 105 s | |
+| refbuf | 38 s | 38 s | 42 s | |
+| quadrature | 35 s | 32 s | 35 s | 1005 s (30 runs) |
+| vtune_monitor | 32 s | 31 s | 31 s | |
+| pfdcp | 15 s | 16 s | 13 s | 291 s (20 runs) |
+| bias | 3 s | 3 s | 3 s | |
+| logic | 14 s (no corner) | | | |
+| quad_divider configuration, the divider alone | 16 s | 16 s | 17 s | |
 
-The loop bench at tt is the longest single run and sets the wall time of `signoff run` on a machine with 8 cores, where the other benches run beside it. `.ci/run` took 72 minutes of wall time and 248 CPU minutes of user time on a clean clone of this release on 8 cores, of which the loop bench at tt took 45 minutes of wall time. The sum is above the 200 CPU minutes that a machine with 2 cores could run within the 120 minutes that CI may take, so on such a machine `.ci/run` would not finish in time, which is listed in `signoff/pending`. Every bench at a corner stays under 30 CPU minutes except the loop bench at tt (45 minutes in `.ci/run`, of which the 40-cycle run takes 34). The settle bench joined `signoff run` after this release's `.ci/run` and is not in the sum. It took 836 s of CPU at tt (`signoff sim`, working tree) and has not been run at slow and fast.
+The faults of the design configuration took 7 s (bias_startup_wiring), 16 s (logic_lms_sign_swap) and 898 s (model_pump_scale, the model bench at three corners), and the layout fault of the divider's configuration 1 s. The spec check of the design configuration took 3334 s of wall time. The loop bench sets it: its three corners started 11 minutes into the run, after the benches listed before it in signoff/alloq.toml, and the fast corner ended last. Its 40-cycle runs took 1822, 1679 and 1934 s of CPU at tt, slow and fast, and the bench 2556, 2411 and 2812 s. The faults run after the spec check, so the wall time of `.ci/run` is about the setup and tests (some 4 minutes), the loop bench's start, the loop bench and the model fault. CI may take 120 minutes, and `.ci/run` stays within 90.
+
