@@ -142,6 +142,23 @@ def probe_lines():
     return lines
 
 
+def supply_and_probe_lines():
+    """Supplies of both decks and the DTC-alone branch of their probe runs,
+    which opens the .if that the bench itself closes."""
+    return ["* ------------------------------------------------------------------ supplies",
+            "vsup vdd  0 {vdd}",
+            "vld  vddl 0 {vdd}",
+            "vss  vss  0 0",
+            "",
+            ".if (probe == 1)",
+            "",
+            "* ------------------------------------------------------------------ DTC alone",
+            *probe_lines(),
+            "",
+            ".else",
+            ""]
+
+
 def probe_run(code, name):
     """Control lines that run the DTC alone at code and keep the delay of its
     second edge in variable name, 0 if it gave no output edge."""
@@ -279,18 +296,7 @@ def retimer_deck():
     a(".param lead = 0")
     a(".csparam lead = {lead}")
     a("")
-    a("* ------------------------------------------------------------------ supplies")
-    a("vsup vdd  0 {vdd}")
-    a("vld  vddl 0 {vdd}")
-    a("vss  vss  0 0")
-    a("")
-    a(".if (probe == 1)")
-    a("")
-    a("* ------------------------------------------------------------------ DTC alone")
-    L.extend(probe_lines())
-    a("")
-    a(".else")
-    a("")
+    L.extend(supply_and_probe_lines())
     a("* ------------------------------------------------------------------ clocks")
     a("* Reference at 250 MHz, high at the start, stopped low after "
       f"{t_last:.0f} ns and")
@@ -603,18 +609,7 @@ def p137_deck():
     a(".csparam intrinsic = {intrinsic}")
     a(".csparam ref0 = {ref0}")
     a("")
-    a("* ------------------------------------------------------------------ supplies")
-    a("vsup vdd  0 {vdd}")
-    a("vld  vddl 0 {vdd}")
-    a("vss  vss  0 0")
-    a("")
-    a(".if (probe == 1)")
-    a("")
-    a("* ------------------------------------------------------------------ DTC alone")
-    L.extend(probe_lines())
-    a("")
-    a(".else")
-    a("")
+    L.extend(supply_and_probe_lines())
     a("* ------------------------------------------------------------------ divider clock")
     a("* 13.7 x 250 MHz rail to rail behind 200 Ohm and two kit inverters, as in")
     a("* the mmd bench. It starts high, as the mmd's start state needs.")
