@@ -13,9 +13,16 @@ from alloq.measure import (MeasureError, average_power, band_overlaps, crossings
 CODES = range(16)
 VTUNES = ("0.30", "0.57", "0.84")
 COLUMNS = ["dp", "dn", "gp", "gn", "sp", "sn", "cts", "vg1p", "vg3p", "bd14p",
-           "ibias", "ivdd"]
+           "ibias", "ivdd", "vtune_vco"]
 
 SEARCH_COUNT_HZ = 27e6
+# Differential peak drain swing that the oscillator's amplitude control is
+# to hold, within 15 %, at every band, corner and temperature
+# (doc/notes/vco.md, section 6).
+SWING_TARGET_V = 0.75
+# Reading window of each run (benches/vco.sp)
+WINDOW = (2.2e-9, 4.2e-9)
+SAMPLE_SLACK = 5e-12
 CHANNEL_HZ = 7.15e9
 KICK_TIME = 20e-12
 TABLE_NAME = "vco_tuning.txt"
@@ -36,17 +43,23 @@ def load_run(folder, code, vtune):
     path = os.path.join(folder, f"vco_{code}_{vtune}.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"missing sweep file {path}")
-    return load_wrdata(path, COLUMNS)
+    time, data = load_wrdata(path, COLUMNS)
+    start, stop = WINDOW
+    # ngspice writes the first point one step after the start of the window
+    if time[0] > start + SAMPLE_SLACK or time[-1] < stop - SAMPLE_SLACK:
+        raise MeasureError(f"{path} does not cover {start * 1e9:g} to {stop * 1e9:g} ns")
+    return time, data
 
 
 # -----------------------------------------------------------------------------
 # One run
 # -----------------------------------------------------------------------------
 
-def device_voltages(data, code, vtune, vdd):
+def device_voltages(data, code, vdd):
     """Drain-source, gate-source and gate-drain voltages of the pair, the tail,
-    two varactor groups and the last bank switch."""
+    two varactor groups (gate to the varactor node) and the last bank switch."""
     band14 = vdd if code > 14 else 0.0
+    vtune = data["vtune_vco"]
     vds = [data["dp"] - data["sp"], data["dn"] - data["sn"], data["cts"],
            data["bd14p"]]
     vgs = [data["gp"] - data["sp"], data["gn"] - data["sn"],
@@ -58,17 +71,32 @@ def device_voltages(data, code, vtune, vdd):
                  for group in (vds, vgs, vgd))
 
 
+def halves_drift(time, differential):
+    """Frequency change and relative swing change from the first to the
+    second half of the reading window, which show whether the oscillator
+    and its amplitude loop had settled."""
+    middle = 0.5 * (time[0] + time[-1])
+    first, second = time <= middle, time >= middle
+    f1 = frequency(time[first], differential[first], 0.0)
+    f2 = frequency(time[second], differential[second], 0.0)
+    s1 = float(np.max(np.abs(differential[first])))
+    s2 = float(np.max(np.abs(differential[second])))
+    return abs(f2 - f1), abs(s2 / s1 - 1)
+
+
 def measure_run(folder, code, vtune_text, vdd):
     time, data = load_run(folder, code, vtune_text)
-    vtune = float(vtune_text)
     differential = data["dp"] - data["dn"]
+    drift_hz, swing_drift = halves_drift(time, differential)
     result = {
         "freq": frequency(time, differential, 0.0),
         "power": average_power(time, data["ivdd"], vdd),
         "swing": float(np.max(np.abs(differential))),
         "common": float(np.mean(data["dp"] + data["dn"]) / 2),
         "ibias": float(np.mean(data["ibias"])),
-        "voltages": device_voltages(data, code, vtune, vdd),
+        "voltages": device_voltages(data, code, vdd),
+        "drift_hz": drift_hz,
+        "swing_drift": swing_drift,
     }
     return result
 
@@ -134,10 +162,16 @@ def main():
                         (row[2] - row[1]) / (vtunes[2] - vtunes[1])] for row in freq])
     spread = float(np.max(np.abs(halves / kvco[:, None] - 1)))
 
-    # device voltages at the ends of the window
+    # device voltages at the ends of the window, and the largest of any run
     extremes = [runs[code, v]["voltages"] for code in CODES
                 for v in (VTUNES[0], VTUNES[-1])]
     peak_vds, peak_vgs, peak_vgd = (max(group) for group in zip(*extremes))
+    peak_device = max(max(r["voltages"]) for r in runs.values())
+
+    # swing against the amplitude loop's target, worst of either side
+    swings = np.array([r["swing"] for r in runs.values()])
+    swing_error = max(abs(swings.max() / SWING_TARGET_V - 1),
+                      abs(swings.min() / SWING_TARGET_V - 1))
 
     middle = freq[:, 1]
     channel_code = int(np.argmin(np.abs(middle - CHANNEL_HZ)))
@@ -153,12 +187,17 @@ def main():
         ("kvco_max_mhz_per_v", kvco.max() / 1e6),
         ("kvco_spread_pct", 100 * spread),
         ("vco_power_mw", max(r["power"] for r in runs.values()) * 1e3),
-        ("swing_v", min(r["swing"] for r in runs.values())),
+        ("swing_v", swings.min()),
+        ("swing_max_v", swings.max()),
+        ("swing_error_pct", 100 * swing_error),
         ("drain_cm_v", np.mean([r["common"] for r in runs.values()])),
         ("ibias_v", np.mean([r["ibias"] for r in runs.values()])),
         ("peak_vds_v", peak_vds),
         ("peak_vgs_v", peak_vgs),
         ("peak_vgd_v", peak_vgd),
+        ("peak_device_v", peak_device),
+        ("window_drift_mhz", max(r["drift_hz"] for r in runs.values()) / 1e6),
+        ("window_swing_drift_pct", 100 * max(r["swing_drift"] for r in runs.values())),
         ("startup_ns", startup_time(folder)),
         ("band_for_7p15", channel_code),
         ("kvco_7p15_mhz_per_v", kvco[channel_code] / 1e6),

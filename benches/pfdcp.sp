@@ -5,8 +5,9 @@ pfdcp: phase detector and charge pump in lock with the oscillator gain
 
 * The oscillator and divider are a phase integrator in the testbench, with
 * the largest Kvco that the vco bench gives over every code and corner
-* (321 MHz/V) rounded up to the plan's 350 MHz/V. alloq/pfdcp_post.py uses
-* the same gain for the spur.
+* (300 MHz/V at slow with the bias cell feeding it, 321 MHz/V with the
+* earlier ideal 100 uA) rounded up to the plan's 350 MHz/V.
+* alloq/pfdcp_post.py uses the same gain for the spur.
 .param kvco  = 350e6
 .param ndiv  = 28
 .param fref  = 250e6

@@ -1,4 +1,4 @@
-vco bench: tuning curves, swing, power and start-up of vco_core with vco_tank
+vco bench: tuning curves, swing, device voltages, power and start-up of vco_core with vco_tank, fed by the bias cell
 * -----------------------------------------------------------------------------
 * vco.sp    Oscillator tuning, swing, power and start-up
 * -----------------------------------------------------------------------------
@@ -8,7 +8,7 @@ vco bench: tuning curves, swing, power and start-up of vco_core with vco_tank
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-* Vdd feeds the oscillator alone. The bias mirror and the divider have their
+* Vdd feeds the oscillator alone. The bias cell and the divider have their
 * own supplies so that i(Vdd) gives the oscillator power.
 Vdd    vdd   0  {vdd}
 Vddb   vddb  0  {vdd}
@@ -19,15 +19,14 @@ Vtune  vtune 0  {vtune}
 * the varactor node carries the filter's own ripple
 Xfilter vtune vtune_vco 0 loop_filter
 
-* 100 uA into ibias through a PMOS mirror, as the bias cell delivers it
-Iref   pref  0  dc 100u
-XMP1   pref  pref  vddb vddb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMP2   ibias pref  vddb vddb sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* divider bias
-Irefl  prefl 0  dc 100u
-XMP3   prefl prefl vddl vddl sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMP4   ibdiv prefl vddl vddl sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The bias cell feeds the oscillator and the divider, as in the analog top,
+* so that its current moves with the corner. The four lane outputs are held
+* by diode-connected loads as in the bias bench.
+Xbias  vddb ibias ibdiv ilane0 ilane1 ilane2 ilane3 vddb 0 bias
+XLD0   ilane0 ilane0 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XLD1   ilane1 ilane1 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XLD2   ilane2 ilane2 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XLD3   ilane3 ilane3 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * -----------------------------------------------------------------------------
 * Band code, thermometer, bit k set when code > k
@@ -90,7 +89,7 @@ Ikick dp dn pulse(0 {kick} 20p 10p 10p 50p 1)
 * -----------------------------------------------------------------------------
 * 2.8 ps is 1/50 of the period and must match the loop deck, which presets
 * vtune from these runs, because the trapezoidal frequency error moves with
-* the step.
+* the step. Each run is read from 2.2 to 4.2 ns (WINDOW in alloq/vco_post.py).
 .control
 set num_threads=1
 
@@ -101,7 +100,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam kick=40m
     reset
     tran 2.8p 4.2n 2.2n 2.8p
-    wrdata vco_{$c}_{$v}.txt v(dp) v(dn) v(gp) v(gn) v(sp) v(sn) v(cts) v(xcore.vg1p) v(xcore.vg3p) v(xcore.bd14p) v(ibias) i(vdd)
+    wrdata vco_{$c}_{$v}.txt v(dp) v(dn) v(gp) v(gn) v(sp) v(sn) v(cts) v(xcore.vg1p) v(xcore.vg3p) v(xcore.bd14p) v(ibias) i(vdd) v(vtune_vco)
   end
 end
 

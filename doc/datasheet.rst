@@ -114,10 +114,11 @@ phase-domain model's sequence for the same start, is plotted in
 
 The block figures below come from ``signoff sim signoff/alloq.toml BENCH
 --corner CORNER`` (schematic, with the extracted divider in the vco, divider
-and quadrature benches). The benches without the divider were not run again
-for this release, because their decks and netlists are unchanged, and their
-figures come from the runs of the previous release. Where a corner is not
-named, the figure is at tt.
+and quadrature benches, and the bias cell feeding the vco bench). The vco
+bench was run again for this release at every corner. The other benches
+without the divider were not run again for this release, because their
+decks and netlists are unchanged, and their figures come from the runs of
+the previous release. Where a corner is not named, the figure is at tt.
 
 .. list-table::
    :header-rows: 1
@@ -129,46 +130,55 @@ named, the figure is at tt.
      - fast
      - Bench
    * - vco_core
-     - Lowest and highest frequency, vtune 0.30 to 0.84 V through the loop filter
-     - 6.525, 7.502 GHz
-     - 6.328, 7.361 GHz
-     - 6.738, 7.681 GHz
+     - Lowest and highest frequency, vtune 0.30 to 0.84 V through the loop
+       filter, bias from the bias cell
+     - 6.524, 7.498 GHz
+     - 6.329, 7.339 GHz
+     - 6.741, 7.690 GHz
      - vco
    * - vco_core
      - Smallest overlap of adjacent codes
-     - 91.0 MHz
-     - 95.5 MHz
-     - 80.3 MHz
+     - 89.1 MHz
+     - 89.6 MHz
+     - 83.9 MHz
      - vco
    * - vco_core
      - Largest bank step
-     - 59.1 MHz
-     - 62.0 MHz
-     - 61.4 MHz
+     - 59.2 MHz
+     - 60.7 MHz
+     - 61.5 MHz
      - vco
    * - vco_core
      - Kvco over the window
-     - 265 to 292 MHz/V
-     - 276 to 325 MHz/V
-     - 246 to 269 MHz/V
+     - 261 to 287 MHz/V
+     - 265 to 300 MHz/V
+     - 252 to 278 MHz/V
      - vco
    * - vco_core
      - Start from a 10 uV disturbance
      - 3.6 ns
-     - 7.4 ns
-     - 2.8 ns
+     - 6.0 ns
+     - 2.9 ns
      - vco
    * - vco_core
      - Power
+     - 12.0 mW
      - 11.7 mW
-     - 10.4 mW
-     - 12.9 mW
+     - 12.6 mW
      - vco
    * - vco_core
-     - Peak gate-drain voltage of the pair
+     - Largest voltage across two terminals of the pair, tail, varactors
+       and last switch, every code and vtune (1.8 V, missed at fast)
      - 1.69 V
-     - 1.47 V
-     - 2.04 V
+     - 1.50 V
+     - 2.05 V
+     - vco
+   * - vco_core
+     - Differential swing over every code and vtune, departure from the
+       0.75 V target (15 %, missed)
+     - 0.81 to 1.19 V, 58.5 %
+     - 0.56 to 0.97 V, 29.1 %
+     - 1.03 to 1.42 V, 88.6 %
      - vco
    * - charge_pump
      - Pump current at code 4
@@ -225,7 +235,8 @@ named, the figure is at tt.
      - 273.9, 186.9 ps
      - dtc
    * - dtc
-     - INL peak to peak, INL tone at a fraction of 1/64 (0.2 ps planned, open)
+     - INL peak to peak, INL tone at a fraction of 1/64 (0.2 ps, missed),
+       delay rising with every code (missed at every corner)
      - 16.4, 2.06 ps
      - 123.4, 2.29 ps
      - 5.2, 1.77 ps

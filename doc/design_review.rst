@@ -431,25 +431,32 @@ timing run of the logic and the loop bench, each on this release.
      - serious
      - A DTC with a 0.2 ps INL tone, a final gear that leaves 0.1 %, and a
        spur sweep that takes the residue of its own cold starts.
-     - ``dtc`` prints ``inl_tone_ps`` (2.06, 2.29 and 1.77 ps) and
-       ``channel_tone_bow_ps`` (0.24, 2.55 and 0.21 ps). The model's spur
-       sweep takes K and B from a cold start in each of its channels and
-       prints ``dtc_gain_residue_pct`` (up to 0.28, 0.18 and 0.16 % at tt,
-       slow and fast two releases ago). The row ``dtc_gain_residue`` holds
-       it to 0.1 %: 0.382, 0.316 and 0.337 % in the previous release, missed
-       after three recorded attempts (doc/notes/model.md, M9), and 0.376,
-       0.220 and 0.308 % with the extracted divider in this release.
-       ``frac_spur`` missed at slow by 0.06 dB with the pump's charge gain
-       in the model (-43.05, -39.94 and -42.76 dBc, M1), and misses by
-       0.30 dB with the extracted divider (-43.08, -39.70 and -44.07 dBc).
-       Both stand on the pending list.
+     - ``dtc`` prints ``inl_tone_ps`` with codes changed as the retimer
+       changes them, and the row ``dtc_inl_tone`` holds it to 0.2 ps at
+       every corner: 2.06, 2.29 and 1.77 ps at tt, slow and fast, missed
+       (pending, three recorded attempts at the constant-slope converter,
+       doc/notes/dtc.md D7 to D12); the row ``dtc_monotonic`` (J7) misses
+       at every corner. ``channel_tone_bow_ps`` is 0.24, 2.55 and 0.21 ps
+       (dtc bench in the clean-clone ``.ci/run`` of commit 57863c2, whose
+       DTC netlist and bench stand unchanged). The model's spur sweep takes
+       K and B from a cold start in each of its channels and prints
+       ``dtc_gain_residue_pct``; the row ``dtc_gain_residue`` holds it to
+       0.1 %: 0.376, 0.220 and 0.308 % with the extracted divider, missed
+       after three recorded attempts (doc/notes/model.md, M9). ``frac_spur``
+       misses at slow by 0.30 dB (-43.08, -39.70 and -44.07 dBc, M1). All
+       stand on the pending list.
    * - H4
      - Word A is late at slow with div 0.85 ns ahead of ref.
      - serious
      - The word register of F2 and a shorter DTC delay.
-     - As F2: the word register holds its bench with div 0.85 ns ahead at
-       slow (previous release). The DTC's intrinsic delay is still 534 ps at
-       slow (pending).
+     - The retimer bench measures the DTC's delay at code 0 and at K / 13.7,
+       the largest code of the channel at P = 13.7, in short runs of its own
+       deck, and places div ahead of ref by their sum: 0.674, 0.840 and
+       0.561 ns at tt, slow and fast. The row ``retimer_lead_capture`` holds
+       the capture right at every corner, met (clean-clone ``.ci/run`` of
+       commit 57863c2, doc/notes/code_retimer.md section 15). The DTC's
+       intrinsic delay is still 534 ps at slow against the plan's 200 ps
+       (pending, finding_dtc_constant_slope).
    * - H5
      - Lock is never declared in some near-integer channels.
      - serious
@@ -498,8 +505,18 @@ timing run of the logic and the loop bench, each on this release.
        spreads three times.
      - serious
      - Amplitude control on the tail at every band, corner and temperature.
-     - ``vco`` prints ``peak_device_v`` and the swing spread from the bias
-       cell (to come).
+     - The vco bench takes its bias from the bias cell and prints
+       ``peak_device_v`` and ``swing_error_pct`` against a 0.75 V target;
+       rows ``vco_peak_device`` (1.8 V) and ``vco_swing_target`` (15 %) at
+       every corner. With the present core: 1.694, 1.504 and 2.047 V, and
+       58.5, 29.1 and 88.6 % at tt, slow and fast (hand runs
+       ``signoff sim signoff/alloq.toml vco --corner CORNER``, this release),
+       both pending. Two attempts at a peak detector and continuous loop on
+       the tail are recorded, neither kept: in the netlist with every bench
+       on it, the loop held 1.56 V and 11.7 % at worst and the loop at tt
+       locked within 7.36 ps, but Kvco rose to 260 to 365 MHz/V at tt and
+       the model's bandwidth left its row at slow and fast
+       (doc/notes/vco.md, section 6).
    * - H10
      - The tank's noise is taken with its other windings grounded.
      - moderate

@@ -21,7 +21,6 @@ TOP      = 7.40e9     # code 0 at the lowest vtune
 STEP     = 40e6       # band step, frequency falls with code
 KVCO     = 240e6
 SAMPLES  = 32         # per period
-PERIODS  = 6
 SUPPLY   = -5e-3      # source current, 6 mW at 1.2 V
 SWING    = 0.8
 
@@ -49,16 +48,17 @@ def write_wrdata(path, time, waves):
     np.savetxt(path, np.column_stack(columns), fmt="%.15e")
 
 
-def write_run(path, freq):
-    n = np.arange(SAMPLES * PERIODS + SAMPLES // 4)
-    time = n / (SAMPLES * freq)
+def run_waves(freq, swing=SWING, gate=SWING, start=vco_post.WINDOW[0]):
+    """The reading window, from start to a sample at or just past its end."""
+    n = np.arange(int(np.ceil((vco_post.WINDOW[1] - start) * SAMPLES * freq)) + 1)
+    time = start + n / (SAMPLES * freq)
     sine = np.sin(2 * np.pi * n / SAMPLES)
     flat = np.ones_like(time)
     waves = {
-        "dp": 0.6 + SWING / 2 * sine,
-        "dn": 0.6 - SWING / 2 * sine,
-        "gp": 0.9 - SWING / 2 * sine,
-        "gn": 0.9 + SWING / 2 * sine,
+        "dp": 0.6 + swing / 2 * sine,
+        "dn": 0.6 - swing / 2 * sine,
+        "gp": 0.9 - gate / 2 * sine,
+        "gn": 0.9 + gate / 2 * sine,
         "sp": 0.0 * flat,
         "sn": 0.0 * flat,
         "cts": 0.2 * flat,
@@ -67,8 +67,13 @@ def write_run(path, freq):
         "bd14p": 0.6 * flat,
         "ibias": 0.45 * flat,
         "ivdd": SUPPLY * flat,
+        "vtune_vco": 0.0 * flat,
     }
-    write_wrdata(path, time, [waves[name] for name in vco_post.COLUMNS])
+    return time, [waves[name] for name in vco_post.COLUMNS]
+
+
+def write_run(path, freq, swing=SWING, gate=SWING):
+    write_wrdata(path, *run_waves(freq, swing, gate))
 
 
 def write_startup(path, freq=7.0e9, rise=0.3e-9, stop=6e-9):
@@ -78,10 +83,14 @@ def write_startup(path, freq=7.0e9, rise=0.3e-9, stop=6e-9):
     write_wrdata(path, time, [0.6 + sine / 2, 0.6 - sine / 2])
 
 
-def make_folder(folder, freq):
+def make_folder(folder, freq, swings=None, gates=None):
+    """swings and gates map (code, vtune text) to a drain and a gate swing
+    other than SWING."""
     for code in vco_post.CODES:
         for k, vtune in enumerate(vco_post.VTUNES):
-            write_run(folder / f"vco_{code}_{vtune}.txt", freq[code, k])
+            key = (code, vtune)
+            write_run(folder / f"vco_{code}_{vtune}.txt", freq[code, k],
+                      (swings or {}).get(key, SWING), (gates or {}).get(key, SWING))
     write_startup(folder / "vco_startup.txt")
     return folder
 
@@ -116,6 +125,78 @@ def test_known_bands(tmp_path, monkeypatch, capsys):
     assert figures["kvco_spread_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["vco_power_mw"] == pytest.approx(-SUPPLY * VDD * 1e3, rel=1e-3)
     assert figures["swing_v"] == pytest.approx(SWING, rel=1e-3)
+    assert figures["swing_max_v"] == pytest.approx(SWING, rel=1e-3)
+    # 0.8 V against the 0.75 V target
+    assert figures["swing_error_pct"] == pytest.approx(100 * (0.8 / 0.75 - 1), rel=1e-3)
+    # gate to source: 0.9 V plus half of the 0.8 V gate swing
+    assert figures["peak_device_v"] == pytest.approx(1.3, rel=1e-3)
+    assert figures["window_drift_mhz"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["window_swing_drift_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Swing and device voltage, worst of any run
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high, expected", [
+    ((3, "0.30"), (9, "0.84"), 100 * (0.95 / 0.75 - 1)),
+    ((9, "0.84"), (3, "0.30"), 100 * (0.95 / 0.75 - 1)),
+], ids=["low-first", "high-first"])
+def test_swing_error_takes_the_worse_side(tmp_path, monkeypatch, capsys, low, high, expected):
+    swings = {low: 0.6, high: 0.95}
+    figures = run_post(make_folder(tmp_path, band_table(), swings), monkeypatch, capsys)
+    assert figures["swing_v"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["swing_max_v"] == pytest.approx(0.95, rel=1e-3)
+    assert figures["swing_error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_swing_error_below_target(tmp_path, monkeypatch, capsys):
+    # 0.60 V is 20 % under, 0.85 V 13.3 % over: the low side is the worse
+    swings = {(4, "0.57"): 0.60, (11, "0.57"): 0.85}
+    figures = run_post(make_folder(tmp_path, band_table(), swings), monkeypatch, capsys)
+    assert figures["swing_error_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_peak_device_in_the_middle_of_the_window(tmp_path, monkeypatch, capsys):
+    # a 1.6 V gate swing at mid window gives 0.9 + 0.8 V gate to source and
+    # 0.3 + 1.2 V gate to drain; the end-of-window figures do not see it
+    gates = {(7, "0.57"): 1.6}
+    figures = run_post(make_folder(tmp_path, band_table(), gates=gates), monkeypatch, capsys)
+    assert figures["peak_device_v"] == pytest.approx(1.7, rel=1e-3)
+    assert figures["peak_vgs_v"] == pytest.approx(1.3, rel=1e-3)
+
+
+def test_window_drift(tmp_path, monkeypatch, capsys):
+    # the second half of one run 10 MHz fast and 4 % larger, phase continuous
+    make_folder(tmp_path, band_table())
+    freq = band_table()[9, 1]
+    start, stop = vco_post.WINDOW
+    middle = 0.5 * (start + stop)
+    time, columns = run_waves(freq)
+    time = np.arange(start, stop + 1e-12, 1e-13)
+    late = time > middle
+    phase = 2 * np.pi * freq * (time - start)
+    phase[late] = 2 * np.pi * (freq * (middle - start) + (freq + 10e6) * (time[late] - middle))
+    swing = np.where(late, SWING * 1.04, SWING)
+    flat = np.ones_like(time)
+    waves = {name: column[0] * flat for name, column in zip(vco_post.COLUMNS, columns)}
+    waves["dp"] = 0.6 + swing / 2 * np.sin(phase)
+    waves["dn"] = 0.6 - swing / 2 * np.sin(phase)
+    write_wrdata(tmp_path / "vco_9_0.57.txt", time, [waves[name] for name in vco_post.COLUMNS])
+    figures = run_post(tmp_path, monkeypatch, capsys)
+    assert figures["window_drift_mhz"] == pytest.approx(10.0, rel=0.02)
+    assert figures["window_swing_drift_pct"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_window_not_covered(tmp_path, monkeypatch, capsys):
+    # a run that stopped before the end of the window must fail, not read short
+    make_folder(tmp_path, band_table())
+    path = tmp_path / "vco_6_0.84.txt"
+    start, stop = vco_post.WINDOW
+    rows = np.loadtxt(path)
+    np.savetxt(path, rows[rows[:, 0] < stop - 0.5e-9], fmt="%.15e")
+    with pytest.raises(MeasureError, match=f"does not cover {start * 1e9:g} to {stop * 1e9:g} ns"):
+        run_post(tmp_path, monkeypatch, capsys)
 
 
 def test_channel_band(tmp_path, monkeypatch, capsys):

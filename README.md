@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release draws the quadrature divider. A short gdstk script lays it out on the kit's layers, with its two latches in mirrored columns of interdigitated pairs with end dummies, inside a substrate ring (`layout/quad_divider.py`, built by `make`, doc/notes/layout.md). The kit's KLayout deck finds no violation in it, Magic and netgen match it to its schematic, and the divider alone divides the channel range at every corner from its extraction (`signoff/quad_divider.toml`, which also plants a layout fault that LVS catches). Every bench of `signoff/alloq.toml` and the transistor loop simulate that extraction (capacitance only) in place of the schematic. A matching budget from the kit's mismatch models gives the divider 0.90 degrees of quadrature error at 3 sigma against the plan's 1 degree, and over 30 mismatch samples at tt the extracted divider and the lane buffers reach 0.88 degrees against the 2.5 degree limit. Over the last 20 of 40 reference cycles at tt the transistor loop with the extracted divider stays within 7.70 ps of aligned edges, against the 25 ps limit (row `lock_tt`, 5.35 ps with the schematic divider). Its comparison with the model moved: the fitted loop-gain scale leaves its row at every corner and the step difference misses at slow. At tt the extracted run departs from the schematic one as a loop answers a slow frequency drift, and the oscillator's drift in the preset runs grew from 1.33 to 1.67 MHz, while at slow the known one-cycle dips deepened (doc/notes/loop.md, section 18). These rows, the fractional spur at slow, the DTC gain residue and the other figures not met yet, with the parts of the specification not built yet, are listed in `signoff/pending`.
+This release runs the 40-cycle transistor loop and the carrier-free settle bench at every corner in `signoff run`, with the reference buffer started in its driven state: over the last 20 of 40 cycles the loop stays within 12.17, 20.74 and 17.72 ps of aligned edges at tt, slow and fast against the 25 ps limit, with the quadrature divider drawn and simulated from its extraction (doc/notes/layout.md). It also brings the second review's oscillator and DTC targets into rows: the vco bench now takes its bias from the bias cell and holds the largest device voltage to 1.8 V and the swing to 15 % of its 0.75 V target at every corner, the DTC's INL tone to 0.2 ps and its monotonicity, and the retimer's capture with div ahead by the largest DTC delay. The oscillator still puts 2.05 V across its pair at fast and its swing spreads from 0.56 to 1.42 V; two attempts at amplitude control on the tail are recorded in doc/notes/vco.md (section 6), the last of which held the swing within 11.7 % at every corner and locked the loop at tt, but raised Kvco and took the loop bandwidth out of its row at slow and fast, so it is not in the netlist. These rows, the DTC's tone, the loop-gain scale at slow and fast, the fractional spur at slow, the DTC gain residue and the other figures not met yet, with the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -22,7 +22,7 @@ The diagram shows the signal path with the cell names of the netlists.
 
 ## 2. Results
 
-The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads), with the quadrature divider taken from its extracted layout wherever a bench holds it, extracted (the divider alone, from its layout) or model (the phase-domain model fitted to block runs of its own bench at the same corner, those runs also on the extracted divider). The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER` and, for the divider alone, `signoff run signoff/quad_divider.toml`, and the same benches run in `signoff run`. The loop and settle benches were run for this release at every corner, the pumpdet, retimer and retimer_p137 benches at tt, and every bench runs in the `signoff run` of `.ci/run`. The other figures come from the runs of the previous release, whose benches and netlists are unchanged.
+The table gives each figure with the run that made it and its source: schematic (transistor netlists with kit devices, junction areas and estimated wire loads), with the quadrature divider taken from its extracted layout wherever a bench holds it, extracted (the divider alone, from its layout) or model (the phase-domain model fitted to block runs of its own bench at the same corner, those runs also on the extracted divider). The runs are `signoff sim signoff/alloq.toml BENCH --corner CORNER` and, for the divider alone, `signoff run signoff/quad_divider.toml`, and the same benches run in `signoff run`. The loop and settle benches were run for this release at every corner, the pumpdet, retimer and retimer_p137 benches at tt, the vco bench, now fed by the bias cell, at every corner, and every bench runs in the `signoff run` of `.ci/run`. The other figures come from the runs of the previous release, whose benches and netlists are unchanged.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
@@ -35,8 +35,10 @@ The table gives each figure with the run that made it and its source: schematic 
 | Second harmonic on the pump node, peak to peak, tt | 0.68 mV | | loop, schematic with the extracted divider |
 | Model against transistors on the 50 ps step over 40 cycles, rms difference, tt / slow / fast | 10.63 / 17.08 / 14.14 % | 20 % | loop, schematic with the extracted divider, and model |
 | Loop-gain scale that fits the model's step response to the transistors', tt / slow / fast | 1.004 / 0.723 / 0.692 (missed at slow and fast) | 0.85 to 1.15 | loop, schematic with the extracted divider, and model |
-| Oscillator range, vtune 0.30 to 0.84 V, tt / slow / fast | 6.525 to 7.502 / 6.328 to 7.361 / 6.738 to 7.681 GHz | 6.85 to 7.15 GHz | vco, schematic |
-| Smallest overlap of adjacent bank codes, tt / slow / fast | 91.0 / 95.5 / 80.3 MHz | 0 MHz | vco, schematic |
+| Oscillator range, vtune 0.30 to 0.84 V, bias from the bias cell, tt / slow / fast | 6.524 to 7.498 / 6.329 to 7.339 / 6.741 to 7.690 GHz | 6.85 to 7.15 GHz | vco, schematic |
+| Smallest overlap of adjacent bank codes, tt / slow / fast | 89.1 / 89.6 / 83.9 MHz | 0 MHz | vco, schematic |
+| Largest voltage across two terminals of the oscillator's pair, tail, varactors and last switch, every code and vtune, tt / slow / fast | 1.694 / 1.504 / 2.047 V (missed at fast) | 1.8 V | vco, schematic |
+| Oscillator swing, departure from its 0.75 V target over every code and vtune, tt / slow / fast | 58.5 / 29.1 / 88.6 % (missed) | 15 % | vco, schematic |
 | Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.53 / 0.25 ps | 1.5 ps | model, model |
 | Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate), tank noise with its windings on the core | 188.0 / 184.8 / 189.9 dB | 174 dB (stretch) | model, model |
 | Reference spur, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
@@ -48,7 +50,8 @@ The table gives each figure with the run that made it and its source: schematic 
 | Lock from cold start on the logic's bank bits and trim, worst of eleven channels and four seeds, tt / slow / fast | 17.13 / 17.09 / 17.62 us | 30 us | model, model |
 | DTC gain error after LMS against a line and square term, worst of 44 cold starts, tt / slow / fast | 0.28 / 0.18 / 0.34 % | 2 % | model, model |
 | DTC range, codes changed at the output edge, tt / slow / fast | 481.8 / 614.3 / 301.9 ps | 292 ps | dtc, schematic |
-| DTC INL tone at a fraction of 1/64, tt / slow / fast | 2.06 / 2.29 / 1.77 ps (missed) | 0.2 ps (plan) | dtc, schematic |
+| DTC INL tone at a fraction of 1/64, codes changed as the retimer changes them, tt / slow / fast | 2.06 / 2.29 / 1.77 ps (missed) | 0.2 ps | dtc, schematic |
+| DTC delay rising with every code step, tt / slow / fast | no / no / no (missed) | yes | dtc, schematic |
 | DTC tone along the channel's sequence after the gain and bow words, tt / slow / fast | 0.24 / 2.55 / 0.21 ps | 0.2 ps (plan) | dtc, schematic |
 | Quadrature error, worst of 30 mismatch samples, tt | 0.88 deg | 2.5 deg | quadrature, schematic with the extracted divider |
 | Duty cycle, 30 mismatch samples, tt | 48.82 to 50.97 % | 48 to 52 % | quadrature, schematic with the extracted divider |

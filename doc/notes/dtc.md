@@ -70,7 +70,7 @@ The table gives the figures of `signoff sim signoff/alloq.toml dtc --corner CORN
 | dtc_bypass_ps | 258.7 | 361.3 | 186.9 | |
 | dtc_power_mw | 0.44071 | 0.40182 | 0.46299 | 1 |
 
-Range and power meet their budgets at every corner, and the fast corner sets the range. The INL tone misses 0.2 ps by a factor of 9 to 11, and the intrinsic delay misses 200 ps at slow (F5, which stays open). With the code changed at the output edge the slow corner is far worse than the earlier bench showed, which changed the code while the input was low: 123 ps of INL peak to peak and 37.5 ps of memory, against 22.5 ps of INL then. A bit that turns off while the ramp is at the rail leaves its bottom plate at ground, and the falling ramp then pulls that plate below ground, so its switch conducts until the plate recovers (the polarity problem of D1, now from the code change). The mid-code delay moves by about 2 % for 1 % of supply, because the whole mid-code path scales with it. The gain drift was taken from the 10 K step of one run and changes sign between the corners. These figures were not examined further. The loop presets its gain word from its own DTC runs at the corner, and the model bench takes the DTC from its own sweep, which still changes the code while the input is low.
+Range and power meet their budgets at every corner, and the fast corner sets the range. The rows `dtc_inl_tone` (at most 0.2 ps) and `dtc_monotonic` (the delay rises with every code) judge the tone and the monotonicity at every corner, and both miss (signoff/pending). The INL tone misses 0.2 ps by a factor of 9 to 11, and the intrinsic delay misses 200 ps at slow (F5, which stays open). With the code changed at the output edge the slow corner is far worse than the earlier bench showed, which changed the code while the input was low: 123 ps of INL peak to peak and 37.5 ps of memory, against 22.5 ps of INL then. A bit that turns off while the ramp is at the rail leaves its bottom plate at ground, and the falling ramp then pulls that plate below ground, so its switch conducts until the plate recovers (the polarity problem of D1, now from the code change). The mid-code delay moves by about 2 % for 1 % of supply, because the whole mid-code path scales with it. The gain drift was taken from the 10 K step of one run and changes sign between the corners. These figures were not examined further. The loop presets its gain word from its own DTC runs at the corner, and the model bench takes the DTC from its own sweep, which still changes the code while the input is low.
 
 With the gain and bow words of the logic the tone along the channel's own sequence falls to 0.24 ps at tt and 0.21 ps at fast, about the 0.2 ps that the spur budget gives the INL. At slow it stays at 2.5 ps. The sequence was written for K = 11000 from a tt run, so at slow it reaches code 773, where the slow cell's K of about 6040 reaches only code 440 in any channel, and the slow cell's top codes carry the memory and the carry steps of the table above. The model's spur sweep, which takes its INL from every 32nd code, meets -40 dBc at every corner with the bow term (doc/notes/model.md, M1). A channel sequence at each corner's own K is not yet in the bench.
 
