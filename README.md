@@ -118,27 +118,27 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-`.ci/run` prints its wall time, the CPU time of its runs and the wall time of every bench at every corner (`scripts/bench_time.py`, from the times at which `signoff run` starts and ends each run). On a clean clone of this release on 8 cores, with an empty HOME, it took 73 minutes of wall time (01:36 to 02:49), of which `make test` took 4395 s, and 331 CPU minutes of user time. The table gives the wall time of each bench at each corner in that run. The benches ran side by side, so a bench's wall time includes its share of a loaded machine.
+`.ci/run` prints its wall time, the CPU time of its runs and the wall time of every bench at every corner (`scripts/bench_time.py`, from the times at which `signoff run` starts and ends each run). On a clean clone of commit 1f4bd51 of this release on 8 cores, with an empty HOME, it took 4397 s (73 minutes) of wall time (08:15 to 09:28) and 328 CPU minutes (326.7 user and 1.5 system), and 696 pytest cases passed. The table gives the wall time of each bench at each corner in that run. The benches ran side by side, so a bench's wall time includes its share of a loaded machine.
 
 | Bench | tt | slow | fast | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | 2560 s | 2416 s | 2817 s | |
-| settle | 951 s | 1002 s | 1064 s | |
-| model | 477 s | 445 s | 517 s | |
-| vco | 390 s | 375 s | 419 s | |
-| mmd | 389 s | 366 s | 399 s | |
-| retimer | 177 s | 166 s | 163 s | |
-| retimer_p137 | 171 s | 161 s | 171 s | |
-| dtc | 126 s | 127 s | 134 s | |
-| divider | 122 s | 113 s | 125 s | |
-| pumpdet | 109 s | 111 s | 105 s | |
-| refbuf | 38 s | 38 s | 42 s | |
-| quadrature | 35 s | 32 s | 35 s | 1005 s (30 runs) |
-| vtune_monitor | 32 s | 31 s | 31 s | |
-| pfdcp | 15 s | 16 s | 13 s | 291 s (20 runs) |
+| loop | 2541 s | 2362 s | 2799 s | |
+| settle | 887 s | 946 s | 982 s | |
+| model | 480 s | 471 s | 535 s | |
+| vco | 432 s | 408 s | 452 s | |
+| mmd | 349 s | 328 s | 375 s | |
+| retimer | 176 s | 152 s | 166 s | |
+| retimer_p137 | 171 s | 162 s | 176 s | |
+| dtc | 131 s | 121 s | 125 s | |
+| divider | 109 s | 115 s | 115 s | |
+| pumpdet | 114 s | 111 s | 108 s | |
+| refbuf | 37 s | 37 s | 41 s | |
+| quadrature | 31 s | 29 s | 30 s | 1035 s (30 runs) |
+| vtune_monitor | 32 s | 32 s | 31 s | |
+| pfdcp | 13 s | 14 s | 13 s | 270 s (20 runs) |
 | bias | 3 s | 3 s | 3 s | |
 | logic | 14 s (no corner) | | | |
-| quad_divider configuration, the divider alone | 16 s | 16 s | 17 s | |
+| quad_divider configuration, the divider alone | 16 s | 16 s | 18 s | |
 
-The faults of the design configuration took 7 s (bias_startup_wiring), 16 s (logic_lms_sign_swap) and 898 s (model_pump_scale, the model bench at three corners), and the layout fault of the divider's configuration 1 s. The spec check of the design configuration took 3334 s of wall time. The loop bench sets it: its three corners started 11 minutes into the run, after the benches listed before it in signoff/alloq.toml, and the fast corner ended last. Its 40-cycle runs took 1822, 1679 and 1934 s of CPU at tt, slow and fast, and the bench 2556, 2411 and 2812 s. The faults run after the spec check, so the wall time of `.ci/run` is about the setup and tests (some 4 minutes), the loop bench's start, the loop bench and the model fault. CI may take 120 minutes, and `.ci/run` stays within 90.
+The faults of the design configuration took 6 s (bias_startup_wiring), 15 s (logic_lms_sign_swap) and 889 s (model_pump_scale, the model bench at three corners), and the layout fault of the divider's configuration 2 s. The spec check of the design configuration took 3335 s of wall time, and the loop bench sets it: its fast corner took 2799 s. The loop and settle benches are now listed first in signoff/alloq.toml, and the spec check took 3335 s against 3334 s in the run of the previous release, so the listing did not move their start much (the loop's corners started some 9 minutes into the spec check, against 11 before, from the spec time less the fast corner's time). The faults run after the spec check, so the wall time of `.ci/run` is about the setup and tests (some 4 minutes), the loop bench's start, the loop bench and the model fault. CI may take 120 minutes, and `.ci/run` stays within 90.
 
