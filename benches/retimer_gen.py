@@ -107,6 +107,22 @@ def list_check(name, values, count, flag="list_bad"):
             "end"]
 
 
+def deck_head(title, banner, holds):
+    """Title line and banner of a generated deck, naming this generator."""
+    rule = "* " + "-" * 77
+    return [f"{title}, written by benches/retimer_gen.py", rule, f"* {banner}", rule, "",
+            f"* Written by benches/retimer_gen.py, which holds {holds}.", ""]
+
+
+def time_checks(names, rows):
+    """list_check lines for rows of (time in ns, value, value ...): the first
+    name takes the times, each further name one column of values."""
+    lines = list_check(names[0], [f"{row[0]:.2f}n" for row in rows], len(rows))
+    for column, name in enumerate(names[1:], start=1):
+        lines += list_check(name, [str(row[column]) for row in rows], len(rows))
+    return lines
+
+
 def slave_ic(word):
     """.ic lines that start the word B flops' slaves, closed at the operating
     point, with the given word (the slave node holds its complement)."""
@@ -280,15 +296,10 @@ def retimer_deck():
     after = [t for t in div_times if t > t_last][:4]
     t_return = 4 * M_RETURN
 
-    L = []
+    L = deck_head("ALLOQ code retimer testbench",
+                  "retimer.sp    word capture, Gray count, sign map and reference loss",
+                  "the word and sign patterns")
     a = L.append
-    a("ALLOQ code retimer testbench, written by benches/retimer_gen.py")
-    a("* -----------------------------------------------------------------------------")
-    a("* retimer.sp    word capture, Gray count, sign map and reference loss")
-    a("* -----------------------------------------------------------------------------")
-    a("")
-    a("* Written by benches/retimer_gen.py, which holds the word and sign patterns.")
-    a("")
     a("* The DTC runs alone first (probe 1), and lead is set from its delay at the")
     a("* largest code before the bench runs.")
     a(".param probe = 1")
@@ -394,9 +405,7 @@ def retimer_deck():
     a("* ------------------------------------------------------------------ captured words")
     a("* 2 ns after each divider edge (times less lead); region 0 is the main")
     a("* pattern, region j the sweep clock j")
-    L.extend(list_check("check_time", [f"{c[0]:.2f}n" for c in checks], len(checks)))
-    L.extend(list_check("check_word", [str(c[1]) for c in checks], len(checks)))
-    L.extend(list_check("check_region", [str(c[2]) for c in checks], len(checks)))
+    L.extend(time_checks(("check_time", "check_word", "check_region"), checks))
     a("let errors = 0")
     a("let sweep_last = -1")
     a("let sweep_open = 1")
@@ -449,9 +458,7 @@ def retimer_deck():
     a("")
     a("* ------------------------------------------------------------------ sign map")
     a("* at logic clock edge j: signs1 = word A of clock j-3, signs0 = word B of j-4")
-    L.extend(list_check("sign_time", [f"{c[0]:.2f}n" for c in sign_checks], len(sign_checks)))
-    L.extend(list_check("sign_one", [str(c[1]) for c in sign_checks], len(sign_checks)))
-    L.extend(list_check("sign_zero", [str(c[2]) for c in sign_checks], len(sign_checks)))
+    L.extend(time_checks(("sign_time", "sign_one", "sign_zero"), sign_checks))
     a("let sign_bad = 0")
     a("let i = 0")
     a("while i < length(sign_time)")
@@ -584,15 +591,10 @@ def p137_deck():
     moduli = [13 + s[0] for s in steps[:P_CYCLES]]
     leads = [0.0] + [s[2] for s in steps[:P_CYCLES - 1]]
 
-    L = []
+    L = deck_head("ALLOQ code retimer and mmd at P = 13.7",
+                  "retimer_p137.sp    P = 13.7 words through the retimer into the mmd",
+                  "the word pattern")
     a = L.append
-    a("ALLOQ code retimer and mmd at P = 13.7, written by benches/retimer_gen.py")
-    a("* -----------------------------------------------------------------------------")
-    a("* retimer_p137.sp    P = 13.7 words through the retimer into the mmd")
-    a("* -----------------------------------------------------------------------------")
-    a("")
-    a("* Written by benches/retimer_gen.py, which holds the word pattern.")
-    a("")
     a("* The DTC runs alone first (probe 1) for its intrinsic delay, and a short")
     a("* run of the bench then gives the first divider edge. Both are set here")
     a("* before the main run.")

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 FAILURE = re.compile(r"error|timestep too small|aborted", re.I)
@@ -44,3 +45,21 @@ def run_ngspice(deck):
     if result.returncode != 0 or errors:
         raise KitError(f"ngspice failed on {deck}: " + "; ".join(errors[:5]))
     return log
+
+
+def run_main(main, name):
+    """Run a sweep script's main and turn a KitError into an exit with the
+    script's name."""
+    try:
+        main()
+    except KitError as error:
+        sys.exit(f"{name}: {error}")
+
+
+def prepare_sweep(run_dir, out):
+    """Kit root, a fresh run folder and the table folder of a sweep script."""
+    kit = kit_root()
+    prepare_run_dir(run_dir, kit)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    return kit, out

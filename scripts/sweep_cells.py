@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from alloq.measure import MeasureError, crossings, load_wrdata  # noqa: E402
-from kit import KitError, kit_root, prepare_run_dir, run_ngspice  # noqa: E402
+from kit import prepare_sweep, run_main, run_ngspice  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "sweep_cells"
 
@@ -169,10 +169,7 @@ def main():
     args = parser.parse_args()
 
     start = time.time()
-    kit = kit_root()
-    prepare_run_dir(RUN_DIR, kit)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    kit, out = prepare_sweep(RUN_DIR, args.out)
 
     rows = []
     for cell in list(GATES) + [FLOP]:
@@ -203,7 +200,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except KitError as error:
-        sys.exit(f"sweep_cells: {error}")
+    run_main(main, "sweep_cells")

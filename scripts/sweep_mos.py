@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kit import KitError, kit_root, prepare_run_dir, run_ngspice
+from kit import prepare_sweep, run_main, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "sweep_mos"
@@ -159,10 +159,7 @@ def main():
     args = parser.parse_args()
 
     start = time.time()
-    kit = kit_root()
-    prepare_run_dir(RUN_DIR, kit)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    kit, out = prepare_sweep(RUN_DIR, args.out)
 
     for table, (device, polarity) in DEVICES.items():
         rows = []
@@ -179,7 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except KitError as error:
-        sys.exit(f"sweep_mos: {error}")
+    run_main(main, "sweep_mos")
