@@ -199,7 +199,8 @@ the previous release. Where a corner is not named, the figure is at tt.
      - +2.7 ps
      - pumpdet
    * - charge_pump
-     - Reference spur with 350 MHz/V (20 mismatch samples at tt)
+     - Reference spur with 350 MHz/V at vtune 0.57 V (20 mismatch samples
+       at tt)
      - -55.6 dBc (-53.2 dBc worst sample)
      - -53.6 dBc
      - -57.2 dBc
@@ -362,6 +363,11 @@ the previous release. Where a corner is not named, the figure is at tt.
      - 2.5 pA, 22.4 fF
      - 5.9 pA, 23.8 fF
      - vtune_monitor
+
+The reference spur is that of the pfdcp bench, which holds the loop filter
+at vtune 0.57 V and stands in for the oscillator with a 350 MHz/V gain. The
+loop locks anywhere in the 0.30 to 0.84 V window, and the bench has not been
+run at the window's ends, so the figures hold at 0.57 V alone.
 
 5. Quadrature divider
 =====================

@@ -584,12 +584,12 @@ runs named "this release" are ``signoff sim signoff/alloq.toml BENCH
      - serious
      - The 40-cycle loop and the settle bench in ``signoff run`` at every
        corner, the settle bench on a carrier-free oscillator and dividers.
-     - ``lock`` 12.17, 20.74 and 17.72 ps at tt, slow and fast (loop bench,
-       this release). The settle bench's mmd counts the integral of the
-       fitted frequency and makes each edge from it (doc/notes/settle.md),
-       878 CPU seconds at tt against 1688, and ``settle`` holds 11.34,
-       8.83 and 12.27 ps. The CI wall time is in the
-       README, section 5.
+     - ``lock`` 12.17, 20.74 and 17.72 ps at tt, slow and fast at P = 14.3
+       (loop bench, this release). The settle bench's mmd counts the
+       integral of the fitted frequency and makes each edge from it
+       (doc/notes/settle.md), 878 CPU seconds at tt against 1688, and
+       ``settle`` holds 11.34, 8.83 and 12.27 ps. The CI wall time is in
+       the README, section 5.
    * - J3
      - At slow the first fb edge of the first-edge run did not come in the
        loop run, and the detector drove the held pump node alone for 4 ns.
@@ -637,3 +637,9 @@ runs named "this release" are ``signoff sim signoff/alloq.toml BENCH
      - serious
      - The DTC targets of the oscillator amplitude and DTC work.
      - Not built yet (pending, finding_dtc_constant_slope).
+   * - J8
+     - Spur and lock error rows named no tuning voltage or channel.
+     - moderate
+     - Each row names its condition.
+     - README, datasheet: spur at vtune 0.57 V (pfdcp), lock error at
+       P = 14.3 from 50 ps (loop).

@@ -2,7 +2,7 @@
 
 ALLOQ is a 6.85 to 7.15 GHz fractional-N charge-pump PLL on IHP SG13G2 (1.2 V CMOS). It gives a four-lane serial link four quadrature phases at 3.425 to 3.575 GHz from a 250 MHz reference. The oscillator is an NMOS LC core on a harmonic-impedance-expanding tank, and a 10-bit DTC delays each divider edge by the accumulator residue, so the detector sees almost no quantization error. The IP ships as hand-written SPICE cells, SystemVerilog control logic, plain ngspice testbenches, Python measurement code and a NumPy and SciPy phase-domain model.
 
-This release runs the 40-cycle transistor loop and the carrier-free settle bench at every corner in `signoff run`, with the reference buffer started in its driven state: over the last 20 of 40 cycles the loop stays within 12.17, 20.74 and 17.72 ps of aligned edges at tt, slow and fast against the 25 ps limit, with the quadrature divider drawn and simulated from its extraction (doc/notes/layout.md). It also brings the second review's oscillator and DTC targets into rows: the vco bench now takes its bias from the bias cell and holds the largest device voltage to 1.8 V and the swing to 15 % of its 0.75 V target at every corner, the DTC's INL tone to 0.2 ps and its monotonicity, and the retimer's capture with div ahead by the largest DTC delay. The oscillator still puts 2.05 V across its pair at fast and its swing spreads from 0.56 to 1.42 V; two attempts at amplitude control on the tail are recorded in doc/notes/vco.md (section 6), the last of which held the swing within 11.7 % at every corner and locked the loop at tt, but raised Kvco and took the loop bandwidth out of its row at slow and fast, so it is not in the netlist. These rows, the DTC's tone, the loop-gain scale at slow and fast, the fractional spur at slow, the DTC gain residue and the other figures not met yet, with the parts of the specification not built yet, are listed in `signoff/pending`.
+This release runs the 40-cycle transistor loop and the carrier-free settle bench at every corner in `signoff run`, with the reference buffer started in its driven state: in the channel P = 14.3 (7.15 GHz), started with a 50 ps phase error after the preset hold, the loop stays within 12.17, 20.74 and 17.72 ps of aligned edges over the last 20 of 40 cycles at tt, slow and fast against the 25 ps limit, with the quadrature divider drawn and simulated from its extraction (doc/notes/layout.md). It also brings the second review's oscillator and DTC targets into rows: the vco bench now takes its bias from the bias cell and holds the largest device voltage to 1.8 V and the swing to 15 % of its 0.75 V target at every corner, the DTC's INL tone to 0.2 ps and its monotonicity, and the retimer's capture with div ahead by the largest DTC delay. The oscillator still puts 2.05 V across its pair at fast and its swing spreads from 0.56 to 1.42 V; two attempts at amplitude control on the tail are recorded in doc/notes/vco.md (section 6), the last of which held the swing within 11.7 % at every corner and locked the loop at tt, but raised Kvco and took the loop bandwidth out of its row at slow and fast, so it is not in the netlist. These rows, the DTC's tone, the loop-gain scale at slow and fast, the fractional spur at slow, the DTC gain residue and the other figures not met yet, with the parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,7 +26,7 @@ The table gives each figure with the run that made it and its source: schematic 
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock error, last 20 of 40 cycles, tt / slow / fast | 12.17 / 20.74 / 17.72 ps | 25 ps | loop, schematic with the extracted divider |
+| Lock error at P = 14.3 with a 50 ps start after the preset hold, last 20 of 40 cycles, tt / slow / fast | 12.17 / 20.74 / 17.72 ps | 25 ps | loop, schematic with the extracted divider |
 | Reference edges against a 250 MHz grid over the 40 compared cycles, tt / slow / fast | 0.335 / 0.328 / 0.015 ps | 1 ps | loop, schematic with the extracted divider |
 | Edges of ref or fb without the other's within a quarter period, tt / slow / fast | 0 / 0 / 0 | 0 | loop, schematic with the extracted divider |
 | Power, every analog cell with the lane buffers, tt | 41.0 mW | 90 mW | loop, schematic with the extracted divider |
@@ -41,8 +41,8 @@ The table gives each figure with the run that made it and its source: schematic 
 | Oscillator swing, departure from its 0.75 V target over every code and vtune, tt / slow / fast | 58.5 / 29.1 / 88.6 % (missed) | 15 % | vco, schematic |
 | Random jitter, 10 kHz to 100 MHz, tt / slow / fast (estimate) | 0.36 / 0.53 / 0.25 ps | 1.5 ps | model, model |
 | Oscillator figure of merit at 1 MHz, tt / slow / fast (estimate), tank noise with its windings on the core | 188.0 / 184.8 / 189.9 dB | 174 dB (stretch) | model, model |
-| Reference spur, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
-| Reference spur, worst of 20 mismatch samples, tt | -53.2 dBc | -42 dBc | pfdcp, schematic |
+| Reference spur at vtune 0.57 V with 350 MHz/V, tt / slow / fast | -55.6 / -53.6 / -57.2 dBc | -42 dBc | pfdcp, schematic |
+| Reference spur at vtune 0.57 V with 350 MHz/V, worst of 20 mismatch samples, tt | -53.2 dBc | -42 dBc | pfdcp, schematic |
 | Worst fractional spur, twelve channels each after its own cold start, tt / slow / fast | -43.08 / -39.70 (missed) / -44.07 dBc | -40 dBc | model, model |
 | DTC gain residue left by the LMS, worst of 44 cold starts and twelve sweep channels, tt / slow / fast | 0.38 / 0.22 / 0.31 % (missed) | 0.1 % (row of the plan) | model, model |
 | Bandwidth, P = 13.7 to 14.3, with the logic's pump trim and the pump's charge gain, tt / slow / fast | 3.88 to 4.52 / 3.56 to 4.27 / 4.33 to 4.68 MHz | 3 to 5 MHz | model, model |
