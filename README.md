@@ -118,27 +118,26 @@ The table lists the folders.
 
 ## 5. Sign-off time
 
-`.ci/run` prints its wall time, the CPU time of its runs and the wall time of every bench at every corner (`scripts/bench_time.py`, from the times at which `signoff run` starts and ends each run). On a clean clone of commit 1f4bd51 of this release on 8 cores, with an empty HOME, it took 4397 s (73 minutes) of wall time (08:15 to 09:28) and 328 CPU minutes (326.7 user and 1.5 system), and 696 pytest cases passed. The table gives the wall time of each bench at each corner in that run. The benches ran side by side, so a bench's wall time includes its share of a loaded machine.
+`.ci/run` prints its wall time, the CPU time of its runs and the wall time of every bench at every corner (`scripts/bench_time.py`, from the times at which `signoff run` starts and ends each run). On a clean clone of commit 8b54cbe on 8 cores, with an empty HOME, it took 5324 s (89 minutes) of wall time (22:12 to 23:41) and 398 CPU minutes (396.3 user and 1.8 system), and 696 pytest cases passed. The table gives the wall time of each bench at each corner in that run. The benches ran side by side, so a bench's wall time includes its share of a loaded machine.
 
 | Bench | tt | slow | fast | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | 2541 s | 2362 s | 2799 s | |
-| settle | 887 s | 946 s | 982 s | |
-| model | 480 s | 471 s | 535 s | |
-| vco | 432 s | 408 s | 452 s | |
-| mmd | 349 s | 328 s | 375 s | |
-| retimer | 176 s | 152 s | 166 s | |
-| retimer_p137 | 171 s | 162 s | 176 s | |
-| dtc | 131 s | 121 s | 125 s | |
-| divider | 109 s | 115 s | 115 s | |
-| pumpdet | 114 s | 111 s | 108 s | |
-| refbuf | 37 s | 37 s | 41 s | |
-| quadrature | 31 s | 29 s | 30 s | 1035 s (30 runs) |
-| vtune_monitor | 32 s | 32 s | 31 s | |
-| pfdcp | 13 s | 14 s | 13 s | 270 s (20 runs) |
-| bias | 3 s | 3 s | 3 s | |
-| logic | 14 s (no corner) | | | |
-| quad_divider configuration, the divider alone | 16 s | 16 s | 18 s | |
+| loop | 3234 s | 3003 s | 3540 s | |
+| settle | 1102 s | 1198 s | 1229 s | |
+| model | 539 s | 508 s | 590 s | |
+| vco | 473 s | 453 s | 484 s | |
+| mmd | 392 s | 387 s | 457 s | |
+| retimer | 199 s | 188 s | 226 s | |
+| retimer_p137 | 234 s | 214 s | 243 s | |
+| dtc | 164 s | 131 s | 138 s | |
+| divider | 154 s | 131 s | 137 s | |
+| pumpdet | 118 s | 125 s | 139 s | |
+| refbuf | 50 s | 55 s | 57 s | |
+| quadrature | 37 s | 35 s | 35 s | 1106 s (30 runs) |
+| vtune_monitor | 42 s | 38 s | 39 s | |
+| pfdcp | 18 s | 20 s | 19 s | 336 s (20 runs) |
+| bias | 4 s | 4 s | 3 s | |
+| logic | 17 s (no corner) | | | |
+| quad_divider configuration, the divider alone | 22 s | 22 s | 25 s | |
 
-The faults of the design configuration took 6 s (bias_startup_wiring), 15 s (logic_lms_sign_swap) and 889 s (model_pump_scale, the model bench at three corners), and the layout fault of the divider's configuration 2 s. The spec check of the design configuration took 3335 s of wall time, and the loop bench sets it: its fast corner took 2799 s. The loop and settle benches are now listed first in signoff/alloq.toml, and the spec check took 3335 s against 3334 s in the run of the previous release, so the listing did not move their start much (the loop's corners started some 9 minutes into the spec check, against 11 before, from the spec time less the fast corner's time). The faults run after the spec check, so the wall time of `.ci/run` is about the setup and tests (some 4 minutes), the loop bench's start, the loop bench and the model fault. CI may take 120 minutes, and `.ci/run` stays within 90.
-
+The faults of the design configuration took 7 s (bias_startup_wiring), 14 s (logic_lms_sign_swap) and 998 s (model_pump_scale, the model bench at three corners), and the layout fault of the divider's configuration 1 s. The spec check of the design configuration took 4132 s of wall time, and the loop bench sets it: its fast corner took 3540 s and started some 10 minutes into the spec check. The faults run after the spec check, so the wall time of `.ci/run` is about the setup and tests (some 4 minutes), the loop bench's start, the loop bench and the model fault. The same decks took 328 CPU minutes and 4397 s of wall time in the clean-clone run of commit 1f4bd51, so the machine's speed moves the wall time by some 20 %, and this run came within 1.3 minutes of the 90 minutes that `.ci/run` is held to (CI may take 120). The loop bench's fast corner is the part to make cheaper first.
