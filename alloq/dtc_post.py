@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from alloq.measure import MeasureError
+from alloq.measure import MeasureError, run_post, signoff_environment
 
 REFERENCE_PERIOD_PS = 4000.0
 FULL_CODE = 1023
@@ -206,20 +206,15 @@ def figures(cycles, extras):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("dtc_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        cycles, extras = load_sweep(os.path.join(folder, DATA_FILE))
-        result = figures(cycles, extras)
-    except MeasureError as error:
-        print(f"dtc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
+def report():
+    folder = signoff_environment(("SIGNOFF_DIR",))["SIGNOFF_DIR"]
+    cycles, extras = load_sweep(os.path.join(folder, DATA_FILE))
+    for name, value in figures(cycles, extras).items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+
+def main():
+    return run_post("dtc_post", report)
 
 
 if __name__ == "__main__":

@@ -111,11 +111,7 @@ class LoopError(RuntimeError):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LoopError("not run under signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
+    return measure.signoff_environment(error=LoopError)
 
 
 def setting():

@@ -3,12 +3,42 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
+import sys
 
 import numpy as np
 
 
 class MeasureError(ValueError):
     """Raised when a waveform or a list of figures cannot be measured."""
+
+
+# -----------------------------------------------------------------------------
+# Runs under signoff
+# -----------------------------------------------------------------------------
+
+SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                 "SIGNOFF_VDD")
+
+
+def signoff_environment(names=SIGNOFF_NAMES, error=MeasureError):
+    """The variables that signoff sets for a bench, or error naming those
+    that are unset."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error("not run under signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def run_post(name, report):
+    """Exit status of a post script: 1, with the message, where report
+    raises a MeasureError."""
+    try:
+        report()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # -----------------------------------------------------------------------------

@@ -3,11 +3,10 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from alloq.measure import MeasureError, load_wrdata, tone_amplitude
+from alloq.measure import MeasureError, load_wrdata, run_post, signoff_environment, tone_amplitude
 
 # same oscillator gain and reference as the behavioural oscillator of the deck
 KVCO = 350e6
@@ -39,20 +38,15 @@ def lock_figures(time, waves, window=WINDOW):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("pfdcp_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        time, waves = load_wrdata(Path(folder) / DATA_FILE, COLUMNS)
-        figures = lock_figures(time, waves)
-    except MeasureError as error:
-        print(f"pfdcp_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
+def report():
+    folder = signoff_environment(("SIGNOFF_DIR",))["SIGNOFF_DIR"]
+    time, waves = load_wrdata(Path(folder) / DATA_FILE, COLUMNS)
+    for name, value in lock_figures(time, waves).items():
         print(f"{name} = {value:.4g}")
-    return 0
+
+
+def main():
+    return run_post("pfdcp_post", report)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from alloq.measure import MeasureError, crossings, load_wrdata
+from alloq.measure import MeasureError, crossings, load_wrdata, run_post, signoff_environment
 
 LANES = 4
 COLUMNS = [f"lane{lane}_{phase}" for lane in range(LANES) for phase in ("i", "q")]
@@ -162,15 +162,8 @@ def measure_input(path, clock_hz, start=START, stop=None):
     return spacings, duties, edge_spacings
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this from signoff")
-    return value
-
-
 def main():
-    folder = environment("SIGNOFF_DIR")
+    folder = signoff_environment(("SIGNOFF_DIR",))["SIGNOFF_DIR"]
     figures = []
     all_spacings = []
     all_duties = []
@@ -196,8 +189,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"quadrature_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_post("quadrature_post", main))

@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from alloq.measure import (MeasureError, average_power, band_overlaps, crossings,
-                           frequency, load_wrdata, tuning_gain)
+                           frequency, load_wrdata, run_post, signoff_environment,
+                           tuning_gain)
 
 CODES = range(16)
 VTUNES = ("0.30", "0.57", "0.84")
@@ -31,13 +32,6 @@ TABLE_NAME = "vco_tuning.txt"
 # -----------------------------------------------------------------------------
 # Inputs
 # -----------------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this from signoff")
-    return value
-
 
 def load_run(folder, code, vtune):
     path = os.path.join(folder, f"vco_{code}_{vtune}.txt")
@@ -134,8 +128,9 @@ def startup_time(folder):
 # -----------------------------------------------------------------------------
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
+    setting = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_VDD"))
+    folder = setting["SIGNOFF_DIR"]
+    vdd = float(setting["SIGNOFF_VDD"])
 
     runs = {(code, v): measure_run(folder, code, v, vdd)
             for code in CODES for v in VTUNES}
@@ -210,8 +205,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"vco_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_post("vco_post", main))

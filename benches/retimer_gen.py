@@ -213,12 +213,16 @@ def word_sources(word_points):
     return lines
 
 
-def load_lines(skip=()):
-    lines = ["* Kit inverters stand in for the mmd, DTC and logic inputs."]
+def loads_and_control(skip=()):
+    """Output loads, the end of the netlist and the head of the control
+    block."""
+    lines = ["* ------------------------------------------------------------------ loads",
+             "* Kit inverters stand in for the mmd, DTC and logic inputs."]
     for o in OUTS:
         if o not in skip:
             lines.append(f"xload_{o} {o}_load {o} vddl vss sg13g2_inv_1")
-    lines += ["* wire load estimate", "cw_clk_logic clk_logic vss 10f"]
+    lines += ["* wire load estimate", "cw_clk_logic clk_logic vss 10f",
+              "", ".endif", "", ".control", "set num_threads=1", ""]
     return lines
 
 
@@ -343,14 +347,7 @@ def retimer_deck():
     a("* first word B, because the operating point fails with them free.")
     L.extend(slave_ic(words[0][1]))
     a("")
-    a("* ------------------------------------------------------------------ loads")
-    L.extend(load_lines())
-    a("")
-    a(".endif")
-    a("")
-    a(".control")
-    a("set num_threads=1")
-    a("")
+    L.extend(loads_and_control())
     a("* ------------------------------------------------------------------ DTC over the span")
     for code in SPAN_CODES:
         L.extend(probe_run(code, f"delay_{code}"))
@@ -660,14 +657,7 @@ def p137_deck():
     L.extend(".ic " + " ".join(closed[s:s + 4]) for s in range(0, len(closed), 4))
     L.extend(slave_ic(pairs[0][1]))
     a("")
-    a("* ------------------------------------------------------------------ loads")
-    L.extend(load_lines(skip=("p2", "p1", "p0")))
-    a("")
-    a(".endif")
-    a("")
-    a(".control")
-    a("set num_threads=1")
-    a("")
+    L.extend(loads_and_control(skip=("p2", "p1", "p0")))
     a("* ------------------------------------------------------------------ intrinsic delay")
     L.extend(probe_run(0, "delay_0"))
     a("let probe_bad = $delay_0 le 0")

@@ -46,6 +46,10 @@ FLOP = "sg13g2_dfrbp_1"
 # Decks
 # -----------------------------------------------------------------------------
 
+CLOCK_SOURCE = (f"vin src 0 pulse(0 {VDD:g} {PERIOD / 4:g} {EDGE:g} {EDGE:g}"
+                f" {PERIOD / 2 - EDGE:g} {PERIOD:g})")
+
+
 def deck_head(kit, title):
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -78,8 +82,7 @@ def gate_deck(kit, cell, data_file):
     lines = deck_head(kit, f"{cell} fan-out-of-4 delay")
 
     # pulse into two shaping stages, so the cell sees a fan-out-of-4 edge
-    lines.append(f"vin src 0 pulse(0 {VDD:g} {PERIOD / 4:g} {EDGE:g} {EDGE:g}"
-                 f" {PERIOD / 2 - EDGE:g} {PERIOD:g})")
+    lines.append(CLOCK_SOURCE)
     lines += stage("shape1", cell, template, "src", "mid", FANOUT - 1)
     lines += stage("shape2", cell, template, "mid", "inp", FANOUT - 1)
 
@@ -101,8 +104,7 @@ def flop_deck(kit, data_file):
     lines.append("rreset reset_src reset 1k")
 
     # clock through two inverter stages, the last loaded by four flops
-    lines.append(f"vin src 0 pulse(0 {VDD:g} {PERIOD / 4:g} {EDGE:g} {EDGE:g}"
-                 f" {PERIOD / 2 - EDGE:g} {PERIOD:g})")
+    lines.append(CLOCK_SOURCE)
     lines += stage("shape1", "sg13g2_inv_1", "{out} {inp} vdd 0", "src", "clkb", FANOUT - 1)
     lines.append("xshape2 inp clkb vdd 0 sg13g2_inv_1")
     for k in range(FANOUT - 1):

@@ -48,11 +48,7 @@ class BenchError(RuntimeError):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
+    return measure.signoff_environment(error=BenchError)
 
 
 class Runner:

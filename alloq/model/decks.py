@@ -27,6 +27,20 @@ def head(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"']
 
 
+def control(*commands, names=False):
+    """Control block of one ngspice thread, single-precision wrdata, with
+    vector names on the first line where names is set."""
+    return [".control", "set num_threads=1", "set wr_singlescale",
+            *(["set wr_vecnames"] if names else []), *commands, ".endc", ".end"]
+
+
+def noise_run(output, source, contributions="onoise_spectrum", points=""):
+    """Noise sweep written to noise.txt."""
+    sweep = f"{NOISE_SWEEP} {points}".strip()
+    return [f"noise {output} {source} {sweep}", "setplot noise1",
+            f"wrdata noise.txt {contributions}"]
+
+
 def band_sources(band, vdd):
     """Thermometer code, bit k set when band > k, through 1 kOhm as in the
     vco bench."""
@@ -93,14 +107,8 @@ def oscillator(header, netlist, vdd, band, vtune, stop=OSC_STOP, step=OSC_STEP,
         *[f"xload_{pin} {pin} 0 cap_cmim w=7u l=7u" for pin in ("ip", "in", "qp", "qn")],
         "istart dp dn pulse(0 40m 20p 10p 10p 50p 1)",
         "ikick dp dn pwl(" + " ".join(points) + ")",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {step:g} {stop:g} 0 {step:g}",
-        "wrdata oscillator.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        *control(f"tran {step:g} {stop:g} 0 {step:g}",
+                 "wrdata oscillator.txt " + " ".join(vectors), names=True),
     ]
     return lines
 
@@ -125,14 +133,7 @@ def core_noise(header, netlist, vdd, band, point):
         "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
         *holds,
         *drain_sense(point),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"noise v(sense) vhold_dp {NOISE_SWEEP}",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
+        *control(*noise_run("v(sense)", "vhold_dp")),
     ]
     return lines
 
@@ -167,14 +168,7 @@ def tank_noise(header, netlist, vdd, band, point):
         "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
         *feeds,
         *drain_sense(point),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"noise v(sense) vhold_dp {NOISE_SWEEP} 1",
-        "setplot noise1",
-        f"wrdata noise.txt {contributions}",
-        ".endc",
-        ".end",
+        *control(*noise_run("v(sense)", "vhold_dp", contributions, points="1")),
     ]
     return lines
 
@@ -200,13 +194,8 @@ def filter_impedance(header, netlist, vdd, band, vtune):
         core_instance("vtune_vco"),
         "xtank gp gn dp dn sp sn ctg vdd cts vco_tank",
         "xload_ibdiv ibdiv 0 cap_cmim w=7u l=7u",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "ac dec 20 10k 500meg",
-        "wrdata impedance.txt real(v(vtune_vco)) imag(v(vtune_vco))",
-        ".endc",
-        ".end",
+        *control("ac dec 20 10k 500meg",
+                 "wrdata impedance.txt real(v(vtune_vco)) imag(v(vtune_vco))"),
     ]
     return lines
 
@@ -218,14 +207,7 @@ def filter_noise(header, netlist, vtune):
         "gdc vtune level vtune level 1e-12",
         "iinject 0 vtune dc 0 ac 1",
         "xfilter vtune vtune_vco 0 loop_filter",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"noise v(vtune_vco) iinject {NOISE_SWEEP}",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
+        *control(*noise_run("v(vtune_vco)", "iinject")),
     ]
     return lines
 
@@ -276,23 +258,17 @@ def pump_current(header, netlist, vdd, code, vtune, lock=True):
         f"vref_src ref_src 0 pulse(0 {{{vdd}*refon}} 0.2n 30p 30p 1.97n 4n)",
         f"vfb_src fb_src 0 pulse(0 {{{vdd}*fbon}} 0.2n 30p 30p 1.97n 4n)",
         *detector_and_pump(vdd, code, vtune),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *([f"tran 1p {LOCK_STOP:g} 0 5p",
-           "wrdata lock.txt v(up) v(dn)",
-           "alterparam fbon=0",
-           "reset"] if lock else []),
-        "tran 1p 3.2n 0 20p",
-        "wrdata up.txt i(vhold)",
-        "alterparam fbon=1",
-        "alterparam refon=0",
-        "reset",
-        "tran 1p 3.2n 0 20p",
-        "wrdata down.txt i(vhold)",
-        ".endc",
-        ".end",
+        *control(*([f"tran 1p {LOCK_STOP:g} 0 5p",
+                    "wrdata lock.txt v(up) v(dn)",
+                    "alterparam fbon=0",
+                    "reset"] if lock else []),
+                 "tran 1p 3.2n 0 20p",
+                 "wrdata up.txt i(vhold)",
+                 "alterparam fbon=1",
+                 "alterparam refon=0",
+                 "reset",
+                 "tran 1p 3.2n 0 20p",
+                 "wrdata down.txt i(vhold)", names=True),
     ]
     return lines
 
@@ -329,13 +305,7 @@ def pump_charge(header, netlist, vdd, code, vtune, skews=GAIN_SKEWS, settle=GAIN
         f"vref_src ref_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
         f"vfb_src fb_src 0 pulse(0 {vdd} {GAIN_EDGE:g} 30p 30p 1.97n 4n)",
         *detector_and_pump(vdd, code, vtune),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *runs,
-        ".endc",
-        ".end",
+        *control(*runs, names=True),
     ]
     return lines
 
@@ -355,14 +325,7 @@ def pump_noise(header, netlist, vdd, code, vtune):
         f"vhold hold 0 {vtune:.6f} ac 1",
         "vsense out hold 0",
         "hsense sense 0 vsense 1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"noise v(sense) vhold {NOISE_SWEEP}",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
+        *control(*noise_run("v(sense)", "vhold")),
     ]
     return lines
 
@@ -389,17 +352,10 @@ def reference_noise(header, netlist, vdd):
     edges. The noise is read on that stage's output."""
     lines = head("reference buffer noise at the trip point", header, netlist) + [
         *reference_lines(vdd, "dc 0 ac 1"),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "op",
-        "let trip = v(xdut.stage1)",
-        "echo \"trip $&trip\" > trip.txt",
-        f"noise v(xdut.stage1) vref {NOISE_SWEEP}",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
+        *control("op",
+                 "let trip = v(xdut.stage1)",
+                 "echo \"trip $&trip\" > trip.txt",
+                 *noise_run("v(xdut.stage1)", "vref")),
     ]
     return lines
 
@@ -408,14 +364,7 @@ def reference_edges(header, netlist, vdd):
     """The 0.5 V sine of the refbuf bench, for the slope of the first stage."""
     lines = head("reference buffer slope", header, netlist) + [
         *reference_lines(vdd, "sin(0 0.5 250meg)"),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "tran 1p 14n 0 2p",
-        "wrdata edges.txt v(xdut.stage1)",
-        ".endc",
-        ".end",
+        *control("tran 1p 14n 0 2p", "wrdata edges.txt v(xdut.stage1)", names=True),
     ]
     return lines
 
@@ -474,14 +423,8 @@ def dtc_sweep(header, netlist, vdd, codes=SWEEP_CODES):
         "xret q qn fb vdd vdd vdd 0 sg13g2_dfrbp_1",
         f".nodeset v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}",
         f".nodeset v(xpfd.sign_q)=0 v(xpfd.sign_qb)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 1p {count * SWEEP_PERIOD:g} 0 10p",
-        "wrdata sweep.txt v(div) v(fb)",
-        ".endc",
-        ".end",
+        *control(f"tran 1p {count * SWEEP_PERIOD:g} 0 10p",
+                 "wrdata sweep.txt v(div) v(fb)", names=True),
     ]
     return lines
 
@@ -502,24 +445,14 @@ def dtc_ramp(header, netlist, vdd, code, trip=None):
         f"vhold hold 0 {trip if trip is not None else vdd / 2:.6f} ac 1",
         "vsense xdtc.ramp hold 0",
         "hsense sense 0 vsense 1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
     ]
     if trip is None:
-        lines += [
-            f"dc vhold {0.25 * vdd:.4f} {0.75 * vdd:.4f} 0.002",
-            "set wr_vecnames",
-            "wrdata transfer.txt v(xdtc.rampb)",
-        ]
+        lines += control(f"dc vhold {0.25 * vdd:.4f} {0.75 * vdd:.4f} 0.002",
+                         "set wr_vecnames",
+                         "wrdata transfer.txt v(xdtc.rampb)")
     else:
-        lines += [
-            "op",
-            "let current = i(vsense)",
-            "echo \"current $&current\" > current.txt",
-            f"noise v(sense) vhold {NOISE_SWEEP}",
-            "setplot noise1",
-            "wrdata noise.txt onoise_spectrum",
-        ]
-    lines += [".endc", ".end"]
+        lines += control("op",
+                         "let current = i(vsense)",
+                         "echo \"current $&current\" > current.txt",
+                         *noise_run("v(sense)", "vhold"))
     return lines
